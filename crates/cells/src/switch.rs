@@ -1,0 +1,520 @@
+use pemrf_layout::{um, Cell, Device, Direction, Nm, PortUse, Rect};
+use pemrf_sg13g2::{layers, rules, KIT};
+
+use crate::check::{self, CheckError};
+use crate::draw;
+use crate::guard_ring::{GuardRing, RingKind};
+
+/// Kit range of one sg13_hv_nmos finger, from the nmosHV device parameters of the kit.
+const FINGER_WIDTH_MAX: Nm = 10_000;
+const LENGTH_MAX: Nm = 10_000;
+const FINGERS_MAX: u32 = 100;
+
+/// Metal1 gate bus height and gate feed width.
+const GATE_BUS: Nm = 400;
+const GATE_FEED: Nm = 400;
+
+/// A multi-finger sg13_hv_nmos switch.
+///
+/// Sources and drains alternate between the gate fingers, starting and ending with a source
+/// when the finger count is even. Each source and drain is strapped from Metal1 up to
+/// `strap_top`, drains to a bus above the fingers and sources to a bus below. Every gate
+/// finger runs into a GatPoly bus at both ends, each under a Metal1 bus, and the two Metal1
+/// buses are joined at both sides.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Switch {
+    pub kit: String,
+    /// width of one finger, um
+    pub finger_width: f64,
+    pub fingers: u32,
+    /// gate length, um
+    pub length: f64,
+    /// top metal of the drain and source straps: 2 (Metal2) to 5 (Metal5)
+    pub strap_top: u32,
+    /// height of the drain bus and of the source bus, um
+    pub bus_width: f64,
+    /// width of the p+ guard ring around the switch, um; None leaves the ring to the block
+    pub ring_width: Option<f64>,
+}
+
+#[derive(Clone, Copy, Debug)]
+struct Sizes {
+    finger_width: Nm,
+    length: Nm,
+    fingers: Nm,
+    top: usize,
+    bus: Nm,
+}
+
+impl Switch {
+    pub fn new(finger_width: f64, fingers: u32, length: f64) -> Self {
+        Switch {
+            kit: KIT.to_string(),
+            finger_width,
+            fingers,
+            length,
+            strap_top: 3,
+            bus_width: 1.0,
+            ring_width: Some(0.5),
+        }
+    }
+
+    fn sizes(&self) -> Result<Sizes, CheckError> {
+        check::kit(&self.kit)?;
+        let finger_width = check::length("finger width", self.finger_width)?;
+        let length = check::length("gate length", self.length)?;
+
+        // one contact across the finger, and the kit's device range
+        check::at_least(
+            "finger width",
+            finger_width,
+            rules::CNT_A + 2 * rules::CNT_C,
+            "Cnt.a and Cnt.c, the kit's minimum sg13_hv_nmos finger",
+        )?;
+        check::at_most(
+            "finger width",
+            finger_width,
+            FINGER_WIDTH_MAX,
+            "the kit's maximum sg13_hv_nmos finger",
+        )?;
+        check::count_between(
+            "finger count",
+            self.fingers,
+            1,
+            FINGERS_MAX,
+            "the kit's sg13_hv_nmos gate count",
+        )?;
+
+        // rating before the drawing rule, since it is the tighter one
+        check::at_least(
+            "gate length",
+            length,
+            rules::HVNMOS_L_RATED,
+            "SG13G2 Process Specification, HV-NMOS: VGS of 3.3 V needs L of 0.6 um or more",
+        )?;
+        check::at_least("gate length", length, rules::GAT_A3, "Gat.a3")?;
+        check::at_most(
+            "gate length",
+            length,
+            LENGTH_MAX,
+            "the kit's maximum sg13_hv_nmos length",
+        )?;
+
+        check::count_between("strap top metal", self.strap_top, 2, 5, "Metal2 to Metal5")?;
+        let bus = check::length("bus width", self.bus_width)?;
+
+        // one row of Via2 to Via4 with their endcaps
+        check::at_least(
+            "bus width",
+            bus,
+            rules::VN_A + 2 * rules::VN_C1,
+            "Vn.a and Vn.c1",
+        )?;
+        if let Some(w) = self.ring_width {
+            let ring = GuardRing::new(RingKind::Substrate, 10.0, 10.0, w);
+            ring.check()?;
+        }
+        Ok(Sizes {
+            finger_width,
+            length,
+            fingers: self.fingers as Nm,
+            top: (self.strap_top - 1) as usize,
+            bus,
+        })
+    }
+
+    pub fn check(&self) -> Result<(), CheckError> {
+        self.sizes().map(|_| ())
+    }
+
+    pub fn declares_ring(&self) -> bool {
+        self.ring_width.is_some()
+    }
+
+    pub fn name(&self) -> String {
+        let nm = |v: f64| (v * 1000.0).round() as Nm;
+        let mut name = format!(
+            "switch_f{}_w{}_l{}",
+            self.fingers,
+            nm(self.finger_width),
+            nm(self.length)
+        );
+        if self.strap_top != 3 {
+            name.push_str(&format!("_s{}", self.strap_top));
+        }
+        if nm(self.bus_width) != 1000 {
+            name.push_str(&format!("_b{}", nm(self.bus_width)));
+        }
+        if self.ring_width.is_none() {
+            name.push_str("_noring");
+        }
+        name
+    }
+
+    /// Total gate width, um, as the netlist gives it.
+    pub fn total_width_nm(&self) -> Result<Nm, CheckError> {
+        let s = self.sizes()?;
+        Ok(s.finger_width * s.fingers)
+    }
+
+    pub fn cell(&self) -> Result<Cell, CheckError> {
+        let s = self.sizes()?;
+        let mut cell = Cell::new(self.name());
+        let w = s.finger_width;
+        let l = s.length;
+        let n = s.fingers;
+
+        // fingers
+        let sd = rules::CNT_A + 2 * rules::CNT_F;
+        let pitch = sd + l;
+        let xa = n * pitch + sd;
+        cell.rect(layers::ACTIV, Rect::new(0, 0, xa, w));
+
+        // source and drain strips; Metal1 is kept tall enough for one Via1
+        let strip_height =
+            (w - 2 * (rules::CNT_C - rules::M1_C1)).max(rules::V1_A + 2 * rules::V1_C1);
+        let ys0 = ((w - strip_height) / 2).div_euclid(rules::GRID) * rules::GRID;
+        let ys1 = ys0 + strip_height;
+
+        // gate buses above and below
+        let gate_top = Rect::new(
+            -rules::M1_E - GATE_FEED,
+            ys1 + rules::M1_E,
+            xa + rules::M1_E + GATE_FEED,
+            ys1 + rules::M1_E + GATE_BUS,
+        );
+        let gate_bottom = Rect::new(
+            gate_top.x0,
+            ys0 - rules::M1_E - GATE_BUS,
+            gate_top.x1,
+            ys0 - rules::M1_E,
+        );
+        let poly_inset = (GATE_BUS - rules::CNT_A) / 2 - rules::CNT_D;
+        let poly_top = Rect::new(
+            sd,
+            gate_top.y0 + poly_inset,
+            xa - sd,
+            gate_top.y1 - poly_inset,
+        );
+        let poly_bottom = Rect::new(
+            sd,
+            gate_bottom.y0 + poly_inset,
+            xa - sd,
+            gate_bottom.y1 - poly_inset,
+        );
+        for j in 0..n {
+            let x0 = j * pitch + sd;
+            cell.rect(
+                layers::GATPOLY,
+                Rect::new(x0, poly_bottom.y0, x0 + l, poly_top.y1),
+            );
+        }
+        for (bus, poly) in [(gate_top, poly_top), (gate_bottom, poly_bottom)] {
+            cell.rect(layers::GATPOLY, poly);
+            cell.rect(layers::METAL1, bus);
+            draw::cuts(&mut cell, &draw::CONT, poly);
+        }
+        let feed_left = Rect::new(
+            gate_top.x0,
+            gate_bottom.y0,
+            gate_top.x0 + GATE_FEED,
+            gate_top.y1,
+        );
+        let feed_right = Rect::new(
+            gate_top.x1 - GATE_FEED,
+            gate_bottom.y0,
+            gate_top.x1,
+            gate_top.y1,
+        );
+        cell.rect(layers::METAL1, feed_left);
+        cell.rect(layers::METAL1, feed_right);
+
+        // drain and source buses beyond the gate buses
+        let drain_bus = Rect::new(0, gate_top.y1, xa, gate_top.y1 + s.bus);
+        let source_bus = Rect::new(0, gate_bottom.y0 - s.bus, xa, gate_bottom.y0);
+        draw::stack(&mut cell, drain_bus, 1, s.top);
+        draw::stack(&mut cell, source_bus, 1, s.top);
+
+        // vias on the strips stop short of the buses so that they keep their spacing to the bus arrays
+        let via_gap = rules::VN_B1 + rules::MN_C1;
+        for i in 0..=n {
+            let x0 = i * pitch;
+            let region = Rect::new(x0, 0, x0 + sd, w);
+            draw::cuts(&mut cell, &draw::CONT, region);
+            let m1 = Rect::new(x0, ys0, x0 + sd, ys1);
+            cell.rect(layers::METAL1, m1);
+            draw::cuts(&mut cell, &draw::via(0), m1);
+
+            let is_drain = i % 2 == 1;
+            let (strap, vias) = if is_drain {
+                (
+                    Rect::new(x0, ys0, x0 + sd, drain_bus.y1),
+                    Rect::new(x0, ys0, x0 + sd, drain_bus.y0 - via_gap),
+                )
+            } else {
+                (
+                    Rect::new(x0, source_bus.y0, x0 + sd, ys1),
+                    Rect::new(x0, source_bus.y1 + via_gap, x0 + sd, ys1),
+                )
+            };
+            for level in 1..=s.top {
+                cell.rect(layers::METALS[level].drawing, strap);
+                if level < s.top {
+                    draw::cuts(&mut cell, &draw::via(level), vias);
+                }
+            }
+        }
+
+        // thick gate oxide over every gate and its bus
+        let tgo =
+            Rect::new(0, poly_bottom.y0, xa, poly_top.y1).grow(rules::TGO_C.max(rules::TGO_A));
+        cell.rect(layers::THICKGATEOX, tgo);
+
+        let strap_metal = layers::METALS[s.top];
+        cell.port(
+            "D",
+            strap_metal,
+            drain_bus,
+            Direction::InOut,
+            PortUse::Signal,
+        );
+        cell.port(
+            "G",
+            layers::METAL1_C,
+            feed_left,
+            Direction::Input,
+            PortUse::Signal,
+        );
+        cell.port(
+            "G",
+            layers::METAL1_C,
+            feed_right,
+            Direction::Input,
+            PortUse::Signal,
+        );
+        cell.port(
+            "S",
+            strap_metal,
+            source_bus,
+            Direction::InOut,
+            PortUse::Signal,
+        );
+
+        let bulk = match self.ring_width {
+            Some(ring_width) => {
+                let drawn = cell.bbox().expect("the switch has shapes");
+                let metal1 = cell
+                    .shapes_on(layers::METAL1)
+                    .filter_map(|shape| shape.geometry.bbox())
+                    .reduce(|a, b| a.union(&b))
+                    .expect("the switch has Metal1");
+                let inner = drawn
+                    .union(&tgo.grow(rules::TGO_B))
+                    .union(&metal1.grow(rules::M1_E));
+                let mut ring = GuardRing::new(
+                    RingKind::Substrate,
+                    inner.width() as f64 / 1000.0,
+                    inner.height() as f64 / 1000.0,
+                    ring_width,
+                );
+                ring.net = "B".to_string();
+                ring.draw_at(&mut cell, inner.x0, inner.y0)?;
+                "B"
+            }
+            None => "sub!",
+        };
+
+        cell.device(Device {
+            name: "M1".to_string(),
+            model: "sg13_hv_nmos".to_string(),
+            terminals: vec!["D".into(), "G".into(), "S".into(), bulk.into()],
+            params: vec![
+                ("w".into(), format!("{}u", um(w * n))),
+                ("l".into(), format!("{}u", um(l))),
+                ("ng".into(), n.to_string()),
+            ],
+        });
+        cell.normalise();
+        Ok(cell)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn stage() -> Switch {
+        Switch::new(10.0, 32, 0.6)
+    }
+
+    #[test]
+    fn stage_switch_passes() {
+        assert!(stage().check().is_ok());
+        assert_eq!(stage().name(), "switch_f32_w10000_l600");
+    }
+
+    #[test]
+    fn length_at_the_rating() {
+        let mut s = stage();
+        s.length = 0.595;
+        let err = s.check().unwrap_err();
+        assert!(
+            matches!(
+                err,
+                CheckError::BelowMin {
+                    name: "gate length",
+                    ..
+                }
+            ),
+            "{err}"
+        );
+        assert!(err.to_string().contains("HV-NMOS"), "{err}");
+        s.length = 0.6;
+        assert!(s.check().is_ok());
+        s.length = 10.0;
+        assert!(s.check().is_ok());
+        s.length = 10.005;
+        assert!(matches!(
+            s.check(),
+            Err(CheckError::AboveMax {
+                name: "gate length",
+                ..
+            })
+        ));
+    }
+
+    #[test]
+    fn finger_width_limits() {
+        let mut s = stage();
+        s.finger_width = 0.295;
+        assert!(matches!(
+            s.check(),
+            Err(CheckError::BelowMin {
+                name: "finger width",
+                ..
+            })
+        ));
+        s.finger_width = 0.3;
+        assert!(s.check().is_ok());
+        s.finger_width = 10.005;
+        assert!(matches!(
+            s.check(),
+            Err(CheckError::AboveMax {
+                name: "finger width",
+                ..
+            })
+        ));
+    }
+
+    #[test]
+    fn finger_count_limits() {
+        let mut s = stage();
+        s.fingers = 0;
+        assert!(matches!(
+            s.check(),
+            Err(CheckError::BelowMin {
+                name: "finger count",
+                ..
+            })
+        ));
+        s.fingers = 1;
+        assert!(s.check().is_ok());
+        s.fingers = 100;
+        assert!(s.check().is_ok());
+        s.fingers = 101;
+        assert!(matches!(
+            s.check(),
+            Err(CheckError::AboveMax {
+                name: "finger count",
+                ..
+            })
+        ));
+    }
+
+    #[test]
+    fn grid_nan_negative_and_kit() {
+        let mut s = stage();
+        s.length = 0.6025;
+        assert!(matches!(s.check(), Err(CheckError::OffGrid { .. })));
+        let mut s = stage();
+        s.finger_width = f64::NAN;
+        assert!(matches!(s.check(), Err(CheckError::NotFinite { .. })));
+        let mut s = stage();
+        s.length = -0.6;
+        assert!(matches!(s.check(), Err(CheckError::Negative { .. })));
+        let mut s = stage();
+        s.kit = "nokit".into();
+        assert!(matches!(s.check(), Err(CheckError::Kit { .. })));
+    }
+
+    #[test]
+    fn strap_metal_limits() {
+        let mut s = stage();
+        s.strap_top = 1;
+        assert!(matches!(s.check(), Err(CheckError::BelowMin { .. })));
+        s.strap_top = 6;
+        assert!(matches!(s.check(), Err(CheckError::AboveMax { .. })));
+        s.strap_top = 5;
+        assert!(s.check().is_ok());
+    }
+
+    #[test]
+    fn bus_width_limits() {
+        let mut s = stage();
+        s.bus_width = 0.285;
+        assert!(matches!(
+            s.check(),
+            Err(CheckError::BelowMin {
+                name: "bus width",
+                ..
+            })
+        ));
+        s.bus_width = 0.29;
+        assert!(s.check().is_ok());
+        s.bus_width = 3.0;
+        assert_eq!(s.name(), "switch_f32_w10000_l600_b3000");
+        s.bus_width = f64::NAN;
+        assert!(matches!(s.check(), Err(CheckError::NotFinite { .. })));
+    }
+
+    #[test]
+    fn drawing_checks_first() {
+        let mut s = stage();
+        s.length = 0.45;
+        assert!(s.cell().is_err());
+    }
+
+    #[test]
+    fn netlist_is_one_device_of_the_total_width() {
+        let cell = stage().cell().unwrap();
+        assert_eq!(cell.port_names(), vec!["D", "G", "S", "B"]);
+        assert_eq!(cell.devices.len(), 1);
+        let d = &cell.devices[0];
+        assert_eq!(d.terminals, vec!["D", "G", "S", "B"]);
+        assert_eq!(
+            d.params,
+            vec![
+                ("w".to_string(), "320u".to_string()),
+                ("l".to_string(), "0.6u".to_string()),
+                ("ng".to_string(), "32".to_string())
+            ]
+        );
+    }
+
+    #[test]
+    fn every_shape_is_on_the_grid() {
+        for s in [
+            stage(),
+            Switch::new(0.3, 1, 0.6),
+            Switch::new(2.345, 3, 1.005),
+        ] {
+            let cell = s.cell().unwrap();
+            for shape in &cell.shapes {
+                let r = shape.geometry.bbox().unwrap();
+                for v in [r.x0, r.y0, r.x1, r.y1] {
+                    assert_eq!(v % rules::GRID, 0, "{} {:?} {r}", s.name(), shape.layer);
+                }
+            }
+        }
+    }
+}

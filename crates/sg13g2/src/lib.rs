@@ -1,0 +1,5 @@
+pub mod layers;
+pub mod rules;
+
+/// The kit this crate describes, as signoff and the kit's folder name it.
+pub const KIT: &str = "ihp-sg13g2";
