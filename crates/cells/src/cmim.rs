@@ -247,6 +247,8 @@ mod tests {
         let mut a = CmimArray::new(10.0, 10.0, 2, 2);
         a.unit_width = 10.002;
         assert!(matches!(a.check(), Err(CheckError::OffGrid { .. })));
+        a.unit_width = 10.005;
+        assert!(a.check().is_ok());
         let mut a = CmimArray::new(10.0, 10.0, 2, 2);
         a.kit = "nokit".into();
         assert!(matches!(a.check(), Err(CheckError::Kit { .. })));

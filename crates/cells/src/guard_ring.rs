@@ -279,6 +279,8 @@ mod tests {
         let mut r = ring();
         r.inner_height = 3.0001;
         assert!(matches!(r.check(), Err(CheckError::OffGrid { .. })));
+        r.inner_height = 3.005;
+        assert!(r.check().is_ok());
         let mut r = ring();
         r.kit = "nokit".into();
         assert!(matches!(r.check(), Err(CheckError::Kit { .. })));

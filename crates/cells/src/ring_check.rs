@@ -4,16 +4,8 @@ use std::path::Path;
 
 use pemrf_layout::gds::{self, FlatLayout, GdsError};
 use pemrf_layout::{Layer, Nm, Rect};
-
-const ACTIV: Layer = Layer::new("Activ", "drawing", 1, 0);
-const GATPOLY: Layer = Layer::new("GatPoly", "drawing", 5, 0);
-const CONT: Layer = Layer::new("Cont", "drawing", 6, 0);
-const METAL1: Layer = Layer::new("Metal1", "drawing", 8, 0);
-const PSD: Layer = Layer::new("pSD", "drawing", 14, 0);
-const NWELL: Layer = Layer::new("NWell", "drawing", 31, 0);
-
-/// Manufacturing grid of the kit, used as the width of the empty frame around the layout.
-const GRID: Nm = 5;
+use pemrf_sg13g2::layers::{ACTIV, CONT, GATPOLY, METAL1, NWELL, PSD};
+use pemrf_sg13g2::rules::GRID;
 
 const NONE: u32 = u32::MAX;
 const SIDES: [(isize, isize); 4] = [(1, 0), (-1, 0), (0, 1), (0, -1)];

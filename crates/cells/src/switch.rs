@@ -436,6 +436,8 @@ mod tests {
         let mut s = stage();
         s.length = 0.6025;
         assert!(matches!(s.check(), Err(CheckError::OffGrid { .. })));
+        s.length = 0.605;
+        assert!(s.check().is_ok());
         let mut s = stage();
         s.finger_width = f64::NAN;
         assert!(matches!(s.check(), Err(CheckError::NotFinite { .. })));
