@@ -5,11 +5,6 @@ use crate::check::{self, CheckError};
 use crate::draw;
 use crate::guard_ring::{GuardRing, RingKind};
 
-/// Kit range of one sg13_hv_nmos finger, from the nmosHV device parameters of the kit.
-const FINGER_WIDTH_MAX: Nm = 10_000;
-const LENGTH_MAX: Nm = 10_000;
-const FINGERS_MAX: u32 = 100;
-
 /// Metal1 gate bus height and gate feed width.
 const GATE_BUS: Nm = 400;
 const GATE_FEED: Nm = 400;
@@ -74,14 +69,14 @@ impl Switch {
         check::at_most(
             "finger width",
             finger_width,
-            FINGER_WIDTH_MAX,
+            rules::HVNMOS_FINGER_W_MAX,
             "the kit's maximum sg13_hv_nmos finger",
         )?;
         check::count_between(
             "finger count",
             self.fingers,
             1,
-            FINGERS_MAX,
+            rules::HVNMOS_NG_MAX,
             "the kit's sg13_hv_nmos gate count",
         )?;
 
@@ -96,7 +91,7 @@ impl Switch {
         check::at_most(
             "gate length",
             length,
-            LENGTH_MAX,
+            rules::HVNMOS_L_MAX,
             "the kit's maximum sg13_hv_nmos length",
         )?;
 
@@ -149,12 +144,6 @@ impl Switch {
             name.push_str("_noring");
         }
         name
-    }
-
-    /// Total gate width, um, as the netlist gives it.
-    pub fn total_width_nm(&self) -> Result<Nm, CheckError> {
-        let s = self.sizes()?;
-        Ok(s.finger_width * s.fingers)
     }
 
     pub fn cell(&self) -> Result<Cell, CheckError> {

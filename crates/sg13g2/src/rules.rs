@@ -86,6 +86,14 @@ pub const HVNMOS_L_RATED: Nm = 600;
 /// ("SG13G2 Process Specification", section 2.5 HV-PMOS)
 pub const HVPMOS_L_RATED: Nm = 500;
 
+// sg13_hv_nmos device range, from the nmosHV device parameters of the kit's layout cells
+/// largest width of one sg13_hv_nmos finger
+pub const HVNMOS_FINGER_W_MAX: Nm = 10_000;
+/// largest sg13_hv_nmos gate length
+pub const HVNMOS_L_MAX: Nm = 10_000;
+/// largest sg13_hv_nmos gate count
+pub const HVNMOS_NG_MAX: u32 = 100;
+
 // p+ implant
 /// pSD.a: minimum pSD width
 pub const PSD_A: Nm = 310;
