@@ -36,6 +36,18 @@ struct Sizes {
 /// rows inset by Cnt.c they keep the array spacing (Cnt.b1) to the top and bottom rows.
 const CORNER_CLEARANCE: Nm = rules::CNT_B1 - 2 * rules::CNT_C;
 
+/// A ring width in um as nm, wide enough for one row of contacts.
+pub fn ring_width(value: f64) -> Result<Nm, CheckError> {
+    let width = check::length("ring width", value)?;
+    check::at_least(
+        "ring width",
+        width,
+        rules::CNT_A + 2 * rules::CNT_C,
+        "Cnt.a and Cnt.c",
+    )?;
+    Ok(width)
+}
+
 impl GuardRing {
     pub fn new(kind: RingKind, inner_width: f64, inner_height: f64, ring_width: f64) -> Self {
         GuardRing {
@@ -56,16 +68,8 @@ impl GuardRing {
         let sizes = Sizes {
             inner_width: check::length("inner width", self.inner_width)?,
             inner_height: check::length("inner height", self.inner_height)?,
-            ring_width: check::length("ring width", self.ring_width)?,
+            ring_width: ring_width(self.ring_width)?,
         };
-
-        // one row of contacts
-        check::at_least(
-            "ring width",
-            sizes.ring_width,
-            rules::CNT_A + 2 * rules::CNT_C,
-            "Cnt.a and Cnt.c",
-        )?;
 
         // the hole of the ring
         match self.kind {

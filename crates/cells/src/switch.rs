@@ -3,7 +3,7 @@ use pemrf_sg13g2::{layers, rules, KIT};
 
 use crate::check::{self, CheckError};
 use crate::draw;
-use crate::guard_ring::{GuardRing, RingKind};
+use crate::guard_ring::{self, GuardRing, RingKind};
 
 /// Metal1 gate bus height and gate feed width.
 const GATE_BUS: Nm = 400;
@@ -106,8 +106,7 @@ impl Switch {
             "Vn.a and Vn.c1",
         )?;
         if let Some(w) = self.ring_width {
-            let ring = GuardRing::new(RingKind::Substrate, 10.0, 10.0, w);
-            ring.check()?;
+            guard_ring::ring_width(w)?;
         }
         Ok(Sizes {
             finger_width,
@@ -446,6 +445,15 @@ mod tests {
         s.strap_top = 6;
         assert!(matches!(s.check(), Err(CheckError::AboveMax { .. })));
         s.strap_top = 5;
+        assert!(s.check().is_ok());
+    }
+
+    #[test]
+    fn ring_width_limits() {
+        let mut s = stage();
+        s.ring_width = Some(0.295);
+        assert!(matches!(s.check(), Err(CheckError::BelowMin { name: "ring width", .. })));
+        s.ring_width = Some(0.3);
         assert!(s.check().is_ok());
     }
 

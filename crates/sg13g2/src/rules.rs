@@ -365,6 +365,8 @@ mod tests {
         ("Gat.d", GAT_D),
         ("HV-NMOS rating", HVNMOS_L_RATED),
         ("HV-PMOS rating", HVPMOS_L_RATED),
+        ("HV-NMOS finger width range", HVNMOS_FINGER_W_MAX),
+        ("HV-NMOS length range", HVNMOS_L_MAX),
         ("pSD.a", PSD_A),
         ("pSD.b", PSD_B),
         ("pSD.c", PSD_C),
