@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table carries every finding, DR1 to DR10, of "Design review of the architecture" to the test or run in this repository that covers it. Where that test or run does not exist yet, the last column names its row on signoff/pending exactly as it is written there.
+This table carries every finding, DR1 to DR19, of "Design review of the architecture" to the test or run in this repository that covers it. DR11 to DR15 were found by a second review, which read the plan without simulating, and DR16 to DR19 by a review of the changed plan. Where that test or run does not exist yet, the last column names its row on signoff/pending exactly as it is written there.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ This table carries every finding, DR1 to DR10, of "Design review of the architec
      - critical
      - A tran run of 80 periods at a step of 1/400 period took 242 to 328 s with the driver and RC in the netlist. Fifteen separate amam runs per corner made one deck take 27 to 82 minutes, beyond signoff's 30-minute bench default and the 60-minute CI limit.
      - The benches are short forms. Tran runs 30 periods with a 2 ns supply ramp, amam is one transient per corner with VDRAIN stepped through 15 levels of 12 periods, and vamodel steps through the 14 midpoints. Each bench sets ``minutes`` from a timing of the extracted netlist, and the driver uses few, wide fingers.
-     - ``unbuilt:bench:tran``, ``unbuilt:bench:amam``, ``unbuilt:bench:vamodel``
+     - ``unbuilt:bench:tran``, ``unbuilt:bench:amam``, ``unbuilt:bench:vamodel``, ``unbuilt:study:bench_timing``
    * - DR4
      - critical
      - sg13_hv inverters on a 0.75 pF gate gave 10 to 90 % edges of 45 to 60 degrees at best, never 20, and whole chains drew 120 to 400 mW. At slow_hot a taper-2 chain's duty drifted to 0.62 to 0.84, and at 0.84 the modelled stage fell to 1.3 dBm and 6.6 % with a 3.37 V peak. The crate's transition range ended at 60 degrees.
@@ -36,7 +36,7 @@ This table carries every finding, DR1 to DR10, of "Design review of the architec
      - major
      - "SG13G2 Process Specification" rates VGS at 3.3 V maximum at 27 C only for L of at least 0.6 um (HV NMOS) and 0.5 um (HV PMOS). The plan drew L = 0.45 um and had a fast VDRV corner of 3.63 V, and signoff does not judge voltages across devices.
      - VDRV is 2.85 to 3.15 V in the locked corners. The primitives' checks refuse an NMOS gate shorter than 0.6 um and a PMOS gate shorter than 0.5 um. A locked binding row holds the switch's peak gate-source voltage at 3.3 V or below.
-     - The NMOS length is covered by the Rust test ``length_at_the_rating`` in crates/cells/src/switch.rs, in which the Switch check refuses 0.595 um with the citation of "SG13G2 Process Specification", section HV-NMOS, and accepts 0.6 um. No primitive checks the PMOS length (``HVPMOS_L_RATED`` in crates/sg13g2) yet, because its users are ``unbuilt:cell:driver`` and ``unbuilt:cell:Mirror``. The peak gate-source voltage row (tran.vgs_peak_v) waits for ``unbuilt:bench:tran`` and ``classe:*``.
+     - The NMOS length is covered by the Rust test ``length_at_the_rating`` in crates/cells/src/switch.rs, in which the Switch check refuses 0.595 um with the citation of "SG13G2 Process Specification", section HV-NMOS, and accepts 0.6 um. No primitive checks the PMOS length (``HVPMOS_L_RATED`` in crates/sg13g2) yet, because the PMOS polarity of the Switch is ``unbuilt:cell:switch_pmos`` and its other user is ``unbuilt:cell:Mirror``. The peak gate-source voltage row (tran.vgs_peak_v) waits for ``unbuilt:bench:tran`` and ``classe:*``.
    * - DR6
      - major
      - A design with 160 fF of MIM, an excess reactance of 0.6 R and a loaded Q of 2 met every row at slow_hot with a 2.59 V peak, but peaked at 3.03 V at typ and 3.59 V at fast_cold, where the loss is lowest and the MIM is 10 % low. Sizing at slow_hot alone misses this.
@@ -62,5 +62,124 @@ This table carries every finding, DR1 to DR10, of "Design review of the architec
      - The Verilog-A model is a table measured at the amam bench's 15 points, and the planned check compared it at the same 15 points, so it would pass whatever the model did between them. Between 0.10 and 0.15 V the gain changes by 1.8 dB.
      - The vamodel bench compares at the 14 midpoints from 0.125 to 0.775 V with VDRAIN stepped during the run, and compares no table point.
      - ``unbuilt:bench:vamodel``, ``unbuilt:view:verilog_a_model``
+   * - DR11
+     - critical
+     - The spiral's 2.4 GHz resistance was planned as its dc resistance times a skin factor for the 3 um metal alone, so a wider conductor always looked better. In a multi-turn spiral the field of the neighbouring turns crowds the current towards the conductor edges and the inner turns. A coupled-filament calculation of a 4-turn, 20 um wide spiral at slow_hot gave 1.61 times dc on TopMetal2 and 2.20 times with TopMetal1 in parallel, against 1.35 from the skin factor, and the best reachable Q within 400 um is about 23 to 25 at typ, short of the 30 the budget had assumed.
+     - The spiral model carries a crowding factor in width, spacing, turns, frequency and the corner's resistivity, checked at one geometry and every corner against the project's own coupled-filament calculation within 10 %. The width is taken from the model, the outer diameter is spent within the area budget, and TopMetal1's sheet resistance follows the corner by a stated map.
+     - ``unbuilt:cell:Spiral``, ``unbuilt:check:spiral_crowding``, ``unbuilt:study:spiral_q_table``
+   * - DR12
+     - major
+     - With RFIN resting high and VDRAIN present the switch stays on, and the dc feed carries VDRAIN over the switch and feed resistance. The first turn-off after a restart dumps that current into the drain capacitance, and the planned tran bench ramped VDRAIN only while the drive ran, so vds_peak_v could not see it. The study run below confirms the case on the stage switch: 77 mA and an 8.4 V peak.
+     - RFIN is low whenever the drive is stopped and VDRAIN is present. A weak pull-down on the driver's input holds an undriven RFIN low, the datasheet states the rule, and the tran bench stops the drive with RFIN low and restarts it at VDRAIN 0.8 V inside the run that vds_peak_v covers. RFIN held high is outside the interface and is measured once as an abuse case.
+     - The study benches/studies/rfin_high_restart.sp (below); ``unbuilt:cell:driver``, ``unbuilt:bench:tran``, ``unbuilt:study:rfin_high_abuse``, ``unbuilt:view:datasheet``
+   * - DR13
+     - major
+     - The corner crossings ran tran only and left out sf, fs and ss at 85 C with VDRV 3.15 V. AM-AM is set by the gate feedthrough, which grows with the gate swing, while slow_hot has the lowest VDRV, so the largest swing at the lowest gain was never simulated. sf and fs pull the inverters' rise and fall delays apart, and so the gate duty, in no planned run. The study run below shows the direction on the stage switch: at ss and 85 C the two-point AM-AM of a representative network rose from 0.93 dB at 2.85 V to 1.00 dB at 3.15 V.
+     - The crossings add sf and fs at both VDRV limits and ss at 85 C with VDRV 3.15 V, and every crossing runs amam as well as tran. The stage sizing runs the ss, 85 C, 3.15 V case before layout.
+     - The study benches/studies/feedthrough_swing.sp (below); ``unbuilt:study:corner_crossings``, ``unbuilt:study:stage_sizing``
+   * - DR14
+     - major
+     - The block had no bypass on either supply, no source impedance was stated, and every bench fed the supplies ideally. 1 nH of supply wiring adds 20 to 29 % to a 3.5 to 5 nH feed and lets VDRAIN swing at 2.4 GHz, and on VDRV a 70 mA edge in 50 ps through 0.2 nH drops 0.28 V, where 3.15 V leaves 0.15 V to the gate rating. The study run below shows the VDRAIN pin swinging by 195 mV without a bypass.
+     - cap_cmim bypass arrays from VDRAIN and VDRV to VSS are part of the block and of the sized network. The largest source impedance is 1 nH in series with 0.2 ohm on each supply, and every bench feeds both supplies through it. The VDRAIN bypass stays small enough for the envelope bandwidth.
+     - The study benches/studies/supply_impedance.sp (below); ``unbuilt:cell:bypass_vdrain``, ``unbuilt:cell:bypass_vdrv``, ``unbuilt:bench:tran``, ``unbuilt:bench:amam``, ``unbuilt:study:stage_sizing``
+   * - DR15
+     - major
+     - The Verilog-A model hands over amplitude and phase against VDRAIN, but vamodel compared only amplitude. A phase table of the wrong sign, or one applied as a delay instead of an advance, leaves the amplitude unchanged, and a polar transmitter that corrects its 44 to 50 degrees of AM-PM from such a model doubles the error.
+     - vamodel also prints the largest phase error at the 14 midpoints, against the RFIN fundamental, as the project's row ampm_err_deg (at most 3 degrees at typ). The sign is checked once against two separate transistor-level runs at 0.3 and 0.7 V.
+     - ``unbuilt:bench:vamodel``, ``unbuilt:row:vamodel.ampm_err_deg``, ``unbuilt:study:ampm_sign``, ``unbuilt:view:verilog_a_model``
+   * - DR16
+     - critical
+     - When the drive stops, the chain's average VDRV current is still flowing in the 1 nH of supply wiring and rings up the bypass. With 80 pF and 66 mA VDRV peaked at 3.38 V, and staying under 3.3 V undamped takes 450 to 700 pF. GATE is low during the stop, so vgs_peak_v passes while the driver's own gates are overstressed.
+     - The VDRV bypass is damped by rppd of about sqrt(L/C) in series with part of it, uses thick-oxide gate capacitance under the MIM where density is needed, and the chain's average current is kept to what it can hold (50 mA at fast_cold). The project's rows vdrv_peak_v and vgs_driver_peak_v hold both at 3.3 V, and the stop length is swept from 1 to 20 periods once outside CI.
+     - ``unbuilt:cell:bypass_vdrv``, ``unbuilt:row:tran.vdrv_peak_v``, ``unbuilt:row:tran.vgs_driver_peak_v``, ``unbuilt:study:stop_length``
+   * - DR17
+     - major
+     - The supply wiring and the VDRAIN bypass resonate at 563 to 796 MHz with a Q of about 9. A 2 ns ramp through the stated source peaked at 2.65 to 2.77 V against 2.46 V from an ideal source, and a 1 ns step from 0.1 to 0.8 V peaked 10 to 36 % above steady operation, with no slew limit stated.
+     - VDRAIN slews at most 0.14 V/ns, rppd in series with part of the bypass damps the resonance to a Q of at most 1.5, and every bench moves VDRAIN at that slew, so the overshoot counts in vds_peak_v.
+     - ``unbuilt:cell:bypass_vdrain``, ``unbuilt:bench:tran``, ``unbuilt:bench:amam``
+   * - DR18
+     - major
+     - A lagging phase step on RFIN lengthens one on-interval while the feed current rises, and the next turn-off peaks higher: 3 % for 20 degrees, 8 % for 45 and 44 to 50 % for 180 degrees at 0.8 V. No bench applied a phase step and the interface bounded none.
+     - The interface allows 20 degrees per period above 0.35 V and 180 degrees only at or below 0.35 V. tran applies a 20-degree step at 0.8 V, and amam a 180-degree step at the start of its 0.35 V level, printing its own drain peak as a project row.
+     - ``unbuilt:bench:tran``, ``unbuilt:bench:amam``, ``unbuilt:row:amam.vds_peak_v``, ``unbuilt:view:datasheet``
+   * - DR19
+     - major
+     - TopMetal1 in parallel gains conductor Q but lies about 6.5 um above the substrate against 11.3 um for TopMetal2, so the spiral's capacitance to substrate grows about 1.7 times. At slow_hot, drain efficiency fell from 50.6 % (TopMetal2) and 53.5 % (both layers) without substrate loss to 35.7 and 23.3 % with every ungrounded spiral end loaded through 300 ohm.
+     - The spiral's Q table includes the substrate loss at each corner, with and without TopMetal1 and a patterned ground shield, and the stage's metal stack, shield and switch size are chosen from its slow_hot efficiency with every loss included, before layout.
+     - ``unbuilt:study:spiral_q_table``, ``unbuilt:study:stage_sizing``
 
 Only the NMOS half of DR5 is covered by a test today. Later work fills in the rows as the parts land, and each pending name is then replaced by the test or run that covers the finding.
+
+Study runs
+----------
+
+The stage is not built yet, so the cases of DR12, DR13 and DR14 were simulated on the stage switch alone (switch_f32_w10000_l600_b3000, 32 fingers of 10 um at L = 0.6 um, with its netlist from ``pemrf build``) among ideal passives. The decks are in benches/studies, and ``make studies`` runs each in its own folder with the kit's .spiceinit, one thread and the cornerMOShv library. ``make check`` runs them too, and fails when ngspice reports an error or a failed measurement. The passives are not sized. The feed is 5 nH, 0.37 pF of ideal capacitance sits at the drain beside the switch, and the series branch is 10.45 nH and 0.663 pF into 50 ohm, a filter of loaded Q 2 with the choke design's excess reactance of 1.1525 R. The figures therefore show the direction and the size of each case, not the stage's margins, and none of them judges a row of the specification. Every figure in this section comes from the ``make studies`` run of 2026-12-23 (ngspice 45).
+
+benches/studies/rfin_high_restart.sp holds the switch on at typ with the gate at 3.0 V and VDRAIN at 0.8 V from an ideal source, as RFIN resting high does, and then turns it off with a 20 ps gate edge. It is the case of DR12.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - feed current before turn-off (``i_feed_ma``)
+     - 76.7 mA
+   * - drain voltage with the switch on (``vds_on_v``)
+     - 0.601 V
+   * - drain peak, drain node alone (``vds_peak_v``)
+     - 8.45 V
+   * - drain peak with the series branch and the load (``vds_peak_loaded_v``)
+     - 7.06 V
+   * - hand estimate, 0.8 V plus the feed current times sqrt(5 nH / 0.47 pF) (``undamped_v``)
+     - 8.71 V
+
+The current is below the review's 95 mA because the switch carries 0.6 V at this current, more than its deep-triode resistance of 6.19 ohm at typ (benches/prim_ron.sp) gives. The hand estimate is the lossless ring of that current into the review's 0.47 pF, and it lies 3 % above the simulated peak of the drain node alone, which loses energy in the 2.6 ohm of the feed. Either peak is more than twice the 3.3 V rating, so the case holds.
+
+benches/studies/feedthrough_swing.sp drives the gate from 0 to VDRV at 2.4 GHz with 60-degree edges and a 50 % duty at ss and 85 C, and takes the fundamental at RFOUT over the last 10 of 30 periods. With VDRAIN at 0 the output is the feedthrough alone. The AM-AM figure is the deviation of the bench's definition over two points only, VDRAIN 0.2 and 0.8 V. It is the case of DR13.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - VDRV 2.85 V
+     - VDRV 3.15 V
+   * - fundamental at RFOUT with VDRAIN 0 (``feed_2v85_mv``, ``feed_3v15_mv``)
+     - 179.3 mV
+     - 185.2 mV
+   * - fundamental at RFOUT with VDRAIN 0.2 V
+     - 222.1 mV
+     - 231.3 mV
+   * - fundamental at RFOUT with VDRAIN 0.8 V
+     - 716.7 mV
+     - 735.0 mV
+   * - two-point AM-AM deviation (``dev_2v85_db``, ``dev_3v15_db``)
+     - 0.932 dB
+     - 0.999 dB
+
+10.5 % more gate swing gave 3.3 % more feedthrough, a third of the review's estimate, and 2.5 % more output at 0.8 V. The deviation still grew by 0.07 dB, so a stage that meets 1 dB at slow_hot by less than that can miss it at ss, 85 C and 3.15 V. The case holds in direction, with a smaller margin than the review's 0.1 dB.
+
+benches/studies/supply_impedance.sp runs the switch at typ with VDRV 3.0 V and VDRAIN 0.8 V three times in one transient: from an ideal source, through 1 nH and 0.2 ohm, and through the same with 80 pF of ideal bypass at the VDRAIN pin. The fundamentals are taken over periods 121 to 150. It is the VDRAIN half of DR14. The VDRV half needs the driver.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ideal source
+     - 1 nH and 0.2 ohm
+     - the same with 80 pF
+   * - fundamental output power (``pout_*_dbm``)
+     - 7.83 dBm
+     - 7.68 dBm
+     - 7.81 dBm
+   * - 2.4 GHz swing at the VDRAIN pin (``pin_ripple_mv``, ``pin_ripple_bypass_mv``)
+     - none
+     - 194.7 mV
+     - 13.9 mV
+   * - drain peak (``vds_peak_*_v``)
+     - 3.26 V
+     - 3.03 V
+     - 3.25 V
+
+Without a bypass the pin swings by about a quarter of its 0.8 V, so the case holds. In this unsized network the output moved by only 0.15 dB and the drain peak by 0.22 V. How far the source impedance detunes a sized stage is left to the stage sizing. The deck also prints ngspice's own ``fourier`` of RFOUT and of the pin over the last period, as a second computation of its amplitudes: 0.7788 V at RFOUT from the ideal source (7.828 dBm against the deck's 7.829 dBm) and 0.1947 V at the pin (against 194.7 mV).
+
+The cases of DR11 and DR15 need the spiral model and the Verilog-A model, neither of which exists yet, so they were not simulated.
