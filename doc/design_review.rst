@@ -36,7 +36,7 @@ This table carries every finding, DR1 to DR19, of "Design review of the architec
      - major
      - "SG13G2 Process Specification" rates VGS at 3.3 V maximum at 27 C only for L of at least 0.6 um (HV NMOS) and 0.5 um (HV PMOS). The plan drew L = 0.45 um and had a fast VDRV corner of 3.63 V, and signoff does not judge voltages across devices.
      - VDRV is 2.85 to 3.15 V in the locked corners. The primitives' checks refuse an NMOS gate shorter than 0.6 um and a PMOS gate shorter than 0.5 um. A locked binding row holds the switch's peak gate-source voltage at 3.3 V or below.
-     - The NMOS length is covered by the Rust test ``length_at_the_rating`` in crates/cells/src/switch.rs, in which the Switch check refuses 0.595 um with the citation of "SG13G2 Process Specification", section HV-NMOS, and accepts 0.6 um. No primitive checks the PMOS length (``HVPMOS_L_RATED`` in crates/sg13g2) yet, because the PMOS polarity of the Switch is ``unbuilt:cell:switch_pmos`` and its other user is ``unbuilt:cell:Mirror``. The peak gate-source voltage row (tran.vgs_peak_v) waits for ``unbuilt:bench:tran`` and ``classe:*``.
+     - The NMOS length is covered by the Rust test ``length_at_the_rating`` in crates/cells/src/switch.rs, in which the Switch check refuses 0.595 um with the citation of "SG13G2 Process Specification", section HV-NMOS, and accepts 0.6 um. No primitive checks the PMOS length (``HVPMOS_L_RATED`` in crates/sg13g2) yet, because its users are ``unbuilt:cell:driver`` and ``unbuilt:cell:Mirror``. The peak gate-source voltage row (tran.vgs_peak_v) waits for ``unbuilt:bench:tran`` and ``classe:*``.
    * - DR6
      - major
      - A design with 160 fF of MIM, an excess reactance of 0.6 R and a loaded Q of 2 met every row at slow_hot with a 2.59 V peak, but peaked at 3.03 V at typ and 3.59 V at fast_cold, where the loss is lowest and the MIM is 10 % low. Sizing at slow_hot alone misses this.
@@ -69,17 +69,17 @@ This table carries every finding, DR1 to DR19, of "Design review of the architec
      - ``unbuilt:cell:Spiral``, ``unbuilt:check:spiral_crowding``, ``unbuilt:study:spiral_q_table``
    * - DR12
      - major
-     - With RFIN resting high and VDRAIN present the switch stays on, and the dc feed carries VDRAIN over the switch and feed resistance. The first turn-off after a restart dumps that current into the drain capacitance, and the planned tran bench ramped VDRAIN only while the drive ran, so vds_peak_v could not see it. The study run below confirms the case on the stage switch: 77 mA and an 8.4 V peak.
+     - With RFIN resting high and VDRAIN present the switch stays on, and the dc feed carries VDRAIN over the switch and feed resistance. The first turn-off after a restart dumps that current into the drain capacitance, and the planned tran bench ramped VDRAIN only while the drive ran, so vds_peak_v could not see it. A study run on the stage switch, given below, confirms the case.
      - RFIN is low whenever the drive is stopped and VDRAIN is present. A weak pull-down on the driver's input holds an undriven RFIN low, the datasheet states the rule, and the tran bench stops the drive with RFIN low and restarts it at VDRAIN 0.8 V inside the run that vds_peak_v covers. RFIN held high is outside the interface and is measured once as an abuse case.
      - The study benches/studies/rfin_high_restart.sp (below); ``unbuilt:cell:driver``, ``unbuilt:bench:tran``, ``unbuilt:study:rfin_high_abuse``, ``unbuilt:view:datasheet``
    * - DR13
      - major
-     - The corner crossings ran tran only and left out sf, fs and ss at 85 C with VDRV 3.15 V. AM-AM is set by the gate feedthrough, which grows with the gate swing, while slow_hot has the lowest VDRV, so the largest swing at the lowest gain was never simulated. sf and fs pull the inverters' rise and fall delays apart, and so the gate duty, in no planned run. The study run below shows the direction on the stage switch: at ss and 85 C the two-point AM-AM of a representative network rose from 0.93 dB at 2.85 V to 1.00 dB at 3.15 V.
+     - The corner crossings ran tran only and left out sf, fs and ss at 85 C with VDRV 3.15 V. AM-AM is set by the gate feedthrough, which grows with the gate swing, while slow_hot has the lowest VDRV, so the largest swing at the lowest gain was never simulated. sf and fs pull the inverters' rise and fall delays apart, and so the gate duty, in no planned run. A study run on the stage switch, given below, shows the direction of the case.
      - The crossings add sf and fs at both VDRV limits and ss at 85 C with VDRV 3.15 V, and every crossing runs amam as well as tran. The stage sizing runs the ss, 85 C, 3.15 V case before layout.
      - The study benches/studies/feedthrough_swing.sp (below); ``unbuilt:study:corner_crossings``, ``unbuilt:study:stage_sizing``
    * - DR14
      - major
-     - The block had no bypass on either supply, no source impedance was stated, and every bench fed the supplies ideally. 1 nH of supply wiring adds 20 to 29 % to a 3.5 to 5 nH feed and lets VDRAIN swing at 2.4 GHz, and on VDRV a 70 mA edge in 50 ps through 0.2 nH drops 0.28 V, where 3.15 V leaves 0.15 V to the gate rating. The study run below shows the VDRAIN pin swinging by 195 mV without a bypass.
+     - The block had no bypass on either supply, no source impedance was stated, and every bench fed the supplies ideally. 1 nH of supply wiring adds 20 to 29 % to a 3.5 to 5 nH feed and shifts the tuning. On VDRV a 70 mA edge in 50 ps through 0.2 nH drops 0.28 V, where 3.15 V leaves 0.15 V to the gate rating. A study run on the stage switch, given below, shows the VDRAIN pin swinging at 2.4 GHz without a bypass.
      - cap_cmim bypass arrays from VDRAIN and VDRV to VSS are part of the block and of the sized network. The largest source impedance is 1 nH in series with 0.2 ohm on each supply, and every bench feeds both supplies through it. The VDRAIN bypass stays small enough for the envelope bandwidth.
      - The study benches/studies/supply_impedance.sp (below); ``unbuilt:cell:bypass_vdrain``, ``unbuilt:cell:bypass_vdrv``, ``unbuilt:bench:tran``, ``unbuilt:bench:amam``, ``unbuilt:study:stage_sizing``
    * - DR15
@@ -113,9 +113,11 @@ Only the NMOS half of DR5 is covered by a test today. Later work fills in the ro
 Study runs
 ----------
 
-The stage is not built yet, so the cases of DR12, DR13 and DR14 were simulated on the stage switch alone (switch_f32_w10000_l600_b3000, 32 fingers of 10 um at L = 0.6 um, with its netlist from ``pemrf build``) among ideal passives. The decks are in benches/studies, and ``make studies`` runs each in its own folder with the kit's .spiceinit, one thread and the cornerMOShv library. ``make check`` runs them too, and fails when ngspice reports an error or a failed measurement. The passives are not sized. The feed is 5 nH, 0.37 pF of ideal capacitance sits at the drain beside the switch, and the series branch is 10.45 nH and 0.663 pF into 50 ohm, a filter of loaded Q 2 with the choke design's excess reactance of 1.1525 R. The figures therefore show the direction and the size of each case, not the stage's margins, and none of them judges a row of the specification. Every figure in this section comes from the ``make studies`` run of 2026-12-23 (ngspice 45).
+The stage is not built yet, so the cases of DR12, DR13 and DR14 were simulated on the stage switch alone (switch_f32_w10000_l600_b3000, 32 fingers of 10 um at L = 0.6 um, with its netlist from ``pemrf build``) among ideal passives. The decks are in benches/studies. ``make studies`` runs each in its own folder with the kit's .spiceinit, one thread and the cornerMOShv library, and ``make check`` runs them too. The runner fails when ngspice reports an error, an aborted analysis or a failed measurement, or when a figure is missing or not a finite number, and ``make test-studies`` tries it on the cases in tests/cases/studies.
 
-benches/studies/rfin_high_restart.sp holds the switch on at typ with the gate at 3.0 V and VDRAIN at 0.8 V from an ideal source, as RFIN resting high does, and then turns it off with a 20 ps gate edge. It is the case of DR12.
+The passives are not sized. Each deck has a 5 nH feed and 0.37 pF of ideal capacitance at the drain beside the switch's own. The series branch, where a deck has one, is 10.45 nH and 0.663 pF into 50 ohm, a filter of loaded Q 2 with the choke design's excess reactance of 1.1525 R. The figures therefore show the direction and the size of each case in this network, not the stage's margins, and none of them judges a row of the specification. Unless a paragraph names another run, every figure in this section comes from the ``make studies`` run of 2026-12-23 (ngspice 45). The gate edges are linear ramps, and their times are given from 0 to 100 %.
+
+benches/studies/rfin_high_restart.sp holds the switch on at typ with the gate at 3.0 V and VDRAIN at 0.8 V from an ideal source, as RFIN resting high does, and then turns it off with a 20 ps gate edge. The feed carries 2.6 ohm in series, the review's dc resistance of a 5 nH spiral. One copy of the circuit has the drain node alone, and a second copy adds the series branch and the load. The peaks are taken over the 2 ns after the edge.
 
 .. list-table::
    :header-rows: 1
@@ -126,16 +128,16 @@ benches/studies/rfin_high_restart.sp holds the switch on at typ with the gate at
      - 76.7 mA
    * - drain voltage with the switch on (``vds_on_v``)
      - 0.601 V
-   * - drain peak, drain node alone (``vds_peak_v``)
+   * - drain peak, drain node alone (``drain_peak_v``)
      - 8.45 V
-   * - drain peak with the series branch and the load (``vds_peak_loaded_v``)
+   * - drain peak with the series branch and the load (``drain_peak_loaded_v``)
      - 7.06 V
    * - hand estimate, 0.8 V plus the feed current times sqrt(5 nH / 0.47 pF) (``undamped_v``)
      - 8.71 V
 
-The current is below the review's 95 mA because the switch carries 0.6 V at this current, more than its deep-triode resistance of 6.19 ohm at typ (benches/prim_ron.sp) gives. The hand estimate is the lossless ring of that current into the review's 0.47 pF, and it lies 3 % above the simulated peak of the drain node alone, which loses energy in the 2.6 ohm of the feed. Either peak is more than twice the 3.3 V rating, so the case holds.
+The current is below the review's 95 mA. The review took 5.8 ohm for the switch at VGS = 3.3 V, while the gate here is at 3.0 V and the switch carries 0.6 V, which is 7.83 ohm at this current. The hand estimate is the lossless ring of that current into the review's 0.47 pF, and the simulated peak of the drain node alone lies 3 % below it. Both peaks are more than twice the 3.3 V rating, and the case holds.
 
-benches/studies/feedthrough_swing.sp drives the gate from 0 to VDRV at 2.4 GHz with 60-degree edges and a 50 % duty at ss and 85 C, and takes the fundamental at RFOUT over the last 10 of 30 periods. With VDRAIN at 0 the output is the feedthrough alone. The AM-AM figure is the deviation of the bench's definition over two points only, VDRAIN 0.2 and 0.8 V. It is the case of DR13.
+benches/studies/feedthrough_swing.sp drives the gate from 0 to VDRV at 2.4 GHz with 60-degree edges and a 50 % duty at ss and 85 C, from an ideal VDRAIN source, and takes the fundamental at RFOUT over the last 10 of 30 periods. With VDRAIN at 0 the output is the feedthrough alone. The AM-AM figure follows the bench's definition, over the two points VDRAIN 0.2 and 0.8 V only.
 
 .. list-table::
    :header-rows: 1
@@ -156,9 +158,9 @@ benches/studies/feedthrough_swing.sp drives the gate from 0 to VDRV at 2.4 GHz w
      - 0.932 dB
      - 0.999 dB
 
-10.5 % more gate swing gave 3.3 % more feedthrough, a third of the review's estimate, and 2.5 % more output at 0.8 V. The deviation still grew by 0.07 dB, so a stage that meets 1 dB at slow_hot by less than that can miss it at ss, 85 C and 3.15 V. The case holds in direction, with a smaller margin than the review's 0.1 dB.
+10.5 % more gate swing gave 3.3 % more feedthrough, less than in proportion to the swing, and 2.5 % more output at 0.8 V. The deviation still grew by 0.07 dB, against the 0.1 dB that the review expected. The case holds in direction. Its size in the stage is for the corner crossings to measure. A run of the same deck with 60 periods and a window over the last 10 changed no figure by more than 0.03 %.
 
-benches/studies/supply_impedance.sp runs the switch at typ with VDRV 3.0 V and VDRAIN 0.8 V three times in one transient: from an ideal source, through 1 nH and 0.2 ohm, and through the same with 80 pF of ideal bypass at the VDRAIN pin. The fundamentals are taken over periods 121 to 150. It is the VDRAIN half of DR14. The VDRV half needs the driver.
+benches/studies/supply_impedance.sp runs the switch at typ with VDRV 3.0 V and VDRAIN 0.8 V three times in one transient: from an ideal source, through 1 nH and 0.2 ohm, and through the same with 80 pF of ideal bypass at the VDRAIN pin. The gate edges are 60 degrees. The fundamentals and the drain peaks are taken over periods 121 to 150. It is the VDRAIN half of DR14, and the VDRV half needs the driver.
 
 .. list-table::
    :header-rows: 1
@@ -171,15 +173,15 @@ benches/studies/supply_impedance.sp runs the switch at typ with VDRV 3.0 V and V
      - 7.83 dBm
      - 7.68 dBm
      - 7.81 dBm
-   * - 2.4 GHz swing at the VDRAIN pin (``pin_ripple_mv``, ``pin_ripple_bypass_mv``)
+   * - fundamental at the VDRAIN pin (``pin_ripple_mv``, ``pin_ripple_bypass_mv``)
      - none
      - 194.7 mV
      - 13.9 mV
-   * - drain peak (``vds_peak_*_v``)
+   * - drain peak (``drain_peak_*_v``)
      - 3.26 V
      - 3.03 V
      - 3.25 V
 
-Without a bypass the pin swings by about a quarter of its 0.8 V, so the case holds. In this unsized network the output moved by only 0.15 dB and the drain peak by 0.22 V. How far the source impedance detunes a sized stage is left to the stage sizing. The deck also prints ngspice's own ``fourier`` of RFOUT and of the pin over the last period, as a second computation of its amplitudes: 0.7788 V at RFOUT from the ideal source (7.828 dBm against the deck's 7.829 dBm) and 0.1947 V at the pin (against 194.7 mV).
+Without a bypass the fundamental at the pin is about a quarter of the 0.8 V supply, as the case expects. In this network the output moved by only 0.15 dB and the drain peak by 0.22 V. How far the source impedance detunes a sized stage is left to the stage sizing. The deck also prints ngspice's own ``fourier`` of RFOUT and of the pin over the last period, as a second computation of two of its amplitudes. It gives 0.7788 V at RFOUT from the ideal source, which is 7.829 dBm as in the deck's figure, and 0.1947 V at the pin, against 194.7 mV.
 
 The cases of DR11 and DR15 need the spiral model and the Verilog-A model, neither of which exists yet, so they were not simulated.

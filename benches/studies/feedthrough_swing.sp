@@ -29,6 +29,7 @@ foreach drive 2.85 3.15
     alterparam vdrain = $level
     reset
     tran 0.5p 12.5n 0 1p
+
     linearize v(out)
     let window = time ge 8.333e-9
     let re = 2 * mean(v(out) * cos(w * time) * window) / mean(window)
@@ -38,6 +39,7 @@ foreach drive 2.85 3.15
     setplot const
   end
 end
+
 let feed_2v85_mv = 1000 * amplitude[0]
 let feed_3v15_mv = 1000 * amplitude[3]
 let feed_growth_pct = 100 * (amplitude[3] / amplitude[0] - 1)
@@ -48,6 +50,7 @@ let out_0v2_3v15_mv = 1000 * amplitude[4]
 let out_0v8_3v15_mv = 1000 * amplitude[5]
 let dev_2v85_db = abs(20 * log10(amplitude[2] / 0.8) - 20 * log10(amplitude[1] / 0.2)) / 2
 let dev_3v15_db = abs(20 * log10(amplitude[5] / 0.8) - 20 * log10(amplitude[4] / 0.2)) / 2
+
 print feed_2v85_mv feed_3v15_mv feed_growth_pct swing_growth_pct
 print out_0v2_2v85_mv out_0v8_2v85_mv out_0v2_3v15_mv out_0v8_3v15_mv
 print dev_2v85_db dev_3v15_db

@@ -31,15 +31,18 @@ Rload out 0 50
 .control
 set num_threads=1
 tran 0.5p 4n
+
 meas tran feed_on find i(vsense_a) at=1.9n
+meas tran drain_on find v(drain_a) at=1.9n
 meas tran peak_alone max v(drain_a) from=2n to=4n
 meas tran peak_loaded max v(drain_b) from=2n to=4n
+
 let i_feed_ma = 1000 * feed_on
-let vds_on_v = v(drain_a)[0]
-let vds_peak_v = peak_alone
-let vds_peak_loaded_v = peak_loaded
+let vds_on_v = drain_on
+let drain_peak_v = peak_alone
+let drain_peak_loaded_v = peak_loaded
 let undamped_v = 0.8 + feed_on * sqrt(5e-9 / 0.47e-12)
-print i_feed_ma vds_on_v vds_peak_v vds_peak_loaded_v undamped_v
+print i_feed_ma vds_on_v drain_peak_v drain_peak_loaded_v undamped_v
 .endc
 
 .end

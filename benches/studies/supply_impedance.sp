@@ -43,15 +43,18 @@ Rload_c out_c 0 50
 set num_threads=1
 let w = 2 * pi * 2.4e9
 tran 0.5p 62.5n 0 1p
+
 meas tran peak_ideal max v(drain_a) from=50n to=62.5n
 meas tran peak_source max v(drain_b) from=50n to=62.5n
 meas tran peak_bypass max v(drain_c) from=50n to=62.5n
-let vds_peak_ideal_v = peak_ideal
-let vds_peak_source_v = peak_source
-let vds_peak_bypass_v = peak_bypass
-print vds_peak_ideal_v vds_peak_source_v vds_peak_bypass_v
+let drain_peak_ideal_v = peak_ideal
+let drain_peak_source_v = peak_source
+let drain_peak_bypass_v = peak_bypass
+print drain_peak_ideal_v drain_peak_source_v drain_peak_bypass_v
+
 fourier 2.4e9 v(out_a) v(pin_b)
 linearize v(out_a) v(out_b) v(out_c) v(pin_b) v(pin_c)
+
 let window = time ge 50e-9
 let amplitude = vector(5)
 let k = 0
@@ -61,6 +64,7 @@ foreach node out_a out_b out_c pin_b pin_c
   let amplitude[k] = sqrt(re * re + im * im)
   let k = k + 1
 end
+
 let pout_ideal_dbm = 10 * log10(amplitude[0]^2 / 100 / 1e-3)
 let pout_source_dbm = 10 * log10(amplitude[1]^2 / 100 / 1e-3)
 let pout_bypass_dbm = 10 * log10(amplitude[2]^2 / 100 / 1e-3)

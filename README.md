@@ -10,7 +10,7 @@ The primitives built so far are the multi-finger sg13_hv_nmos switch, the substr
 |---|---|
 | `make` | builds the command line `pemrf` and writes build/gds, build/spice and build/lef for the fixed primitive sweep |
 | `make studies` | runs the ngspice study decks of benches/studies, each in its own folder under build/studies, and prints their figures |
-| `make check` | runs the Rust tests, the project's own checks (guard rings, repeatable GDS), the study decks and `signoff run` on every configuration, then prints signoff/pending |
+| `make check` | runs the Rust tests, the project's own checks (guard rings, repeatable GDS), the study decks with the tests of their runner (`make test-studies`) and `signoff run` on every configuration, then prints signoff/pending |
 
 The test command is `make check`, which is what .ci/run runs.
 
