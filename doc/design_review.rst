@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table carries every finding, DR1 to DR19, of "Design review of the architecture" to the test or run in this repository that covers it. DR11 to DR15 were found by a second review, which read the plan without simulating, and DR16 to DR19 by a review of the changed plan. Where that test or run does not exist yet, the last column names its row on signoff/pending exactly as it is written there.
+This table carries every finding, DR1 to DR19, of "Design review of the architecture" to the test or run in this repository that covers it. Where that test or run does not exist yet, the last column names its row on signoff/pending exactly as it is written there. DR11 to DR15 were found by a second review that read the plan, and were checked by reasoning and, for DR11, by a coupled-filament calculation. DR16 to DR19 come from a review of the changed plan. The figures in the failing cases are those of the review's own runs and calculations, as "Design review of the architecture" gives them, and the figures of this repository's runs are in the section on study runs.
 
 .. list-table::
    :header-rows: 1
