@@ -21,7 +21,7 @@ This table carries every finding, DR1 to DR19, of "Design review of the architec
      - critical
      - The gate drive couples through the switch's gate-drain capacitance into the load. At slow_hot the gain at 0.8 V falls by 1.5 dB while the floor at 0.2 V stays, so AM-AM from 0.2 to 0.8 V reached 1.04 to 1.13 dB against the 1 dB limit (0.71 dB at typ). A spiral Q of 40 only brought it to 0.91 dB.
      - The sizing crate's switch carries a gate-drain capacitance driven by the gate waveform. AM-AM at slow_hot is a sizing target of at most 0.8 dB before layout, and the feedthrough is reduced by a lower swing, a narrower or longer switch, a slower edge or neutralisation.
-     - ``unbuilt:study:sizing``, ``unbuilt:study:stage_sizing``
+     - The crate part is covered by the test ``gate_drain_feedthrough_at_low_supply`` in crates/sizing/tests/ngspice.rs, in which the stage network with 100 fF from a 1.5 V trapezoidal gate to the drain, sized at 0.8 V and solved at 0.15 V, gives the output power and peak switch voltage of ngspice within 1 %, and setting the capacitance to 0 moves the output power by more than 10 %. The AM-AM floor of the sized stage and the pre-layout run at slow_hot wait for ``unbuilt:study:stage_sizing``.
    * - DR3
      - critical
      - A tran run of 80 periods at a step of 1/400 period took 242 to 328 s with the driver and RC in the netlist. Fifteen separate amam runs per corner made one deck take 27 to 82 minutes, beyond signoff's 30-minute bench default and the 60-minute CI limit.
@@ -46,17 +46,17 @@ This table carries every finding, DR1 to DR19, of "Design review of the architec
      - major
      - A Pade-13 exponential in SI units gave R I0 / Vcc of 0.5577 at Q = 10^4 and 0.2335 at Q = 10^6 (condition number 4e15) against 0.5768. A true choke made the feed-current row of I - Phi zero, so the article's own case would be refused as singular.
      - The state is normalised and the matrices are balanced. The choke is a constant current set by the mean drain voltage, and Q is finite up to 10^6.
-     - ``unbuilt:study:sizing``
+     - The tests ``loaded_q_converges_on_the_choke_solution`` and ``growing_dc_feed_converges_on_the_choke`` in crates/sizing/tests/article.rs. In the first, the six constants of "Class E with shunt capacitance" approach the closed forms as 1 / Q from Q = 10^3 to 10^6, and the value extrapolated from 10^5 and 10^6 lies within 10^-6 of them. In the second, a dc feed of wL/R = 10^2 to 10^8 approaches the choke solution at Q = 10^3 and 10^6 and ends within 10^-6 of it. The constants themselves are held to their printed digits at Q = 10^6 by ``constants_of_class_e_with_shunt_capacitance``.
    * - DR8
      - major
      - The series spiral's far end, at the C0 node, has about 85 fF or more to substrate and swings about 1.8 V, and the planned four-state network had no such node. Adding 100 fF there cut efficiency from 61.2 to 56.5 % at typ, and from 52.1 to 43.5 % at slow_hot with 300 ohm of substrate resistance. The switch and the spirals' drain ends already give 290 to 470 fF of the 454 to 489 fF that the network needs.
      - The crate takes any linear netlist, so both ends of each spiral are nodes with their own substrate capacitance and resistance. The shunt sum counts every part at the drain, and the spiral model states its substrate values with their derivation.
-     - ``unbuilt:study:sizing``, ``unbuilt:study:stage_sizing``, ``unbuilt:cell:Spiral``
+     - The crate part is covered by the test ``stage_with_spiral_ends_as_nodes`` in crates/sizing/tests/ngspice.rs, in which the stage network, with 40 fF and 85 fF to substrate through 300 ohm at both ends of each spiral, the bypass and the supply's 1 nH and 0.2 ohm, is sized by the crate and gives the output power, drain efficiency and peak switch voltage of ngspice within 1 %. The shunt sum of the sized stage waits for ``unbuilt:study:stage_sizing``, and the spiral's substrate values for ``unbuilt:cell:Spiral``.
    * - DR9
      - major
      - At slow_hot the switch resistance is 37 % above typ and the spirals' 1.41 to 1.49 times. At typ the loss splits about equally between the switch, the dc-feed spiral and the series spiral (0.89, 0.86 and 0.76 mW), so a budget of the series spiral alone undercounts by about 2 times, and the rsat estimate runs 2 to 3 times low at this Q. A 10 nH feed left only 0.5 dB of power margin at slow_hot in an ideal model.
      - The budget counts all three losses at every corner. A dc feed of 3.5 to 5 nH is recommended for 1.2 to 1.8 dB more margin. Spiral Q and substrate loss are set from a slow_hot run with the real driver.
-     - ``unbuilt:study:sizing``, ``unbuilt:study:stage_sizing``
+     - The crate gives the loss of every resistive element and of the switch (``losses_w`` of the record of ``pemrf size``), and the test ``stage_with_a_switching_transition`` in crates/sizing/tests/balance.rs holds their sum to the supply power. The rsat comparison of doc/sizing.md, on the ideal L-type network with filter at 2.4 GHz, 50 ohm and 0.8 V, gives a switch loss of 0.91 to 1.44 times the estimate over a loaded Q of 1.5 to 10^6 and r_sat of 0.5 to 10 ohm, not 2 to 3 times, and the stage's own comparison and loss split wait for ``unbuilt:study:stage_sizing``.
    * - DR10
      - major
      - The Verilog-A model is a table measured at the amam bench's 15 points, and the planned check compared it at the same 15 points, so it would pass whatever the model did between them. Between 0.10 and 0.15 V the gain changes by 1.8 dB.

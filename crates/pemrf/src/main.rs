@@ -6,6 +6,9 @@ use clap::{Parser, Subcommand};
 use pemrf_cells::{ring_check, sweep, Primitive};
 use pemrf_layout::{gds, lef, spice, Library};
 use pemrf_sg13g2::layers;
+use pemrf_sizing::description::{Description, SwitchForm};
+use pemrf_sizing::spice::Control;
+use pemrf_sizing::SizingError;
 
 #[derive(Parser)]
 #[command(
@@ -35,6 +38,20 @@ enum Command {
         #[command(subcommand)]
         check: Check,
     },
+    /// Size a Class E network from a TOML description and write its record
+    Size {
+        /// the TOML description of one sizing run
+        description: PathBuf,
+        /// the record, written to stdout when not given
+        #[arg(long)]
+        out: Option<PathBuf>,
+        /// waveforms over one period as CSV
+        #[arg(long)]
+        waveforms: Option<PathBuf>,
+        /// the sized network as an ngspice include, its switch an S element on a pulse
+        #[arg(long)]
+        spice: Option<PathBuf>,
+    },
 }
 
 #[derive(Subcommand)]
@@ -58,6 +75,8 @@ enum Failure {
     Spice(#[from] spice::SpiceError),
     #[error("{0}: {1}")]
     Io(String, std::io::Error),
+    #[error("{0}: {1}")]
+    Sizing(String, pemrf_sizing::SizingError),
 }
 
 fn create_dir(path: &Path) -> Result<(), Failure> {
@@ -104,6 +123,52 @@ fn build(out: &Path) -> Result<(), Failure> {
     Ok(())
 }
 
+fn size(
+    description: &Path,
+    out: Option<&Path>,
+    waveforms: Option<&Path>,
+    spice: Option<&Path>,
+) -> Result<(), Failure> {
+    let name = description.display().to_string();
+    let sizing = |e| Failure::Sizing(name.clone(), e);
+    let read = Description::read(description).map_err(sizing)?;
+    let record = read.run().map_err(sizing)?;
+    let text = record.toml(&name);
+
+    // the waveforms and the include are formed before the record is written, so that a
+    // failing one leaves no record behind
+    let table = match waveforms {
+        Some(path) => Some((path, record.csv().map_err(sizing)?)),
+        None => None,
+    };
+    let include = match (spice, &read.switch) {
+        (Some(path), SwitchForm::Simple(switch)) => {
+            let analysis = record.sized.steady.analysis();
+            let text = pemrf_sizing::spice::include_file(analysis, switch, &Control::Pulse)
+                .map_err(sizing)?;
+            Some((path, text))
+        }
+        (Some(_), SwitchForm::Table { .. }) => {
+            return Err(sizing(SizingError::Description(
+                "--spice needs the simple form of the switch, which an S element on a \
+                 pulse can follow"
+                    .into(),
+            )))
+        }
+        (None, _) => None,
+    };
+    match out {
+        Some(path) => {
+            fs::write(path, &text).map_err(|e| Failure::Io(path.display().to_string(), e))?
+        }
+        None => print!("{text}"),
+    }
+    for (path, content) in table.into_iter().chain(include) {
+        fs::write(path, content).map_err(|e| Failure::Io(path.display().to_string(), e))?;
+    }
+    Ok(())
+}
+
 fn check_rings(folder: &Path) -> bool {
     let mut passed = true;
     let ringed: Vec<Primitive> = sweep().into_iter().filter(|p| p.declares_ring()).collect();
@@ -146,6 +211,23 @@ fn main() -> ExitCode {
             }
             ExitCode::SUCCESS
         }
+        Command::Size {
+            description,
+            out,
+            waveforms,
+            spice,
+        } => match size(
+            &description,
+            out.as_deref(),
+            waveforms.as_deref(),
+            spice.as_deref(),
+        ) {
+            Ok(()) => ExitCode::SUCCESS,
+            Err(e) => {
+                eprintln!("pemrf size: {e}");
+                ExitCode::FAILURE
+            }
+        },
         Command::Check {
             check: Check::Rings { gds },
         } => {

@@ -1,0 +1,14 @@
+frequency = 2.4e9
+supply = 0.8
+load = 50.0
+
+[switch]
+on_resistance = 1.0
+off_resistance = 1e4
+duty_deg = 270.1
+transition_deg = 0.0
+
+[network]
+kind = "l_type_filter"
+q = 5.0
+feed = "choke"

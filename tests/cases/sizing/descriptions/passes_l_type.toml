@@ -1,0 +1,12 @@
+frequency = 2.4e9
+supply = 0.8
+load = 50.0
+
+[switch]
+on_resistance = 0.0
+off_resistance = inf
+duty_deg = 180.0
+transition_deg = 0.0
+
+[network]
+kind = "l_type"

@@ -1,0 +1,82 @@
+# Sizing description
+
+`pemrf size FILE` reads one sizing run from a TOML description, solves the switching steady state of its network, sizes its two free values for zero switch voltage and zero slope at turn-on, and writes a TOML record. Angle 0 is where the switch starts to turn on. Every key is checked, an unknown key is an error, and a value outside its range is refused with its name and range.
+
+```toml
+frequency = 2.4e9
+supply = 0.8
+load = 50.0
+
+[switch]
+on_resistance = 2.0
+off_resistance = 1e4
+duty_deg = 180.0
+transition_deg = 0.0
+
+[network]
+kind = "l_type_filter"
+q = 2.0
+feed_h = 6.631455962162306e-8
+```
+
+## Keys
+
+| key | unit | range | default |
+|---|---|---|---|
+| `frequency` | Hz | above 0 | required |
+| `supply` | V | above 0 | required |
+| `load` | ohm | above 0 | required |
+| `points` | waveform points per period | 8 to 65536 | 256 |
+
+The switch takes one of two forms. The simple form has all four of its keys. The table form builds the conductance from a gate waveform and an on-conductance curve, at `samples` points on every gate edge.
+
+| [switch] key | unit | range | default |
+|---|---|---|---|
+| `on_resistance` | ohm | at least 0, where 0 is the ideal switch | required |
+| `off_resistance` | ohm | above the on-resistance, `inf` allowed | required |
+| `duty_deg` | degrees | 90 to 270 | required |
+| `transition_deg` | degrees | 0 to 180, 0 for the ideal switch | required |
+| `gate` | list of [degrees, V] | angles rising from 0 to below 360 | required in the table form |
+| `on_conductance` | list of [V, S] | gate voltage rising, conductance at least 0 | required in the table form |
+| `samples` | 1 | 1 to 1024 | 16 |
+
+The transition of the simple form is a linear fall of the conductance from on to off, centred on the end of the duty cycle.
+
+| [network] kind | free values | further keys |
+|---|---|---|
+| `l_type` | c = wCR of the shunt capacitance, l = wL/R of the series inductance, with the load returned to the supply | `initial` = [c, l] |
+| `l_type_filter` | c, and l of the excess inductance in series with the filter | `q` (0.5 to 10^6), `feed` = "choke" or `feed_h` in H, `initial` |
+| `parallel_filter` | c, and l of the parallel dc-feed inductance | `q`, `initial` |
+| `stage` | the MIM capacitance and the excess inductance of the series spiral, in F and H | the keys of the stage below |
+| `netlist` | two named elements, from the values the netlist gives them | `netlist`, `load`, `supply`, `free` |
+
+The stage is the Class E network with both ends of each spiral as nodes, each end with its capacitance and resistance to substrate, the VDRAIN bypass and the supply's source impedance.
+
+| stage key | unit |
+|---|---|
+| `q` | 1, 0.5 to 10^6 |
+| `switch_capacitance`, `gate_drain_capacitance` | F, at least 0 |
+| `feed` | { inductance H, resistance ohm, substrate_capacitance F, substrate_resistance ohm } |
+| `series` | the same without the inductance, which is the filter inductance plus the free excess |
+| `supply_inductance`, `supply_resistance` | H, ohm |
+| `bypass` | { direct F, damped F, damping ohm } |
+| `initial` | { mim F, excess H } |
+| `gate` | list of [degrees, V] driving the gate-drain capacitance, needed where the switch has no gate table |
+
+A netlist holds one element per line: `R1 a b 50`, `L1 a b 5n`, `LF vdd d choke`, `C1 a 0 0.4p`, `VDD vdd 0 0.8`, `VG g 0 pwl_deg 0 0 20 3 180 3 200 0` and exactly one `S1 d 0 switch`. Its `load` names the load resistor, whose first node is its drain side, and its `supply` names the dc source whose power the drain efficiency counts. A choke is a constant current whose value makes the mean voltage across it zero.
+
+## Record
+
+The record's first line says that `pemrf size` generated it and from which description. It gives the free values (for the networks of Table 1 also c and l), the iterations and the residual, the figures and every element of the sized netlist.
+
+| figure | unit |
+|---|---|
+| `output_power_w`, `output_power_dbm` | power of the fundamental in the load |
+| `drain_efficiency` | that power over the supply's average power |
+| `supply_power_w`, `dc_current_a` | of the supply |
+| `peak_switch_voltage_v`, `peak_switch_current_a` | over the period |
+| `output_phase_deg` | of the load current counted towards the switch, as I sin(wt + phase) |
+| `turn_on_voltage_v`, `turn_on_slope_v_per_rad` | of the switch just before turn-on |
+| `losses_w` | every resistor, the load included, and the switch |
+
+`--waveforms FILE` writes node voltages, inductor currents, the switch current and the load current at `points` equal steps as CSV. `--spice FILE` writes the sized network as an ngspice include with the switch as an S element on a pulse, for a simple switch with a finite on- and off-resistance and no transition.
