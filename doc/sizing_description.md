@@ -40,7 +40,7 @@ The switch takes one of two forms. The simple form has all four of its keys. The
 | `on_conductance` | list of [V, S] | gate voltage rising, conductance at least 0 | required in the table form |
 | `samples` | 1 | 1 to 1024 | 16 |
 
-The transition of the simple form is a linear fall of the conductance from on to off, centred on the end of the duty cycle.
+The transition of the simple form is a linear fall of the conductance from on to off, centred on the end of the duty cycle. Every interval of constant conductance is integrated exactly with the matrix exponential. A changing conductance has no such closed form, so it is held at its midpoint value over steps of at most 0.25 degree. The test ramp_steps_against_a_finer_staircase in crates/sizing/tests/ramp.rs holds the output power and switch loss of 20 and 180-degree transitions within 10^-4 of a staircase ten times finer.
 
 | [network] kind | free values | further keys |
 |---|---|---|
