@@ -237,20 +237,6 @@ fn read_switch(text: Option<SwitchText>) -> Result<SwitchForm> {
             let gate = pairs("[switch] gate", &gate)?;
             let on_conductance = pairs("[switch] on_conductance", &on_conductance)?;
 
-            // the curve's own check lets a NaN gate voltage through, so every point is
-            // checked here first
-            for (volts, siemens) in &on_conductance {
-                finite("on_conductance gate voltage", *volts)?;
-                finite("on_conductance", *siemens)?;
-                in_range(
-                    "on_conductance",
-                    *siemens,
-                    0.0,
-                    f64::INFINITY,
-                    false,
-                    "at least 0",
-                )?;
-            }
             let samples = match text.samples {
                 Some(samples) => count("samples", samples, 1, MAX_SAMPLES, "1 to 1024")?,
                 None => DEFAULT_SAMPLES,
@@ -1170,9 +1156,18 @@ mod tests {
         let gate = "[[0.0, 0.0], [30.0, 3.0], [180.0, 3.0], [210.0, 0.0]]";
         let good = table_form(gate, "");
         for (curve, name) in [
-            ("[[nan, 1e-4], [3.0, 0.5]]", "on_conductance gate voltage"),
-            ("[[0.5, 1e-4], [3.0, nan]]", "on_conductance"),
-            ("[[0.5, 1e-4], [3.0, inf]]", "on_conductance"),
+            (
+                "[[nan, 1e-4], [3.0, 0.5]]",
+                "on-conductance curve gate voltage",
+            ),
+            (
+                "[[0.5, 1e-4], [3.0, nan]]",
+                "on-conductance curve conductance",
+            ),
+            (
+                "[[0.5, 1e-4], [3.0, inf]]",
+                "on-conductance curve conductance",
+            ),
         ] {
             let text = good.replace("[[0.5, 1e-4], [3.0, 0.5]]", curve);
             let error = Description::parse(&text).unwrap_err();

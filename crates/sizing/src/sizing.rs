@@ -53,16 +53,18 @@ pub fn size(family: &impl Family, initial: [f64; 2]) -> Result<SizedNetwork> {
     let mut log = [initial[0].ln(), initial[1].ln()];
     let exp = |log: [f64; 2]| [log[0].exp(), log[1].exp()];
     let (mut r, mut steady) = residual(family, exp(log))?;
-    let mut done = 0;
-    for iteration in 0..ITERATIONS {
-        done = iteration;
+    let mut iterations = 0;
+    loop {
         if norm(r) < TOLERANCE {
             return Ok(SizedNetwork {
                 free: exp(log),
-                iterations: iteration,
+                iterations,
                 residual: norm(r),
                 steady,
             });
+        }
+        if iterations == ITERATIONS {
+            break;
         }
         let mut jacobian = [[0.0; 2]; 2];
         for column in 0..2 {
@@ -112,18 +114,10 @@ pub fn size(family: &impl Family, initial: [f64; 2]) -> Result<SizedNetwork> {
             }
             None => break,
         }
-        done = iteration + 1;
-    }
-    if norm(r) < TOLERANCE {
-        return Ok(SizedNetwork {
-            free: exp(log),
-            iterations: done,
-            residual: norm(r),
-            steady,
-        });
+        iterations += 1;
     }
     Err(SizingError::NotConverged {
-        iterations: done,
+        iterations,
         residual: norm(r),
     })
 }

@@ -1,5 +1,8 @@
-use pemrf_sizing::networks::{Bypass, Design, Feed, Network, Spiral, Stage};
+use pemrf_sizing::networks::{Design, Feed, Network};
 use pemrf_sizing::{Figures, SimpleSwitch};
+
+mod common;
+use common::stage;
 
 /// Over a period the reactive elements store nothing, so the supply's power is the sum of
 /// every resistive loss, the switch's included.
@@ -38,32 +41,7 @@ fn ideal_switch_off_its_turn_on_conditions() {
 
 #[test]
 fn stage_with_a_switching_transition() {
-    let spiral = |inductance: f64, capacitance: f64| Spiral {
-        inductance,
-        resistance: 1.5,
-        substrate_capacitance: capacitance,
-        substrate_resistance: 300.0,
-    };
-    let stage = Stage {
-        design: Design {
-            frequency: 2.4e9,
-            load: 50.0,
-            supply: 0.8,
-        },
-        q: 2.0,
-        switch_capacitance: 0.12e-12,
-        gate_drain_capacitance: 0.0,
-        gate: Vec::new(),
-        feed: spiral(5e-9, 40e-15),
-        series: spiral(0.0, 85e-15),
-        supply_inductance: 1e-9,
-        supply_resistance: 0.2,
-        bypass: Bypass {
-            direct: 40e-12,
-            damped: 40e-12,
-            damping: 3.0,
-        },
-    };
+    let stage = stage(0.8, 0.0, &[]);
     let switch = SimpleSwitch {
         on_resistance: 6.0,
         off_resistance: 1e4,

@@ -4,8 +4,11 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::time::Instant;
 
+mod common;
+use common::stage;
+
 use pemrf_sizing::netlist::{Netlist, Wave};
-use pemrf_sizing::networks::{Bypass, Design, Feed, Network, Spiral, Stage};
+use pemrf_sizing::networks::{Design, Feed, Network, Stage};
 use pemrf_sizing::sizing::size;
 use pemrf_sizing::spice::{crossings, include_file, spice_netlist, turned_to_crossing, Control};
 use pemrf_sizing::{Figures, SimpleSwitch};
@@ -232,34 +235,6 @@ fn finite_feed_at_q_5() {
     finite_feed(5.0);
 }
 
-fn spiral(inductance: f64, resistance: f64, substrate_capacitance: f64) -> Spiral {
-    Spiral {
-        inductance,
-        resistance,
-        substrate_capacitance,
-        substrate_resistance: 300.0,
-    }
-}
-
-fn stage(supply: f64, gate_drain_capacitance: f64, gate: &[(f64, f64)]) -> Stage {
-    Stage {
-        design: Design { supply, ..DESIGN },
-        q: 2.0,
-        switch_capacitance: 0.12e-12,
-        gate_drain_capacitance,
-        gate: gate.to_vec(),
-        feed: spiral(5e-9, 1.5, 40e-15),
-        series: spiral(0.0, 1.5, 85e-15),
-        supply_inductance: 1e-9,
-        supply_resistance: 0.2,
-        bypass: Bypass {
-            direct: 40e-12,
-            damped: 40e-12,
-            damping: 3.0,
-        },
-    }
-}
-
 /// The MIM capacitance and the excess inductance.
 fn size_stage(stage: &Stage, switch: &SimpleSwitch) -> [f64; 2] {
     let table = switch.conductance().unwrap();
@@ -295,7 +270,7 @@ const GATE: [(f64, f64); 4] = [(0.0, 0.0), (40.0, 1.5), (180.0, 1.5), (220.0, 0.
 
 const LOW_SUPPLY: f64 = 0.15;
 
-/// SizedNetwork at the full supply with the feedthrough, then run at the low supply.
+/// Sized at the full supply with the feedthrough, then run at the low supply.
 #[test]
 fn gate_drain_feedthrough_at_low_supply() {
     let started = Instant::now();

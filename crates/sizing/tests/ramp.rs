@@ -54,7 +54,13 @@ fn ramp_steps_against_a_finer_staircase() {
         let (a, b) = (figures(&ramp), figures(&fine));
         let power = (a.output_power - b.output_power).abs() / b.output_power;
         let loss = (a.losses["S1"] - b.losses["S1"]).abs() / b.losses["S1"];
-        assert!(power < 1e-4, "{transition} degrees: output power differs by {power:e}");
-        assert!(loss < 1e-4, "{transition} degrees: switch loss differs by {loss:e}");
+        assert!(
+            power < 1e-4,
+            "{transition} degrees: output power differs by {power:e}"
+        );
+        assert!(
+            loss < 1e-4,
+            "{transition} degrees: switch loss differs by {loss:e}"
+        );
     }
 }
