@@ -6,7 +6,8 @@ CONFIGS := signoff/primitives.toml
 STUDY_DECKS := benches/studies
 
 .PHONY: all build test check-rings check-repeat studies test-studies sizing-report \
-	check-sizing-report sizing-timing signoff check clean
+	check-sizing-report sizing-timing spiral-report check-spiral-report signoff check \
+	clean
 
 all: build
 
@@ -73,13 +74,26 @@ SIZING_REPORT := $(CARGO) run --release --locked -q -p pemrf-sizing --bin sizing
 sizing-report:
 	$(SIZING_REPORT) --out doc/sizing.md
 
-# the committed study must be what the crate gives now
+# a committed document must be what its generator writes now: the generator, the folder of
+# the fresh copy, the document and the target that rewrites it
+define check_generated
+	@mkdir -p $(2)
+	$(1) --out $(2)/$(notdir $(3))
+	@cmp $(2)/$(notdir $(3)) $(3) \
+		|| { echo "$@: $(3) differs from its generator's output, run make $(4)"; exit 1; }
+	@echo "$@: $(3) is its generator's output"
+endef
+
 check-sizing-report:
-	@mkdir -p build/sizing
-	$(SIZING_REPORT) --out build/sizing/sizing.md
-	@cmp build/sizing/sizing.md doc/sizing.md \
-		|| { echo "check-sizing-report: doc/sizing.md differs from the crate's output, run make sizing-report"; exit 1; }
-	@echo "check-sizing-report: doc/sizing.md is the crate's output"
+	$(call check_generated,$(SIZING_REPORT),build/sizing,doc/sizing.md,sizing-report)
+
+SPIRAL_REPORT := $(CARGO) run --release --locked -q -p pemrf-cells --bin spiral-report --
+
+spiral-report:
+	$(SPIRAL_REPORT) --out doc/spiral.md
+
+check-spiral-report:
+	$(call check_generated,$(SPIRAL_REPORT),build/spiral,doc/spiral.md,spiral-report)
 
 # One sizing solve against an ngspice transient to steady state of the same network, each
 # timed as a whole process. The result is written to doc/sizing_timing.md.
@@ -128,7 +142,8 @@ signoff: build
 		[ $$status -eq 0 ] || { echo "make: signoff on $$config exited $$status"; exit 1; }; \
 	done
 
-check: test check-sizing-report check-rings check-repeat test-studies studies signoff
+check: test check-sizing-report check-spiral-report check-rings check-repeat test-studies \
+	studies signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

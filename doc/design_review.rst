@@ -51,7 +51,7 @@ This table carries every finding, DR1 to DR19, of "Design review of the architec
      - major
      - The series spiral's far end, at the C0 node, has about 85 fF or more to substrate and swings about 1.8 V, and the planned four-state network had no such node. Adding 100 fF there cut efficiency from 61.2 to 56.5 % at typ, and from 52.1 to 43.5 % at slow_hot with 300 ohm of substrate resistance. The switch and the spirals' drain ends already give 290 to 470 fF of the 454 to 489 fF that the network needs.
      - The crate takes any linear netlist, so both ends of each spiral are nodes with their own substrate capacitance and resistance. The shunt sum counts every part at the drain, and the spiral model states its substrate values with their derivation.
-     - The crate part is covered by the test ``stage_with_spiral_ends_as_nodes`` in crates/sizing/tests/ngspice.rs, in which the stage network, with 40 fF and 85 fF to substrate through 300 ohm at both ends of each spiral, the bypass and the supply's 1 nH and 0.2 ohm, is sized by the crate and gives the output power, drain efficiency and peak switch voltage of ngspice within 1 %. The shunt sum of the sized stage waits for ``unbuilt:study:stage_sizing``, and the spiral's substrate values for ``unbuilt:cell:Spiral``.
+     - The crate part is covered by the test ``stage_with_spiral_ends_as_nodes`` in crates/sizing/tests/ngspice.rs, in which the stage network, with 40 fF and 85 fF to substrate through 300 ohm at both ends of each spiral, the bypass and the supply's 1 nH and 0.2 ohm, is sized by the crate and gives the output power, drain efficiency and peak switch voltage of ngspice within 1 %. The spiral model states its substrate values with their derivation in doc/spiral.md, section Substrate and shield, and the test ``capacitance_agrees_with_magic`` in crates/cells/tests/spiral_model.rs compares its capacitance to substrate with Magic's extraction of the four sweep spirals, within 10 % on three and 10.2 % high on the fourth, which stands as ``miss:spiral:magic_capacitance:spiral_n6_w10000_s3000_d140000_tm21_um4_pgs``. The shunt sum of the sized stage waits for ``unbuilt:study:stage_sizing``.
    * - DR9
      - major
      - At slow_hot the switch resistance is 37 % above typ and the spirals' 1.41 to 1.49 times. At typ the loss splits about equally between the switch, the dc-feed spiral and the series spiral (0.89, 0.86 and 0.76 mW), so a budget of the series spiral alone undercounts by about 2 times, and the rsat estimate runs 2 to 3 times low at this Q. A 10 nH feed left only 0.5 dB of power margin at slow_hot in an ideal model.
@@ -66,7 +66,7 @@ This table carries every finding, DR1 to DR19, of "Design review of the architec
      - critical
      - The spiral's 2.4 GHz resistance was planned as its dc resistance times a skin factor for the 3 um metal alone, so a wider conductor always looked better. In a multi-turn spiral the field of the neighbouring turns crowds the current towards the conductor edges and the inner turns. A coupled-filament calculation of a 4-turn, 20 um wide spiral at slow_hot gave 1.61 times dc on TopMetal2 and 2.20 times with TopMetal1 in parallel, against 1.35 from the skin factor, and the best reachable Q within 400 um is about 23 to 25 at typ, short of the 30 the budget had assumed.
      - The spiral model carries a crowding factor in width, spacing, turns, frequency and the corner's resistivity, checked at one geometry and every corner against the project's own coupled-filament calculation within 10 %. The width is taken from the model, the outer diameter is spent within the area budget, and TopMetal1's sheet resistance follows the corner by a stated map.
-     - ``unbuilt:cell:Spiral``, ``unbuilt:check:spiral_crowding``, ``unbuilt:study:spiral_q_table``
+     - The spiral model (crates/cells/src/spiral_model.rs) multiplies the winding's dc resistance by the exact skin factor of the metal's thickness and by a crowding factor in width, spacing, turns, frequency and the corner's resistivity, fitted to the project's coupled-filament calculation (crates/cells/src/filament.rs) over 20 geometries with this case left out. The tests ``topmetal2_model_meets_the_filament_calculation`` and ``topmetal2_topmetal1_model_meets_the_filament_calculation`` in crates/cells/tests/spiral_crowding.rs hold the model within 10 % of the calculation for this case at every corner, and doc/spiral.md gives the figures and the Q table with crowding. TopMetal1's sheet resistance follows the corner by the stated map in ``spiral_model::sheet_resistance``.
    * - DR12
      - major
      - With RFIN resting high and VDRAIN present the switch stays on, and the dc feed carries VDRAIN over the switch and feed resistance. The first turn-off after a restart dumps that current into the drain capacitance, and the planned tran bench ramped VDRAIN only while the drive ran, so vds_peak_v could not see it. A study run on the stage switch, given below, confirms the case.
@@ -106,7 +106,7 @@ This table carries every finding, DR1 to DR19, of "Design review of the architec
      - major
      - TopMetal1 in parallel gains conductor Q but lies about 6.5 um above the substrate against 11.3 um for TopMetal2, so the spiral's capacitance to substrate grows about 1.7 times. At slow_hot, drain efficiency fell from 50.6 % (TopMetal2) and 53.5 % (both layers) without substrate loss to 35.7 and 23.3 % with every ungrounded spiral end loaded through 300 ohm.
      - The spiral's Q table includes the substrate loss at each corner, with and without TopMetal1 and a patterned ground shield, and the stage's metal stack, shield and switch size are chosen from its slow_hot efficiency with every loss included, before layout.
-     - ``unbuilt:study:spiral_q_table``, ``unbuilt:study:stage_sizing``
+     - The Q table of doc/spiral.md, written by ``make spiral-report``, gives inductance, series resistance and Q with the substrate or shield loss at every corner, with and without TopMetal1 and the shield. The choice of stack, shield and switch size from the slow_hot efficiency waits for ``unbuilt:study:stage_sizing``.
 
 Only the NMOS half of DR5 is covered by a test today. Later work fills in the rows as the parts land, and each pending name is then replaced by the test or run that covers the finding.
 
@@ -184,4 +184,4 @@ benches/studies/supply_impedance.sp runs the switch at typ with VDRV 3.0 V and V
 
 Without a bypass the fundamental at the pin is about a quarter of the 0.8 V supply, as the case expects. In this network the output moved by only 0.15 dB and the drain peak by 0.22 V. How far the source impedance detunes a sized stage is left to the stage sizing. The deck also prints ngspice's own ``fourier`` of RFOUT and of the pin over the last period, as a second computation of two of its amplitudes. It gives 0.7788 V at RFOUT from the ideal source, which is 7.829 dBm as in the deck's figure, and 0.1947 V at the pin, against 194.7 mV.
 
-The cases of DR11 and DR15 need the spiral model and the Verilog-A model, neither of which exists yet, so they were not simulated.
+The case of DR11 was computed by the project's coupled-filament calculation, whose figures are in doc/spiral.md, section Crowding. For the 4-turn, 20 um spiral at slow_hot it gives 1.289 times dc on TopMetal2 and 1.570 times with TopMetal1, against the review's 1.61 and 2.20, so the crowding is real but smaller than the review found, and the skin factor of about 1.35 that the review took for the 3 um metal is itself too high (the exact factor is 1.014 there). The case of DR15 needs the Verilog-A model, which does not exist yet, so it was not simulated.

@@ -2,14 +2,17 @@ use pemrf_layout::Cell;
 
 use crate::check::CheckError;
 use crate::cmim::CmimArray;
+use crate::spiral::{Spiral, Stack};
 use crate::guard_ring::{GuardRing, RingKind};
 use crate::switch::Switch;
+use pemrf_sg13g2::layers::Metal;
 
 #[derive(Clone, Debug, PartialEq)]
 pub enum Primitive {
     Switch(Switch),
     GuardRing(GuardRing),
     CmimArray(CmimArray),
+    Spiral(Spiral),
 }
 
 impl Primitive {
@@ -18,6 +21,7 @@ impl Primitive {
             Primitive::Switch(p) => p.name(),
             Primitive::GuardRing(p) => p.name(),
             Primitive::CmimArray(p) => p.name(),
+            Primitive::Spiral(p) => p.name(),
         }
     }
 
@@ -26,6 +30,7 @@ impl Primitive {
             Primitive::Switch(_) => "switch",
             Primitive::GuardRing(_) => "guard_ring",
             Primitive::CmimArray(_) => "cmim_array",
+            Primitive::Spiral(_) => "spiral",
         }
     }
 
@@ -34,6 +39,7 @@ impl Primitive {
             Primitive::Switch(p) => p.check(),
             Primitive::GuardRing(p) => p.check(),
             Primitive::CmimArray(p) => p.check(),
+            Primitive::Spiral(p) => p.check(),
         }
     }
 
@@ -42,6 +48,7 @@ impl Primitive {
             Primitive::Switch(p) => p.cell(),
             Primitive::GuardRing(p) => p.cell(),
             Primitive::CmimArray(p) => p.cell(),
+            Primitive::Spiral(p) => p.cell(),
         }
     }
 
@@ -49,7 +56,7 @@ impl Primitive {
     pub fn declares_ring(&self) -> bool {
         match self {
             Primitive::Switch(p) => p.declares_ring(),
-            Primitive::GuardRing(_) | Primitive::CmimArray(_) => false,
+            Primitive::GuardRing(_) | Primitive::CmimArray(_) | Primitive::Spiral(_) => false,
         }
     }
 }
@@ -63,6 +70,15 @@ pub fn sweep() -> Vec<Primitive> {
     strapped_to_metal5.strap_top = 5;
     let mut stage = Switch::new(10.0, 32, 0.6);
     stage.bus_width = 3.0;
+    let mut shielded = Spiral::new(3, 20.0, 5.0, 200.0);
+    shielded.shield = true;
+    let mut stacked = Spiral::new(4, 20.0, 5.0, 160.0);
+    stacked.stack = Stack::TopMetal2TopMetal1;
+    stacked.underpass = Metal::Metal3;
+    let mut large = Spiral::new(6, 10.0, 3.0, 140.0);
+    large.stack = Stack::TopMetal2TopMetal1;
+    large.underpass = Metal::Metal4;
+    large.shield = true;
     vec![
         Primitive::Switch(Switch::new(0.3, 1, 0.6)),
         Primitive::Switch(strapped_to_metal2),
@@ -76,6 +92,10 @@ pub fn sweep() -> Vec<Primitive> {
         Primitive::CmimArray(CmimArray::new(5.0, 5.0, 2, 2)),
         Primitive::CmimArray(CmimArray::new(7.0, 3.0, 1, 3)),
         Primitive::CmimArray(CmimArray::new(10.0, 10.0, 4, 4)),
+        Primitive::Spiral(Spiral::new(2, 8.0, 2.0, 70.0)),
+        Primitive::Spiral(shielded),
+        Primitive::Spiral(stacked),
+        Primitive::Spiral(large),
     ]
 }
 
@@ -93,7 +113,7 @@ mod tests {
         names.sort();
         names.dedup();
         assert_eq!(names.len(), all.len());
-        for kind in ["switch", "guard_ring", "cmim_array"] {
+        for kind in ["switch", "guard_ring", "cmim_array", "spiral"] {
             assert!(
                 all.iter().filter(|p| p.kind() == kind).count() >= 3,
                 "{kind}"

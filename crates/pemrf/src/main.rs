@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
-use pemrf_cells::{ring_check, sweep, Primitive};
+use pemrf_cells::{ring_check, spiral_model, sweep, Primitive};
 use pemrf_layout::{gds, lef, spice, Library};
 use pemrf_sg13g2::layers;
 use pemrf_sizing::description::{Description, SwitchForm};
@@ -85,13 +85,16 @@ fn create_dir(path: &Path) -> Result<(), Failure> {
 
 fn build(out: &Path) -> Result<(), Failure> {
     // start from empty folders, so that no view of a cell left the sweep stays behind
-    for folder in ["gds", "spice", "lef"] {
+    for folder in ["gds", "spice", "lef", "models"] {
         let path = out.join(folder);
         if path.exists() {
             fs::remove_dir_all(&path).map_err(|e| Failure::Io(path.display().to_string(), e))?;
         }
         create_dir(&path)?;
     }
+    let model_path = out.join("models").join("spiral.spice");
+    fs::write(&model_path, spiral_model::model_file())
+        .map_err(|e| Failure::Io(model_path.display().to_string(), e))?;
     for primitive in sweep() {
         let name = primitive.name();
         let cell = primitive
@@ -109,7 +112,10 @@ fn build(out: &Path) -> Result<(), Failure> {
             "{name}, a {} of the primitive sweep, written by pemrf build",
             primitive.kind()
         );
-        let netlist = spice::netlist(&library, &name, &header)?;
+        let mut netlist = spice::netlist(&library, &name, &header)?;
+        if let Primitive::Spiral(_) = primitive {
+            netlist.push_str(&spiral_model::lvs_declaration());
+        }
         let spice_path = out.join("spice").join(format!("{name}.spice"));
         fs::write(&spice_path, netlist)
             .map_err(|e| Failure::Io(spice_path.display().to_string(), e))?;

@@ -138,3 +138,46 @@ pub const METALS: [Conductor; 7] = [
 
 /// `VIAS[i]` joins `METALS[i]` to `METALS[i + 1]`.
 pub const VIAS: [Layer; 6] = [VIA1, VIA2, VIA3, VIA4, TOPVIA1, TOPVIA2];
+
+/// One level of the metal stack, from Metal1 up.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Metal {
+    Metal1,
+    Metal2,
+    Metal3,
+    Metal4,
+    Metal5,
+    TopMetal1,
+    TopMetal2,
+}
+
+impl Metal {
+    pub const ALL: [Metal; 7] = [
+        Metal::Metal1,
+        Metal::Metal2,
+        Metal::Metal3,
+        Metal::Metal4,
+        Metal::Metal5,
+        Metal::TopMetal1,
+        Metal::TopMetal2,
+    ];
+
+    /// Position in `METALS`, counted from 0 for Metal1.
+    pub fn index(self) -> usize {
+        self as usize
+    }
+
+    pub fn conductor(self) -> Conductor {
+        METALS[self.index()]
+    }
+
+    /// The via that joins this metal to the one above, if there is one.
+    pub fn via_above(self) -> Option<Layer> {
+        VIAS.get(self.index()).copied()
+    }
+
+    /// The kit's short name, as in rule names (M1, TM2).
+    pub fn short_name(self) -> &'static str {
+        ["M1", "M2", "M3", "M4", "M5", "TM1", "TM2"][self.index()]
+    }
+}

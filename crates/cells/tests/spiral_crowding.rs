@@ -1,0 +1,268 @@
+use std::collections::BTreeMap;
+
+use pemrf_cells::crowding::{self, Geometry, Sample, FITTED_SET, HELD_OUT};
+use pemrf_cells::filament::{Counts, Winding};
+use pemrf_cells::spiral::{Spiral, Stack};
+use pemrf_cells::spiral_model::{self, CORNERS};
+use pemrf_sg13g2::layers::Metal;
+
+const FREQUENCY: f64 = spiral_model::FREQUENCY;
+
+/// The largest error of the stored constants over the fitted set, rounded up.
+const STATED_ERROR: [(Stack, f64); 2] =
+    [(Stack::TopMetal2, 0.06), (Stack::TopMetal2TopMetal1, 0.08)];
+
+/// Filament R at 2.4 GHz over the squares count of the 2-turn spirals of the fitted set, at
+/// typ, slow_hot and fast_cold.
+const SUBSET: [(Stack, Geometry, [f64; 3]); 8] = [
+    (
+        Stack::TopMetal2,
+        FITTED_SET[0],
+        [1.171536, 1.087994, 1.373389],
+    ),
+    (
+        Stack::TopMetal2,
+        FITTED_SET[5],
+        [1.285886, 1.173645, 1.520182],
+    ),
+    (
+        Stack::TopMetal2,
+        FITTED_SET[10],
+        [1.319477, 1.202490, 1.559517],
+    ),
+    (
+        Stack::TopMetal2,
+        FITTED_SET[15],
+        [1.390188, 1.265306, 1.645205],
+    ),
+    (
+        Stack::TopMetal2TopMetal1,
+        FITTED_SET[0],
+        [1.330442, 1.182171, 1.672533],
+    ),
+    (
+        Stack::TopMetal2TopMetal1,
+        FITTED_SET[5],
+        [1.532093, 1.338974, 1.952882],
+    ),
+    (
+        Stack::TopMetal2TopMetal1,
+        FITTED_SET[10],
+        [1.592419, 1.388716, 2.033698],
+    ),
+    (
+        Stack::TopMetal2TopMetal1,
+        FITTED_SET[15],
+        [1.716418, 1.493382, 2.205899],
+    ),
+];
+
+fn stated_bound(stack: Stack) -> f64 {
+    STATED_ERROR
+        .iter()
+        .find(|(s, _)| *s == stack)
+        .map(|(_, e)| *e)
+        .unwrap()
+}
+
+fn spiral(geometry: &Geometry, stack: Stack) -> Spiral {
+    let mut spiral = Spiral::new(
+        geometry.turns,
+        geometry.width,
+        geometry.spacing,
+        geometry.inner_diameter,
+    );
+    spiral.stack = stack;
+    if stack == Stack::TopMetal2TopMetal1 {
+        spiral.underpass = Metal::Metal5;
+    }
+    spiral
+}
+
+/// Filament R at 2.4 GHz over the squares count at every corner, the network built once and
+/// solved with each corner's sheet resistances.
+fn filament_ratios(geometry: &Geometry, stack: Stack) -> [f64; 3] {
+    let spiral = spiral(geometry, stack);
+    let network = Winding::spiral(&spiral, 0.011, 27.0, Counts::STANDARD)
+        .unwrap()
+        .network()
+        .unwrap();
+    CORNERS.map(|corner| {
+        let winding = Winding::spiral(
+            &spiral,
+            corner.rsh_tm2,
+            corner.temperature,
+            Counts::STANDARD,
+        )
+        .unwrap();
+        let sheets: Vec<f64> = winding.layers.iter().map(|l| l.sheet_resistance).collect();
+        let resistance = network
+            .with_sheet_resistance(&sheets)
+            .unwrap()
+            .impedance(FREQUENCY)
+            .unwrap()
+            .re;
+        resistance / winding.dc_resistance().unwrap()
+    })
+}
+
+/// The samples of `geometries` with the name of each one's corner.
+fn fit_samples(rows: &[(Geometry, [f64; 3])], stack: Stack) -> Vec<(&'static str, Sample)> {
+    let mut samples = Vec::new();
+    for (geometry, ratios) in rows {
+        for (corner, ratio) in CORNERS.iter().zip(ratios) {
+            let sample = Sample::new(*geometry, stack, corner, *ratio).unwrap();
+            samples.push((corner.name, sample));
+        }
+    }
+    samples
+}
+
+/// The largest error of `constants` at each corner, with its geometry.
+fn report(stack: Stack, constants: &crowding::Constants, samples: &[(&'static str, Sample)]) {
+    let mut worst: BTreeMap<&str, (f64, Geometry)> = BTreeMap::new();
+    for (corner, sample) in samples {
+        let error = sample.error(constants);
+        let entry = worst.entry(corner).or_insert((0.0, sample.geometry));
+        if error.abs() > entry.0.abs() {
+            *entry = (error, sample.geometry);
+        }
+    }
+    for (corner, (error, g)) in worst {
+        println!(
+            "{stack:?} {corner}: largest error {:+.1} % at W {} S {} {} turns {} um",
+            100.0 * error,
+            g.width,
+            g.spacing,
+            g.turns,
+            g.inner_diameter
+        );
+    }
+}
+
+/// Filament R over the squares count and the model's, at every corner of `stack`.
+fn held_out_rows(stack: Stack) -> Vec<(&'static str, f64, f64)> {
+    let spiral = spiral(&HELD_OUT, stack);
+    let filament = filament_ratios(&HELD_OUT, stack);
+    let mut rows = Vec::new();
+    for (corner, filament) in CORNERS.iter().zip(filament) {
+        let lumped = spiral_model::lumped(&spiral, corner, FREQUENCY).unwrap();
+        let sheet = spiral_model::sheet_resistance(Metal::TopMetal2, corner);
+        let crowd = crowding::factor(
+            HELD_OUT.width,
+            HELD_OUT.spacing,
+            HELD_OUT.turns,
+            FREQUENCY,
+            sheet,
+            stack,
+        )
+        .unwrap();
+        assert!(
+            (lumped.crowding / crowd - 1.0).abs() < 1e-12,
+            "{stack:?} {}: the model's crowding {} against {crowd}",
+            corner.name,
+            lumped.crowding
+        );
+        rows.push((corner.name, filament, lumped.skin * crowd));
+    }
+    rows
+}
+
+fn check(stack: Stack) {
+    let rows = held_out_rows(stack);
+    let mut misses = Vec::new();
+    for (corner, filament, model) in &rows {
+        let error = model / filament - 1.0;
+        println!(
+            "{stack:?} {corner}: filament {filament:.3}, model {model:.3}, error {:+.1} %",
+            100.0 * error
+        );
+        if error.abs() > 0.10 {
+            misses.push(format!("{corner} {:+.1} %", 100.0 * error));
+        }
+    }
+    assert!(
+        misses.is_empty(),
+        "{stack:?} misses 10 % at {}",
+        misses.join(", ")
+    );
+}
+
+#[test]
+fn topmetal2_model_meets_the_filament_calculation() {
+    check(Stack::TopMetal2);
+}
+
+#[test]
+fn topmetal2_topmetal1_model_meets_the_filament_calculation() {
+    check(Stack::TopMetal2TopMetal1);
+}
+
+#[test]
+fn stored_constants_meet_the_subset_of_the_fitted_set() {
+    for stack in [Stack::TopMetal2, Stack::TopMetal2TopMetal1] {
+        let mut rows = Vec::new();
+        for (subset_stack, geometry, stored) in SUBSET {
+            if subset_stack != stack {
+                continue;
+            }
+            assert!(FITTED_SET.contains(&geometry), "{geometry:?}");
+            let ratios = filament_ratios(&geometry, stack);
+            for (ratio, stored) in ratios.iter().zip(stored) {
+                assert!(
+                    (ratio / stored - 1.0).abs() < 1e-5,
+                    "{stack:?} {geometry:?}: filament {ratio} against the stored {stored}"
+                );
+            }
+            rows.push((geometry, ratios));
+        }
+        let constants = crowding::constants(stack);
+        let samples = fit_samples(&rows, stack);
+        report(stack, &constants, &samples);
+        let only: Vec<Sample> = samples.iter().map(|(_, s)| *s).collect();
+        let largest = crowding::largest_error(&constants, &only).unwrap();
+        assert!(
+            largest.abs() < stated_bound(stack),
+            "{stack:?}: {largest:+.4}"
+        );
+    }
+}
+
+/// Takes about two and a half minutes in release, so it runs on request (`--ignored`).
+#[test]
+#[ignore]
+fn fitted_set_gives_the_stated_constants() {
+    for stack in [Stack::TopMetal2, Stack::TopMetal2TopMetal1] {
+        let rows: Vec<(Geometry, [f64; 3])> = FITTED_SET
+            .iter()
+            .map(|g| (*g, filament_ratios(g, stack)))
+            .collect();
+        let samples = fit_samples(&rows, stack);
+        let only: Vec<Sample> = samples.iter().map(|(_, s)| *s).collect();
+        let stated = crowding::constants(stack);
+        let fitted = crowding::fit(&only).unwrap();
+        let (stated_error, fitted_error) = (
+            crowding::largest_error(&stated, &only).unwrap(),
+            crowding::largest_error(&fitted, &only).unwrap(),
+        );
+        println!("{stack:?}: fitted {fitted:?}, largest error {fitted_error:+.4}, stated {stated_error:+.4}");
+        report(stack, &stated, &samples);
+        assert!(
+            (stated.scale / fitted.scale - 1.0).abs() < 1e-3,
+            "{stack:?}"
+        );
+        assert!(
+            (stated.saturation / fitted.saturation - 1.0).abs() < 1e-3,
+            "{stack:?}"
+        );
+        assert!(
+            (stated.turn_exponent - fitted.turn_exponent).abs() < 1e-3,
+            "{stack:?}"
+        );
+        assert!((stated_error.abs() - fitted_error.abs()).abs() < 1e-3);
+        assert!(
+            stated_error.abs() < stated_bound(stack),
+            "{stack:?}: {stated_error}"
+        );
+    }
+}

@@ -1,0 +1,451 @@
+use std::f64::consts::PI;
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use pemrf_cells::spiral_model::{self, Corner, CORNERS, FREQUENCY};
+use pemrf_cells::{sweep, Primitive, Spiral};
+use pemrf_sg13g2::layers::Metal;
+
+fn root() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
+}
+
+fn spirals() -> Vec<Spiral> {
+    sweep()
+        .into_iter()
+        .filter_map(|p| match p {
+            Primitive::Spiral(s) => Some(s),
+            _ => None,
+        })
+        .collect()
+}
+
+/// Every "name = number" line that a run printed.
+fn figures(log: &str) -> Vec<(String, f64)> {
+    log.lines()
+        .filter_map(|line| {
+            let (name, value) = line.split_once(" = ")?;
+            Some((name.trim().to_string(), value.trim().parse().ok()?))
+        })
+        .collect()
+}
+
+fn figure(found: &[(String, f64)], name: &str) -> f64 {
+    found
+        .iter()
+        .find(|(n, _)| n == name)
+        .unwrap_or_else(|| panic!("the run printed no {name}"))
+        .1
+}
+
+fn ngspice(folder: &Path, deck: &str) -> Vec<(String, f64)> {
+    fs::write(folder.join("deck.sp"), deck).unwrap();
+    let output = Command::new("ngspice")
+        .args(["-b", "deck.sp"])
+        .current_dir(folder)
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .expect("ngspice must be installed");
+    let log = String::from_utf8_lossy(&output.stdout).to_string()
+        + &String::from_utf8_lossy(&output.stderr);
+    assert!(output.status.success(), "ngspice failed:\n{log}");
+    assert!(
+        !log.to_lowercase().contains("error"),
+        "ngspice reported an error:\n{log}"
+    );
+    figures(&log)
+}
+
+fn instance(spiral: &Spiral) -> String {
+    let device = spiral.device().unwrap();
+    let params: Vec<String> = device.params.iter().map(|(k, v)| format!("{k}={v}")).collect();
+    params.join(" ")
+}
+
+#[test]
+fn model_file_in_ngspice_agrees_with_the_crate() {
+    let folder = tempfile::tempdir().unwrap();
+    fs::write(folder.path().join("spiral.spice"), spiral_model::model_file()).unwrap();
+    for spiral in spirals() {
+        for corner in &CORNERS {
+            let deck = format!(
+                "spiral model against the crate\n.include spiral.spice\n.param rsh_tm2 = {}\n.temp {}\n\
+                 Vac la 0 dc 0 ac 1\nX1 la 0 0 spiral {}\nVdc da 0 dc 1\nX2 da 0 sub spiral {}\nRsub sub 0 1g\n\
+                 .control\nset num_threads=1\nop\nlet rdc = 1/(-i(vdc))\nprint rdc\n\
+                 ac lin 1 {FREQUENCY} {FREQUENCY}\nlet z = v(la)/(-i(vac))\nlet zre = real(z)\nlet zim = imag(z)\n\
+                 print zre zim\n.endc\n.end\n",
+                corner.rsh_tm2,
+                corner.temperature,
+                instance(&spiral),
+                instance(&spiral)
+            );
+            let found = ngspice(folder.path(), &deck);
+            let model = spiral_model::lumped(&spiral, corner, FREQUENCY).unwrap();
+            let (re, im) = model.input_impedance();
+            let rdc = model.winding_dc + model.underpass_dc;
+            let close = |a: f64, b: f64, tolerance: f64| ((a - b) / b).abs() < tolerance;
+            assert!(
+                close(figure(&found, "rdc"), rdc, 1e-6),
+                "{} {}: dc {} against {rdc}",
+                spiral.name(),
+                corner.name,
+                figure(&found, "rdc")
+            );
+            assert!(
+                close(figure(&found, "zre"), re, 1e-4) && close(figure(&found, "zim"), im, 1e-4),
+                "{} {}: ngspice {} + j{} against {re} + j{im}",
+                spiral.name(),
+                corner.name,
+                figure(&found, "zre"),
+                figure(&found, "zim")
+            );
+        }
+    }
+}
+
+/// The drawn winding's area over its width, from the polygon itself.
+fn drawn_length(spiral: &Spiral) -> f64 {
+    let (points, _) = spiral.winding().unwrap();
+    let mut twice_area = 0i128;
+    for (i, p) in points.iter().enumerate() {
+        let q = points[(i + 1) % points.len()];
+        twice_area += p.x as i128 * q.y as i128 - q.x as i128 * p.y as i128;
+    }
+    let area = twice_area.abs() as f64 / 2.0 * 1e-18;
+    area / (spiral.width * 1e-6)
+}
+
+#[test]
+fn closed_form_length_matches_the_drawn_winding() {
+    for spiral in spirals() {
+        let g = spiral.geometry().unwrap();
+        let closed = spiral_model::winding_length(&g);
+        let drawn = drawn_length(&spiral);
+        assert!(
+            ((closed - drawn) / drawn).abs() < 2e-3,
+            "{}: closed form {closed} m, drawn {drawn} m",
+            spiral.name()
+        );
+    }
+}
+
+#[test]
+fn dc_resistance_matches_a_count_of_squares() {
+    // squares along the drawn centre line, each straight piece length over width
+    for spiral in spirals() {
+        let line = spiral.centreline().unwrap();
+        let mut squares = 0.0;
+        for pair in line.windows(2) {
+            let (dx, dy) = (pair[1][0] - pair[0][0], pair[1][1] - pair[0][1]);
+            squares += (dx * dx + dy * dy).sqrt() / spiral.width;
+        }
+        let typ = &CORNERS[0];
+        let mut sheet = spiral_model::sheet_resistance(Metal::TopMetal2, typ);
+        if spiral.stack == pemrf_cells::spiral::Stack::TopMetal2TopMetal1 {
+            let tm1 = spiral_model::sheet_resistance(Metal::TopMetal1, typ);
+            sheet = 1.0 / (1.0 / sheet + 1.0 / tm1);
+        }
+        let model = spiral_model::lumped(&spiral, typ, FREQUENCY).unwrap();
+        let counted = squares * sheet;
+        assert!(
+            ((model.winding_dc - counted) / counted).abs() < 0.01,
+            "{}: model {} ohm, {squares:.1} squares give {counted} ohm",
+            spiral.name(),
+            model.winding_dc
+        );
+    }
+}
+
+#[test]
+fn stage_spiral_resistance_by_hand() {
+    // 4 turns at centre-line half widths 165, 140, 115 and 90 um, each turn 16 tan(22.5)
+    // times its half width, is 3380 um; the lead adds 30 + 15.9 um and the two ends take
+    // 8.3 and 31.2 um off, so 3387 um at 20 um is 169.3 squares of 11 mohm at typ
+    let spiral = Spiral::new(4, 20.0, 5.0, 160.0);
+    let model = spiral_model::lumped(&spiral, &CORNERS[0], FREQUENCY).unwrap();
+    let by_hand = 169.3 * 0.011;
+    assert!(
+        ((model.winding_dc - by_hand) / by_hand).abs() < 0.01,
+        "{} ohm against {by_hand} ohm",
+        model.winding_dc
+    );
+}
+
+/// Modified Wheeler for octagons ("Simple Accurate Expressions for Planar Spiral Inductances",
+/// Table I): L = K1 mu0 n^2 d_avg / (1 + K2 rho), K1 2.25, K2 3.55.
+fn modified_wheeler(spiral: &Spiral) -> f64 {
+    let g = spiral.geometry().unwrap();
+    let (inner, outer) = (g.inner_diameter as f64 * 1e-9, g.outer_diameter as f64 * 1e-9);
+    let n = g.turns as f64;
+    let fill = (outer - inner) / (outer + inner);
+    2.25 * 4e-7 * PI * n * n * (inner + outer) / 2.0 / (1.0 + 3.55 * fill)
+}
+
+#[test]
+fn inductance_agrees_with_modified_wheeler() {
+    for spiral in spirals() {
+        let model = spiral_model::lumped(&spiral, &CORNERS[0], FREQUENCY).unwrap();
+        let wheeler = modified_wheeler(&spiral);
+        assert!(
+            ((model.inductance - wheeler) / wheeler).abs() < 0.05,
+            "{}: current sheet {} nH, modified Wheeler {} nH",
+            spiral.name(),
+            model.inductance * 1e9,
+            wheeler * 1e9
+        );
+    }
+}
+
+/// Reads the inductance estimate of the kit's inductor2 PCell for the spiral's geometry.
+fn kit_estimate(spiral: &Spiral) -> f64 {
+    let script = root().join("tests/cases/spiral/kit_estimate.py");
+    let output = Command::new("klayout")
+        .arg("-b")
+        .arg("-r")
+        .arg(&script)
+        .args(["-rd", &format!("w={}u", spiral.width)])
+        .args(["-rd", &format!("s={}u", spiral.spacing)])
+        .args(["-rd", &format!("d={}u", spiral.inner_diameter)])
+        .args(["-rd", &format!("turns={}", spiral.turns)])
+        .output()
+        .expect("klayout must be installed");
+    let log = String::from_utf8_lossy(&output.stdout).to_string();
+    assert!(
+        output.status.success(),
+        "kit_estimate failed:\n{log}{}",
+        String::from_utf8_lossy(&output.stderr)
+    );
+    let value = log
+        .lines()
+        .find_map(|l| l.strip_prefix("lEstim = "))
+        .unwrap_or_else(|| panic!("the kit's PCell reported no lEstim:\n{log}"));
+    parse_engineering(value, "H").unwrap_or_else(|| panic!("unreadable lEstim {value}"))
+}
+
+fn parse_engineering(text: &str, unit: &str) -> Option<f64> {
+    let text = text.trim().trim_end_matches(unit);
+    let (number, scale) = match text.chars().last()? {
+        'f' => (&text[..text.len() - 1], 1e-15),
+        'p' => (&text[..text.len() - 1], 1e-12),
+        'n' => (&text[..text.len() - 1], 1e-9),
+        'u' => (&text[..text.len() - 1], 1e-6),
+        'm' => (&text[..text.len() - 1], 1e-3),
+        _ => (text, 1.0),
+    };
+    number.parse::<f64>().ok().map(|v| v * scale)
+}
+
+#[test]
+fn engineering_values_are_read_or_refused() {
+    assert_eq!(parse_engineering("33.303pH", "H"), Some(33.303e-12));
+    assert_eq!(parse_engineering("5nH", "H"), Some(5e-9));
+    assert_eq!(parse_engineering("pH", "H"), None);
+    assert_eq!(parse_engineering("3x3pH", "H"), None);
+}
+
+#[test]
+fn inductance_against_the_kit_estimate() {
+    // a factor of 2 either way is a miss, which signoff/pending must list with both values
+    let pending = fs::read_to_string(root().join("signoff/pending")).unwrap();
+    let spiral = Spiral::new(4, 20.0, 5.0, 160.0);
+    let model = spiral_model::lumped(&spiral, &CORNERS[0], FREQUENCY).unwrap();
+    let kit = kit_estimate(&spiral);
+    let ratio = model.inductance / kit;
+    if !(0.5..2.0).contains(&ratio) {
+        let key = format!("miss:spiral:kit_estimate:{}", spiral.name());
+        let row = pending
+            .lines()
+            .find(|l| l.starts_with(&key))
+            .unwrap_or_else(|| {
+                panic!(
+                    "the kit reports {} nH against the model's {} nH, and signoff/pending has no {key} row",
+                    kit * 1e9,
+                    model.inductance * 1e9
+                )
+            });
+        let kit_text = format!("{:.3} pH", kit * 1e12);
+        let model_text = format!("{:.3} nH", model.inductance * 1e9);
+        assert!(
+            row.contains(&kit_text) && row.contains(&model_text),
+            "{key} must give {kit_text} and {model_text}: {row}"
+        );
+    }
+}
+
+/// The ac over dc resistance of a slab of thickness t driven equally from both faces, from a
+/// finite-difference solution of the diffusion equation d2J/dz2 = j omega mu0 sigma J across
+/// the thickness with the surface field fixed.
+fn slab_by_difference(rsh: f64, t: f64, frequency: f64) -> f64 {
+    let steps = 2000;
+    let h = t / steps as f64;
+    let sigma = 1.0 / (rsh * t);
+    let k = 2.0 * PI * frequency * 4e-7 * PI * sigma * h * h;
+    // J'' = j k J / h^2, J(0) = J(t) = 1, solved by the Thomas algorithm on complex values
+    let n = steps - 1;
+    let (mut c_re, mut c_im) = (vec![0.0; n], vec![0.0; n]);
+    let (mut d_re, mut d_im) = (vec![0.0; n], vec![0.0; n]);
+    let divide = |a: (f64, f64), b: (f64, f64)| {
+        let m = b.0 * b.0 + b.1 * b.1;
+        ((a.0 * b.0 + a.1 * b.1) / m, (a.1 * b.0 - a.0 * b.1) / m)
+    };
+    for i in 0..n {
+        // row: J[i-1] - (2 + j k) J[i] + J[i+1] = 0
+        let diagonal = (-2.0, -k);
+        let right = if i == 0 || i == n - 1 { -1.0 } else { 0.0 };
+        let (pc_re, pc_im, pd_re, pd_im) = if i == 0 {
+            (0.0, 0.0, 0.0, 0.0)
+        } else {
+            (c_re[i - 1], c_im[i - 1], d_re[i - 1], d_im[i - 1])
+        };
+        let pivot = if i == 0 { diagonal } else { (diagonal.0 - pc_re, diagonal.1 - pc_im) };
+        let c = divide((1.0, 0.0), pivot);
+        let d = divide((right - if i == 0 { 0.0 } else { pd_re }, if i == 0 { 0.0 } else { -pd_im }), pivot);
+        c_re[i] = c.0;
+        c_im[i] = c.1;
+        d_re[i] = d.0;
+        d_im[i] = d.1;
+    }
+    let mut j = vec![(0.0, 0.0); n];
+    for i in (0..n).rev() {
+        let next = if i + 1 < n { j[i + 1] } else { (0.0, 0.0) };
+        j[i] = (
+            d_re[i] - (c_re[i] * next.0 - c_im[i] * next.1),
+            d_im[i] - (c_re[i] * next.1 + c_im[i] * next.0),
+        );
+    }
+    let mut density = vec![(1.0, 0.0)];
+    density.extend(j);
+    density.push((1.0, 0.0));
+
+    // dissipated power over the power of the same total current spread evenly
+    let (mut total_re, mut total_im, mut power) = (0.0, 0.0, 0.0);
+    for pair in density.windows(2) {
+        let mid = ((pair[0].0 + pair[1].0) / 2.0, (pair[0].1 + pair[1].1) / 2.0);
+        total_re += mid.0 * h;
+        total_im += mid.1 * h;
+        power += (mid.0 * mid.0 + mid.1 * mid.1) * h;
+    }
+    power * t / (total_re * total_re + total_im * total_im)
+}
+
+#[test]
+fn skin_factor_against_a_difference_solution() {
+    for corner in &CORNERS {
+        for (metal, t) in [(Metal::TopMetal2, 3e-6), (Metal::TopMetal1, 2e-6)] {
+            let rsh = spiral_model::sheet_resistance(metal, corner);
+            let closed = spiral_model::skin_factor(rsh, t, FREQUENCY);
+            let numeric = slab_by_difference(rsh, t, FREQUENCY);
+            assert!(
+                (closed - numeric).abs() < 1e-4 * numeric,
+                "{} {metal:?}: closed form {closed}, difference solution {numeric}",
+                corner.name
+            );
+        }
+    }
+
+    // a metal many skin depths thick tends to t / (2 delta)
+    let (rsh, t, f) = (0.011, 3e-6, 240e9);
+    let depth = (rsh * t / (PI * f * 4e-7 * PI)).sqrt();
+    let skin = spiral_model::skin_factor(rsh, t, f);
+    assert!((skin / (t / (2.0 * depth)) - 1.0).abs() < 0.02, "{skin}");
+    assert_eq!(spiral_model::skin_factor(rsh, t, 0.0), 1.0);
+}
+
+#[test]
+fn other_metals_follow_the_corner() {
+    // the ends of each metal's specified range at the corners, "SG13G2 Process Specification",
+    // section 2.13, before the temperature coefficient
+    let at_27 = |metal: Metal, rsh_tm2: f64| {
+        let corner = Corner {
+            name: "",
+            rsh_tm2,
+            temperature: 27.0,
+        };
+        spiral_model::sheet_resistance(metal, &corner)
+    };
+    for (metal, low, typical, high) in [
+        (Metal::TopMetal2, 0.0075, 0.011, 0.0145),
+        (Metal::TopMetal1, 0.015, 0.018, 0.021),
+        (Metal::Metal5, 0.073, 0.088, 0.103),
+        (Metal::Metal1, 0.085, 0.110, 0.135),
+    ] {
+        for (rsh_tm2, expected) in [(0.0075, low), (0.011, typical), (0.0145, high)] {
+            let value = at_27(metal, rsh_tm2);
+            assert!((value - expected).abs() < 1e-12, "{metal:?} at {rsh_tm2}: {value}");
+        }
+    }
+    let hot = spiral_model::sheet_resistance(Metal::TopMetal2, &CORNERS[1]);
+    assert!((hot - 0.0145 * (1.0 + 3800e-6 * 58.0)).abs() < 1e-12, "{hot}");
+}
+
+#[test]
+fn illegal_spiral_has_no_model() {
+    let mut spiral = Spiral::new(4, 20.0, 5.0, 160.0);
+    spiral.width = f64::NAN;
+    assert!(spiral_model::lumped(&spiral, &CORNERS[0], FREQUENCY).is_err());
+    let spiral = Spiral::new(9, 20.0, 5.0, 160.0);
+    assert!(spiral_model::lumped(&spiral, &CORNERS[0], FREQUENCY).is_err());
+}
+
+/// Magic's capacitance from the winding to SUB, in F, for a spiral drawn to a GDS file.
+fn magic_capacitance(spiral: &Spiral, folder: &Path) -> f64 {
+    let pdk = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit's folder");
+    let rc = Path::new(&pdk).join("ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc");
+    assert!(rc.exists(), "no Magic set-up at {}", rc.display());
+    let name = spiral.name();
+    let mut library = pemrf_layout::Library::new(name.clone());
+    library.add(spiral.cell().unwrap());
+    pemrf_layout::gds::write(&library, &name, &folder.join(format!("{name}.gds"))).unwrap();
+    let script = format!(
+        "gds read {name}.gds\nload {name}\nextract all\next2spice cthresh 0\next2spice -o {name}.spice\nquit -noprompt\n"
+    );
+    fs::write(folder.join("extract.tcl"), script).unwrap();
+    let output = Command::new("magic")
+        .args(["-dnull", "-noconsole", "-rcfile"])
+        .arg(&rc)
+        .arg("extract.tcl")
+        .current_dir(folder)
+        .output()
+        .expect("magic must be installed");
+    assert!(output.status.success(), "magic failed on {name}");
+    let netlist = fs::read_to_string(folder.join(format!("{name}.spice")))
+        .unwrap_or_else(|_| panic!("magic wrote no netlist for {name}"));
+    let mut total = 0.0;
+    for line in netlist.lines().filter(|l| l.starts_with('C')) {
+        let fields: Vec<&str> = line.split_whitespace().collect();
+        assert_eq!(fields.len(), 4, "unread capacitor line {line}");
+        assert!(
+            fields[1] == "SUB" || fields[2] == "SUB",
+            "capacitor not to SUB: {line}"
+        );
+        total += parse_engineering(fields[3], "F").unwrap_or_else(|| panic!("unread value {line}"));
+    }
+    assert!(total > 0.0, "magic found no capacitance on {name}");
+    total
+}
+
+#[test]
+fn capacitance_agrees_with_magic() {
+    // a miss of more than 10 % must stand on signoff/pending with both values
+    let pending = fs::read_to_string(root().join("signoff/pending")).unwrap();
+    let folder = tempfile::tempdir().unwrap();
+    for spiral in spirals() {
+        let model = spiral_model::lumped(&spiral, &CORNERS[0], FREQUENCY).unwrap();
+        let ours = (model.oxide_capacitance + model.underpass_capacitance) * 1e15;
+        let magic = magic_capacitance(&spiral, folder.path()) * 1e15;
+        println!("{}: model {ours:.2} fF, Magic {magic:.2} fF", spiral.name());
+        if ((ours - magic) / magic).abs() < 0.1 {
+            continue;
+        }
+        let key = format!("miss:spiral:magic_capacitance:{}", spiral.name());
+        let row = pending.lines().find(|l| l.starts_with(&key)).unwrap_or_else(|| {
+            panic!("model {ours:.1} fF, Magic {magic:.1} fF, and signoff/pending has no {key} row")
+        });
+        let (ours_text, magic_text) = (format!("{ours:.1} fF"), format!("{magic:.1} fF"));
+        assert!(
+            row.contains(&ours_text) && row.contains(&magic_text),
+            "{key} must give {ours_text} and {magic_text}: {row}"
+        );
+    }
+}

@@ -1,0 +1,53 @@
+* spiral inductor model of pemrfcells, written by pemrf build from
+* crates/cells/src/spiral_model.rs; edit the generator, not this file
+* valid from dc to 7.2 GHz; skin and crowding taken at 2.4 GHz; needs .param rsh_tm2
+
+.subckt spiral LA LB SUB turns=2 width=8u spacing=2u diameter=60u tm1=0 underpass=6 shield=0
+.param pitch = {width + spacing}
+.param outer = {diameter + 2*turns*width + 2*(turns - 1)*spacing}
+.param fill = {(outer - diameter)/(outer + diameter)}
+.param lsheet = {1.2566370614359173e-6*turns*turns*(diameter + outer)/2*1.07/2*(ln(2.29/fill) + 0*fill + 0.19*fill*fill)}
+.param length = {16*(sqrt(2) - 1)*(turns*(diameter + width)/2 + pitch*turns*(turns - 1)/2) + 3e-5 + (1.5 - 0.5*sqrt(2))*width - (sqrt(2) - 1)*width - (0.5 + 0.5*sqrt(2))*width - sqrt(2)*spacing}
+.param uplength = {outer/2 + 3e-5 - width - diameter/2}
+.param frac = {(rsh_tm2 - 0.011)/0.0035}
+.param dt = {temper - 27}
+.param rs6 = {(0.011 + frac*0.0035)*(1 + 3.8e-3*dt)}
+.param rs5 = {(0.018 + frac*0.003)*(1 + 3.7e-3*dt)}
+.param rs2 = {(0.088 + frac*0.015)*(1 + 3.5e-3*dt)}
+.param rs1 = {(0.11 + frac*0.025)*(1 + 3.4e-3*dt)}
+.param xsk6 = {3e-6/sqrt(rs6*3e-6/(3.141592653589793*2.4e9*1.2566370614359173e-6))}
+.param sk6 = {xsk6/2*(sinh(xsk6) + sin(xsk6))/(cosh(xsk6) - cos(xsk6))}
+.param xsk5 = {2e-6/sqrt(rs5*2e-6/(3.141592653589793*2.4e9*1.2566370614359173e-6))}
+.param sk5 = {xsk5/2*(sinh(xsk5) + sin(xsk5))/(cosh(xsk5) - cos(xsk5))}
+.param sdc = {1/(1/rs6 + tm1/rs5)}
+.param sac = {1/(1/(rs6*sk6) + tm1/(rs5*sk5))}
+.param crowd = {(1 - tm1)*(1+2.69369999999999998e-1*pow(turns,3.15120000000000011e-1)*((2.4e9/(3.92619586614058935e5*(width+spacing)/(width*width)*(rs6)))*(2.4e9/(3.92619586614058935e5*(width+spacing)/(width*width)*(rs6)))/10)/pow(1+2.09540000000000004e-1*(2.4e9/(3.92619586614058935e5*(width+spacing)/(width*width)*(rs6)))*(2.4e9/(3.92619586614058935e5*(width+spacing)/(width*width)*(rs6))),0.75)) + tm1*(1+5.58030000000000026e-1*pow(turns,4.03569999999999984e-1)*((2.4e9/(3.92619586614058935e5*(width+spacing)/(width*width)*(rs6)))*(2.4e9/(3.92619586614058935e5*(width+spacing)/(width*width)*(rs6)))/10)/pow(1+2.14439999999999992e-1*(2.4e9/(3.92619586614058935e5*(width+spacing)/(width*width)*(rs6)))*(2.4e9/(3.92619586614058935e5*(width+spacing)/(width*width)*(rs6))),0.75))}
+.param rwinding = {sdc*length/width}
+.param rextra = {rwinding*(sac/sdc*crowd - 1)}
+.param top = {6 - tm1}
+.param gunder = {max(0, min(1, 1 - underpass + 1))*max(0, min(1, top - 1 + 1))/rs1 + max(0, min(1, 2 - underpass + 1))*max(0, min(1, top - 2 + 1))/rs2 + max(0, min(1, 3 - underpass + 1))*max(0, min(1, top - 3 + 1))/rs2 + max(0, min(1, 4 - underpass + 1))*max(0, min(1, top - 4 + 1))/rs2 + max(0, min(1, 5 - underpass + 1))*max(0, min(1, top - 5 + 1))/rs2 + max(0, min(1, 6 - underpass + 1))*max(0, min(1, top - 6 + 1))/rs5}
+.param rvias = {max(0, min(1, 1 - underpass + 1))*9/pow(max(floor((width - 1e-7 - 1.9e-7)/4.8e-7) + 1, 1), 2) + max(0, min(1, 2 - underpass + 1))*9/pow(max(floor((width - 1e-7 - 1.9e-7)/4.8e-7) + 1, 1), 2) + max(0, min(1, 3 - underpass + 1))*9/pow(max(floor((width - 1e-7 - 1.9e-7)/4.8e-7) + 1, 1), 2) + max(0, min(1, 4 - underpass + 1))*9/pow(max(floor((width - 1e-7 - 1.9e-7)/4.8e-7) + 1, 1), 2) + max(0, min(1, 5 - underpass + 1))*2.2/pow(max(floor((width - 8.4e-7 - 4.2e-7)/8.4e-7) + 1, 1), 2) + max(0, min(1, 6 - underpass + 1))*1.1/pow(max(floor((width - 1e-6 - 9e-7)/1.96e-6) + 1, 1), 2)}
+.param rdc = {rwinding + uplength/width/gunder + 2*rvias}
+.param r2 = {2*rextra}
+.param l2 = {r2/1.5079644737231007e10}
+.param l1 = {lsheet - r2/(2*1.5079644737231007e10)}
+.param height = {1.123e-5 - tm1*4.8e-6 - shield*1.46e-6}
+.param cox = {3.630216997999999e-11*(length*width - (turns - 1)*width*width)/height}
+.param cunder = {3.630216997999999e-11*width*(uplength + width)/(max(0, 1 - abs(underpass - 1))*1.04e-6 + max(0, 1 - abs(underpass - 2))*2e-6 + max(0, 1 - abs(underpass - 3))*3.0300000000000002e-6 + max(0, 1 - abs(underpass - 4))*4.06e-6 + max(0, 1 - abs(underpass - 5))*5.0899999999999995e-6 + max(0, 1 - abs(underpass - 6))*6.429999999999999e-6 - shield*1.46e-6)}
+.param spread = {0.5/(4*sqrt(length*width/3.141592653589793))}
+.param rend = {shield*2*rs1*6.25e-2 + (1 - shield)*2*spread}
+.param cend = {(1 - shield)*5.268241741e-11/spread/2}
+.param ccross = {(turns - 1)*width*width*3.630216997999999e-11/(2.8e-6 - tm1*1.9499999999999995e-6)}
+R1 LA n1 {rdc}
+L1 n1 n2 {l1}
+R2 n2 LB {r2}
+L2 n2 LB {l2}
+CA LA na {cox/2}
+RA na SUB {rend}
+CSA na SUB {cend}
+CB LB nb {cox/2}
+CU LB nb {cunder}
+RB nb SUB {rend}
+CSB nb SUB {cend}
+CX LA LB {ccross}
+.ends spiral

@@ -4,7 +4,7 @@ A primitive is a typed Rust struct in crates/cells whose fields are the paramete
 
 `cell` calls `check` first, so a primitive that fails its check is never drawn. It returns one description of shapes, ports and devices, from which `pemrf build` writes the GDS (gds21), the SPICE subcircuit and the LEF abstract (lef21). The schematic and the layout therefore come from the same object, and LVS compares two views of it. The subcircuit's pins follow the order of the port tables below.
 
-Three primitives are built so far: the Switch, the GuardRing and the CmimArray.
+Four primitives are built so far: the Switch, the GuardRing, the CmimArray and the Spiral.
 
 ## Switch
 
@@ -77,6 +77,16 @@ A square unit of 1.14 um is 1.2996 um2 and fails MIM.f, so the smallest square u
 | PLUS | TopMetal1, top plate | top plates of every unit |
 | MINUS | Metal5, tab on the left | common bottom plate |
 
+## Spiral
+
+The Spiral is an octagonal inductor on TopMetal2, optionally with TopMetal1 in parallel and a patterned ground shield of Metal1, with its inner end returned on an underpass. Its drawing, its checks, its lumped model, the model's comparisons and its Q table are in doc/spiral.md. Its schematic holds one device `L1` of the project's own kind `spiral`, with the parameters turns, width, spacing, diameter, tm1, underpass and shield, and declares `spiral` as an empty subcircuit, since LVS compares devices and the model lives in models/spiral.spice.
+
+| port | layer | description |
+|---|---|---|
+| LA | TopMetal2 | outer end of the winding |
+| LB | TopMetal2 | inner end, through the underpass |
+| SUB | Metal1 | open p+ tap ring around the IND marker, and the shield |
+
 ## Fixed sweep
 
 The sweep in crates/cells/src/sweep.rs is the fixed list of cells that `pemrf build` draws and signoff/primitives.toml judges. It runs from the smallest legal parameters of each primitive to the Class E stage's scale. Every switch of the sweep has the default 0.5 um ring.
@@ -95,6 +105,10 @@ The sweep in crates/cells/src/sweep.rs is the fixed list of cells that `pemrf bu
 | cmim_2x2_u5000 | CmimArray | 2 by 2 units of 5 um |
 | cmim_1x3_u7000x3000 | CmimArray | one row of 3 units, each 7 um wide and 3 um long |
 | cmim_4x4_u10000 | CmimArray | 4 by 4 units of 10 um, the stage's array |
+| spiral_n2_w8000_s2000_d70000_tm2_utm1 | Spiral | 2 turns of 8 um at 2 um spacing, 70 um inner diameter, TopMetal2 with a TopMetal1 underpass, 0.57 nH |
+| spiral_n3_w20000_s5000_d200000_tm2_utm1_pgs | Spiral | 3 turns of 20 um at 5 um, 200 um, TopMetal2 with the shield, 3.6 nH |
+| spiral_n4_w20000_s5000_d160000_tm21_um3 | Spiral | 4 turns of 20 um at 5 um, 160 um, both metals with a Metal3 to Metal5 underpass, 5.1 nH, the geometry of the design review's coupled-filament case |
+| spiral_n6_w10000_s3000_d140000_tm21_um4_pgs | Spiral | 6 turns of 10 um at 3 um, 140 um, both metals with a Metal4 and Metal5 underpass and the shield, 9.9 nH |
 
 ## Project checks
 
@@ -120,7 +134,7 @@ The Rust test `sweep_rings_are_one_tied_net` in crates/cells/src/guard_ring.rs s
 
 ## Results
 
-The figures in this section come from `signoff run signoff/primitives.toml` of 2026-12-23 (signoff 1.6c), unless a paragraph names another run. The four switch cells were extracted with `parasitics = "rc"` and every other cell with `parasitics = "c"`, so wire resistance is extracted on the switch cells only. signoff's verdict was OPEN, because the four ring LVS items are on signoff/pending.
+The figures in this section come from `signoff run signoff/primitives.toml` of 2026-12-23 (signoff 1.6c), unless a paragraph names another run. The four switch cells were extracted with `parasitics = "rc"` and every other cell with `parasitics = "c"`, so wire resistance is extracted on the switch cells only. signoff's verdict was OPEN, because the four ring LVS items, and the LVS and pex items of the four spirals, are on signoff/pending.
 
 The benches compare the extracted cell with the bare kit device of the same size in the same deck. benches/prim_ron.sp holds the switch at VDS = 50 mV with the gate at the corner's vdd and the source and ring at 0 V, and prints `ron_ohm`, the bare device's `ron_device_ohm` and `strap_pct` = 100 (ron_ohm / ron_device_ohm - 1). benches/prim_cmim.sp measures PLUS with MINUS at ground at 10 MHz against sixteen bare 10 um cap_cmim units and prints `c_pf`, `c_model_pf` and `c_dev_pct` = 100 |c_pf / c_model_pf - 1|. The corners are typ (tt, 27 C, vdd 3.0 V), slow_hot (ss, 85 C, 2.85 V, wcs passives) and fast_cold (ff, -40 C, 3.15 V, bcs passives).
 
@@ -132,7 +146,7 @@ Specification rows, from `signoff run signoff/primitives.toml` of 2026-12-23:
 | switch_strap | ron.strap_pct | switch_f32_w10000_l600_b3000 (rc) | at most 10 % | 8.68 % (fast_cold) | 4.34 % | 8.68 % |
 | cmim_cap | cmim.c_dev_pct | cmim_4x4_u10000 (c) | at most 5 % | 0.769 % (fast_cold) | 0.630 % | 0.769 % |
 
-signoff prints the worst corner and the range of each row, and the remaining corner of each row is not given here. Only the stage switch and cmim_4x4_u10000 have benches, so the other ten cells are judged by DRC, LVS and LEF alone. Mismatch was not simulated.
+signoff prints the worst corner and the range of each row, and the remaining corner of each row is not given here. Only the stage switch and cmim_4x4_u10000 have benches, so the other fourteen cells are judged by DRC, LVS and LEF alone, and the spirals by their model tests of doc/spiral.md. Mismatch was not simulated.
 
 Cells, from `signoff run signoff/primitives.toml` of 2026-12-23:
 
@@ -150,8 +164,12 @@ Cells, from `signoff run signoff/primitives.toml` of 2026-12-23:
 | cmim_2x2_u5000 | 162.8 | matches with device sizes |
 | cmim_1x3_u7000x3000 | 106.7 | matches with device sizes |
 | cmim_4x4_u10000 | 1935 | matches with device sizes |
+| spiral_n2_w8000_s2000_d70000_tm2_utm1 | 28920 | open, `primitives:lvs:spiral_*`; lvs/spiral.lvs matches |
+| spiral_n3_w20000_s5000_d200000_tm2_utm1_pgs | 163260 | open, `primitives:lvs:spiral_*`; lvs/spiral.lvs matches |
+| spiral_n4_w20000_s5000_d160000_tm21_um3 | 171450 | open, `primitives:lvs:spiral_*`; lvs/spiral.lvs matches |
+| spiral_n6_w10000_s3000_d140000_tm21_um4_pgs | 125360 | open, `primitives:lvs:spiral_*`; lvs/spiral.lvs matches |
 
-DRC found no violation on any cell in the kit's KLayout decks, including the latch-up rules LU.a, LU.b, LU.c, LU.c1, LU.d and LU.d1. Density rules were not run, because signoff runs them only on cells marked `density = true` and the configuration marks none. Antenna rules were not run, because signoff does not run them. The LEF check passed 36 of 36 items (cover, pins and size of each cell).
+DRC found no violation on any cell in the kit's KLayout decks, including the latch-up rules LU.a, LU.b, LU.c, LU.c1, LU.d and LU.d1. Density rules were not run, because signoff runs them only on cells marked `density = true` and the configuration marks none. Antenna rules were not run, because signoff does not run them. The LEF check passed 48 of 48 items (cover, pins and size of each cell). The four spirals were added to the run on 2026-12-23 after the other cells. Their pex is open as `primitives:pex:spiral_*`, because Magic extracts a winding as one wire, and their `rebuilt` item holds models/spiral.spice to the model file that `pemrf build` writes. The matches of lvs/spiral.lvs are those of the tests in crates/cells/tests/spiral_lvs.rs.
 
 | fault | patch | caught by | message |
 |---|---|---|---|
