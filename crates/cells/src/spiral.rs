@@ -222,16 +222,18 @@ impl Line {
 /// the caps `start` and `end`.
 fn conductor(lines: &[Line], start: Line, end: Line, width: Nm, diagonal: Nm) -> Vec<Point> {
     let right: Vec<Line> = lines.iter().map(|l| l.left(-width, -diagonal)).collect();
+    let mut points = joints(lines, start, end);
+    points.extend(joints(&right, start, end).into_iter().rev());
+    points
+}
+
+/// Where each line meets the next, from the start cap to the end cap.
+fn joints(lines: &[Line], start: Line, end: Line) -> Vec<Point> {
     let mut points = vec![start.meet(lines[0])];
     for pair in lines.windows(2) {
         points.push(pair[0].meet(pair[1]));
     }
     points.push(lines[lines.len() - 1].meet(end));
-    points.push(right[right.len() - 1].meet(end));
-    for pair in right.windows(2).rev() {
-        points.push(pair[0].meet(pair[1]));
-    }
-    points.push(start.meet(right[0]));
     points
 }
 
@@ -393,18 +395,10 @@ impl Spiral {
             .iter()
             .map(|l| l.left(-g.width, -g.diagonal_width()))
             .collect();
-        let joints = |lines: &[Line]| {
-            let mut points = vec![start.meet(lines[0])];
-            for pair in lines.windows(2) {
-                points.push(pair[0].meet(pair[1]));
-            }
-            points.push(lines[lines.len() - 1].meet(end));
-            points
-        };
         let mid = |a: Point, b: Point| [(a.x + b.x) as f64 / 2000.0, (a.y + b.y) as f64 / 2000.0];
-        Ok(joints(&lines)
+        Ok(joints(&lines, start, end)
             .into_iter()
-            .zip(joints(&right))
+            .zip(joints(&right, start, end))
             .map(|(a, b)| mid(a, b))
             .collect())
     }
@@ -515,11 +509,7 @@ impl Spiral {
 fn flats(g: &Geometry, port_y: Nm) -> Vec<Rect> {
     let (lines, start, end) = winding(g, port_y);
     let w = g.width;
-    let mut ends = vec![start.meet(lines[0])];
-    for pair in lines.windows(2) {
-        ends.push(pair[0].meet(pair[1]));
-    }
-    ends.push(lines[lines.len() - 1].meet(end));
+    let ends = joints(&lines, start, end);
     let mut rects = Vec::new();
     for (i, line) in lines.iter().enumerate() {
         let (a, b) = (ends[i], ends[i + 1]);
