@@ -4,7 +4,7 @@ use pemrf_sg13g2::layers::Metal;
 use pemrf_sg13g2::stack;
 
 use crate::spiral::Stack;
-use crate::spiral_model::{self, Corner, MU0};
+use crate::spiral_model::{self, parallel, Corner, MU0};
 
 /// The range of the fit, which the factor refuses to leave.
 pub const WIDTH_MIN: f64 = 8.0;
@@ -134,10 +134,6 @@ pub fn skin(stack_kind: Stack, corner: &Corner, frequency: f64) -> Result<f64, C
         }
     };
     Ok(sheet_ac / sheet_dc)
-}
-
-fn parallel(a: f64, b: f64) -> f64 {
-    1.0 / (1.0 / a + 1.0 / b)
 }
 
 /// Kuhn and Ibrahim's critical frequency (Hz) for width and spacing in um.

@@ -343,7 +343,7 @@ pub fn lumped(spiral: &Spiral, corner: &Corner, frequency: f64) -> Result<Lumped
     })
 }
 
-fn parallel(a: f64, b: f64) -> f64 {
+pub(crate) fn parallel(a: f64, b: f64) -> f64 {
     1.0 / (1.0 / a + 1.0 / b)
 }
 
