@@ -184,4 +184,4 @@ benches/studies/supply_impedance.sp runs the switch at typ with VDRV 3.0 V and V
 
 Without a bypass the fundamental at the pin is about a quarter of the 0.8 V supply, as the case expects. In this network the output moved by only 0.15 dB and the drain peak by 0.22 V. How far the source impedance detunes a sized stage is left to the stage sizing. The deck also prints ngspice's own ``fourier`` of RFOUT and of the pin over the last period, as a second computation of two of its amplitudes. It gives 0.7788 V at RFOUT from the ideal source, which is 7.829 dBm as in the deck's figure, and 0.1947 V at the pin, against 194.7 mV.
 
-The case of DR11 was computed by the project's coupled-filament calculation, whose figures are in doc/spiral.md, section Crowding. For the 4-turn, 20 um spiral at slow_hot it gives 1.289 times dc on TopMetal2 and 1.570 times with TopMetal1, against the review's 1.61 and 2.20, so the crowding is real but smaller than the review found, and the skin factor of about 1.35 that the review took for the 3 um metal is itself too high (the exact factor is 1.014 there). The case of DR15 needs the Verilog-A model, which does not exist yet, so it was not simulated.
+The case of DR11 was computed by the project's coupled-filament calculation, whose figures are in doc/spiral.md, section Crowding, as ``make spiral-report`` of 2026-12-23 wrote them. For the 4-turn, 20 um spiral at slow_hot it gives 1.289 times dc on TopMetal2 and 1.570 times with TopMetal1, against the review's 1.61 and 2.20, so the crowding is real but smaller than the review found, and the skin factor of about 1.35 that the review took for the 3 um metal is itself too high (the exact factor is 1.014 there). The case of DR15 needs the Verilog-A model, which does not exist yet, so it was not simulated.

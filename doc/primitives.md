@@ -89,7 +89,7 @@ The Spiral is an octagonal inductor on TopMetal2, optionally with TopMetal1 in p
 
 ## Fixed sweep
 
-The sweep in crates/cells/src/sweep.rs is the fixed list of cells that `pemrf build` draws and signoff/primitives.toml judges. It runs from the smallest legal parameters of each primitive to the Class E stage's scale. Every switch of the sweep has the default 0.5 um ring.
+The sweep in crates/cells/src/sweep.rs is the fixed list of cells that `pemrf build` draws and signoff/primitives.toml judges. It runs from the smallest legal parameters of each primitive to the Class E stage's scale. Every switch of the sweep has the default 0.5 um ring. The spirals' inductances are the model's, as `make spiral-report` of 2026-12-23 gives them in doc/spiral.md.
 
 | cell | primitive | parameters |
 |---|---|---|

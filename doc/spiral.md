@@ -50,7 +50,7 @@ The winding's centre line is n full octagons at the centre-line half widths of i
 
 The sheet resistances follow the corner. TopMetal2 is rsh_tm2 (11 mohm at typ, 14.5 at slow_hot, 7.5 at fast_cold). Every other metal is placed at the same fraction of its specified range ("SG13G2 Process Specification", section 2.13), which for TopMetal1 gives rsh_tm1 = 18 + (rsh_tm2 - 11) x 6/7 mohm, and Metal2 to Metal5 move from 73 to 103 mohm. Each is scaled by its temperature coefficient from 27 C (3800 ppm/K for TopMetal2, 3700 for TopMetal1, 3500 for Metal2 to Metal5, 3400 for Metal1).
 
-At 2.4 GHz the winding's resistance is multiplied by a skin factor and a crowding factor. The skin factor is the exact one for a metal of thickness t driven equally from both faces, (x/2)(sinh x + sin x)/(cosh x - cos x) with x = t/delta and delta = sqrt(rho/(pi f mu0)) at the corner's resistivity. It gives 1.037 at typ, 1.014 at slow_hot and 1.135 at fast_cold for TopMetal2, and with both metals the two skin-corrected sheets are taken in parallel. The simpler x/(1 - exp(-x)) with x = t/(2 delta), about 1.35 to 1.67, assumes the current in a skin depth under each face, which 3 um of TopMetal2 at 1.3 to 2.3 skin depths does not approach, and it lay above the coupled-filament result on every TopMetal2 geometry tried. The crowding factor carries the current's move towards the conductor edges and the inner turns, which in these windings is the larger part. It is described below with its comparison against the project's coupled-filament calculation.
+At 2.4 GHz the winding's resistance is multiplied by a skin factor and a crowding factor. The skin factor is the exact one for a metal of thickness t driven equally from both faces, (x/2)(sinh x + sin x)/(cosh x - cos x) with x = t/delta and delta = sqrt(rho/(pi f mu0)) at the corner's resistivity. It gives 1.037 at typ, 1.014 at slow_hot and 1.135 at fast_cold for TopMetal2, and with both metals the two skin-corrected sheets are taken in parallel. The simpler x/(1 - exp(-x)) with x = t/(2 delta), about 1.35 to 1.67, assumes the current in a skin depth under each face, which 3 um of TopMetal2 at 1.3 to 2.3 skin depths does not approach, and in a first fit on 2026-12-23 it lay above the coupled-filament result at all 60 TopMetal2 points of the fitted set (the filament result was 0.80 to 0.98 of it). The crowding factor carries the current's move towards the conductor edges and the inner turns, which in these windings is the larger part. It is described below with its comparison against the project's coupled-filament calculation.
 
 The underpass adds its length between the via landings over w on the parallel sheets of its metals, and each landing adds its via stack at the via resistances of the specification's section 2.14 (1.1 ohm per TopVia2, 2.2 per TopVia1, 9 per Via1 to Via4), divided by the cuts that fit a pad of one width. The underpass is taken at its dc value.
 
@@ -69,7 +69,7 @@ The crowding factor is F = 1 + a n^c (x^2/10) / (1 + b x^2)^(3/4), with x = f/f_
 | TopMetal2 | 0.26937 | 0.20954 | 0.31512 |
 | TopMetal2 and TopMetal1 | 0.55803 | 0.21444 | 0.40357 |
 
-The coupled-filament calculation (crates/cells/src/filament.rs) splits each straight piece of the winding's centre line into 10 strips across the width, finer towards the edges, and into 3 slabs through TopMetal2 and 2 through TopMetal1. It takes the partial self and mutual inductances of every pair of filaments, from Grover's formulas for parallel bars and a Neumann integral for the diagonal pairs, and solves the network at the frequency with the whole current through the chain of pieces, both metals of a piece joined at its ends. It holds free space, with no substrate and no underpass. Doubling every count moved the resistance at 2.4 GHz by at most 1.6 % at the geometry below, and its tests hold it to the count of squares at dc and to Grover's inductance of one and two bars within 1 %.
+The coupled-filament calculation (crates/cells/src/filament.rs) splits each straight piece of the winding's centre line into 10 strips across the width, finer towards the edges, and into 3 slabs through TopMetal2 and 2 through TopMetal1. It takes the partial self and mutual inductances of every pair of filaments, from Grover's formulas for parallel bars and a Neumann integral for the diagonal pairs, and solves the network at the frequency with the whole current through the chain of pieces, both metals of a piece joined at its ends. It holds free space, with no substrate and no underpass. In runs of 2026-12-23, doubling every count moved the resistance at 2.4 GHz by at most 1.6 % at the geometry below, at every corner and for both stacks, and the test `doubling_the_counts_moves_r_under_2_percent` holds the TopMetal2 case at fast_cold under 2 %. Its tests also hold it to the count of squares at dc and to Grover's inductance of one and two bars within 1 %.
 
 A rerun of the fit (the ignored test `fitted_set_gives_the_stated_constants` of crates/cells/tests/spiral_crowding.rs, run on 2026-12-23) gave a largest error over the fitted set of 5.6 % on TopMetal2 alone and 7.9 % with TopMetal1. The geometry of the design review's case (20 um, 5 um, 4 turns, 160 um) was left out of the fit. The table gives its ratio of the winding's resistance at 2.4 GHz to its dc resistance, from the filament calculation and from the model's skin and crowding factors, and the test `topmetal2_model_meets_the_filament_calculation` with its two-metal twin holds the difference within 10 % at every corner.
 
