@@ -30,6 +30,16 @@ pub enum CheckError {
         max: String,
         rule: &'static str,
     },
+    #[error("{name}: {reason}")]
+    Refused {
+        name: &'static str,
+        reason: &'static str,
+    },
+    #[error(
+        "{cell} has no guard ring, so it is a part whose substrate ties come from a ring that \
+         the block draws around it, and it cannot be signed off as a cell of its own"
+    )]
+    PartOfBlock { cell: String },
 }
 
 pub fn kit(found: &str) -> Result<(), CheckError> {

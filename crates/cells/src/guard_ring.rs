@@ -3,6 +3,7 @@ use pemrf_sg13g2::{layers, rules, KIT};
 
 use crate::check::{self, CheckError};
 use crate::draw;
+use crate::switch::{Polarity, Switch};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum RingKind {
@@ -12,7 +13,20 @@ pub enum RingKind {
     Well,
 }
 
+impl RingKind {
+    fn default_net(self) -> &'static str {
+        match self {
+            RingKind::Substrate => "SUB",
+            RingKind::Well => "WELL",
+        }
+    }
+}
+
 /// A closed tap ring of Activ, implant, contacts and Metal1 around an inner box.
+///
+/// Drawn as a cell of its own, the ring holds the smallest sg13_hv device of its kind in the
+/// lower left corner of the box, with the ring as its bulk, so that LVS compares the ring's
+/// net. Drawn into another cell with `draw_at`, it holds whatever that cell places inside.
 #[derive(Clone, Debug, PartialEq)]
 pub struct GuardRing {
     pub kit: String,
@@ -36,6 +50,9 @@ struct Sizes {
 /// rows inset by Cnt.c they keep the array spacing (Cnt.b1) to the top and bottom rows.
 const CORNER_CLEARANCE: Nm = rules::CNT_B1 - 2 * rules::CNT_C;
 
+/// The ports of the device inside a ring drawn as a cell of its own.
+const DEVICE_PORTS: [&str; 3] = ["D", "G", "S"];
+
 /// A ring width in um as nm, wide enough for one row of contacts.
 pub fn ring_width(value: f64) -> Result<Nm, CheckError> {
     let width = check::length("ring width", value)?;
@@ -56,13 +73,11 @@ impl GuardRing {
             inner_width,
             inner_height,
             ring_width,
-            net: match kind {
-                RingKind::Substrate => "SUB".to_string(),
-                RingKind::Well => "WELL".to_string(),
-            },
+            net: kind.default_net().to_string(),
         }
     }
 
+    /// The ring's own rules, which hold wherever it is drawn.
     fn sizes(&self) -> Result<Sizes, CheckError> {
         check::kit(&self.kit)?;
         let sizes = Sizes {
@@ -107,8 +122,37 @@ impl GuardRing {
         Ok(sizes)
     }
 
-    pub fn check(&self) -> Result<(), CheckError> {
+    /// Checks the ring's own rules, which hold wherever it is drawn.
+    pub fn check_ring(&self) -> Result<(), CheckError> {
         self.sizes().map(|_| ())
+    }
+
+    /// Checks the ring as a cell of its own: its rules, then room in the box for its device.
+    pub fn check(&self) -> Result<(), CheckError> {
+        let sizes = self.sizes()?;
+        let (_, clear) = self.device()?;
+        let rule = match self.kind {
+            RingKind::Substrate => {
+                "room for the ring's own sg13_hv_nmos, one finger of 0.3 um at L 0.6 um"
+            }
+            RingKind::Well => {
+                "room for the ring's own sg13_hv_pmos, one finger of 0.3 um at L 0.5 um"
+            }
+        };
+        check::at_least("inner width", sizes.inner_width, clear.width(), rule)?;
+        check::at_least("inner height", sizes.inner_height, clear.height(), rule)?;
+        if DEVICE_PORTS.contains(&self.net.as_str()) {
+            return Err(CheckError::Refused {
+                name: "net",
+                reason: "D, G and S are the ports of the ring's own device",
+            });
+        }
+        Ok(())
+    }
+
+    /// True for a substrate ring, which the guard-ring check judges around its device.
+    pub fn declares_ring(&self) -> bool {
+        self.kind == RingKind::Substrate
     }
 
     pub fn name(&self) -> String {
@@ -117,12 +161,33 @@ impl GuardRing {
             RingKind::Well => "n",
         };
         let nm = |v: f64| (v * 1000.0).round() as Nm;
-        format!(
+        let mut name = format!(
             "ring_{kind}_{}x{}_w{}",
             nm(self.inner_width),
             nm(self.inner_height),
             nm(self.ring_width)
-        )
+        );
+        if self.net != self.kind.default_net() {
+            name.push_str(&format!("_net{}", self.net));
+        }
+        name
+    }
+
+    /// The ring's own device, ringless, and the box it needs with its lower left corner at
+    /// the origin.
+    fn device(&self) -> Result<(Cell, Rect), CheckError> {
+        let polarity = match self.kind {
+            RingKind::Substrate => Polarity::Nmos,
+            RingKind::Well => Polarity::Pmos,
+        };
+        let length = polarity.rated_length() as f64 / 1000.0;
+        let switch = Switch {
+            polarity,
+            ..Switch::new(0.3, 1, length)
+        };
+        let (mut cell, clear) = switch.bare(&self.net)?;
+        cell.shift(-clear.x0, -clear.y0);
+        Ok((cell, clear.shift(-clear.x0, -clear.y0)))
     }
 
     /// Outer edge of the ring's drawn layers around an inner box at the origin.
@@ -200,10 +265,13 @@ impl GuardRing {
         Ok(())
     }
 
-    /// The ring alone, as a cell of its own with one port.
+    /// The ring as a cell of its own, around its device.
     pub fn cell(&self) -> Result<Cell, CheckError> {
         self.check()?;
+        let (device, _) = self.device()?;
         let mut cell = Cell::new(self.name());
+        cell.merge(&device, 0, 0);
+        cell.ports.extend(device.ports.iter().cloned());
         self.draw_at(&mut cell, 0, 0)?;
         cell.normalise();
         Ok(cell)
@@ -215,17 +283,34 @@ mod tests {
     use super::*;
 
     fn ring() -> GuardRing {
-        GuardRing::new(RingKind::Substrate, 2.0, 3.0, 0.3)
+        GuardRing::new(RingKind::Substrate, 4.0, 5.0, 0.3)
     }
 
     #[test]
     fn smallest_rings_pass() {
         assert!(GuardRing::new(RingKind::Substrate, 0.56, 0.56, 0.3)
-            .check()
+            .check_ring()
             .is_ok());
         assert!(GuardRing::new(RingKind::Well, 0.39, 0.39, 0.3)
-            .check()
+            .check_ring()
             .is_ok());
+    }
+
+    #[test]
+    fn smallest_cells_hold_their_device() {
+        for (kind, width, height, device) in [
+            (RingKind::Substrate, 3.04, 3.53, "sg13_hv_nmos"),
+            (RingKind::Well, 2.94, 3.53, "sg13_hv_pmos"),
+        ] {
+            assert!(GuardRing::new(kind, width, height, 0.3).check().is_ok());
+            for (narrow, low) in [(width - 0.005, height), (width, height - 0.005)] {
+                let err = GuardRing::new(kind, narrow, low, 0.3).check().unwrap_err();
+                assert!(
+                    matches!(err, CheckError::BelowMin { rule, .. } if rule.contains(device)),
+                    "{err}"
+                );
+            }
+        }
     }
 
     #[test]
@@ -246,14 +331,14 @@ mod tests {
         let mut r = ring();
         r.inner_width = 0.365;
         assert!(matches!(
-            r.check(),
+            r.check_ring(),
             Err(CheckError::BelowMin { rule: "pSD.b", .. })
         ));
 
         // wide enough on each side, but the pSD hole is 0.2475 um2
         let r = GuardRing::new(RingKind::Substrate, 0.555, 0.56, 0.3);
         assert!(matches!(
-            r.check(),
+            r.check_ring(),
             Err(CheckError::BelowMin { rule: "pSD.l", .. })
         ));
     }
@@ -262,12 +347,12 @@ mod tests {
     fn well_hole_just_too_small_fails() {
         let r = GuardRing::new(RingKind::Well, 0.205, 2.0, 0.3);
         assert!(matches!(
-            r.check(),
+            r.check_ring(),
             Err(CheckError::BelowMin { rule: "Act.b", .. })
         ));
         let r = GuardRing::new(RingKind::Well, 0.385, 0.385, 0.3);
         assert!(matches!(
-            r.check(),
+            r.check_ring(),
             Err(CheckError::BelowMin { rule: "Act.e", .. })
         ));
     }
@@ -281,9 +366,9 @@ mod tests {
         r.ring_width = -0.3;
         assert!(matches!(r.check(), Err(CheckError::Negative { .. })));
         let mut r = ring();
-        r.inner_height = 3.0001;
+        r.inner_height = 5.0001;
         assert!(matches!(r.check(), Err(CheckError::OffGrid { .. })));
-        r.inner_height = 3.005;
+        r.inner_height = 5.005;
         assert!(r.check().is_ok());
         let mut r = ring();
         r.kit = "nokit".into();
@@ -291,9 +376,25 @@ mod tests {
     }
 
     #[test]
+    fn net_of_the_device_is_refused() {
+        for net in DEVICE_PORTS {
+            let mut r = ring();
+            r.net = net.to_string();
+            assert!(
+                matches!(r.check(), Err(CheckError::Refused { name: "net", .. })),
+                "{net}"
+            );
+        }
+        let mut r = ring();
+        r.net = "B".to_string();
+        assert!(r.check().is_ok());
+        assert_eq!(r.name(), "ring_p_4000x5000_w300_netB");
+    }
+
+    #[test]
     fn drawn_ring_encloses_its_box() {
         let cell = ring().cell().unwrap();
-        assert_eq!(cell.name, "ring_p_2000x3000_w300");
+        assert_eq!(cell.name, "ring_p_4000x5000_w300");
         let bbox = cell.bbox().unwrap();
         let outline = ring().outline().unwrap();
         assert_eq!((bbox.x0, bbox.y0), (0, 0));
@@ -301,94 +402,26 @@ mod tests {
             (bbox.width(), bbox.height()),
             (outline.width(), outline.height())
         );
-        assert_eq!(cell.port_names(), vec!["SUB".to_string()]);
+        assert_eq!(cell.port_names(), vec!["D", "G", "S", "SUB"]);
     }
 
-    /// Pieces of a set of rectangles that overlap or share an edge.
-    fn pieces(rects: &[Rect]) -> usize {
-        let mut parent: Vec<usize> = (0..rects.len()).collect();
-        fn root(parent: &mut Vec<usize>, i: usize) -> usize {
-            let mut i = i;
-            while parent[i] != i {
-                parent[i] = parent[parent[i]];
-                i = parent[i];
-            }
-            i
-        }
-        for i in 0..rects.len() {
-            for j in i + 1..rects.len() {
-                let (a, b) = (rects[i], rects[j]);
-                let touch_x = a.x0 <= b.x1 && b.x0 <= a.x1;
-                let touch_y = a.y0 <= b.y1 && b.y0 <= a.y1;
-                let side = (a.x0 < b.x1 && b.x0 < a.x1) || (a.y0 < b.y1 && b.y0 < a.y1);
-                if touch_x && touch_y && side {
-                    let (ri, rj) = (root(&mut parent, i), root(&mut parent, j));
-                    parent[ri] = rj;
-                }
-            }
-        }
-        (0..rects.len())
-            .filter(|&i| root(&mut parent, i) == i)
-            .count()
-    }
-
-    /// Signoff's LVS cannot compare a cell without devices, so every ring of the sweep is read
-    /// back from its GDS here: one Metal1 net carrying the port, one tap, every contact on both.
     #[test]
-    fn sweep_rings_are_one_tied_net() {
-        use pemrf_layout::gds;
-        let dir = tempfile::tempdir().unwrap();
-        for primitive in crate::sweep() {
-            let crate::Primitive::GuardRing(ring) = primitive else {
-                continue;
-            };
-            let cell = ring.cell().unwrap();
-            let mut library = pemrf_layout::Library::new("t");
-            library.add(cell.clone());
-            let path = dir.path().join(format!("{}.gds", cell.name));
-            gds::write(&library, &cell.name, &path).unwrap();
-            let flat = gds::read_flat(&path).unwrap();
-
-            let layer = |l: pemrf_layout::Layer| {
-                let (rects, others) = flat.rects_on(l.layer, l.datatype);
-                assert!(others.is_empty(), "{}", cell.name);
-                rects
-            };
-            let metal = layer(layers::METAL1);
-            let activ = layer(layers::ACTIV);
-            assert_eq!(pieces(&metal), 1, "{}: Metal1", cell.name);
-            assert_eq!(pieces(&activ), 1, "{}: Activ", cell.name);
-
-            let contacts = layer(layers::CONT);
-            assert!(!contacts.is_empty(), "{}", cell.name);
-            for c in &contacts {
-                assert!(activ.iter().any(|a| a.contains(c)), "{}: {c}", cell.name);
-                assert!(metal.iter().any(|m| m.contains(c)), "{}: {c}", cell.name);
-            }
-
-            let implant = match ring.kind {
-                RingKind::Substrate => layer(layers::PSD),
-                RingKind::Well => layer(layers::NWELL),
-            };
-            for a in &activ {
-                assert!(implant.iter().any(|i| i.contains(a)), "{}: {a}", cell.name);
-            }
-
-            let text = layers::METAL1_C.text;
-            let labels: Vec<_> = flat
-                .texts
-                .iter()
-                .filter(|(l, _, _)| *l == (text.layer, text.datatype))
-                .collect();
-            assert!(!labels.is_empty(), "{}", cell.name);
-            for (_, name, at) in labels {
-                assert_eq!(name, &ring.net);
-                assert!(
-                    metal.iter().any(|m| m.contains_point(*at)),
-                    "{}: {name}",
-                    cell.name
-                );
-            }
+    fn ring_net_is_the_bulk_of_its_device() {
+        for (kind, model, length, net) in [
+            (RingKind::Substrate, "sg13_hv_nmos", "0.6u", "SUB"),
+            (RingKind::Well, "sg13_hv_pmos", "0.5u", "WELL"),
+        ] {
+            let cell = GuardRing::new(kind, 8.0, 5.0, 0.5).cell().unwrap();
+            assert_eq!(cell.devices.len(), 1);
+            let device = &cell.devices[0];
+            assert_eq!(device.model, model);
+            assert_eq!(device.terminals, vec!["D", "G", "S", net]);
+            assert!(device
+                .params
+                .contains(&("w".to_string(), "0.3u".to_string())));
+            assert!(device
+                .params
+                .contains(&("l".to_string(), length.to_string())));
         }
     }
 }

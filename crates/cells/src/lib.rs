@@ -15,4 +15,4 @@ pub use cmim::CmimArray;
 pub use guard_ring::{GuardRing, RingKind};
 pub use spiral::Spiral;
 pub use sweep::{sweep, Primitive};
-pub use switch::Switch;
+pub use switch::{Polarity, Switch};

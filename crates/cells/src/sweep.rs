@@ -2,8 +2,8 @@ use pemrf_layout::Cell;
 
 use crate::check::CheckError;
 use crate::cmim::CmimArray;
-use crate::spiral::{Spiral, Stack};
 use crate::guard_ring::{GuardRing, RingKind};
+use crate::spiral::{Spiral, Stack};
 use crate::switch::Switch;
 use pemrf_sg13g2::layers::Metal;
 
@@ -34,9 +34,10 @@ impl Primitive {
         }
     }
 
+    /// Checks the primitive as a cell of its own, which a ringless switch is not.
     pub fn check(&self) -> Result<(), CheckError> {
         match self {
-            Primitive::Switch(p) => p.check(),
+            Primitive::Switch(p) => p.check_standalone(),
             Primitive::GuardRing(p) => p.check(),
             Primitive::CmimArray(p) => p.check(),
             Primitive::Spiral(p) => p.check(),
@@ -44,6 +45,7 @@ impl Primitive {
     }
 
     pub fn cell(&self) -> Result<Cell, CheckError> {
+        self.check()?;
         match self {
             Primitive::Switch(p) => p.cell(),
             Primitive::GuardRing(p) => p.cell(),
@@ -56,13 +58,15 @@ impl Primitive {
     pub fn declares_ring(&self) -> bool {
         match self {
             Primitive::Switch(p) => p.declares_ring(),
-            Primitive::GuardRing(_) | Primitive::CmimArray(_) | Primitive::Spiral(_) => false,
+            Primitive::GuardRing(p) => p.declares_ring(),
+            Primitive::CmimArray(_) | Primitive::Spiral(_) => false,
         }
     }
 }
 
 /// The fixed sweep that `pemrf build` draws and signoff judges, from the smallest legal
-/// parameters of each primitive to the Class E stage's scale.
+/// parameters of each primitive to the Class E stage's scale. Every cell stands alone, so no
+/// ringless switch is in it.
 pub fn sweep() -> Vec<Primitive> {
     let mut strapped_to_metal2 = Switch::new(2.0, 4, 1.0);
     strapped_to_metal2.strap_top = 2;
@@ -70,6 +74,8 @@ pub fn sweep() -> Vec<Primitive> {
     strapped_to_metal5.strap_top = 5;
     let mut stage = Switch::new(10.0, 32, 0.6);
     stage.bus_width = 3.0;
+    let mut wide_ring = Switch::pmos(5.0, 8, 0.5);
+    wide_ring.ring_width = Some(1.0);
     let mut shielded = Spiral::new(3, 20.0, 5.0, 200.0);
     shielded.shield = true;
     let mut stacked = Spiral::new(4, 20.0, 5.0, 160.0);
@@ -84,9 +90,11 @@ pub fn sweep() -> Vec<Primitive> {
         Primitive::Switch(strapped_to_metal2),
         Primitive::Switch(strapped_to_metal5),
         Primitive::Switch(stage),
-        Primitive::GuardRing(GuardRing::new(RingKind::Substrate, 0.56, 0.56, 0.3)),
+        Primitive::Switch(Switch::pmos(0.3, 1, 0.5)),
+        Primitive::Switch(wide_ring),
+        Primitive::GuardRing(GuardRing::new(RingKind::Substrate, 3.04, 3.53, 0.3)),
         Primitive::GuardRing(GuardRing::new(RingKind::Substrate, 20.0, 10.0, 1.0)),
-        Primitive::GuardRing(GuardRing::new(RingKind::Well, 0.39, 0.39, 0.3)),
+        Primitive::GuardRing(GuardRing::new(RingKind::Well, 2.94, 3.53, 0.3)),
         Primitive::GuardRing(GuardRing::new(RingKind::Well, 8.0, 5.0, 0.5)),
         Primitive::CmimArray(CmimArray::new(1.145, 1.145, 1, 1)),
         Primitive::CmimArray(CmimArray::new(5.0, 5.0, 2, 2)),

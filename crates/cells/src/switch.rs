@@ -9,7 +9,80 @@ use crate::guard_ring::{self, GuardRing, RingKind};
 const GATE_BUS: Nm = 400;
 const GATE_FEED: Nm = 400;
 
-/// A multi-finger sg13_hv_nmos switch.
+// the ratings are the tighter bound, so a length that meets them also meets Gat.a3 and Gat.a4
+const _: () = assert!(rules::HVNMOS_L_RATED >= rules::GAT_A3);
+const _: () = assert!(rules::HVPMOS_L_RATED >= rules::GAT_A4);
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Polarity {
+    /// sg13_hv_nmos in a p+ substrate ring
+    Nmos,
+    /// sg13_hv_pmos in an n+ well ring, whose NWell is the device's bulk
+    Pmos,
+}
+
+/// The kit's device name and ranges for one polarity, with the sources of each bound.
+struct Device3v3 {
+    model: &'static str,
+    finger_width_max: Nm,
+    finger_width_source: &'static str,
+    fingers_max: u32,
+    fingers_source: &'static str,
+    rated_length: Nm,
+    rating: &'static str,
+    length_max: Nm,
+    length_source: &'static str,
+    ring: RingKind,
+}
+
+impl Polarity {
+    fn device(self) -> Device3v3 {
+        match self {
+            Polarity::Nmos => Device3v3 {
+                model: "sg13_hv_nmos",
+                finger_width_max: rules::HVNMOS_FINGER_W_MAX,
+                finger_width_source: "the kit's maximum sg13_hv_nmos finger",
+                fingers_max: rules::HVNMOS_NG_MAX,
+                fingers_source: "the kit's sg13_hv_nmos gate count",
+                rated_length: rules::HVNMOS_L_RATED,
+                rating:
+                    "SG13G2 Process Specification, HV-NMOS: VGS of 3.3 V needs L of 0.6 um or more",
+                length_max: rules::HVNMOS_L_MAX,
+                length_source: "the kit's maximum sg13_hv_nmos length",
+                ring: RingKind::Substrate,
+            },
+            Polarity::Pmos => Device3v3 {
+                model: "sg13_hv_pmos",
+                finger_width_max: rules::HVPMOS_FINGER_W_MAX,
+                finger_width_source: "the kit's maximum sg13_hv_pmos finger",
+                fingers_max: rules::HVPMOS_NG_MAX,
+                fingers_source: "the kit's sg13_hv_pmos gate count",
+                rated_length: rules::HVPMOS_L_RATED,
+                rating:
+                    "SG13G2 Process Specification, HV-PMOS: VGS of 3.3 V needs L of 0.5 um or more",
+                length_max: rules::HVPMOS_L_MAX,
+                length_source: "the kit's maximum sg13_hv_pmos length",
+                ring: RingKind::Well,
+            },
+        }
+    }
+
+    pub fn model(self) -> &'static str {
+        self.device().model
+    }
+
+    /// The shortest gate length that the 3.3 V rating allows.
+    pub fn rated_length(self) -> Nm {
+        self.device().rated_length
+    }
+
+    /// The ring that ties the device's bulk.
+    pub fn ring(self) -> RingKind {
+        self.device().ring
+    }
+}
+
+/// A multi-finger sg13_hv_nmos or sg13_hv_pmos switch.
 ///
 /// Sources and drains alternate between the gate fingers, starting and ending with a source
 /// when the finger count is even. Each source and drain is strapped from Metal1 up to
@@ -19,6 +92,7 @@ const GATE_FEED: Nm = 400;
 #[derive(Clone, Debug, PartialEq)]
 pub struct Switch {
     pub kit: String,
+    pub polarity: Polarity,
     /// width of one finger, um
     pub finger_width: f64,
     pub fingers: u32,
@@ -28,9 +102,13 @@ pub struct Switch {
     pub strap_top: u32,
     /// height of the drain bus and of the source bus, um
     pub bus_width: f64,
-    /// width of the p+ guard ring around the switch, um; None leaves the ring to the block
+    /// width of the guard ring around the switch, um. An NMOS switch without a ring is a
+    /// part of a block, whose own substrate ring must surround it.
     pub ring_width: Option<f64>,
 }
+
+/// The ring width that the cell name leaves out.
+const DEFAULT_RING_WIDTH: Nm = 500;
 
 #[derive(Clone, Copy, Debug)]
 struct Sizes {
@@ -45,16 +123,26 @@ impl Switch {
     pub fn new(finger_width: f64, fingers: u32, length: f64) -> Self {
         Switch {
             kit: KIT.to_string(),
+            polarity: Polarity::Nmos,
             finger_width,
             fingers,
             length,
             strap_top: 3,
             bus_width: 1.0,
-            ring_width: Some(0.5),
+            ring_width: Some(DEFAULT_RING_WIDTH as f64 / 1000.0),
         }
     }
 
+    pub fn pmos(finger_width: f64, fingers: u32, length: f64) -> Self {
+        Switch {
+            polarity: Polarity::Pmos,
+            ..Switch::new(finger_width, fingers, length)
+        }
+    }
+
+    /// The parameters as nanometres, tested in a fixed order that reports the first failure.
     fn sizes(&self) -> Result<Sizes, CheckError> {
+        let device = self.polarity.device();
         check::kit(&self.kit)?;
         let finger_width = check::length("finger width", self.finger_width)?;
         let length = check::length("gate length", self.length)?;
@@ -64,35 +152,27 @@ impl Switch {
             "finger width",
             finger_width,
             rules::CNT_A + 2 * rules::CNT_C,
-            "Cnt.a and Cnt.c, the kit's minimum sg13_hv_nmos finger",
+            "Cnt.a and Cnt.c, the kit's minimum finger",
         )?;
         check::at_most(
             "finger width",
             finger_width,
-            rules::HVNMOS_FINGER_W_MAX,
-            "the kit's maximum sg13_hv_nmos finger",
+            device.finger_width_max,
+            device.finger_width_source,
         )?;
         check::count_between(
             "finger count",
             self.fingers,
             1,
-            rules::HVNMOS_NG_MAX,
-            "the kit's sg13_hv_nmos gate count",
+            device.fingers_max,
+            device.fingers_source,
         )?;
-
-        // rating before the drawing rule, since it is the tighter one
-        check::at_least(
-            "gate length",
-            length,
-            rules::HVNMOS_L_RATED,
-            "SG13G2 Process Specification, HV-NMOS: VGS of 3.3 V needs L of 0.6 um or more",
-        )?;
-        check::at_least("gate length", length, rules::GAT_A3, "Gat.a3")?;
+        check::at_least("gate length", length, device.rated_length, device.rating)?;
         check::at_most(
             "gate length",
             length,
-            rules::HVNMOS_L_MAX,
-            "the kit's maximum sg13_hv_nmos length",
+            device.length_max,
+            device.length_source,
         )?;
 
         check::count_between("strap top metal", self.strap_top, 2, 5, "Metal2 to Metal5")?;
@@ -117,12 +197,31 @@ impl Switch {
         })
     }
 
+    /// Checks the parameters. A ringless NMOS switch passes, as a part for a block's ring.
     pub fn check(&self) -> Result<(), CheckError> {
-        self.sizes().map(|_| ())
+        self.sizes()?;
+        if self.polarity == Polarity::Pmos && self.ring_width.is_none() {
+            return Err(CheckError::Refused {
+                name: "ring width",
+                reason: "an sg13_hv_pmos switch needs its well ring, whose NWell is the \
+                         device's bulk, so None is refused",
+            });
+        }
+        Ok(())
     }
 
+    /// Checks the switch as a cell of its own, which needs its ring for the substrate ties.
+    pub fn check_standalone(&self) -> Result<(), CheckError> {
+        self.check()?;
+        if self.ring_width.is_none() {
+            return Err(CheckError::PartOfBlock { cell: self.name() });
+        }
+        Ok(())
+    }
+
+    /// True when the guard-ring check must find the switch inside its own substrate ring.
     pub fn declares_ring(&self) -> bool {
-        self.ring_width.is_some()
+        self.polarity == Polarity::Nmos && self.ring_width.is_some()
     }
 
     pub fn name(&self) -> String {
@@ -139,13 +238,44 @@ impl Switch {
         if nm(self.bus_width) != 1000 {
             name.push_str(&format!("_b{}", nm(self.bus_width)));
         }
-        if self.ring_width.is_none() {
-            name.push_str("_noring");
+        match self.ring_width.map(nm) {
+            None => name.push_str("_noring"),
+            Some(DEFAULT_RING_WIDTH) => {}
+            Some(width) => name.push_str(&format!("_r{width}")),
+        }
+        if self.polarity == Polarity::Pmos {
+            name.push_str("_pmos");
         }
         name
     }
 
     pub fn cell(&self) -> Result<Cell, CheckError> {
+        self.check()?;
+
+        // a ringless switch is a part, and its bulk is the block's substrate
+        let bulk = if self.ring_width.is_some() {
+            "B"
+        } else {
+            "sub!"
+        };
+        let (mut cell, clear) = self.bare(bulk)?;
+        if let Some(ring_width) = self.ring_width {
+            let mut ring = GuardRing::new(
+                self.polarity.ring(),
+                clear.width() as f64 / 1000.0,
+                clear.height() as f64 / 1000.0,
+                ring_width,
+            );
+            ring.net = bulk.to_string();
+            ring.draw_at(&mut cell, clear.x0, clear.y0)?;
+        }
+        cell.normalise();
+        Ok(cell)
+    }
+
+    /// The device without a ring, its bulk terminal on `bulk`, and the box around it that a
+    /// ring must leave clear (TGO.b, M1.e and, for PMOS, pSD.d1).
+    pub(crate) fn bare(&self, bulk: &str) -> Result<(Cell, Rect), CheckError> {
         let s = self.sizes()?;
         let mut cell = Cell::new(self.name());
         let w = s.finger_width;
@@ -254,8 +384,8 @@ impl Switch {
         }
 
         // thick gate oxide over every gate and its bus
-        let tgo =
-            Rect::new(0, poly_bottom.y0, xa, poly_top.y1).grow(rules::TGO_C.max(rules::TGO_A));
+        let gates = Rect::new(0, poly_bottom.y0, xa, poly_top.y1);
+        let tgo = gates.grow(rules::TGO_C.max(rules::TGO_A));
         cell.rect(layers::THICKGATEOX, tgo);
 
         let strap_metal = layers::METALS[s.top];
@@ -288,33 +418,28 @@ impl Switch {
             PortUse::Signal,
         );
 
-        let bulk = match self.ring_width {
-            Some(ring_width) => {
-                let drawn = cell.bbox().expect("the switch has shapes");
-                let metal1 = cell
-                    .shapes_on(layers::METAL1)
-                    .filter_map(|shape| shape.geometry.bbox())
-                    .reduce(|a, b| a.union(&b))
-                    .expect("the switch has Metal1");
-                let inner = drawn
-                    .union(&tgo.grow(rules::TGO_B))
-                    .union(&metal1.grow(rules::M1_E));
-                let mut ring = GuardRing::new(
-                    RingKind::Substrate,
-                    inner.width() as f64 / 1000.0,
-                    inner.height() as f64 / 1000.0,
-                    ring_width,
-                );
-                ring.net = "B".to_string();
-                ring.draw_at(&mut cell, inner.x0, inner.y0)?;
-                "B"
-            }
-            None => "sub!",
-        };
+        // the ring keeps clear of everything drawn, and of the thick oxide by TGO.b
+        let mut clear = cell
+            .bbox()
+            .expect("the switch has shapes")
+            .union(&tgo.grow(rules::TGO_B));
+
+        // p+ implant over every gate and its bus, with pSD.i1 beyond the gates
+        if self.polarity == Polarity::Pmos {
+            let implant = gates.grow(rules::PSD_I1.max(rules::PSD_C));
+            cell.rect(layers::PSD, implant);
+            clear = clear.union(&implant.grow(rules::PSD_D1));
+        }
+        let metal1 = cell
+            .shapes_on(layers::METAL1)
+            .filter_map(|shape| shape.geometry.bbox())
+            .reduce(|a, b| a.union(&b))
+            .expect("the switch has Metal1");
+        clear = clear.union(&metal1.grow(rules::M1_E));
 
         cell.device(Device {
             name: "M1".to_string(),
-            model: "sg13_hv_nmos".to_string(),
+            model: self.polarity.model().to_string(),
             terminals: vec!["D".into(), "G".into(), "S".into(), bulk.into()],
             params: vec![
                 ("w".into(), format!("{}u", um(w * n))),
@@ -322,8 +447,7 @@ impl Switch {
                 ("ng".into(), n.to_string()),
             ],
         });
-        cell.normalise();
-        Ok(cell)
+        Ok((cell, clear))
     }
 }
 
@@ -369,6 +493,108 @@ mod tests {
                 ..
             })
         ));
+    }
+
+    #[test]
+    fn pmos_length_at_the_rating() {
+        let mut s = Switch::pmos(5.0, 8, 0.495);
+        let err = s.check().unwrap_err();
+        assert!(
+            matches!(
+                err,
+                CheckError::BelowMin {
+                    name: "gate length",
+                    ..
+                }
+            ),
+            "{err}"
+        );
+        assert!(err.to_string().contains("HV-PMOS"), "{err}");
+        s.length = 0.5;
+        assert!(s.check().is_ok());
+        s.length = 10.005;
+        assert!(matches!(
+            s.check(),
+            Err(CheckError::AboveMax {
+                name: "gate length",
+                ..
+            })
+        ));
+    }
+
+    #[test]
+    fn ringless_switch_is_a_part() {
+        let mut s = stage();
+        s.ring_width = None;
+        assert!(s.check().is_ok());
+        assert!(!s.declares_ring());
+        assert_eq!(
+            s.check_standalone(),
+            Err(CheckError::PartOfBlock {
+                cell: "switch_f32_w10000_l600_noring".into()
+            })
+        );
+        let cell = s.cell().unwrap();
+        assert_eq!(cell.port_names(), vec!["D", "G", "S"]);
+        assert_eq!(cell.devices[0].terminals[3], "sub!");
+
+        let mut p = Switch::pmos(0.3, 1, 0.5);
+        p.ring_width = None;
+        assert!(matches!(
+            p.check(),
+            Err(CheckError::Refused {
+                name: "ring width",
+                ..
+            })
+        ));
+        assert!(p.cell().is_err());
+    }
+
+    #[test]
+    fn pmos_sits_in_its_well() {
+        let s = Switch::pmos(0.3, 1, 0.5);
+        assert!(s.check_standalone().is_ok());
+        assert!(!s.declares_ring());
+        let cell = s.cell().unwrap();
+        assert_eq!(cell.devices[0].model, "sg13_hv_pmos");
+        assert_eq!(cell.devices[0].terminals, vec!["D", "G", "S", "B"]);
+        let bbox = |layer| {
+            cell.shapes_on(layer)
+                .filter_map(|shape| shape.geometry.bbox())
+                .reduce(|a, b| a.union(&b))
+                .unwrap()
+        };
+        // the device's Activ is drawn first, ahead of the ring's sides
+        let activ = cell
+            .shapes_on(layers::ACTIV)
+            .next()
+            .unwrap()
+            .geometry
+            .bbox()
+            .unwrap();
+        let implant = bbox(layers::PSD);
+        let well = bbox(layers::NWELL);
+        assert!(implant.contains(&activ.grow(rules::PSD_C)));
+        assert!(well.contains(&implant));
+        assert!(Switch::new(0.3, 1, 0.6)
+            .cell()
+            .unwrap()
+            .shapes_on(layers::NWELL)
+            .next()
+            .is_none());
+    }
+
+    #[test]
+    fn name_carries_ring_width_and_polarity() {
+        let mut s = stage();
+        s.ring_width = Some(0.505);
+        assert_eq!(s.name(), "switch_f32_w10000_l600_r505");
+        s.ring_width = Some(0.5);
+        assert_eq!(s.name(), "switch_f32_w10000_l600");
+        s.polarity = Polarity::Pmos;
+        assert_eq!(s.name(), "switch_f32_w10000_l600_pmos");
+        s.ring_width = None;
+        assert_eq!(s.name(), "switch_f32_w10000_l600_noring_pmos");
     }
 
     #[test]
@@ -452,7 +678,13 @@ mod tests {
     fn ring_width_limits() {
         let mut s = stage();
         s.ring_width = Some(0.295);
-        assert!(matches!(s.check(), Err(CheckError::BelowMin { name: "ring width", .. })));
+        assert!(matches!(
+            s.check(),
+            Err(CheckError::BelowMin {
+                name: "ring width",
+                ..
+            })
+        ));
         s.ring_width = Some(0.3);
         assert!(s.check().is_ok());
     }

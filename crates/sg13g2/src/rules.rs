@@ -94,6 +94,14 @@ pub const HVNMOS_L_MAX: Nm = 10_000;
 /// largest sg13_hv_nmos gate count
 pub const HVNMOS_NG_MAX: u32 = 100;
 
+// sg13_hv_pmos device range, from the pmosHV device parameters of the kit's layout cells
+/// largest width of one sg13_hv_pmos finger
+pub const HVPMOS_FINGER_W_MAX: Nm = 10_000;
+/// largest sg13_hv_pmos gate length
+pub const HVPMOS_L_MAX: Nm = 10_000;
+/// largest sg13_hv_pmos gate count
+pub const HVPMOS_NG_MAX: u32 = 100;
+
 // p+ implant
 /// pSD.a: minimum pSD width
 pub const PSD_A: Nm = 310;
@@ -367,6 +375,8 @@ mod tests {
         ("HV-PMOS rating", HVPMOS_L_RATED),
         ("HV-NMOS finger width range", HVNMOS_FINGER_W_MAX),
         ("HV-NMOS length range", HVNMOS_L_MAX),
+        ("HV-PMOS finger width range", HVPMOS_FINGER_W_MAX),
+        ("HV-PMOS length range", HVPMOS_L_MAX),
         ("pSD.a", PSD_A),
         ("pSD.b", PSD_B),
         ("pSD.c", PSD_C),

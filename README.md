@@ -2,7 +2,7 @@
 
 pemrfcells is a Rust library of typed layout primitives for the 3.3 V devices of the IHP SG13G2 process. Each primitive is a struct whose parameters are checked against the kit's layout rules and device ratings before anything is drawn, and one checked description gives its GDS, its SPICE subcircuit and its LEF abstract, so that LVS compares two views of the same object. The first block built from the primitives is an integrated Class E stage at 2.4 GHz whose drain supply is the amplitude input of a polar transmitter.
 
-The primitives built so far are the multi-finger sg13_hv_nmos switch, the substrate and well guard rings, the cap_cmim array and the octagonal TopMetal2 spiral inductor. They are described in doc/primitives.md, the spiral with its lumped model, its comparisons and its Q table in doc/spiral.md, and the design review's findings, with the study runs of its cases, are traced in doc/design_review.rst.
+The primitives built so far are the multi-finger sg13_hv_nmos and sg13_hv_pmos switch, the substrate and well guard rings, the cap_cmim array and the octagonal TopMetal2 spiral inductor. They are described in doc/primitives.md, the spiral with its lumped model, its comparisons and its Q table in doc/spiral.md, and the design review's findings, with the study runs of its cases, are traced in doc/design_review.rst.
 
 The sizing crate (crates/sizing) solves the switching steady state of a linear network around one time-varying switch and sizes two of its element values for zero voltage and zero slope at turn-on, for any duty cycle, loaded Q, switch and transition. `pemrf size` runs it on a TOML description. Its comparison with the constants and Table 1 of the reference article and with the article's switch-loss estimate is in doc/sizing.md.
 

@@ -8,31 +8,42 @@ Four primitives are built so far: the Switch, the GuardRing, the CmimArray and t
 
 ## Switch
 
-The Switch is a multi-finger sg13_hv_nmos on one Activ. The gate fingers are placed at a pitch of L + 0.38 um, where 0.38 um is one contact with its Cnt.f space to the gate on each side. Sources and drains alternate between the fingers starting with a source, so an even finger count begins and ends with a source.
+The Switch is a multi-finger sg13_hv_nmos or sg13_hv_pmos on one Activ. The gate fingers are placed at a pitch of L + 0.38 um, where 0.38 um is one contact with its Cnt.f space to the gate on each side. Sources and drains alternate between the fingers starting with a source, so an even finger count begins and ends with a source.
 
 Every source and drain strip is contacted to Metal1 and carries a strap of stacked metal from Metal2 up to `strap_top`, joined to the Metal1 strip by Via1 and by a via at every level above. Drain straps run up to a drain bus above the fingers, and source straps run down to a source bus below. Both buses are `bus_width` high and are drawn on every metal from Metal2 to `strap_top`. The vias on the straps stop 0.34 um (Vn.b1 plus Mn.c1) short of the buses, so that they keep their spacing to the via arrays of the buses.
 
-Every gate finger runs into a GatPoly bus at both ends. Each GatPoly bus is contacted to a Metal1 gate bus 0.4 um high, and two Metal1 feeds 0.4 um wide join the upper and lower gate buses at the left and right sides, so the gate is fed from both ends of every finger. ThickGateOx covers the Activ, the fingers and both GatPoly buses with an extension of 0.34 um (TGO.c).
+Every gate finger runs into a GatPoly bus at both ends. Each GatPoly bus is contacted to a Metal1 gate bus 0.4 um high, and two Metal1 feeds 0.4 um wide join the upper and lower gate buses at the left and right sides, so the gate is fed from both ends of every finger. ThickGateOx covers the Activ, the fingers and both GatPoly buses with an extension of 0.34 um (TGO.c). A PMOS switch also has pSD over the same area, extended by 0.4 um (pSD.i1), which covers the Activ by more than pSD.c.
 
-Unless `ring_width` is `None`, a p+ GuardRing on net B is drawn around the whole switch. Its inner box is the drawn extent, widened to keep TGO.b from the ThickGateOx and M1.e from the Metal1. Without a ring the bulk terminal is `sub!` and the ring is left to the block.
+The ring on net B ties the bulk. An NMOS switch has a p+ substrate ring and a PMOS switch an n+ well ring, whose NWell fills the ring and is the device's bulk. The ring's inner box is the drawn extent, widened to keep TGO.b from the ThickGateOx, M1.e from the Metal1 and, for PMOS, pSD.d1 from the pSD.
 
-The netlist holds one device, `M1`, an sg13_hv_nmos with w equal to the finger width times the finger count, l equal to the gate length and ng equal to the finger count. The cell is named `switch_f{fingers}_w{finger width in nm}_l{length in nm}`, followed by `_s{strap_top}` when the straps do not stop at Metal3, `_b{bus width in nm}` when the buses are not 1 um, and `_noring` without a ring.
+An NMOS switch with `ring_width` set to `None` is a part of a block, not a cell of its own. It has no substrate tie, so alone it fails LU.b (N+ Activ more than 20 um from a pSD-PWell tie), and its ties must come from a substrate ring that the block draws around it. Its bulk terminal is the global substrate `sub!`. `check` accepts it as a part, while `check_standalone`, which `pemrf build` applies to every cell of the sweep, refuses it as not a cell of its own, so the sweep holds no ringless switch. The tests of crates/cells/tests/ringless_switch.rs place each of the five ringless parameter sets of tests/cases/switch/ringless.toml in a block. The guard-ring check refuses the block when it leaves the switch bare or draws its ring beside the switch, and passes it when the block's substrate ring surrounds the switch 0.5 um clear of its extent. No DRC was run on these test blocks, and classe_pa will be the first block that signoff judges with a ringless switch inside its own ring. A PMOS switch always has its ring, because a block could not reach its NWell through a ringless part.
 
-| parameter | unit | default | range | lower bound | upper bound |
+The netlist holds one device, `M1`, with w equal to the finger width times the finger count, l equal to the gate length and ng equal to the finger count. The cell is named `switch_f{fingers}_w{finger width in nm}_l{length in nm}`, followed by `_s{strap_top}` when the straps do not stop at Metal3, `_b{bus width in nm}` when the buses are not 1 um, `_r{ring width in nm}` when the ring is not 0.5 um wide or `_noring` without a ring, and `_pmos` for an sg13_hv_pmos. A parameter at its default is left out, so two different parameter sets never share a name (crates/cells/tests/names.rs).
+
+`check` tests the parameters in the order of the table below and reports the first that fails. Each length is first refused if it is not finite, is negative or is off the 5 nm grid, and this is tested for a parameter when its row is reached.
+
+| order | parameter | unit | default | range | bound |
 |---|---|---|---|---|---|
-| `finger_width` | um | | 0.3 to 10 | Cnt.a and Cnt.c, one contact across the finger | the kit's sg13_hv_nmos finger width |
-| `fingers` | | | 1 to 100 | the kit's sg13_hv_nmos gate count | the kit's sg13_hv_nmos gate count |
-| `length` | um | | 0.6 to 10 | "SG13G2 Process Specification", section HV-NMOS, which rates VGS of 3.3 V from L = 0.6 um (Gat.a3 at 0.45 um is also checked) | the kit's sg13_hv_nmos length |
-| `strap_top` | metal level | 3 | 2 to 5 | Metal2 | Metal5 |
-| `bus_width` | um | 1.0 | at least 0.29 | Vn.a and Vn.c1, one via row with its endcaps | none |
-| `ring_width` | um | 0.5 | at least 0.3, or `None` | Cnt.a and Cnt.c, from the GuardRing check | none |
+| 1 | `kit` | | ihp-sg13g2 | ihp-sg13g2 | |
+| 2 | `finger_width`, `length` | um | | finite, not negative, on the grid | SG13G2 Layout Rules, Grid Rules |
+| 3 | `finger_width` | um | | at least 0.3 | Cnt.a and Cnt.c, one contact across the finger |
+| 4 | `finger_width` | um | | at most 10 | the kit's sg13_hv_nmos or sg13_hv_pmos finger width |
+| 5 | `fingers` | | | 1 to 100 | the kit's gate count |
+| 6 | `length` | um | | at least 0.6 (NMOS) or 0.5 (PMOS) | "SG13G2 Process Specification", sections HV-NMOS and HV-PMOS, which rate VGS of 3.3 V from these lengths |
+| 7 | `length` | um | | at most 10 | the kit's gate length |
+| 8 | `strap_top` | metal level | 3 | 2 to 5 | Metal2 to Metal5 |
+| 9 | `bus_width` | um | 1.0 | at least 0.29 | Vn.a and Vn.c1, one via row with its endcaps |
+| 10 | `ring_width` | um | 0.5 | at least 0.3, or `None` | Cnt.a and Cnt.c, from the GuardRing check |
+| 11 | `ring_width` of a PMOS switch | | | not `None` | the well ring carries the bulk |
+
+The drawing rules Gat.a3 (0.45 um for an NFET) and Gat.a4 (0.40 um for a PFET) lie below the ratings, so a length that meets row 6 meets them too, and they are not tested on their own. A compile-time assertion in crates/cells/src/switch.rs holds the ratings above them.
 
 | port | layer | description |
 |---|---|---|
 | D | `strap_top` metal, drain bus | drain |
 | G | Metal1, left and right gate feeds | gate, one net with a pin at each side |
 | S | `strap_top` metal, source bus | source |
-| B | Metal1, four sides of the ring | bulk and p+ guard ring, absent when `ring_width` is `None` |
+| B | Metal1, four sides of the ring | bulk, with the p+ or n+ ring, absent when `ring_width` is `None` |
 
 ## GuardRing
 
@@ -40,20 +51,29 @@ The GuardRing is a closed tap ring of width `ring_width` around an inner box. Ea
 
 A substrate ring (`RingKind::Substrate`, for NMOS) is a p+ tap, with pSD over each side extended by pSD.c1 (0.03 um). A well ring (`RingKind::Well`, for PMOS) is an n+ tap, Activ without pSD, in one NWell that covers the ring and fills the inner box, extended by NW.e (0.24 um) beyond the ring.
 
-A ring drawn alone has one port and no device. The cell is named `ring_p_{inner width}x{inner height}_w{ring width}` for a substrate ring and `ring_n_...` for a well ring, all in nm.
+A ring is used around devices, and it is signed off that way. Drawn as a cell of its own, it holds the smallest device of its kind in the lower left corner of the inner box, a ringless Switch of one finger of 0.3 um: an sg13_hv_nmos at L = 0.6 um in a substrate ring, and an sg13_hv_pmos at L = 0.5 um in a well ring. The ring's net is the device's bulk, so LVS compares the ring as that net. The corner keeps the device within the latch-up distances of LU.a and LU.b (20 um) of the ring however large the box is. Drawn into another cell with `draw_at`, as the Switch draws its own ring, the ring holds what that cell places inside and only its own rules apply (`check_ring`).
 
-| parameter | unit | default | range | bound |
-|---|---|---|---|---|
-| `kind` | | | Substrate or Well | |
-| `inner_width`, `inner_height` of a substrate ring | um | | at least 0.37 each, and (width - 0.06) x (height - 0.06) at least 0.25 um2 | pSD.b with pSD.c1, and pSD.l for the hole in the pSD |
-| `inner_width`, `inner_height` of a well ring | um | | at least 0.21 each, and width x height at least 0.15 um2 | Act.b, and Act.e for the hole in the Activ |
-| `ring_width` | um | | at least 0.3 | Cnt.a and Cnt.c, one contact across the side |
-| `net` | | SUB or WELL | any name | name of the port |
+The cell is named `ring_p_{inner width}x{inner height}_w{ring width}` for a substrate ring and `ring_n_...` for a well ring, all in nm, followed by `_net{net}` when the net is not the default.
+
+`check` tests the ring's own rules in the order of the table, then the room for the device, then the net.
+
+| order | parameter | unit | default | range | bound |
+|---|---|---|---|---|---|
+| 1 | `kit` | | ihp-sg13g2 | ihp-sg13g2 | |
+| 2 | `inner_width`, `inner_height`, `ring_width` | um | | finite, not negative, on the grid | SG13G2 Layout Rules, Grid Rules |
+| 3 | `ring_width` | um | | at least 0.3 | Cnt.a and Cnt.c, one contact across the side |
+| 4 | `inner_width`, `inner_height` of a substrate ring | um | | at least 0.37 each, and (width - 0.06) x (height - 0.06) at least 0.25 um2 | pSD.b with pSD.c1, and pSD.l for the hole in the pSD |
+| 4 | `inner_width`, `inner_height` of a well ring | um | | at least 0.21 each, and width x height at least 0.15 um2 | Act.b, and Act.e for the hole in the Activ |
+| 5 | `inner_width`, `inner_height` of the cell | um | | at least 3.04 by 3.53 (substrate) or 2.94 by 3.53 (well) | room for the ring's own device with the ring's clearances |
+| 6 | `net` | | SUB or WELL | any name but D, G and S | the ports of the ring's own device |
 
 | port | layer | description |
 |---|---|---|
-| SUB | Metal1, four sides | substrate ring, ground use |
-| WELL | Metal1, four sides | well ring, power use |
+| D | Metal3, drain bus of the device | drain of the ring's own device |
+| G | Metal1, gate feeds of the device | gate of the ring's own device |
+| S | Metal3, source bus of the device | source of the ring's own device |
+| SUB | Metal1, four sides | substrate ring, ground use, bulk of the sg13_hv_nmos |
+| WELL | Metal1, four sides | well ring, power use, bulk of the sg13_hv_pmos |
 
 ## CmimArray
 
@@ -89,7 +109,7 @@ The Spiral is an octagonal inductor on TopMetal2, optionally with TopMetal1 in p
 
 ## Fixed sweep
 
-The sweep in crates/cells/src/sweep.rs is the fixed list of cells that `pemrf build` draws and signoff/primitives.toml judges. It runs from the smallest legal parameters of each primitive to the Class E stage's scale. Every switch of the sweep has the default 0.5 um ring. The spirals' inductances are the model's, as `make spiral-report` of 2026-12-23 gives them in doc/spiral.md.
+The sweep in crates/cells/src/sweep.rs is the fixed list of cells that `pemrf build` draws and signoff/primitives.toml judges. It runs from the smallest legal parameters of each primitive to the Class E stage's scale. Every cell of the sweep stands alone, so it holds no ringless switch. Each kind of ring is drawn at its smallest box and at a large one. The spirals' inductances are the model's, as `make spiral-report` of 2026-12-23 gives them in doc/spiral.md.
 
 | cell | primitive | parameters |
 |---|---|---|
@@ -97,9 +117,11 @@ The sweep in crates/cells/src/sweep.rs is the fixed list of cells that `pemrf bu
 | switch_f4_w2000_l1000_s2 | Switch | 4 fingers of 2 um, L = 1.0 um, straps to Metal2 |
 | switch_f8_w5000_l800_s5 | Switch | 8 fingers of 5 um, L = 0.8 um, straps to Metal5 |
 | switch_f32_w10000_l600_b3000 | Switch | 32 fingers of 10 um (320 um), L = 0.6 um, straps to Metal3, 3 um buses, the stage switch |
-| ring_p_560x560_w300 | GuardRing | substrate, 0.56 by 0.56 um box, 0.3 um ring, the smallest square substrate ring |
+| switch_f1_w300_l500_pmos | Switch | sg13_hv_pmos, one finger of 0.3 um, L = 0.5 um, in its well ring |
+| switch_f8_w5000_l500_r1000_pmos | Switch | sg13_hv_pmos, 8 fingers of 5 um, L = 0.5 um, 1 um well ring |
+| ring_p_3040x3530_w300 | GuardRing | substrate, 3.04 by 3.53 um box, 0.3 um ring, the smallest box that holds its sg13_hv_nmos |
 | ring_p_20000x10000_w1000 | GuardRing | substrate, 20 by 10 um box, 1 um ring |
-| ring_n_390x390_w300 | GuardRing | well, 0.39 by 0.39 um box, 0.3 um ring, the smallest square well ring |
+| ring_n_2940x3530_w300 | GuardRing | well, 2.94 by 3.53 um box, 0.3 um ring, the smallest box that holds its sg13_hv_pmos |
 | ring_n_8000x5000_w500 | GuardRing | well, 8 by 5 um box, 0.5 um ring |
 | cmim_1x1_u1145 | CmimArray | one unit of 1.145 um, the smallest square unit |
 | cmim_2x2_u5000 | CmimArray | 2 by 2 units of 5 um |
@@ -116,25 +138,19 @@ Each primitive has Rust tests that try its bounds just past each limit. For exam
 
 ### Guard-ring check
 
-`pemrf check rings` (`make check-rings`) reads the GDS of every sweep cell that declares a ring, which today are the four switch cells. It flattens the layout and takes the shapes on Activ, GatPoly, Cont, Metal1, pSD and NWell, and a shape on these layers that is not a rectangle is an error. A tap is wherever Activ, pSD and Metal1 overlap outside NWell, and a piece of tap counts only when at least one contact lies wholly on it. Every piece of GatPoly over Activ is a device.
+`pemrf check rings` (`make check-rings`) reads the GDS of every sweep cell that declares a substrate ring, which today are the four NMOS switch cells and the two substrate ring cells around their sg13_hv_nmos. It flattens the layout and takes the shapes on Activ, GatPoly, Cont, Metal1, pSD and NWell, and a shape on these layers that is not a rectangle is an error. A tap is wherever Activ, pSD and Metal1 overlap outside NWell, and a piece of tap counts only when at least one contact lies wholly on it. Every piece of GatPoly over Activ is a device.
 
 The check floods the layout from an empty frame one grid step wide around it, through everything except contacted tap, stepping diagonally as well as along edges. A device whose channel the flood never reaches is enclosed. A ring is therefore closed only when its contacted tap forms an unbroken wall on Activ, pSD and Metal1 together, with its pieces joined along edges. A 5 nm gap in any one of the three layers, sides that meet only at a corner, a ring inside NWell and a ring without contacts all leave the device open. Each open gate is printed with its rectangle and "is not inside a closed substrate-tap ring", and the check ends in PASS or FAIL. A cell without a device is an input error.
 
-The check judges substrate rings only. It does not judge tap distances, which the kit's latch-up rules cover in DRC.
+The check judges substrate rings only. A well ring is judged by DRC, whose LU.a needs an n+ NWell tie within 20 um of every P+ Activ in the NWell, and by LVS, which compares it as the bulk of its sg13_hv_pmos. The check does not judge tap distances, which the kit's latch-up rules cover in DRC.
 
 ### Repeatable GDS
 
 `make check-repeat` builds the sweep a second time into build/repeat and compares every GDS file with the first build byte by byte. Any difference fails the check.
 
-### Ring netlists
-
-signoff's lvs refuses every cell whose schematic holds no device ("the schematic holds no device"), and a guard ring drawn alone is one net without a device. The four ring cells are therefore open on signoff/pending as `primitives:lvs:ring_p_560x560_w300`, `primitives:lvs:ring_p_20000x10000_w1000`, `primitives:lvs:ring_n_390x390_w300` and `primitives:lvs:ring_n_8000x5000_w500`, each with a reason that starts with 'tool:'. The p+ ring is compared by lvs inside every switch cell as the bulk net B.
-
-The Rust test `sweep_rings_are_one_tied_net` in crates/cells/src/guard_ring.rs stands in for lvs on the rings. For every ring of the sweep it writes the GDS, reads it back flat, and requires one connected piece of Metal1 and one of Activ, every contact on both, every Activ inside its implant (pSD or NWell), and every Metal1 label naming the ring's net and lying on Metal1. No cell yet holds an n+ ring around a PMOS, so this test is the only check of the netlists of the well rings.
-
 ## Results
 
-The figures in this section come from `signoff run signoff/primitives.toml` of 2026-12-23 (signoff 1.6c), unless a paragraph names another run. The four switch cells were extracted with `parasitics = "rc"` and every other cell with `parasitics = "c"`, so wire resistance is extracted on the switch cells only. signoff's verdict was OPEN, because the four ring LVS items, and the LVS and pex items of the four spirals, are on signoff/pending.
+The figures in this section come from `signoff run signoff/primitives.toml` of 2026-12-23 (signoff 1.6c), unless a paragraph names another run. The six switch cells were extracted with `parasitics = "rc"` and every other cell with `parasitics = "c"`, so wire resistance is extracted on the switch cells only. signoff's verdict was OPEN, because the LVS and pex items of the four spirals are on signoff/pending. Every other cell, the four ring cells included, matched in LVS.
 
 The benches compare the extracted cell with the bare kit device of the same size in the same deck. benches/prim_ron.sp holds the switch at VDS = 50 mV with the gate at the corner's vdd and the source and ring at 0 V, and prints `ron_ohm`, the bare device's `ron_device_ohm` and `strap_pct` = 100 (ron_ohm / ron_device_ohm - 1). benches/prim_cmim.sp measures PLUS with MINUS at ground at 10 MHz against sixteen bare 10 um cap_cmim units and prints `c_pf`, `c_model_pf` and `c_dev_pct` = 100 |c_pf / c_model_pf - 1|. The corners are typ (tt, 27 C, vdd 3.0 V), slow_hot (ss, 85 C, 2.85 V, wcs passives) and fast_cold (ff, -40 C, 3.15 V, bcs passives).
 
@@ -146,7 +162,7 @@ Specification rows, from `signoff run signoff/primitives.toml` of 2026-12-23:
 | switch_strap | ron.strap_pct | switch_f32_w10000_l600_b3000 (rc) | at most 10 % | 8.68 % (fast_cold) | 4.34 % | 8.68 % |
 | cmim_cap | cmim.c_dev_pct | cmim_4x4_u10000 (c) | at most 5 % | 0.769 % (fast_cold) | 0.630 % | 0.769 % |
 
-signoff prints the worst corner and the range of each row, and the remaining corner of each row is not given here. Only the stage switch and cmim_4x4_u10000 have benches, so the other fourteen cells are judged by DRC, LVS and LEF alone, and the spirals by their model tests of doc/spiral.md. Mismatch was not simulated.
+signoff prints the worst corner and the range of each row, and the remaining corner of each row is not given here. Only the stage switch and cmim_4x4_u10000 have benches, so the other sixteen cells are judged by DRC, LVS and LEF alone, and the spirals by their model tests of doc/spiral.md. Mismatch was not simulated.
 
 Cells, from `signoff run signoff/primitives.toml` of 2026-12-23:
 
@@ -156,10 +172,12 @@ Cells, from `signoff run signoff/primitives.toml` of 2026-12-23:
 | switch_f4_w2000_l1000_s2 | 54.1 | matches with device sizes |
 | switch_f8_w5000_l800_s5 | 116.3 | matches with device sizes |
 | switch_f32_w10000_l600_b3000 | 629.6 | matches with device sizes |
-| ring_p_560x560_w300 | 1.49 | open, `primitives:lvs:ring_p_560x560_w300` |
-| ring_p_20000x10000_w1000 | 266.0 | open, `primitives:lvs:ring_p_20000x10000_w1000` |
-| ring_n_390x390_w300 | 2.16 | open, `primitives:lvs:ring_n_390x390_w300` |
-| ring_n_8000x5000_w500 | 61.4 | open, `primitives:lvs:ring_n_8000x5000_w500` |
+| switch_f1_w300_l500_pmos | 22.1 | matches with device sizes |
+| switch_f8_w5000_l500_r1000_pmos | 123.7 | matches with device sizes |
+| ring_p_3040x3530_w300 | 15.5 | matches with device sizes, the ring as the bulk SUB |
+| ring_p_20000x10000_w1000 | 266.0 | matches with device sizes, the ring as the bulk SUB |
+| ring_n_2940x3530_w300 | 18.5 | matches with device sizes, the ring as the bulk WELL |
+| ring_n_8000x5000_w500 | 61.4 | matches with device sizes, the ring as the bulk WELL |
 | cmim_1x1_u1145 | 10.19 | matches with device sizes |
 | cmim_2x2_u5000 | 162.8 | matches with device sizes |
 | cmim_1x3_u7000x3000 | 106.7 | matches with device sizes |
@@ -169,14 +187,14 @@ Cells, from `signoff run signoff/primitives.toml` of 2026-12-23:
 | spiral_n4_w20000_s5000_d160000_tm21_um3 | 171450 | open, `primitives:lvs:spiral_*`; lvs/spiral.lvs matches |
 | spiral_n6_w10000_s3000_d140000_tm21_um4_pgs | 125360 | open, `primitives:lvs:spiral_*`; lvs/spiral.lvs matches |
 
-DRC found no violation on any cell in the kit's KLayout decks, including the latch-up rules LU.a, LU.b, LU.c, LU.c1, LU.d and LU.d1. Density rules were not run, because signoff runs them only on cells marked `density = true` and the configuration marks none. Antenna rules were not run, because signoff does not run them. The LEF check passed 48 of 48 items (cover, pins and size of each cell). The four spirals were added to the run on 2026-12-23 after the other cells. Their pex is open as `primitives:pex:spiral_*`, because Magic extracts a winding as one wire, and their `rebuilt` item holds models/spiral.spice to the model file that `pemrf build` writes. The matches of lvs/spiral.lvs are those of the tests in crates/cells/tests/spiral_lvs.rs.
+DRC found no violation on any cell in the kit's KLayout decks, including the latch-up rules LU.a, LU.b, LU.c, LU.c1, LU.d and LU.d1. Density rules were not run, because signoff runs them only on cells marked `density = true` and the configuration marks none. Antenna rules were not run, because signoff does not run them. The LEF check passed 54 of 54 items (cover, pins and size of each cell). The four spirals were added to the run on 2026-12-23 after the other cells. Their pex is open as `primitives:pex:spiral_*`, because Magic extracts a winding as one wire, and their `rebuilt` item holds models/spiral.spice to the model file that `pemrf build` writes. The matches of lvs/spiral.lvs are those of the tests in crates/cells/tests/spiral_lvs.rs.
 
 | fault | patch | caught by | message |
 |---|---|---|---|
-| guard_ring_dropped | the switch cells still declare their ring but no longer draw it | the project's guard-ring check (`make check-rings`) | is not inside a closed substrate-tap ring |
+| guard_ring_dropped | the switch cells keep their ring width but no longer draw the ring | the project's guard-ring check (`make check-rings`) | is not inside a closed substrate-tap ring |
 | drain_source_bridge | a Metal2 bridge joins the first source strap to the first drain strap | lvs on switch_f32_w10000_l600_b3000 | the ports D and S are shorted |
 
-A separate run of signoff's drc on 2026-12-23, on a copy of the project with tests/faults/guard_ring_dropped.patch applied, reported LU.b on every switch cell.
+A separate run of signoff's drc on 2026-12-23, on a copy of the project with tests/faults/guard_ring_dropped.patch applied, reported LU.b on each of the four NMOS switch cells and no violation on the two PMOS switch cells, whose p+ device without its well ring lies in the substrate, where the decks have no rule against it. signoff's lvs on the same copy reported the ports D and S of both PMOS switch cells shorted through the substrate. The guard-ring check judges substrate rings only, so the fault entry is caught on the NMOS cells, and a PMOS switch that loses its well ring is caught by lvs.
 
 ### Comparisons
 
