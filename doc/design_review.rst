@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table carries every finding, DR1 to DR19, of "Design review of the architecture" to the test or run in this repository that covers it. Where that test or run does not exist yet, the last column names its row on signoff/pending exactly as it is written there. DR11 to DR15 were found by a second review that read the plan, and were checked by reasoning and, for DR11, by a coupled-filament calculation. DR16 to DR19 come from a review of the changed plan. The figures in the failing cases are those of the review's own runs and calculations, as "Design review of the architecture" gives them, and the figures of this repository's runs are in the section on study runs.
+This table carries every finding, DR1 to DR25, of "Design review of the architecture" to the test or run in this repository that covers it. Where that test or run does not exist yet, the last column names its row on signoff/pending exactly as it is written there. DR11 to DR15 were found by a second review that read the plan, and were checked by reasoning and, for DR11, by a coupled-filament calculation. DR16 to DR19 come from a review of the changed plan. DR20 to DR22 come from measurements of the landed spiral, sizing crate and primitives against references kept outside the project and from a probe of signoff, and DR23 to DR25 from a third review of the changed plan. The figures in the failing cases are those of the review's own runs and calculations, as "Design review of the architecture" gives them, and the figures of this repository's runs are in the section on study runs.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ This table carries every finding, DR1 to DR19, of "Design review of the architec
      - major
      - "SG13G2 Process Specification" rates VGS at 3.3 V maximum at 27 C only for L of at least 0.6 um (HV NMOS) and 0.5 um (HV PMOS). The plan drew L = 0.45 um and had a fast VDRV corner of 3.63 V, and signoff does not judge voltages across devices.
      - VDRV is 2.85 to 3.15 V in the locked corners. The primitives' checks refuse an NMOS gate shorter than 0.6 um and a PMOS gate shorter than 0.5 um. A locked binding row holds the switch's peak gate-source voltage at 3.3 V or below.
-     - The NMOS length is covered by the Rust test ``length_at_the_rating`` in crates/cells/src/switch.rs, in which the Switch check refuses 0.595 um with the citation of "SG13G2 Process Specification", section HV-NMOS, and accepts 0.6 um. No primitive checks the PMOS length (``HVPMOS_L_RATED`` in crates/sg13g2) yet, because its users are ``unbuilt:cell:driver`` and ``unbuilt:cell:Mirror``. The peak gate-source voltage row (tran.vgs_peak_v) waits for ``unbuilt:bench:tran`` and ``classe:*``.
+     - The NMOS length is covered by the Rust test ``length_at_the_rating`` in crates/cells/src/switch.rs, in which the Switch check refuses 0.595 um with the citation of "SG13G2 Process Specification", section HV-NMOS, and accepts 0.6 um. The PMOS length is covered by ``pmos_length_at_the_rating`` in the same file, in which the check of an sg13_hv_pmos Switch refuses 0.495 um with the citation of section HV-PMOS and accepts 0.5 um. The driver and the Mirror, which will draw PMOS devices, are ``unbuilt:cell:driver`` and ``unbuilt:cell:Mirror``. The peak gate-source voltage row (tran.vgs_peak_v) waits for ``unbuilt:bench:tran`` and ``classe:*``.
    * - DR6
      - major
      - A design with 160 fF of MIM, an excess reactance of 0.6 R and a loaded Q of 2 met every row at slow_hot with a 2.59 V peak, but peaked at 3.03 V at typ and 3.59 V at fast_cold, where the loss is lowest and the MIM is 10 % low. Sizing at slow_hot alone misses this.
@@ -66,7 +66,7 @@ This table carries every finding, DR1 to DR19, of "Design review of the architec
      - critical
      - The spiral's 2.4 GHz resistance was planned as its dc resistance times a skin factor for the 3 um metal alone, so a wider conductor always looked better. In a multi-turn spiral the field of the neighbouring turns crowds the current towards the conductor edges and the inner turns. A coupled-filament calculation of a 4-turn, 20 um wide spiral at slow_hot gave 1.61 times dc on TopMetal2 and 2.20 times with TopMetal1 in parallel, against 1.35 from the skin factor, and the best reachable Q within 400 um is about 23 to 25 at typ, short of the 30 the budget had assumed.
      - The spiral model carries a crowding factor in width, spacing, turns, frequency and the corner's resistivity, checked at one geometry and every corner against the project's own coupled-filament calculation within 10 %. The width is taken from the model, the outer diameter is spent within the area budget, and TopMetal1's sheet resistance follows the corner by a stated map.
-     - The spiral model (crates/cells/src/spiral_model.rs) multiplies the winding's dc resistance by the exact skin factor of the metal's thickness and by a crowding factor in width, spacing, turns, frequency and the corner's resistivity, fitted to the project's coupled-filament calculation (crates/cells/src/filament.rs) over 20 geometries with this case left out. The tests ``topmetal2_model_meets_the_filament_calculation`` and ``topmetal2_topmetal1_model_meets_the_filament_calculation`` in crates/cells/tests/spiral_crowding.rs hold the model within 10 % of the calculation for this case at every corner, and doc/spiral.md gives the figures and the Q table with crowding. TopMetal1's sheet resistance follows the corner by the stated map in ``spiral_model::sheet_resistance``.
+     - The spiral model (crates/cells/src/spiral_model.rs) multiplies the winding's dc resistance by the exact skin factor of the metal's thickness and by a crowding factor in width, spacing, turns, frequency and the corner's resistivity, fitted to the project's coupled-filament calculation (crates/cells/src/filament.rs) over 20 geometries with this case left out. The tests ``topmetal2_model_meets_the_filament_calculation`` and ``topmetal2_topmetal1_model_meets_the_filament_calculation`` in crates/cells/tests/spiral_crowding.rs hold the model within 10 % of the calculation for this case at every corner, and doc/spiral.md gives the figures and the Q table with crowding. TopMetal1's sheet resistance follows the corner by the stated map in ``spiral_model::sheet_resistance``. DR20 found that calculation itself about a quarter low at this geometry, so this agreement is with a reference that ``unbuilt:check:filament_mitre`` replaces.
    * - DR12
      - major
      - With RFIN resting high and VDRAIN present the switch stays on, and the dc feed carries VDRAIN over the switch and feed resistance. The first turn-off after a restart dumps that current into the drain capacitance, and the planned tran bench ramped VDRAIN only while the drive ran, so vds_peak_v could not see it. A study run on the stage switch, given below, confirms the case.
@@ -108,7 +108,38 @@ This table carries every finding, DR1 to DR19, of "Design review of the architec
      - The spiral's Q table includes the substrate loss at each corner, with and without TopMetal1 and a patterned ground shield, and the stage's metal stack, shield and switch size are chosen from its slow_hot efficiency with every loss included, before layout.
      - The Q table of doc/spiral.md, written by ``make spiral-report``, gives inductance, series resistance and Q with the substrate or shield loss at every corner, with and without TopMetal1 and the shield. The choice of stack, shield and switch size from the slow_hot efficiency waits for ``unbuilt:study:stage_sizing``.
 
-Only the NMOS half of DR5 is covered by a test today. Later work fills in the rows as the parts land, and each pending name is then replaced by the test or run that covers the finding.
+   * - DR20
+     - critical
+     - The project's coupled-filament calculation gives every filament of a straight piece the full centre-line length and a square end, so at each 45-degree joint the inner-edge filaments run past the corner and the outer ones stop short. At W 20 um, S 5 um, 4 turns and 160 um on TopMetal2 its 2.4 GHz resistance lies about a quarter below two calculations made outside the project, which agree within 2 %. The crowding fit and the Q table inherit the error.
+     - Filaments end on the mitre line of each joint. A second calculation of concentric rings with Maxwell's mutual inductance agrees with the filament solver within 5 % at 2, 4 and 5 turns and every corner. The crowding constants are refitted and the Q table made again before the stage is sized.
+     - ``unbuilt:check:filament_mitre``, ``unbuilt:study:stage_sizing``
+   * - DR21
+     - critical
+     - signoff's lvs takes every cell with an inductor2 through the kit's KLayout deck, which counts turns as separate TopMetal2 pieces, takes d from the extent opposite the ports and joins no metal inside the IND marker to a net. The project's continuous winding came out as 2 turns and 250 um for 3 turns of 200 um, the two-metal windings as no device and every port as unlabelled, so no block holding such a spiral can pass lvs.
+     - The spiral is drawn as the deck measures it, with TopMetal2 cut at each step between turns and bridged on TopMetal1, both leads on one side, the IND pin and text shapes, the TEXT label inductor2 and the net labels outside the marker. The schematic names inductor2 with w, s, d and nr_r.
+     - ``unbuilt:cell:spiral_deck_drawing``, ``primitives:lvs:spiral_*``, ``primitives:pex:spiral_*``
+   * - DR22
+     - major
+     - Once a cell holds an inductor2, signoff's pex takes only the project's own netlist, so Magic's resistance of the switch's drain and source wiring is no longer extracted by signoff. A netlist of the devices and half of Magic's capacitance alone would pass pex.
+     - The project's extraction flow runs Magic's R and C extraction on a copy of the block without the windings, adds the inductor2 devices and the spirals' capacitances in series with their substrate resistance, and is compared once with the schematic.
+     - ``unbuilt:check:extraction_flow``
+   * - DR23
+     - critical
+     - The kit's deck compares only w, s and d of an inductor2 and derives d from the measured turn count, so a 4-turn spiral that loses its outer turn in the layout alone passes while its inductance falls from 6.3 to 3.65 nH.
+     - lvs/spiral.lvs compares the turn count exactly, with the stack, underpass and shield. The extraction flow writes each spiral with the parameters measured on the layout, and a planted fault removes a turn from the layout alone.
+     - The turn count of lvs/spiral.lvs is covered by the tests of crates/cells/tests/spiral_lvs.rs, in which one turn fewer is reported as a mismatch. The planted fault and the flow's measured parameters wait for ``unbuilt:fault:spiral_turn_removed_layout`` and ``unbuilt:check:extraction_flow``.
+   * - DR24
+     - critical
+     - The sizing exploration's margin exists only at its 800 um switch (50.2 % at slow_hot at 400 um and 46.3 % at 320 um), and a 400/1000 um final inverter drew 53 mA at fast_cold and swung the 800 um gate only from 0.19 to 2.72 V at slow_hot.
+     - The switch width is bounded by a kit-level driver run at slow_hot and fast_cold within the VDRV current target and the full gate swing, and the crate then chooses the loaded Q and feed at that width and states the margin left.
+     - ``unbuilt:study:driver``, ``unbuilt:study:stage_sizing``
+   * - DR25
+     - major
+     - The deck removes from the winding, in plan view, every area that also holds GatPoly, Activ, nSD, NBuLay, ThickGateOx, SalBlock, PolyRes, MIM, ExtBlock, RES, the diode and ESD marks or Substrate, so a shield of GatPoly or Activ or a MIM bypass inside the marker splits the winding and no spiral is found.
+     - The shield is drawn on Metal1 or Metal2, nothing of those layers lies inside a marker, and classe_pa goes through signoff's lvs with its shields and keep-out contents in place.
+     - The shield is drawn on Metal1 today (doc/spiral.md). The refusal of those layers inside the marker and the shielded spirals in signoff's lvs wait for ``unbuilt:cell:spiral_deck_drawing`` and ``primitives:lvs:spiral_*``, and classe_pa's lvs for ``classe:*``.
+
+Later work fills in the rows as the parts land, and each pending name is then replaced by the test or run that covers the finding.
 
 Study runs
 ----------
