@@ -20,6 +20,14 @@ impl RingKind {
             RingKind::Well => "WELL",
         }
     }
+
+    /// The device whose bulk the ring ties.
+    pub fn polarity(self) -> Polarity {
+        match self {
+            RingKind::Substrate => Polarity::Nmos,
+            RingKind::Well => Polarity::Pmos,
+        }
+    }
 }
 
 /// A closed tap ring of Activ, implant, contacts and Metal1 around an inner box.
@@ -123,24 +131,28 @@ impl GuardRing {
     }
 
     /// Checks the ring's own rules, which hold wherever it is drawn.
-    pub fn check_ring(&self) -> Result<(), CheckError> {
+    pub fn check(&self) -> Result<(), CheckError> {
         self.sizes().map(|_| ())
     }
 
-    /// Checks the ring as a cell of its own: its rules, then room in the box for its device.
-    pub fn check(&self) -> Result<(), CheckError> {
+    /// Checks the ring as a cell of its own: its rules, room in the box for its device, and
+    /// a net that can name a port and a file.
+    pub fn check_standalone(&self) -> Result<(), CheckError> {
         let sizes = self.sizes()?;
         let (_, clear) = self.device()?;
-        let rule = match self.kind {
-            RingKind::Substrate => {
-                "room for the ring's own sg13_hv_nmos, one finger of 0.3 um at L 0.6 um"
-            }
-            RingKind::Well => {
-                "room for the ring's own sg13_hv_pmos, one finger of 0.3 um at L 0.5 um"
-            }
-        };
+        let rule = "room for the ring's own device and the ring's clearances to it";
         check::at_least("inner width", sizes.inner_width, clear.width(), rule)?;
         check::at_least("inner height", sizes.inner_height, clear.height(), rule)?;
+
+        let mut letters = self.net.chars();
+        let identifier = letters.next().is_some_and(|c| c.is_ascii_alphabetic())
+            && letters.all(|c| c.is_ascii_alphanumeric() || c == '_');
+        if !identifier {
+            return Err(CheckError::Refused {
+                name: "net",
+                reason: "a net is a letter followed by letters, digits or underscores",
+            });
+        }
         if DEVICE_PORTS.contains(&self.net.as_str()) {
             return Err(CheckError::Refused {
                 name: "net",
@@ -176,10 +188,7 @@ impl GuardRing {
     /// The ring's own device, ringless, and the box it needs with its lower left corner at
     /// the origin.
     fn device(&self) -> Result<(Cell, Rect), CheckError> {
-        let polarity = match self.kind {
-            RingKind::Substrate => Polarity::Nmos,
-            RingKind::Well => Polarity::Pmos,
-        };
+        let polarity = self.kind.polarity();
         let length = polarity.rated_length() as f64 / 1000.0;
         let switch = Switch {
             polarity,
@@ -267,7 +276,7 @@ impl GuardRing {
 
     /// The ring as a cell of its own, around its device.
     pub fn cell(&self) -> Result<Cell, CheckError> {
-        self.check()?;
+        self.check_standalone()?;
         let (device, _) = self.device()?;
         let mut cell = Cell::new(self.name());
         cell.merge(&device, 0, 0);
@@ -289,10 +298,10 @@ mod tests {
     #[test]
     fn smallest_rings_pass() {
         assert!(GuardRing::new(RingKind::Substrate, 0.56, 0.56, 0.3)
-            .check_ring()
+            .check()
             .is_ok());
         assert!(GuardRing::new(RingKind::Well, 0.39, 0.39, 0.3)
-            .check_ring()
+            .check()
             .is_ok());
     }
 
@@ -302,11 +311,15 @@ mod tests {
             (RingKind::Substrate, 3.04, 3.53, "sg13_hv_nmos"),
             (RingKind::Well, 2.94, 3.53, "sg13_hv_pmos"),
         ] {
-            assert!(GuardRing::new(kind, width, height, 0.3).check().is_ok());
+            let ring = GuardRing::new(kind, width, height, 0.3);
+            assert!(ring.check_standalone().is_ok());
+            assert_eq!(ring.cell().unwrap().devices[0].model, device);
             for (narrow, low) in [(width - 0.005, height), (width, height - 0.005)] {
-                let err = GuardRing::new(kind, narrow, low, 0.3).check().unwrap_err();
+                let err = GuardRing::new(kind, narrow, low, 0.3)
+                    .check_standalone()
+                    .unwrap_err();
                 assert!(
-                    matches!(err, CheckError::BelowMin { rule, .. } if rule.contains(device)),
+                    matches!(err, CheckError::BelowMin { rule, .. } if rule.contains("room")),
                     "{err}"
                 );
             }
@@ -331,14 +344,14 @@ mod tests {
         let mut r = ring();
         r.inner_width = 0.365;
         assert!(matches!(
-            r.check_ring(),
+            r.check(),
             Err(CheckError::BelowMin { rule: "pSD.b", .. })
         ));
 
         // wide enough on each side, but the pSD hole is 0.2475 um2
         let r = GuardRing::new(RingKind::Substrate, 0.555, 0.56, 0.3);
         assert!(matches!(
-            r.check_ring(),
+            r.check(),
             Err(CheckError::BelowMin { rule: "pSD.l", .. })
         ));
     }
@@ -347,12 +360,12 @@ mod tests {
     fn well_hole_just_too_small_fails() {
         let r = GuardRing::new(RingKind::Well, 0.205, 2.0, 0.3);
         assert!(matches!(
-            r.check_ring(),
+            r.check(),
             Err(CheckError::BelowMin { rule: "Act.b", .. })
         ));
         let r = GuardRing::new(RingKind::Well, 0.385, 0.385, 0.3);
         assert!(matches!(
-            r.check_ring(),
+            r.check(),
             Err(CheckError::BelowMin { rule: "Act.e", .. })
         ));
     }
@@ -376,18 +389,25 @@ mod tests {
     }
 
     #[test]
-    fn net_of_the_device_is_refused() {
-        for net in DEVICE_PORTS {
+    fn net_must_name_a_port_and_a_file() {
+        for net in ["D", "G", "S", "", "1B", "a/b", "B-1", "VSS "] {
             let mut r = ring();
             r.net = net.to_string();
             assert!(
-                matches!(r.check(), Err(CheckError::Refused { name: "net", .. })),
-                "{net}"
+                matches!(
+                    r.check_standalone(),
+                    Err(CheckError::Refused { name: "net", .. })
+                ),
+                "{net:?}"
             );
+        }
+        for net in ["B", "VSS_1", "Dr"] {
+            let mut r = ring();
+            r.net = net.to_string();
+            assert!(r.check_standalone().is_ok(), "{net}");
         }
         let mut r = ring();
         r.net = "B".to_string();
-        assert!(r.check().is_ok());
         assert_eq!(r.name(), "ring_p_4000x5000_w300_netB");
     }
 
@@ -422,6 +442,118 @@ mod tests {
             assert!(device
                 .params
                 .contains(&("l".to_string(), length.to_string())));
+        }
+    }
+
+    /// True when the rectangles cover every point between `inner` and `outer`.
+    fn covers_frame(rects: &[Rect], outer: Rect, inner: Rect) -> bool {
+        let edges = |low: fn(&Rect) -> Nm, high: fn(&Rect) -> Nm| {
+            let mut edges: Vec<Nm> = rects
+                .iter()
+                .chain([&outer, &inner])
+                .flat_map(|r| [low(r), high(r)])
+                .collect();
+            edges.sort_unstable();
+            edges.dedup();
+            edges
+        };
+        let xs = edges(|r| r.x0, |r| r.x1);
+        let ys = edges(|r| r.y0, |r| r.y1);
+        for x in xs.windows(2) {
+            for y in ys.windows(2) {
+                let piece = Rect::new(x[0], y[0], x[1], y[1]);
+                let in_frame = outer.contains(&piece) && !inner.overlaps(&piece);
+                if in_frame && !rects.iter().any(|r| r.contains(&piece)) {
+                    return false;
+                }
+            }
+        }
+        true
+    }
+
+    #[test]
+    fn frame_with_a_gap_is_not_covered() {
+        let inner = Rect::new(0, 0, 2000, 1000);
+        let outer = inner.grow(300);
+        let sides = [
+            Rect::new(-300, -300, 2300, 0),
+            Rect::new(-300, 1000, 2300, 1300),
+            Rect::new(-300, 0, 0, 1000),
+            Rect::new(2000, 0, 2300, 1000),
+        ];
+        assert!(covers_frame(&sides, outer, inner));
+        let mut gap = sides;
+        gap[3].y1 -= rules::GRID;
+        assert!(!covers_frame(&gap, outer, inner));
+        assert!(!covers_frame(&sides[..3], outer, inner));
+    }
+
+    /// LVS sees a ring only as a net, which a gap in one layer leaves whole while the other
+    /// layers still join, so each ring of the sweep is drawn alone and read back: Metal1 and
+    /// Activ over the whole frame, every contact on both.
+    #[test]
+    fn sweep_rings_are_closed() {
+        use pemrf_layout::gds;
+        let dir = tempfile::tempdir().unwrap();
+        for primitive in crate::sweep() {
+            let crate::Primitive::GuardRing(ring) = primitive else {
+                continue;
+            };
+            let mut cell = Cell::new(ring.name());
+            ring.draw_at(&mut cell, 0, 0).unwrap();
+            let mut library = pemrf_layout::Library::new("t");
+            library.add(cell.clone());
+            let path = dir.path().join(format!("{}.gds", cell.name));
+            gds::write(&library, &cell.name, &path).unwrap();
+            let flat = gds::read_flat(&path).unwrap();
+
+            let layer = |l: pemrf_layout::Layer| {
+                let (rects, others) = flat.rects_on(l.layer, l.datatype);
+                assert!(others.is_empty(), "{}", cell.name);
+                rects
+            };
+            let metal = layer(layers::METAL1);
+            let activ = layer(layers::ACTIV);
+            let inner = Rect::new(
+                0,
+                0,
+                (ring.inner_width * 1000.0).round() as Nm,
+                (ring.inner_height * 1000.0).round() as Nm,
+            );
+            let outer = inner.grow((ring.ring_width * 1000.0).round() as Nm);
+            assert!(covers_frame(&metal, outer, inner), "{}: Metal1", cell.name);
+            assert!(covers_frame(&activ, outer, inner), "{}: Activ", cell.name);
+
+            let contacts = layer(layers::CONT);
+            assert!(!contacts.is_empty(), "{}", cell.name);
+            for c in &contacts {
+                assert!(activ.iter().any(|a| a.contains(c)), "{}: {c}", cell.name);
+                assert!(metal.iter().any(|m| m.contains(c)), "{}: {c}", cell.name);
+            }
+
+            let implant = match ring.kind {
+                RingKind::Substrate => layer(layers::PSD),
+                RingKind::Well => layer(layers::NWELL),
+            };
+            for a in &activ {
+                assert!(implant.iter().any(|i| i.contains(a)), "{}: {a}", cell.name);
+            }
+
+            let text = layers::METAL1_C.text;
+            let labels: Vec<_> = flat
+                .texts
+                .iter()
+                .filter(|(l, _, _)| *l == (text.layer, text.datatype))
+                .collect();
+            assert!(!labels.is_empty(), "{}", cell.name);
+            for (_, name, at) in labels {
+                assert_eq!(name, &ring.net);
+                assert!(
+                    metal.iter().any(|m| m.contains_point(*at)),
+                    "{}: {name}",
+                    cell.name
+                );
+            }
         }
     }
 }

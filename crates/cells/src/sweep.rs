@@ -38,16 +38,15 @@ impl Primitive {
     pub fn check(&self) -> Result<(), CheckError> {
         match self {
             Primitive::Switch(p) => p.check_standalone(),
-            Primitive::GuardRing(p) => p.check(),
+            Primitive::GuardRing(p) => p.check_standalone(),
             Primitive::CmimArray(p) => p.check(),
             Primitive::Spiral(p) => p.check(),
         }
     }
 
     pub fn cell(&self) -> Result<Cell, CheckError> {
-        self.check()?;
         match self {
-            Primitive::Switch(p) => p.cell(),
+            Primitive::Switch(p) => p.check_standalone().and_then(|_| p.cell()),
             Primitive::GuardRing(p) => p.cell(),
             Primitive::CmimArray(p) => p.cell(),
             Primitive::Spiral(p) => p.cell(),

@@ -523,7 +523,7 @@ mod tests {
     }
 
     #[test]
-    fn ringless_switch_is_a_part() {
+    fn ringless_nmos_is_a_part_and_pmos_keeps_its_ring() {
         let mut s = stage();
         s.ring_width = None;
         assert!(s.check().is_ok());

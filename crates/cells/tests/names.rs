@@ -147,8 +147,8 @@ fn neighbours(primitive: &Primitive) -> Vec<Primitive> {
     }
 }
 
-/// A ringless switch is refused as a cell of its own, but its views are still written under
-/// its name as a part of a block.
+/// A ringless switch is refused as a cell of its own, but it can still be drawn under its
+/// name as a part of a block.
 fn is_drawn(primitive: &Primitive) -> bool {
     match primitive {
         Primitive::Switch(s) if s.ring_width.is_none() => s.check().is_ok(),

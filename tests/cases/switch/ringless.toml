@@ -1,4 +1,4 @@
-# random parameter sets of the first review of the primitives that failed LU.b alone
+# ringless sg13_hv_nmos switches that fail LU.b when drawn alone, judged as parts of a block
 
 [[case]]
 name = "switch_f14_w965_l600_s4_b290_noring"

@@ -1,8 +1,8 @@
 # Primitives
 
-A primitive is a typed Rust struct in crates/cells whose fields are the parameters of one layout cell. Its `check` method tests every parameter against the rules of "SG13G2 Layout Rules", the device ranges of the kit's models and the ratings of "SG13G2 Process Specification", and returns a typed `CheckError` that names the parameter, the bound and the rule or rating that sets it. Lengths are given in micrometres and held as integer nanometres, and a length that is not finite, is negative or is off the 5 nm grid is refused before any rule is tested. The kit must be `ihp-sg13g2`.
+A primitive is a typed Rust struct in crates/cells whose fields are the parameters of one layout cell. Its `check` method tests every parameter against the rules of "SG13G2 Layout Rules", the device ranges of the kit's models and the ratings of "SG13G2 Process Specification", and returns a typed `CheckError` that names the parameter, the bound and the rule or rating that sets it. Lengths are given in micrometres and held as integer nanometres, and a length that is not finite, is negative or is off the 5 nm grid is refused before any rule on it is tested. The kit must be `ihp-sg13g2`. The checks run in a fixed order and report the first failure, and the tables below give that order.
 
-`cell` calls `check` first, so a primitive that fails its check is never drawn. It returns one description of shapes, ports and devices, from which `pemrf build` writes the GDS (gds21), the SPICE subcircuit and the LEF abstract (lef21). The schematic and the layout therefore come from the same object, and LVS compares two views of it. The subcircuit's pins follow the order of the port tables below.
+`cell` runs the check first, so a primitive that fails it is never drawn. It returns one description of shapes, ports and devices, from which `pemrf build` writes the GDS (gds21), the SPICE subcircuit and the LEF abstract (lef21). The schematic and the layout therefore come from the same object, and LVS compares two views of it. The subcircuit's pins follow the order of the port tables below.
 
 Four primitives are built so far: the Switch, the GuardRing, the CmimArray and the Spiral.
 
@@ -16,14 +16,15 @@ Every gate finger runs into a GatPoly bus at both ends. Each GatPoly bus is cont
 
 The ring on net B ties the bulk. An NMOS switch has a p+ substrate ring and a PMOS switch an n+ well ring, whose NWell fills the ring and is the device's bulk. The ring's inner box is the drawn extent, widened to keep TGO.b from the ThickGateOx, M1.e from the Metal1 and, for PMOS, pSD.d1 from the pSD.
 
-An NMOS switch with `ring_width` set to `None` is a part of a block, not a cell of its own. It has no substrate tie, so alone it fails LU.b (N+ Activ more than 20 um from a pSD-PWell tie), and its ties must come from a substrate ring that the block draws around it. Its bulk terminal is the global substrate `sub!`. `check` accepts it as a part, while `check_standalone`, which `pemrf build` applies to every cell of the sweep, refuses it as not a cell of its own, so the sweep holds no ringless switch. The tests of crates/cells/tests/ringless_switch.rs place each of the five ringless parameter sets of tests/cases/switch/ringless.toml in a block. The guard-ring check refuses the block when it leaves the switch bare or draws its ring beside the switch, and passes it when the block's substrate ring surrounds the switch 0.5 um clear of its extent. No DRC was run on these test blocks, and classe_pa will be the first block that signoff judges with a ringless switch inside its own ring. A PMOS switch always has its ring, because a block could not reach its NWell through a ringless part.
+The netlist holds one device, `M1`, with w equal to the finger width times the finger count, l equal to the gate length and ng equal to the finger count. The cell is named `switch_f{fingers}_w{finger width in nm}_l{length in nm}`, followed by `_s{strap_top}` when the straps do not stop at Metal3, `_b{bus width in nm}` when the buses are not 1 um, `_r{ring width in nm}` when the ring is not 0.5 um wide or `_noring` without a ring, and `_pmos` for an sg13_hv_pmos. Only a parameter at its default is left out. The test crates/cells/tests/names.rs requires that no two different parameter sets of the sweep, or within two steps of any parameter around it, share a name.
 
-The netlist holds one device, `M1`, with w equal to the finger width times the finger count, l equal to the gate length and ng equal to the finger count. The cell is named `switch_f{fingers}_w{finger width in nm}_l{length in nm}`, followed by `_s{strap_top}` when the straps do not stop at Metal3, `_b{bus width in nm}` when the buses are not 1 um, `_r{ring width in nm}` when the ring is not 0.5 um wide or `_noring` without a ring, and `_pmos` for an sg13_hv_pmos. A parameter at its default is left out, so two different parameter sets never share a name (crates/cells/tests/names.rs).
+An NMOS switch with `ring_width` set to `None` is a part of a block, not a cell of its own. Having no substrate tie, it fails LU.b alone (N+ Activ more than 20 um from a pSD-PWell tie), and its ties must come from a substrate ring that the block draws around it. Its bulk terminal is the global substrate `sub!`. `check` accepts it as a part, and `check_standalone`, which `pemrf build` applies to every cell of the sweep, refuses it. The tests of crates/cells/tests/ringless_switch.rs place each ringless parameter set of tests/cases/switch/ringless.toml in a block, where the guard-ring check refuses the block that leaves the switch bare or draws its ring beside it and passes the block whose substrate ring surrounds it. A PMOS switch always has its ring, because a block could not reach its NWell through a ringless part.
 
-`check` tests the parameters in the order of the table below and reports the first that fails. Each length is first refused if it is not finite, is negative or is off the 5 nm grid, and this is tested for a parameter when its row is reached.
+`check` tests the parameters in the order of the table below. A length is refused when it is not finite, is negative or is off the 5 nm grid before the rules of its own row are tested.
 
 | order | parameter | unit | default | range | bound |
 |---|---|---|---|---|---|
+| | `polarity` | | Nmos | Nmos or Pmos | chooses the device and the bounds of rows 4 to 7 and 11 |
 | 1 | `kit` | | ihp-sg13g2 | ihp-sg13g2 | |
 | 2 | `finger_width`, `length` | um | | finite, not negative, on the grid | SG13G2 Layout Rules, Grid Rules |
 | 3 | `finger_width` | um | | at least 0.3 | Cnt.a and Cnt.c, one contact across the finger |
@@ -36,7 +37,7 @@ The netlist holds one device, `M1`, with w equal to the finger width times the f
 | 10 | `ring_width` | um | 0.5 | at least 0.3, or `None` | Cnt.a and Cnt.c, from the GuardRing check |
 | 11 | `ring_width` of a PMOS switch | | | not `None` | the well ring carries the bulk |
 
-The drawing rules Gat.a3 (0.45 um for an NFET) and Gat.a4 (0.40 um for a PFET) lie below the ratings, so a length that meets row 6 meets them too, and they are not tested on their own. A compile-time assertion in crates/cells/src/switch.rs holds the ratings above them.
+The drawing rules Gat.a3 (0.45 um for an NFET) and Gat.a4 (0.40 um for a PFET) lie below the ratings. A length that meets row 6 therefore meets them too, and they are not tested on their own. A compile-time assertion in crates/cells/src/switch.rs holds the ratings above them.
 
 | port | layer | description |
 |---|---|---|
@@ -51,21 +52,22 @@ The GuardRing is a closed tap ring of width `ring_width` around an inner box. Ea
 
 A substrate ring (`RingKind::Substrate`, for NMOS) is a p+ tap, with pSD over each side extended by pSD.c1 (0.03 um). A well ring (`RingKind::Well`, for PMOS) is an n+ tap, Activ without pSD, in one NWell that covers the ring and fills the inner box, extended by NW.e (0.24 um) beyond the ring.
 
-A ring is used around devices, and it is signed off that way. Drawn as a cell of its own, it holds the smallest device of its kind in the lower left corner of the inner box, a ringless Switch of one finger of 0.3 um: an sg13_hv_nmos at L = 0.6 um in a substrate ring, and an sg13_hv_pmos at L = 0.5 um in a well ring. The ring's net is the device's bulk, so LVS compares the ring as that net. The corner keeps the device within the latch-up distances of LU.a and LU.b (20 um) of the ring however large the box is. Drawn into another cell with `draw_at`, as the Switch draws its own ring, the ring holds what that cell places inside and only its own rules apply (`check_ring`).
+A ring is used around devices, and it is signed off that way. Drawn as a cell of its own, it holds the smallest device of its kind in the lower left corner of the inner box, a ringless Switch of one finger of 0.3 um: an sg13_hv_nmos at L = 0.6 um in a substrate ring, and an sg13_hv_pmos at L = 0.5 um in a well ring. LVS compares the ring as the device's bulk net. The corner keeps the device within the latch-up distances of LU.a and LU.b (20 um) of the ring however large the box is. Drawn into another cell with `draw_at`, as the Switch draws its own ring, the ring holds what that cell places inside and only its own rules apply.
 
 The cell is named `ring_p_{inner width}x{inner height}_w{ring width}` for a substrate ring and `ring_n_...` for a well ring, all in nm, followed by `_net{net}` when the net is not the default.
 
-`check` tests the ring's own rules in the order of the table, then the room for the device, then the net.
+`check` tests the ring's own rules (rows 1 to 4), which hold wherever the ring is drawn. `check_standalone`, which `cell` and `pemrf build` apply, adds rows 5 and 6 for the ring as a cell of its own.
 
 | order | parameter | unit | default | range | bound |
 |---|---|---|---|---|---|
+| | `kind` | | | Substrate or Well | chooses rows 4 and 5 and the device |
 | 1 | `kit` | | ihp-sg13g2 | ihp-sg13g2 | |
 | 2 | `inner_width`, `inner_height`, `ring_width` | um | | finite, not negative, on the grid | SG13G2 Layout Rules, Grid Rules |
 | 3 | `ring_width` | um | | at least 0.3 | Cnt.a and Cnt.c, one contact across the side |
 | 4 | `inner_width`, `inner_height` of a substrate ring | um | | at least 0.37 each, and (width - 0.06) x (height - 0.06) at least 0.25 um2 | pSD.b with pSD.c1, and pSD.l for the hole in the pSD |
 | 4 | `inner_width`, `inner_height` of a well ring | um | | at least 0.21 each, and width x height at least 0.15 um2 | Act.b, and Act.e for the hole in the Activ |
 | 5 | `inner_width`, `inner_height` of the cell | um | | at least 3.04 by 3.53 (substrate) or 2.94 by 3.53 (well) | room for the ring's own device with the ring's clearances |
-| 6 | `net` | | SUB or WELL | any name but D, G and S | the ports of the ring's own device |
+| 6 | `net` | | SUB or WELL | a letter followed by letters, digits or underscores, but not D, G or S | a port and a file name, apart from the ports of the ring's own device |
 
 | port | layer | description |
 |---|---|---|
@@ -109,7 +111,7 @@ The Spiral is an octagonal inductor on TopMetal2, optionally with TopMetal1 in p
 
 ## Fixed sweep
 
-The sweep in crates/cells/src/sweep.rs is the fixed list of cells that `pemrf build` draws and signoff/primitives.toml judges. It runs from the smallest legal parameters of each primitive to the Class E stage's scale. Every cell of the sweep stands alone, so it holds no ringless switch. Each kind of ring is drawn at its smallest box and at a large one. The spirals' inductances are the model's, as `make spiral-report` of 2026-12-23 gives them in doc/spiral.md.
+The sweep in crates/cells/src/sweep.rs is the fixed list of cells that `pemrf build` draws and signoff/primitives.toml judges. It runs from the smallest legal parameters of each primitive to the Class E stage's scale. Every cell of the sweep stands alone, and no ringless switch is among them. Each kind of ring is drawn at its smallest box and at a large one. The spirals' inductances are the model's, as `make spiral-report` of 2026-12-23 gives them in doc/spiral.md.
 
 | cell | primitive | parameters |
 |---|---|---|
@@ -134,7 +136,7 @@ The sweep in crates/cells/src/sweep.rs is the fixed list of cells that `pemrf bu
 
 ## Project checks
 
-Each primitive has Rust tests that try its bounds just past each limit. For example `length_at_the_rating` in crates/cells/src/switch.rs requires that the Switch check refuses 0.595 um with the citation of section HV-NMOS and accepts 0.6 um. Three further checks belong to the project and run in `make check`.
+Each primitive has Rust tests that try its bounds just past each limit. For example `length_at_the_rating` in crates/cells/src/switch.rs requires that the Switch check refuses 0.595 um with the citation of section HV-NMOS and accepts 0.6 um. Two further checks belong to the project and run in `make check`.
 
 ### Guard-ring check
 
@@ -142,7 +144,7 @@ Each primitive has Rust tests that try its bounds just past each limit. For exam
 
 The check floods the layout from an empty frame one grid step wide around it, through everything except contacted tap, stepping diagonally as well as along edges. A device whose channel the flood never reaches is enclosed. A ring is therefore closed only when its contacted tap forms an unbroken wall on Activ, pSD and Metal1 together, with its pieces joined along edges. A 5 nm gap in any one of the three layers, sides that meet only at a corner, a ring inside NWell and a ring without contacts all leave the device open. Each open gate is printed with its rectangle and "is not inside a closed substrate-tap ring", and the check ends in PASS or FAIL. A cell without a device is an input error.
 
-The check judges substrate rings only. A well ring is judged by DRC, whose LU.a needs an n+ NWell tie within 20 um of every P+ Activ in the NWell, and by LVS, which compares it as the bulk of its sg13_hv_pmos. The check does not judge tap distances, which the kit's latch-up rules cover in DRC.
+The check judges substrate rings only. A well ring is judged by DRC, whose LU.a needs an n+ NWell tie within 20 um of every P+ Activ in the NWell, and by LVS, which compares it as the bulk of its sg13_hv_pmos. A gap in one layer of a ring is invisible to LVS while the other layers still join its sides. The Rust test `sweep_rings_are_closed` in crates/cells/src/guard_ring.rs draws every ring of the sweep alone, reads it back and requires Activ and Metal1 over the whole frame, with every contact on both. The check does not judge tap distances, which the kit's latch-up rules cover in DRC.
 
 ### Repeatable GDS
 
@@ -192,9 +194,12 @@ DRC found no violation on any cell in the kit's KLayout decks, including the lat
 | fault | patch | caught by | message |
 |---|---|---|---|
 | guard_ring_dropped | the switch cells keep their ring width but no longer draw the ring | the project's guard-ring check (`make check-rings`) | is not inside a closed substrate-tap ring |
+| well_ring_dropped | the PMOS switch cells keep their ring width but no longer draw the well ring | lvs on switch_f1_w300_l500_pmos | the ports D and S are shorted (that net is the substrate's) |
 | drain_source_bridge | a Metal2 bridge joins the first source strap to the first drain strap | lvs on switch_f32_w10000_l600_b3000 | the ports D and S are shorted |
 
-A separate run of signoff's drc on 2026-12-23, on a copy of the project with tests/faults/guard_ring_dropped.patch applied, reported LU.b on each of the four NMOS switch cells and no violation on the two PMOS switch cells, whose p+ device without its well ring lies in the substrate, where the decks have no rule against it. signoff's lvs on the same copy reported the ports D and S of both PMOS switch cells shorted through the substrate. The guard-ring check judges substrate rings only, so the fault entry is caught on the NMOS cells, and a PMOS switch that loses its well ring is caught by lvs.
+A separate run of signoff's drc on 2026-12-23, on a copy of the project with tests/faults/guard_ring_dropped.patch applied, reported LU.b on each of the four NMOS switch cells and no violation on the two PMOS switch cells, whose p+ device without its well ring lies in the substrate, where the decks have no rule against it. signoff's lvs on the same copy reported the ports D and S of both PMOS switch cells shorted through the substrate, and the fault well_ring_dropped requires that result in every signoff run.
+
+The five ringless parameter sets of tests/cases/switch/ringless.toml were also drawn on 2026-12-23 by a short program outside the project, each alone and each inside a substrate ring 0.5 um wide drawn 0.5 um clear of its extent with the ring as the device's bulk, and run through signoff's drc and lvs with the project's limits. Each part alone failed LU.b and no other rule, each ringed part passed drc, and all ten matched in lvs. The program and its configuration are not part of the project, so the guard-ring check of crates/cells/tests/ringless_switch.rs is what judges these sets in `make check`.
 
 ### Comparisons
 
