@@ -467,59 +467,36 @@ mod tests {
 
     #[test]
     fn length_at_the_rating() {
-        let mut s = stage();
-        s.length = 0.595;
-        let err = s.check().unwrap_err();
-        assert!(
-            matches!(
-                err,
-                CheckError::BelowMin {
+        for (mut s, below, rated, section) in [
+            (stage(), 0.595, 0.6, "HV-NMOS"),
+            (Switch::pmos(5.0, 8, 0.5), 0.495, 0.5, "HV-PMOS"),
+        ] {
+            s.length = below;
+            let err = s.check().unwrap_err();
+            assert!(
+                matches!(
+                    err,
+                    CheckError::BelowMin {
+                        name: "gate length",
+                        ..
+                    }
+                ),
+                "{err}"
+            );
+            assert!(err.to_string().contains(section), "{err}");
+            s.length = rated;
+            assert!(s.check().is_ok());
+            s.length = 10.0;
+            assert!(s.check().is_ok());
+            s.length = 10.005;
+            assert!(matches!(
+                s.check(),
+                Err(CheckError::AboveMax {
                     name: "gate length",
                     ..
-                }
-            ),
-            "{err}"
-        );
-        assert!(err.to_string().contains("HV-NMOS"), "{err}");
-        s.length = 0.6;
-        assert!(s.check().is_ok());
-        s.length = 10.0;
-        assert!(s.check().is_ok());
-        s.length = 10.005;
-        assert!(matches!(
-            s.check(),
-            Err(CheckError::AboveMax {
-                name: "gate length",
-                ..
-            })
-        ));
-    }
-
-    #[test]
-    fn pmos_length_at_the_rating() {
-        let mut s = Switch::pmos(5.0, 8, 0.495);
-        let err = s.check().unwrap_err();
-        assert!(
-            matches!(
-                err,
-                CheckError::BelowMin {
-                    name: "gate length",
-                    ..
-                }
-            ),
-            "{err}"
-        );
-        assert!(err.to_string().contains("HV-PMOS"), "{err}");
-        s.length = 0.5;
-        assert!(s.check().is_ok());
-        s.length = 10.005;
-        assert!(matches!(
-            s.check(),
-            Err(CheckError::AboveMax {
-                name: "gate length",
-                ..
-            })
-        ));
+                })
+            ));
+        }
     }
 
     #[test]

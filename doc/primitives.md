@@ -136,7 +136,7 @@ The sweep in crates/cells/src/sweep.rs is the fixed list of cells that `pemrf bu
 
 ## Project checks
 
-Each primitive has Rust tests that try its bounds just past each limit. For example `length_at_the_rating` in crates/cells/src/switch.rs requires that the Switch check refuses 0.595 um with the citation of section HV-NMOS and accepts 0.6 um. Two further checks belong to the project and run in `make check`.
+Each primitive has Rust tests that try its bounds just past each limit. For example `length_at_the_rating` in crates/cells/src/switch.rs requires that the Switch check refuses 0.595 um for an sg13_hv_nmos with the citation of section HV-NMOS and accepts 0.6 um, and refuses 0.495 um and accepts 0.5 um for an sg13_hv_pmos. Two further checks belong to the project and run in `make check`.
 
 ### Guard-ring check
 
