@@ -13,7 +13,7 @@ use pemrf_sg13g2::layers::Metal;
 const MU0_4PI_PER_UM: f64 = 1e-13;
 
 /// Geometric mean distance of a rectangle from itself, as a fraction of width plus thickness.
-const SELF_GMD: f64 = 0.2235;
+pub(crate) const SELF_GMD: f64 = 0.2235;
 
 /// Parallel filaments closer than this many cross-section diagonals get the mean distance of
 /// their rectangles by quadrature, and farther ones the distance of their centres.
@@ -429,7 +429,7 @@ struct Filament {
 }
 
 /// Edges of `count` cells over [0, 1], finer towards both ends.
-fn graded(count: usize) -> Vec<f64> {
+pub(crate) fn graded(count: usize) -> Vec<f64> {
     (0..=count)
         .map(|k| 0.5 * (1.0 - (PI * k as f64 / count as f64).cos()))
         .collect()
@@ -491,7 +491,7 @@ fn gauss(count: usize) -> Vec<(f64, f64)> {
 }
 
 /// Mean of ln r between two rectangles (centre y, centre z, width, thickness) by quadrature.
-fn ln_gmd(a: &[f64; 4], b: &[f64; 4], points: usize) -> f64 {
+pub(crate) fn ln_gmd(a: &[f64; 4], b: &[f64; 4], points: usize) -> f64 {
     let rule = gauss(points);
     let nodes = |centre: f64, size: f64| -> Vec<(f64, f64)> {
         rule.iter()
