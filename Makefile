@@ -28,6 +28,8 @@ check-repeat: build
 		cmp $$file build/repeat/gds/$$(basename $$file) || exit 1; \
 	done
 	@echo "check-repeat: $$(ls build/gds/*.gds | wc -l) GDS files are byte-identical on a second build"
+	@cmp build/models/spiral.spice models/spiral.spice \
+		|| { echo "check-repeat: models/spiral.spice differs from the one pemrf build writes, copy build/models/spiral.spice"; exit 1; }
 
 # ngspice -b exits 0 after an aborted analysis or a failed measurement, so the log is
 # searched for them, and every figure must be a finite number

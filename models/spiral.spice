@@ -21,7 +21,7 @@
 .param sk5 = {xsk5/2*(sinh(xsk5) + sin(xsk5))/(cosh(xsk5) - cos(xsk5))}
 .param sdc = {1/(1/rs6 + tm1/rs5)}
 .param sac = {1/(1/(rs6*sk6) + tm1/(rs5*sk5))}
-.param crowd = {(1 - tm1)*(1+2.69369999999999998e-1*pow(turns,3.15120000000000011e-1)*((2.4e9/(3.92619586614058935e5*(width+spacing)/(width*width)*(rs6)))*(2.4e9/(3.92619586614058935e5*(width+spacing)/(width*width)*(rs6)))/10)/pow(1+2.09540000000000004e-1*(2.4e9/(3.92619586614058935e5*(width+spacing)/(width*width)*(rs6)))*(2.4e9/(3.92619586614058935e5*(width+spacing)/(width*width)*(rs6))),0.75)) + tm1*(1+5.58030000000000026e-1*pow(turns,4.03569999999999984e-1)*((2.4e9/(3.92619586614058935e5*(width+spacing)/(width*width)*(rs6)))*(2.4e9/(3.92619586614058935e5*(width+spacing)/(width*width)*(rs6)))/10)/pow(1+2.14439999999999992e-1*(2.4e9/(3.92619586614058935e5*(width+spacing)/(width*width)*(rs6)))*(2.4e9/(3.92619586614058935e5*(width+spacing)/(width*width)*(rs6))),0.75))}
+.param crowd = {(1 - tm1)*(1+3.56219999999999981e-1*pow(turns,1.66471999999999998e0)*pow(((turns*width+(turns-1)*spacing)/(diameter+turns*width+(turns-1)*spacing)),-1.12092999999999998e0)*pow(width/diameter,1.20788999999999991e0)*((2.4e9/(3.92619586614058935e5*(width+spacing)/(width*width)*(rs6)))*(2.4e9/(3.92619586614058935e5*(width+spacing)/(width*width)*(rs6)))/10)/pow(1+1.97550000000000003e-1*(2.4e9/(3.92619586614058935e5*(width+spacing)/(width*width)*(rs6)))*(2.4e9/(3.92619586614058935e5*(width+spacing)/(width*width)*(rs6))),0.75)) + tm1*(1+7.44959999999999956e-1*pow(turns,1.67639999999999989e0)*pow(((turns*width+(turns-1)*spacing)/(diameter+turns*width+(turns-1)*spacing)),-9.90330000000000044e-1)*pow(width/diameter,1.04601999999999995e0)*((2.4e9/(3.92619586614058935e5*(width+spacing)/(width*width)*(rs6)))*(2.4e9/(3.92619586614058935e5*(width+spacing)/(width*width)*(rs6)))/10)/pow(1+2.64419999999999988e-1*(2.4e9/(3.92619586614058935e5*(width+spacing)/(width*width)*(rs6)))*(2.4e9/(3.92619586614058935e5*(width+spacing)/(width*width)*(rs6))),0.75))}
 .param rwinding = {sdc*length/width}
 .param rextra = {rwinding*(sac/sdc*crowd - 1)}
 .param top = {6 - tm1}

@@ -34,26 +34,33 @@ pub enum CrowdingError {
     NoSample,
 }
 
-/// Constants of `1 + scale n^turn_exponent (x^2 / 10) / (1 + saturation x^2)^(3/4)`, with x the
-/// frequency over Kuhn and Ibrahim's critical frequency.
+/// Constants of `1 + scale n^turn_exponent rho^fill_exponent (w/d)^width_exponent (x^2 / 10)
+/// / (1 + saturation x^2)^(3/4)`, with x the frequency over Kuhn and Ibrahim's critical
+/// frequency, rho the fill ratio and d the inner diameter.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Constants {
     pub scale: f64,
     pub saturation: f64,
     pub turn_exponent: f64,
+    pub fill_exponent: f64,
+    pub width_exponent: f64,
 }
 
 /// Fitted by `fit` to the filament calculation at 2.4 GHz over `FITTED_SET` at every corner,
 /// the target being the filament resistance over the dc resistance times `skin`.
 pub const TOPMETAL2: Constants = Constants {
-    scale: 0.26937,
-    saturation: 0.20954,
-    turn_exponent: 0.31512,
+    scale: 0.35622,
+    saturation: 0.19755,
+    turn_exponent: 1.66472,
+    fill_exponent: -1.12093,
+    width_exponent: 1.20789,
 };
 pub const TOPMETAL2_TOPMETAL1: Constants = Constants {
-    scale: 0.55803,
-    saturation: 0.21444,
-    turn_exponent: 0.40357,
+    scale: 0.74496,
+    saturation: 0.26442,
+    turn_exponent: 1.6764,
+    fill_exponent: -0.99033,
+    width_exponent: 1.04602,
 };
 
 pub fn constants(stack_kind: Stack) -> Constants {
@@ -108,6 +115,15 @@ pub const FITTED_SET: [Geometry; 20] = [
 
 pub const HELD_OUT: Geometry = geometry(4, 20.0, 5.0, 160.0);
 
+/// The least and greatest inner diameter of the fitted set, um.
+pub fn inner_diameter_range() -> (f64, f64) {
+    FITTED_SET
+        .iter()
+        .fold((f64::INFINITY, f64::NEG_INFINITY), |(low, high), g| {
+            (low.min(g.inner_diameter), high.max(g.inner_diameter))
+        })
+}
+
 /// The skin factor of the winding as `spiral_model::lumped` forms it at `corner`: the factor
 /// of each metal, and with TopMetal1 the two skin-corrected sheets in parallel over the two
 /// dc sheets in parallel.
@@ -142,54 +158,51 @@ pub fn critical_frequency(width: f64, spacing: f64, sheet: f64) -> f64 {
     3.1 / (2.0 * PI * MU0) * (w + s) / (w * w) * sheet
 }
 
-/// The crowding factor of the series resistance, width and spacing in um, frequency in Hz
-/// and `sheet` the TopMetal2 sheet resistance at temperature.
+/// The crowding factor of the series resistance, width, spacing and inner diameter in um,
+/// frequency in Hz and `sheet` the TopMetal2 sheet resistance at temperature.
 pub fn factor(
-    width: f64,
-    spacing: f64,
-    turns: u32,
+    geometry: &Geometry,
     frequency: f64,
     sheet: f64,
     stack_kind: Stack,
 ) -> Result<f64, CrowdingError> {
-    finite("conductor width", width)?;
-    finite("turn spacing", spacing)?;
+    let g = geometry;
+    finite("conductor width", g.width)?;
+    finite("turn spacing", g.spacing)?;
+    finite("inner diameter", g.inner_diameter)?;
     finite("frequency", frequency)?;
     finite("sheet resistance", sheet)?;
-    within("conductor width", width, WIDTH_MIN, WIDTH_MAX)?;
-    within("turn spacing", spacing, SPACING_MIN, SPACING_MAX)?;
-    within("turns", turns as f64, TURNS_MIN as f64, TURNS_MAX as f64)?;
+    within("conductor width", g.width, WIDTH_MIN, WIDTH_MAX)?;
+    within("turn spacing", g.spacing, SPACING_MIN, SPACING_MAX)?;
+    within("turns", g.turns as f64, TURNS_MIN as f64, TURNS_MAX as f64)?;
+    let (smallest, largest) = inner_diameter_range();
+    within("inner diameter", g.inner_diameter, smallest, largest)?;
     within("frequency", frequency, 0.0, FREQUENCY_MAX)?;
     positive("sheet resistance", sheet)?;
-    Ok(closed_form(
-        &constants(stack_kind),
-        width,
-        spacing,
-        turns as f64,
-        frequency,
-        sheet,
-    ))
+    Ok(closed_form(&constants(stack_kind), g, frequency, sheet))
 }
 
-fn closed_form(
-    c: &Constants,
-    width: f64,
-    spacing: f64,
-    turns: f64,
-    frequency: f64,
-    sheet: f64,
-) -> f64 {
-    let x = frequency / critical_frequency(width, spacing, sheet);
+fn closed_form(c: &Constants, g: &Geometry, frequency: f64, sheet: f64) -> f64 {
+    let x = frequency / critical_frequency(g.width, g.spacing, sheet);
     let x2 = x * x;
-    1.0 + c.scale * turns.powf(c.turn_exponent) * (x2 / 10.0) / (1.0 + c.saturation * x2).powf(0.75)
+    let turns = g.turns as f64;
+    let outer = g.inner_diameter + 2.0 * turns * g.width + 2.0 * (turns - 1.0) * g.spacing;
+    let fill = (outer - g.inner_diameter) / (outer + g.inner_diameter);
+    1.0 + c.scale
+        * turns.powf(c.turn_exponent)
+        * fill.powf(c.fill_exponent)
+        * (g.width / g.inner_diameter).powf(c.width_exponent)
+        * (x2 / 10.0)
+        / (1.0 + c.saturation * x2).powf(0.75)
 }
 
-/// Parameter names of the ngspice expression, width and spacing in metres.
+/// Parameter names of the ngspice expression, width, spacing and diameter in metres.
 #[derive(Clone, Copy, Debug)]
 pub struct Names<'a> {
     pub width: &'a str,
     pub spacing: &'a str,
     pub turns: &'a str,
+    pub diameter: &'a str,
     pub frequency: &'a str,
     pub sheet: &'a str,
 }
@@ -205,11 +218,22 @@ pub fn expression(stack_kind: Stack, names: &Names) -> String {
         s = names.spacing,
         r = names.sheet,
     );
+    let fill = format!(
+        "(({n}*{w}+({n}-1)*{s})/({d}+{n}*{w}+({n}-1)*{s}))",
+        n = names.turns,
+        w = names.width,
+        s = names.spacing,
+        d = names.diameter,
+    );
     format!(
-        "(1+{a:.17e}*pow({n},{e:.17e})*({x}*{x}/10)/pow(1+{b:.17e}*{x}*{x},0.75))",
+        "(1+{a:.17e}*pow({n},{e:.17e})*pow({fill},{p:.17e})*pow({w}/{d},{q:.17e})*({x}*{x}/10)/pow(1+{b:.17e}*{x}*{x},0.75))",
         a = c.scale,
         n = names.turns,
         e = c.turn_exponent,
+        p = c.fill_exponent,
+        w = names.width,
+        d = names.diameter,
+        q = c.width_exponent,
         b = c.saturation,
     )
 }
@@ -244,15 +268,7 @@ impl Sample {
 
     /// Relative error of the closed form against the filament calculation.
     pub fn error(&self, c: &Constants) -> f64 {
-        let g = &self.geometry;
-        let model = closed_form(
-            c,
-            g.width,
-            g.spacing,
-            g.turns as f64,
-            FIT_FREQUENCY,
-            self.sheet,
-        );
+        let model = closed_form(c, &self.geometry, FIT_FREQUENCY, self.sheet);
         model / self.target - 1.0
     }
 }
@@ -269,9 +285,17 @@ pub fn largest_error(c: &Constants, samples: &[Sample]) -> Result<f64, CrowdingE
         .ok_or(CrowdingError::NoSample)
 }
 
-/// The turn exponent of the fit stays within this bound, so that a stack whose samples ask
-/// for no crowding at all leaves it at a finite value.
-const TURN_EXPONENT_BOUND: f64 = 3.0;
+/// The exponents of the fit stay within this bound, so that a set whose samples ask for no
+/// crowding at all leaves them at finite values.
+const EXPONENT_BOUND: f64 = 3.0;
+
+/// Fitted parameters: the logarithms of scale and saturation, and the three exponents.
+const PARAMETERS: usize = 5;
+
+/// Steps of the downhill simplex, and the number of times it starts again from its best
+/// point, because a single simplex in five dimensions can stall short of the minimum.
+const SIMPLEX_STEPS: usize = 4000;
+const SIMPLEX_STARTS: usize = 4;
 
 /// Least squares of the log error by a downhill simplex of fixed length, the scale and the
 /// saturation kept positive by fitting their logarithms.
@@ -283,41 +307,60 @@ pub fn fit(samples: &[Sample]) -> Result<Constants, CrowdingError> {
         finite("fit target", s.target)?;
         finite("sheet resistance", s.sheet)?;
     }
-    let constants = |p: &[f64; 3]| Constants {
+    let constants = |p: &[f64; PARAMETERS]| Constants {
         scale: p[0].exp(),
         saturation: p[1].exp(),
-        turn_exponent: p[2].clamp(-TURN_EXPONENT_BOUND, TURN_EXPONENT_BOUND),
+        turn_exponent: p[2].clamp(-EXPONENT_BOUND, EXPONENT_BOUND),
+        fill_exponent: p[3].clamp(-EXPONENT_BOUND, EXPONENT_BOUND),
+        width_exponent: p[4].clamp(-EXPONENT_BOUND, EXPONENT_BOUND),
     };
-    let cost = |p: &[f64; 3]| -> f64 {
+    let cost = |p: &[f64; PARAMETERS]| -> f64 {
         let c = constants(p);
-        samples
+        let sum: f64 = samples
             .iter()
             .map(|s| (1.0 + s.error(&c)).ln().powi(2))
-            .sum()
+            .sum();
+        if sum.is_finite() {
+            sum
+        } else {
+            f64::INFINITY
+        }
     };
-    let start = [(0.1f64).ln(), (0.1f64).ln(), 0.0];
-    let mut simplex = vec![start];
-    for k in 0..3 {
-        let mut p = start;
-        p[k] += 1.0;
-        simplex.push(p);
+    let mut best = [(0.1f64).ln(), (0.1f64).ln(), 0.0, 0.0, 0.0];
+    for _ in 0..SIMPLEX_STARTS {
+        best = simplex(&cost, best);
     }
-    let mut values: Vec<f64> = simplex.iter().map(cost).collect();
-    for _ in 0..3000 {
-        let mut order: Vec<usize> = (0..4).collect();
+    Ok(constants(&best))
+}
+
+fn simplex(
+    cost: &dyn Fn(&[f64; PARAMETERS]) -> f64,
+    start: [f64; PARAMETERS],
+) -> [f64; PARAMETERS] {
+    let corners = PARAMETERS + 1;
+    let mut points = vec![start];
+    for k in 0..PARAMETERS {
+        let mut p = start;
+        p[k] += 0.5;
+        points.push(p);
+    }
+    let mut values: Vec<f64> = points.iter().map(cost).collect();
+    for _ in 0..SIMPLEX_STEPS {
+        let mut order: Vec<usize> = (0..corners).collect();
         order.sort_by(|&i, &j| values[i].total_cmp(&values[j]));
-        simplex = order.iter().map(|&i| simplex[i]).collect();
+        points = order.iter().map(|&i| points[i]).collect();
         values = order.iter().map(|&i| values[i]).collect();
-        let mut centre = [0.0; 3];
-        for p in &simplex[..3] {
-            for k in 0..3 {
-                centre[k] += p[k] / 3.0;
+        let worst = PARAMETERS;
+        let mut centre = [0.0; PARAMETERS];
+        for p in &points[..worst] {
+            for k in 0..PARAMETERS {
+                centre[k] += p[k] / PARAMETERS as f64;
             }
         }
-        let toward = |t: f64| -> [f64; 3] {
-            let mut p = [0.0; 3];
-            for k in 0..3 {
-                p[k] = centre[k] + t * (simplex[3][k] - centre[k]);
+        let toward = |t: f64| -> [f64; PARAMETERS] {
+            let mut p = [0.0; PARAMETERS];
+            for k in 0..PARAMETERS {
+                p[k] = centre[k] + t * (points[worst][k] - centre[k]);
             }
             p
         };
@@ -327,35 +370,35 @@ pub fn fit(samples: &[Sample]) -> Result<Constants, CrowdingError> {
             let expanded = toward(-2.0);
             let e = cost(&expanded);
             if e < r {
-                simplex[3] = expanded;
-                values[3] = e;
+                points[worst] = expanded;
+                values[worst] = e;
             } else {
-                simplex[3] = reflected;
-                values[3] = r;
+                points[worst] = reflected;
+                values[worst] = r;
             }
-        } else if r < values[2] {
-            simplex[3] = reflected;
-            values[3] = r;
+        } else if r < values[worst - 1] {
+            points[worst] = reflected;
+            values[worst] = r;
         } else {
             let contracted = toward(0.5);
             let c = cost(&contracted);
-            if c < values[3] {
-                simplex[3] = contracted;
-                values[3] = c;
+            if c < values[worst] {
+                points[worst] = contracted;
+                values[worst] = c;
             } else {
-                for i in 1..4 {
-                    for k in 0..3 {
-                        simplex[i][k] = simplex[0][k] + 0.5 * (simplex[i][k] - simplex[0][k]);
+                for i in 1..corners {
+                    for k in 0..PARAMETERS {
+                        points[i][k] = points[0][k] + 0.5 * (points[i][k] - points[0][k]);
                     }
-                    values[i] = cost(&simplex[i]);
+                    values[i] = cost(&points[i]);
                 }
             }
         }
     }
-    let best = (0..4)
+    let best = (0..corners)
         .min_by(|&i, &j| values[i].total_cmp(&values[j]))
         .unwrap_or(0);
-    Ok(constants(&simplex[best]))
+    points[best]
 }
 
 fn finite(name: &'static str, value: f64) -> Result<(), CrowdingError> {
@@ -413,24 +456,19 @@ mod tests {
             width: "wd",
             spacing: "sp",
             turns: "nt",
+            diameter: "dd",
             frequency: "fr",
             sheet: "rsht",
         }
     }
 
     /// ngspice's value of the expression, from a deck of its own in a temporary folder.
-    fn ngspice(
-        stack_kind: Stack,
-        width: f64,
-        spacing: f64,
-        turns: u32,
-        frequency: f64,
-        sheet: f64,
-    ) -> f64 {
+    fn ngspice(stack_kind: Stack, g: &Geometry, frequency: f64, sheet: f64) -> f64 {
+        let (width, spacing, turns, diameter) = (g.width, g.spacing, g.turns, g.inner_diameter);
         let folder = tempfile::tempdir().expect("temporary folder");
         let deck = format!(
             "crowding factor check\n\
-             .param wd={width}u sp={spacing}u nt={turns} fr={frequency:e} rsht={sheet:e}\n\
+             .param wd={width}u sp={spacing}u nt={turns} dd={diameter}u fr={frequency:e} rsht={sheet:e}\n\
              .param fcrowd={{{}}}\n\
              v1 1 0 {{fcrowd}}\n\
              r1 1 0 1\n\
@@ -462,28 +500,29 @@ mod tests {
         let points = [
             (
                 Stack::TopMetal2TopMetal1,
-                20.0,
-                5.0,
-                4,
+                HELD_OUT,
                 2.4e9,
                 sheet_at(0.0145, 85.0),
             ),
             (
                 Stack::TopMetal2TopMetal1,
-                8.0,
-                2.0,
-                6,
+                geometry(6, 8.0, 2.0, 140.0),
                 1.0e9,
                 sheet_at(0.0075, -40.0),
             ),
-            (Stack::TopMetal2, 12.5, 3.5, 3, 2.4e9, sheet_at(0.011, 27.0)),
+            (
+                Stack::TopMetal2,
+                geometry(3, 12.5, 3.5, 250.0),
+                2.4e9,
+                sheet_at(0.011, 27.0),
+            ),
         ];
-        for (stack_kind, width, spacing, turns, frequency, sheet) in points {
-            let rust = factor(width, spacing, turns, frequency, sheet, stack_kind).unwrap();
-            let spice = ngspice(stack_kind, width, spacing, turns, frequency, sheet);
+        for (stack_kind, g, frequency, sheet) in points {
+            let rust = factor(&g, frequency, sheet, stack_kind).unwrap();
+            let spice = ngspice(stack_kind, &g, frequency, sheet);
             assert!(
                 (rust - spice).abs() < 1e-6,
-                "{stack_kind:?} {width}: {rust} against {spice}"
+                "{stack_kind:?} {g:?}: {rust} against {spice}"
             );
         }
     }
@@ -491,7 +530,7 @@ mod tests {
     #[test]
     fn factor_is_one_at_dc_and_grows_with_frequency() {
         for stack_kind in [Stack::TopMetal2, Stack::TopMetal2TopMetal1] {
-            let at = |f: f64| factor(20.0, 5.0, 4, f, sheet_at(0.011, 27.0), stack_kind).unwrap();
+            let at = |f: f64| factor(&HELD_OUT, f, sheet_at(0.011, 27.0), stack_kind).unwrap();
             assert_eq!(at(0.0), 1.0);
             let (low, mid, high) = (at(0.5e9), at(1.2e9), at(2.4e9));
             assert!(
@@ -566,22 +605,26 @@ mod tests {
     fn inputs_just_past_the_limits_fail() {
         let sheet = sheet_at(0.011, 27.0);
         let s = Stack::TopMetal2TopMetal1;
-        assert!(factor(8.0, 2.0, 2, 0.0, sheet, s).is_ok());
-        assert!(factor(20.0, 5.0, 6, FREQUENCY_MAX, sheet, s).is_ok());
-        for (width, spacing, turns, frequency) in [
-            (7.99, 3.0, 4, 2.4e9),
-            (20.01, 3.0, 4, 2.4e9),
-            (12.0, 1.99, 4, 2.4e9),
-            (12.0, 5.01, 4, 2.4e9),
-            (12.0, 3.0, 1, 2.4e9),
-            (12.0, 3.0, 7, 2.4e9),
-            (12.0, 3.0, 4, -1.0),
-            (12.0, 3.0, 4, FREQUENCY_MAX * 1.001),
+        let (smallest, largest) = inner_diameter_range();
+        assert_eq!((smallest, largest), (66.0, 476.0));
+        assert!(factor(&geometry(2, 8.0, 2.0, smallest), 0.0, sheet, s).is_ok());
+        assert!(factor(&geometry(6, 20.0, 5.0, largest), FREQUENCY_MAX, sheet, s).is_ok());
+        for (g, frequency) in [
+            (geometry(4, 7.99, 3.0, 200.0), 2.4e9),
+            (geometry(4, 20.01, 3.0, 200.0), 2.4e9),
+            (geometry(4, 12.0, 1.99, 200.0), 2.4e9),
+            (geometry(4, 12.0, 5.01, 200.0), 2.4e9),
+            (geometry(1, 12.0, 3.0, 200.0), 2.4e9),
+            (geometry(7, 12.0, 3.0, 200.0), 2.4e9),
+            (geometry(4, 12.0, 3.0, 65.99), 2.4e9),
+            (geometry(4, 12.0, 3.0, 476.01), 2.4e9),
+            (geometry(4, 12.0, 3.0, 200.0), -1.0),
+            (geometry(4, 12.0, 3.0, 200.0), FREQUENCY_MAX * 1.001),
         ] {
-            let result = factor(width, spacing, turns, frequency, sheet, s);
+            let result = factor(&g, frequency, sheet, s);
             assert!(
                 matches!(result, Err(CrowdingError::OutOfRange { .. })),
-                "{width} {spacing} {turns} {frequency}"
+                "{g:?} {frequency}"
             );
         }
     }
@@ -590,14 +633,16 @@ mod tests {
     fn garbled_inputs_fail() {
         let s = Stack::TopMetal2;
         assert!(matches!(
-            factor(f64::NAN, 3.0, 4, 2.4e9, 0.011, s),
+            factor(&geometry(4, f64::NAN, 3.0, 200.0), 2.4e9, 0.011, s),
             Err(CrowdingError::NotFinite { .. })
         ));
-        assert!(factor(12.0, f64::INFINITY, 4, 2.4e9, 0.011, s).is_err());
-        assert!(factor(12.0, 3.0, 4, f64::NAN, 0.011, s).is_err());
-        assert!(factor(12.0, 3.0, 4, 2.4e9, f64::NAN, s).is_err());
-        assert!(factor(12.0, 3.0, 4, 2.4e9, 0.0, s).is_err());
-        assert!(factor(12.0, 3.0, 4, 2.4e9, -0.011, s).is_err());
+        let good = geometry(4, 12.0, 3.0, 200.0);
+        assert!(factor(&geometry(4, 12.0, f64::INFINITY, 200.0), 2.4e9, 0.011, s).is_err());
+        assert!(factor(&geometry(4, 12.0, 3.0, f64::NAN), 2.4e9, 0.011, s).is_err());
+        assert!(factor(&good, f64::NAN, 0.011, s).is_err());
+        assert!(factor(&good, 2.4e9, f64::NAN, s).is_err());
+        assert!(factor(&good, 2.4e9, 0.0, s).is_err());
+        assert!(factor(&good, 2.4e9, -0.011, s).is_err());
         assert_eq!(fit(&[]).unwrap_err(), CrowdingError::NoSample);
         let bad = Sample {
             geometry: HELD_OUT,
@@ -625,6 +670,8 @@ mod tests {
             scale: 0.0,
             saturation: 1.0,
             turn_exponent: 0.0,
+            fill_exponent: 0.0,
+            width_exponent: 0.0,
         };
         let sample = |target: f64| Sample {
             geometry: HELD_OUT,
@@ -641,22 +688,17 @@ mod tests {
     #[test]
     fn fit_recovers_known_constants() {
         let known = Constants {
-            scale: 0.05,
-            saturation: 0.02,
-            turn_exponent: 0.7,
+            scale: 0.4,
+            saturation: 0.2,
+            turn_exponent: 1.5,
+            fill_exponent: -1.0,
+            width_exponent: 1.1,
         };
         let mut samples = Vec::new();
         for g in FITTED_SET {
             for corner in &CORNERS {
                 let sheet = spiral_model::sheet_resistance(Metal::TopMetal2, corner);
-                let target = closed_form(
-                    &known,
-                    g.width,
-                    g.spacing,
-                    g.turns as f64,
-                    FIT_FREQUENCY,
-                    sheet,
-                );
+                let target = closed_form(&known, &g, FIT_FREQUENCY, sheet);
                 samples.push(Sample {
                     geometry: g,
                     sheet,

@@ -42,6 +42,10 @@ pub enum FilamentError {
     EmptyPath,
     #[error("segment {index} has zero length")]
     ZeroLength { index: usize },
+    #[error("segment {index} is too short for the mitres of its joints")]
+    MitreTooLong { index: usize },
+    #[error("segments {index} and {next} fold back on each other")]
+    FoldedJoint { index: usize, next: usize },
     #[error("the winding has no conductor layer")]
     NoLayer,
     #[error("{name} is zero, at least one filament is needed")]
@@ -66,6 +70,10 @@ pub struct Layer {
 
 /// A chain of straight conductor segments that carry the same current, every segment drawn
 /// in each layer and its layers joined at both ends.
+///
+/// A segment that starts where the one before it ends meets it at a joint, and every filament
+/// ends on the joint's mitre line, so that a filament on the inside of a bend is shorter than
+/// the centre line and one on the outside longer. Every other end is square.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Winding {
     /// start and end of each segment's centre line, um
@@ -73,6 +81,16 @@ pub struct Winding {
     pub width: f64,
     /// filaments across the width
     pub strips: usize,
+    pub layers: Vec<Layer>,
+    pub underpass: Option<Underpass>,
+}
+
+/// A last straight piece of the chain on metals of its own, of the winding's width, whose
+/// start is the end of the winding's last segment.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Underpass {
+    /// end of the centre line, um
+    pub end: [f64; 2],
     pub layers: Vec<Layer>,
 }
 
@@ -131,6 +149,36 @@ pub fn spiral_layers(
     layers
 }
 
+/// The metals of a spiral's underpass, from its lowest metal up to the one under the
+/// winding, each with one slab through its thickness and TopMetal1 with the count of a
+/// TopMetal1 winding.
+pub fn underpass_layers(
+    spiral: &Spiral,
+    rsh_tm2: f64,
+    temperature: f64,
+    counts: Counts,
+) -> Vec<Layer> {
+    let corner = Corner {
+        name: "",
+        rsh_tm2,
+        temperature,
+    };
+    Metal::ALL
+        .into_iter()
+        .filter(|&metal| metal >= spiral.underpass && metal < spiral.stack.lowest())
+        .map(|metal| Layer {
+            bottom: spiral_model::bottom(metal) * 1e6,
+            thickness: spiral_model::thickness(metal) * 1e6,
+            sheet_resistance: spiral_model::sheet_resistance(metal, &corner),
+            slabs: if metal == Metal::TopMetal1 {
+                counts.topmetal1_slabs
+            } else {
+                1
+            },
+        })
+        .collect()
+}
+
 impl Winding {
     /// The winding of `spiral` from the end of its outer lead to its inner end, without the
     /// underpass.
@@ -147,7 +195,30 @@ impl Winding {
             width: spiral.width,
             strips: counts.strips,
             layers: spiral_layers(spiral.stack, rsh_tm2, temperature, counts),
+            underpass: None,
         };
+        winding.validate()?;
+        Ok(winding)
+    }
+
+    /// The winding of `spiral` with its underpass, the last segment ending at the centre of
+    /// the landing, from where the underpass runs to the centre of LB on all its metals. The
+    /// via stacks at both ends are left out.
+    pub fn spiral_with_underpass(
+        spiral: &Spiral,
+        rsh_tm2: f64,
+        temperature: f64,
+        counts: Counts,
+    ) -> Result<Winding, FilamentError> {
+        let mut winding = Winding::spiral(spiral, rsh_tm2, temperature, counts)?;
+        let [landing, lb] = spiral.underpass_line()?;
+        if let Some(last) = winding.segments.last_mut() {
+            last[1] = landing;
+        }
+        winding.underpass = Some(Underpass {
+            end: lb,
+            layers: underpass_layers(spiral, rsh_tm2, temperature, counts),
+        });
         winding.validate()?;
         Ok(winding)
     }
@@ -165,20 +236,20 @@ impl Winding {
                 name: "strips across the width",
             });
         }
-        for (index, [a, b]) in self.segments.iter().enumerate() {
-            for v in [a[0], a[1], b[0], b[1]] {
+        if let Some(underpass) = &self.underpass {
+            if underpass.layers.is_empty() {
+                return Err(FilamentError::NoLayer);
+            }
+            for v in underpass.end {
                 if !v.is_finite() {
                     return Err(FilamentError::NotFinite {
-                        name: "segment end",
+                        name: "underpass end",
                         value: v,
                     });
                 }
             }
-            if (b[0] - a[0]).hypot(b[1] - a[1]) <= 0.0 {
-                return Err(FilamentError::ZeroLength { index });
-            }
         }
-        for layer in &self.layers {
+        for layer in self.all_layers() {
             if !layer.bottom.is_finite() {
                 return Err(FilamentError::NotFinite {
                     name: "layer bottom",
@@ -193,61 +264,169 @@ impl Winding {
                 });
             }
         }
-        Ok(())
+        self.pieces().map(|_| ())
     }
 
-    /// The series resistance of the segments counted in squares, the layers of each segment in
-    /// parallel.
-    pub fn dc_resistance(&self) -> Result<f64, FilamentError> {
-        self.validate()?;
-        let conductance: f64 = self.layers.iter().map(|l| 1.0 / l.sheet_resistance).sum();
-        let squares: f64 = self
+    /// The layers of the winding followed by those of the underpass.
+    pub fn all_layers(&self) -> Vec<Layer> {
+        let mut layers = self.layers.clone();
+        if let Some(underpass) = &self.underpass {
+            layers.extend(underpass.layers.iter().copied());
+        }
+        layers
+    }
+
+    /// The sheet resistance of each layer, in the order of `all_layers`.
+    pub fn sheet_resistances(&self) -> Vec<f64> {
+        self.all_layers()
+            .iter()
+            .map(|layer| layer.sheet_resistance)
+            .collect()
+    }
+
+    /// The straight pieces of the chain with the mitres of their joints.
+    fn pieces(&self) -> Result<Vec<Piece>, FilamentError> {
+        let winding_layers = 0..self.layers.len();
+        let mut lines: Vec<([[f64; 2]; 2], std::ops::Range<usize>)> = self
             .segments
             .iter()
-            .map(|[a, b]| (b[0] - a[0]).hypot(b[1] - a[1]) / self.width)
-            .sum();
-        Ok(squares / conductance)
+            .map(|segment| (*segment, winding_layers.clone()))
+            .collect();
+        if let (Some(underpass), Some(last)) = (&self.underpass, self.segments.last()) {
+            let total = self.layers.len() + underpass.layers.len();
+            lines.push(([last[1], underpass.end], self.layers.len()..total));
+        }
+
+        let mut pieces = Vec::with_capacity(lines.len());
+        for (index, ([a, b], layers)) in lines.iter().enumerate() {
+            for v in [a[0], a[1], b[0], b[1]] {
+                if !v.is_finite() {
+                    return Err(FilamentError::NotFinite {
+                        name: "segment end",
+                        value: v,
+                    });
+                }
+            }
+            let length = (b[0] - a[0]).hypot(b[1] - a[1]);
+            if length <= 0.0 {
+                return Err(FilamentError::ZeroLength { index });
+            }
+            pieces.push(Piece {
+                start: *a,
+                direction: [(b[0] - a[0]) / length, (b[1] - a[1]) / length],
+                length,
+                start_tan: 0.0,
+                end_tan: 0.0,
+                layers: layers.clone(),
+            });
+        }
+
+        // the mitre of a joint bisects its turning angle
+        for index in 1..pieces.len() {
+            let end = lines[index - 1].0[1];
+            let start = lines[index].0[0];
+            if (end[0] - start[0]).hypot(end[1] - start[1]) > JOINT_TOLERANCE {
+                continue;
+            }
+            let (u, v) = (pieces[index - 1].direction, pieces[index].direction);
+            let cross = u[0] * v[1] - u[1] * v[0];
+            let dot = u[0] * v[0] + u[1] * v[1];
+            let angle = cross.atan2(dot);
+            if angle.abs() > FOLD_LIMIT {
+                return Err(FilamentError::FoldedJoint {
+                    index: index - 1,
+                    next: index,
+                });
+            }
+            let tangent = (angle / 2.0).tan();
+            pieces[index - 1].end_tan = tangent;
+            pieces[index].start_tan = tangent;
+        }
+        for (index, piece) in pieces.iter().enumerate() {
+            if piece.shortest(self.width) <= 0.0 {
+                return Err(FilamentError::MitreTooLong { index });
+            }
+        }
+        Ok(pieces)
+    }
+
+    /// The dc resistance counted in squares of the mitred pieces, the current of each piece
+    /// flowing straight along it, so that the lines across its width, each of its own length
+    /// between the mitres, are in parallel, and the layers of each piece in parallel too.
+    ///
+    /// A mitred piece has the area of the centre line times the width, but its parallel lines
+    /// give slightly more conductance than that count of squares.
+    pub fn dc_resistance(&self) -> Result<f64, FilamentError> {
+        self.validate()?;
+        let layers = self.all_layers();
+        let mut resistance = 0.0;
+        for piece in self.pieces()? {
+            let sheet_conductance: f64 = layers[piece.layers.clone()]
+                .iter()
+                .map(|l| 1.0 / l.sheet_resistance)
+                .sum();
+            resistance += 1.0 / (sheet_conductance * piece.squares_conductance(self.width));
+        }
+        Ok(resistance)
+    }
+
+    /// The squares of the centre line, the layers of each piece in parallel.
+    pub fn centreline_resistance(&self) -> Result<f64, FilamentError> {
+        self.validate()?;
+        let layers = self.all_layers();
+        let mut resistance = 0.0;
+        for piece in self.pieces()? {
+            let sheet_conductance: f64 = layers[piece.layers.clone()]
+                .iter()
+                .map(|l| 1.0 / l.sheet_resistance)
+                .sum();
+            resistance += piece.length / self.width / sheet_conductance;
+        }
+        Ok(resistance)
     }
 
     /// The filaments and their partial inductance matrix.
     pub fn network(&self) -> Result<Network, FilamentError> {
         self.validate()?;
-        let local = cross_section(self);
+        let pieces = self.pieces()?;
+        let layers = self.all_layers();
+
+        // one cross-section for the winding and one for the underpass
+        let mut sections: Vec<(std::ops::Range<usize>, Vec<Part>, Vec<f64>)> = Vec::new();
+        for piece in &pieces {
+            if sections.iter().any(|(range, _, _)| *range == piece.layers) {
+                continue;
+            }
+            let parts = cross_section(self.width, self.strips, &layers, piece.layers.clone());
+            let same = same_section(&parts);
+            sections.push((piece.layers.clone(), parts, same));
+        }
+
         let mut filaments = Vec::new();
-        for (segment, [a, b]) in self.segments.iter().enumerate() {
-            let length = (b[0] - a[0]).hypot(b[1] - a[1]);
-            let direction = [(b[0] - a[0]) / length, (b[1] - a[1]) / length];
-            let normal = [-direction[1], direction[0]];
-            for (index, part) in local.iter().enumerate() {
+        for (segment, piece) in pieces.iter().enumerate() {
+            let section = sections
+                .iter()
+                .position(|(range, _, _)| *range == piece.layers)
+                .unwrap_or(0);
+            let normal = [-piece.direction[1], piece.direction[0]];
+            for (index, part) in sections[section].1.iter().enumerate() {
+                let along = piece.along(part.lateral);
                 filaments.push(Filament {
                     segment,
+                    section,
                     index,
                     start: [
-                        a[0] + part.lateral * normal[0],
-                        a[1] + part.lateral * normal[1],
+                        piece.start[0] + part.lateral * normal[0] + along[0] * piece.direction[0],
+                        piece.start[1] + part.lateral * normal[1] + along[0] * piece.direction[1],
                     ],
-                    direction,
-                    length,
+                    along,
+                    direction: piece.direction,
+                    length: along[1] - along[0],
                     z: part.z,
                     width: part.width,
                     thickness: part.thickness,
                     layer: part.layer,
                 });
-            }
-        }
-
-        // within one segment every pair repeats, so their mean distances are found once
-        let n_local = local.len();
-        let mut same = vec![0.0; n_local * n_local];
-        for i in 0..n_local {
-            for j in 0..=i {
-                let v = if i == j {
-                    (SELF_GMD * (local[i].width + local[i].thickness)).ln()
-                } else {
-                    ln_gmd(&local[i].rect(), &local[j].rect(), GMD_POINTS_SAME)
-                };
-                same[i * n_local + j] = v;
-                same[j * n_local + i] = v;
             }
         }
 
@@ -257,8 +436,9 @@ impl Winding {
             for j in 0..=i {
                 let (a, b) = (&filaments[i], &filaments[j]);
                 let m = if a.segment == b.segment {
-                    let g = same[a.index * n_local + b.index].exp();
-                    parallel_mutual([0.0, a.length], [0.0, b.length], g)
+                    let (_, parts, same) = &sections[a.section];
+                    let g = same[a.index * parts.len() + b.index].exp();
+                    parallel_mutual(a.along, b.along, g)
                 } else {
                     mutual(a, b)
                 };
@@ -269,20 +449,80 @@ impl Winding {
 
         let resistance = filaments
             .iter()
-            .map(|f| {
-                let layer = &self.layers[f.layer];
-                layer.thickness / f.thickness * f.length / f.width
-            })
+            .map(|f| layers[f.layer].thickness / f.thickness * f.length / f.width)
             .collect();
         Ok(Network {
-            segments: self.segments.len(),
+            segments: pieces.len(),
             filament_segment: filaments.iter().map(|f| f.segment).collect(),
             filament_layer: filaments.iter().map(|f| f.layer).collect(),
             squares: resistance,
             inductance,
-            sheet_resistance: self.layers.iter().map(|l| l.sheet_resistance).collect(),
+            sheet_resistance: layers.iter().map(|l| l.sheet_resistance).collect(),
         })
     }
+}
+
+/// Segments whose ends lie closer than this (um) meet at a joint, and others are square at
+/// both ends.
+const JOINT_TOLERANCE: f64 = 1e-6;
+
+/// A joint that turns by more than this folds the chain back on itself, where no mitre
+/// exists.
+const FOLD_LIMIT: f64 = 0.75 * PI;
+
+/// A straight piece of the chain, with the tangents of half the turning angles of its joints,
+/// positive for a turn to the left.
+#[derive(Clone, Debug)]
+struct Piece {
+    start: [f64; 2],
+    direction: [f64; 2],
+    length: f64,
+    start_tan: f64,
+    end_tan: f64,
+    layers: std::ops::Range<usize>,
+}
+
+impl Piece {
+    /// Start and end along the piece of the filament at `lateral` (to the left), on the
+    /// mitre lines of its joints.
+    fn along(&self, lateral: f64) -> [f64; 2] {
+        [
+            lateral * self.start_tan,
+            self.length - lateral * self.end_tan,
+        ]
+    }
+
+    fn shortest(&self, width: f64) -> f64 {
+        self.length - 0.5 * width * (self.start_tan + self.end_tan).abs()
+    }
+
+    /// The integral across the width of one over the length between the mitres.
+    fn squares_conductance(&self, width: f64) -> f64 {
+        let slope = self.start_tan + self.end_tan;
+        let half = 0.5 * width * slope;
+        if half.abs() < 1e-9 * self.length {
+            return width / self.length;
+        }
+        ((self.length + half) / (self.length - half)).ln() / slope
+    }
+}
+
+/// The mean log distance of every pair of filaments in one cross-section.
+fn same_section(parts: &[Part]) -> Vec<f64> {
+    let count = parts.len();
+    let mut same = vec![0.0; count * count];
+    for i in 0..count {
+        for j in 0..=i {
+            let v = if i == j {
+                (SELF_GMD * (parts[i].width + parts[i].thickness)).ln()
+            } else {
+                ln_gmd(&parts[i].rect(), &parts[j].rect(), GMD_POINTS_SAME)
+            };
+            same[i * count + j] = v;
+            same[j * count + i] = v;
+        }
+    }
+    same
 }
 
 fn positive(name: &'static str, value: f64) -> Result<(), FilamentError> {
@@ -418,8 +658,12 @@ impl Part {
 #[derive(Clone, Copy, Debug)]
 struct Filament {
     segment: usize,
+    /// the cross-section and the filament's place in it
+    section: usize,
     index: usize,
     start: [f64; 2],
+    /// start and end along the piece, from the start of its centre line
+    along: [f64; 2],
     direction: [f64; 2],
     length: f64,
     z: f64,
@@ -435,18 +679,25 @@ pub(crate) fn graded(count: usize) -> Vec<f64> {
         .collect()
 }
 
-/// The filaments of one segment's cross-section, lateral offset from the centre line.
-fn cross_section(winding: &Winding) -> Vec<Part> {
-    let across = graded(winding.strips);
+/// The filaments of one piece's cross-section in the layers `range`, lateral offset from
+/// the centre line.
+fn cross_section(
+    width: f64,
+    strips: usize,
+    layers: &[Layer],
+    range: std::ops::Range<usize>,
+) -> Vec<Part> {
+    let across = graded(strips);
     let mut parts = Vec::new();
-    for (layer_index, layer) in winding.layers.iter().enumerate() {
+    for layer_index in range {
+        let layer = &layers[layer_index];
         let through = graded(layer.slabs);
         for j in 0..layer.slabs {
             let z0 = layer.bottom + through[j] * layer.thickness;
             let z1 = layer.bottom + through[j + 1] * layer.thickness;
-            for i in 0..winding.strips {
-                let y0 = (across[i] - 0.5) * winding.width;
-                let y1 = (across[i + 1] - 0.5) * winding.width;
+            for i in 0..strips {
+                let y0 = (across[i] - 0.5) * width;
+                let y1 = (across[i + 1] - 0.5) * width;
                 parts.push(Part {
                     lateral: 0.5 * (y0 + y1),
                     z: 0.5 * (z0 + z1),
@@ -718,6 +969,7 @@ mod tests {
                 sheet_resistance: stack::RSH_TM2,
                 slabs,
             }],
+            underpass: None,
         }
     }
 
@@ -736,17 +988,27 @@ mod tests {
     }
 
     #[test]
-    fn dc_limit_is_the_count_of_squares() {
+    fn dc_limit_is_the_mitred_count_of_squares() {
         for stack_kind in [Stack::TopMetal2, Stack::TopMetal2TopMetal1] {
-            let winding =
-                Winding::spiral(&stage(stack_kind), 0.0145, 85.0, Counts::STANDARD).unwrap();
-            let squares = winding.dc_resistance().unwrap();
-            let z = winding.network().unwrap().impedance(1e3).unwrap();
-            assert!(
-                (z.re / squares - 1.0).abs() < 1e-3,
-                "{stack_kind:?}: {} against {squares}",
-                z.re
-            );
+            let spiral = stage(stack_kind);
+            for winding in [
+                Winding::spiral(&spiral, 0.0145, 85.0, Counts::STANDARD).unwrap(),
+                Winding::spiral_with_underpass(&spiral, 0.0145, 85.0, Counts::STANDARD).unwrap(),
+            ] {
+                let squares = winding.dc_resistance().unwrap();
+                let centreline = winding.centreline_resistance().unwrap();
+                let z = winding.network().unwrap().impedance(1e3).unwrap();
+                assert!(
+                    (z.re / squares - 1.0).abs() < 1e-3,
+                    "{stack_kind:?}: {} against {squares}",
+                    z.re
+                );
+                // the parallel lines of a mitred piece conduct a little better than its area
+                assert!(
+                    squares < centreline && squares > 0.99 * centreline,
+                    "{stack_kind:?}: {squares} against {centreline}"
+                );
+            }
         }
         let winding =
             Winding::spiral(&stage(Stack::TopMetal2), 0.011, 27.0, Counts::STANDARD).unwrap();
@@ -755,7 +1017,86 @@ mod tests {
             .iter()
             .map(|[a, b]| (b[0] - a[0]).hypot(b[1] - a[1]) / 20.0)
             .sum();
-        assert!((winding.dc_resistance().unwrap() - 0.011 * squares).abs() < 1e-12);
+        assert!((winding.centreline_resistance().unwrap() - 0.011 * squares).abs() < 1e-12);
+    }
+
+    #[test]
+    fn mitred_piece_by_hand() {
+        // a 90-degree bend of two 100 um pieces, 20 um wide, each running from 90 to 110 um
+        // across its width, so that each conducts ln(110/90) per sheet
+        let bend = bar(
+            vec![[[0.0, 0.0], [100.0, 0.0]], [[100.0, 0.0], [100.0, 100.0]]],
+            20.0,
+            10,
+            1,
+        );
+        let expected = 2.0 * stack::RSH_TM2 / (110.0f64 / 90.0).ln();
+        let squares = bend.dc_resistance().unwrap();
+        assert!(
+            (squares / expected - 1.0).abs() < 1e-12,
+            "{squares} against {expected}"
+        );
+        assert!((bend.centreline_resistance().unwrap() - 10.0 * stack::RSH_TM2).abs() < 1e-12);
+        let z = bend.network().unwrap().impedance(1e3).unwrap();
+        assert!(
+            (z.re / expected - 1.0).abs() < 1e-3,
+            "{} against {expected}",
+            z.re
+        );
+
+        // a left turn, so the left edge is the inside of the bend
+        let pieces = bend.pieces().unwrap();
+        for (piece, lateral, expected) in [
+            (0, 10.0, [0.0, 90.0]),
+            (0, -10.0, [0.0, 110.0]),
+            (1, 10.0, [10.0, 100.0]),
+            (1, -10.0, [-10.0, 100.0]),
+        ] {
+            let along = pieces[piece].along(lateral);
+            assert!(
+                (along[0] - expected[0]).abs() < 1e-9 && (along[1] - expected[1]).abs() < 1e-9,
+                "piece {piece} at {lateral}: {along:?}"
+            );
+        }
+    }
+
+    #[test]
+    fn joints_that_cannot_be_mitred_fail() {
+        let short = bar(
+            vec![
+                [[0.0, 0.0], [100.0, 0.0]],
+                [[100.0, 0.0], [100.0, 9.0]],
+                [[100.0, 9.0], [0.0, 9.0]],
+            ],
+            20.0,
+            4,
+            1,
+        );
+        assert_eq!(
+            short.network().unwrap_err(),
+            FilamentError::MitreTooLong { index: 1 }
+        );
+        let just_long_enough = bar(
+            vec![
+                [[0.0, 0.0], [100.0, 0.0]],
+                [[100.0, 0.0], [100.0, 21.0]],
+                [[100.0, 21.0], [0.0, 21.0]],
+            ],
+            20.0,
+            4,
+            1,
+        );
+        assert!(just_long_enough.network().is_ok());
+        let folded = bar(
+            vec![[[0.0, 0.0], [100.0, 0.0]], [[100.0, 0.0], [0.0, 1.0]]],
+            20.0,
+            4,
+            1,
+        );
+        assert_eq!(
+            folded.network().unwrap_err(),
+            FilamentError::FoldedJoint { index: 0, next: 1 }
+        );
     }
 
     #[test]
@@ -872,8 +1213,10 @@ mod tests {
     fn neumann_integral_meets_a_brute_force_sum() {
         let filament = |start: [f64; 2], direction: [f64; 2], z: f64| Filament {
             segment: 0,
+            section: 0,
             index: 0,
             start,
+            along: [0.0, 100.0],
             direction,
             length: 100.0,
             z,

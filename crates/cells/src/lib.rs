@@ -5,6 +5,7 @@ pub mod draw;
 pub mod filament;
 pub mod guard_ring;
 pub mod ring_check;
+pub mod rings;
 pub mod spiral;
 pub mod spiral_model;
 pub mod sweep;

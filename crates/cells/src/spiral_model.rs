@@ -91,7 +91,7 @@ pub fn sheet_resistance(metal: Metal, corner: &Corner) -> f64 {
     (typical + fraction * half_range) * (1.0 + tc * (corner.temperature - stack::T_NOMINAL))
 }
 
-fn thickness(metal: Metal) -> f64 {
+pub(crate) fn thickness(metal: Metal) -> f64 {
     1e-6 * match metal {
         Metal::TopMetal2 => stack::TOPMETAL2,
         Metal::TopMetal1 => stack::TOPMETAL1,
@@ -101,13 +101,15 @@ fn thickness(metal: Metal) -> f64 {
 }
 
 /// Height of the bottom of `metal` above the silicon under a field region, m.
-fn bottom(metal: Metal) -> f64 {
+pub(crate) fn bottom(metal: Metal) -> f64 {
     let level = metal.index() as f64;
     1e-6 * match metal {
         Metal::TopMetal2 => stack::TOPMETAL2_BOTTOM,
         Metal::TopMetal1 => stack::TOPMETAL1_BOTTOM,
         Metal::Metal1 => stack::METAL1_BOTTOM,
-        _ => stack::METAL1_BOTTOM + stack::METAL1 + level * stack::ILD + (level - 1.0) * stack::METAL,
+        _ => {
+            stack::METAL1_BOTTOM + stack::METAL1 + level * stack::ILD + (level - 1.0) * stack::METAL
+        }
     }
 }
 
@@ -213,11 +215,11 @@ impl Lumped {
     pub fn input_impedance(&self) -> (f64, f64) {
         let omega = 2.0 * PI * self.frequency;
         let series = Complex::new(self.resistance, omega * self.inductance);
-        let branch = Complex::new(1.0 / self.end_resistance, omega * self.end_capacitance).inverse();
+        let branch =
+            Complex::new(1.0 / self.end_resistance, omega * self.end_capacitance).inverse();
         let end = Complex::new(0.0, -1.0 / (omega * self.oxide_capacitance / 2.0)) + branch;
-        let admittance = series.inverse()
-            + end.inverse()
-            + Complex::new(0.0, omega * self.crossing_capacitance);
+        let admittance =
+            series.inverse() + end.inverse() + Complex::new(0.0, omega * self.crossing_capacitance);
         let z = admittance.inverse();
         (z.re, z.im)
     }
@@ -269,9 +271,12 @@ pub fn lumped(spiral: &Spiral, corner: &Corner, frequency: f64) -> Result<Lumped
     let winding_dc = sheet_dc * length / w;
     let skin = crowding::skin(spiral.stack, corner, frequency)?;
     let crowding = crowding::factor(
-        g.width as f64 / 1000.0,
-        g.spacing as f64 / 1000.0,
-        g.turns as u32,
+        &crowding::Geometry {
+            turns: g.turns as u32,
+            width: g.width as f64 / 1000.0,
+            spacing: g.spacing as f64 / 1000.0,
+            inner_diameter: g.inner_diameter as f64 / 1000.0,
+        },
         frequency,
         rsh_tm2,
         spiral.stack,
@@ -314,7 +319,8 @@ pub fn lumped(spiral: &Spiral, corner: &Corner, frequency: f64) -> Result<Lumped
         (2.0 * shield_resistance(corner), 0.0)
     } else {
         let spreading = substrate_spreading(area);
-        let relaxation = stack::SUBSTRATE_RESISTIVITY * 1e-2 * EPSILON0 * stack::SILICON_PERMITTIVITY;
+        let relaxation =
+            stack::SUBSTRATE_RESISTIVITY * 1e-2 * EPSILON0 * stack::SILICON_PERMITTIVITY;
         (2.0 * spreading, relaxation / spreading / 2.0)
     };
 
@@ -390,14 +396,21 @@ pub fn model_file() -> String {
     let mut line = |text: String| writeln!(out, "{text}").unwrap();
     line("* spiral inductor model of pemrfcells, written by pemrf build from".into());
     line("* crates/cells/src/spiral_model.rs; edit the generator, not this file".into());
-    line("* valid from dc to 7.2 GHz; skin and crowding taken at 2.4 GHz; needs .param rsh_tm2".into());
+    line(
+        "* valid from dc to 7.2 GHz; skin and crowding taken at 2.4 GHz; needs .param rsh_tm2"
+            .into(),
+    );
     line(String::new());
     line(MODEL_HEAD.into());
 
     // geometry and inductance
     line(format!(".param pitch = {{width + spacing}}"));
-    line(format!(".param outer = {{diameter + 2*turns*width + 2*(turns - 1)*spacing}}"));
-    line(format!(".param fill = {{(outer - diameter)/(outer + diameter)}}"));
+    line(format!(
+        ".param outer = {{diameter + 2*turns*width + 2*(turns - 1)*spacing}}"
+    ));
+    line(format!(
+        ".param fill = {{(outer - diameter)/(outer + diameter)}}"
+    ));
     line(format!(
         ".param lsheet = {{{MU0:e}*turns*turns*(diameter + outer)/2*{SHEET_C1}/2*(ln({SHEET_C2}/fill) + {SHEET_C3}*fill + {SHEET_C4}*fill*fill)}}"
     ));
@@ -405,10 +418,16 @@ pub fn model_file() -> String {
         ".param length = {{16*(sqrt(2) - 1)*(turns*(diameter + width)/2 + pitch*turns*(turns - 1)/2) + {keep:e} + (1.5 - 0.5*sqrt(2))*width - (sqrt(2) - 1)*width - (0.5 + 0.5*sqrt(2))*width - sqrt(2)*spacing}}",
         keep = keep_out()
     ));
-    line(format!(".param uplength = {{outer/2 + {keep:e} - width - diameter/2}}", keep = keep_out()));
+    line(format!(
+        ".param uplength = {{outer/2 + {keep:e} - width - diameter/2}}",
+        keep = keep_out()
+    ));
 
     // sheet resistances at the corner and temperature
-    line(format!(".param frac = {{(rsh_tm2 - {})/{RSH_TM2_HALF_RANGE}}}", stack::RSH_TM2));
+    line(format!(
+        ".param frac = {{(rsh_tm2 - {})/{RSH_TM2_HALF_RANGE}}}",
+        stack::RSH_TM2
+    ));
     line(".param dt = {temper - 27}".into());
     for (name, metal) in [
         ("rs6", Metal::TopMetal2),
@@ -417,12 +436,17 @@ pub fn model_file() -> String {
         ("rs1", Metal::Metal1),
     ] {
         let (typical, half, tc) = metal_sheet(metal);
-        line(format!(".param {name} = {{({typical} + frac*{half})*(1 + {tc:e}*dt)}}"));
+        line(format!(
+            ".param {name} = {{({typical} + frac*{half})*(1 + {tc:e}*dt)}}"
+        ));
     }
 
     // skin and crowding of the winding
     let f = FREQUENCY;
-    for (name, sheet, metal) in [("sk6", "rs6", Metal::TopMetal2), ("sk5", "rs5", Metal::TopMetal1)] {
+    for (name, sheet, metal) in [
+        ("sk6", "rs6", Metal::TopMetal2),
+        ("sk5", "rs5", Metal::TopMetal1),
+    ] {
         let t = thickness(metal);
         line(format!(
             ".param x{name} = {{{t:e}/sqrt({sheet}*{t:e}/({PI}*{f:e}*{MU0:e}))}}"
@@ -437,6 +461,7 @@ pub fn model_file() -> String {
         width: "width",
         spacing: "spacing",
         turns: "turns",
+        diameter: "diameter",
         frequency: &format!("{f:e}"),
         sheet: "rs6",
     };
@@ -508,9 +533,13 @@ pub fn model_file() -> String {
         e = EPSILON0 * stack::OXIDE_PERMITTIVITY
     ));
     let rho = stack::SUBSTRATE_RESISTIVITY * 1e-2;
-    line(format!(".param spread = {{{rho}/(4*sqrt(length*width/{PI}))}}"));
+    line(format!(
+        ".param spread = {{{rho}/(4*sqrt(length*width/{PI}))}}"
+    ));
     let shield_factor = (SHIELD_STRIP + SHIELD_SLOT) as f64 / (24.0 * SHIELD_STRIP as f64);
-    line(format!(".param rend = {{shield*2*rs1*{shield_factor:e} + (1 - shield)*2*spread}}"));
+    line(format!(
+        ".param rend = {{shield*2*rs1*{shield_factor:e} + (1 - shield)*2*spread}}"
+    ));
     line(format!(
         ".param cend = {{(1 - shield)*{relax:e}/spread/2}}",
         relax = rho * EPSILON0 * stack::SILICON_PERMITTIVITY
@@ -537,4 +566,3 @@ pub fn model_file() -> String {
     line(".ends spiral".into());
     out
 }
-

@@ -10,50 +10,50 @@ const FREQUENCY: f64 = spiral_model::FREQUENCY;
 
 /// The largest error of the stored constants over the fitted set, rounded up.
 const STATED_ERROR: [(Stack, f64); 2] =
-    [(Stack::TopMetal2, 0.06), (Stack::TopMetal2TopMetal1, 0.08)];
+    [(Stack::TopMetal2, 0.07), (Stack::TopMetal2TopMetal1, 0.08)];
 
-/// Filament R at 2.4 GHz over the squares count of the 2-turn spirals of the fitted set, at
-/// typ, slow_hot and fast_cold.
+/// Filament R at 2.4 GHz over the mitred count of squares of the 2-turn spirals of the fitted
+/// set, at typ, slow_hot and fast_cold.
 const SUBSET: [(Stack, Geometry, [f64; 3]); 8] = [
     (
         Stack::TopMetal2,
         FITTED_SET[0],
-        [1.171536, 1.087994, 1.373389],
+        [1.186812, 1.096478, 1.400738],
     ),
     (
         Stack::TopMetal2,
         FITTED_SET[5],
-        [1.285886, 1.173645, 1.520182],
+        [1.320500, 1.196162, 1.575199],
     ),
     (
         Stack::TopMetal2,
         FITTED_SET[10],
-        [1.319477, 1.202490, 1.559517],
+        [1.367083, 1.236088, 1.630007],
     ),
     (
         Stack::TopMetal2,
         FITTED_SET[15],
-        [1.390188, 1.265306, 1.645205],
+        [1.464364, 1.319281, 1.753561],
     ),
     (
         Stack::TopMetal2TopMetal1,
         FITTED_SET[0],
-        [1.330442, 1.182171, 1.672533],
+        [1.361293, 1.201288, 1.722473],
     ),
     (
         Stack::TopMetal2TopMetal1,
         FITTED_SET[5],
-        [1.532093, 1.338974, 1.952882],
+        [1.596985, 1.385442, 2.048542],
     ),
     (
         Stack::TopMetal2TopMetal1,
         FITTED_SET[10],
-        [1.592419, 1.388716, 2.033698],
+        [1.679394, 1.454588, 2.157155],
     ),
     (
         Stack::TopMetal2TopMetal1,
         FITTED_SET[15],
-        [1.716418, 1.493382, 2.205899],
+        [1.847445, 1.593808, 2.391090],
     ),
 ];
 
@@ -79,8 +79,8 @@ fn spiral(geometry: &Geometry, stack: Stack) -> Spiral {
     spiral
 }
 
-/// Filament R at 2.4 GHz over the squares count at every corner, the network built once and
-/// solved with each corner's sheet resistances.
+/// Filament R at 2.4 GHz over the mitred count of squares at every corner, the network built
+/// once and solved with each corner's sheet resistances.
 fn filament_ratios(geometry: &Geometry, stack: Stack) -> [f64; 3] {
     let spiral = spiral(geometry, stack);
     let network = Winding::spiral(&spiral, 0.011, 27.0, Counts::STANDARD)
@@ -95,9 +95,8 @@ fn filament_ratios(geometry: &Geometry, stack: Stack) -> [f64; 3] {
             Counts::STANDARD,
         )
         .unwrap();
-        let sheets: Vec<f64> = winding.layers.iter().map(|l| l.sheet_resistance).collect();
         let resistance = network
-            .with_sheet_resistance(&sheets)
+            .with_sheet_resistance(&winding.sheet_resistances())
             .unwrap()
             .impedance(FREQUENCY)
             .unwrap()
@@ -148,15 +147,7 @@ fn held_out_rows(stack: Stack) -> Vec<(&'static str, f64, f64)> {
     for (corner, filament) in CORNERS.iter().zip(filament) {
         let lumped = spiral_model::lumped(&spiral, corner, FREQUENCY).unwrap();
         let sheet = spiral_model::sheet_resistance(Metal::TopMetal2, corner);
-        let crowd = crowding::factor(
-            HELD_OUT.width,
-            HELD_OUT.spacing,
-            HELD_OUT.turns,
-            FREQUENCY,
-            sheet,
-            stack,
-        )
-        .unwrap();
+        let crowd = crowding::factor(&HELD_OUT, FREQUENCY, sheet, stack).unwrap();
         assert!(
             (lumped.crowding / crowd - 1.0).abs() < 1e-12,
             "{stack:?} {}: the model's crowding {} against {crowd}",
@@ -228,7 +219,59 @@ fn stored_constants_meet_the_subset_of_the_fitted_set() {
     }
 }
 
-/// Takes about two and a half minutes in release, so it runs on request (`--ignored`).
+/// The underpass's resistance at 2.4 GHz and at dc from the filament calculation, as the
+/// difference of the chain with the underpass and the same chain ending at the landing.
+fn underpass_rows(spiral: &Spiral) -> Vec<(&'static str, f64, f64, f64)> {
+    let mut rows = Vec::new();
+    for corner in &CORNERS {
+        let with = Winding::spiral_with_underpass(
+            spiral,
+            corner.rsh_tm2,
+            corner.temperature,
+            Counts::STANDARD,
+        )
+        .unwrap();
+        let mut without = with.clone();
+        without.underpass = None;
+        let resistance =
+            |winding: &Winding| winding.network().unwrap().impedance(FREQUENCY).unwrap().re;
+        let total = resistance(&with);
+        let ac = total - resistance(&without);
+        let dc = with.dc_resistance().unwrap() - without.dc_resistance().unwrap();
+        rows.push((corner.name, total, ac, dc));
+    }
+    rows
+}
+
+#[test]
+fn underpass_moves_less_than_2_percent_from_dc_to_2g4() {
+    let mut misses = Vec::new();
+    for (turns, inner_diameter) in [(4, 160.0), (2, 120.0)] {
+        for (stack, underpass) in [
+            (Stack::TopMetal2, Metal::TopMetal1),
+            (Stack::TopMetal2TopMetal1, Metal::Metal3),
+        ] {
+            let mut spiral = Spiral::new(turns, 20.0, 5.0, inner_diameter);
+            spiral.stack = stack;
+            spiral.underpass = underpass;
+            for (corner, total, ac, dc) in underpass_rows(&spiral) {
+                let change = (ac - dc) / total;
+                println!(
+                    "{} {corner}: underpass {ac:.4} ohm at 2.4 GHz, {dc:.4} at dc, {:.1} % of {total:.3} ohm, change {:+.2} %",
+                    spiral.name(),
+                    100.0 * ac / total,
+                    100.0 * change
+                );
+                if change.abs() >= 0.02 {
+                    misses.push(format!("{} {corner}", spiral.name()));
+                }
+            }
+        }
+    }
+    assert!(misses.is_empty(), "{misses:?}");
+}
+
+/// Takes about three minutes in release, so it runs on request (`--ignored`).
 #[test]
 #[ignore]
 fn fitted_set_gives_the_stated_constants() {
@@ -255,10 +298,16 @@ fn fitted_set_gives_the_stated_constants() {
             (stated.saturation / fitted.saturation - 1.0).abs() < 1e-3,
             "{stack:?}"
         );
-        assert!(
-            (stated.turn_exponent - fitted.turn_exponent).abs() < 1e-3,
-            "{stack:?}"
-        );
+        for (stated_exponent, fitted_exponent) in [
+            (stated.turn_exponent, fitted.turn_exponent),
+            (stated.fill_exponent, fitted.fill_exponent),
+            (stated.width_exponent, fitted.width_exponent),
+        ] {
+            assert!(
+                (stated_exponent - fitted_exponent).abs() < 1e-3,
+                "{stack:?}"
+            );
+        }
         assert!((stated_error.abs() - fitted_error.abs()).abs() < 1e-3);
         assert!(
             stated_error.abs() < stated_bound(stack),

@@ -1,8 +1,9 @@
 use std::fmt::Write as _;
 use std::process::ExitCode;
 
-use pemrf_cells::filament::{Counts, Winding};
 use pemrf_cells::crowding;
+use pemrf_cells::filament::{Counts, Winding};
+use pemrf_cells::rings::{self, Rings};
 use pemrf_cells::spiral::{fitted_inner_diameters, Spiral, Stack, WIDTH_MAX};
 use pemrf_cells::spiral_model::{self, Lumped, CORNERS, FREQUENCY};
 use pemrf_cells::{sweep, Primitive};
@@ -14,8 +15,26 @@ const USAGE: &str = "usage: spiral-report [--out FILE]";
 /// The Q table's range: widths, turns and inner diameters at one spacing.
 const WIDTHS: [f64; 4] = [8.0, 12.0, 16.0, 20.0];
 const TURNS: [u32; 5] = [2, 3, 4, 5, 6];
-const INNER_DIAMETERS: [f64; 3] = [120.0, 160.0, 200.0];
+const INNER_DIAMETERS: [f64; 5] = [120.0, 160.0, 200.0, 240.0, 280.0];
 const SPACING: f64 = 5.0;
+
+/// The stage's area budget allows a spiral of at most this outer diameter, um.
+const OUTER_MAX: f64 = 400.0;
+
+/// The first filament calculation, whose filaments ended square at the ends of the centre
+/// line, as `make spiral-report` printed it at commit 7d15c24: the review geometry's ratio at
+/// typ, slow_hot and fast_cold, the constants a, b and c of F = 1 + a n^c (x^2/10) /
+/// (1 + b x^2)^(3/4), and the best Q at typ within the inductance range.
+const FIRST_RATIOS: [(Stack, [f64; 3]); 2] = [
+    (Stack::TopMetal2, [1.420, 1.289, 1.684]),
+    (Stack::TopMetal2TopMetal1, [1.817, 1.570, 2.361]),
+];
+const FIRST_CONSTANTS: [(Stack, [f64; 3]); 2] = [
+    (Stack::TopMetal2, [0.26937, 0.20954, 0.31512]),
+    (Stack::TopMetal2TopMetal1, [0.55803, 0.21444, 0.40357]),
+];
+const FIRST_BEST_Q: f64 = 23.7;
+const FIRST_INNER_MAX: f64 = 200.0;
 
 /// The marks of the Q table: Q at typ of at least 20 for 3.5 to 10 nH, and about 30.
 const Q_MIN: f64 = 20.0;
@@ -40,6 +59,47 @@ fn spiral(turns: u32, width: f64, inner: f64, stack: Stack, shield: bool) -> Spi
         Stack::TopMetal2TopMetal1 => Metal::Metal3,
     };
     s
+}
+
+fn stacks() -> [(Stack, &'static str); 2] {
+    [
+        (Stack::TopMetal2, "TopMetal2"),
+        (Stack::TopMetal2TopMetal1, "TopMetal2 and TopMetal1"),
+    ]
+}
+
+fn title_of(stack: Stack) -> &'static str {
+    match stack {
+        Stack::TopMetal2 => "TopMetal2",
+        Stack::TopMetal2TopMetal1 => "TopMetal2 and TopMetal1",
+    }
+}
+
+/// The highest Q at typ of the Q table within the inductance range and up to the inner
+/// diameter `inner_max`, with its geometry.
+fn best_q(inner_max: f64) -> Result<(f64, String), String> {
+    let mut best: Option<(f64, String)> = None;
+    for (stack, shield, title) in variants() {
+        for width in WIDTHS {
+            for turns in TURNS {
+                for inner in INNER_DIAMETERS.into_iter().filter(|&d| d <= inner_max) {
+                    let s = spiral(turns, width, inner, stack, shield);
+                    let Ok(g) = s.geometry() else { continue };
+                    if g.outer_diameter as f64 / 1000.0 > OUTER_MAX {
+                        continue;
+                    }
+                    let typ = &at_corners(&s)?[0];
+                    let l = typ.inductance * 1e9;
+                    if (L_RANGE_NH.0..=L_RANGE_NH.1).contains(&l)
+                        && best.as_ref().map_or(true, |(q, _)| typ.q() > *q)
+                    {
+                        best = Some((typ.q(), format!("{width} um, {turns} turns, {inner} um inner diameter, {title}")));
+                    }
+                }
+            }
+        }
+    }
+    best.ok_or_else(|| "no geometry of the Q table lies in the inductance range".to_string())
 }
 
 fn at_corners(s: &Spiral) -> Result<Vec<Lumped>, String> {
@@ -81,44 +141,47 @@ fn report() -> Result<String, String> {
     parameters(w);
     w.push_str(MODEL);
     w.push_str(CROWDING);
-    writeln!(w, "| stack | a | b | c |").unwrap();
-    writeln!(w, "|---|---|---|---|").unwrap();
-    for (stack, title) in [
-        (Stack::TopMetal2, "TopMetal2"),
-        (Stack::TopMetal2TopMetal1, "TopMetal2 and TopMetal1"),
-    ] {
+    writeln!(w, "| stack | a | b | c | d | e |").unwrap();
+    writeln!(w, "|---|---|---|---|---|---|").unwrap();
+    for (stack, title) in stacks() {
         let c = crowding::constants(stack);
-        writeln!(w, "| {title} | {} | {} | {} |", c.scale, c.saturation, c.turn_exponent).unwrap();
+        writeln!(
+            w,
+            "| {title} | {} | {} | {} | {} | {} |",
+            c.scale, c.saturation, c.turn_exponent, c.fill_exponent, c.width_exponent
+        )
+        .unwrap();
     }
     writeln!(w).unwrap();
     w.push_str(FILAMENT);
-    writeln!(w, "| stack | corner | filament R/R_dc | model R/R_dc | difference |").unwrap();
-    writeln!(w, "|---|---|---|---|---|").unwrap();
-    let mut slow_hot = Vec::new();
-    for (stack, title) in [
-        (Stack::TopMetal2, "TopMetal2"),
-        (Stack::TopMetal2TopMetal1, "TopMetal2 and TopMetal1"),
-    ] {
+    writeln!(w, "| stack | corner | filament R/R_dc | rings R/R_dc | model R/R_dc | model against filament |").unwrap();
+    writeln!(w, "|---|---|---|---|---|---|").unwrap();
+    let mut ratios = Vec::new();
+    for (stack, title) in stacks() {
         let mut held_out = Spiral::new(4, 20.0, 5.0, 160.0);
         held_out.stack = stack;
         held_out.underpass = Metal::Metal3;
+        let network = Winding::spiral(&held_out, 0.011, 27.0, Counts::STANDARD)
+            .and_then(|winding| winding.network())
+            .map_err(|e| e.to_string())?;
         for corner in &CORNERS {
             let winding = Winding::spiral(&held_out, corner.rsh_tm2, corner.temperature, Counts::STANDARD)
                 .map_err(|e| e.to_string())?;
             let dc = winding.dc_resistance().map_err(|e| e.to_string())?;
-            let (ac, _) = winding
-                .network()
+            let (ac, _) = network
+                .with_sheet_resistance(&winding.sheet_resistances())
                 .and_then(|n| n.resistance_inductance(FREQUENCY))
+                .map_err(|e| e.to_string())?;
+            let ring = Rings::spiral(&held_out, corner.rsh_tm2, corner.temperature, rings::Counts::STANDARD)
+                .and_then(|r| r.ratio(FREQUENCY))
                 .map_err(|e| e.to_string())?;
             let m = spiral_model::lumped(&held_out, corner, FREQUENCY).map_err(|e| e.to_string())?;
             let filament = ac / dc;
             let model = m.skin * m.crowding;
-            if corner.name == "slow_hot" {
-                slow_hot.push(filament);
-            }
+            ratios.push((stack, corner.name, filament));
             writeln!(
                 w,
-                "| {title} | {} | {filament:.3} | {model:.3} | {:+.1} % |",
+                "| {title} | {} | {filament:.3} | {ring:.3} | {model:.3} | {:+.1} % |",
                 corner.name,
                 100.0 * (model / filament - 1.0)
             )
@@ -126,7 +189,37 @@ fn report() -> Result<String, String> {
         }
     }
     writeln!(w).unwrap();
-    writeln!(w, "The design review's own coupled-filament calculation of this geometry gave 1.61 times dc on TopMetal2 alone and 2.20 times with TopMetal1 at slow_hot, against {:.3} and {:.3} here. The review's figures were not used in the fit.\n", slow_hot[0], slow_hot[1]).unwrap();
+    let ratio = |stack: Stack, corner: &str| {
+        ratios
+            .iter()
+            .find(|(s, c, _)| *s == stack && *c == corner)
+            .map(|(_, _, r)| *r)
+            .unwrap_or(f64::NAN)
+    };
+    writeln!(w, "The design review's own coupled-filament calculation with mitred ends gave 1.61 times dc on TopMetal2 alone and 2.20 times with TopMetal1 at slow_hot for this geometry, against {:.3} and {:.3} here. The review's figures were not used in the fit.\n", ratio(Stack::TopMetal2, "slow_hot"), ratio(Stack::TopMetal2TopMetal1, "slow_hot")).unwrap();
+    w.push_str(UNDERPASS);
+
+    // the first calculation
+    w.push_str(FIRST);
+    writeln!(w, "| stack | corner | first calculation | mitred | change |").unwrap();
+    writeln!(w, "|---|---|---|---|---|").unwrap();
+    for (stack, first) in FIRST_RATIOS {
+        for (corner, before) in CORNERS.iter().zip(first) {
+            let after = ratio(stack, corner.name);
+            writeln!(w, "| {} | {} | {before:.3} | {after:.3} | {:+.1} % |", title_of(stack), corner.name, 100.0 * (after / before - 1.0)).unwrap();
+        }
+    }
+    writeln!(w).unwrap();
+    writeln!(w, "The fit of the first calculation had three constants, with no fill and width terms (d and e of zero).\n").unwrap();
+    writeln!(w, "| stack | a | b | c |").unwrap();
+    writeln!(w, "|---|---|---|---|").unwrap();
+    for (stack, [a, b, c]) in FIRST_CONSTANTS {
+        writeln!(w, "| {} | {a} | {b} | {c} |", title_of(stack)).unwrap();
+    }
+    writeln!(w).unwrap();
+    let (same, same_geometry) = best_q(FIRST_INNER_MAX)?;
+    let (best, best_geometry) = best_q(f64::INFINITY)?;
+    writeln!(w, "The best Q at typ of the Q table within {} to {} nH, whose inner diameters then went up to {FIRST_INNER_MAX} um, moved from {FIRST_BEST_Q} (20 um, 3 turns, 200 um inner diameter, both metals with the shield) to {same:.1} ({same_geometry}) in this run of `{COMMAND}`. With the inner diameters of 240 and 280 um that the table now holds, within {OUTER_MAX} um across, it is {best:.1} ({best_geometry}).\n", L_RANGE_NH.0, L_RANGE_NH.1).unwrap();
 
     // the sweep
     writeln!(w, "## Cells of the sweep\n").unwrap();
@@ -158,9 +251,8 @@ fn report() -> Result<String, String> {
 
     // the Q table
     writeln!(w, "## Q table\n").unwrap();
-    writeln!(w, "Spacing {SPACING} um, underpass on TopMetal1 for TopMetal2 alone and on Metal3 to Metal5 for both metals, at 2.4 GHz. Q is the single-ended Q of the sweep table, with the substrate or shield loss of the LA end. A mark of 20 is a geometry of {} to {} nH with Q of at least {Q_MIN} at typ, and a mark of 30 one that also reaches about 30 (at least {Q_ABOUT_30}). A spiral whose Q at typ is negative is above its self-resonance at 2.4 GHz, where its capacitance to the shield or substrate outweighs its inductance.\n", L_RANGE_NH.0, L_RANGE_NH.1).unwrap();
+    writeln!(w, "Spacing {SPACING} um, underpass on TopMetal1 for TopMetal2 alone and on Metal3 to Metal5 for both metals, at 2.4 GHz. Q is the single-ended Q of the sweep table, with the substrate or shield loss of the LA end. A mark of 20 is a geometry of {} to {} nH with Q of at least {Q_MIN} at typ, and a mark of 30 one that also reaches about 30 (at least {Q_ABOUT_30}). A spiral whose Q at typ is negative is above its self-resonance at 2.4 GHz, where its capacitance to the shield or substrate outweighs its inductance. Geometries wider than {OUTER_MAX} um across flats, the largest spiral of the stage's area budget, are left out.\n", L_RANGE_NH.0, L_RANGE_NH.1).unwrap();
     let mut about_30 = Vec::new();
-    let mut best: Option<(f64, String)> = None;
     for (stack, shield, title) in variants() {
         writeln!(w, "### {title}\n").unwrap();
         writeln!(w, "| width (um) | turns | inner (um) | outer (um) | L (nH) | R typ (ohm) | R slow_hot | R fast_cold | Q typ | Q slow_hot | Q fast_cold | mark |").unwrap();
@@ -176,12 +268,12 @@ fn report() -> Result<String, String> {
                             continue;
                         }
                     };
+                    if g.outer_diameter as f64 / 1000.0 > OUTER_MAX {
+                        continue;
+                    }
                     let m = at_corners(&s)?;
                     let l = m[0].inductance * 1e9;
                     let in_range = (L_RANGE_NH.0..=L_RANGE_NH.1).contains(&l);
-                    if in_range && best.as_ref().map_or(true, |(q, _)| m[0].q() > *q) {
-                        best = Some((m[0].q(), format!("{width} um, {turns} turns, {inner} um inner diameter, {}", title)));
-                    }
                     let mark = if m[0].q() <= 0.0 {
                         "above self-resonance"
                     } else if in_range && m[0].q() >= Q_ABOUT_30 {
@@ -210,9 +302,8 @@ fn report() -> Result<String, String> {
         }
         writeln!(w).unwrap();
     }
-    if let Some((q, geometry)) = &best {
-        writeln!(w, "The highest Q at typ within {} to {} nH is {q:.1}, for {geometry}.\n", L_RANGE_NH.0, L_RANGE_NH.1).unwrap();
-    }
+    let (best, geometry) = best_q(f64::INFINITY)?;
+    writeln!(w, "The highest Q at typ within {} to {} nH and {OUTER_MAX} um is {best:.1}, for {geometry}.\n", L_RANGE_NH.0, L_RANGE_NH.1).unwrap();
     if about_30.is_empty() {
         writeln!(w, "No geometry of the table reaches about 30 at typ within {} to {} nH.\n", L_RANGE_NH.0, L_RANGE_NH.1).unwrap();
     } else {
@@ -258,7 +349,7 @@ The sheet resistances follow the corner. TopMetal2 is rsh_tm2 (11 mohm at typ, 1
 
 At 2.4 GHz the winding's resistance is multiplied by a skin factor and a crowding factor. The skin factor is the exact one for a metal of thickness t driven equally from both faces, (x/2)(sinh x + sin x)/(cosh x - cos x) with x = t/delta and delta = sqrt(rho/(pi f mu0)) at the corner's resistivity. It gives 1.037 at typ, 1.014 at slow_hot and 1.135 at fast_cold for TopMetal2, and with both metals the two skin-corrected sheets are taken in parallel. The simpler x/(1 - exp(-x)) with x = t/(2 delta), about 1.35 to 1.67, assumes the current in a skin depth under each face, which 3 um of TopMetal2 at 1.3 to 2.3 skin depths does not approach, and in a first fit on 2026-12-23 it lay above the coupled-filament result at all 60 TopMetal2 points of the fitted set (the filament result was 0.80 to 0.98 of it). The crowding factor carries the current's move towards the conductor edges and the inner turns, which in these windings is the larger part. It is described below with its comparison against the project's coupled-filament calculation.
 
-The underpass adds its length between the via landings over w on the parallel sheets of its metals, and each landing adds its via stack at the via resistances of the specification's section 2.14 (1.1 ohm per TopVia2, 2.2 per TopVia1, 9 per Via1 to Via4), divided by the cuts that fit a pad of one width. The underpass is taken at its dc value.
+The underpass adds its length between the via landings over w on the parallel sheets of its metals, and each landing adds its via stack at the via resistances of the specification's section 2.14 (1.1 ohm per TopVia2, 2.2 per TopVia1, 9 per Via1 to Via4), divided by the cuts that fit a pad of one width. The underpass is taken at its dc value, for the reason given under Crowding.
 
 The frequency dependence is carried by a ladder. The dc resistance is in series with L1, followed by R2 in parallel with L2, where R2 = 2 (R_ac - R_dc), omega0 L2 = R2 at omega0 = 2 pi x 2.4 GHz, and L1 = L - R2/(2 omega0). The ladder gives R_dc at dc, and R_ac and L exactly at 2.4 GHz, and its resistance rises towards R_dc + R2 at the harmonics.
 
@@ -270,16 +361,29 @@ The capacitance from the winding's lowest metal to the silicon is a plate over t
 
 const CROWDING: &str = "### Crowding
 
-The crowding factor is F = 1 + a n^c (x^2/10) / (1 + b x^2)^(3/4), with x = f/f_crit and f_crit = 3.1/(2 pi mu0) (w + s)/w^2 rsh, Kuhn and Ibrahim's critical frequency at TopMetal2's sheet resistance at the corner and temperature. Its low-frequency term is theirs, which holds only up to about twice f_crit. The saturation lets the excess grow only as the square root of x far above it, and n^c carries the stronger field at the inner turns of a spiral of more turns. The constants were fitted by least squares of ln(model/filament) to the project's coupled-filament calculation at 2.4 GHz, on the 20 fixed geometries of `crowding::FITTED_SET` (widths of 8 to 20 um, 2 to 6 turns, spacings of 2, 3 and 5 um, inner diameters of 66 to 476 um, each sized to 3.5 or 10 nH) at all three corners, for each stack on its own.
+The crowding factor is F = 1 + a n^c rho^d (w/d_in)^e (x^2/10) / (1 + b x^2)^(3/4), with x = f/f_crit and f_crit = 3.1/(2 pi mu0) (w + s)/w^2 rsh, Kuhn and Ibrahim's critical frequency at TopMetal2's sheet resistance at the corner and temperature, rho the fill ratio and d_in the inner diameter. Its low-frequency term is theirs, which holds only up to about twice f_crit. The saturation lets the excess grow only as the square root of x far above it. The factors in n, rho and w/d_in carry the stronger field at the inner turns of a spiral of more turns and the pull of the current towards the inner edge of each turn, which grows as the turn gets small against its width. The constants were fitted by least squares of ln(model/filament) to the project's coupled-filament calculation at 2.4 GHz, on the 20 fixed geometries of `crowding::FITTED_SET` (widths of 8 to 20 um, 2 to 6 turns, spacings of 2, 3 and 5 um, inner diameters of 66 to 476 um, each sized to 3.5 or 10 nH) at all three corners, for each stack on its own.
 
 ";
 
-const FILAMENT: &str = "The coupled-filament calculation (crates/cells/src/filament.rs) splits each straight piece of the winding's centre line into 10 strips across the width, finer towards the edges, and into 3 slabs through TopMetal2 and 2 through TopMetal1. It takes the partial self and mutual inductances of every pair of filaments, from Grover's formulas for parallel bars and a Neumann integral for the diagonal pairs, and solves the network at the frequency with the whole current through the chain of pieces, both metals of a piece joined at its ends. It holds free space, with no substrate and no underpass. In runs of 2026-12-23, doubling every count moved the resistance at 2.4 GHz by at most 1.6 % at the geometry below, at every corner and for both stacks, and the test `doubling_the_counts_moves_r_under_2_percent` holds the TopMetal2 case at fast_cold under 2 %. Its tests also hold it to the count of squares at dc and to Grover's inductance of one and two bars within 1 %.
+const FILAMENT: &str = "The coupled-filament calculation (crates/cells/src/filament.rs) splits each straight piece of the winding's centre line into 10 strips across the width, finer towards the edges, and into 3 slabs through TopMetal2 and 2 through TopMetal1. Each filament ends on the mitre line of its joint, the line that bisects the turning angle, so that its start and end move along the piece by its lateral offset times the tangent of half that angle. At a 45-degree corner the filaments on the inner edge are therefore shorter than the centre line and those on the outer edge longer, and the same holds at the joint of the outer lead. The partial self and mutual inductances of every pair of filaments come from Grover's formulas for parallel bars over each filament's own interval and from a Neumann integral for the diagonal pairs. The network is solved at the frequency with the whole current through the chain of pieces, both metals of a piece joined at its ends. It holds free space, with no substrate. At dc it gives the mitred winding's own count of squares, in which the lines across each piece's width, each of its own length between the mitres, are in parallel. That count lies 0.2 to 0.5 % under the count of the centre line, which equals the drawn area over the width.
 
-A rerun of the fit (the ignored test `fitted_set_gives_the_stated_constants` of crates/cells/tests/spiral_crowding.rs, run on 2026-12-23) gave a largest error over the fitted set of 5.6 % on TopMetal2 alone and 7.9 % with TopMetal1. The geometry of the design review's case (20 um, 5 um, 4 turns, 160 um) was left out of the fit. The table gives its ratio of the winding's resistance at 2.4 GHz to its dc resistance, from the filament calculation and from the model's skin and crowding factors, and the test `topmetal2_model_meets_the_filament_calculation` with its two-metal twin holds the difference within 10 % at every corner.
+The calculation is held to its own limits by the tests of crates/cells/src/filament.rs: the mitred count of squares at dc within 0.1 %, a 90-degree bend against its count by hand, and Grover's inductance of one and two bars and of a hairpin within 1 %. In a run of 2026-12-23 at the geometry below, doubling every count moved the resistance at 2.4 GHz by 0.3 to 1.3 %, at every corner and for both stacks, and the test `doubling_the_counts_moves_r_under_2_percent` holds the TopMetal2 case at fast_cold under 2 %.
+
+A second calculation of a different kind checks it (crates/cells/src/rings.rs). Each turn becomes a circular ring whose centre line has the octagon's perimeter, split into filament rings across its width and through each metal, graded towards the edges, with TopMetal1 as its own layer of rings. Mutual inductances come from Maxwell's formula with complete elliptic integrals from the arithmetic-geometric mean, the self inductance of each filament ring from the thin-ring formula with the geometric mean distance of its rectangle, and the filaments of one turn are in parallel while every turn carries the same current. Its own tests hold the elliptic integrals to tabulated values, one ring of 5 mm radius to a 2D cross-section of the same straight bar within 1 %, the dc resistance to that of annuli within 0.1 %, the inductance at 1 MHz to the current-sheet expression for circles within 5 %, and the ratio at 2.4 GHz to within 1 % of its value at doubled counts. An octagon's ratio lies a few percent above the circle's, so the tests of crates/cells/tests/filament_rings.rs require the two calculations to agree within 5 % at 20 um, 5 um, 4 turns, 160 um, at 10 um, 2 um, 5 turns, 100 um and at 20 um, 5 um, 2 turns, 200 um, at every corner and for both stacks. In their run of 2026-12-23 the filament calculation lay between 1.4 % under and 4.2 % over the rings, the 2-turn spiral being the one under, because its straight outer lead and short last turn weigh more.
+
+A rerun of the fit (the ignored test `fitted_set_gives_the_stated_constants` of crates/cells/tests/spiral_crowding.rs, run on 2026-12-23) gave a largest error over the fitted set of 6.2 % on TopMetal2 alone and 6.7 % with TopMetal1. The geometry of the design review's case (20 um, 5 um, 4 turns, 160 um) was left out of the fit. The table gives its ratio of the winding's resistance at 2.4 GHz to its dc resistance, from both calculations and from the model's skin and crowding factors, in this run of `make spiral-report`. The test `topmetal2_model_meets_the_filament_calculation` with its two-metal twin holds the model within 10 % of the filament calculation at every corner.
 
 ";
 
+const UNDERPASS: &str = "The underpass lies across the turns, so its filaments meet those of the winding at right angles and couple to them only through the diagonals. The filament calculation carries it as a last piece of the chain on its own metals, from the centre of the landing at the inner end, where the joint is mitred like the others, to the centre of LB, without the via stacks. In the run of `underpass_moves_less_than_2_percent_from_dc_to_2g4` on 2026-12-23, at 20 um, 5 um, 4 turns, 160 um and at 20 um, 5 um, 2 turns, 120 um, for TopMetal2 with a TopMetal1 underpass and for both metals with one from Metal3, the underpass carried 2.0 to 10.5 % of the spiral's resistance at 2.4 GHz. Its resistance at 2.4 GHz differed from its dc count by -1.1 to +1.5 % of the spiral's resistance, and the test holds that difference under 2 % at every corner. The model therefore takes the underpass at its dc value.
+
+";
+
+const FIRST: &str = "### The first calculation
+
+The first filament calculation gave every filament of a straight piece the start of the centre line shifted across by its lateral offset and the full centre-line length, and took the mutual inductances within a piece as those of equal, aligned filaments. At each joint the filaments on the inner edge therefore ran past the corner and those on the outer edge stopped short. This lost the difference in loop inductance across the width that pushes the current to the inner edge of every turn at 2.4 GHz, so the resistance came out low by the amounts of the table below, and the fit and the Q table built on it were optimistic. The table gives the ratio at 20 um, 5 um, 4 turns, 160 um from `make spiral-report` at commit 7d15c24, the first calculation, against this run.
+
+";
 
 const COMPARISONS: &str = "## Comparisons
 
@@ -294,6 +398,8 @@ Each figure of the model is compared at one point with an independent calculatio
 | the model file | the same model in the crate, in ngspice at every corner, dc and 2.4 GHz | within 1e-6 at dc and 1e-4 at 2.4 GHz | `model_file_in_ngspice_agrees_with_the_crate` |
 | skin factor | a finite-difference solution of the diffusion equation through the thickness, TopMetal2 and TopMetal1 at every corner | within 1e-4 | `skin_factor_against_a_difference_solution` |
 | resistance at 2.4 GHz | the coupled-filament calculation at 20 um, 5 um, 4 turns and 160 um, both stacks at every corner | within 10 % (the table of Crowding) | `topmetal2_model_meets_the_filament_calculation`, `topmetal2_topmetal1_model_meets_the_filament_calculation` |
+| filament calculation | the concentric-rings calculation at three geometries, both stacks at every corner | within 5 % | `four_turns_of_20_um_at_160_um_agree`, `five_turns_of_10_um_at_100_um_agree`, `two_turns_of_20_um_at_200_um_agree` |
+| underpass at 2.4 GHz | its dc count, in the filament calculation at two geometries and both stacks | within 2 % of the spiral's resistance | `underpass_moves_less_than_2_percent_from_dc_to_2g4` |
 | capacitance to substrate | Magic's extraction with the kit's set-up, on the four sweep spirals | within 10 % on three, 10.2 % on the fourth, a listed miss | `capacitance_agrees_with_magic` |
 
 The kit's inductor2 PCell reports lEstim = 33.303 pH for every geometry tried (1, 3 and 4 turns), its default, because the callback file with which the kit's PCell wrapper would update the estimate is not in the kit on this machine. That comparison stands as the row miss:spiral:kit_estimate of signoff/pending.

@@ -52,7 +52,7 @@ The sheet resistances follow the corner. TopMetal2 is rsh_tm2 (11 mohm at typ, 1
 
 At 2.4 GHz the winding's resistance is multiplied by a skin factor and a crowding factor. The skin factor is the exact one for a metal of thickness t driven equally from both faces, (x/2)(sinh x + sin x)/(cosh x - cos x) with x = t/delta and delta = sqrt(rho/(pi f mu0)) at the corner's resistivity. It gives 1.037 at typ, 1.014 at slow_hot and 1.135 at fast_cold for TopMetal2, and with both metals the two skin-corrected sheets are taken in parallel. The simpler x/(1 - exp(-x)) with x = t/(2 delta), about 1.35 to 1.67, assumes the current in a skin depth under each face, which 3 um of TopMetal2 at 1.3 to 2.3 skin depths does not approach, and in a first fit on 2026-12-23 it lay above the coupled-filament result at all 60 TopMetal2 points of the fitted set (the filament result was 0.80 to 0.98 of it). The crowding factor carries the current's move towards the conductor edges and the inner turns, which in these windings is the larger part. It is described below with its comparison against the project's coupled-filament calculation.
 
-The underpass adds its length between the via landings over w on the parallel sheets of its metals, and each landing adds its via stack at the via resistances of the specification's section 2.14 (1.1 ohm per TopVia2, 2.2 per TopVia1, 9 per Via1 to Via4), divided by the cuts that fit a pad of one width. The underpass is taken at its dc value.
+The underpass adds its length between the via landings over w on the parallel sheets of its metals, and each landing adds its via stack at the via resistances of the specification's section 2.14 (1.1 ohm per TopVia2, 2.2 per TopVia1, 9 per Via1 to Via4), divided by the cuts that fit a pad of one width. The underpass is taken at its dc value, for the reason given under Crowding.
 
 The frequency dependence is carried by a ladder. The dc resistance is in series with L1, followed by R2 in parallel with L2, where R2 = 2 (R_ac - R_dc), omega0 L2 = R2 at omega0 = 2 pi x 2.4 GHz, and L1 = L - R2/(2 omega0). The ladder gives R_dc at dc, and R_ac and L exactly at 2.4 GHz, and its resistance rises towards R_dc + R2 at the harmonics.
 
@@ -62,27 +62,55 @@ The capacitance from the winding's lowest metal to the silicon is a plate over t
 
 ### Crowding
 
-The crowding factor is F = 1 + a n^c (x^2/10) / (1 + b x^2)^(3/4), with x = f/f_crit and f_crit = 3.1/(2 pi mu0) (w + s)/w^2 rsh, Kuhn and Ibrahim's critical frequency at TopMetal2's sheet resistance at the corner and temperature. Its low-frequency term is theirs, which holds only up to about twice f_crit. The saturation lets the excess grow only as the square root of x far above it, and n^c carries the stronger field at the inner turns of a spiral of more turns. The constants were fitted by least squares of ln(model/filament) to the project's coupled-filament calculation at 2.4 GHz, on the 20 fixed geometries of `crowding::FITTED_SET` (widths of 8 to 20 um, 2 to 6 turns, spacings of 2, 3 and 5 um, inner diameters of 66 to 476 um, each sized to 3.5 or 10 nH) at all three corners, for each stack on its own.
+The crowding factor is F = 1 + a n^c rho^d (w/d_in)^e (x^2/10) / (1 + b x^2)^(3/4), with x = f/f_crit and f_crit = 3.1/(2 pi mu0) (w + s)/w^2 rsh, Kuhn and Ibrahim's critical frequency at TopMetal2's sheet resistance at the corner and temperature, rho the fill ratio and d_in the inner diameter. Its low-frequency term is theirs, which holds only up to about twice f_crit. The saturation lets the excess grow only as the square root of x far above it. The factors in n, rho and w/d_in carry the stronger field at the inner turns of a spiral of more turns and the pull of the current towards the inner edge of each turn, which grows as the turn gets small against its width. The constants were fitted by least squares of ln(model/filament) to the project's coupled-filament calculation at 2.4 GHz, on the 20 fixed geometries of `crowding::FITTED_SET` (widths of 8 to 20 um, 2 to 6 turns, spacings of 2, 3 and 5 um, inner diameters of 66 to 476 um, each sized to 3.5 or 10 nH) at all three corners, for each stack on its own.
+
+| stack | a | b | c | d | e |
+|---|---|---|---|---|---|
+| TopMetal2 | 0.35622 | 0.19755 | 1.66472 | -1.12093 | 1.20789 |
+| TopMetal2 and TopMetal1 | 0.74496 | 0.26442 | 1.6764 | -0.99033 | 1.04602 |
+
+The coupled-filament calculation (crates/cells/src/filament.rs) splits each straight piece of the winding's centre line into 10 strips across the width, finer towards the edges, and into 3 slabs through TopMetal2 and 2 through TopMetal1. Each filament ends on the mitre line of its joint, the line that bisects the turning angle, so that its start and end move along the piece by its lateral offset times the tangent of half that angle. At a 45-degree corner the filaments on the inner edge are therefore shorter than the centre line and those on the outer edge longer, and the same holds at the joint of the outer lead. The partial self and mutual inductances of every pair of filaments come from Grover's formulas for parallel bars over each filament's own interval and from a Neumann integral for the diagonal pairs. The network is solved at the frequency with the whole current through the chain of pieces, both metals of a piece joined at its ends. It holds free space, with no substrate. At dc it gives the mitred winding's own count of squares, in which the lines across each piece's width, each of its own length between the mitres, are in parallel. That count lies 0.2 to 0.5 % under the count of the centre line, which equals the drawn area over the width.
+
+The calculation is held to its own limits by the tests of crates/cells/src/filament.rs: the mitred count of squares at dc within 0.1 %, a 90-degree bend against its count by hand, and Grover's inductance of one and two bars and of a hairpin within 1 %. In a run of 2026-12-23 at the geometry below, doubling every count moved the resistance at 2.4 GHz by 0.3 to 1.3 %, at every corner and for both stacks, and the test `doubling_the_counts_moves_r_under_2_percent` holds the TopMetal2 case at fast_cold under 2 %.
+
+A second calculation of a different kind checks it (crates/cells/src/rings.rs). Each turn becomes a circular ring whose centre line has the octagon's perimeter, split into filament rings across its width and through each metal, graded towards the edges, with TopMetal1 as its own layer of rings. Mutual inductances come from Maxwell's formula with complete elliptic integrals from the arithmetic-geometric mean, the self inductance of each filament ring from the thin-ring formula with the geometric mean distance of its rectangle, and the filaments of one turn are in parallel while every turn carries the same current. Its own tests hold the elliptic integrals to tabulated values, one ring of 5 mm radius to a 2D cross-section of the same straight bar within 1 %, the dc resistance to that of annuli within 0.1 %, the inductance at 1 MHz to the current-sheet expression for circles within 5 %, and the ratio at 2.4 GHz to within 1 % of its value at doubled counts. An octagon's ratio lies a few percent above the circle's, so the tests of crates/cells/tests/filament_rings.rs require the two calculations to agree within 5 % at 20 um, 5 um, 4 turns, 160 um, at 10 um, 2 um, 5 turns, 100 um and at 20 um, 5 um, 2 turns, 200 um, at every corner and for both stacks. In their run of 2026-12-23 the filament calculation lay between 1.4 % under and 4.2 % over the rings, the 2-turn spiral being the one under, because its straight outer lead and short last turn weigh more.
+
+A rerun of the fit (the ignored test `fitted_set_gives_the_stated_constants` of crates/cells/tests/spiral_crowding.rs, run on 2026-12-23) gave a largest error over the fitted set of 6.2 % on TopMetal2 alone and 6.7 % with TopMetal1. The geometry of the design review's case (20 um, 5 um, 4 turns, 160 um) was left out of the fit. The table gives its ratio of the winding's resistance at 2.4 GHz to its dc resistance, from both calculations and from the model's skin and crowding factors, in this run of `make spiral-report`. The test `topmetal2_model_meets_the_filament_calculation` with its two-metal twin holds the model within 10 % of the filament calculation at every corner.
+
+| stack | corner | filament R/R_dc | rings R/R_dc | model R/R_dc | model against filament |
+|---|---|---|---|---|---|
+| TopMetal2 | typ | 1.890 | 1.844 | 1.911 | +1.1 % |
+| TopMetal2 | slow_hot | 1.626 | 1.593 | 1.644 | +1.1 % |
+| TopMetal2 | fast_cold | 2.389 | 2.325 | 2.526 | +5.7 % |
+| TopMetal2 and TopMetal1 | typ | 2.739 | 2.647 | 2.864 | +4.5 % |
+| TopMetal2 and TopMetal1 | slow_hot | 2.261 | 2.192 | 2.365 | +4.6 % |
+| TopMetal2 and TopMetal1 | fast_cold | 3.711 | 3.573 | 3.915 | +5.5 % |
+
+The design review's own coupled-filament calculation with mitred ends gave 1.61 times dc on TopMetal2 alone and 2.20 times with TopMetal1 at slow_hot for this geometry, against 1.626 and 2.261 here. The review's figures were not used in the fit.
+
+The underpass lies across the turns, so its filaments meet those of the winding at right angles and couple to them only through the diagonals. The filament calculation carries it as a last piece of the chain on its own metals, from the centre of the landing at the inner end, where the joint is mitred like the others, to the centre of LB, without the via stacks. In the run of `underpass_moves_less_than_2_percent_from_dc_to_2g4` on 2026-12-23, at 20 um, 5 um, 4 turns, 160 um and at 20 um, 5 um, 2 turns, 120 um, for TopMetal2 with a TopMetal1 underpass and for both metals with one from Metal3, the underpass carried 2.0 to 10.5 % of the spiral's resistance at 2.4 GHz. Its resistance at 2.4 GHz differed from its dc count by -1.1 to +1.5 % of the spiral's resistance, and the test holds that difference under 2 % at every corner. The model therefore takes the underpass at its dc value.
+
+### The first calculation
+
+The first filament calculation gave every filament of a straight piece the start of the centre line shifted across by its lateral offset and the full centre-line length, and took the mutual inductances within a piece as those of equal, aligned filaments. At each joint the filaments on the inner edge therefore ran past the corner and those on the outer edge stopped short. This lost the difference in loop inductance across the width that pushes the current to the inner edge of every turn at 2.4 GHz, so the resistance came out low by the amounts of the table below, and the fit and the Q table built on it were optimistic. The table gives the ratio at 20 um, 5 um, 4 turns, 160 um from `make spiral-report` at commit 7d15c24, the first calculation, against this run.
+
+| stack | corner | first calculation | mitred | change |
+|---|---|---|---|---|
+| TopMetal2 | typ | 1.420 | 1.890 | +33.1 % |
+| TopMetal2 | slow_hot | 1.289 | 1.626 | +26.2 % |
+| TopMetal2 | fast_cold | 1.684 | 2.389 | +41.9 % |
+| TopMetal2 and TopMetal1 | typ | 1.817 | 2.739 | +50.8 % |
+| TopMetal2 and TopMetal1 | slow_hot | 1.570 | 2.261 | +44.0 % |
+| TopMetal2 and TopMetal1 | fast_cold | 2.361 | 3.711 | +57.2 % |
+
+The fit of the first calculation had three constants, with no fill and width terms (d and e of zero).
 
 | stack | a | b | c |
 |---|---|---|---|
 | TopMetal2 | 0.26937 | 0.20954 | 0.31512 |
 | TopMetal2 and TopMetal1 | 0.55803 | 0.21444 | 0.40357 |
 
-The coupled-filament calculation (crates/cells/src/filament.rs) splits each straight piece of the winding's centre line into 10 strips across the width, finer towards the edges, and into 3 slabs through TopMetal2 and 2 through TopMetal1. It takes the partial self and mutual inductances of every pair of filaments, from Grover's formulas for parallel bars and a Neumann integral for the diagonal pairs, and solves the network at the frequency with the whole current through the chain of pieces, both metals of a piece joined at its ends. It holds free space, with no substrate and no underpass. In runs of 2026-12-23, doubling every count moved the resistance at 2.4 GHz by at most 1.6 % at the geometry below, at every corner and for both stacks, and the test `doubling_the_counts_moves_r_under_2_percent` holds the TopMetal2 case at fast_cold under 2 %. Its tests also hold it to the count of squares at dc and to Grover's inductance of one and two bars within 1 %.
-
-A rerun of the fit (the ignored test `fitted_set_gives_the_stated_constants` of crates/cells/tests/spiral_crowding.rs, run on 2026-12-23) gave a largest error over the fitted set of 5.6 % on TopMetal2 alone and 7.9 % with TopMetal1. The geometry of the design review's case (20 um, 5 um, 4 turns, 160 um) was left out of the fit. The table gives its ratio of the winding's resistance at 2.4 GHz to its dc resistance, from the filament calculation and from the model's skin and crowding factors, and the test `topmetal2_model_meets_the_filament_calculation` with its two-metal twin holds the difference within 10 % at every corner.
-
-| stack | corner | filament R/R_dc | model R/R_dc | difference |
-|---|---|---|---|---|
-| TopMetal2 | typ | 1.420 | 1.435 | +1.1 % |
-| TopMetal2 | slow_hot | 1.289 | 1.302 | +1.0 % |
-| TopMetal2 | fast_cold | 1.684 | 1.767 | +4.9 % |
-| TopMetal2 and TopMetal1 | typ | 1.817 | 1.932 | +6.3 % |
-| TopMetal2 and TopMetal1 | slow_hot | 1.570 | 1.671 | +6.4 % |
-| TopMetal2 and TopMetal1 | fast_cold | 2.361 | 2.493 | +5.6 % |
-
-The design review's own coupled-filament calculation of this geometry gave 1.61 times dc on TopMetal2 alone and 2.20 times with TopMetal1 at slow_hot, against 1.289 and 1.570 here. The review's figures were not used in the fit.
+The best Q at typ of the Q table within 3.5 to 10 nH, whose inner diameters then went up to 200 um, moved from 23.7 (20 um, 3 turns, 200 um inner diameter, both metals with the shield) to 19.3 (16 um, 3 turns, 200 um inner diameter, TopMetal2 and TopMetal1 with the shield) in this run of `make spiral-report`. With the inner diameters of 240 and 280 um that the table now holds, within 400 um across, it is 20.3 (20 um, 3 turns, 240 um inner diameter, TopMetal2 with the shield).
 
 ## Cells of the sweep
 
@@ -90,10 +118,10 @@ The four spirals of the fixed sweep, at 2.4 GHz. R is the series resistance of w
 
 | cell | outer (um) | L (nH) | R typ (ohm) | R slow_hot | R fast_cold | Q typ | Q slow_hot | Q fast_cold | C to substrate (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| spiral_n2_w8000_s2000_d70000_tm2_utm1 | 106 | 0.57 | 1.226 | 1.750 | 0.801 | 7.0 | 4.9 | 10.8 | 17.6 |
-| spiral_n3_w20000_s5000_d200000_tm2_utm1_pgs | 340 | 3.58 | 2.166 | 3.164 | 1.355 | 22.7 | 15.5 | 36.3 | 211.6 |
-| spiral_n4_w20000_s5000_d160000_tm21_um3 | 350 | 5.05 | 2.438 | 3.223 | 1.726 | 14.1 | 12.2 | 16.6 | 405.5 |
-| spiral_n6_w10000_s3000_d140000_tm21_um4_pgs | 290 | 9.91 | 5.497 | 7.122 | 3.952 | 16.4 | 12.6 | 22.8 | 324.5 |
+| spiral_n2_w8000_s2000_d70000_tm2_utm1 | 106 | 0.57 | 1.295 | 1.814 | 0.866 | 6.7 | 4.8 | 10.0 | 17.6 |
+| spiral_n3_w20000_s5000_d200000_tm2_utm1_pgs | 340 | 3.58 | 2.547 | 3.604 | 1.664 | 19.3 | 13.6 | 29.6 | 211.6 |
+| spiral_n4_w20000_s5000_d160000_tm21_um3 | 350 | 5.05 | 3.516 | 4.451 | 2.627 | 11.6 | 10.0 | 13.6 | 405.5 |
+| spiral_n6_w10000_s3000_d140000_tm21_um4_pgs | 290 | 9.91 | 7.529 | 9.193 | 5.758 | 11.9 | 9.8 | 15.6 | 324.5 |
 
 ## Comparisons
 
@@ -108,6 +136,8 @@ Each figure of the model is compared at one point with an independent calculatio
 | the model file | the same model in the crate, in ngspice at every corner, dc and 2.4 GHz | within 1e-6 at dc and 1e-4 at 2.4 GHz | `model_file_in_ngspice_agrees_with_the_crate` |
 | skin factor | a finite-difference solution of the diffusion equation through the thickness, TopMetal2 and TopMetal1 at every corner | within 1e-4 | `skin_factor_against_a_difference_solution` |
 | resistance at 2.4 GHz | the coupled-filament calculation at 20 um, 5 um, 4 turns and 160 um, both stacks at every corner | within 10 % (the table of Crowding) | `topmetal2_model_meets_the_filament_calculation`, `topmetal2_topmetal1_model_meets_the_filament_calculation` |
+| filament calculation | the concentric-rings calculation at three geometries, both stacks at every corner | within 5 % | `four_turns_of_20_um_at_160_um_agree`, `five_turns_of_10_um_at_100_um_agree`, `two_turns_of_20_um_at_200_um_agree` |
+| underpass at 2.4 GHz | its dc count, in the filament calculation at two geometries and both stacks | within 2 % of the spiral's resistance | `underpass_moves_less_than_2_percent_from_dc_to_2g4` |
 | capacitance to substrate | Magic's extraction with the kit's set-up, on the four sweep spirals | within 10 % on three, 10.2 % on the fourth, a listed miss | `capacitance_agrees_with_magic` |
 
 The kit's inductor2 PCell reports lEstim = 33.303 pH for every geometry tried (1, 3 and 4 turns), its default, because the callback file with which the kit's PCell wrapper would update the estimate is not in the kit on this machine. That comparison stands as the row miss:spiral:kit_estimate of signoff/pending.
@@ -116,269 +146,337 @@ In the run of `capacitance_agrees_with_magic` on 2026-12-23, which prints both v
 
 ## Q table
 
-Spacing 5 um, underpass on TopMetal1 for TopMetal2 alone and on Metal3 to Metal5 for both metals, at 2.4 GHz. Q is the single-ended Q of the sweep table, with the substrate or shield loss of the LA end. A mark of 20 is a geometry of 3.5 to 10 nH with Q of at least 20 at typ, and a mark of 30 one that also reaches about 30 (at least 28.5). A spiral whose Q at typ is negative is above its self-resonance at 2.4 GHz, where its capacitance to the shield or substrate outweighs its inductance.
+Spacing 5 um, underpass on TopMetal1 for TopMetal2 alone and on Metal3 to Metal5 for both metals, at 2.4 GHz. Q is the single-ended Q of the sweep table, with the substrate or shield loss of the LA end. A mark of 20 is a geometry of 3.5 to 10 nH with Q of at least 20 at typ, and a mark of 30 one that also reaches about 30 (at least 28.5). A spiral whose Q at typ is negative is above its self-resonance at 2.4 GHz, where its capacitance to the shield or substrate outweighs its inductance. Geometries wider than 400 um across flats, the largest spiral of the stage's area budget, are left out.
 
 ### TopMetal2, no shield
 
 | width (um) | turns | inner (um) | outer (um) | L (nH) | R typ (ohm) | R slow_hot | R fast_cold | Q typ | Q slow_hot | Q fast_cold | mark |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 8 | 2 | 120 | 162 | 1.04 | 1.757 | 2.553 | 1.121 | 8.8 | 6.1 | 13.8 |  |
-| 8 | 2 | 160 | 202 | 1.45 | 2.181 | 3.188 | 1.379 | 9.9 | 6.8 | 15.5 |  |
-| 8 | 2 | 200 | 242 | 1.89 | 2.606 | 3.823 | 1.636 | 10.7 | 7.3 | 16.8 |  |
-| 8 | 3 | 120 | 188 | 2.19 | 2.778 | 4.055 | 1.756 | 11.5 | 7.9 | 17.9 |  |
-| 8 | 3 | 160 | 228 | 3.02 | 3.425 | 5.016 | 2.152 | 12.5 | 8.7 | 19.3 |  |
-| 8 | 3 | 200 | 268 | 3.91 | 4.071 | 5.977 | 2.548 | 13.1 | 9.1 | 19.9 |  |
-| 8 | 4 | 120 | 214 | 3.79 | 3.960 | 5.783 | 2.497 | 13.1 | 9.2 | 19.9 |  |
-| 8 | 4 | 160 | 254 | 5.17 | 4.831 | 7.073 | 3.035 | 13.6 | 9.7 | 20.0 |  |
-| 8 | 4 | 200 | 294 | 6.63 | 5.703 | 8.363 | 3.572 | 13.5 | 9.8 | 19.1 |  |
-| 8 | 5 | 120 | 240 | 5.89 | 5.301 | 7.736 | 3.343 | 13.6 | 9.8 | 19.6 |  |
-| 8 | 5 | 160 | 280 | 7.92 | 6.401 | 9.358 | 4.026 | 13.1 | 9.8 | 18.0 |  |
-| 8 | 5 | 200 | 320 | 10.07 | 7.502 | 10.980 | 4.709 | 12.1 | 9.3 | 15.8 |  |
-| 8 | 6 | 120 | 266 | 8.54 | 6.803 | 9.916 | 4.297 | 12.7 | 9.6 | 17.2 |  |
-| 8 | 6 | 160 | 306 | 11.32 | 8.135 | 11.872 | 5.127 | 11.4 | 9.0 | 14.5 |  |
-| 8 | 6 | 200 | 346 | 14.28 | 9.466 | 13.827 | 5.958 | 9.7 | 8.0 | 11.7 |  |
-| 12 | 2 | 120 | 178 | 0.99 | 1.275 | 1.856 | 0.802 | 11.5 | 8.0 | 18.2 |  |
-| 12 | 2 | 160 | 218 | 1.38 | 1.578 | 2.305 | 0.986 | 12.8 | 8.8 | 20.2 |  |
-| 12 | 2 | 200 | 258 | 1.78 | 1.881 | 2.754 | 1.171 | 13.7 | 9.4 | 21.4 |  |
-| 12 | 3 | 120 | 212 | 2.14 | 2.102 | 3.060 | 1.317 | 14.4 | 10.0 | 22.2 |  |
-| 12 | 3 | 160 | 252 | 2.91 | 2.566 | 3.745 | 1.603 | 15.3 | 10.8 | 23.1 |  |
-| 12 | 3 | 200 | 292 | 3.74 | 3.031 | 4.429 | 1.889 | 15.5 | 11.2 | 22.9 |  |
-| 12 | 4 | 120 | 246 | 3.77 | 3.084 | 4.483 | 1.935 | 15.4 | 11.1 | 22.6 |  |
-| 12 | 4 | 160 | 286 | 5.06 | 3.715 | 5.407 | 2.325 | 15.3 | 11.3 | 21.4 |  |
-| 12 | 4 | 200 | 326 | 6.42 | 4.346 | 6.331 | 2.716 | 14.4 | 11.0 | 19.3 |  |
-| 12 | 5 | 120 | 280 | 5.97 | 4.225 | 6.127 | 2.655 | 14.5 | 11.0 | 19.7 |  |
-| 12 | 5 | 160 | 320 | 7.86 | 5.025 | 7.294 | 3.154 | 13.1 | 10.3 | 16.8 |  |
-| 12 | 5 | 200 | 360 | 9.87 | 5.825 | 8.461 | 3.652 | 11.3 | 9.3 | 13.8 |  |
-| 12 | 6 | 120 | 314 | 8.78 | 5.524 | 7.993 | 3.481 | 12.1 | 9.7 | 15.1 |  |
-| 12 | 6 | 160 | 354 | 11.38 | 6.496 | 9.405 | 4.090 | 10.0 | 8.4 | 11.8 |  |
-| 12 | 6 | 200 | 394 | 14.15 | 7.469 | 10.818 | 4.699 | 8.1 | 7.0 | 9.2 |  |
-| 16 | 2 | 120 | 194 | 0.96 | 1.036 | 1.512 | 0.648 | 13.7 | 9.5 | 21.7 |  |
-| 16 | 2 | 160 | 234 | 1.33 | 1.274 | 1.865 | 0.794 | 15.1 | 10.4 | 23.6 |  |
-| 16 | 2 | 200 | 274 | 1.71 | 1.512 | 2.218 | 0.940 | 15.9 | 11.1 | 24.8 |  |
-| 16 | 3 | 120 | 236 | 2.12 | 1.760 | 2.566 | 1.102 | 16.4 | 11.6 | 25.0 |  |
-| 16 | 3 | 160 | 276 | 2.86 | 2.128 | 3.106 | 1.329 | 17.1 | 12.2 | 25.2 |  |
-| 16 | 3 | 200 | 316 | 3.64 | 2.495 | 3.646 | 1.556 | 16.9 | 12.4 | 24.1 |  |
-| 16 | 4 | 120 | 278 | 3.82 | 2.639 | 3.838 | 1.656 | 16.5 | 12.2 | 23.3 |  |
-| 16 | 4 | 160 | 318 | 5.03 | 3.140 | 4.571 | 1.968 | 15.7 | 12.0 | 21.0 |  |
-| 16 | 4 | 200 | 358 | 6.32 | 3.641 | 5.303 | 2.279 | 14.2 | 11.3 | 18.1 |  |
-| 16 | 5 | 120 | 320 | 6.12 | 3.676 | 5.332 | 2.314 | 14.1 | 11.1 | 18.1 |  |
-| 16 | 5 | 160 | 360 | 7.92 | 4.313 | 6.260 | 2.713 | 12.1 | 10.0 | 14.7 |  |
-| 16 | 5 | 200 | 400 | 9.82 | 4.950 | 7.187 | 3.112 | 10.1 | 8.6 | 11.8 |  |
-| 16 | 6 | 120 | 362 | 9.13 | 4.872 | 7.049 | 3.077 | 10.5 | 8.9 | 12.4 |  |
-| 16 | 6 | 160 | 402 | 11.60 | 5.649 | 8.176 | 3.565 | 8.3 | 7.3 | 9.4 |  |
-| 16 | 6 | 200 | 442 | 14.23 | 6.425 | 9.302 | 4.053 | 6.5 | 5.9 | 7.1 |  |
-| 20 | 2 | 120 | 210 | 0.95 | 0.892 | 1.304 | 0.558 | 15.5 | 10.7 | 24.4 |  |
-| 20 | 2 | 160 | 250 | 1.30 | 1.090 | 1.597 | 0.680 | 16.9 | 11.7 | 26.3 |  |
-| 20 | 2 | 200 | 290 | 1.67 | 1.288 | 1.889 | 0.802 | 17.8 | 12.4 | 27.2 |  |
-| 20 | 3 | 120 | 260 | 2.13 | 1.553 | 2.266 | 0.974 | 17.9 | 12.8 | 26.7 |  |
-| 20 | 3 | 160 | 300 | 2.83 | 1.860 | 2.715 | 1.165 | 18.2 | 13.2 | 26.1 |  |
-| 20 | 3 | 200 | 340 | 3.58 | 2.166 | 3.164 | 1.355 | 17.7 | 13.2 | 24.3 |  |
-| 20 | 4 | 120 | 310 | 3.89 | 2.370 | 3.447 | 1.492 | 16.8 | 12.7 | 22.8 |  |
-| 20 | 4 | 160 | 350 | 5.05 | 2.789 | 4.057 | 1.754 | 15.4 | 12.1 | 19.7 |  |
-| 20 | 4 | 200 | 390 | 6.29 | 3.207 | 4.668 | 2.016 | 13.5 | 11.1 | 16.6 |  |
-| 20 | 5 | 120 | 360 | 6.33 | 3.345 | 4.850 | 2.114 | 13.1 | 10.7 | 16.0 |  |
-| 20 | 5 | 160 | 400 | 8.05 | 3.879 | 5.626 | 2.450 | 10.8 | 9.2 | 12.6 |  |
-| 20 | 5 | 200 | 440 | 9.88 | 4.412 | 6.402 | 2.786 | 8.8 | 7.7 | 9.9 |  |
-| 20 | 6 | 120 | 410 | 9.55 | 4.482 | 6.480 | 2.842 | 8.8 | 7.7 | 10.0 |  |
-| 20 | 6 | 160 | 450 | 11.92 | 5.133 | 7.424 | 3.254 | 6.8 | 6.2 | 7.5 |  |
-| 20 | 6 | 200 | 490 | 14.44 | 5.784 | 8.368 | 3.666 | 5.2 | 4.8 | 5.6 |  |
+| 8 | 2 | 120 | 162 | 1.04 | 1.775 | 2.567 | 1.142 | 8.7 | 6.1 | 13.5 |  |
+| 8 | 2 | 160 | 202 | 1.45 | 2.190 | 3.193 | 1.390 | 9.9 | 6.8 | 15.4 |  |
+| 8 | 2 | 200 | 242 | 1.89 | 2.604 | 3.819 | 1.637 | 10.7 | 7.3 | 16.8 |  |
+| 8 | 2 | 240 | 282 | 2.35 | 3.018 | 4.444 | 1.884 | 11.3 | 7.7 | 17.7 |  |
+| 8 | 2 | 280 | 322 | 2.83 | 3.432 | 5.070 | 2.131 | 11.7 | 8.1 | 18.4 |  |
+| 8 | 3 | 120 | 188 | 2.19 | 2.851 | 4.115 | 1.834 | 11.2 | 7.8 | 17.1 |  |
+| 8 | 3 | 160 | 228 | 3.02 | 3.475 | 5.056 | 2.208 | 12.3 | 8.6 | 18.8 |  |
+| 8 | 3 | 200 | 268 | 3.91 | 4.102 | 5.999 | 2.584 | 13.0 | 9.1 | 19.6 |  |
+| 8 | 3 | 240 | 308 | 4.84 | 4.728 | 6.943 | 2.961 | 13.2 | 9.4 | 19.7 |  |
+| 8 | 3 | 280 | 348 | 5.80 | 5.355 | 7.886 | 3.338 | 13.2 | 9.5 | 19.2 |  |
+| 8 | 4 | 120 | 214 | 3.79 | 4.149 | 5.941 | 2.695 | 12.6 | 9.0 | 18.6 |  |
+| 8 | 4 | 160 | 254 | 5.17 | 4.981 | 7.195 | 3.194 | 13.3 | 9.6 | 19.2 |  |
+| 8 | 4 | 200 | 294 | 6.63 | 5.819 | 8.456 | 3.699 | 13.3 | 9.7 | 18.7 |  |
+| 8 | 4 | 240 | 334 | 8.16 | 6.660 | 9.719 | 4.207 | 12.8 | 9.6 | 17.4 |  |
+| 8 | 4 | 280 | 374 | 9.75 | 7.503 | 10.983 | 4.716 | 12.0 | 9.2 | 15.8 |  |
+| 8 | 5 | 120 | 240 | 5.89 | 5.689 | 8.063 | 3.747 | 12.8 | 9.5 | 17.9 |  |
+| 8 | 5 | 160 | 280 | 7.92 | 6.722 | 9.625 | 4.362 | 12.7 | 9.6 | 17.1 |  |
+| 8 | 5 | 200 | 320 | 10.07 | 7.770 | 11.200 | 4.994 | 11.8 | 9.2 | 15.3 |  |
+| 8 | 5 | 240 | 360 | 12.33 | 8.825 | 12.782 | 5.633 | 10.6 | 8.5 | 13.2 |  |
+| 8 | 5 | 280 | 400 | 14.68 | 9.884 | 14.367 | 6.275 | 9.3 | 7.7 | 11.2 |  |
+| 8 | 6 | 120 | 266 | 8.54 | 7.496 | 10.500 | 5.013 | 11.9 | 9.2 | 15.6 |  |
+| 8 | 6 | 160 | 306 | 11.32 | 8.716 | 12.359 | 5.733 | 10.9 | 8.7 | 13.7 |  |
+| 8 | 6 | 200 | 346 | 14.28 | 9.968 | 14.245 | 6.485 | 9.5 | 7.8 | 11.4 |  |
+| 8 | 6 | 240 | 386 | 17.38 | 11.235 | 16.143 | 7.252 | 8.0 | 6.8 | 9.2 |  |
+| 12 | 2 | 120 | 178 | 0.99 | 1.344 | 1.925 | 0.863 | 11.0 | 7.7 | 17.0 |  |
+| 12 | 2 | 160 | 218 | 1.38 | 1.639 | 2.366 | 1.041 | 12.3 | 8.6 | 19.1 |  |
+| 12 | 2 | 200 | 258 | 1.78 | 1.935 | 2.807 | 1.220 | 13.3 | 9.3 | 20.6 |  |
+| 12 | 2 | 240 | 298 | 2.21 | 2.232 | 3.249 | 1.399 | 14.0 | 9.8 | 21.5 |  |
+| 12 | 2 | 280 | 338 | 2.66 | 2.528 | 3.691 | 1.578 | 14.4 | 10.1 | 21.9 |  |
+| 12 | 3 | 120 | 212 | 2.14 | 2.312 | 3.272 | 1.502 | 13.1 | 9.4 | 19.7 |  |
+| 12 | 3 | 160 | 252 | 2.91 | 2.756 | 3.934 | 1.770 | 14.3 | 10.3 | 21.2 |  |
+| 12 | 3 | 200 | 292 | 3.74 | 3.205 | 4.602 | 2.043 | 14.8 | 10.8 | 21.5 |  |
+| 12 | 3 | 240 | 332 | 4.60 | 3.657 | 5.272 | 2.318 | 14.8 | 10.9 | 21.0 |  |
+| 12 | 3 | 280 | 372 | 5.50 | 4.109 | 5.943 | 2.593 | 14.4 | 10.8 | 19.8 |  |
+| 12 | 4 | 120 | 246 | 3.77 | 3.566 | 4.970 | 2.357 | 13.6 | 10.1 | 19.3 |  |
+| 12 | 4 | 160 | 286 | 5.06 | 4.148 | 5.843 | 2.706 | 14.0 | 10.6 | 19.3 |  |
+| 12 | 4 | 200 | 326 | 6.42 | 4.746 | 6.733 | 3.069 | 13.5 | 10.5 | 17.9 |  |
+| 12 | 4 | 240 | 366 | 7.85 | 5.353 | 7.631 | 3.439 | 12.6 | 10.0 | 16.1 |  |
+| 12 | 5 | 120 | 280 | 5.97 | 5.151 | 7.066 | 3.468 | 12.5 | 9.8 | 16.6 |  |
+| 12 | 5 | 160 | 320 | 7.86 | 5.851 | 8.129 | 3.880 | 11.9 | 9.6 | 15.1 |  |
+| 12 | 5 | 200 | 360 | 9.87 | 6.589 | 9.231 | 4.325 | 10.7 | 8.8 | 13.0 |  |
+| 12 | 5 | 240 | 400 | 11.98 | 7.345 | 10.352 | 4.786 | 9.2 | 7.9 | 10.8 |  |
+| 12 | 6 | 120 | 314 | 8.78 | 7.118 | 9.612 | 4.878 | 10.4 | 8.6 | 12.9 |  |
+| 12 | 6 | 160 | 354 | 11.38 | 7.903 | 10.832 | 5.325 | 9.2 | 7.8 | 10.8 |  |
+| 12 | 6 | 200 | 394 | 14.15 | 8.764 | 12.129 | 5.837 | 7.6 | 6.7 | 8.7 |  |
+| 16 | 2 | 120 | 194 | 0.96 | 1.144 | 1.632 | 0.739 | 12.4 | 8.8 | 19.1 |  |
+| 16 | 2 | 160 | 234 | 1.33 | 1.376 | 1.977 | 0.879 | 14.0 | 9.8 | 21.5 |  |
+| 16 | 2 | 200 | 274 | 1.71 | 1.610 | 2.324 | 1.021 | 15.0 | 10.6 | 23.0 |  |
+| 16 | 2 | 240 | 314 | 2.12 | 1.844 | 2.672 | 1.164 | 15.7 | 11.1 | 23.7 |  |
+| 16 | 2 | 280 | 354 | 2.54 | 2.079 | 3.020 | 1.307 | 16.1 | 11.5 | 23.9 |  |
+| 16 | 3 | 120 | 236 | 2.12 | 2.087 | 2.928 | 1.373 | 14.0 | 10.2 | 20.6 |  |
+| 16 | 3 | 160 | 276 | 2.86 | 2.430 | 3.440 | 1.580 | 15.2 | 11.2 | 21.9 |  |
+| 16 | 3 | 200 | 316 | 3.64 | 2.783 | 3.964 | 1.795 | 15.5 | 11.6 | 21.8 |  |
+| 16 | 3 | 240 | 356 | 4.46 | 3.140 | 4.492 | 2.014 | 15.3 | 11.6 | 20.7 |  |
+| 16 | 3 | 280 | 396 | 5.31 | 3.500 | 5.022 | 2.235 | 14.6 | 11.3 | 19.2 |  |
+| 16 | 4 | 120 | 278 | 3.82 | 3.381 | 4.659 | 2.271 | 13.5 | 10.3 | 18.5 |  |
+| 16 | 4 | 160 | 318 | 5.03 | 3.814 | 5.316 | 2.527 | 13.7 | 10.7 | 18.0 |  |
+| 16 | 4 | 200 | 358 | 6.32 | 4.277 | 6.005 | 2.808 | 12.9 | 10.3 | 16.4 |  |
+| 16 | 4 | 240 | 398 | 7.67 | 4.753 | 6.709 | 3.099 | 11.7 | 9.7 | 14.3 |  |
+| 16 | 5 | 120 | 320 | 6.12 | 5.098 | 6.907 | 3.492 | 11.5 | 9.2 | 14.5 |  |
+| 16 | 5 | 160 | 360 | 7.92 | 5.585 | 7.667 | 3.767 | 10.6 | 8.8 | 12.9 |  |
+| 16 | 5 | 200 | 400 | 9.82 | 6.137 | 8.500 | 4.097 | 9.3 | 7.9 | 10.8 |  |
+| 16 | 6 | 120 | 362 | 9.13 | 7.318 | 9.761 | 5.102 | 8.7 | 7.4 | 10.3 |  |
+| 20 | 2 | 120 | 210 | 0.95 | 1.034 | 1.468 | 0.673 | 13.5 | 9.6 | 20.4 |  |
+| 20 | 2 | 160 | 250 | 1.30 | 1.224 | 1.751 | 0.789 | 15.1 | 10.7 | 22.9 |  |
+| 20 | 2 | 200 | 290 | 1.67 | 1.418 | 2.039 | 0.908 | 16.2 | 11.6 | 24.4 |  |
+| 20 | 2 | 240 | 330 | 2.05 | 1.613 | 2.328 | 1.027 | 16.9 | 12.1 | 25.0 |  |
+| 20 | 2 | 280 | 370 | 2.46 | 1.809 | 2.617 | 1.147 | 17.2 | 12.4 | 24.9 |  |
+| 20 | 3 | 120 | 260 | 2.13 | 1.984 | 2.763 | 1.323 | 14.4 | 10.6 | 20.6 |  |
+| 20 | 3 | 160 | 300 | 2.83 | 2.258 | 3.175 | 1.487 | 15.5 | 11.6 | 21.7 |  |
+| 20 | 3 | 200 | 340 | 3.58 | 2.547 | 3.604 | 1.664 | 15.6 | 11.9 | 21.3 |  |
+| 20 | 3 | 240 | 380 | 4.36 | 2.843 | 4.041 | 1.846 | 15.2 | 11.8 | 19.9 |  |
+| 20 | 4 | 120 | 310 | 3.89 | 3.351 | 4.581 | 2.286 | 13.0 | 10.1 | 17.2 |  |
+| 20 | 4 | 160 | 350 | 5.05 | 3.676 | 5.083 | 2.472 | 12.9 | 10.3 | 16.5 |  |
+| 20 | 4 | 200 | 390 | 6.29 | 4.044 | 5.635 | 2.693 | 12.0 | 9.9 | 14.7 |  |
+| 20 | 5 | 120 | 360 | 6.33 | 5.237 | 7.039 | 3.644 | 10.2 | 8.4 | 12.5 |  |
+| 20 | 5 | 160 | 400 | 8.05 | 5.557 | 7.567 | 3.808 | 9.3 | 7.9 | 10.9 |  |
 
 ### TopMetal2 with the shield
 
 | width (um) | turns | inner (um) | outer (um) | L (nH) | R typ (ohm) | R slow_hot | R fast_cold | Q typ | Q slow_hot | Q fast_cold | mark |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 8 | 2 | 120 | 162 | 1.04 | 1.757 | 2.553 | 1.121 | 8.9 | 6.1 | 13.9 |  |
-| 8 | 2 | 160 | 202 | 1.45 | 2.181 | 3.188 | 1.379 | 10.0 | 6.8 | 15.8 |  |
-| 8 | 2 | 200 | 242 | 1.89 | 2.606 | 3.823 | 1.636 | 10.8 | 7.4 | 17.3 |  |
-| 8 | 3 | 120 | 188 | 2.19 | 2.778 | 4.055 | 1.756 | 11.7 | 8.0 | 18.6 |  |
-| 8 | 3 | 160 | 228 | 3.02 | 3.425 | 5.016 | 2.152 | 13.0 | 8.9 | 20.7 |  |
-| 8 | 3 | 200 | 268 | 3.91 | 4.071 | 5.977 | 2.548 | 14.0 | 9.5 | 22.4 |  |
-| 8 | 4 | 120 | 214 | 3.79 | 3.960 | 5.783 | 2.497 | 14.0 | 9.6 | 22.2 |  |
-| 8 | 4 | 160 | 254 | 5.17 | 4.831 | 7.073 | 3.035 | 15.3 | 10.5 | 24.4 |  |
-| 8 | 4 | 200 | 294 | 6.63 | 5.703 | 8.363 | 3.572 | 16.2 | 11.0 | 25.8 |  |
-| 8 | 5 | 120 | 240 | 5.89 | 5.301 | 7.736 | 3.343 | 15.7 | 10.8 | 24.9 |  |
-| 8 | 5 | 160 | 280 | 7.92 | 6.401 | 9.358 | 4.026 | 16.7 | 11.4 | 26.6 |  |
-| 8 | 5 | 200 | 320 | 10.07 | 7.502 | 10.980 | 4.709 | 17.1 | 11.7 | 27.3 |  |
-| 8 | 6 | 120 | 266 | 8.54 | 6.803 | 9.916 | 4.297 | 16.7 | 11.4 | 26.4 |  |
-| 8 | 6 | 160 | 306 | 11.32 | 8.135 | 11.872 | 5.127 | 17.1 | 11.7 | 27.1 |  |
-| 8 | 6 | 200 | 346 | 14.28 | 9.466 | 13.827 | 5.958 | 16.5 | 11.3 | 26.2 |  |
-| 12 | 2 | 120 | 178 | 0.99 | 1.275 | 1.856 | 0.802 | 11.7 | 8.0 | 18.5 |  |
-| 12 | 2 | 160 | 218 | 1.38 | 1.578 | 2.305 | 0.986 | 13.0 | 8.9 | 20.8 |  |
-| 12 | 2 | 200 | 258 | 1.78 | 1.881 | 2.754 | 1.171 | 14.1 | 9.6 | 22.7 |  |
-| 12 | 3 | 120 | 212 | 2.14 | 2.102 | 3.060 | 1.317 | 15.0 | 10.3 | 24.0 |  |
-| 12 | 3 | 160 | 252 | 2.91 | 2.566 | 3.745 | 1.603 | 16.6 | 11.3 | 26.5 |  |
-| 12 | 3 | 200 | 292 | 3.74 | 3.031 | 4.429 | 1.889 | 17.7 | 12.1 | 28.4 |  |
-| 12 | 4 | 120 | 246 | 3.77 | 3.084 | 4.483 | 1.935 | 17.5 | 12.0 | 27.9 |  |
-| 12 | 4 | 160 | 286 | 5.06 | 3.715 | 5.407 | 2.325 | 18.8 | 12.9 | 30.1 |  |
-| 12 | 4 | 200 | 326 | 6.42 | 4.346 | 6.331 | 2.716 | 19.6 | 13.4 | 31.3 |  |
-| 12 | 5 | 120 | 280 | 5.97 | 4.225 | 6.127 | 2.655 | 19.0 | 13.1 | 30.2 |  |
-| 12 | 5 | 160 | 320 | 7.86 | 5.025 | 7.294 | 3.154 | 19.6 | 13.5 | 31.2 |  |
-| 12 | 5 | 200 | 360 | 9.87 | 5.825 | 8.461 | 3.652 | 19.2 | 13.2 | 30.7 |  |
-| 12 | 6 | 120 | 314 | 8.78 | 5.524 | 7.993 | 3.481 | 19.0 | 13.1 | 30.1 |  |
-| 12 | 6 | 160 | 354 | 11.38 | 6.496 | 9.405 | 4.090 | 18.0 | 12.5 | 28.7 |  |
-| 12 | 6 | 200 | 394 | 14.15 | 7.469 | 10.818 | 4.699 | 15.7 | 10.8 | 24.9 |  |
-| 16 | 2 | 120 | 194 | 0.96 | 1.036 | 1.512 | 0.648 | 13.9 | 9.5 | 22.3 |  |
-| 16 | 2 | 160 | 234 | 1.33 | 1.274 | 1.865 | 0.794 | 15.5 | 10.6 | 24.9 |  |
-| 16 | 2 | 200 | 274 | 1.71 | 1.512 | 2.218 | 0.940 | 16.8 | 11.4 | 27.0 |  |
-| 16 | 3 | 120 | 236 | 2.12 | 1.760 | 2.566 | 1.102 | 17.7 | 12.1 | 28.2 |  |
-| 16 | 3 | 160 | 276 | 2.86 | 2.128 | 3.106 | 1.329 | 19.3 | 13.2 | 30.9 |  |
-| 16 | 3 | 200 | 316 | 3.64 | 2.495 | 3.646 | 1.556 | 20.5 | 14.0 | 32.9 | 20 |
-| 16 | 4 | 120 | 278 | 3.82 | 2.639 | 3.838 | 1.656 | 20.1 | 13.8 | 32.1 | 20 |
-| 16 | 4 | 160 | 318 | 5.03 | 3.140 | 4.571 | 1.968 | 21.3 | 14.6 | 34.0 | 20 |
-| 16 | 4 | 200 | 358 | 6.32 | 3.641 | 5.303 | 2.279 | 21.7 | 14.9 | 34.7 | 20 |
-| 16 | 5 | 120 | 320 | 6.12 | 3.676 | 5.332 | 2.314 | 20.9 | 14.4 | 33.2 | 20 |
-| 16 | 5 | 160 | 360 | 7.92 | 4.313 | 6.260 | 2.713 | 20.7 | 14.3 | 32.9 | 20 |
-| 16 | 5 | 200 | 400 | 9.82 | 4.950 | 7.187 | 3.112 | 19.3 | 13.2 | 30.6 |  |
-| 16 | 6 | 120 | 362 | 9.13 | 4.872 | 7.049 | 3.077 | 19.0 | 13.1 | 30.2 |  |
-| 16 | 6 | 160 | 402 | 11.60 | 5.649 | 8.176 | 3.565 | 16.2 | 11.2 | 25.7 |  |
-| 16 | 6 | 200 | 442 | 14.23 | 6.425 | 9.302 | 4.053 | 11.3 | 7.8 | 17.9 |  |
-| 20 | 2 | 120 | 210 | 0.95 | 0.892 | 1.304 | 0.558 | 15.9 | 10.9 | 25.4 |  |
-| 20 | 2 | 160 | 250 | 1.30 | 1.090 | 1.597 | 0.680 | 17.7 | 12.1 | 28.3 |  |
-| 20 | 2 | 200 | 290 | 1.67 | 1.288 | 1.889 | 0.802 | 19.0 | 13.0 | 30.6 |  |
-| 20 | 3 | 120 | 260 | 2.13 | 1.553 | 2.266 | 0.974 | 19.9 | 13.6 | 31.7 |  |
-| 20 | 3 | 160 | 300 | 2.83 | 1.860 | 2.715 | 1.165 | 21.6 | 14.8 | 34.5 |  |
-| 20 | 3 | 200 | 340 | 3.58 | 2.166 | 3.164 | 1.355 | 22.7 | 15.5 | 36.3 | 20 |
-| 20 | 4 | 120 | 310 | 3.89 | 2.370 | 3.447 | 1.492 | 22.1 | 15.2 | 35.2 | 20 |
-| 20 | 4 | 160 | 350 | 5.05 | 2.789 | 4.057 | 1.754 | 22.9 | 15.8 | 36.5 | 20 |
-| 20 | 4 | 200 | 390 | 6.29 | 3.207 | 4.668 | 2.016 | 22.8 | 15.7 | 36.3 | 20 |
-| 20 | 5 | 120 | 360 | 6.33 | 3.345 | 4.850 | 2.114 | 21.7 | 15.0 | 34.4 | 20 |
-| 20 | 5 | 160 | 400 | 8.05 | 3.879 | 5.626 | 2.450 | 20.4 | 14.0 | 32.3 | 20 |
-| 20 | 5 | 200 | 440 | 9.88 | 4.412 | 6.402 | 2.786 | 17.4 | 12.0 | 27.6 |  |
-| 20 | 6 | 120 | 410 | 9.55 | 4.482 | 6.480 | 2.842 | 16.9 | 11.7 | 26.6 |  |
-| 20 | 6 | 160 | 450 | 11.92 | 5.133 | 7.424 | 3.254 | 11.5 | 7.9 | 18.1 |  |
-| 20 | 6 | 200 | 490 | 14.44 | 5.784 | 8.368 | 3.666 | 3.3 | 2.3 | 5.3 |  |
+| 8 | 2 | 120 | 162 | 1.04 | 1.775 | 2.567 | 1.142 | 8.8 | 6.1 | 13.7 |  |
+| 8 | 2 | 160 | 202 | 1.45 | 2.190 | 3.193 | 1.390 | 9.9 | 6.8 | 15.7 |  |
+| 8 | 2 | 200 | 242 | 1.89 | 2.604 | 3.819 | 1.637 | 10.9 | 7.4 | 17.3 |  |
+| 8 | 2 | 240 | 282 | 2.35 | 3.018 | 4.444 | 1.884 | 11.6 | 7.9 | 18.5 |  |
+| 8 | 2 | 280 | 322 | 2.83 | 3.432 | 5.070 | 2.131 | 12.2 | 8.2 | 19.6 |  |
+| 8 | 3 | 120 | 188 | 2.19 | 2.851 | 4.115 | 1.834 | 11.4 | 7.9 | 17.8 |  |
+| 8 | 3 | 160 | 228 | 3.02 | 3.475 | 5.056 | 2.208 | 12.8 | 8.8 | 20.2 |  |
+| 8 | 3 | 200 | 268 | 3.91 | 4.102 | 5.999 | 2.584 | 13.9 | 9.5 | 22.1 |  |
+| 8 | 3 | 240 | 308 | 4.84 | 4.728 | 6.943 | 2.961 | 14.7 | 10.0 | 23.5 |  |
+| 8 | 3 | 280 | 348 | 5.80 | 5.355 | 7.886 | 3.338 | 15.3 | 10.4 | 24.5 |  |
+| 8 | 4 | 120 | 214 | 3.79 | 4.149 | 5.941 | 2.695 | 13.4 | 9.3 | 20.6 |  |
+| 8 | 4 | 160 | 254 | 5.17 | 4.981 | 7.195 | 3.194 | 14.8 | 10.3 | 23.2 |  |
+| 8 | 4 | 200 | 294 | 6.63 | 5.819 | 8.456 | 3.699 | 15.9 | 10.9 | 24.9 |  |
+| 8 | 4 | 240 | 334 | 8.16 | 6.660 | 9.719 | 4.207 | 16.4 | 11.3 | 26.0 |  |
+| 8 | 4 | 280 | 374 | 9.75 | 7.503 | 10.983 | 4.716 | 16.7 | 11.4 | 26.6 |  |
+| 8 | 5 | 120 | 240 | 5.89 | 5.689 | 8.063 | 3.747 | 14.6 | 10.3 | 22.2 |  |
+| 8 | 5 | 160 | 280 | 7.92 | 6.722 | 9.625 | 4.362 | 15.9 | 11.1 | 24.6 |  |
+| 8 | 5 | 200 | 320 | 10.07 | 7.770 | 11.200 | 4.994 | 16.5 | 11.5 | 25.7 |  |
+| 8 | 5 | 240 | 360 | 12.33 | 8.825 | 12.782 | 5.633 | 16.5 | 11.4 | 25.9 |  |
+| 8 | 5 | 280 | 400 | 14.68 | 9.884 | 14.367 | 6.275 | 15.9 | 10.9 | 25.0 |  |
+| 8 | 6 | 120 | 266 | 8.54 | 7.496 | 10.500 | 5.013 | 15.1 | 10.8 | 22.6 |  |
+| 8 | 6 | 160 | 306 | 11.32 | 8.716 | 12.359 | 5.733 | 15.9 | 11.2 | 24.2 |  |
+| 8 | 6 | 200 | 346 | 14.28 | 9.968 | 14.245 | 6.485 | 15.7 | 11.0 | 24.1 |  |
+| 8 | 6 | 240 | 386 | 17.38 | 11.235 | 16.143 | 7.252 | 14.4 | 10.0 | 22.4 |  |
+| 12 | 2 | 120 | 178 | 0.99 | 1.344 | 1.925 | 0.863 | 11.1 | 7.7 | 17.2 |  |
+| 12 | 2 | 160 | 218 | 1.38 | 1.639 | 2.366 | 1.041 | 12.5 | 8.7 | 19.8 |  |
+| 12 | 2 | 200 | 258 | 1.78 | 1.935 | 2.807 | 1.220 | 13.7 | 9.4 | 21.7 |  |
+| 12 | 2 | 240 | 298 | 2.21 | 2.232 | 3.249 | 1.399 | 14.6 | 10.0 | 23.3 |  |
+| 12 | 2 | 280 | 338 | 2.66 | 2.528 | 3.691 | 1.578 | 15.4 | 10.5 | 24.7 |  |
+| 12 | 3 | 120 | 212 | 2.14 | 2.312 | 3.272 | 1.502 | 13.7 | 9.6 | 21.0 |  |
+| 12 | 3 | 160 | 252 | 2.91 | 2.756 | 3.934 | 1.770 | 15.4 | 10.8 | 24.0 |  |
+| 12 | 3 | 200 | 292 | 3.74 | 3.205 | 4.602 | 2.043 | 16.7 | 11.6 | 26.2 |  |
+| 12 | 3 | 240 | 332 | 4.60 | 3.657 | 5.272 | 2.318 | 17.7 | 12.2 | 27.9 |  |
+| 12 | 3 | 280 | 372 | 5.50 | 4.109 | 5.943 | 2.593 | 18.3 | 12.6 | 29.0 |  |
+| 12 | 4 | 120 | 246 | 3.77 | 3.566 | 4.970 | 2.357 | 15.1 | 10.9 | 22.9 |  |
+| 12 | 4 | 160 | 286 | 5.06 | 4.148 | 5.843 | 2.706 | 16.9 | 12.0 | 25.9 |  |
+| 12 | 4 | 200 | 326 | 6.42 | 4.746 | 6.733 | 3.069 | 17.9 | 12.6 | 27.7 |  |
+| 12 | 4 | 240 | 366 | 7.85 | 5.353 | 7.631 | 3.439 | 18.4 | 12.9 | 28.6 |  |
+| 12 | 5 | 120 | 280 | 5.97 | 5.151 | 7.066 | 3.468 | 15.6 | 11.3 | 23.1 |  |
+| 12 | 5 | 160 | 320 | 7.86 | 5.851 | 8.129 | 3.880 | 16.8 | 12.1 | 25.3 |  |
+| 12 | 5 | 200 | 360 | 9.87 | 6.589 | 9.231 | 4.325 | 17.0 | 12.1 | 25.9 |  |
+| 12 | 5 | 240 | 400 | 11.98 | 7.345 | 10.352 | 4.786 | 16.2 | 11.5 | 24.9 |  |
+| 12 | 6 | 120 | 314 | 8.78 | 7.118 | 9.612 | 4.878 | 14.7 | 10.9 | 21.5 |  |
+| 12 | 6 | 160 | 354 | 11.38 | 7.903 | 10.832 | 5.325 | 14.8 | 10.8 | 22.0 |  |
+| 12 | 6 | 200 | 394 | 14.15 | 8.764 | 12.129 | 5.837 | 13.4 | 9.6 | 20.1 |  |
+| 16 | 2 | 120 | 194 | 0.96 | 1.144 | 1.632 | 0.739 | 12.6 | 8.8 | 19.5 |  |
+| 16 | 2 | 160 | 234 | 1.33 | 1.376 | 1.977 | 0.879 | 14.4 | 10.0 | 22.5 |  |
+| 16 | 2 | 200 | 274 | 1.71 | 1.610 | 2.324 | 1.021 | 15.7 | 10.9 | 24.8 |  |
+| 16 | 2 | 240 | 314 | 2.12 | 1.844 | 2.672 | 1.164 | 16.8 | 11.6 | 26.7 |  |
+| 16 | 2 | 280 | 354 | 2.54 | 2.079 | 3.020 | 1.307 | 17.7 | 12.2 | 28.2 |  |
+| 16 | 3 | 120 | 236 | 2.12 | 2.087 | 2.928 | 1.373 | 14.9 | 10.6 | 22.6 |  |
+| 16 | 3 | 160 | 276 | 2.86 | 2.430 | 3.440 | 1.580 | 16.9 | 11.9 | 26.0 |  |
+| 16 | 3 | 200 | 316 | 3.64 | 2.783 | 3.964 | 1.795 | 18.4 | 12.9 | 28.5 |  |
+| 16 | 3 | 240 | 356 | 4.46 | 3.140 | 4.492 | 2.014 | 19.4 | 13.5 | 30.2 |  |
+| 16 | 3 | 280 | 396 | 5.31 | 3.500 | 5.022 | 2.235 | 19.9 | 13.9 | 31.2 |  |
+| 16 | 4 | 120 | 278 | 3.82 | 3.381 | 4.659 | 2.271 | 15.7 | 11.4 | 23.4 |  |
+| 16 | 4 | 160 | 318 | 5.03 | 3.814 | 5.316 | 2.527 | 17.5 | 12.6 | 26.5 |  |
+| 16 | 4 | 200 | 358 | 6.32 | 4.277 | 6.005 | 2.808 | 18.5 | 13.1 | 28.1 |  |
+| 16 | 4 | 240 | 398 | 7.67 | 4.753 | 6.709 | 3.099 | 18.6 | 13.2 | 28.6 |  |
+| 16 | 5 | 120 | 320 | 6.12 | 5.098 | 6.907 | 3.492 | 15.1 | 11.1 | 22.0 |  |
+| 16 | 5 | 160 | 360 | 7.92 | 5.585 | 7.667 | 3.767 | 16.0 | 11.6 | 23.7 |  |
+| 16 | 5 | 200 | 400 | 9.82 | 6.137 | 8.500 | 4.097 | 15.5 | 11.2 | 23.3 |  |
+| 16 | 6 | 120 | 362 | 9.13 | 7.318 | 9.761 | 5.102 | 12.7 | 9.5 | 18.2 |  |
+| 20 | 2 | 120 | 210 | 0.95 | 1.034 | 1.468 | 0.673 | 13.7 | 9.7 | 21.1 |  |
+| 20 | 2 | 160 | 250 | 1.30 | 1.224 | 1.751 | 0.789 | 15.7 | 11.0 | 24.4 |  |
+| 20 | 2 | 200 | 290 | 1.67 | 1.418 | 2.039 | 0.908 | 17.3 | 12.0 | 27.0 |  |
+| 20 | 2 | 240 | 330 | 2.05 | 1.613 | 2.328 | 1.027 | 18.5 | 12.8 | 29.1 |  |
+| 20 | 2 | 280 | 370 | 2.46 | 1.809 | 2.617 | 1.147 | 19.5 | 13.5 | 30.7 |  |
+| 20 | 3 | 120 | 260 | 2.13 | 1.984 | 2.763 | 1.323 | 15.6 | 11.2 | 23.3 |  |
+| 20 | 3 | 160 | 300 | 2.83 | 2.258 | 3.175 | 1.487 | 17.8 | 12.6 | 27.0 |  |
+| 20 | 3 | 200 | 340 | 3.58 | 2.547 | 3.604 | 1.664 | 19.3 | 13.6 | 29.6 |  |
+| 20 | 3 | 240 | 380 | 4.36 | 2.843 | 4.041 | 1.846 | 20.3 | 14.3 | 31.3 | 20 |
+| 20 | 4 | 120 | 310 | 3.89 | 3.351 | 4.581 | 2.286 | 15.7 | 11.4 | 23.0 |  |
+| 20 | 4 | 160 | 350 | 5.05 | 3.676 | 5.083 | 2.472 | 17.4 | 12.6 | 25.9 |  |
+| 20 | 4 | 200 | 390 | 6.29 | 4.044 | 5.635 | 2.693 | 18.1 | 13.0 | 27.2 |  |
+| 20 | 5 | 120 | 360 | 6.33 | 5.237 | 7.039 | 3.644 | 13.9 | 10.3 | 19.9 |  |
+| 20 | 5 | 160 | 400 | 8.05 | 5.557 | 7.567 | 3.808 | 14.2 | 10.4 | 20.8 |  |
 
 ### TopMetal2 and TopMetal1, no shield
 
 | width (um) | turns | inner (um) | outer (um) | L (nH) | R typ (ohm) | R slow_hot | R fast_cold | Q typ | Q slow_hot | Q fast_cold | mark |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 8 | 2 | 120 | 162 | 1.04 | 1.530 | 1.978 | 1.138 | 10.1 | 7.8 | 13.5 |  |
-| 8 | 2 | 160 | 202 | 1.45 | 1.824 | 2.380 | 1.339 | 11.7 | 9.0 | 15.8 |  |
-| 8 | 2 | 200 | 242 | 1.89 | 2.118 | 2.781 | 1.540 | 12.8 | 9.9 | 17.4 |  |
-| 8 | 3 | 120 | 188 | 2.19 | 2.304 | 3.003 | 1.689 | 13.4 | 10.4 | 18.0 |  |
-| 8 | 3 | 160 | 228 | 3.02 | 2.762 | 3.619 | 2.008 | 14.7 | 11.5 | 19.5 |  |
-| 8 | 3 | 200 | 268 | 3.91 | 3.221 | 4.235 | 2.327 | 15.2 | 12.0 | 19.9 |  |
-| 8 | 4 | 120 | 214 | 3.79 | 3.215 | 4.191 | 2.347 | 15.0 | 11.9 | 19.5 |  |
-| 8 | 4 | 160 | 254 | 5.17 | 3.844 | 5.027 | 2.792 | 15.2 | 12.2 | 19.2 |  |
-| 8 | 4 | 200 | 294 | 6.63 | 4.473 | 5.864 | 3.237 | 14.5 | 11.9 | 17.8 |  |
-| 8 | 5 | 120 | 240 | 5.89 | 4.262 | 5.544 | 3.115 | 14.6 | 12.0 | 18.2 |  |
-| 8 | 5 | 160 | 280 | 7.92 | 5.068 | 6.606 | 3.691 | 13.4 | 11.3 | 16.1 |  |
-| 8 | 5 | 200 | 320 | 10.07 | 5.874 | 7.668 | 4.268 | 11.7 | 10.2 | 13.6 |  |
-| 8 | 6 | 120 | 266 | 8.54 | 5.450 | 7.065 | 3.994 | 12.7 | 10.8 | 15.0 |  |
-| 8 | 6 | 160 | 306 | 11.32 | 6.437 | 8.356 | 4.708 | 10.6 | 9.4 | 12.1 |  |
-| 8 | 6 | 200 | 346 | 14.28 | 7.425 | 9.648 | 5.421 | 8.6 | 7.8 | 9.5 |  |
-| 12 | 2 | 120 | 178 | 0.99 | 1.100 | 1.440 | 0.792 | 13.2 | 10.1 | 18.2 |  |
-| 12 | 2 | 160 | 218 | 1.38 | 1.323 | 1.741 | 0.944 | 14.9 | 11.4 | 20.5 |  |
-| 12 | 2 | 200 | 258 | 1.78 | 1.545 | 2.041 | 1.096 | 16.0 | 12.4 | 22.0 |  |
-| 12 | 3 | 120 | 212 | 2.14 | 1.774 | 2.325 | 1.267 | 16.3 | 12.7 | 22.0 |  |
-| 12 | 3 | 160 | 252 | 2.91 | 2.126 | 2.794 | 1.512 | 17.1 | 13.5 | 22.6 |  |
-| 12 | 3 | 200 | 292 | 3.74 | 2.478 | 3.262 | 1.756 | 17.0 | 13.7 | 21.9 |  |
-| 12 | 4 | 120 | 246 | 3.77 | 2.593 | 3.387 | 1.853 | 16.4 | 13.3 | 21.1 |  |
-| 12 | 4 | 160 | 286 | 5.06 | 3.082 | 4.031 | 2.197 | 15.6 | 13.0 | 19.3 |  |
-| 12 | 4 | 200 | 326 | 6.42 | 3.571 | 4.676 | 2.541 | 14.1 | 12.1 | 16.9 |  |
-| 12 | 5 | 120 | 280 | 5.97 | 3.560 | 4.630 | 2.552 | 14.2 | 12.0 | 17.1 |  |
-| 12 | 5 | 160 | 320 | 7.86 | 4.193 | 5.457 | 3.001 | 12.2 | 10.6 | 14.1 |  |
-| 12 | 5 | 200 | 360 | 9.87 | 4.826 | 6.283 | 3.451 | 10.1 | 9.1 | 11.3 |  |
-| 12 | 6 | 120 | 314 | 8.78 | 4.680 | 6.058 | 3.368 | 10.8 | 9.6 | 12.3 |  |
-| 12 | 6 | 160 | 354 | 11.38 | 5.462 | 7.072 | 3.928 | 8.5 | 7.7 | 9.3 |  |
-| 12 | 6 | 200 | 394 | 14.15 | 6.244 | 8.086 | 4.488 | 6.5 | 6.1 | 7.0 |  |
-| 16 | 2 | 120 | 194 | 0.96 | 0.894 | 1.184 | 0.633 | 15.6 | 11.9 | 21.7 |  |
-| 16 | 2 | 160 | 234 | 1.33 | 1.076 | 1.430 | 0.758 | 17.3 | 13.2 | 23.9 |  |
-| 16 | 2 | 200 | 274 | 1.71 | 1.257 | 1.675 | 0.882 | 18.3 | 14.1 | 25.0 |  |
-| 16 | 3 | 120 | 236 | 2.12 | 1.511 | 1.997 | 1.068 | 18.0 | 14.1 | 24.1 |  |
-| 16 | 3 | 160 | 276 | 2.86 | 1.801 | 2.384 | 1.269 | 18.3 | 14.6 | 23.8 |  |
-| 16 | 3 | 200 | 316 | 3.64 | 2.091 | 2.771 | 1.471 | 17.6 | 14.4 | 22.3 |  |
-| 16 | 4 | 120 | 278 | 3.82 | 2.277 | 2.998 | 1.615 | 16.6 | 13.6 | 20.9 |  |
-| 16 | 4 | 160 | 318 | 5.03 | 2.683 | 3.534 | 1.900 | 15.1 | 12.8 | 18.2 |  |
-| 16 | 4 | 200 | 358 | 6.32 | 3.089 | 4.070 | 2.186 | 13.2 | 11.5 | 15.3 |  |
-| 16 | 5 | 120 | 320 | 6.12 | 3.200 | 4.192 | 2.279 | 12.9 | 11.1 | 15.0 |  |
-| 16 | 5 | 160 | 360 | 7.92 | 3.728 | 4.884 | 2.654 | 10.5 | 9.4 | 11.8 |  |
-| 16 | 5 | 200 | 400 | 9.82 | 4.255 | 5.576 | 3.028 | 8.4 | 7.7 | 9.2 |  |
-| 16 | 6 | 120 | 362 | 9.13 | 4.283 | 5.585 | 3.065 | 8.7 | 7.9 | 9.6 |  |
-| 16 | 6 | 160 | 402 | 11.60 | 4.938 | 6.438 | 3.534 | 6.5 | 6.1 | 7.0 |  |
-| 16 | 6 | 200 | 442 | 14.23 | 5.593 | 7.292 | 4.002 | 4.8 | 4.6 | 5.1 |  |
-| 20 | 2 | 120 | 210 | 0.95 | 0.774 | 1.032 | 0.544 | 17.5 | 13.3 | 24.4 |  |
-| 20 | 2 | 160 | 250 | 1.30 | 0.928 | 1.241 | 0.651 | 19.1 | 14.6 | 26.3 |  |
-| 20 | 2 | 200 | 290 | 1.67 | 1.083 | 1.450 | 0.757 | 19.9 | 15.4 | 27.0 |  |
-| 20 | 3 | 120 | 260 | 2.13 | 1.354 | 1.798 | 0.954 | 19.0 | 15.0 | 25.1 |  |
-| 20 | 3 | 160 | 300 | 2.83 | 1.602 | 2.130 | 1.128 | 18.8 | 15.1 | 24.0 |  |
-| 20 | 3 | 200 | 340 | 3.58 | 1.851 | 2.462 | 1.302 | 17.7 | 14.6 | 21.8 |  |
-| 20 | 4 | 120 | 310 | 3.89 | 2.088 | 2.760 | 1.479 | 16.1 | 13.5 | 19.7 |  |
-| 20 | 4 | 160 | 350 | 5.05 | 2.438 | 3.223 | 1.726 | 14.1 | 12.2 | 16.6 |  |
-| 20 | 4 | 200 | 390 | 6.29 | 2.788 | 3.686 | 1.973 | 12.0 | 10.6 | 13.6 |  |
-| 20 | 5 | 120 | 360 | 6.33 | 2.984 | 3.925 | 2.126 | 11.2 | 9.9 | 12.7 |  |
-| 20 | 5 | 160 | 400 | 8.05 | 3.441 | 4.525 | 2.451 | 8.9 | 8.1 | 9.7 |  |
-| 20 | 5 | 200 | 440 | 9.88 | 3.897 | 5.125 | 2.776 | 6.9 | 6.4 | 7.4 |  |
-| 20 | 6 | 120 | 410 | 9.55 | 4.047 | 5.299 | 2.898 | 6.7 | 6.2 | 7.2 |  |
-| 20 | 6 | 160 | 450 | 11.92 | 4.615 | 6.042 | 3.306 | 4.8 | 4.5 | 5.1 |  |
-| 20 | 6 | 200 | 490 | 14.44 | 5.184 | 6.785 | 3.713 | 3.4 | 3.3 | 3.5 |  |
+| 8 | 2 | 120 | 162 | 1.04 | 1.559 | 2.011 | 1.159 | 9.9 | 7.7 | 13.2 |  |
+| 8 | 2 | 160 | 202 | 1.45 | 1.845 | 2.407 | 1.349 | 11.5 | 8.9 | 15.6 |  |
+| 8 | 2 | 200 | 242 | 1.89 | 2.131 | 2.803 | 1.539 | 12.8 | 9.8 | 17.4 |  |
+| 8 | 2 | 240 | 282 | 2.35 | 2.416 | 3.199 | 1.729 | 13.6 | 10.4 | 18.6 |  |
+| 8 | 2 | 280 | 322 | 2.83 | 2.701 | 3.594 | 1.919 | 14.2 | 10.9 | 19.3 |  |
+| 8 | 3 | 120 | 188 | 2.19 | 2.426 | 3.121 | 1.796 | 12.8 | 10.1 | 17.0 |  |
+| 8 | 3 | 160 | 228 | 3.02 | 2.867 | 3.726 | 2.094 | 14.2 | 11.2 | 18.8 |  |
+| 8 | 3 | 200 | 268 | 3.91 | 3.311 | 4.333 | 2.394 | 14.9 | 11.8 | 19.5 |  |
+| 8 | 3 | 240 | 308 | 4.84 | 3.755 | 4.940 | 2.695 | 15.0 | 12.0 | 19.3 |  |
+| 8 | 3 | 280 | 348 | 5.80 | 4.199 | 5.548 | 2.996 | 14.6 | 11.9 | 18.5 |  |
+| 8 | 4 | 120 | 214 | 3.79 | 3.532 | 4.486 | 2.643 | 13.8 | 11.2 | 17.7 |  |
+| 8 | 4 | 160 | 254 | 5.17 | 4.130 | 5.301 | 3.050 | 14.3 | 11.7 | 18.0 |  |
+| 8 | 4 | 200 | 294 | 6.63 | 4.737 | 6.123 | 3.466 | 13.9 | 11.6 | 17.1 |  |
+| 8 | 4 | 240 | 334 | 8.16 | 5.346 | 6.949 | 3.885 | 12.9 | 11.0 | 15.4 |  |
+| 8 | 4 | 280 | 374 | 9.75 | 5.958 | 7.775 | 4.305 | 11.7 | 10.1 | 13.7 |  |
+| 8 | 5 | 120 | 240 | 5.89 | 4.913 | 6.137 | 3.736 | 13.1 | 11.1 | 16.1 |  |
+| 8 | 5 | 160 | 280 | 7.92 | 5.664 | 7.159 | 4.249 | 12.5 | 10.7 | 14.9 |  |
+| 8 | 5 | 200 | 320 | 10.07 | 6.434 | 8.197 | 4.781 | 11.2 | 9.8 | 12.9 |  |
+| 8 | 5 | 240 | 360 | 12.33 | 7.213 | 9.243 | 5.322 | 9.7 | 8.7 | 10.9 |  |
+| 8 | 5 | 280 | 400 | 14.68 | 7.997 | 10.293 | 5.867 | 8.2 | 7.5 | 9.0 |  |
+| 8 | 6 | 120 | 266 | 8.54 | 6.610 | 8.110 | 5.119 | 11.3 | 9.9 | 13.1 |  |
+| 8 | 6 | 160 | 306 | 11.32 | 7.502 | 9.327 | 5.724 | 9.9 | 8.9 | 11.2 |  |
+| 8 | 6 | 200 | 346 | 14.28 | 8.432 | 10.579 | 6.368 | 8.2 | 7.5 | 9.0 |  |
+| 8 | 6 | 240 | 386 | 17.38 | 9.382 | 11.846 | 7.032 | 6.7 | 6.2 | 7.2 |  |
+| 12 | 2 | 120 | 178 | 0.99 | 1.173 | 1.522 | 0.853 | 12.4 | 9.6 | 16.9 |  |
+| 12 | 2 | 160 | 218 | 1.38 | 1.389 | 1.817 | 0.998 | 14.2 | 11.0 | 19.5 |  |
+| 12 | 2 | 200 | 258 | 1.78 | 1.605 | 2.113 | 1.143 | 15.5 | 12.0 | 21.2 |  |
+| 12 | 2 | 240 | 298 | 2.21 | 1.822 | 2.409 | 1.289 | 16.3 | 12.6 | 22.1 |  |
+| 12 | 2 | 280 | 338 | 2.66 | 2.039 | 2.705 | 1.434 | 16.7 | 13.0 | 22.4 |  |
+| 12 | 3 | 120 | 212 | 2.14 | 2.035 | 2.604 | 1.492 | 14.3 | 11.4 | 19.0 |  |
+| 12 | 3 | 160 | 252 | 2.91 | 2.370 | 3.058 | 1.719 | 15.6 | 12.5 | 20.3 |  |
+| 12 | 3 | 200 | 292 | 3.74 | 2.711 | 3.519 | 1.952 | 15.9 | 12.8 | 20.3 |  |
+| 12 | 3 | 240 | 332 | 4.60 | 3.055 | 3.982 | 2.187 | 15.5 | 12.8 | 19.4 |  |
+| 12 | 3 | 280 | 372 | 5.50 | 3.400 | 4.447 | 2.424 | 14.7 | 12.3 | 18.0 |  |
+| 12 | 4 | 120 | 246 | 3.77 | 3.228 | 4.055 | 2.406 | 13.8 | 11.4 | 17.4 |  |
+| 12 | 4 | 160 | 286 | 5.06 | 3.677 | 4.663 | 2.711 | 13.9 | 11.7 | 17.0 |  |
+| 12 | 4 | 200 | 326 | 6.42 | 4.145 | 5.291 | 3.033 | 13.0 | 11.1 | 15.4 |  |
+| 12 | 4 | 240 | 366 | 7.85 | 4.621 | 5.926 | 3.363 | 11.7 | 10.2 | 13.5 |  |
+| 12 | 5 | 120 | 280 | 5.97 | 4.824 | 5.949 | 3.660 | 11.7 | 10.1 | 14.0 |  |
+| 12 | 5 | 160 | 320 | 7.86 | 5.369 | 6.692 | 4.027 | 10.7 | 9.5 | 12.4 |  |
+| 12 | 5 | 200 | 360 | 9.87 | 5.957 | 7.479 | 4.432 | 9.3 | 8.4 | 10.4 |  |
+| 12 | 5 | 240 | 400 | 11.98 | 6.565 | 8.287 | 4.855 | 7.8 | 7.1 | 8.5 |  |
+| 12 | 6 | 120 | 314 | 8.78 | 6.904 | 8.366 | 5.325 | 8.9 | 8.0 | 10.2 |  |
+| 12 | 6 | 160 | 354 | 11.38 | 7.510 | 9.210 | 5.723 | 7.6 | 6.9 | 8.3 |  |
+| 12 | 6 | 200 | 394 | 14.15 | 8.202 | 10.141 | 6.197 | 6.1 | 5.7 | 6.5 |  |
+| 16 | 2 | 120 | 194 | 0.96 | 1.004 | 1.309 | 0.725 | 14.0 | 10.8 | 19.1 |  |
+| 16 | 2 | 160 | 234 | 1.33 | 1.179 | 1.548 | 0.843 | 15.9 | 12.3 | 21.7 |  |
+| 16 | 2 | 200 | 274 | 1.71 | 1.356 | 1.790 | 0.963 | 17.1 | 13.2 | 23.2 |  |
+| 16 | 2 | 240 | 314 | 2.12 | 1.534 | 2.032 | 1.084 | 17.7 | 13.9 | 23.8 |  |
+| 16 | 2 | 280 | 354 | 2.54 | 1.712 | 2.274 | 1.205 | 18.0 | 14.1 | 23.7 |  |
+| 16 | 3 | 120 | 236 | 2.12 | 1.888 | 2.419 | 1.386 | 14.8 | 11.8 | 19.4 |  |
+| 16 | 3 | 160 | 276 | 2.86 | 2.158 | 2.785 | 1.570 | 15.8 | 12.8 | 20.3 |  |
+| 16 | 3 | 200 | 316 | 3.64 | 2.438 | 3.163 | 1.762 | 15.8 | 13.0 | 19.8 |  |
+| 16 | 3 | 240 | 356 | 4.46 | 2.722 | 3.546 | 1.958 | 15.2 | 12.7 | 18.5 |  |
+| 16 | 3 | 280 | 396 | 5.31 | 3.008 | 3.931 | 2.156 | 14.1 | 12.0 | 16.8 |  |
+| 16 | 4 | 120 | 278 | 3.82 | 3.187 | 4.007 | 2.386 | 13.0 | 10.9 | 16.1 |  |
+| 16 | 4 | 160 | 318 | 5.03 | 3.535 | 4.482 | 2.620 | 12.8 | 10.9 | 15.3 |  |
+| 16 | 4 | 200 | 358 | 6.32 | 3.912 | 4.991 | 2.880 | 11.7 | 10.2 | 13.6 |  |
+| 16 | 4 | 240 | 398 | 7.67 | 4.304 | 5.515 | 3.153 | 10.3 | 9.2 | 11.7 |  |
+| 16 | 5 | 120 | 320 | 6.12 | 5.009 | 6.190 | 3.816 | 10.0 | 8.8 | 11.7 |  |
+| 16 | 5 | 160 | 360 | 7.92 | 5.397 | 6.734 | 4.069 | 9.0 | 8.0 | 10.2 |  |
+| 16 | 5 | 200 | 400 | 9.82 | 5.856 | 7.355 | 4.383 | 7.6 | 6.9 | 8.3 |  |
+| 16 | 6 | 120 | 362 | 9.13 | 7.471 | 9.097 | 5.777 | 7.0 | 6.3 | 7.8 |  |
+| 20 | 2 | 120 | 210 | 0.95 | 0.914 | 1.193 | 0.661 | 14.9 | 11.6 | 20.4 |  |
+| 20 | 2 | 160 | 250 | 1.30 | 1.062 | 1.395 | 0.761 | 16.9 | 13.1 | 22.9 |  |
+| 20 | 2 | 200 | 290 | 1.67 | 1.212 | 1.600 | 0.864 | 18.0 | 14.1 | 24.2 |  |
+| 20 | 2 | 240 | 330 | 2.05 | 1.364 | 1.807 | 0.968 | 18.6 | 14.6 | 24.5 |  |
+| 20 | 2 | 280 | 370 | 2.46 | 1.517 | 2.014 | 1.072 | 18.6 | 14.8 | 24.2 |  |
+| 20 | 3 | 120 | 260 | 2.13 | 1.835 | 2.347 | 1.356 | 14.7 | 11.8 | 19.0 |  |
+| 20 | 3 | 160 | 300 | 2.83 | 2.056 | 2.650 | 1.506 | 15.5 | 12.7 | 19.6 |  |
+| 20 | 3 | 200 | 340 | 3.58 | 2.292 | 2.969 | 1.668 | 15.3 | 12.7 | 18.9 |  |
+| 20 | 3 | 240 | 380 | 4.36 | 2.534 | 3.295 | 1.836 | 14.5 | 12.3 | 17.4 |  |
+| 20 | 4 | 120 | 310 | 3.89 | 3.250 | 4.082 | 2.451 | 12.0 | 10.1 | 14.6 |  |
+| 20 | 4 | 160 | 350 | 5.05 | 3.516 | 4.451 | 2.627 | 11.6 | 10.0 | 13.6 |  |
+| 20 | 4 | 200 | 390 | 6.29 | 3.824 | 4.870 | 2.838 | 10.4 | 9.2 | 11.9 |  |
+| 20 | 5 | 120 | 360 | 6.33 | 5.305 | 6.559 | 4.069 | 8.5 | 7.5 | 9.8 |  |
+| 20 | 5 | 160 | 400 | 8.05 | 5.557 | 6.932 | 4.222 | 7.4 | 6.7 | 8.3 |  |
 
 ### TopMetal2 and TopMetal1 with the shield
 
 | width (um) | turns | inner (um) | outer (um) | L (nH) | R typ (ohm) | R slow_hot | R fast_cold | Q typ | Q slow_hot | Q fast_cold | mark |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 8 | 2 | 120 | 162 | 1.04 | 1.530 | 1.978 | 1.138 | 10.2 | 7.9 | 13.7 |  |
-| 8 | 2 | 160 | 202 | 1.45 | 1.824 | 2.380 | 1.339 | 11.9 | 9.1 | 16.2 |  |
-| 8 | 2 | 200 | 242 | 1.89 | 2.118 | 2.781 | 1.540 | 13.2 | 10.1 | 18.2 |  |
-| 8 | 3 | 120 | 188 | 2.19 | 2.304 | 3.003 | 1.689 | 14.0 | 10.7 | 19.0 |  |
-| 8 | 3 | 160 | 228 | 3.02 | 2.762 | 3.619 | 2.008 | 15.8 | 12.1 | 21.7 |  |
-| 8 | 3 | 200 | 268 | 3.91 | 3.221 | 4.235 | 2.327 | 17.1 | 13.0 | 23.7 |  |
-| 8 | 4 | 120 | 214 | 3.79 | 3.215 | 4.191 | 2.347 | 16.7 | 12.8 | 22.8 |  |
-| 8 | 4 | 160 | 254 | 5.17 | 3.844 | 5.027 | 2.792 | 18.2 | 13.9 | 25.0 |  |
-| 8 | 4 | 200 | 294 | 6.63 | 4.473 | 5.864 | 3.237 | 18.8 | 14.4 | 26.1 |  |
-| 8 | 5 | 120 | 240 | 5.89 | 4.262 | 5.544 | 3.115 | 18.1 | 13.9 | 24.8 |  |
-| 8 | 5 | 160 | 280 | 7.92 | 5.068 | 6.606 | 3.691 | 18.6 | 14.3 | 25.5 |  |
-| 8 | 5 | 200 | 320 | 10.07 | 5.874 | 7.668 | 4.268 | 17.8 | 13.6 | 24.5 |  |
-| 8 | 6 | 120 | 266 | 8.54 | 5.450 | 7.065 | 3.994 | 17.9 | 13.8 | 24.4 |  |
-| 8 | 6 | 160 | 306 | 11.32 | 6.437 | 8.356 | 4.708 | 16.4 | 12.6 | 22.4 |  |
-| 8 | 6 | 200 | 346 | 14.28 | 7.425 | 9.648 | 5.421 | 12.8 | 9.9 | 17.6 |  |
-| 12 | 2 | 120 | 178 | 0.99 | 1.100 | 1.440 | 0.792 | 13.4 | 10.3 | 18.7 |  |
-| 12 | 2 | 160 | 218 | 1.38 | 1.323 | 1.741 | 0.944 | 15.4 | 11.7 | 21.6 |  |
-| 12 | 2 | 200 | 258 | 1.78 | 1.545 | 2.041 | 1.096 | 16.9 | 12.8 | 23.8 |  |
-| 12 | 3 | 120 | 212 | 2.14 | 1.774 | 2.325 | 1.267 | 17.4 | 13.3 | 24.4 |  |
-| 12 | 3 | 160 | 252 | 2.91 | 2.126 | 2.794 | 1.512 | 19.3 | 14.7 | 27.1 |  |
-| 12 | 3 | 200 | 292 | 3.74 | 2.478 | 3.262 | 1.756 | 20.4 | 15.5 | 28.9 | 20 |
-| 12 | 4 | 120 | 246 | 3.77 | 2.593 | 3.387 | 1.853 | 19.6 | 15.0 | 27.5 |  |
-| 12 | 4 | 160 | 286 | 5.06 | 3.082 | 4.031 | 2.197 | 20.5 | 15.7 | 28.8 | 20 |
-| 12 | 4 | 200 | 326 | 6.42 | 3.571 | 4.676 | 2.541 | 20.4 | 15.5 | 28.6 | 20 |
-| 12 | 5 | 120 | 280 | 5.97 | 3.560 | 4.630 | 2.552 | 19.5 | 15.0 | 27.2 |  |
-| 12 | 5 | 160 | 320 | 7.86 | 4.193 | 5.457 | 3.001 | 18.3 | 14.0 | 25.5 |  |
-| 12 | 5 | 200 | 360 | 9.87 | 4.826 | 6.283 | 3.451 | 15.1 | 11.6 | 21.2 |  |
-| 12 | 6 | 120 | 314 | 8.78 | 4.680 | 6.058 | 3.368 | 16.0 | 12.3 | 22.2 |  |
-| 12 | 6 | 160 | 354 | 11.38 | 5.462 | 7.072 | 3.928 | 10.8 | 8.4 | 15.1 |  |
-| 12 | 6 | 200 | 394 | 14.15 | 6.244 | 8.086 | 4.488 | 2.5 | 1.9 | 3.6 |  |
-| 16 | 2 | 120 | 194 | 0.96 | 0.894 | 1.184 | 0.633 | 16.0 | 12.1 | 22.6 |  |
-| 16 | 2 | 160 | 234 | 1.33 | 1.076 | 1.430 | 0.758 | 18.1 | 13.6 | 25.7 |  |
-| 16 | 2 | 200 | 274 | 1.71 | 1.257 | 1.675 | 0.882 | 19.7 | 14.8 | 28.1 |  |
-| 16 | 3 | 120 | 236 | 2.12 | 1.511 | 1.997 | 1.068 | 19.9 | 15.1 | 28.2 |  |
-| 16 | 3 | 160 | 276 | 2.86 | 1.801 | 2.384 | 1.269 | 21.6 | 16.3 | 30.7 |  |
-| 16 | 3 | 200 | 316 | 3.64 | 2.091 | 2.771 | 1.471 | 22.5 | 17.0 | 32.0 | 20 |
-| 16 | 4 | 120 | 278 | 3.82 | 2.277 | 2.998 | 1.615 | 21.2 | 16.1 | 29.9 | 20 |
-| 16 | 4 | 160 | 318 | 5.03 | 2.683 | 3.534 | 1.900 | 21.3 | 16.2 | 30.1 | 20 |
-| 16 | 4 | 200 | 358 | 6.32 | 3.089 | 4.070 | 2.186 | 19.9 | 15.1 | 28.1 |  |
-| 16 | 5 | 120 | 320 | 6.12 | 3.200 | 4.192 | 2.279 | 18.7 | 14.2 | 26.2 |  |
-| 16 | 5 | 160 | 360 | 7.92 | 3.728 | 4.884 | 2.654 | 15.1 | 11.6 | 21.3 |  |
-| 16 | 5 | 200 | 400 | 9.82 | 4.255 | 5.576 | 3.028 | 9.0 | 6.9 | 12.7 |  |
-| 16 | 6 | 120 | 362 | 9.13 | 4.283 | 5.585 | 3.065 | 10.1 | 7.7 | 14.1 |  |
-| 16 | 6 | 160 | 402 | 11.60 | 4.938 | 6.438 | 3.534 | 0.2 | 0.1 | 0.2 |  |
-| 16 | 6 | 200 | 442 | 14.23 | 5.593 | 7.292 | 4.002 | -14.2 | -10.9 | -19.8 | above self-resonance |
-| 20 | 2 | 120 | 210 | 0.95 | 0.774 | 1.032 | 0.544 | 18.1 | 13.6 | 25.8 |  |
-| 20 | 2 | 160 | 250 | 1.30 | 0.928 | 1.241 | 0.651 | 20.4 | 15.2 | 29.0 |  |
-| 20 | 2 | 200 | 290 | 1.67 | 1.083 | 1.450 | 0.757 | 22.0 | 16.4 | 31.5 |  |
-| 20 | 3 | 120 | 260 | 2.13 | 1.354 | 1.798 | 0.954 | 21.8 | 16.4 | 30.9 |  |
-| 20 | 3 | 160 | 300 | 2.83 | 1.602 | 2.130 | 1.128 | 23.2 | 17.5 | 33.0 |  |
-| 20 | 3 | 200 | 340 | 3.58 | 1.851 | 2.462 | 1.302 | 23.7 | 17.8 | 33.8 | 20 |
-| 20 | 4 | 120 | 310 | 3.89 | 2.088 | 2.760 | 1.479 | 21.7 | 16.4 | 30.7 | 20 |
-| 20 | 4 | 160 | 350 | 5.05 | 2.438 | 3.223 | 1.726 | 20.7 | 15.6 | 29.2 | 20 |
-| 20 | 4 | 200 | 390 | 6.29 | 2.788 | 3.686 | 1.973 | 17.8 | 13.4 | 25.1 |  |
-| 20 | 5 | 120 | 360 | 6.33 | 2.984 | 3.925 | 2.126 | 15.7 | 11.9 | 22.0 |  |
-| 20 | 5 | 160 | 400 | 8.05 | 3.441 | 4.525 | 2.451 | 9.3 | 7.1 | 13.1 |  |
-| 20 | 5 | 200 | 440 | 9.88 | 3.897 | 5.125 | 2.776 | -0.4 | -0.4 | -0.6 | above self-resonance |
-| 20 | 6 | 120 | 410 | 9.55 | 4.047 | 5.299 | 2.898 | -0.2 | -0.2 | -0.3 | above self-resonance |
-| 20 | 6 | 160 | 450 | 11.92 | 4.615 | 6.042 | 3.306 | -16.1 | -12.3 | -22.5 | above self-resonance |
-| 20 | 6 | 200 | 490 | 14.44 | 5.184 | 6.785 | 3.713 | -37.7 | -28.8 | -52.6 | above self-resonance |
+| 8 | 2 | 120 | 162 | 1.04 | 1.559 | 2.011 | 1.159 | 10.0 | 7.7 | 13.4 |  |
+| 8 | 2 | 160 | 202 | 1.45 | 1.845 | 2.407 | 1.349 | 11.7 | 9.0 | 16.0 |  |
+| 8 | 2 | 200 | 242 | 1.89 | 2.131 | 2.803 | 1.539 | 13.1 | 10.0 | 18.2 |  |
+| 8 | 2 | 240 | 282 | 2.35 | 2.416 | 3.199 | 1.729 | 14.3 | 10.8 | 19.9 |  |
+| 8 | 2 | 280 | 322 | 2.83 | 2.701 | 3.594 | 1.919 | 15.2 | 11.4 | 21.3 |  |
+| 8 | 3 | 120 | 188 | 2.19 | 2.426 | 3.121 | 1.796 | 13.3 | 10.3 | 17.9 |  |
+| 8 | 3 | 160 | 228 | 3.02 | 2.867 | 3.726 | 2.094 | 15.2 | 11.7 | 20.8 |  |
+| 8 | 3 | 200 | 268 | 3.91 | 3.311 | 4.333 | 2.394 | 16.6 | 12.7 | 23.0 |  |
+| 8 | 3 | 240 | 308 | 4.84 | 3.755 | 4.940 | 2.695 | 17.6 | 13.4 | 24.5 |  |
+| 8 | 3 | 280 | 348 | 5.80 | 4.199 | 5.548 | 2.996 | 18.2 | 13.7 | 25.5 |  |
+| 8 | 4 | 120 | 214 | 3.79 | 3.532 | 4.486 | 2.643 | 15.2 | 11.9 | 20.3 |  |
+| 8 | 4 | 160 | 254 | 5.17 | 4.130 | 5.301 | 3.050 | 16.9 | 13.2 | 22.9 |  |
+| 8 | 4 | 200 | 294 | 6.63 | 4.737 | 6.123 | 3.466 | 17.8 | 13.8 | 24.3 |  |
+| 8 | 4 | 240 | 334 | 8.16 | 5.346 | 6.949 | 3.885 | 17.9 | 13.8 | 24.7 |  |
+| 8 | 4 | 280 | 374 | 9.75 | 5.958 | 7.775 | 4.305 | 17.3 | 13.2 | 23.9 |  |
+| 8 | 5 | 120 | 240 | 5.89 | 4.913 | 6.137 | 3.736 | 15.7 | 12.6 | 20.7 |  |
+| 8 | 5 | 160 | 280 | 7.92 | 5.664 | 7.159 | 4.249 | 16.6 | 13.2 | 22.2 |  |
+| 8 | 5 | 200 | 320 | 10.07 | 6.434 | 8.197 | 4.781 | 16.2 | 12.7 | 21.8 |  |
+| 8 | 5 | 240 | 360 | 12.33 | 7.213 | 9.243 | 5.322 | 14.5 | 11.3 | 19.7 |  |
+| 8 | 5 | 280 | 400 | 14.68 | 7.997 | 10.293 | 5.867 | 11.5 | 8.9 | 15.7 |  |
+| 8 | 6 | 120 | 266 | 8.54 | 6.610 | 8.110 | 5.119 | 14.7 | 12.0 | 19.0 |  |
+| 8 | 6 | 160 | 306 | 11.32 | 7.502 | 9.327 | 5.724 | 14.0 | 11.3 | 18.4 |  |
+| 8 | 6 | 200 | 346 | 14.28 | 8.432 | 10.579 | 6.368 | 11.3 | 9.0 | 15.0 |  |
+| 8 | 6 | 240 | 386 | 17.38 | 9.382 | 11.846 | 7.032 | 6.4 | 5.1 | 8.5 |  |
+| 12 | 2 | 120 | 178 | 0.99 | 1.173 | 1.522 | 0.853 | 12.6 | 9.7 | 17.3 |  |
+| 12 | 2 | 160 | 218 | 1.38 | 1.389 | 1.817 | 0.998 | 14.7 | 11.2 | 20.4 |  |
+| 12 | 2 | 200 | 258 | 1.78 | 1.605 | 2.113 | 1.143 | 16.3 | 12.4 | 22.8 |  |
+| 12 | 2 | 240 | 298 | 2.21 | 1.822 | 2.409 | 1.289 | 17.5 | 13.3 | 24.8 |  |
+| 12 | 2 | 280 | 338 | 2.66 | 2.039 | 2.705 | 1.434 | 18.5 | 13.9 | 26.3 |  |
+| 12 | 3 | 120 | 212 | 2.14 | 2.035 | 2.604 | 1.492 | 15.2 | 11.9 | 20.7 |  |
+| 12 | 3 | 160 | 252 | 2.91 | 2.370 | 3.058 | 1.719 | 17.3 | 13.4 | 23.8 |  |
+| 12 | 3 | 200 | 292 | 3.74 | 2.711 | 3.519 | 1.952 | 18.7 | 14.4 | 26.0 |  |
+| 12 | 3 | 240 | 332 | 4.60 | 3.055 | 3.982 | 2.187 | 19.5 | 14.9 | 27.2 |  |
+| 12 | 3 | 280 | 372 | 5.50 | 3.400 | 4.447 | 2.424 | 19.7 | 15.1 | 27.6 |  |
+| 12 | 4 | 120 | 246 | 3.77 | 3.228 | 4.055 | 2.406 | 15.8 | 12.5 | 21.1 |  |
+| 12 | 4 | 160 | 286 | 5.06 | 3.677 | 4.663 | 2.711 | 17.2 | 13.6 | 23.4 |  |
+| 12 | 4 | 200 | 326 | 6.42 | 4.145 | 5.291 | 3.033 | 17.5 | 13.7 | 24.0 |  |
+| 12 | 4 | 240 | 366 | 7.85 | 4.621 | 5.926 | 3.363 | 16.7 | 13.1 | 23.0 |  |
+| 12 | 5 | 120 | 280 | 5.97 | 4.824 | 5.949 | 3.660 | 14.4 | 11.7 | 19.0 |  |
+| 12 | 5 | 160 | 320 | 7.86 | 5.369 | 6.692 | 4.027 | 14.3 | 11.4 | 19.0 |  |
+| 12 | 5 | 200 | 360 | 9.87 | 5.957 | 7.479 | 4.432 | 12.3 | 9.8 | 16.5 |  |
+| 12 | 5 | 240 | 400 | 11.98 | 6.565 | 8.287 | 4.855 | 8.3 | 6.6 | 11.3 |  |
+| 12 | 6 | 120 | 314 | 8.78 | 6.904 | 8.366 | 5.325 | 10.8 | 8.9 | 14.0 |  |
+| 12 | 6 | 160 | 354 | 11.38 | 7.510 | 9.210 | 5.723 | 7.9 | 6.4 | 10.4 |  |
+| 12 | 6 | 200 | 394 | 14.15 | 8.202 | 10.141 | 6.197 | 1.9 | 1.5 | 2.6 |  |
+| 16 | 2 | 120 | 194 | 0.96 | 1.004 | 1.309 | 0.725 | 14.3 | 10.9 | 19.8 |  |
+| 16 | 2 | 160 | 234 | 1.33 | 1.179 | 1.548 | 0.843 | 16.5 | 12.6 | 23.1 |  |
+| 16 | 2 | 200 | 274 | 1.71 | 1.356 | 1.790 | 0.963 | 18.3 | 13.9 | 25.8 |  |
+| 16 | 2 | 240 | 314 | 2.12 | 1.534 | 2.032 | 1.084 | 19.6 | 14.8 | 27.8 |  |
+| 16 | 2 | 280 | 354 | 2.54 | 1.712 | 2.274 | 1.205 | 20.6 | 15.5 | 29.3 |  |
+| 16 | 3 | 120 | 236 | 2.12 | 1.888 | 2.419 | 1.386 | 15.9 | 12.4 | 21.7 |  |
+| 16 | 3 | 160 | 276 | 2.86 | 2.158 | 2.785 | 1.570 | 18.1 | 14.0 | 24.8 |  |
+| 16 | 3 | 200 | 316 | 3.64 | 2.438 | 3.163 | 1.762 | 19.3 | 14.9 | 26.7 |  |
+| 16 | 3 | 240 | 356 | 4.46 | 2.722 | 3.546 | 1.958 | 19.8 | 15.2 | 27.6 |  |
+| 16 | 3 | 280 | 396 | 5.31 | 3.008 | 3.931 | 2.156 | 19.6 | 15.0 | 27.4 |  |
+| 16 | 4 | 120 | 278 | 3.82 | 3.187 | 4.007 | 2.386 | 15.1 | 12.0 | 20.2 |  |
+| 16 | 4 | 160 | 318 | 5.03 | 3.535 | 4.482 | 2.620 | 16.1 | 12.7 | 21.8 |  |
+| 16 | 4 | 200 | 358 | 6.32 | 3.912 | 4.991 | 2.880 | 15.7 | 12.3 | 21.3 |  |
+| 16 | 4 | 240 | 398 | 7.67 | 4.304 | 5.515 | 3.153 | 13.8 | 10.8 | 18.9 |  |
+| 16 | 5 | 120 | 320 | 6.12 | 5.009 | 6.190 | 3.816 | 11.9 | 9.6 | 15.6 |  |
+| 16 | 5 | 160 | 360 | 7.92 | 5.397 | 6.734 | 4.069 | 10.5 | 8.4 | 13.9 |  |
+| 16 | 5 | 200 | 400 | 9.82 | 5.856 | 7.355 | 4.383 | 6.6 | 5.2 | 8.8 |  |
+| 16 | 6 | 120 | 362 | 9.13 | 7.471 | 9.097 | 5.777 | 5.7 | 4.7 | 7.4 |  |
+| 20 | 2 | 120 | 210 | 0.95 | 0.914 | 1.193 | 0.661 | 15.4 | 11.8 | 21.2 |  |
+| 20 | 2 | 160 | 250 | 1.30 | 1.062 | 1.395 | 0.761 | 17.8 | 13.6 | 24.8 |  |
+| 20 | 2 | 200 | 290 | 1.67 | 1.212 | 1.600 | 0.864 | 19.7 | 14.9 | 27.6 |  |
+| 20 | 2 | 240 | 330 | 2.05 | 1.364 | 1.807 | 0.968 | 21.1 | 15.9 | 29.7 |  |
+| 20 | 2 | 280 | 370 | 2.46 | 1.517 | 2.014 | 1.072 | 22.0 | 16.6 | 31.2 |  |
+| 20 | 3 | 120 | 260 | 2.13 | 1.835 | 2.347 | 1.356 | 16.1 | 12.6 | 21.7 |  |
+| 20 | 3 | 160 | 300 | 2.83 | 2.056 | 2.650 | 1.506 | 18.1 | 14.0 | 24.7 |  |
+| 20 | 3 | 200 | 340 | 3.58 | 2.292 | 2.969 | 1.668 | 19.2 | 14.8 | 26.3 |  |
+| 20 | 3 | 240 | 380 | 4.36 | 2.534 | 3.295 | 1.836 | 19.3 | 14.9 | 26.7 |  |
+| 20 | 4 | 120 | 310 | 3.89 | 3.250 | 4.082 | 2.451 | 14.0 | 11.1 | 18.5 |  |
+| 20 | 4 | 160 | 350 | 5.05 | 3.516 | 4.451 | 2.627 | 14.3 | 11.3 | 19.2 |  |
+| 20 | 4 | 200 | 390 | 6.29 | 3.824 | 4.870 | 2.838 | 13.0 | 10.2 | 17.5 |  |
+| 20 | 5 | 120 | 360 | 6.33 | 5.305 | 6.559 | 4.069 | 8.8 | 7.1 | 11.5 |  |
+| 20 | 5 | 160 | 400 | 8.05 | 5.557 | 6.932 | 4.222 | 5.7 | 4.6 | 7.6 |  |
 
-The highest Q at typ within 3.5 to 10 nH is 23.7, for 20 um, 3 turns, 200 um inner diameter, TopMetal2 and TopMetal1 with the shield.
+The highest Q at typ within 3.5 to 10 nH and 400 um is 20.3, for 20 um, 3 turns, 240 um inner diameter, TopMetal2 with the shield.
 
 No geometry of the table reaches about 30 at typ within 3.5 to 10 nH.
 
