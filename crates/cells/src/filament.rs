@@ -361,11 +361,8 @@ impl Winding {
         let layers = self.all_layers();
         let mut resistance = 0.0;
         for piece in self.pieces()? {
-            let sheet_conductance: f64 = layers[piece.layers.clone()]
-                .iter()
-                .map(|l| 1.0 / l.sheet_resistance)
-                .sum();
-            resistance += 1.0 / (sheet_conductance * piece.squares_conductance(self.width));
+            resistance +=
+                1.0 / (piece.sheet_conductance(&layers) * piece.squares_conductance(self.width));
         }
         Ok(resistance)
     }
@@ -376,11 +373,7 @@ impl Winding {
         let layers = self.all_layers();
         let mut resistance = 0.0;
         for piece in self.pieces()? {
-            let sheet_conductance: f64 = layers[piece.layers.clone()]
-                .iter()
-                .map(|l| 1.0 / l.sheet_resistance)
-                .sum();
-            resistance += piece.length / self.width / sheet_conductance;
+            resistance += piece.length / self.width / piece.sheet_conductance(&layers);
         }
         Ok(resistance)
     }
@@ -490,6 +483,14 @@ impl Piece {
             lateral * self.start_tan,
             self.length - lateral * self.end_tan,
         ]
+    }
+
+    /// The piece's layers in parallel, siemens per square.
+    fn sheet_conductance(&self, layers: &[Layer]) -> f64 {
+        layers[self.layers.clone()]
+            .iter()
+            .map(|l| 1.0 / l.sheet_resistance)
+            .sum()
     }
 
     fn shortest(&self, width: f64) -> f64 {
@@ -640,17 +641,19 @@ impl Network {
     }
 }
 
+/// One filament of a cross-section: its offset across the width (to the left), the height of
+/// its centre, its size and its layer.
 #[derive(Clone, Copy, Debug)]
-struct Part {
-    lateral: f64,
-    z: f64,
-    width: f64,
-    thickness: f64,
-    layer: usize,
+pub(crate) struct Part {
+    pub(crate) lateral: f64,
+    pub(crate) z: f64,
+    pub(crate) width: f64,
+    pub(crate) thickness: f64,
+    pub(crate) layer: usize,
 }
 
 impl Part {
-    fn rect(&self) -> [f64; 4] {
+    pub(crate) fn rect(&self) -> [f64; 4] {
         [self.lateral, self.z, self.width, self.thickness]
     }
 }
@@ -681,7 +684,7 @@ pub(crate) fn graded(count: usize) -> Vec<f64> {
 
 /// The filaments of one piece's cross-section in the layers `range`, lateral offset from
 /// the centre line.
-fn cross_section(
+pub(crate) fn cross_section(
     width: f64,
     strips: usize,
     layers: &[Layer],
@@ -1021,7 +1024,7 @@ mod tests {
     }
 
     #[test]
-    fn mitred_piece_by_hand() {
+    fn mitred_bend_meets_its_closed_form_count() {
         // a 90-degree bend of two 100 um pieces, 20 um wide, each running from 90 to 110 um
         // across its width, so that each conducts ln(110/90) per sheet
         let bend = bar(

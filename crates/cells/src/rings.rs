@@ -4,7 +4,7 @@ use nalgebra::{DMatrix, DVector};
 use num_complex::Complex64;
 
 use crate::check::CheckError;
-use crate::filament::{graded, ln_gmd, spiral_layers, Layer, SELF_GMD};
+use crate::filament::{cross_section, ln_gmd, spiral_layers, Layer, Part, SELF_GMD};
 use crate::spiral::Spiral;
 
 /// mu0 in henry per micrometre
@@ -86,21 +86,6 @@ pub struct Rings {
     /// filaments across the width
     pub strips: usize,
     pub layers: Vec<Layer>,
-}
-
-#[derive(Clone, Copy, Debug)]
-struct Part {
-    offset: f64,
-    z: f64,
-    width: f64,
-    thickness: f64,
-    layer: usize,
-}
-
-impl Part {
-    fn rect(&self) -> [f64; 4] {
-        [self.offset, self.z, self.width, self.thickness]
-    }
 }
 
 #[derive(Clone, Copy, Debug)]
@@ -216,14 +201,14 @@ impl Rings {
     /// The filament rings of each turn in parallel and the turns in series.
     pub fn dc_resistance(&self) -> Result<f64, RingsError> {
         self.validate()?;
-        let parts = cross_section(self.width, self.strips, &self.layers);
+        let parts = cross_section(self.width, self.strips, &self.layers, 0..self.layers.len());
         let total = self
             .radii
             .iter()
             .map(|&radius| {
                 let conductance: f64 = parts
                     .iter()
-                    .map(|part| 1.0 / self.filament_resistance(radius + part.offset, part))
+                    .map(|part| 1.0 / self.filament_resistance(radius + part.lateral, part))
                     .sum();
                 1.0 / conductance
             })
@@ -286,14 +271,14 @@ impl Rings {
 
     fn network(&self) -> Result<Network, RingsError> {
         self.validate()?;
-        let parts = cross_section(self.width, self.strips, &self.layers);
+        let parts = cross_section(self.width, self.strips, &self.layers, 0..self.layers.len());
         let mut filaments = Vec::with_capacity(self.radii.len() * parts.len());
         for (turn, &radius) in self.radii.iter().enumerate() {
             for (index, part) in parts.iter().enumerate() {
                 filaments.push(Filament {
                     turn,
                     index,
-                    radius: radius + part.offset,
+                    radius: radius + part.lateral,
                     part: *part,
                 });
             }
@@ -353,31 +338,6 @@ fn positive(name: &'static str, value: f64) -> Result<(), RingsError> {
     } else {
         Err(RingsError::NotPositive { name, value })
     }
-}
-
-/// The filaments of one turn's cross-section, offset radially from its centre line.
-fn cross_section(width: f64, strips: usize, layers: &[Layer]) -> Vec<Part> {
-    let across = graded(strips);
-    let mut parts = Vec::new();
-    for (layer_index, layer) in layers.iter().enumerate() {
-        let through = graded(layer.slabs);
-        for j in 0..layer.slabs {
-            let z0 = layer.bottom + through[j] * layer.thickness;
-            let z1 = layer.bottom + through[j + 1] * layer.thickness;
-            for i in 0..strips {
-                let y0 = (across[i] - 0.5) * width;
-                let y1 = (across[i + 1] - 0.5) * width;
-                parts.push(Part {
-                    offset: 0.5 * (y0 + y1),
-                    z: 0.5 * (z0 + z1),
-                    width: y1 - y0,
-                    thickness: z1 - z0,
-                    layer: layer_index,
-                });
-            }
-        }
-    }
-    parts
 }
 
 /// The distance at which two filaments of the rectangles (centre, height, width, thickness)
@@ -474,7 +434,7 @@ mod tests {
 
     /// R/R_dc of an isolated straight bar of the same cross-section, in two dimensions
     fn bar_ratio(width: f64, strips: usize, layers: &[Layer], frequency: f64) -> f64 {
-        let parts = cross_section(width, strips, layers);
+        let parts = cross_section(width, strips, layers, 0..layers.len());
         let n = parts.len();
         let omega = 2.0 * PI * frequency;
         let resistance: Vec<f64> = parts
