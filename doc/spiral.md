@@ -50,7 +50,7 @@ The winding's centre line is n full octagons at the centre-line half widths of i
 
 The sheet resistances follow the corner. TopMetal2 is rsh_tm2 (11 mohm at typ, 14.5 at slow_hot, 7.5 at fast_cold). Every other metal is placed at the same fraction of its specified range ("SG13G2 Process Specification", section 2.13), which for TopMetal1 gives rsh_tm1 = 18 + (rsh_tm2 - 11) x 6/7 mohm, and Metal2 to Metal5 move from 73 to 103 mohm. Each is scaled by its temperature coefficient from 27 C (3800 ppm/K for TopMetal2, 3700 for TopMetal1, 3500 for Metal2 to Metal5, 3400 for Metal1).
 
-At 2.4 GHz the winding's resistance is multiplied by a skin factor and a crowding factor. The skin factor is the exact one for a metal of thickness t driven equally from both faces, (x/2)(sinh x + sin x)/(cosh x - cos x) with x = t/delta and delta = sqrt(rho/(pi f mu0)) at the corner's resistivity. It gives 1.037 at typ, 1.014 at slow_hot and 1.135 at fast_cold for TopMetal2, and with both metals the two skin-corrected sheets are taken in parallel. The simpler x/(1 - exp(-x)) with x = t/(2 delta), about 1.35 to 1.67, assumes the current in a skin depth under each face, which 3 um of TopMetal2 at 1.3 to 2.3 skin depths does not approach, and in a first fit on 2026-12-23 it lay above the coupled-filament result at all 60 TopMetal2 points of the fitted set (the filament result was 0.80 to 0.98 of it). The crowding factor carries the current's move towards the conductor edges and the inner turns, which in these windings is the larger part. It is described below with its comparison against the project's coupled-filament calculation.
+At 2.4 GHz the winding's resistance is multiplied by a skin factor and a crowding factor. The skin factor is the exact one for a metal of thickness t driven equally from both faces, (x/2)(sinh x + sin x)/(cosh x - cos x) with x = t/delta and delta = sqrt(rho/(pi f mu0)) at the corner's resistivity. It gives 1.037 at typ, 1.014 at slow_hot and 1.135 at fast_cold for TopMetal2, and with both metals the two skin-corrected sheets are taken in parallel. The simpler x/(1 - exp(-x)) with x = t/(2 delta), about 1.35 to 1.67, assumes the current in a skin depth under each face, which 3 um of TopMetal2 at 1.3 to 2.3 skin depths does not approach, and in a first fit on 2026-12-23, against the first filament calculation that the section on crowding describes, it lay above the coupled-filament result at all 60 TopMetal2 points of the fitted set (the filament result was 0.80 to 0.98 of it). That comparison was not made again with the mitred calculation. The crowding factor carries the current's move towards the conductor edges and the inner turns, which in these windings is the larger part. It is described below with its comparison against the project's coupled-filament calculation.
 
 The underpass adds its length between the via landings over w on the parallel sheets of its metals, and each landing adds its via stack at the via resistances of the specification's section 2.14 (1.1 ohm per TopVia2, 2.2 per TopVia1, 9 per Via1 to Via4), divided by the cuts that fit a pad of one width. The underpass is taken at its dc value, for the reason given under Crowding.
 
