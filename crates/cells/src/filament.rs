@@ -802,16 +802,25 @@ fn parallel(a: &Filament, b: &Filament, sense: f64) -> f64 {
     } else {
         [along - b.length, along]
     };
-    let centre = lateral.hypot(dz);
-    let diagonal = a.width.hypot(a.thickness).max(b.width.hypot(b.thickness));
-    let d = if centre < NEAR * diagonal {
-        let ra = [0.0, 0.0, a.width, a.thickness];
-        let rb = [lateral, dz, b.width, b.thickness];
-        ln_gmd(&ra, &rb, GMD_POINTS_NEAR).exp()
+    let d = separation(
+        &[0.0, 0.0, a.width, a.thickness],
+        &[lateral, dz, b.width, b.thickness],
+        GMD_POINTS_NEAR,
+    );
+    sense * parallel_mutual([0.0, a.length], interval, d)
+}
+
+/// The distance at which filaments of the rectangles (centre across, centre height, width,
+/// thickness) are coupled, the mean distance of the rectangles by quadrature of `points` per
+/// side when they are near and that of their centres otherwise.
+pub(crate) fn separation(a: &[f64; 4], b: &[f64; 4], points: usize) -> f64 {
+    let centre = (b[0] - a[0]).hypot(b[1] - a[1]);
+    let diagonal = a[2].hypot(a[3]).max(b[2].hypot(b[3]));
+    if centre < NEAR * diagonal {
+        ln_gmd(a, b, points).exp()
     } else {
         centre
-    };
-    sense * parallel_mutual([0.0, a.length], interval, d)
+    }
 }
 
 /// Neumann's integral for filaments at an angle, the inner integral in closed form and the

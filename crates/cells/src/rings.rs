@@ -4,15 +4,11 @@ use nalgebra::{DMatrix, DVector};
 use num_complex::Complex64;
 
 use crate::check::CheckError;
-use crate::filament::{cross_section, ln_gmd, spiral_layers, Layer, Part, SELF_GMD};
+use crate::filament::{cross_section, separation, spiral_layers, Layer, Part, SELF_GMD};
 use crate::spiral::Spiral;
 
 /// mu0 in henry per micrometre
 const MU0_PER_UM: f64 = 4e-13 * PI;
-
-/// Filament rings whose centres are closer than this many cross-section diagonals are taken at
-/// the mean distance of their rectangles.
-const NEAR: f64 = 3.0;
 
 /// Gauss points per side of each rectangle in the mean-distance quadrature.
 const GMD_POINTS: usize = 6;
@@ -289,7 +285,7 @@ impl Rings {
         let mut same = vec![0.0; local * local];
         for i in 0..local {
             for j in 0..i {
-                let d = separation(&parts[i].rect(), &parts[j].rect());
+                let d = separation(&parts[i].rect(), &parts[j].rect(), GMD_POINTS);
                 same[i * local + j] = d;
                 same[j * local + i] = d;
             }
@@ -308,7 +304,7 @@ impl Rings {
                 let distance = if a.turn == b.turn {
                     same[a.index * local + b.index]
                 } else {
-                    separation(&rect_a, &rect_b)
+                    separation(&rect_a, &rect_b, GMD_POINTS)
                 };
 
                 // the second ring is moved along the line of centres to that distance
@@ -337,18 +333,6 @@ fn positive(name: &'static str, value: f64) -> Result<(), RingsError> {
         Ok(())
     } else {
         Err(RingsError::NotPositive { name, value })
-    }
-}
-
-/// The distance at which two filaments of the rectangles (centre, height, width, thickness)
-/// are coupled, their mean distance when they are near and that of their centres otherwise.
-fn separation(a: &[f64; 4], b: &[f64; 4]) -> f64 {
-    let centre = (b[0] - a[0]).hypot(b[1] - a[1]);
-    let diagonal = a[2].hypot(a[3]).max(b[2].hypot(b[3]));
-    if centre < NEAR * diagonal {
-        ln_gmd(a, b, GMD_POINTS).exp()
-    } else {
-        centre
     }
 }
 
@@ -451,7 +435,7 @@ mod tests {
                 let distance = if i == j {
                     SELF_GMD * (parts[i].width + parts[i].thickness)
                 } else {
-                    separation(&parts[i].rect(), &parts[j].rect())
+                    separation(&parts[i].rect(), &parts[j].rect(), GMD_POINTS)
                 };
                 let l = -MU0_PER_UM / (2.0 * PI) * distance.ln();
                 system[(i, j)] = Complex64::new(0.0, omega * l);
