@@ -66,7 +66,7 @@ This table carries every finding, DR1 to DR25, of "Design review of the architec
      - critical
      - The spiral's 2.4 GHz resistance was planned as its dc resistance times a skin factor for the 3 um metal alone, so a wider conductor always looked better. In a multi-turn spiral the field of the neighbouring turns crowds the current towards the conductor edges and the inner turns. A coupled-filament calculation of a 4-turn, 20 um wide spiral at slow_hot gave 1.61 times dc on TopMetal2 and 2.20 times with TopMetal1 in parallel, against 1.35 from the skin factor, and the best reachable Q within 400 um is about 23 to 25 at typ, short of the 30 the budget had assumed.
      - The spiral model carries a crowding factor in width, spacing, turns, frequency and the corner's resistivity, checked at one geometry and every corner against the project's own coupled-filament calculation within 10 %. The width is taken from the model, the outer diameter is spent within the area budget, and TopMetal1's sheet resistance follows the corner by a stated map.
-     - The spiral model (crates/cells/src/spiral_model.rs) multiplies the winding's dc resistance by the exact skin factor of the metal's thickness and by a crowding factor in width, spacing, turns, frequency and the corner's resistivity, fitted to the project's coupled-filament calculation (crates/cells/src/filament.rs) over 20 geometries with this case left out. The tests ``topmetal2_model_meets_the_filament_calculation`` and ``topmetal2_topmetal1_model_meets_the_filament_calculation`` in crates/cells/tests/spiral_crowding.rs hold the model within 10 % of the calculation for this case at every corner, and doc/spiral.md gives the figures and the Q table with crowding. TopMetal1's sheet resistance follows the corner by the stated map in ``spiral_model::sheet_resistance``. The calculation now ends its filaments on the mitre line of each joint (DR20), and the fit and the comparison are made against it.
+     - The spiral model (crates/cells/src/spiral/model.rs) multiplies the winding's dc resistance by the exact skin factor of the metal's thickness and by a crowding factor in width, spacing, turns, frequency and the corner's resistivity, fitted to the project's coupled-filament calculation (crates/cells/src/spiral/filament.rs) over 20 geometries with this case left out. The tests ``topmetal2_model_meets_the_filament_calculation`` and ``topmetal2_topmetal1_model_meets_the_filament_calculation`` in crates/cells/tests/spiral_crowding.rs hold the model within 10 % of the calculation for this case at every corner, and doc/spiral.md gives the figures and the Q table with crowding. TopMetal1's sheet resistance follows the corner by the stated map in ``spiral_model::sheet_resistance``. The calculation now ends its filaments on the mitre line of each joint (DR20), and the fit and the comparison are made against it.
    * - DR12
      - major
      - With RFIN resting high and VDRAIN present the switch stays on, and the dc feed carries VDRAIN over the switch and feed resistance. The first turn-off after a restart dumps that current into the drain capacitance, and the planned tran bench ramped VDRAIN only while the drive ran, so vds_peak_v could not see it. A study run on the stage switch, given below, confirms the case.
@@ -112,7 +112,7 @@ This table carries every finding, DR1 to DR25, of "Design review of the architec
      - critical
      - The project's coupled-filament calculation gives every filament of a straight piece the full centre-line length and a square end, so at each 45-degree joint the inner-edge filaments run past the corner and the outer ones stop short. At W 20 um, S 5 um, 4 turns and 160 um on TopMetal2 its 2.4 GHz resistance lies about a quarter below two calculations made outside the project, which agree within 2 %. The crowding fit and the Q table inherit the error.
      - Filaments end on the mitre line of each joint. A second calculation of concentric rings with Maxwell's mutual inductance agrees with the filament solver within 5 % at 2, 4 and 5 turns and every corner. The crowding constants are refitted and the Q table made again before the stage is sized.
-     - crates/cells/src/filament.rs ends every filament on the mitre line of its joint, at the winding's corners, the outer lead's joint and the landing of the underpass. crates/cells/src/rings.rs is the second calculation, and the tests ``four_turns_of_20_um_at_160_um_agree``, ``five_turns_of_10_um_at_100_um_agree`` and ``two_turns_of_20_um_at_200_um_agree`` in crates/cells/tests/filament_rings.rs hold the two within 5 % at every corner for both stacks. The crowding constants were fitted again (the ignored test ``fitted_set_gives_the_stated_constants``), ``topmetal2_model_meets_the_filament_calculation`` and ``topmetal2_topmetal1_model_meets_the_filament_calculation`` hold the model within 10 % of the mitred calculation, and doc/spiral.md gives the Q table made again, with the figures before and after. The stage's sizing on the new table waits for ``unbuilt:study:stage_sizing``
+     - crates/cells/src/spiral/filament.rs ends every filament on the mitre line of its joint, at the winding's corners, the outer lead's joint and the landing of the underpass. crates/cells/src/spiral/rings.rs is the second calculation, and the tests ``four_turns_of_20_um_at_160_um_agree``, ``five_turns_of_10_um_at_100_um_agree`` and ``two_turns_of_20_um_at_200_um_agree`` in crates/cells/tests/filament_rings.rs hold the two within 5 % at every corner for both stacks. The crowding constants were fitted again (the ignored test ``fitted_set_gives_the_stated_constants``), ``topmetal2_model_meets_the_filament_calculation`` and ``topmetal2_topmetal1_model_meets_the_filament_calculation`` hold the model within 10 % of the mitred calculation, and doc/spiral.md gives the Q table made again, with the figures before and after. The stage's sizing on the new table waits for ``unbuilt:study:stage_sizing``
    * - DR21
      - critical
      - signoff's lvs takes every cell with an inductor2 through the kit's KLayout deck, which counts turns as separate TopMetal2 pieces, takes d from the extent opposite the ports and joins no metal inside the IND marker to a net. The project's continuous winding came out as 2 turns and 250 um for 3 turns of 200 um, the two-metal windings as no device and every port as unlabelled, so no block holding such a spiral can pass lvs.

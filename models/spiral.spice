@@ -1,5 +1,5 @@
 * spiral inductor model of pemrfcells, written by pemrf build from
-* crates/cells/src/spiral_model.rs; edit the generator, not this file
+* crates/cells/src/spiral/model.rs; edit the generator, not this file
 * valid from dc to 7.2 GHz; skin and crowding taken at 2.4 GHz; needs .param rsh_tm2
 
 .subckt spiral LA LB SUB turns=2 width=8u spacing=2u diameter=60u tm1=0 underpass=6 shield=0

@@ -1,13 +1,9 @@
 pub mod check;
 pub mod cmim;
-pub mod crowding;
 pub mod draw;
-pub mod filament;
 pub mod guard_ring;
 pub mod ring_check;
-pub mod rings;
 pub mod spiral;
-pub mod spiral_model;
 pub mod sweep;
 pub mod switch;
 

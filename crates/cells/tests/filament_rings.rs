@@ -1,7 +1,7 @@
-use pemrf_cells::filament::{self, Winding};
-use pemrf_cells::rings::{self, Rings};
+use pemrf_cells::spiral::filament::{self, Winding};
+use pemrf_cells::spiral::rings::{self, Rings};
 use pemrf_cells::spiral::{Spiral, Stack};
-use pemrf_cells::spiral_model::{self, CORNERS};
+use pemrf_cells::spiral::model::{self as spiral_model, CORNERS};
 use pemrf_sg13g2::layers::Metal;
 
 const FREQUENCY: f64 = spiral_model::FREQUENCY;

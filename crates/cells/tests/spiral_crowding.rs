@@ -1,9 +1,9 @@
 use std::collections::BTreeMap;
 
-use pemrf_cells::crowding::{self, Geometry, Sample, FITTED_SET, HELD_OUT};
-use pemrf_cells::filament::{Counts, Winding};
+use pemrf_cells::spiral::crowding::{self, Geometry, Sample, FITTED_SET, HELD_OUT};
+use pemrf_cells::spiral::filament::{Counts, Winding};
 use pemrf_cells::spiral::{Spiral, Stack};
-use pemrf_cells::spiral_model::{self, CORNERS};
+use pemrf_cells::spiral::model::{self as spiral_model, CORNERS};
 use pemrf_sg13g2::layers::Metal;
 
 const FREQUENCY: f64 = spiral_model::FREQUENCY;

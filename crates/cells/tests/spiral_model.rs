@@ -3,7 +3,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use pemrf_cells::spiral_model::{self, Corner, CORNERS, FREQUENCY};
+use pemrf_cells::spiral::model::{self as spiral_model, Corner, CORNERS, FREQUENCY};
 use pemrf_cells::{sweep, Primitive, Spiral};
 use pemrf_sg13g2::layers::Metal;
 

@@ -3,7 +3,8 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
-use pemrf_cells::{ring_check, spiral_model, sweep, Primitive};
+use pemrf_cells::spiral::model as spiral_model;
+use pemrf_cells::{ring_check, sweep, Primitive};
 use pemrf_layout::{gds, lef, spice, Library};
 use pemrf_sg13g2::layers;
 use pemrf_sizing::description::{Description, SwitchForm};

@@ -4,9 +4,9 @@ use nalgebra::{DMatrix, DVector};
 use num_complex::Complex64;
 use pemrf_sg13g2::stack;
 
+use super::geometry::Spiral;
+use super::metals::{self, Corner, Stack};
 use crate::check::CheckError;
-use crate::spiral::{Spiral, Stack};
-use crate::spiral_model::{self, Corner};
 use pemrf_sg13g2::layers::Metal;
 
 /// mu0 / (4 pi) in henry per micrometre, the unit of the partial inductance matrix
@@ -135,14 +135,14 @@ pub fn spiral_layers(
     let mut layers = vec![Layer {
         bottom: stack::TOPMETAL2_BOTTOM,
         thickness: stack::TOPMETAL2,
-        sheet_resistance: spiral_model::sheet_resistance(Metal::TopMetal2, &corner),
+        sheet_resistance: metals::sheet_resistance(Metal::TopMetal2, &corner),
         slabs: counts.topmetal2_slabs,
     }];
     if stack_kind == Stack::TopMetal2TopMetal1 {
         layers.push(Layer {
             bottom: stack::TOPMETAL1_BOTTOM,
             thickness: stack::TOPMETAL1,
-            sheet_resistance: spiral_model::sheet_resistance(Metal::TopMetal1, &corner),
+            sheet_resistance: metals::sheet_resistance(Metal::TopMetal1, &corner),
             slabs: counts.topmetal1_slabs,
         });
     }
@@ -167,9 +167,9 @@ pub fn underpass_layers(
         .into_iter()
         .filter(|&metal| metal >= spiral.underpass && metal < spiral.stack.lowest())
         .map(|metal| Layer {
-            bottom: spiral_model::bottom(metal) * 1e6,
-            thickness: spiral_model::thickness(metal) * 1e6,
-            sheet_resistance: spiral_model::sheet_resistance(metal, &corner),
+            bottom: metals::bottom(metal) * 1e6,
+            thickness: metals::thickness(metal) * 1e6,
+            sheet_resistance: metals::sheet_resistance(metal, &corner),
             slabs: if metal == Metal::TopMetal1 {
                 counts.topmetal1_slabs
             } else {

@@ -3,9 +3,9 @@ use std::f64::consts::PI;
 use nalgebra::{DMatrix, DVector};
 use num_complex::Complex64;
 
+use super::filament::{cross_section, separation, spiral_layers, Layer, Part, SELF_GMD};
+use super::geometry::Spiral;
 use crate::check::CheckError;
-use crate::filament::{cross_section, separation, spiral_layers, Layer, Part, SELF_GMD};
-use crate::spiral::Spiral;
 
 /// mu0 in henry per micrometre
 const MU0_PER_UM: f64 = 4e-13 * PI;
@@ -62,8 +62,8 @@ impl Counts {
         }
     }
 
-    fn filament_counts(self) -> crate::filament::Counts {
-        crate::filament::Counts {
+    fn filament_counts(self) -> super::filament::Counts {
+        super::filament::Counts {
             strips: self.strips,
             topmetal2_slabs: self.topmetal2_slabs,
             topmetal1_slabs: self.topmetal1_slabs,

@@ -4,16 +4,15 @@ use std::fmt::Write as _;
 use pemrf_sg13g2::layers::Metal;
 use pemrf_sg13g2::stack;
 
+use super::crowding::{self, CrowdingError, Names};
+use super::geometry::{Geometry, Spiral, KEEP_OUT, SHIELD_SLOT, SHIELD_STRIP};
+use super::metals::{bottom, metal_sheet, parallel, thickness, Stack, MU0, RSH_TM2_HALF_RANGE};
 use crate::check::CheckError;
-use crate::crowding::{self, CrowdingError, Names};
-use crate::spiral::{Geometry, Spiral, Stack, KEEP_OUT, SHIELD_SLOT, SHIELD_STRIP};
 
-/// Permeability of free space, H/m.
-pub const MU0: f64 = 4e-7 * PI;
+/// The corners, the design frequency and the sheet resistances, which the model's users need.
+pub use super::metals::{sheet_resistance, skin_factor, Corner, CORNERS, FREQUENCY};
+
 const EPSILON0: f64 = 8.854_187_8e-12;
-
-/// The design frequency, at which the skin and crowding factors are taken.
-pub const FREQUENCY: f64 = 2.4e9;
 
 /// Current-sheet coefficients for an octagon ("Simple Accurate Expressions for Planar Spiral
 /// Inductances", Table II).
@@ -21,10 +20,6 @@ const SHEET_C1: f64 = 1.07;
 const SHEET_C2: f64 = 2.29;
 const SHEET_C3: f64 = 0.0;
 const SHEET_C4: f64 = 0.19;
-
-/// Half the specified range of RSTM2 (7.5 to 14.5 mohm), over which the other metals move
-/// from the low to the high end of their own ranges.
-const RSH_TM2_HALF_RANGE: f64 = 0.0035;
 
 /// Via resistances RTV2, RTV1 and RVIA1 to RVIA4 ("SG13G2 Process Specification", section
 /// 2.14), ohm per cut, at their typical values at every corner.
@@ -39,93 +34,6 @@ pub enum ModelError {
     Check(#[from] CheckError),
     #[error(transparent)]
     Crowding(#[from] CrowdingError),
-}
-
-/// A corner of the process as the model sees it.
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub struct Corner {
-    pub name: &'static str,
-    /// TopMetal2 sheet resistance at 27 C, ohm per square
-    pub rsh_tm2: f64,
-    /// C
-    pub temperature: f64,
-}
-
-/// The corners of the specification, with the rsh_tm2 that each passes to the model.
-pub const CORNERS: [Corner; 3] = [
-    Corner {
-        name: "typ",
-        rsh_tm2: 0.011,
-        temperature: 27.0,
-    },
-    Corner {
-        name: "slow_hot",
-        rsh_tm2: 0.0145,
-        temperature: 85.0,
-    },
-    Corner {
-        name: "fast_cold",
-        rsh_tm2: 0.0075,
-        temperature: -40.0,
-    },
-];
-
-/// A metal's typical sheet resistance, half its specified range and its temperature
-/// coefficient.
-fn metal_sheet(metal: Metal) -> (f64, f64, f64) {
-    match metal {
-        Metal::TopMetal2 => (stack::RSH_TM2, RSH_TM2_HALF_RANGE, stack::TC_TM2),
-        Metal::TopMetal1 => (stack::RSH_TM1, 0.003, stack::TC_TM1),
-        Metal::Metal1 => (stack::RSH_METAL1, 0.025, stack::TC_METAL1),
-        _ => (stack::RSH_METAL, 0.015, stack::TC_METAL),
-    }
-}
-
-/// Sheet resistance of `metal` at a corner, ohm per square.
-///
-/// Every metal sits at the same fraction of its specified range as TopMetal2 does, which for
-/// TopMetal1 is the map rsh_tm1 = 18 + (rsh_tm2 - 11) x 6/7 mohm.
-pub fn sheet_resistance(metal: Metal, corner: &Corner) -> f64 {
-    let (typical, half_range, tc) = metal_sheet(metal);
-    let fraction = (corner.rsh_tm2 - stack::RSH_TM2) / RSH_TM2_HALF_RANGE;
-    (typical + fraction * half_range) * (1.0 + tc * (corner.temperature - stack::T_NOMINAL))
-}
-
-pub(crate) fn thickness(metal: Metal) -> f64 {
-    1e-6 * match metal {
-        Metal::TopMetal2 => stack::TOPMETAL2,
-        Metal::TopMetal1 => stack::TOPMETAL1,
-        Metal::Metal1 => stack::METAL1,
-        _ => stack::METAL,
-    }
-}
-
-/// Height of the bottom of `metal` above the silicon under a field region, m.
-pub(crate) fn bottom(metal: Metal) -> f64 {
-    let level = metal.index() as f64;
-    1e-6 * match metal {
-        Metal::TopMetal2 => stack::TOPMETAL2_BOTTOM,
-        Metal::TopMetal1 => stack::TOPMETAL1_BOTTOM,
-        Metal::Metal1 => stack::METAL1_BOTTOM,
-        _ => {
-            stack::METAL1_BOTTOM + stack::METAL1 + level * stack::ILD + (level - 1.0) * stack::METAL
-        }
-    }
-}
-
-/// The skin factor through the thickness `t` of a strip of sheet resistance `rsh`, driven
-/// equally from both faces: (x/2) (sinh x + sin x) / (cosh x - cos x) with x = t / delta.
-///
-/// It tends to 1 at dc and to t / (2 delta) when the metal is many skin depths thick. The
-/// current's move to the strip's edges and inner turns is the crowding factor's part.
-pub fn skin_factor(rsh: f64, t: f64, frequency: f64) -> f64 {
-    let resistivity = rsh * t;
-    let depth = (resistivity / (PI * frequency * MU0)).sqrt();
-    let x = t / depth;
-    if x < 1e-3 {
-        return 1.0;
-    }
-    x / 2.0 * (x.sinh() + x.sin()) / (x.cosh() - x.cos())
 }
 
 /// The spiral's inductance from the current-sheet expression for octagons, H.
@@ -349,10 +257,6 @@ pub fn lumped(spiral: &Spiral, corner: &Corner, frequency: f64) -> Result<Lumped
     })
 }
 
-pub(crate) fn parallel(a: f64, b: f64) -> f64 {
-    1.0 / (1.0 / a + 1.0 / b)
-}
-
 /// The via array of one landing from `metal` to the metal above.
 fn via_resistance(metal: Metal, w: f64) -> f64 {
     let (per_cut, size, space, enclosure) = match metal {
@@ -395,7 +299,7 @@ pub fn model_file() -> String {
     let mut out = String::new();
     let mut line = |text: String| writeln!(out, "{text}").unwrap();
     line("* spiral inductor model of pemrfcells, written by pemrf build from".into());
-    line("* crates/cells/src/spiral_model.rs; edit the generator, not this file".into());
+    line("* crates/cells/src/spiral/model.rs; edit the generator, not this file".into());
     line(
         "* valid from dc to 7.2 GHz; skin and crowding taken at 2.4 GHz; needs .param rsh_tm2"
             .into(),
@@ -565,4 +469,39 @@ pub fn model_file() -> String {
     line("CX LA LB {ccross}".into());
     line(".ends spiral".into());
     out
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn skin_is_the_models_at_every_corner() {
+        let expected = [
+            (Stack::TopMetal2, [1.037, 1.014, 1.135]),
+            (Stack::TopMetal2TopMetal1, [1.025, 1.010, 1.093]),
+        ];
+        for (stack_kind, values) in expected {
+            let mut spiral = Spiral::new(4, 20.0, 5.0, 160.0);
+            spiral.stack = stack_kind;
+            if stack_kind == Stack::TopMetal2TopMetal1 {
+                spiral.underpass = Metal::Metal5;
+            }
+            for (corner, value) in CORNERS.iter().zip(values) {
+                let own = crowding::skin(stack_kind, corner, FREQUENCY).unwrap();
+                let model = lumped(&spiral, corner, FREQUENCY).unwrap().skin;
+                assert!(
+                    (own / model - 1.0).abs() < 1e-12,
+                    "{stack_kind:?} {}: {own} against {model}",
+                    corner.name
+                );
+                assert!(
+                    (own - value).abs() < 0.0005,
+                    "{stack_kind:?} {}: {own}",
+                    corner.name
+                );
+            }
+            assert_eq!(crowding::skin(stack_kind, &CORNERS[0], 0.0).unwrap(), 1.0);
+        }
+    }
 }

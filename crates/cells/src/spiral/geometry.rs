@@ -2,8 +2,9 @@ use pemrf_layout::{um, Cell, Device, Direction, Nm, Point, PortUse, Rect};
 use pemrf_sg13g2::layers::{self, Metal};
 use pemrf_sg13g2::{rules, KIT};
 
+use super::crowding;
+use super::metals::Stack;
 use crate::check::{self, CheckError};
-use crate::crowding;
 use crate::draw;
 
 /// IND marker, fill blocks and PWell block reach this far beyond the outer turn. The leads run
@@ -39,36 +40,12 @@ fn model_nm(um: f64) -> Nm {
 
 /// The least and greatest inner diameter of the crowding fit's geometries, in nm.
 pub fn fitted_inner_diameters() -> (Nm, Nm) {
-    let diameters = crowding::FITTED_SET.iter().map(|g| model_nm(g.inner_diameter));
+    let diameters = crowding::FITTED_SET
+        .iter()
+        .map(|g| model_nm(g.inner_diameter));
     let smallest = diameters.clone().min().unwrap_or(Nm::MAX);
     let largest = diameters.max().unwrap_or(Nm::MIN);
     (smallest, largest)
-}
-
-/// The conductor layers of the spiral.
-#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
-pub enum Stack {
-    /// TopMetal2 alone
-    TopMetal2,
-    /// TopMetal1 drawn under TopMetal2 and joined to it by TopVia2 along every flat side
-    TopMetal2TopMetal1,
-}
-
-impl Stack {
-    /// The lowest metal of the winding.
-    pub fn lowest(self) -> Metal {
-        match self {
-            Stack::TopMetal2 => Metal::TopMetal2,
-            Stack::TopMetal2TopMetal1 => Metal::TopMetal1,
-        }
-    }
-
-    fn tag(self) -> &'static str {
-        match self {
-            Stack::TopMetal2 => "tm2",
-            Stack::TopMetal2TopMetal1 => "tm21",
-        }
-    }
 }
 
 /// An octagonal spiral inductor on TopMetal2.
@@ -207,9 +184,7 @@ impl Line {
             (Horizontal(y, _), Falling(k, _)) | (Falling(k, _), Horizontal(y, _)) => {
                 Point::new(k - y, y)
             }
-            (Vertical(x, _), Rising(k, _)) | (Rising(k, _), Vertical(x, _)) => {
-                Point::new(x, x - k)
-            }
+            (Vertical(x, _), Rising(k, _)) | (Rising(k, _), Vertical(x, _)) => Point::new(x, x - k),
             (Vertical(x, _), Falling(k, _)) | (Falling(k, _), Vertical(x, _)) => {
                 Point::new(x, k - x)
             }
@@ -298,10 +273,30 @@ impl Spiral {
 
         // the model's fitted range
         let fitted = "the spiral model's fitted range";
-        check::at_least("conductor width", width, model_nm(crowding::WIDTH_MIN), fitted)?;
-        check::at_most("conductor width", width, model_nm(crowding::WIDTH_MAX), fitted)?;
-        check::at_least("turn spacing", spacing, model_nm(crowding::SPACING_MIN), fitted)?;
-        check::at_most("turn spacing", spacing, model_nm(crowding::SPACING_MAX), fitted)?;
+        check::at_least(
+            "conductor width",
+            width,
+            model_nm(crowding::WIDTH_MIN),
+            fitted,
+        )?;
+        check::at_most(
+            "conductor width",
+            width,
+            model_nm(crowding::WIDTH_MAX),
+            fitted,
+        )?;
+        check::at_least(
+            "turn spacing",
+            spacing,
+            model_nm(crowding::SPACING_MIN),
+            fitted,
+        )?;
+        check::at_most(
+            "turn spacing",
+            spacing,
+            model_nm(crowding::SPACING_MAX),
+            fitted,
+        )?;
         if inner_diameter % (2 * rules::GRID) != 0 {
             return Err(CheckError::OffGrid {
                 name: "inner diameter",
@@ -494,10 +489,28 @@ impl Spiral {
             shield(&mut cell, ring_inner);
         }
 
-        cell.port("LA", layers::TOPMETAL2_C, la, Direction::InOut, PortUse::Signal);
-        cell.port("LB", layers::TOPMETAL2_C, lb, Direction::InOut, PortUse::Signal);
+        cell.port(
+            "LA",
+            layers::TOPMETAL2_C,
+            la,
+            Direction::InOut,
+            PortUse::Signal,
+        );
+        cell.port(
+            "LB",
+            layers::TOPMETAL2_C,
+            lb,
+            Direction::InOut,
+            PortUse::Signal,
+        );
         for side in sides {
-            cell.port("SUB", layers::METAL1_C, side, Direction::InOut, PortUse::Ground);
+            cell.port(
+                "SUB",
+                layers::METAL1_C,
+                side,
+                Direction::InOut,
+                PortUse::Ground,
+            );
         }
         cell.device(self.device()?);
         cell.normalise();
@@ -630,14 +643,22 @@ mod tests {
 
     #[test]
     fn winding_edges_are_manhattan_or_diagonal_and_on_grid() {
-        for s in [stage(), Spiral::new(2, 8.0, 2.0, 70.0), Spiral::new(6, 12.5, 3.5, 120.0)] {
+        for s in [
+            stage(),
+            Spiral::new(2, 8.0, 2.0, 70.0),
+            Spiral::new(6, 12.5, 3.5, 120.0),
+        ] {
             let (points, _) = s.winding().unwrap();
             for (i, p) in points.iter().enumerate() {
                 let q = points[(i + 1) % points.len()];
                 assert_eq!(p.x % rules::GRID, 0);
                 assert_eq!(p.y % rules::GRID, 0);
                 let (dx, dy) = ((q.x - p.x).abs(), (q.y - p.y).abs());
-                assert!(dx == 0 || dy == 0 || dx == dy, "{}: edge {p:?} to {q:?}", s.name());
+                assert!(
+                    dx == 0 || dy == 0 || dx == dy,
+                    "{}: edge {p:?} to {q:?}",
+                    s.name()
+                );
             }
         }
     }
@@ -645,11 +666,17 @@ mod tests {
     fn turn_limits() {
         let mut s = stage();
         s.turns = crowding::TURNS_MIN - 1;
-        assert!(matches!(s.check(), Err(CheckError::BelowMin { name: "turns", .. })));
+        assert!(matches!(
+            s.check(),
+            Err(CheckError::BelowMin { name: "turns", .. })
+        ));
         s.turns = crowding::TURNS_MIN;
         assert!(s.check().is_ok(), "{:?}", s.check());
         s.turns = crowding::TURNS_MAX + 1;
-        assert!(matches!(s.check(), Err(CheckError::AboveMax { name: "turns", .. })));
+        assert!(matches!(
+            s.check(),
+            Err(CheckError::AboveMax { name: "turns", .. })
+        ));
         s.turns = crowding::TURNS_MAX;
         assert!(s.check().is_ok(), "{:?}", s.check());
     }
@@ -657,37 +684,61 @@ mod tests {
     #[test]
     fn width_limits_in_the_order_they_run() {
         let width = |w: f64| Spiral::new(2, w, 5.0, 200.0).check();
-        assert!(matches!(width(1.995), Err(CheckError::BelowMin { rule: "TM2.a", .. })));
+        assert!(matches!(
+            width(1.995),
+            Err(CheckError::BelowMin { rule: "TM2.a", .. })
+        ));
         assert!(matches!(
             width(2.0),
-            Err(CheckError::BelowMin { rule: "the spiral model's fitted range", .. })
+            Err(CheckError::BelowMin {
+                rule: "the spiral model's fitted range",
+                ..
+            })
         ));
         assert!(matches!(
             width(7.995),
-            Err(CheckError::BelowMin { rule: "the spiral model's fitted range", .. })
+            Err(CheckError::BelowMin {
+                rule: "the spiral model's fitted range",
+                ..
+            })
         ));
         assert!(width(8.0).is_ok(), "{:?}", width(8.0));
         assert!(width(20.0).is_ok(), "{:?}", width(20.0));
         assert!(matches!(
             width(20.005),
-            Err(CheckError::AboveMax { rule: "the spiral model's fitted range", .. })
+            Err(CheckError::AboveMax {
+                rule: "the spiral model's fitted range",
+                ..
+            })
         ));
         assert!(matches!(
             width(WIDTH_MAX as f64 / 1000.0 + 0.005),
-            Err(CheckError::AboveMax { rule: "the lead's clearance of TM2.bR within the keep-out", .. })
+            Err(CheckError::AboveMax {
+                rule: "the lead's clearance of TM2.bR within the keep-out",
+                ..
+            })
         ));
-        assert!(matches!(width(30.005), Err(CheckError::AboveMax { rule: "Slt.c", .. })));
+        assert!(matches!(
+            width(30.005),
+            Err(CheckError::AboveMax { rule: "Slt.c", .. })
+        ));
     }
 
     #[test]
     fn spacing_limits() {
         let spacing = |s: f64| Spiral::new(2, 8.0, s, 100.0).check();
-        assert!(matches!(spacing(1.995), Err(CheckError::BelowMin { rule: "TM2.b", .. })));
+        assert!(matches!(
+            spacing(1.995),
+            Err(CheckError::BelowMin { rule: "TM2.b", .. })
+        ));
         assert!(spacing(2.0).is_ok(), "{:?}", spacing(2.0));
         assert!(spacing(5.0).is_ok(), "{:?}", spacing(5.0));
         assert!(matches!(
             spacing(5.005),
-            Err(CheckError::AboveMax { rule: "the spiral model's fitted range", .. })
+            Err(CheckError::AboveMax {
+                rule: "the spiral model's fitted range",
+                ..
+            })
         ));
     }
 
@@ -702,7 +753,10 @@ mod tests {
         let smallest = tenths as f64 / 100.0;
         assert!(matches!(
             fits(smallest - 0.01),
-            Err(CheckError::BelowMin { name: "inner end", .. })
+            Err(CheckError::BelowMin {
+                name: "inner end",
+                ..
+            })
         ));
         let g = Spiral::new(3, 20.0, 5.0, smallest).geometry().unwrap();
         assert!(g.inner_end() - g.last_flat_start() >= g.width);
@@ -715,7 +769,10 @@ mod tests {
         assert!(ok(451.0).is_ok(), "{:?}", ok(451.0));
         assert!(matches!(
             ok(451.02),
-            Err(CheckError::AboveMax { name: "IND marker half width", .. })
+            Err(CheckError::AboveMax {
+                name: "IND marker half width",
+                ..
+            })
         ));
     }
 
@@ -725,9 +782,21 @@ mod tests {
         assert!(smallest < largest);
         let d = |nm: Nm| Spiral::new(2, 8.0, 2.0, nm as f64 / 1000.0).check();
         assert!(d(smallest).is_ok(), "{:?}", d(smallest));
-        assert!(matches!(d(smallest - 10), Err(CheckError::BelowMin { name: "inner diameter", .. })));
+        assert!(matches!(
+            d(smallest - 10),
+            Err(CheckError::BelowMin {
+                name: "inner diameter",
+                ..
+            })
+        ));
         assert!(d(largest).is_ok(), "{:?}", d(largest));
-        assert!(matches!(d(largest + 10), Err(CheckError::AboveMax { name: "inner diameter", .. })));
+        assert!(matches!(
+            d(largest + 10),
+            Err(CheckError::AboveMax {
+                name: "inner diameter",
+                ..
+            })
+        ));
     }
 
     #[test]
@@ -748,16 +817,34 @@ mod tests {
     fn underpass_and_shield_choices() {
         let mut s = stage();
         s.underpass = Metal::TopMetal2;
-        assert!(matches!(s.check(), Err(CheckError::AboveMax { name: "underpass metal", .. })));
+        assert!(matches!(
+            s.check(),
+            Err(CheckError::AboveMax {
+                name: "underpass metal",
+                ..
+            })
+        ));
         s.stack = Stack::TopMetal2TopMetal1;
         s.underpass = Metal::TopMetal1;
-        assert!(matches!(s.check(), Err(CheckError::AboveMax { name: "underpass metal", .. })));
+        assert!(matches!(
+            s.check(),
+            Err(CheckError::AboveMax {
+                name: "underpass metal",
+                ..
+            })
+        ));
         s.underpass = Metal::Metal5;
         assert!(s.check().is_ok());
         s.underpass = Metal::Metal1;
         assert!(s.check().is_ok());
         s.shield = true;
-        assert!(matches!(s.check(), Err(CheckError::BelowMin { name: "underpass metal", .. })));
+        assert!(matches!(
+            s.check(),
+            Err(CheckError::BelowMin {
+                name: "underpass metal",
+                ..
+            })
+        ));
         s.underpass = Metal::Metal2;
         assert!(s.check().is_ok());
     }
@@ -772,10 +859,16 @@ mod tests {
         assert!(matches!(s.check(), Err(CheckError::Negative { .. })));
         let mut s = stage();
         s.inner_diameter = 160.005;
-        assert!(matches!(s.check(), Err(CheckError::OffGrid { grid: 10, .. })));
+        assert!(matches!(
+            s.check(),
+            Err(CheckError::OffGrid { grid: 10, .. })
+        ));
         let mut s = stage();
         s.width = 19.998;
-        assert!(matches!(s.check(), Err(CheckError::OffGrid { grid: 5, .. })));
+        assert!(matches!(
+            s.check(),
+            Err(CheckError::OffGrid { grid: 5, .. })
+        ));
         let mut s = stage();
         s.kit = "nokit".into();
         assert!(matches!(s.check(), Err(CheckError::Kit { .. })));

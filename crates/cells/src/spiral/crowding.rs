@@ -3,8 +3,7 @@ use std::f64::consts::PI;
 use pemrf_sg13g2::layers::Metal;
 use pemrf_sg13g2::stack;
 
-use crate::spiral::Stack;
-use crate::spiral_model::{self, parallel, Corner, MU0};
+use super::metals::{self, parallel, Corner, Stack, MU0};
 
 /// The range of the fit, which the factor refuses to leave.
 pub const WIDTH_MIN: f64 = 8.0;
@@ -16,7 +15,7 @@ pub const TURNS_MAX: u32 = 6;
 pub const FREQUENCY_MAX: f64 = 3.0e9;
 
 /// Frequency of the fit, Hz.
-pub const FIT_FREQUENCY: f64 = spiral_model::FREQUENCY;
+pub const FIT_FREQUENCY: f64 = metals::FREQUENCY;
 
 /// Why a crowding factor cannot be given.
 #[derive(Debug, Clone, PartialEq, thiserror::Error)]
@@ -124,25 +123,25 @@ pub fn inner_diameter_range() -> (f64, f64) {
         })
 }
 
-/// The skin factor of the winding as `spiral_model::lumped` forms it at `corner`: the factor
+/// The skin factor of the winding as `model::lumped` forms it at `corner`: the factor
 /// of each metal, and with TopMetal1 the two skin-corrected sheets in parallel over the two
 /// dc sheets in parallel.
 pub fn skin(stack_kind: Stack, corner: &Corner, frequency: f64) -> Result<f64, CrowdingError> {
     finite("frequency", frequency)?;
     within("frequency", frequency, 0.0, f64::INFINITY)?;
     let sheet = |metal: Metal| -> Result<f64, CrowdingError> {
-        let value = spiral_model::sheet_resistance(metal, corner);
+        let value = metals::sheet_resistance(metal, corner);
         finite("sheet resistance", value)?;
         positive("sheet resistance", value)?;
         Ok(value)
     };
     let rsh_tm2 = sheet(Metal::TopMetal2)?;
-    let skin_tm2 = spiral_model::skin_factor(rsh_tm2, stack::TOPMETAL2 * 1e-6, frequency);
+    let skin_tm2 = metals::skin_factor(rsh_tm2, stack::TOPMETAL2 * 1e-6, frequency);
     let (sheet_dc, sheet_ac) = match stack_kind {
         Stack::TopMetal2 => (rsh_tm2, rsh_tm2 * skin_tm2),
         Stack::TopMetal2TopMetal1 => {
             let rsh_tm1 = sheet(Metal::TopMetal1)?;
-            let skin_tm1 = spiral_model::skin_factor(rsh_tm1, stack::TOPMETAL1 * 1e-6, frequency);
+            let skin_tm1 = metals::skin_factor(rsh_tm1, stack::TOPMETAL1 * 1e-6, frequency);
             (
                 parallel(rsh_tm2, rsh_tm1),
                 parallel(rsh_tm2 * skin_tm2, rsh_tm1 * skin_tm1),
@@ -261,7 +260,7 @@ impl Sample {
         let skin = skin(stack_kind, corner, FIT_FREQUENCY)?;
         Ok(Sample {
             geometry,
-            sheet: spiral_model::sheet_resistance(Metal::TopMetal2, corner),
+            sheet: metals::sheet_resistance(Metal::TopMetal2, corner),
             target: ratio / skin,
         })
     }
@@ -438,8 +437,7 @@ fn within(name: &'static str, value: f64, min: f64, max: f64) -> Result<(), Crow
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::spiral::Spiral;
-    use crate::spiral_model::CORNERS;
+    use crate::spiral::metals::CORNERS;
     use std::process::Command;
 
     fn sheet_at(rsh_tm2: f64, temperature: f64) -> f64 {
@@ -448,7 +446,7 @@ mod tests {
             rsh_tm2,
             temperature,
         };
-        spiral_model::sheet_resistance(Metal::TopMetal2, &corner)
+        metals::sheet_resistance(Metal::TopMetal2, &corner)
     }
 
     fn names() -> Names<'static> {
@@ -537,38 +535,6 @@ mod tests {
                 1.0 < low && low < mid && mid < high,
                 "{stack_kind:?}: {low} {mid} {high}"
             );
-        }
-    }
-
-    #[test]
-    fn skin_is_the_models_at_every_corner() {
-        let expected = [
-            (Stack::TopMetal2, [1.037, 1.014, 1.135]),
-            (Stack::TopMetal2TopMetal1, [1.025, 1.010, 1.093]),
-        ];
-        for (stack_kind, values) in expected {
-            let mut spiral = Spiral::new(4, 20.0, 5.0, 160.0);
-            spiral.stack = stack_kind;
-            if stack_kind == Stack::TopMetal2TopMetal1 {
-                spiral.underpass = Metal::Metal5;
-            }
-            for (corner, value) in CORNERS.iter().zip(values) {
-                let own = skin(stack_kind, corner, FIT_FREQUENCY).unwrap();
-                let model = spiral_model::lumped(&spiral, corner, FIT_FREQUENCY)
-                    .unwrap()
-                    .skin;
-                assert!(
-                    (own / model - 1.0).abs() < 1e-12,
-                    "{stack_kind:?} {}: {own} against {model}",
-                    corner.name
-                );
-                assert!(
-                    (own - value).abs() < 0.0005,
-                    "{stack_kind:?} {}: {own}",
-                    corner.name
-                );
-            }
-            assert_eq!(skin(stack_kind, &CORNERS[0], 0.0).unwrap(), 1.0);
         }
     }
 
@@ -697,7 +663,7 @@ mod tests {
         let mut samples = Vec::new();
         for g in FITTED_SET {
             for corner in &CORNERS {
-                let sheet = spiral_model::sheet_resistance(Metal::TopMetal2, corner);
+                let sheet = metals::sheet_resistance(Metal::TopMetal2, corner);
                 let target = closed_form(&known, &g, FIT_FREQUENCY, sheet);
                 samples.push(Sample {
                     geometry: g,

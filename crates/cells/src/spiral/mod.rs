@@ -1,0 +1,18 @@
+//! The octagonal spiral inductor: its metals and their corners, the crowding fit, the geometry
+//! with its ranges, the drawing, the lumped model and the filament and concentric-rings
+//! calculations that the model is checked against.
+//!
+//! The modules depend on each other in this order only, each on those before it: `metals`,
+//! `crowding`, `geometry`, `model`, `filament`, `rings`.
+
+pub mod crowding;
+pub mod filament;
+pub mod geometry;
+pub mod metals;
+pub mod model;
+pub mod rings;
+
+pub use geometry::{
+    fitted_inner_diameters, half_side, octagon, Geometry, Spiral, KEEP_OUT, WIDTH_MAX,
+};
+pub use metals::Stack;

@@ -36,7 +36,7 @@ The cell name carries every parameter that changes the drawing, for example spir
 
 ## Model
 
-The model is the subcircuit `spiral` of build/models/spiral.spice, written by `pemrf build` and committed as models/spiral.spice. Its instance parameters are the ones that LVS compares (turns, width, spacing, diameter, tm1, underpass as the metal's number from 1 for Metal1 to 6 for TopMetal1, shield). It reads the corner's parameter rsh_tm2 and the simulation temperature. A block's netlist instantiates the device, and benches and signoff include the model file. The same expressions are evaluated in crates/cells/src/spiral_model.rs, whose values this document prints.
+The model is the subcircuit `spiral` of build/models/spiral.spice, written by `pemrf build` and committed as models/spiral.spice. Its instance parameters are the ones that LVS compares (turns, width, spacing, diameter, tm1, underpass as the metal's number from 1 for Metal1 to 6 for TopMetal1, shield). It reads the corner's parameter rsh_tm2 and the simulation temperature. A block's netlist instantiates the device, and benches and signoff include the model file. The same expressions are evaluated in crates/cells/src/spiral/model.rs, whose values this document prints.
 
 The model holds from dc to 7.2 GHz, the third harmonic of the design frequency, over the range that `check` enforces (the turns, widths, spacings and inner diameters of the table above). The skin and crowding factors are taken at 2.4 GHz, and the ladder below carries the resistance to the harmonics.
 
@@ -69,11 +69,11 @@ The crowding factor is F = 1 + a n^c rho^d (w/d_in)^e (x^2/10) / (1 + b x^2)^(3/
 | TopMetal2 | 0.35622 | 0.19755 | 1.66472 | -1.12093 | 1.20789 |
 | TopMetal2 and TopMetal1 | 0.74496 | 0.26442 | 1.6764 | -0.99033 | 1.04602 |
 
-The coupled-filament calculation (crates/cells/src/filament.rs) splits each straight piece of the winding's centre line into 10 strips across the width, finer towards the edges, and into 3 slabs through TopMetal2 and 2 through TopMetal1. Each filament ends on the mitre line of its joint, the line that bisects the turning angle, so that its start and end move along the piece by its lateral offset times the tangent of half that angle. At a 45-degree corner the filaments on the inner edge are therefore shorter than the centre line and those on the outer edge longer, and the same holds at the joint of the outer lead. The partial self and mutual inductances of every pair of filaments come from Grover's formulas for parallel bars over each filament's own interval and from a Neumann integral for the diagonal pairs. The network is solved at the frequency with the whole current through the chain of pieces, both metals of a piece joined at its ends. It holds free space, with no substrate. At dc it gives the mitred winding's own count of squares, in which the lines across each piece's width, each of its own length between the mitres, are in parallel. That count lies 0.2 to 0.5 % under the count of the centre line, which equals the drawn area over the width.
+The coupled-filament calculation (crates/cells/src/spiral/filament.rs) splits each straight piece of the winding's centre line into 10 strips across the width, finer towards the edges, and into 3 slabs through TopMetal2 and 2 through TopMetal1. Each filament ends on the mitre line of its joint, the line that bisects the turning angle, so that its start and end move along the piece by its lateral offset times the tangent of half that angle. At a 45-degree corner the filaments on the inner edge are therefore shorter than the centre line and those on the outer edge longer, and the same holds at the joint of the outer lead. The partial self and mutual inductances of every pair of filaments come from Grover's formulas for parallel bars over each filament's own interval and from a Neumann integral for the diagonal pairs. The network is solved at the frequency with the whole current through the chain of pieces, both metals of a piece joined at its ends. It holds free space, with no substrate. At dc it gives the mitred winding's own count of squares, in which the lines across each piece's width, each of its own length between the mitres, are in parallel. That count lies 0.2 to 0.5 % under the count of the centre line, which equals the drawn area over the width.
 
-The calculation is held to its own limits by the tests of crates/cells/src/filament.rs: the mitred count of squares at dc within 0.1 %, a 90-degree bend against its closed-form count, and Grover's inductance of one and two bars and of a hairpin within 1 %. In a run of 2026-12-23 at the geometry below, doubling every count moved the resistance at 2.4 GHz by 0.3 to 1.3 %, at every corner and for both stacks, and the test `doubling_the_counts_moves_r_under_2_percent` holds the TopMetal2 case at fast_cold under 2 %.
+The calculation is held to its own limits by the tests of crates/cells/src/spiral/filament.rs: the mitred count of squares at dc within 0.1 %, a 90-degree bend against its closed-form count, and Grover's inductance of one and two bars and of a hairpin within 1 %. In a run of 2026-12-23 at the geometry below, doubling every count moved the resistance at 2.4 GHz by 0.3 to 1.3 %, at every corner and for both stacks, and the test `doubling_the_counts_moves_r_under_2_percent` holds the TopMetal2 case at fast_cold under 2 %.
 
-A second calculation of a different kind checks it (crates/cells/src/rings.rs). Each turn becomes a circular ring whose centre line has the octagon's perimeter, split into filament rings across its width and through each metal, graded towards the edges, with TopMetal1 as its own layer of rings. Mutual inductances come from Maxwell's formula with complete elliptic integrals from the arithmetic-geometric mean, the self inductance of each filament ring from the thin-ring formula with the geometric mean distance of its rectangle, and the filaments of one turn are in parallel while every turn carries the same current. Its own tests hold the elliptic integrals to tabulated values, one ring of 5 mm radius to a 2D cross-section of the same straight bar within 1 %, the dc resistance to that of annuli within 0.1 %, the inductance at 1 MHz to the current-sheet expression for circles within 5 %, and the ratio at 2.4 GHz to within 1 % of its value at doubled counts. An octagon's ratio lies a few percent above the circle's, so the tests of crates/cells/tests/filament_rings.rs require the two calculations to agree within 5 % at 20 um, 5 um, 4 turns, 160 um, at 10 um, 2 um, 5 turns, 100 um and at 20 um, 5 um, 2 turns, 200 um, at every corner and for both stacks. In their run of 2026-12-23 the filament calculation lay between 1.4 % under and 4.2 % over the rings, the 2-turn spiral being the one under, because its straight outer lead and short last turn weigh more.
+A second calculation of a different kind checks it (crates/cells/src/spiral/rings.rs). Each turn becomes a circular ring whose centre line has the octagon's perimeter, split into filament rings across its width and through each metal, graded towards the edges, with TopMetal1 as its own layer of rings. Mutual inductances come from Maxwell's formula with complete elliptic integrals from the arithmetic-geometric mean, the self inductance of each filament ring from the thin-ring formula with the geometric mean distance of its rectangle, and the filaments of one turn are in parallel while every turn carries the same current. Its own tests hold the elliptic integrals to tabulated values, one ring of 5 mm radius to a 2D cross-section of the same straight bar within 1 %, the dc resistance to that of annuli within 0.1 %, the inductance at 1 MHz to the current-sheet expression for circles within 5 %, and the ratio at 2.4 GHz to within 1 % of its value at doubled counts. An octagon's ratio lies a few percent above the circle's, so the tests of crates/cells/tests/filament_rings.rs require the two calculations to agree within 5 % at 20 um, 5 um, 4 turns, 160 um, at 10 um, 2 um, 5 turns, 100 um and at 20 um, 5 um, 2 turns, 200 um, at every corner and for both stacks. In their run of 2026-12-23 the filament calculation lay between 1.4 % under and 4.2 % over the rings, the 2-turn spiral being the one under, because its straight outer lead and short last turn weigh more.
 
 A rerun of the fit (the ignored test `fitted_set_gives_the_stated_constants` of crates/cells/tests/spiral_crowding.rs, run on 2026-12-23) gave a largest error over the fitted set of 6.2 % on TopMetal2 alone and 6.7 % with TopMetal1. The geometry of the design review's case (20 um, 5 um, 4 turns, 160 um) was left out of the fit. The table gives its ratio of the winding's resistance at 2.4 GHz to its dc resistance, from both calculations and from the model's skin and crowding factors, in this run of `make spiral-report`. The test `topmetal2_model_meets_the_filament_calculation` with its two-metal twin holds the model within 10 % of the filament calculation at every corner.
 
