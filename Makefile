@@ -5,7 +5,7 @@ SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 CONFIGS := signoff/primitives.toml
 STUDY_DECKS := benches/studies
 
-.PHONY: all build test check-rings check-repeat studies test-studies sizing-report \
+.PHONY: all build test check-rings check-repeat extract studies test-studies sizing-report \
 	check-sizing-report sizing-timing spiral-report check-spiral-report signoff check \
 	clean
 
@@ -30,6 +30,18 @@ check-repeat: build
 	@echo "check-repeat: $$(ls build/gds/*.gds | wc -l) GDS files are byte-identical on a second build"
 	@cmp build/models/spiral.spice models/spiral.spice \
 		|| { echo "check-repeat: models/spiral.spice differs from the one pemrf build writes, copy build/models/spiral.spice"; exit 1; }
+
+# the project's own extracted netlist of every spiral of the sweep, each cell in its own run
+# folder; every cell is tried, so that one run reports all that fail
+extract: build
+	@cells=$$($(PEMRF) list --spirals) || exit 1; \
+	[ -n "$$cells" ] || { echo "extract: the sweep holds no spiral"; exit 1; }; \
+	failed=""; \
+	for cell in $$cells; do \
+		PEMRF=$(PEMRF) lvs/extract build/gds/$$cell.gds build/spice/$$cell.spice \
+			build/extract/$$cell build/extracted/$$cell.spice || failed="$$failed $$cell"; \
+	done; \
+	[ -z "$$failed" ] || { echo "extract: no extracted netlist for$$failed"; exit 1; }
 
 # ngspice -b exits 0 after an aborted analysis or a failed measurement, so the log is
 # searched for them, and every figure must be a finite number
@@ -130,7 +142,7 @@ sizing-timing: build
 	@cat doc/sizing_timing.md
 
 # signoff exits 1 on FAIL and 2 on ERROR; the last line must also be a verdict
-signoff: build
+signoff: extract
 	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \

@@ -397,18 +397,20 @@ fn magic_capacitance(spiral: &Spiral, folder: &Path) -> f64 {
     let mut library = pemrf_layout::Library::new(name.clone());
     library.add(spiral.cell().unwrap());
     pemrf_layout::gds::write(&library, &name, &folder.join(format!("{name}.gds"))).unwrap();
-    let script = format!(
-        "gds read {name}.gds\nload {name}\nextract all\next2spice cthresh 0\next2spice -o {name}.spice\nquit -noprompt\n"
-    );
-    fs::write(folder.join("extract.tcl"), script).unwrap();
     let output = Command::new("magic")
         .args(["-dnull", "-noconsole", "-rcfile"])
         .arg(&rc)
-        .arg("extract.tcl")
+        .arg(root().join("lvs/spiral_capacitance.tcl"))
+        .env("SPIRAL_GDS", format!("{name}.gds"))
+        .env("SPIRAL_NETLIST", format!("{name}.spice"))
         .current_dir(folder)
         .output()
         .expect("magic must be installed");
-    assert!(output.status.success(), "magic failed on {name}");
+    assert!(
+        output.status.success(),
+        "magic failed on {name}:\n{}",
+        String::from_utf8_lossy(&output.stderr)
+    );
     let netlist = fs::read_to_string(folder.join(format!("{name}.spice")))
         .unwrap_or_else(|_| panic!("magic wrote no netlist for {name}"));
     let mut total = 0.0;

@@ -3,6 +3,7 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
+use pemrf_cells::spiral::extract as spiral_extract;
 use pemrf_cells::spiral::model as spiral_model;
 use pemrf_cells::{ring_check, sweep, Primitive};
 use pemrf_layout::{gds, lef, spice, Library};
@@ -33,11 +34,19 @@ enum Command {
         /// only the cells that declare a guard ring
         #[arg(long)]
         ring: bool,
+        /// only the spirals
+        #[arg(long, conflicts_with = "ring")]
+        spirals: bool,
     },
     /// Run one of the project's own layout checks
     Check {
         #[command(subcommand)]
         check: Check,
+    },
+    /// Write the extracted netlist of a cell from the project's own measurements
+    Extract {
+        #[command(subcommand)]
+        extract: Extract,
     },
     /// Size a Class E network from a TOML description and write its record
     Size {
@@ -61,6 +70,25 @@ enum Check {
     Rings {
         #[arg(long, default_value = "build/gds")]
         gds: PathBuf,
+    },
+}
+
+#[derive(Subcommand)]
+enum Extract {
+    /// One spiral cell, from the output of lvs/spiral.lvs and the netlist of
+    /// lvs/spiral_capacitance.tcl
+    Spiral {
+        /// the cell, which names the netlist's subcircuit
+        #[arg(long)]
+        cell: String,
+        /// what lvs/spiral.lvs printed on the cell
+        #[arg(long)]
+        rule: PathBuf,
+        /// Magic's netlist of the cell
+        #[arg(long)]
+        magic: PathBuf,
+        #[arg(long)]
+        out: PathBuf,
     },
 }
 
@@ -176,6 +204,17 @@ fn size(
     Ok(())
 }
 
+fn extract_spiral(cell: &str, rule: &Path, magic: &Path, out: &Path) -> Result<(), String> {
+    // an earlier run's netlist must not outlive a failed one
+    if let Err(e) = fs::remove_file(out) {
+        if e.kind() != std::io::ErrorKind::NotFound {
+            return Err(format!("{}: {e}", out.display()));
+        }
+    }
+    let netlist = spiral_extract::spiral_cell(cell, rule, magic).map_err(|e| e.to_string())?;
+    fs::write(out, netlist).map_err(|e| format!("{}: {e}", out.display()))
+}
+
 fn check_rings(folder: &Path) -> bool {
     let mut passed = true;
     let ringed: Vec<Primitive> = sweep().into_iter().filter(|p| p.declares_ring()).collect();
@@ -210,14 +249,30 @@ fn main() -> ExitCode {
                 ExitCode::FAILURE
             }
         },
-        Command::List { ring } => {
+        Command::List { ring, spirals } => {
             for p in sweep() {
-                if !ring || p.declares_ring() {
+                let spiral = matches!(p, Primitive::Spiral(_));
+                if (!ring || p.declares_ring()) && (!spirals || spiral) {
                     println!("{}", p.name());
                 }
             }
             ExitCode::SUCCESS
         }
+        Command::Extract {
+            extract:
+                Extract::Spiral {
+                    cell,
+                    rule,
+                    magic,
+                    out,
+                },
+        } => match extract_spiral(&cell, &rule, &magic, &out) {
+            Ok(()) => ExitCode::SUCCESS,
+            Err(e) => {
+                eprintln!("pemrf extract spiral: {cell}: {e}");
+                ExitCode::FAILURE
+            }
+        },
         Command::Size {
             description,
             out,

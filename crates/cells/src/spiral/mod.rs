@@ -6,6 +6,7 @@
 //! `crowding`, `geometry`, `model`, `filament`, `rings`.
 
 pub mod crowding;
+pub mod extract;
 pub mod filament;
 pub mod geometry;
 pub mod metals;
