@@ -36,6 +36,11 @@ pub enum CheckError {
         reason: &'static str,
     },
     #[error(
+        "{layer} at {at} lies inside an inductor's IND marker, where the kit's LVS deck cuts it \
+         out of the winding"
+    )]
+    CoreCut { layer: &'static str, at: String },
+    #[error(
         "{cell} has no guard ring, so it is a part whose substrate ties come from a ring that \
          the block draws around it, and it cannot be signed off as a cell of its own"
     )]

@@ -94,10 +94,11 @@ fn fit(length: Nm, size: Nm, space: Nm) -> (usize, Nm) {
 /// Fills `metal` (the overlap of the two layers the cuts join) with as many cuts as its
 /// enclosures allow, centred, and returns their count.
 pub fn cuts(cell: &mut Cell, rule: &CutRule, metal: Rect) -> usize {
-    let inner = metal.grow(-rule.enclosure());
-    if inner.width() < rule.size || inner.height() < rule.size {
+    let least = rule.size + 2 * rule.enclosure();
+    if metal.width() < least || metal.height() < least {
         return 0;
     }
+    let inner = metal.grow(-rule.enclosure());
     let (mut nx, mut ox) = fit(inner.width(), rule.size, rule.space);
     let (mut ny, mut oy) = fit(inner.height(), rule.size, rule.space);
     let mut space = rule.space;
@@ -140,6 +141,17 @@ mod tests {
         let side = rule.size + 2 * rule.enclosure();
         assert_eq!(cuts(&mut c, &rule, Rect::new(0, 0, side, side)), 1);
         assert_eq!(cuts(&mut c, &rule, Rect::new(0, 0, side - 5, side)), 0);
+    }
+
+    #[test]
+    fn no_cut_in_a_metal_narrower_than_its_enclosures() {
+        // grown inwards, a rectangle this narrow would turn inside out and hold a cut
+        let mut c = Cell::new("t");
+        let rule = via(4);
+        let side = 2 * rule.enclosure() - rule.size / 2;
+        assert_eq!(cuts(&mut c, &rule, Rect::new(0, 0, side, 10_000)), 0);
+        assert_eq!(cuts(&mut c, &rule, Rect::new(0, 0, 0, 10_000)), 0);
+        assert!(c.shapes.is_empty());
     }
 
     #[test]

@@ -5,7 +5,6 @@ use crate::cmim::CmimArray;
 use crate::guard_ring::{GuardRing, RingKind};
 use crate::spiral::{Spiral, Stack};
 use crate::switch::Switch;
-use pemrf_sg13g2::layers::Metal;
 
 #[derive(Clone, Debug, PartialEq)]
 pub enum Primitive {
@@ -79,10 +78,8 @@ pub fn sweep() -> Vec<Primitive> {
     shielded.shield = true;
     let mut stacked = Spiral::new(4, 20.0, 5.0, 160.0);
     stacked.stack = Stack::TopMetal2TopMetal1;
-    stacked.underpass = Metal::Metal3;
     let mut large = Spiral::new(6, 10.0, 3.0, 140.0);
     large.stack = Stack::TopMetal2TopMetal1;
-    large.underpass = Metal::Metal4;
     large.shield = true;
     vec![
         Primitive::Switch(Switch::new(0.3, 1, 0.6)),

@@ -149,9 +149,8 @@ pub fn spiral_layers(
     layers
 }
 
-/// The metals of a spiral's underpass, from its lowest metal up to the one under the
-/// winding, each with one slab through its thickness and TopMetal1 with the count of a
-/// TopMetal1 winding.
+/// The metals of a spiral's underpass, from its lowest metal up to TopMetal1, each with one
+/// slab through its thickness and TopMetal1 with the count of a TopMetal1 winding.
 pub fn underpass_layers(
     spiral: &Spiral,
     rsh_tm2: f64,
@@ -165,7 +164,7 @@ pub fn underpass_layers(
     };
     Metal::ALL
         .into_iter()
-        .filter(|&metal| metal >= spiral.underpass && metal < spiral.stack.lowest())
+        .filter(|&metal| metal >= spiral.underpass && metal < Metal::TopMetal2)
         .map(|metal| Layer {
             bottom: metals::bottom(metal) * 1e6,
             thickness: metals::thickness(metal) * 1e6,
@@ -957,16 +956,12 @@ fn forward(re: &[f64], im: &[f64], n: usize, yr: &mut [f64], yi: &mut [f64]) {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use pemrf_sg13g2::layers::Metal;
 
     const MU0: f64 = 4e-7 * PI;
 
     fn stage(stack_kind: Stack) -> Spiral {
         let mut spiral = Spiral::new(4, 20.0, 5.0, 160.0);
         spiral.stack = stack_kind;
-        if stack_kind == Stack::TopMetal2TopMetal1 {
-            spiral.underpass = Metal::Metal5;
-        }
         spiral
     }
 

@@ -1,31 +1,24 @@
-use pemrf_layout::{um, Cell, Device, Direction, Nm, Point, PortUse, Rect};
-use pemrf_sg13g2::layers::{self, Metal};
+use pemrf_layout::{Nm, Point};
+use pemrf_sg13g2::layers::Metal;
 use pemrf_sg13g2::{rules, KIT};
 
 use super::crowding;
 use super::metals::Stack;
 use crate::check::{self, CheckError};
-use crate::draw;
 
-/// IND marker, fill blocks and PWell block reach this far beyond the outer turn. The leads run
-/// to the marker's edge, so a block keeps its other metal out of this band.
+/// IND marker, fill blocks and PWell block reach this far beyond the outer turn. The leads cross
+/// the marker's edge, so a block keeps its other metal out of this band.
 pub const KEEP_OUT: Nm = 30_000;
 
 /// Gap between the quarters of GatPoly:nofill, and the largest side of one (GFil.i).
-const GATPOLY_NOFILL_GAP: Nm = 1_000;
+pub(super) const GATPOLY_NOFILL_GAP: Nm = 1_000;
 const GATPOLY_NOFILL_MAX: Nm = 400_000;
-
-/// Space from the marker to the open p+ tap ring, and the ring's width.
-const RING_SPACE: Nm = 1_000;
-const RING_WIDTH: Nm = 1_000;
-/// The ring is left open at one corner, so that it is no shorted turn around the spiral.
-const RING_GAP: Nm = 2_000;
 
 /// Metal1 strips of the patterned ground shield, the slot between them, and the half gap
 /// left on each side of the diagonals where the sectors meet.
 pub const SHIELD_STRIP: Nm = 2_000;
 pub const SHIELD_SLOT: Nm = 1_000;
-const SHIELD_SECTOR_GAP: Nm = 500;
+
 
 /// tan(22.5 degrees), the ratio of an octagon's half side to its half width across flats
 const TAN_22_5: f64 = std::f64::consts::SQRT_2 - 1.0;
@@ -51,11 +44,11 @@ pub fn fitted_inner_diameters() -> (Nm, Nm) {
 /// An octagonal spiral inductor on TopMetal2.
 ///
 /// The winding runs counterclockwise from the outer end LA and inward by one pitch on the
-/// bottom-right diagonal of each turn. The inner end returns under the turns on the underpass,
-/// a stack of every metal from `underpass` up to the one below the winding, and rises to
-/// TopMetal2 at LB. Both leads end at the edge of the IND marker. The open p+ tap ring around
-/// the marker is the substrate port SUB, and the Metal1 strips of the optional patterned
-/// ground shield run from that ring inwards under the whole marker.
+/// bottom-right diagonal of each turn. The inner end returns under the turns on a TopMetal1
+/// underpass and rises to TopMetal2 at LB just outside the IND marker. Both leads cross the
+/// marker's bottom edge and end one width beyond it. The open p+ tap ring around the marker is
+/// the substrate port SUB, and the Metal1 strips of the optional patterned ground shield run
+/// from that ring inwards under the whole marker.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Spiral {
     pub kit: String,
@@ -65,7 +58,7 @@ pub struct Spiral {
     pub spacing: f64,
     pub inner_diameter: f64,
     pub stack: Stack,
-    /// lowest metal of the underpass
+    /// metal of the underpass, which the kit's LVS deck allows only on TopMetal1
     pub underpass: Metal,
     pub shield: bool,
 }
@@ -95,6 +88,11 @@ impl Geometry {
         self.outer_diameter / 2 + KEEP_OUT
     }
 
+    /// The y of the ends of both leads, one width below the marker.
+    pub fn lead_end(&self) -> Nm {
+        -self.marker() - self.width
+    }
+
     /// The conductor width and the turn spacing measured along x - y on a diagonal side,
     /// rounded up, so that neither falls below its drawn value.
     pub fn diagonal_width(&self) -> Nm {
@@ -113,22 +111,29 @@ impl Geometry {
         innermost + (self.turns - 1 - turn) * pitch
     }
 
-    /// The x of the right edge of the inner end, where the underpass leaves the last flat.
+    /// Along x, the gap between the inner end and the diagonal that enters the innermost turn,
+    /// at the last flat's outer edge.
     ///
-    /// The diagonal that enters the innermost turn crosses the height of the last flat, so the
-    /// flat stops a spacing short of it at its outer edge.
-    fn inner_end(&self) -> Nm {
+    /// It is a spacing measured across the diagonal, and at least TM1.b more than a spacing, so
+    /// that the underpass crossing the next turn out keeps TM1.b from the TopMetal1 of a
+    /// two-metal winding up to where that turn's bottom flat meets its diagonal.
+    pub fn inner_end_gap(&self) -> Nm {
+        self.diagonal_spacing().max(self.spacing + rules::TM1_B)
+    }
+
+    /// The x of the right edge of the inner end, where the underpass leaves the last flat.
+    pub(super) fn inner_end(&self) -> Nm {
         let last = self.turns - 1;
-        self.diagonal(last) - self.inner_edge(last) - self.width - self.diagonal_spacing()
+        self.diagonal(last) - self.inner_edge(last) - self.width - self.inner_end_gap()
     }
 
     /// The x of the left edge of the outer lead, where the first diagonal meets the outer flat.
-    fn outer_lead(&self) -> Nm {
+    pub(super) fn outer_lead(&self) -> Nm {
         self.diagonal(0) - self.inner_edge(0)
     }
 
     /// The x where the inner edge of the last flat begins.
-    fn last_flat_start(&self) -> Nm {
+    pub(super) fn last_flat_start(&self) -> Nm {
         let last = self.turns - 1;
         self.inner_edge(last) - self.diagonal(last)
     }
@@ -139,7 +144,7 @@ pub fn half_side(half_width: Nm) -> Nm {
     snap_down((half_width as f64 * TAN_22_5).round() as Nm)
 }
 
-fn snap_down(v: Nm) -> Nm {
+pub(super) fn snap_down(v: Nm) -> Nm {
     v.div_euclid(rules::GRID) * rules::GRID
 }
 
@@ -149,7 +154,7 @@ fn snap_up(v: f64) -> Nm {
 
 /// A straight line that a side of the winding lies on, with the sense in which it is run.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
-enum Line {
+pub(super) enum Line {
     /// y = k, run along +x when `sense` is 1
     Horizontal(Nm, Nm),
     /// x = k, run along +y
@@ -163,7 +168,7 @@ enum Line {
 impl Line {
     /// The parallel line moved to the left of the running direction by `offset`, and by its
     /// grid-rounded sqrt(2) multiple on the diagonals.
-    fn left(self, offset: Nm, diagonal_offset: Nm) -> Line {
+    pub(super) fn left(self, offset: Nm, diagonal_offset: Nm) -> Line {
         match self {
             Line::Horizontal(k, s) => Line::Horizontal(k + offset * s, s),
             Line::Vertical(k, s) => Line::Vertical(k - offset * s, s),
@@ -172,7 +177,7 @@ impl Line {
         }
     }
 
-    fn meet(self, other: Line) -> Point {
+    pub(super) fn meet(self, other: Line) -> Point {
         use Line::*;
         match (self, other) {
             (Horizontal(y, _), Vertical(x, _)) | (Vertical(x, _), Horizontal(y, _)) => {
@@ -195,15 +200,24 @@ impl Line {
 
 /// The polygon of a conductor of width `width` whose left edge runs along `lines`, closed by
 /// the caps `start` and `end`.
-fn conductor(lines: &[Line], start: Line, end: Line, width: Nm, diagonal: Nm) -> Vec<Point> {
+pub(super) fn conductor(
+    lines: &[Line],
+    start: Line,
+    end: Line,
+    width: Nm,
+    diagonal: Nm,
+) -> Vec<Point> {
     let right: Vec<Line> = lines.iter().map(|l| l.left(-width, -diagonal)).collect();
     let mut points = joints(lines, start, end);
     points.extend(joints(&right, start, end).into_iter().rev());
+
+    // a cap through a joint gives that joint twice
+    points.dedup();
     points
 }
 
 /// Where each line meets the next, from the start cap to the end cap.
-fn joints(lines: &[Line], start: Line, end: Line) -> Vec<Point> {
+pub(super) fn joints(lines: &[Line], start: Line, end: Line) -> Vec<Point> {
     let mut points = vec![start.meet(lines[0])];
     for pair in lines.windows(2) {
         points.push(pair[0].meet(pair[1]));
@@ -212,8 +226,12 @@ fn joints(lines: &[Line], start: Line, end: Line) -> Vec<Point> {
     points
 }
 
-/// The inner-edge lines of the winding, from the outer lead to the inner end.
-fn winding(g: &Geometry, port_y: Nm) -> (Vec<Line>, Line, Line) {
+/// The inner-edge lines of the winding, from the outer lead to the inner end, with its caps.
+///
+/// Line 0 is the outer lead, and turn k runs on lines 1 + 8k to 8 + 8k: the bottom-right
+/// diagonal, the right flat, the top-right diagonal, the top flat, the top-left diagonal, the
+/// left flat, the bottom-left diagonal and the bottom flat.
+pub(super) fn winding(g: &Geometry, port_y: Nm) -> (Vec<Line>, Line, Line) {
     let mut lines = vec![Line::Vertical(g.outer_lead(), 1)];
     for turn in 0..g.turns {
         let r = g.inner_edge(turn);
@@ -285,12 +303,6 @@ impl Spiral {
             model_nm(crowding::WIDTH_MAX),
             fitted,
         )?;
-        check::at_least(
-            "turn spacing",
-            spacing,
-            model_nm(crowding::SPACING_MIN),
-            fitted,
-        )?;
         check::at_most(
             "turn spacing",
             spacing,
@@ -308,22 +320,12 @@ impl Spiral {
         check::at_least("inner diameter", inner_diameter, smallest, fitted)?;
         check::at_most("inner diameter", inner_diameter, largest, fitted)?;
 
-        // the underpass lies below the winding and above the shield
-        let below = Metal::ALL[self.stack.lowest().index() - 1];
-        if self.underpass > below {
-            return Err(CheckError::AboveMax {
+        // the kit's LVS deck joins the core of an inductor2 only on TopMetal1 and TopMetal2
+        if self.underpass != Metal::TopMetal1 {
+            return Err(CheckError::Refused {
                 name: "underpass metal",
-                value: self.underpass.short_name().to_string(),
-                max: below.short_name().to_string(),
-                rule: "the metal below the winding",
-            });
-        }
-        if self.shield && self.underpass == Metal::Metal1 {
-            return Err(CheckError::BelowMin {
-                name: "underpass metal",
-                value: "M1".to_string(),
-                min: "M2".to_string(),
-                rule: "the shield's Metal1",
+                reason: "the kit's LVS deck finds the spiral only as one piece of TopMetal1 and \
+                         TopMetal2 in plan view, so the underpass must be TopMetal1",
             });
         }
 
@@ -372,20 +374,19 @@ impl Spiral {
         )
     }
 
-    /// The winding's polygon, with the y of both port ends.
+    /// The winding's polygon, uncut, with the y of the end of the outer lead.
     pub fn winding(&self) -> Result<(Vec<Point>, Nm), CheckError> {
         let g = self.geometry()?;
-        let port_y = -g.marker();
-        let (lines, start, end) = winding(&g, port_y);
+        let (lines, start, end) = winding(&g, g.lead_end());
         let points = conductor(&lines, start, end, g.width, g.diagonal_width());
-        Ok((points, port_y))
+        Ok((points, g.lead_end()))
     }
 
     /// The centre line of the winding in um, from the end of the outer lead to the inner end,
     /// with the spiral's centre at the origin.
     pub fn centreline(&self) -> Result<Vec<[f64; 2]>, CheckError> {
         let g = self.geometry()?;
-        let (lines, start, end) = winding(&g, -g.marker());
+        let (lines, start, end) = winding(&g, g.lead_end());
         let right: Vec<Line> = lines
             .iter()
             .map(|l| l.left(-g.width, -g.diagonal_width()))
@@ -403,137 +404,10 @@ impl Spiral {
         let g = self.geometry()?;
         let x = (g.inner_end() as f64 - g.width as f64 / 2.0) / 1000.0;
         let top = -(g.inner_edge(g.turns - 1) as f64 + g.width as f64 / 2.0) / 1000.0;
-        let bottom = (-g.marker() as f64 + g.width as f64 / 2.0) / 1000.0;
+        let bottom = (g.lead_end() as f64 + g.width as f64 / 2.0) / 1000.0;
         Ok([[x, top], [x, bottom]])
     }
 
-    /// The device line of the spiral's model, with the parameters LVS compares.
-    pub fn device(&self) -> Result<Device, CheckError> {
-        let g = self.geometry()?;
-        Ok(Device {
-            name: "L1".to_string(),
-            model: "spiral".to_string(),
-            terminals: vec!["LA".into(), "LB".into(), "SUB".into()],
-            params: vec![
-                ("turns".into(), g.turns.to_string()),
-                ("width".into(), format!("{}u", um(g.width))),
-                ("spacing".into(), format!("{}u", um(g.spacing))),
-                ("diameter".into(), format!("{}u", um(g.inner_diameter))),
-                (
-                    "tm1".into(),
-                    match self.stack {
-                        Stack::TopMetal2 => "0",
-                        Stack::TopMetal2TopMetal1 => "1",
-                    }
-                    .into(),
-                ),
-                ("underpass".into(), (self.underpass.index() + 1).to_string()),
-                ("shield".into(), (self.shield as u8).to_string()),
-            ],
-        })
-    }
-
-    pub fn cell(&self) -> Result<Cell, CheckError> {
-        let g = self.geometry()?;
-        let mut cell = Cell::new(self.name());
-        let (points, port_y) = self.winding()?;
-        let w = g.width;
-
-        // winding
-        cell.polygon(layers::TOPMETAL2, points.clone());
-        if self.stack == Stack::TopMetal2TopMetal1 {
-            cell.polygon(layers::TOPMETAL1, points);
-            for flat in flats(&g, port_y) {
-                draw::cuts(&mut cell, &draw::via(Metal::TopMetal1.index()), flat);
-            }
-        }
-
-        // outer lead pad
-        let la = Rect::new(g.outer_lead(), port_y, g.outer_lead() + w, port_y + w);
-
-        // underpass from the inner end down to LB
-        let last = g.inner_edge(g.turns - 1);
-        let x1 = g.inner_end();
-        let landing = Rect::new(x1 - w, -last - w, x1, -last);
-        let lb = Rect::new(x1 - w, port_y, x1, port_y + w);
-        let under = Rect::new(x1 - w, port_y, x1, -last);
-        let top = self.stack.lowest().index() - 1;
-        let bottom = self.underpass.index();
-        for level in bottom..=top {
-            cell.rect(layers::METALS[level].drawing, under);
-        }
-        // the flats' TopVia2 already join the landing of a two-metal winding
-        draw::stack(&mut cell, landing, bottom, self.stack.lowest().index());
-        draw::stack(&mut cell, lb, bottom, Metal::TopMetal2.index());
-
-        // marker, fill blocks and the well block over the keep-out
-        let marker = octagon(g.marker());
-        cell.polygon(layers::IND, marker.clone());
-        cell.polygon(layers::PWELL_BLOCK, marker.clone());
-        for layer in layers::FILL_BLOCKS {
-            if layer == layers::GATPOLY_NOFILL {
-                continue;
-            }
-            cell.polygon(layer, marker.clone());
-        }
-
-        // GFil.i limits a GatPoly:nofill shape to 400 um, so that block is drawn in quadrants
-        for quadrant in quadrants(g.marker()) {
-            cell.polygon(layers::GATPOLY_NOFILL, quadrant);
-        }
-
-        // substrate tap ring and shield
-        let ring_inner = g.marker() + RING_SPACE;
-        let sides = tap_ring(&mut cell, ring_inner);
-        if self.shield {
-            shield(&mut cell, ring_inner);
-        }
-
-        cell.port(
-            "LA",
-            layers::TOPMETAL2_C,
-            la,
-            Direction::InOut,
-            PortUse::Signal,
-        );
-        cell.port(
-            "LB",
-            layers::TOPMETAL2_C,
-            lb,
-            Direction::InOut,
-            PortUse::Signal,
-        );
-        for side in sides {
-            cell.port(
-                "SUB",
-                layers::METAL1_C,
-                side,
-                Direction::InOut,
-                PortUse::Ground,
-            );
-        }
-        cell.device(self.device()?);
-        cell.normalise();
-        Ok(cell)
-    }
-}
-
-/// The rectangles of the flat sides, where both metals of the stack are joined by TopVia2.
-fn flats(g: &Geometry, port_y: Nm) -> Vec<Rect> {
-    let (lines, start, end) = winding(g, port_y);
-    let w = g.width;
-    let ends = joints(&lines, start, end);
-    let mut rects = Vec::new();
-    for (i, line) in lines.iter().enumerate() {
-        let (a, b) = (ends[i], ends[i + 1]);
-        let r = match *line {
-            Line::Horizontal(y, s) => Rect::new(a.x, y, b.x, y - s * w),
-            Line::Vertical(x, s) => Rect::new(x, a.y, x + s * w, b.y),
-            _ => continue,
-        };
-        rects.push(r);
-    }
-    rects
 }
 
 /// A regular octagon of the given half width across flats, centred on the origin.
@@ -550,76 +424,6 @@ pub fn octagon(half_width: Nm) -> Vec<Point> {
         Point::new(-h, -c),
         Point::new(-c, -h),
     ]
-}
-
-/// The four quarters of `octagon(half_width)`, apart by `GATPOLY_NOFILL_GAP`.
-fn quadrants(half_width: Nm) -> Vec<Vec<Point>> {
-    let h = half_width;
-    let c = half_side(h);
-    let e = GATPOLY_NOFILL_GAP / 2;
-    let mut all = Vec::new();
-    for (sx, sy) in [(1, 1), (-1, 1), (-1, -1), (1, -1)] {
-        let mut quarter: Vec<Point> = [(e, e), (h, e), (h, c), (c, h), (e, h)]
-            .iter()
-            .map(|&(x, y)| Point::new(sx * x, sy * y))
-            .collect();
-        if sx * sy < 0 {
-            quarter.reverse();
-        }
-        all.push(quarter);
-    }
-    all
-}
-
-/// Draws the square p+ tap ring whose inner edge lies at `inner` from the centre, open at the
-/// top-right corner, and returns its Metal1 sides.
-fn tap_ring(cell: &mut Cell, inner: Nm) -> Vec<Rect> {
-    let outer = inner + RING_WIDTH;
-    let sides = vec![
-        Rect::new(-outer, -outer, outer, -inner),
-        Rect::new(-outer, inner, outer - RING_WIDTH - RING_GAP, outer),
-        Rect::new(-outer, -inner, -inner, inner),
-        Rect::new(inner, -inner, outer, inner - RING_GAP),
-    ];
-    for side in &sides {
-        cell.rect(layers::ACTIV, *side);
-        cell.rect(layers::METAL1, *side);
-        cell.rect(layers::PSD, side.grow(rules::PSD_C1));
-    }
-
-    // the side rows stop short of the corners to keep Cnt.b to the bottom and top rows
-    draw::cuts(cell, &draw::CONT, sides[0]);
-    draw::cuts(cell, &draw::CONT, sides[1]);
-    for side in &sides[2..] {
-        draw::cuts(cell, &draw::CONT, side.grow_xy(0, -rules::CNT_B));
-    }
-    sides
-}
-
-/// Metal1 strips from the ring inwards, in four sectors split by the diagonals, each strip
-/// running across the turns above it.
-fn shield(cell: &mut Cell, inner: Nm) {
-    let pitch = SHIELD_STRIP + SHIELD_SLOT;
-    let count = (2 * inner - SHIELD_SLOT) / pitch;
-    let first = -inner + (2 * inner - (count * pitch - SHIELD_SLOT)) / 2;
-    let first = snap_down(first);
-    for i in 0..count {
-        let a = first + i * pitch;
-        let b = a + SHIELD_STRIP;
-        let reach = a.abs().max(b.abs()) + SHIELD_SECTOR_GAP;
-        if inner - reach < SHIELD_STRIP {
-            continue;
-        }
-        let strips = [
-            Rect::new(a, -inner, b, -reach),
-            Rect::new(a, reach, b, inner),
-            Rect::new(-inner, a, -reach, b),
-            Rect::new(reach, a, inner, b),
-        ];
-        for strip in strips {
-            cell.rect(layers::METAL1, strip);
-        }
-    }
 }
 
 #[cfg(test)]
@@ -814,39 +618,29 @@ mod tests {
     }
 
     #[test]
-    fn underpass_and_shield_choices() {
-        let mut s = stage();
-        s.underpass = Metal::TopMetal2;
-        assert!(matches!(
-            s.check(),
-            Err(CheckError::AboveMax {
-                name: "underpass metal",
-                ..
-            })
-        ));
-        s.stack = Stack::TopMetal2TopMetal1;
-        s.underpass = Metal::TopMetal1;
-        assert!(matches!(
-            s.check(),
-            Err(CheckError::AboveMax {
-                name: "underpass metal",
-                ..
-            })
-        ));
-        s.underpass = Metal::Metal5;
-        assert!(s.check().is_ok());
-        s.underpass = Metal::Metal1;
-        assert!(s.check().is_ok());
-        s.shield = true;
-        assert!(matches!(
-            s.check(),
-            Err(CheckError::BelowMin {
-                name: "underpass metal",
-                ..
-            })
-        ));
-        s.underpass = Metal::Metal2;
-        assert!(s.check().is_ok());
+    fn underpass_is_topmetal1_in_both_stacks() {
+        for stack_kind in [Stack::TopMetal2, Stack::TopMetal2TopMetal1] {
+            for shield in [false, true] {
+                let mut s = stage();
+                s.stack = stack_kind;
+                s.shield = shield;
+                assert!(s.check().is_ok(), "{:?}", s.check());
+                for metal in [Metal::Metal1, Metal::Metal5, Metal::TopMetal2] {
+                    s.underpass = metal;
+                    assert!(
+                        matches!(
+                            s.check(),
+                            Err(CheckError::Refused {
+                                name: "underpass metal",
+                                ..
+                            })
+                        ),
+                        "{metal:?}: {:?}",
+                        s.check()
+                    );
+                }
+            }
+        }
     }
 
     #[test]
@@ -892,7 +686,6 @@ mod tests {
         variants.push(v);
         let mut v = base.clone();
         v.stack = Stack::TopMetal2TopMetal1;
-        v.underpass = Metal::Metal5;
         variants.push(v);
         let mut v = base.clone();
         v.underpass = Metal::Metal5;
@@ -913,7 +706,7 @@ mod tests {
         let line = s.centreline().unwrap();
         let first = line[0];
         let last = line[line.len() - 1];
-        assert_eq!(first[1], -(g.marker() as f64) / 1000.0);
+        assert_eq!(first[1], g.lead_end() as f64 / 1000.0);
         assert_eq!(last[0], g.inner_end() as f64 / 1000.0);
         // 1 lead, 8 sides for each turn
         assert_eq!(line.len(), 1 + 8 * 4 + 1);

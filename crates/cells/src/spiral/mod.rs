@@ -3,11 +3,12 @@
 //! calculations that the model is checked against.
 //!
 //! The modules depend on each other in this order only, each on those before it: `metals`,
-//! `crowding`, `geometry`, `model`, `filament`, `rings`.
+//! `crowding`, `geometry`, `layout`, `model`, `filament`, `rings`.
 
 pub mod crowding;
 pub mod filament;
 pub mod geometry;
+pub mod layout;
 pub mod metals;
 pub mod model;
 pub mod rings;

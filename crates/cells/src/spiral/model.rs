@@ -484,9 +484,6 @@ mod tests {
         for (stack_kind, values) in expected {
             let mut spiral = Spiral::new(4, 20.0, 5.0, 160.0);
             spiral.stack = stack_kind;
-            if stack_kind == Stack::TopMetal2TopMetal1 {
-                spiral.underpass = Metal::Metal5;
-            }
             for (corner, value) in CORNERS.iter().zip(values) {
                 let own = crowding::skin(stack_kind, corner, FREQUENCY).unwrap();
                 let model = lumped(&spiral, corner, FREQUENCY).unwrap().skin;

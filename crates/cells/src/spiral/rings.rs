@@ -396,9 +396,6 @@ mod tests {
     ) -> Spiral {
         let mut spiral = Spiral::new(turns, width, spacing, inner_diameter);
         spiral.stack = stack_kind;
-        if stack_kind == Stack::TopMetal2TopMetal1 {
-            spiral.underpass = Metal::Metal5;
-        }
         spiral
     }
 
@@ -770,7 +767,7 @@ mod tests {
             Spiral::new(0, 20.0, 5.0, 160.0),
             Spiral::new(4, f64::NAN, 5.0, 160.0),
             Spiral {
-                stack: Stack::TopMetal2TopMetal1,
+                underpass: Metal::Metal5,
                 ..stage.clone()
             },
         ] {
