@@ -19,7 +19,6 @@ const GATPOLY_NOFILL_MAX: Nm = 400_000;
 pub const SHIELD_STRIP: Nm = 2_000;
 pub const SHIELD_SLOT: Nm = 1_000;
 
-
 /// tan(22.5 degrees), the ratio of an octagon's half side to its half width across flats
 const TAN_22_5: f64 = std::f64::consts::SQRT_2 - 1.0;
 
@@ -407,7 +406,6 @@ impl Spiral {
         let bottom = (g.lead_end() as f64 + g.width as f64 / 2.0) / 1000.0;
         Ok([[x, top], [x, bottom]])
     }
-
 }
 
 /// A regular octagon of the given half width across flats, centred on the origin.
