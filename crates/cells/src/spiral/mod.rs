@@ -3,12 +3,13 @@
 //! calculations that the model is checked against.
 //!
 //! The modules depend on each other in this order only, each on those before it: `metals`,
-//! `crowding`, `geometry`, `model`, `filament`, `rings`.
+//! `crowding`, `geometry`, `layout`, `model`, `filament`, `rings`.
 
 pub mod crowding;
 pub mod extract;
 pub mod filament;
 pub mod geometry;
+pub mod layout;
 pub mod metals;
 pub mod model;
 pub mod rings;
