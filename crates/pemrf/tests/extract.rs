@@ -5,7 +5,7 @@ use std::sync::Mutex;
 
 use pemrf_cells::spiral::extract::{self, measurements};
 use pemrf_cells::Spiral;
-use pemrf_layout::{gds, spice, Cell, Library};
+use pemrf_layout::{gds, spice, Cell, Geometry, Library};
 use pemrf_sg13g2::layers;
 
 // one flow at a time, so that KLayout and Magic keep to one core
@@ -150,6 +150,65 @@ fn spiral_without_its_marker_fails() {
     cell.shapes.retain(|s| s.layer != layers::IND);
     let run = flow(&cell, &schematic, folder.path());
     run.assert_failed(&["lvs/spiral.lvs exited 1", "no IND marker"]);
+    refused_by_pemrf(&run, "no IND marker");
+}
+
+/// pemrf extract spiral must refuse the rule's output of a failed run on its own, whatever
+/// exit code the rule gave.
+fn refused_by_pemrf(run: &Run, cause: &str) {
+    let magic = root().join("tests/cases/extract/magic.spice");
+    let message = extract::spiral_cell("spiral", &run.folder.join("rule.txt"), &magic)
+        .unwrap_err()
+        .to_string();
+    assert!(message.contains(cause), "no {cause:?} in {message}");
+}
+
+/// Ends the lead of port `name` 2 um inside the marker, with its pad left outside on its own.
+fn shorten_lead(cell: &mut Cell, name: &str) {
+    let edge = cell
+        .shapes_on(layers::IND)
+        .find_map(|s| s.geometry.bbox())
+        .unwrap()
+        .y0;
+    let pad = cell.ports.iter().find(|p| p.name == name).unwrap().rect;
+    let inside = edge + 2_000;
+    let mut moved = 0;
+    for shape in &mut cell.shapes {
+        if shape.layer != layers::TOPMETAL2 && shape.layer != layers::TOPMETAL1 {
+            continue;
+        }
+        match &mut shape.geometry {
+            Geometry::Rect(r) if (r.x0, r.x1, r.y0) == (pad.x0, pad.x1, pad.y0) && r.y1 > edge => {
+                r.y0 = inside;
+                moved += 1;
+            }
+            Geometry::Polygon(polygon) => {
+                for point in &mut polygon.points {
+                    if point.y == pad.y0 && (pad.x0..=pad.x1).contains(&point.x) {
+                        point.y = inside;
+                        moved += 1;
+                    }
+                }
+            }
+            _ => {}
+        }
+    }
+    assert!(moved > 0, "no lead of {name} reaches the pad");
+    cell.rect(layers::TOPMETAL2, pad);
+}
+
+#[test]
+fn lead_short_of_the_marker_edge_fails() {
+    for name in ["LA", "LB"] {
+        let folder = tempfile::tempdir().unwrap();
+        let schematic = stage().cell().unwrap();
+        let mut cell = schematic.clone();
+        shorten_lead(&mut cell, name);
+        let run = flow(&cell, &schematic, folder.path());
+        let lead = format!("not 1 ({name})");
+        run.assert_failed(&["lvs/spiral.lvs exited 1", "cross the marker edge", &lead]);
+        refused_by_pemrf(&run, &lead);
+    }
 }
 
 #[test]
@@ -280,15 +339,15 @@ fn extracted_stage_spiral_agrees_with_the_model_at_2_4_ghz() {
     };
     let (cell_re, cell_im) = (figure("cell_re"), figure("cell_im"));
     let (model_re, model_im) = (figure("model_re"), figure("model_im"));
-    let difference = (cell_re - model_re).hypot(cell_im - model_im) / model_re.hypot(model_im);
+    let off = |a: f64, b: f64| (a / b - 1.0).abs();
     println!(
         "at 2.4 GHz, typ: extracted {cell_re:.4} + j{cell_im:.4} ohm, model {model_re:.4} + j{model_im:.4} ohm, \
-         difference {:.3} % of the model's magnitude",
-        difference * 100.0
+         real parts {:.3} % and imaginary parts {:.3} % apart",
+        off(cell_re, model_re) * 100.0,
+        off(cell_im, model_im) * 100.0
     );
     assert!(
-        difference < 0.02,
-        "the extracted cell differs from the model by {:.2} %",
-        difference * 100.0
+        off(cell_re, model_re) < 0.02 && off(cell_im, model_im) < 0.02,
+        "the extracted cell and the model differ by more than 2 %"
     );
 }
