@@ -1,8 +1,7 @@
 use pemrf_cells::spiral::filament::{self, Winding};
+use pemrf_cells::spiral::model::{self as spiral_model, CORNERS};
 use pemrf_cells::spiral::rings::{self, Rings};
 use pemrf_cells::spiral::{Spiral, Stack};
-use pemrf_cells::spiral::model::{self as spiral_model, CORNERS};
-use pemrf_sg13g2::layers::Metal;
 
 const FREQUENCY: f64 = spiral_model::FREQUENCY;
 
@@ -13,9 +12,6 @@ const AGREEMENT: f64 = 0.05;
 fn spiral(turns: u32, width: f64, spacing: f64, inner_diameter: f64, stack: Stack) -> Spiral {
     let mut spiral = Spiral::new(turns, width, spacing, inner_diameter);
     spiral.stack = stack;
-    if stack == Stack::TopMetal2TopMetal1 {
-        spiral.underpass = Metal::Metal5;
-    }
     spiral
 }
 

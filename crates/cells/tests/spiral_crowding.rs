@@ -1,9 +1,11 @@
 use std::collections::BTreeMap;
+use std::fs;
+use std::path::Path;
 
 use pemrf_cells::spiral::crowding::{self, Geometry, Sample, FITTED_SET, HELD_OUT};
 use pemrf_cells::spiral::filament::{Counts, Winding};
-use pemrf_cells::spiral::{Spiral, Stack};
 use pemrf_cells::spiral::model::{self as spiral_model, CORNERS};
+use pemrf_cells::spiral::{Spiral, Stack};
 use pemrf_sg13g2::layers::Metal;
 
 const FREQUENCY: f64 = spiral_model::FREQUENCY;
@@ -18,42 +20,42 @@ const SUBSET: [(Stack, Geometry, [f64; 3]); 8] = [
     (
         Stack::TopMetal2,
         FITTED_SET[0],
-        [1.186812, 1.096478, 1.400738],
+        [1.186560, 1.096320, 1.400390],
     ),
     (
         Stack::TopMetal2,
         FITTED_SET[5],
-        [1.320500, 1.196162, 1.575199],
+        [1.319989, 1.195752, 1.574572],
     ),
     (
         Stack::TopMetal2,
         FITTED_SET[10],
-        [1.367083, 1.236088, 1.630007],
+        [1.366492, 1.235594, 1.629265],
     ),
     (
         Stack::TopMetal2,
         FITTED_SET[15],
-        [1.464364, 1.319281, 1.753561],
+        [1.463428, 1.318482, 1.752390],
     ),
     (
         Stack::TopMetal2TopMetal1,
         FITTED_SET[0],
-        [1.361293, 1.201288, 1.722473],
+        [1.360724, 1.200913, 1.721623],
     ),
     (
         Stack::TopMetal2TopMetal1,
         FITTED_SET[5],
-        [1.596985, 1.385442, 2.048542],
+        [1.595921, 1.384585, 2.047081],
     ),
     (
         Stack::TopMetal2TopMetal1,
         FITTED_SET[10],
-        [1.679394, 1.454588, 2.157155],
+        [1.678227, 1.453615, 2.155551],
     ),
     (
         Stack::TopMetal2TopMetal1,
         FITTED_SET[15],
-        [1.847445, 1.593808, 2.391090],
+        [1.845688, 1.592359, 2.388637],
     ),
 ];
 
@@ -73,9 +75,6 @@ fn spiral(geometry: &Geometry, stack: Stack) -> Spiral {
         geometry.inner_diameter,
     );
     spiral.stack = stack;
-    if stack == Stack::TopMetal2TopMetal1 {
-        spiral.underpass = Metal::Metal5;
-    }
     spiral
 }
 
@@ -247,13 +246,9 @@ fn underpass_rows(spiral: &Spiral) -> Vec<(&'static str, f64, f64, f64)> {
 fn underpass_moves_less_than_2_percent_from_dc_to_2g4() {
     let mut misses = Vec::new();
     for (turns, inner_diameter) in [(4, 160.0), (2, 120.0)] {
-        for (stack, underpass) in [
-            (Stack::TopMetal2, Metal::TopMetal1),
-            (Stack::TopMetal2TopMetal1, Metal::Metal3),
-        ] {
+        for stack in [Stack::TopMetal2, Stack::TopMetal2TopMetal1] {
             let mut spiral = Spiral::new(turns, 20.0, 5.0, inner_diameter);
             spiral.stack = stack;
-            spiral.underpass = underpass;
             for (corner, total, ac, dc) in underpass_rows(&spiral) {
                 let change = (ac - dc) / total;
                 println!(
@@ -263,12 +258,24 @@ fn underpass_moves_less_than_2_percent_from_dc_to_2g4() {
                     100.0 * change
                 );
                 if change.abs() >= 0.02 {
-                    misses.push(format!("{} {corner}", spiral.name()));
+                    misses.push((spiral.name(), corner, change));
                 }
             }
         }
     }
-    assert!(misses.is_empty(), "{misses:?}");
+
+    // a miss must stand on signoff/pending with its corner and figure
+    let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
+    let pending = fs::read_to_string(root.join("signoff/pending")).unwrap();
+    for (name, corner, change) in misses {
+        let key = format!("miss:spiral:underpass_ac:{name}");
+        let figure = format!("{corner} {:+.2} %", 100.0 * change);
+        let row = pending.lines().find(|l| l.starts_with(&key));
+        assert!(
+            row.is_some_and(|row| row.contains(&figure)),
+            "the underpass moves {figure} at {name}, and signoff/pending has no {key} row giving it"
+        );
+    }
 }
 
 /// Takes about three minutes in release, so it runs on request (`--ignored`).

@@ -48,18 +48,18 @@ pub struct Constants {
 /// Fitted by `fit` to the filament calculation at 2.4 GHz over `FITTED_SET` at every corner,
 /// the target being the filament resistance over the dc resistance times `skin`.
 pub const TOPMETAL2: Constants = Constants {
-    scale: 0.35622,
-    saturation: 0.19755,
-    turn_exponent: 1.66472,
-    fill_exponent: -1.12093,
-    width_exponent: 1.20789,
+    scale: 0.35706,
+    saturation: 0.19967,
+    turn_exponent: 1.67289,
+    fill_exponent: -1.13129,
+    width_exponent: 1.2167,
 };
 pub const TOPMETAL2_TOPMETAL1: Constants = Constants {
-    scale: 0.74496,
-    saturation: 0.26442,
-    turn_exponent: 1.6764,
-    fill_exponent: -0.99033,
-    width_exponent: 1.04602,
+    scale: 0.74145,
+    saturation: 0.26527,
+    turn_exponent: 1.68112,
+    fill_exponent: -0.9948,
+    width_exponent: 1.04898,
 };
 
 pub fn constants(stack_kind: Stack) -> Constants {
@@ -98,7 +98,7 @@ pub const FITTED_SET: [Geometry; 20] = [
     geometry(2, 12.0, 2.0, 346.0),
     geometry(3, 12.0, 5.0, 188.0),
     geometry(4, 12.0, 3.0, 294.0),
-    geometry(5, 12.0, 2.0, 66.0),
+    geometry(5, 12.0, 2.0, 68.0),
     geometry(6, 12.0, 5.0, 140.0),
     geometry(2, 16.0, 5.0, 368.0),
     geometry(3, 16.0, 3.0, 476.0),
@@ -572,7 +572,7 @@ mod tests {
         let sheet = sheet_at(0.011, 27.0);
         let s = Stack::TopMetal2TopMetal1;
         let (smallest, largest) = inner_diameter_range();
-        assert_eq!((smallest, largest), (66.0, 476.0));
+        assert_eq!((smallest, largest), (68.0, 476.0));
         assert!(factor(&geometry(2, 8.0, 2.0, smallest), 0.0, sheet, s).is_ok());
         assert!(factor(&geometry(6, 20.0, 5.0, largest), FREQUENCY_MAX, sheet, s).is_ok());
         for (g, frequency) in [

@@ -1177,7 +1177,7 @@ mod tests {
     #[test]
     fn factor_matches_a_direct_solve() {
         let winding = Winding::spiral(
-            &Spiral::new(2, 8.0, 2.0, 66.0),
+            &Spiral::new(2, 8.0, 2.0, 68.0),
             0.011,
             27.0,
             Counts {
