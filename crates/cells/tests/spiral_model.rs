@@ -4,6 +4,7 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use pemrf_cells::spiral::model::{self as spiral_model, Corner, CORNERS, FREQUENCY};
+use pemrf_cells::spiral::Stack;
 use pemrf_cells::{sweep, Primitive, Spiral};
 use pemrf_sg13g2::layers::Metal;
 
@@ -57,34 +58,42 @@ fn ngspice(folder: &Path, deck: &str) -> Vec<(String, f64)> {
     figures(&log)
 }
 
+/// The spiral's device line as the schematic holds it, without its name and nets.
 fn instance(spiral: &Spiral) -> String {
     let device = spiral.device().unwrap();
-    let params: Vec<String> = device.params.iter().map(|(k, v)| format!("{k}={v}")).collect();
-    params.join(" ")
+    let params: Vec<String> = device
+        .params
+        .iter()
+        .map(|(k, v)| format!("{k}={v}"))
+        .collect();
+    format!("{} {}", device.model, params.join(" "))
 }
 
 #[test]
 fn model_file_in_ngspice_agrees_with_the_crate() {
     let folder = tempfile::tempdir().unwrap();
-    fs::write(folder.path().join("spiral.spice"), spiral_model::model_file()).unwrap();
+    fs::write(
+        folder.path().join("spiral.spice"),
+        spiral_model::model_file(),
+    )
+    .unwrap();
+    let close = |a: f64, b: f64, tolerance: f64| ((a - b) / b).abs() < tolerance;
     for spiral in spirals() {
+        let device = instance(&spiral);
         for corner in &CORNERS {
             let deck = format!(
                 "spiral model against the crate\n.include spiral.spice\n.param rsh_tm2 = {}\n.temp {}\n\
-                 Vac la 0 dc 0 ac 1\nX1 la 0 0 spiral {}\nVdc da 0 dc 1\nX2 da 0 sub spiral {}\nRsub sub 0 1g\n\
+                 Vac la 0 dc 0 ac 1\nX1 la 0 0 {device}\nVdc da 0 dc 1\nX2 da 0 sub {device}\nRsub sub 0 1g\n\
+                 Vbare lc 0 dc 0 ac 1\nX3 lc 0 0 {device} csub=0\n\
                  .control\nset num_threads=1\nop\nlet rdc = 1/(-i(vdc))\nprint rdc\n\
                  ac lin 1 {FREQUENCY} {FREQUENCY}\nlet z = v(la)/(-i(vac))\nlet zre = real(z)\nlet zim = imag(z)\n\
-                 print zre zim\n.endc\n.end\n",
-                corner.rsh_tm2,
-                corner.temperature,
-                instance(&spiral),
-                instance(&spiral)
+                 let zbare = v(lc)/(-i(vbare))\nlet barere = real(zbare)\nlet bareim = imag(zbare)\n\
+                 print zre zim barere bareim\n.endc\n.end\n",
+                corner.rsh_tm2, corner.temperature,
             );
             let found = ngspice(folder.path(), &deck);
             let model = spiral_model::lumped(&spiral, corner, FREQUENCY).unwrap();
-            let (re, im) = model.input_impedance();
-            let rdc = model.winding_dc + model.underpass_dc;
-            let close = |a: f64, b: f64, tolerance: f64| ((a - b) / b).abs() < tolerance;
+            let rdc = model.dc_resistance();
             assert!(
                 close(figure(&found, "rdc"), rdc, 1e-6),
                 "{} {}: dc {} against {rdc}",
@@ -92,16 +101,41 @@ fn model_file_in_ngspice_agrees_with_the_crate() {
                 corner.name,
                 figure(&found, "rdc")
             );
-            assert!(
-                close(figure(&found, "zre"), re, 1e-4) && close(figure(&found, "zim"), im, 1e-4),
-                "{} {}: ngspice {} + j{} against {re} + j{im}",
-                spiral.name(),
-                corner.name,
-                figure(&found, "zre"),
-                figure(&found, "zim")
-            );
+            for (model, real, imaginary) in [
+                (model, "zre", "zim"),
+                (model.without_substrate(), "barere", "bareim"),
+            ] {
+                let (re, im) = model.input_impedance();
+                assert!(
+                    close(figure(&found, real), re, 1e-4)
+                        && close(figure(&found, imaginary), im, 1e-4),
+                    "{} {} {real}: ngspice {} + j{} against {re} + j{im}",
+                    spiral.name(),
+                    corner.name,
+                    figure(&found, real),
+                    figure(&found, imaginary)
+                );
+            }
         }
     }
+}
+
+#[test]
+fn substrate_network_is_off_with_csub_0() {
+    // the series branch alone at LA, with the crossing capacitance across it
+    let spiral = Spiral::new(4, 20.0, 5.0, 160.0);
+    let model = spiral_model::lumped(&spiral, &CORNERS[0], FREQUENCY).unwrap();
+    let bare = model.without_substrate();
+    let omega = 2.0 * PI * FREQUENCY;
+    let (r, x) = (model.resistance, omega * model.inductance);
+    let b = omega * model.crossing_capacitance;
+    // 1/(r + jx) + jb, inverted
+    let (g_re, g_im) = (r / (r * r + x * x), -x / (r * r + x * x) + b);
+    let magnitude = g_re * g_re + g_im * g_im;
+    let (re, im) = bare.input_impedance();
+    assert!((re / (g_re / magnitude) - 1.0).abs() < 1e-9, "{re}");
+    assert!((im / (-g_im / magnitude) - 1.0).abs() < 1e-9, "{im}");
+    assert_ne!(model.input_impedance(), bare.input_impedance());
 }
 
 /// The drawn winding's area over its width, from the polygon itself.
@@ -142,7 +176,7 @@ fn dc_resistance_matches_a_count_of_squares() {
         }
         let typ = &CORNERS[0];
         let mut sheet = spiral_model::sheet_resistance(Metal::TopMetal2, typ);
-        if spiral.stack == pemrf_cells::spiral::Stack::TopMetal2TopMetal1 {
+        if spiral.stack == Stack::TopMetal2TopMetal1 {
             let tm1 = spiral_model::sheet_resistance(Metal::TopMetal1, typ);
             sheet = 1.0 / (1.0 / sheet + 1.0 / tm1);
         }
@@ -158,17 +192,59 @@ fn dc_resistance_matches_a_count_of_squares() {
 }
 
 #[test]
-fn stage_spiral_resistance_by_hand() {
+fn stage_spiral_squares_written_out() {
     // 4 turns at centre-line half widths 165, 140, 115 and 90 um, each turn 16 tan(22.5)
-    // times its half width, is 3380 um; the lead adds 30 + 15.9 um and the two ends take
-    // 8.3 and 31.2 um off, so 3387 um at 20 um is 169.3 squares of 11 mohm at typ
+    // times its half width, is 3380 um; the lead adds 30 + 20 + 15.9 um and the two ends take
+    // 8.3 and 31.2 um off, so 3406 um at 20 um is 170.3 squares of 11 mohm at typ
     let spiral = Spiral::new(4, 20.0, 5.0, 160.0);
     let model = spiral_model::lumped(&spiral, &CORNERS[0], FREQUENCY).unwrap();
-    let by_hand = 169.3 * 0.011;
+    let counted = 170.3 * 0.011;
     assert!(
-        ((model.winding_dc - by_hand) / by_hand).abs() < 0.01,
-        "{} ohm against {by_hand} ohm",
+        ((model.winding_dc - counted) / counted).abs() < 0.002,
+        "{} ohm against {counted} ohm",
         model.winding_dc
+    );
+}
+
+#[test]
+fn stage_spiral_bridges_written_out() {
+    // each 20 um overlap holds 10 x 10 TopVia2 of 1.1 ohm, g = 100/(1.1 ohm x 20 um) =
+    // 4.545e6 S/m between lines of a = 0.011/20 um = 550 and b = 0.018/20 um = 900 ohm/m at
+    // typ, so k = sqrt(4.545e6 x 1450) = 81184 /m, kL = 1.6237, tanh kL = 0.92516 and
+    // sinh kL = 2.43730
+    let a_b_over_sum = 550.0 * 900.0 / 1450.0;
+    let overlap = a_b_over_sum * 20e-6
+        + (550.0_f64.powi(2) + 900.0_f64.powi(2)) / (1450.0 * 81184.0 * 0.92516)
+        + 2.0 * a_b_over_sum / (81184.0 * 2.43730);
+    // 6.828 + 10.215 + 3.451 = 20.493 mohm
+    assert!((overlap - 0.020493).abs() < 2e-6, "{overlap}");
+
+    // each of 3 cuts: two overlaps and 5/20 squares of TopMetal1 in place of 45/20 squares of
+    // TopMetal2, 40.986 + 4.500 - 24.750 = 20.736 mohm
+    let expected = 3.0 * (2.0 * 0.020493 + 0.018 * 5.0 / 20.0 - 0.011 * 45.0 / 20.0);
+    let spiral = Spiral::new(4, 20.0, 5.0, 160.0);
+    let model = spiral_model::lumped(&spiral, &CORNERS[0], FREQUENCY).unwrap();
+    assert!(
+        ((model.bridge_dc - expected) / expected).abs() < 0.005,
+        "{} ohm against {expected} ohm",
+        model.bridge_dc
+    );
+
+    // on two metals each cut leaves TopMetal1 alone over 5 um and each crossing TopMetal2
+    // alone over 20 + 2 x 1.64 um, against 6.8276 mohm for both; every end where one metal
+    // is alone adds its line's share, 900^2/(1450 x 81184) = 6.881 mohm on TopMetal1 and
+    // 550^2/(1450 x 81184) = 2.570 mohm on TopMetal2, and the winding itself has one end of
+    // each kind
+    let cut = 2.0 * 0.006881 + (0.018 - 0.0068276) * 5.0 / 20.0;
+    let crossing = 2.0 * 0.002570 + (0.011 - 0.0068276) * 23.28 / 20.0;
+    let expected = 3.0 * (cut + crossing) + 0.006881 + 0.002570;
+    let mut spiral = Spiral::new(4, 20.0, 5.0, 160.0);
+    spiral.stack = Stack::TopMetal2TopMetal1;
+    let model = spiral_model::lumped(&spiral, &CORNERS[0], FREQUENCY).unwrap();
+    assert!(
+        ((model.bridge_dc - expected) / expected).abs() < 0.005,
+        "{} ohm against {expected} ohm",
+        model.bridge_dc
     );
 }
 
@@ -176,7 +252,10 @@ fn stage_spiral_resistance_by_hand() {
 /// Table I): L = K1 mu0 n^2 d_avg / (1 + K2 rho), K1 2.25, K2 3.55.
 fn modified_wheeler(spiral: &Spiral) -> f64 {
     let g = spiral.geometry().unwrap();
-    let (inner, outer) = (g.inner_diameter as f64 * 1e-9, g.outer_diameter as f64 * 1e-9);
+    let (inner, outer) = (
+        g.inner_diameter as f64 * 1e-9,
+        g.outer_diameter as f64 * 1e-9,
+    );
     let n = g.turns as f64;
     let fill = (outer - inner) / (outer + inner);
     2.25 * 4e-7 * PI * n * n * (inner + outer) / 2.0 / (1.0 + 3.55 * fill)
@@ -298,9 +377,19 @@ fn slab_by_difference(rsh: f64, t: f64, frequency: f64) -> f64 {
         } else {
             (c_re[i - 1], c_im[i - 1], d_re[i - 1], d_im[i - 1])
         };
-        let pivot = if i == 0 { diagonal } else { (diagonal.0 - pc_re, diagonal.1 - pc_im) };
+        let pivot = if i == 0 {
+            diagonal
+        } else {
+            (diagonal.0 - pc_re, diagonal.1 - pc_im)
+        };
         let c = divide((1.0, 0.0), pivot);
-        let d = divide((right - if i == 0 { 0.0 } else { pd_re }, if i == 0 { 0.0 } else { -pd_im }), pivot);
+        let d = divide(
+            (
+                right - if i == 0 { 0.0 } else { pd_re },
+                if i == 0 { 0.0 } else { -pd_im },
+            ),
+            pivot,
+        );
         c_re[i] = c.0;
         c_im[i] = c.1;
         d_re[i] = d.0;
@@ -372,11 +461,17 @@ fn other_metals_follow_the_corner() {
     ] {
         for (rsh_tm2, expected) in [(0.0075, low), (0.011, typical), (0.0145, high)] {
             let value = at_27(metal, rsh_tm2);
-            assert!((value - expected).abs() < 1e-12, "{metal:?} at {rsh_tm2}: {value}");
+            assert!(
+                (value - expected).abs() < 1e-12,
+                "{metal:?} at {rsh_tm2}: {value}"
+            );
         }
     }
     let hot = spiral_model::sheet_resistance(Metal::TopMetal2, &CORNERS[1]);
-    assert!((hot - 0.0145 * (1.0 + 3800e-6 * 58.0)).abs() < 1e-12, "{hot}");
+    assert!(
+        (hot - 0.0145 * (1.0 + 3800e-6 * 58.0)).abs() < 1e-12,
+        "{hot}"
+    );
 }
 
 #[test]
@@ -439,9 +534,14 @@ fn capacitance_agrees_with_magic() {
             continue;
         }
         let key = format!("miss:spiral:magic_capacitance:{}", spiral.name());
-        let row = pending.lines().find(|l| l.starts_with(&key)).unwrap_or_else(|| {
-            panic!("model {ours:.1} fF, Magic {magic:.1} fF, and signoff/pending has no {key} row")
-        });
+        let row = pending
+            .lines()
+            .find(|l| l.starts_with(&key))
+            .unwrap_or_else(|| {
+                panic!(
+                    "model {ours:.1} fF, Magic {magic:.1} fF, and signoff/pending has no {key} row"
+                )
+            });
         let (ours_text, magic_text) = (format!("{ours:.1} fF"), format!("{magic:.1} fF"));
         assert!(
             row.contains(&ours_text) && row.contains(&magic_text),

@@ -113,10 +113,7 @@ fn build(out: &Path) -> Result<(), Failure> {
             "{name}, a {} of the primitive sweep, written by pemrf build",
             primitive.kind()
         );
-        let mut netlist = spice::netlist(&library, &name, &header)?;
-        if let Primitive::Spiral(_) = primitive {
-            netlist.push_str(&spiral_model::lvs_declaration());
-        }
+        let netlist = spice::netlist(&library, &name, &header)?;
         let spice_path = out.join("spice").join(format!("{name}.spice"));
         fs::write(&spice_path, netlist)
             .map_err(|e| Failure::Io(spice_path.display().to_string(), e))?;

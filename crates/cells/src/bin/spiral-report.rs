@@ -7,7 +7,6 @@ use pemrf_cells::spiral::rings::{self, Rings};
 use pemrf_cells::spiral::{fitted_inner_diameters, Spiral, Stack, WIDTH_MAX};
 use pemrf_cells::spiral::model::{self as spiral_model, Lumped, CORNERS, FREQUENCY};
 use pemrf_cells::{sweep, Primitive};
-use pemrf_sg13g2::layers::Metal;
 
 const COMMAND: &str = "make spiral-report";
 const USAGE: &str = "usage: spiral-report [--out FILE]";
@@ -54,10 +53,6 @@ fn spiral(turns: u32, width: f64, inner: f64, stack: Stack, shield: bool) -> Spi
     let mut s = Spiral::new(turns, width, SPACING, inner);
     s.stack = stack;
     s.shield = shield;
-    s.underpass = match stack {
-        Stack::TopMetal2 => Metal::TopMetal1,
-        Stack::TopMetal2TopMetal1 => Metal::Metal3,
-    };
     s
 }
 
@@ -109,6 +104,20 @@ fn at_corners(s: &Spiral) -> Result<Vec<Lumped>, String> {
         .collect()
 }
 
+/// What the cuts and crossings add for the stage spiral at typ, on both stacks.
+fn stage_bridges(w: &mut String) -> Result<(), String> {
+    let mut figures = Vec::new();
+    for stack in [Stack::TopMetal2, Stack::TopMetal2TopMetal1] {
+        let mut s = Spiral::new(4, 20.0, 5.0, 160.0);
+        s.stack = stack;
+        let typ = &at_corners(&s)?[0];
+        figures.push((typ.bridge_dc, 100.0 * typ.bridge_dc / typ.winding_dc));
+    }
+    let [(alone, alone_pct), (both, both_pct)] = [figures[0], figures[1]];
+    writeln!(w, "For the stage spiral (4 turns of 20 um at 5 um spacing, 160 um inner diameter) at typ, the three cuts add {alone:.4} ohm on TopMetal2 alone, {alone_pct:.1} % of its count of squares, and the cuts and crossings add {both:.4} ohm on two metals ({both_pct:.1} %).\n").unwrap();
+    Ok(())
+}
+
 fn parameters(w: &mut String) {
     let (smallest, largest) = fitted_inner_diameters();
     let um = |nm: i64| nm as f64 / 1000.0;
@@ -140,6 +149,8 @@ fn report() -> Result<String, String> {
     w.push_str(INTRODUCTION);
     parameters(w);
     w.push_str(MODEL);
+    stage_bridges(w)?;
+    w.push_str(SERIES);
     w.push_str(CROWDING);
     writeln!(w, "| stack | a | b | c | d | e |").unwrap();
     writeln!(w, "|---|---|---|---|---|---|").unwrap();
@@ -160,7 +171,6 @@ fn report() -> Result<String, String> {
     for (stack, title) in stacks() {
         let mut held_out = Spiral::new(4, 20.0, 5.0, 160.0);
         held_out.stack = stack;
-        held_out.underpass = Metal::Metal3;
         let network = Winding::spiral(&held_out, 0.011, 27.0, Counts::STANDARD)
             .and_then(|winding| winding.network())
             .map_err(|e| e.to_string())?;
@@ -223,22 +233,23 @@ fn report() -> Result<String, String> {
 
     // the sweep
     writeln!(w, "## Cells of the sweep\n").unwrap();
-    writeln!(w, "The four spirals of the fixed sweep, at 2.4 GHz. R is the series resistance of winding and underpass, and Q is taken at LA with LB and SUB grounded, the substrate loss of the LA end included.\n").unwrap();
-    writeln!(w, "| cell | outer (um) | L (nH) | R typ (ohm) | R slow_hot | R fast_cold | Q typ | Q slow_hot | Q fast_cold | C to substrate (fF) |").unwrap();
-    writeln!(w, "|---|---|---|---|---|---|---|---|---|---|").unwrap();
+    writeln!(w, "The four spirals of the fixed sweep, at 2.4 GHz. R is the series resistance of winding, cuts and underpass, and the cuts' share at dc and typ is given on its own. Q is taken at LA with LB and SUB grounded, the substrate loss of the LA end included.\n").unwrap();
+    writeln!(w, "| cell | outer (um) | L (nH) | R typ (ohm) | R slow_hot | R fast_cold | cuts typ (ohm) | Q typ | Q slow_hot | Q fast_cold | C to substrate (fF) |").unwrap();
+    writeln!(w, "|---|---|---|---|---|---|---|---|---|---|---|").unwrap();
     for p in sweep() {
         let Primitive::Spiral(s) = p else { continue };
         let g = s.geometry().map_err(|e| e.to_string())?;
         let m = at_corners(&s)?;
         writeln!(
             w,
-            "| {} | {:.0} | {:.2} | {:.3} | {:.3} | {:.3} | {:.1} | {:.1} | {:.1} | {:.1} |",
+            "| {} | {:.0} | {:.2} | {:.3} | {:.3} | {:.3} | {:.4} | {:.1} | {:.1} | {:.1} | {:.1} |",
             s.name(),
             g.outer_diameter as f64 / 1000.0,
             m[0].inductance * 1e9,
             m[0].resistance,
             m[1].resistance,
             m[2].resistance,
+            m[0].bridge_dc,
             m[0].q(),
             m[1].q(),
             m[2].q(),
@@ -251,7 +262,7 @@ fn report() -> Result<String, String> {
 
     // the Q table
     writeln!(w, "## Q table\n").unwrap();
-    writeln!(w, "Spacing {SPACING} um, underpass on TopMetal1 for TopMetal2 alone and on Metal3 to Metal5 for both metals, at 2.4 GHz. Q is the single-ended Q of the sweep table, with the substrate or shield loss of the LA end. A mark of 20 is a geometry of {} to {} nH with Q of at least {Q_MIN} at typ, and a mark of 30 one that also reaches about 30 (at least {Q_ABOUT_30}). A spiral whose Q at typ is negative is above its self-resonance at 2.4 GHz, where its capacitance to the shield or substrate outweighs its inductance. Geometries wider than {OUTER_MAX} um across flats, the largest spiral of the stage's area budget, are left out.\n", L_RANGE_NH.0, L_RANGE_NH.1).unwrap();
+    writeln!(w, "Spacing {SPACING} um, underpass on TopMetal1, at 2.4 GHz. Q is the single-ended Q of the sweep table, with the substrate or shield loss of the LA end. A mark of 20 is a geometry of {} to {} nH with Q of at least {Q_MIN} at typ, and a mark of 30 one that also reaches about 30 (at least {Q_ABOUT_30}). A spiral whose Q at typ is negative is above its self-resonance at 2.4 GHz, where its capacitance to the shield or substrate outweighs its inductance. Geometries wider than {OUTER_MAX} um across flats, the largest spiral of the stage's area budget, are left out.\n", L_RANGE_NH.0, L_RANGE_NH.1).unwrap();
     let mut about_30 = Vec::new();
     for (stack, shield, title) in variants() {
         writeln!(w, "### {title}\n").unwrap();
@@ -333,7 +344,32 @@ const MODEL: &str = "The cell name carries every parameter that changes the draw
 
 ## Model
 
-The model is the subcircuit `spiral` of build/models/spiral.spice, written by `pemrf build` and committed as models/spiral.spice. Its instance parameters are the ones that LVS compares (turns, width, spacing, diameter, tm1, underpass as the metal's number from 1 for Metal1 to 6 for TopMetal1, shield). It reads the corner's parameter rsh_tm2 and the simulation temperature. A block's netlist instantiates the device, and benches and signoff include the model file. The same expressions are evaluated in crates/cells/src/spiral/model.rs, whose values this document prints.
+The model is the subcircuit `inductor2` of build/models/spiral.spice, written by `pemrf build` and committed as models/spiral.spice. A cell's schematic holds the spiral as a single device line under the kit's device name, for example
+
+    XL1 LA LB SUB inductor2 w=20u s=5u d=160u nr_r=4 tm1=0 underpass=6 shield=0
+
+and declares no subcircuit for it, because signoff and the kit's LVS deck treat inductor2 as a device. Benches include the model file, and signoff reads it through spice.include. The model reads the corner's parameter rsh_tm2 and the simulation temperature. The same expressions are evaluated in crates/cells/src/spiral/model.rs, whose values this document prints.
+
+| parameter | default | meaning |
+|---|---|---|
+| w | 8u | conductor width, m |
+| s | 2u | spacing between turns, m |
+| d | 60u | inner diameter across flats, m |
+| nr_r | 2 | number of turns |
+| tm1 | 0 | 1 for TopMetal1 under TopMetal2 |
+| underpass | 6 | lowest metal of the underpass, from 1 (Metal1) to 6 (TopMetal1) |
+| shield | 0 | 1 with the Metal1 shield |
+| csub | 1 | 0 leaves out the substrate network |
+
+| element | nodes | value |
+|---|---|---|
+| R1, L1, R2 parallel to L2 | LA to LB | the series branch, the ladder of Series resistance |
+| CA, CB | LA to na, LB to nb | half the winding's capacitance to substrate each |
+| CU | LB to nb | the underpass's capacitance to substrate |
+| RA with CSA, RB with CSB | na and nb to SUB | the substrate or shield branch at each end |
+| CX | LA to LB | the crossings of the underpass under the turns |
+
+With csub = 0 the capacitors CA, CB, CU, CSA and CSB are zero, so no current flows in the substrate network and the series branch and CX remain. An extracted netlist uses this to place Magic's capacitance of the winding at both ends instead, each in series with the model's end resistance.
 
 The model holds from dc to 7.2 GHz, the third harmonic of the design frequency, over the range that `check` enforces (the turns, widths, spacings and inner diameters of the table above). The skin and crowding factors are taken at 2.4 GHz, and the ladder below carries the resistance to the harmonics.
 
@@ -343,19 +379,28 @@ The inductance is the current-sheet expression for octagons, L = mu0 n^2 d_avg c
 
 ### Series resistance
 
-The winding's centre line is n full octagons at the centre-line half widths of its turns, because each step to the next turn lengthens one diagonal by exactly as much as it shortens the flat before it. The outer lead adds the keep-out and 0.79 w, its joint takes 0.41 w off the first diagonal, and the inner end stops 1.21 w + 1.41 s short of a full last flat. The dc resistance is that length over w on the sheet resistance of the winding, TopMetal2 alone or TopMetal2 in parallel with TopMetal1. The closed form is within 0.2 % of the drawn winding's area over its width.
+The winding's centre line is n full octagons at the centre-line half widths of its turns, because each step to the next turn lengthens one diagonal by exactly as much as it shortens the flat before it. The outer lead adds the keep-out, the width by which it reaches beyond the marker, and 0.79 w. Its joint takes 0.41 w off the first diagonal, and the inner end stops 1.21 w + 1.41 s short of a full last flat. The dc resistance of this count of squares is that length over w on the sheet resistance of the winding, TopMetal2 alone or TopMetal2 in parallel with TopMetal1.
 
 The sheet resistances follow the corner. TopMetal2 is rsh_tm2 (11 mohm at typ, 14.5 at slow_hot, 7.5 at fast_cold). Every other metal is placed at the same fraction of its specified range (\"SG13G2 Process Specification\", section 2.13), which for TopMetal1 gives rsh_tm1 = 18 + (rsh_tm2 - 11) x 6/7 mohm, and Metal2 to Metal5 move from 73 to 103 mohm. Each is scaled by its temperature coefficient from 27 C (3800 ppm/K for TopMetal2, 3700 for TopMetal1, 3500 for Metal2 to Metal5, 3400 for Metal1).
 
-At 2.4 GHz the winding's resistance is multiplied by a skin factor and a crowding factor. The skin factor is the exact one for a metal of thickness t driven equally from both faces, (x/2)(sinh x + sin x)/(cosh x - cos x) with x = t/delta and delta = sqrt(rho/(pi f mu0)) at the corner's resistivity. It gives 1.037 at typ, 1.014 at slow_hot and 1.135 at fast_cold for TopMetal2, and with both metals the two skin-corrected sheets are taken in parallel. The simpler x/(1 - exp(-x)) with x = t/(2 delta), about 1.35 to 1.67, assumes the current in a skin depth under each face, which 3 um of TopMetal2 at 1.3 to 2.3 skin depths does not approach, and in a first fit on 2026-12-23, against the first filament calculation that the section on crowding describes, it lay above the coupled-filament result at all 60 TopMetal2 points of the fitted set (the filament result was 0.80 to 0.98 of it). That comparison was not made again with the mitred calculation. The crowding factor carries the current's move towards the conductor edges and the inner turns, which in these windings is the larger part. It is described below with its comparison against the project's coupled-filament calculation.
+The count of squares treats every turn as unbroken, but TopMetal2 is cut once in each of the n - 1 outer turns, and on two metals TopMetal1 is cleared at each of the n - 1 crossings of the underpass. Both add resistance. Where TopMetal2 and TopMetal1 lie on each other, joined by TopVia2, they are taken as two lines of a = rsh_tm2/w and b = rsh_tm1/w ohm per metre with a conductance g = N/(R_TV2 w) per metre between them, N being the cuts of a w by w array at 1.1 ohm each. The current moves between the lines with the decay constant k = sqrt(g (a + b)).
 
-The underpass adds its length between the via landings over w on the parallel sheets of its metals, and each landing adds its via stack at the via resistances of the specification's section 2.14 (1.1 ohm per TopVia2, 2.2 per TopVia1, 9 per Via1 to Via4), divided by the cuts that fit a pad of one width. The underpass is taken at its dc value, for the reason given under Crowding.
+- On TopMetal2 alone each cut is bridged on TopMetal1 over s + 2w, with a TopVia2 array in each w by w overlap. An overlap of length L = w, entered on TopMetal2 at one end and left on TopMetal1 at the other, has R = ab L/(a + b) + (a^2 + b^2)/((a + b) k tanh kL) + 2ab/((a + b) k sinh kL). A cut adds two overlaps and s/w squares of TopMetal1, less the (s + 2w)/w squares of TopMetal2 that the count holds there.
+- On two metals TopMetal1 alone carries the current across each cut (s long), and TopMetal2 alone across each crossing, where TopMetal1 is cleared over w + 2 x 1.64 um (TM1.b). Each such stretch adds its squares at the single metal's sheet less the parallel sheet. Each of its ends adds a^2/((a + b) k) where TopMetal2 is alone and b^2/((a + b) k) where TopMetal1 is alone, the limit of the overlap above for a long stretch, because the current moves between the metals through the flats' TopVia2 over about 1/k. The winding adds one end of each kind, since the current enters it on TopMetal2 at LA and leaves it on TopMetal1 into the underpass.
+
+";
+
+const SERIES: &str = "At 2.4 GHz the resistance of the count of squares is multiplied by a skin factor and a crowding factor. The skin factor is the exact one for a metal of thickness t driven equally from both faces, (x/2)(sinh x + sin x)/(cosh x - cos x) with x = t/delta and delta = sqrt(rho/(pi f mu0)) at the corner's resistivity. It gives 1.037 at typ, 1.014 at slow_hot and 1.135 at fast_cold for TopMetal2, and with both metals the two skin-corrected sheets are taken in parallel. The simpler x/(1 - exp(-x)) with x = t/(2 delta), about 1.35 to 1.67, assumes the current in a skin depth under each face, which 3 um of TopMetal2 at 1.3 to 2.3 skin depths does not approach, and in a first fit on 2026-12-23, against the first filament calculation that the section on crowding describes, it lay above the coupled-filament result at all 60 TopMetal2 points of the fitted set (the filament result was 0.80 to 0.98 of it). That comparison was not made again with the mitred calculation. The crowding factor carries the current's move towards the conductor edges and the inner turns, which in these windings is the larger part. It is described below with its comparison against the project's coupled-filament calculation. The cuts and crossings are taken at their dc values.
+
+The underpass is TopMetal1 on both stacks. It runs from its landing at the inner end to a landing just outside the marker, d_out/2 + 30 um - d_in/2 between the landings' centres, and adds that length over w at TopMetal1's sheet. The landing at LB adds a TopVia2 array at 1.1 ohm per cut (\"SG13G2 Process Specification\", section 2.14), divided by the cuts that fit a pad of one width, and so does the landing at the inner end of a winding on TopMetal2 alone. On two metals the underpass continues the winding's TopMetal1 at the inner end. The model file also accepts a lower underpass metal, which it stacks up to TopMetal1 with 2.2 ohm per TopVia1 and 9 per Via1 to Via4 at each landing, but the cell's check refuses every underpass other than TopMetal1. The underpass is taken at its dc value, for the reason given under Crowding.
 
 The frequency dependence is carried by a ladder. The dc resistance is in series with L1, followed by R2 in parallel with L2, where R2 = 2 (R_ac - R_dc), omega0 L2 = R2 at omega0 = 2 pi x 2.4 GHz, and L1 = L - R2/(2 omega0). The ladder gives R_dc at dc, and R_ac and L exactly at 2.4 GHz, and its resistance rises towards R_dc + R2 at the harmonics.
 
 ### Substrate and shield
 
-The capacitance from the winding's lowest metal to the silicon is a plate over the winding's area, epsilon0 x 4.1 x A / h, with h = 11.23 um under TopMetal2 and 6.43 um under TopMetal1 (\"SG13G2 Process Specification\", section 2.16, from the trench oxide up). The fringe is left out because the turns shield each other's inner edges. Half of this capacitance goes to each end, in series with a substrate branch. Without the shield, the branch is twice the spreading resistance of a disk of the winding's area into the 50 ohm cm substrate, rho/(4 a) with a = sqrt(A/pi), in parallel with half of the substrate capacitance of the same disk, rho epsilon_si / R (the relaxation time of the silicon fixes the ratio of both for a uniform medium). With the shield, the capacitance is taken to the top of Metal1 (9.77 um under TopMetal2, 4.97 um under TopMetal1), because the 1 um slots are narrow against that height, and the branch is twice the strips' resistance to the ring, rsh P/(24 w) for strips of width w = 2 um at pitch P = 3 um, collecting their current evenly. A capacitance between LA and LB stands for the n - 1 crossings of the underpass under the turns, each w by w over the oxide between the underpass's top metal and the winding.
+The capacitance from the winding to the silicon is a plate under each metal's exposed area at that metal's height, epsilon0 x 4.1 x A / h, with h = 11.23 um under TopMetal2 and 6.43 um under TopMetal1 (\"SG13G2 Process Specification\", section 2.16, from the trench oxide up). A two-metal winding is seen on TopMetal1, except over the 1.64 um beside each crossing, where TopMetal2 is alone. On TopMetal2 alone the bridges of the cuts lie at TopMetal1's height, s + 2w long, and hide the TopMetal2 above them. The underpass hides the w by w of each crossed turn. The fringe is left out because the turns shield each other's inner edges. Half of this capacitance goes to each end, in series with a substrate branch. Without the shield, the branch is twice the spreading resistance of a disk of the winding's area into the 50 ohm cm substrate, rho/(4 a) with a = sqrt(A/pi), in parallel with half of the substrate capacitance of the same disk, rho epsilon_si / R (the relaxation time of the silicon fixes the ratio of both for a uniform medium). With the shield, the capacitance is taken to the top of Metal1 (9.77 um under TopMetal2, 4.97 um under TopMetal1), because the 1 um slots are narrow against that height, and the branch is twice the strips' resistance to the ring, rsh P/(24 w) for strips of width w = 2 um at pitch P = 3 um, collecting their current evenly. The underpass's own plate, w wide and one width longer than the distance between its landings' centres, is the capacitance CU at LB.
+
+The capacitance CX between LA and LB stands for the n - 1 crossings of the TopMetal1 underpass under the turns, each w by w over the 2.8 um between TopMetal1 and TopMetal2. On two metals it also holds the side walls of the TopMetal1 winding, 2 um high and w long, that face the underpass across 1.64 um on both sides of each crossing.
 
 ";
 
@@ -393,9 +438,11 @@ Each figure of the model is compared at one point with an independent calculatio
 |---|---|---|---|
 | inductance | the modified Wheeler expression for octagons, K1 = 2.25, K2 = 3.55 (\"Simple Accurate Expressions for Planar Spiral Inductances\", Table I), on the four sweep spirals | within 5 % | `inductance_agrees_with_modified_wheeler` |
 | inductance | the estimate that the kit's inductor2 PCell reports in KLayout for 4 turns, 20 um, 5 um, 160 um | 33.303 pH against 5.053 nH, a listed miss | `inductance_against_the_kit_estimate` |
-| dc resistance | the squares of the drawn centre line's straight pieces, on the four sweep spirals, and a count of the stage spiral's 169.3 squares | within 1 % | `dc_resistance_matches_a_count_of_squares`, `stage_spiral_resistance_by_hand` |
+| dc resistance | the squares of the drawn centre line's straight pieces, on the four sweep spirals, and a count of the stage spiral's 170.3 squares | within 1 % and 0.2 % | `dc_resistance_matches_a_count_of_squares`, `stage_spiral_squares_written_out` |
+| cuts and crossings | the stage spiral's figures on both stacks at typ, from a calculation written out in the test | within 0.5 % | `stage_spiral_bridges_written_out` |
+| overlap of a bridge | a chain of 4000 sections of both metals and their vias, at three widths and corners | within 1e-4 | `overlap_agrees_with_a_chain_of_sections` |
 | winding length | the drawn winding's area over its width | within 0.2 % | `closed_form_length_matches_the_drawn_winding` |
-| the model file | the same model in the crate, in ngspice at every corner, dc and 2.4 GHz | within 1e-6 at dc and 1e-4 at 2.4 GHz | `model_file_in_ngspice_agrees_with_the_crate` |
+| the model file | the same model in the crate, in ngspice at every corner, dc and 2.4 GHz, with csub of 1 and 0 | within 1e-6 at dc and 1e-4 at 2.4 GHz | `model_file_in_ngspice_agrees_with_the_crate` |
 | skin factor | a finite-difference solution of the diffusion equation through the thickness, TopMetal2 and TopMetal1 at every corner | within 1e-4 | `skin_factor_against_a_difference_solution` |
 | resistance at 2.4 GHz | the coupled-filament calculation at 20 um, 5 um, 4 turns and 160 um, both stacks at every corner | within 10 % (the table of Crowding) | `topmetal2_model_meets_the_filament_calculation`, `topmetal2_topmetal1_model_meets_the_filament_calculation` |
 | filament calculation | the concentric-rings calculation at three geometries, both stacks at every corner | within 5 % | `four_turns_of_20_um_at_160_um_agree`, `five_turns_of_10_um_at_100_um_agree`, `two_turns_of_20_um_at_200_um_agree` |

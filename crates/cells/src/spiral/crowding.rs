@@ -596,6 +596,41 @@ mod tests {
     }
 
     #[test]
+    fn spacing_just_under_the_minimum_is_refused() {
+        let sheet = sheet_at(0.011, 27.0);
+        for stack_kind in [Stack::TopMetal2, Stack::TopMetal2TopMetal1] {
+            let at =
+                |spacing: f64| factor(&geometry(4, 12.0, spacing, 200.0), 2.4e9, sheet, stack_kind);
+            assert!(
+                matches!(
+                    at(SPACING_MIN - 0.005),
+                    Err(CrowdingError::OutOfRange {
+                        name: "turn spacing",
+                        ..
+                    })
+                ),
+                "{stack_kind:?}"
+            );
+            assert!(
+                at(SPACING_MIN).is_ok(),
+                "{stack_kind:?}: {:?}",
+                at(SPACING_MIN)
+            );
+        }
+    }
+
+    #[test]
+    fn spacing_minimum_is_not_above_tm2_b() {
+        // the spiral's check has no spacing limit of the fit's own, so every spacing that
+        // TM2.b lets through must lie in the fitted range
+        let tm2_b = pemrf_sg13g2::rules::TM2_B as f64 / 1000.0;
+        assert!(
+            SPACING_MIN <= tm2_b,
+            "{SPACING_MIN} um against TM2.b {tm2_b} um"
+        );
+    }
+
+    #[test]
     fn garbled_inputs_fail() {
         let s = Stack::TopMetal2;
         assert!(matches!(

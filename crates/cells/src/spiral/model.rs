@@ -2,7 +2,7 @@ use std::f64::consts::{PI, SQRT_2};
 use std::fmt::Write as _;
 
 use pemrf_sg13g2::layers::Metal;
-use pemrf_sg13g2::stack;
+use pemrf_sg13g2::{rules, stack};
 
 use super::crowding::{self, CrowdingError, Names};
 use super::geometry::{Geometry, Spiral, KEEP_OUT, SHIELD_SLOT, SHIELD_STRIP};
@@ -47,14 +47,15 @@ pub fn current_sheet(turns: f64, inner: f64, outer: f64) -> f64 {
 /// Length of the winding's centre line, m, from the end of the outer lead to the inner end.
 ///
 /// Each turn is a full octagon at its centre line, since the step to the next turn lengthens
-/// one diagonal by exactly as much as it shortens the flat before it. The outer lead adds the
-/// keep-out and 0.79 widths, its joint takes 0.41 widths off the first diagonal, and the inner
-/// end stops 1.21 widths and sqrt(2) spacings short of a full last flat.
+/// one diagonal by exactly as much as it shortens the flat before it. The outer lead crosses
+/// the keep-out and reaches one width beyond the marker, and adds 0.79 widths more. Its joint
+/// takes 0.41 widths off the first diagonal, and the inner end stops 1.21 widths and sqrt(2)
+/// spacings short of a full last flat.
 pub fn winding_length(g: &Geometry) -> f64 {
     let (n, w, s, d) = geometry_m(g);
     let sides = 16.0 * (SQRT_2 - 1.0);
     let centre_sum = n * (d + w) / 2.0 + (w + s) * n * (n - 1.0) / 2.0;
-    sides * centre_sum + keep_out() + (1.5 - 0.5 * SQRT_2) * w
+    sides * centre_sum + keep_out() + w + (1.5 - 0.5 * SQRT_2) * w
         - (SQRT_2 - 1.0) * w
         - (0.5 + 0.5 * SQRT_2) * w
         - SQRT_2 * s
@@ -73,11 +74,12 @@ fn geometry_m(g: &Geometry) -> (f64, f64, f64, f64) {
     )
 }
 
-/// Centre-to-centre length of the underpass between its two via landings, m.
+/// Centre-to-centre length of the underpass between its landing at the inner end and the one
+/// just outside the marker, m.
 pub fn underpass_length(g: &Geometry) -> f64 {
     let (n, w, s, d) = geometry_m(g);
     let outer = d + 2.0 * n * w + 2.0 * (n - 1.0) * s;
-    outer / 2.0 + keep_out() - w - d / 2.0
+    outer / 2.0 + keep_out() - d / 2.0
 }
 
 /// Cuts of width `size` and space `space` that fit in a square pad of side `w` with
@@ -87,6 +89,93 @@ fn cuts(w: f64, size: f64, space: f64, enclosure: f64) -> f64 {
     per_side.max(1.0).powi(2)
 }
 
+/// Clearance of the two-metal winding's TopMetal1 on each side of the underpass (TM1.b), m.
+const UNDERPASS_CLEARANCE: f64 = rules::TM1_B as f64 * 1e-9;
+
+/// TopMetal2 and TopMetal1, both `w` wide, lying on each other and joined by TopVia2 along
+/// their length.
+///
+/// Each metal is a line of a = rsh_tm2/w or b = rsh_tm1/w ohm per metre, and the cuts of a
+/// w x w array spread over its length give a conductance g = N/(RTV2 w) per metre between
+/// them. The share of the current on each metal settles with the decay constant
+/// k = sqrt(g (a + b)). The arrays along the flats of a two-metal winding have the same count
+/// per length.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Joined {
+    /// ohm per metre
+    pub tm2: f64,
+    pub tm1: f64,
+    /// per metre
+    pub decay: f64,
+}
+
+impl Joined {
+    pub fn new(w: f64, rsh_tm2: f64, rsh_tm1: f64) -> Self {
+        let (tm2, tm1) = (rsh_tm2 / w, rsh_tm1 / w);
+        let conductance = 1.0 / (via_resistance(Metal::TopMetal1, w) * w);
+        Joined {
+            tm2,
+            tm1,
+            decay: (conductance * (tm2 + tm1)).sqrt(),
+        }
+    }
+
+    /// An overlap of `length`, the current entering on TopMetal2 at one end and leaving on
+    /// TopMetal1 at the other.
+    ///
+    /// Solving both lines with those ends gives ab L/(a + b) + (a^2 + b^2)/((a + b) k tanh kL)
+    /// + 2ab/((a + b) k sinh kL). The first term is both metals in parallel. The others tend to
+    /// the series via array, 1/(g L), where kL is small.
+    pub fn overlap(&self, length: f64) -> f64 {
+        let (a, b, k) = (self.tm2, self.tm1, self.decay);
+        let kl = k * length;
+        a * b * length / (a + b)
+            + (a * a + b * b) / ((a + b) * k * kl.tanh())
+            + 2.0 * a * b / ((a + b) * k * kl.sinh())
+    }
+
+    /// What a long joined stretch adds to its parallel count at an end where the current is
+    /// on one metal alone, `alone` being that metal's line resistance: a^2/((a + b) k) on
+    /// TopMetal2, b^2/((a + b) k) on TopMetal1. This is the end term of `overlap` for a large kL.
+    pub fn end(&self, alone: f64) -> f64 {
+        alone * alone / ((self.tm2 + self.tm1) * self.decay)
+    }
+}
+
+/// What the n - 1 turn cuts, and on two metals the n - 1 crossings of the underpass and the
+/// winding's two ends, add to the winding's count of squares, ohm.
+///
+/// The winding's length counts every turn as unbroken at its own sheet. On TopMetal2 alone each
+/// cut is bridged on TopMetal1 over s + 2w, so TopMetal1 alone over s and two overlaps replace
+/// s + 2w of TopMetal2. On two metals TopMetal1 alone carries the current across each cut (s),
+/// and TopMetal2 alone across each crossing (w + 2 TM1.b). At both ends of each such stretch
+/// the current moves between the metals through the flats' TopVia2, and so it does where it
+/// enters the winding on TopMetal2 at LA and leaves it on TopMetal1 into the underpass.
+pub fn bridge_resistance(
+    stack_kind: Stack,
+    turns: f64,
+    w: f64,
+    s: f64,
+    rsh_tm2: f64,
+    rsh_tm1: f64,
+) -> f64 {
+    let joined = Joined::new(w, rsh_tm2, rsh_tm1);
+    let both = parallel(rsh_tm2, rsh_tm1);
+    match stack_kind {
+        Stack::TopMetal2 => {
+            let cut = 2.0 * joined.overlap(w) + rsh_tm1 * s / w - rsh_tm2 * (s + 2.0 * w) / w;
+            (turns - 1.0) * cut
+        }
+        Stack::TopMetal2TopMetal1 => {
+            let cut = 2.0 * joined.end(joined.tm1) + (rsh_tm1 - both) * s / w;
+            let crossed = w + 2.0 * UNDERPASS_CLEARANCE;
+            let crossing = 2.0 * joined.end(joined.tm2) + (rsh_tm2 - both) * crossed / w;
+            let ends = joined.end(joined.tm2) + joined.end(joined.tm1);
+            (turns - 1.0) * (cut + crossing) + ends
+        }
+    }
+}
+
 /// The lumped model at one corner and frequency.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Lumped {
@@ -94,14 +183,16 @@ pub struct Lumped {
     pub inductance: f64,
     /// winding centre-line length, m
     pub length: f64,
-    /// dc resistance of the winding alone, and of the underpass with both via stacks
+    /// dc resistance of the winding's count of squares, of what its cuts and crossings add,
+    /// and of the underpass with its two via arrays
     pub winding_dc: f64,
+    pub bridge_dc: f64,
     pub underpass_dc: f64,
     pub skin: f64,
     pub crowding: f64,
-    /// series resistance at the frequency, winding and underpass
+    /// series resistance at the frequency
     pub resistance: f64,
-    /// from the winding's lowest metal to the substrate or the shield, whole spiral, F
+    /// from the winding to the substrate or the shield, whole spiral, F
     pub oxide_capacitance: f64,
     /// the series branch at each end: resistance and its parallel capacitance
     pub end_resistance: f64,
@@ -114,6 +205,20 @@ pub struct Lumped {
 }
 
 impl Lumped {
+    pub fn dc_resistance(&self) -> f64 {
+        self.winding_dc + self.bridge_dc + self.underpass_dc
+    }
+
+    /// The model with csub = 0: the series branch and the crossing capacitance alone.
+    pub fn without_substrate(&self) -> Lumped {
+        Lumped {
+            oxide_capacitance: 0.0,
+            end_capacitance: 0.0,
+            underpass_capacitance: 0.0,
+            ..*self
+        }
+    }
+
     /// Conductor Q, omega L over the series resistance.
     pub fn conductor_q(&self) -> f64 {
         2.0 * PI * self.frequency * self.inductance / self.resistance
@@ -122,12 +227,17 @@ impl Lumped {
     /// Impedance at LA with LB and SUB grounded, real and imaginary parts, ohm.
     pub fn input_impedance(&self) -> (f64, f64) {
         let omega = 2.0 * PI * self.frequency;
+        let one = Complex::new(1.0, 0.0);
         let series = Complex::new(self.resistance, omega * self.inductance);
         let branch =
             Complex::new(1.0 / self.end_resistance, omega * self.end_capacitance).inverse();
-        let end = Complex::new(0.0, -1.0 / (omega * self.oxide_capacitance / 2.0)) + branch;
+
+        // the end's oxide capacitance in series with its branch, as an admittance
+        let oxide = Complex::new(0.0, omega * self.oxide_capacitance / 2.0);
+        let end = oxide * (one + oxide * branch).inverse();
+
         let admittance =
-            series.inverse() + end.inverse() + Complex::new(0.0, omega * self.crossing_capacitance);
+            series.inverse() + end + Complex::new(0.0, omega * self.crossing_capacitance);
         let z = admittance.inverse();
         (z.re, z.im)
     }
@@ -163,20 +273,32 @@ impl std::ops::Add for Complex {
     }
 }
 
+impl std::ops::Mul for Complex {
+    type Output = Complex;
+    fn mul(self, other: Complex) -> Complex {
+        Complex::new(
+            self.re * other.re - self.im * other.im,
+            self.re * other.im + self.im * other.re,
+        )
+    }
+}
+
 /// The spiral's lumped model at a corner.
 pub fn lumped(spiral: &Spiral, corner: &Corner, frequency: f64) -> Result<Lumped, ModelError> {
     let g = spiral.geometry()?;
-    let (n, w, _, d) = geometry_m(&g);
+    let (n, w, s, d) = geometry_m(&g);
     let outer = g.outer_diameter as f64 * 1e-9;
 
     // winding
     let length = winding_length(&g);
     let rsh_tm2 = sheet_resistance(Metal::TopMetal2, corner);
+    let rsh_tm1 = sheet_resistance(Metal::TopMetal1, corner);
     let sheet_dc = match spiral.stack {
         Stack::TopMetal2 => rsh_tm2,
-        Stack::TopMetal2TopMetal1 => parallel(rsh_tm2, sheet_resistance(Metal::TopMetal1, corner)),
+        Stack::TopMetal2TopMetal1 => parallel(rsh_tm2, rsh_tm1),
     };
     let winding_dc = sheet_dc * length / w;
+    let bridge_dc = bridge_resistance(spiral.stack, n, w, s, rsh_tm2, rsh_tm1);
     let skin = crowding::skin(spiral.stack, corner, frequency)?;
     let crowding = crowding::factor(
         &crowding::Geometry {
@@ -190,36 +312,41 @@ pub fn lumped(spiral: &Spiral, corner: &Corner, frequency: f64) -> Result<Lumped
         spiral.stack,
     )?;
 
-    // underpass and its two via stacks
-    let top = Metal::ALL[spiral.stack.lowest().index() - 1];
+    // underpass up to TopMetal1, with a via stack to TopMetal2 at LB and one to the winding's
+    // lowest metal at the inner end
     let mut underpass_sheet = f64::INFINITY;
     let mut vias = 0.0;
     for metal in Metal::ALL {
-        if metal >= spiral.underpass && metal <= top {
+        if metal >= spiral.underpass && metal <= Metal::TopMetal1 {
             underpass_sheet = parallel(underpass_sheet, sheet_resistance(metal, corner));
         }
         if metal >= spiral.underpass && metal < Metal::TopMetal2 {
             vias += via_resistance(metal, w);
         }
+        if metal >= spiral.underpass && metal < spiral.stack.lowest() {
+            vias += via_resistance(metal, w);
+        }
     }
-    let underpass_dc = underpass_sheet * underpass_length(&g) / w + 2.0 * vias;
+    let underpass_dc = underpass_sheet * underpass_length(&g) / w + vias;
 
-    // substrate, from the winding's lowest metal
-    let lowest = spiral.stack.lowest();
-    let area = length * w;
-    let height = if spiral.shield {
-        bottom(lowest) - bottom(Metal::Metal1) - thickness(Metal::Metal1)
-    } else {
-        bottom(lowest)
-    };
-    // the underpass hides the crossed parts of the winding from the substrate
-    let crossed = (n - 1.0) * w * w;
-    let oxide_capacitance = EPSILON0 * stack::OXIDE_PERMITTIVITY * (area - crossed) / height;
+    // substrate, from each metal of the winding at its own height
     let shield_top = if spiral.shield {
         bottom(Metal::Metal1) + thickness(Metal::Metal1)
     } else {
         0.0
     };
+    let area = length * w;
+    let tm1_area = match spiral.stack {
+        Stack::TopMetal2 => (n - 1.0) * w * (s + 2.0 * w),
+        Stack::TopMetal2TopMetal1 => area - (n - 1.0) * w * (w + 2.0 * UNDERPASS_CLEARANCE),
+    };
+    // the underpass hides the crossed parts of the winding from the substrate
+    let crossed = (n - 1.0) * w * w;
+    let tm2_area = area - crossed - tm1_area;
+    let oxide_capacitance = EPSILON0
+        * stack::OXIDE_PERMITTIVITY
+        * (tm2_area / (bottom(Metal::TopMetal2) - shield_top)
+            + tm1_area / (bottom(Metal::TopMetal1) - shield_top));
     let underpass_area = w * (underpass_length(&g) + w);
     let underpass_capacitance = EPSILON0 * stack::OXIDE_PERMITTIVITY * underpass_area
         / (bottom(spiral.underpass) - shield_top);
@@ -232,22 +359,27 @@ pub fn lumped(spiral: &Spiral, corner: &Corner, frequency: f64) -> Result<Lumped
         (2.0 * spreading, relaxation / spreading / 2.0)
     };
 
-    // underpass under the n - 1 outer turns
-    let gap = if spiral.stack == Stack::TopMetal2 {
-        stack::ILD_TM2
-    } else {
-        stack::ILD_TM1
-    } * 1e-6;
-    let crossing_capacitance = (n - 1.0) * w * w * EPSILON0 * stack::OXIDE_PERMITTIVITY / gap;
+    // the underpass's top under each crossed turn, and on two metals the side walls of the
+    // TopMetal1 winding facing it across TM1.b
+    let side_walls = match spiral.stack {
+        Stack::TopMetal2 => 0.0,
+        Stack::TopMetal2TopMetal1 => 2.0 * thickness(Metal::TopMetal1) / UNDERPASS_CLEARANCE,
+    };
+    let crossing_capacitance = (n - 1.0)
+        * w
+        * EPSILON0
+        * stack::OXIDE_PERMITTIVITY
+        * (w / (stack::ILD_TM2 * 1e-6) + side_walls);
 
     Ok(Lumped {
         inductance: current_sheet(n, d, outer),
         length,
         winding_dc,
+        bridge_dc,
         underpass_dc,
         skin,
         crowding,
-        resistance: winding_dc * skin * crowding + underpass_dc,
+        resistance: winding_dc * skin * crowding + bridge_dc + underpass_dc,
         oxide_capacitance,
         end_resistance,
         end_capacitance,
@@ -259,12 +391,27 @@ pub fn lumped(spiral: &Spiral, corner: &Corner, frequency: f64) -> Result<Lumped
 
 /// The via array of one landing from `metal` to the metal above.
 fn via_resistance(metal: Metal, w: f64) -> f64 {
-    let (per_cut, size, space, enclosure) = match metal {
+    let (per_cut, size, space, enclosure) = via_array(metal);
+    per_cut / cuts(w, size, space, enclosure)
+}
+
+/// Resistance per cut, cut size, space and enclosure of the vias from `metal` up, m.
+fn via_array(metal: Metal) -> (f64, f64, f64, f64) {
+    match metal {
         Metal::TopMetal1 => (R_TOPVIA2, 0.9e-6, 1.06e-6, 0.5e-6),
         Metal::Metal5 => (R_TOPVIA1, 0.42e-6, 0.42e-6, 0.42e-6),
         _ => (R_VIA, 0.19e-6, 0.29e-6, 0.05e-6),
-    };
-    per_cut / cuts(w, size, space, enclosure)
+    }
+}
+
+/// The count of cuts in a w x w pad as an ngspice expression.
+fn cuts_expression(metal: Metal) -> String {
+    let (_, size, space, enclosure) = via_array(metal);
+    format!(
+        "pow(max(floor((w - {e2:e} - {size:e})/{pitch:e}) + 1, 1), 2)",
+        e2 = 2.0 * enclosure,
+        pitch = size + space
+    )
 }
 
 /// Spreading resistance of a disk of the winding's area into the 50 ohm cm substrate,
@@ -281,20 +428,9 @@ pub fn shield_resistance(corner: &Corner) -> f64 {
     sheet_resistance(Metal::Metal1, corner) * pitch / (24.0 * SHIELD_STRIP as f64)
 }
 
-/// The first line of the model's subcircuit, with its defaults.
-const MODEL_HEAD: &str =
-    ".subckt spiral LA LB SUB turns=2 width=8u spacing=2u diameter=60u tm1=0 underpass=6 shield=0";
-
-/// The spiral as an empty subcircuit, for the schematic that LVS reads.
-///
-/// LVS compares devices, not their models, so a cell's schematic declares the device with the
-/// model's pins and parameters and leaves its body to the model file.
-pub fn lvs_declaration() -> String {
-    format!("* the spiral device; its model is the subcircuit spiral of build/models/spiral.spice\n{MODEL_HEAD}\n.ends spiral\n")
-}
-
-/// The model file: one parametric subcircuit `spiral` whose instance parameters are the ones
-/// that LVS compares. The corner's rsh_tm2 and the temperature are read when it is simulated.
+/// The model file: one parametric subcircuit `inductor2`, whose instance parameters are those
+/// of the device line that a cell's schematic holds. The corner's rsh_tm2 and the temperature
+/// are read when it is simulated.
 pub fn model_file() -> String {
     let mut out = String::new();
     let mut line = |text: String| writeln!(out, "{text}").unwrap();
@@ -304,28 +440,25 @@ pub fn model_file() -> String {
         "* valid from dc to 7.2 GHz; skin and crowding taken at 2.4 GHz; needs .param rsh_tm2"
             .into(),
     );
+    line("* csub=0 leaves out the substrate network, for a netlist that carries its own".into());
     line(String::new());
-    line(MODEL_HEAD.into());
+    line(
+        ".subckt inductor2 LA LB SUB w=8u s=2u d=60u nr_r=2 tm1=0 underpass=6 shield=0 csub=1"
+            .into(),
+    );
 
     // geometry and inductance
-    line(format!(".param pitch = {{width + spacing}}"));
+    let keep = keep_out();
+    line(".param pitch = {w + s}".into());
+    line(".param outer = {d + 2*nr_r*w + 2*(nr_r - 1)*s}".into());
+    line(".param fill = {(outer - d)/(outer + d)}".into());
     line(format!(
-        ".param outer = {{diameter + 2*turns*width + 2*(turns - 1)*spacing}}"
+        ".param lsheet = {{{MU0:e}*nr_r*nr_r*(d + outer)/2*{SHEET_C1}/2*(ln({SHEET_C2}/fill) + {SHEET_C3}*fill + {SHEET_C4}*fill*fill)}}"
     ));
     line(format!(
-        ".param fill = {{(outer - diameter)/(outer + diameter)}}"
+        ".param length = {{16*(sqrt(2) - 1)*(nr_r*(d + w)/2 + pitch*nr_r*(nr_r - 1)/2) + {keep:e} + w + (1.5 - 0.5*sqrt(2))*w - (sqrt(2) - 1)*w - (0.5 + 0.5*sqrt(2))*w - sqrt(2)*s}}"
     ));
-    line(format!(
-        ".param lsheet = {{{MU0:e}*turns*turns*(diameter + outer)/2*{SHEET_C1}/2*(ln({SHEET_C2}/fill) + {SHEET_C3}*fill + {SHEET_C4}*fill*fill)}}"
-    ));
-    line(format!(
-        ".param length = {{16*(sqrt(2) - 1)*(turns*(diameter + width)/2 + pitch*turns*(turns - 1)/2) + {keep:e} + (1.5 - 0.5*sqrt(2))*width - (sqrt(2) - 1)*width - (0.5 + 0.5*sqrt(2))*width - sqrt(2)*spacing}}",
-        keep = keep_out()
-    ));
-    line(format!(
-        ".param uplength = {{outer/2 + {keep:e} - width - diameter/2}}",
-        keep = keep_out()
-    ));
+    line(format!(".param uplength = {{outer/2 + {keep:e} - d/2}}"));
 
     // sheet resistances at the corner and temperature
     line(format!(
@@ -362,10 +495,10 @@ pub fn model_file() -> String {
     line(".param sdc = {1/(1/rs6 + tm1/rs5)}".into());
     line(".param sac = {1/(1/(rs6*sk6) + tm1/(rs5*sk5))}".into());
     let names = Names {
-        width: "width",
-        spacing: "spacing",
-        turns: "turns",
-        diameter: "diameter",
+        width: "w",
+        spacing: "s",
+        turns: "nr_r",
+        diameter: "d",
         frequency: &format!("{f:e}"),
         sheet: "rs6",
     };
@@ -374,11 +507,28 @@ pub fn model_file() -> String {
         crowding::expression(Stack::TopMetal2, &names),
         crowding::expression(Stack::TopMetal2TopMetal1, &names)
     ));
-    line(".param rwinding = {sdc*length/width}".into());
+    line(".param rwinding = {sdc*length/w}".into());
     line(".param rextra = {rwinding*(sac/sdc*crowd - 1)}".into());
 
-    // underpass metals from `underpass` to the one below the winding, and its vias
-    line(".param top = {6 - tm1}".into());
+    // turn cuts, crossings and ends, as bridge_resistance
+    line(".param line6 = {rs6/w}".into());
+    line(".param line5 = {rs5/w}".into());
+    line(format!(
+        ".param decay = {{sqrt({cuts}/({R_TOPVIA2}*w)*(line6 + line5))}}",
+        cuts = cuts_expression(Metal::TopMetal1)
+    ));
+    line(".param roverlap = {line6*line5*w/(line6 + line5) + (line6*line6 + line5*line5)/((line6 + line5)*decay*tanh(decay*w)) + 2*line6*line5/((line6 + line5)*decay*sinh(decay*w))}".into());
+    line(".param rboth = {1/(1/rs6 + 1/rs5)}".into());
+    line(".param end6 = {line6*line6/((line6 + line5)*decay)}".into());
+    line(".param end5 = {line5*line5/((line6 + line5)*decay)}".into());
+    line(format!(
+        ".param rcut = {{(1 - tm1)*(2*roverlap + rs5*s/w - rs6*(s + 2*w)/w) + tm1*(2*end5 + (rs5 - rboth)*s/w + 2*end6 + (rs6 - rboth)*(w + {clear:e})/w)}}",
+        clear = 2.0 * UNDERPASS_CLEARANCE
+    ));
+    line(".param rbridges = {(nr_r - 1)*rcut + tm1*(end6 + end5)}".into());
+
+    // underpass metals from `underpass` to TopMetal1, and its vias at LB and at the inner end,
+    // where a two-metal winding needs no TopVia2
     let mut conductance = Vec::new();
     let mut vias = Vec::new();
     for metal in Metal::ALL[..6].iter() {
@@ -388,40 +538,47 @@ pub fn model_file() -> String {
             Metal::Metal1 => "rs1",
             _ => "rs2",
         };
-        conductance.push(format!(
-            "max(0, min(1, {level} - underpass + 1))*max(0, min(1, top - {level} + 1))/{sheet}"
-        ));
-        let (per_cut, size, space, enclosure) = match metal {
-            Metal::TopMetal1 => (R_TOPVIA2, 0.9e-6, 1.06e-6, 0.5e-6),
-            Metal::Metal5 => (R_TOPVIA1, 0.42e-6, 0.42e-6, 0.42e-6),
-            _ => (R_VIA, 0.19e-6, 0.29e-6, 0.05e-6),
+        let present = format!("max(0, min(1, {level} - underpass + 1))");
+        conductance.push(format!("{present}/{sheet}"));
+        let (per_cut, ..) = via_array(*metal);
+        let landings = if *metal == Metal::TopMetal1 {
+            "(2 - tm1)"
+        } else {
+            "2"
         };
         vias.push(format!(
-            "max(0, min(1, {level} - underpass + 1))*{per_cut}/pow(max(floor((width - {e2:e} - {size:e})/{pitch:e}) + 1, 1), 2)",
-            e2 = 2.0 * enclosure,
-            pitch = size + space
+            "{present}*{landings}*{per_cut}/{}",
+            cuts_expression(*metal)
         ));
     }
     line(format!(".param gunder = {{{}}}", conductance.join(" + ")));
     line(format!(".param rvias = {{{}}}", vias.join(" + ")));
-    line(".param rdc = {rwinding + uplength/width/gunder + 2*rvias}".into());
+    line(".param rdc = {rwinding + rbridges + uplength/w/gunder + rvias}".into());
 
     // frequency ladder: dc resistance at dc, rdc + rextra and lsheet at the design frequency
     let omega = 2.0 * PI * f;
-    line(format!(".param r2 = {{2*rextra}}"));
+    line(".param r2 = {2*rextra}".into());
     line(format!(".param l2 = {{r2/{omega:e}}}"));
     line(format!(".param l1 = {{lsheet - r2/(2*{omega:e})}}"));
 
-    // substrate or shield under the winding's lowest metal
+    // substrate or shield under each metal of the winding
     let m1_top = bottom(Metal::Metal1) + thickness(Metal::Metal1);
+    let permittivity = EPSILON0 * stack::OXIDE_PERMITTIVITY;
     line(format!(
-        ".param height = {{{tm2:e} - tm1*{drop:e} - shield*{m1_top:e}}}",
-        tm2 = bottom(Metal::TopMetal2),
-        drop = bottom(Metal::TopMetal2) - bottom(Metal::TopMetal1)
+        ".param h6 = {{{:e} - shield*{m1_top:e}}}",
+        bottom(Metal::TopMetal2)
     ));
     line(format!(
-        ".param cox = {{{e:e}*(length*width - (turns - 1)*width*width)/height}}",
-        e = EPSILON0 * stack::OXIDE_PERMITTIVITY
+        ".param h5 = {{{:e} - shield*{m1_top:e}}}",
+        bottom(Metal::TopMetal1)
+    ));
+    line(format!(
+        ".param atm1 = {{(1 - tm1)*(nr_r - 1)*w*(s + 2*w) + tm1*(length*w - (nr_r - 1)*w*(w + {clear:e}))}}",
+        clear = 2.0 * UNDERPASS_CLEARANCE
+    ));
+    line(".param atm2 = {length*w - (nr_r - 1)*w*w - atm1}".into());
+    line(format!(
+        ".param cox = {{{permittivity:e}*(atm2/h6 + atm1/h5)}}"
     ));
     let mut heights = Vec::new();
     for metal in Metal::ALL[..6].iter() {
@@ -432,14 +589,11 @@ pub fn model_file() -> String {
         ));
     }
     line(format!(
-        ".param cunder = {{{e:e}*width*(uplength + width)/({} - shield*{m1_top:e})}}",
-        heights.join(" + "),
-        e = EPSILON0 * stack::OXIDE_PERMITTIVITY
+        ".param cunder = {{{permittivity:e}*w*(uplength + w)/({} - shield*{m1_top:e})}}",
+        heights.join(" + ")
     ));
     let rho = stack::SUBSTRATE_RESISTIVITY * 1e-2;
-    line(format!(
-        ".param spread = {{{rho}/(4*sqrt(length*width/{PI}))}}"
-    ));
+    line(format!(".param spread = {{{rho}/(4*sqrt(length*w/{PI}))}}"));
     let shield_factor = (SHIELD_STRIP + SHIELD_SLOT) as f64 / (24.0 * SHIELD_STRIP as f64);
     line(format!(
         ".param rend = {{shield*2*rs1*{shield_factor:e} + (1 - shield)*2*spread}}"
@@ -449,25 +603,24 @@ pub fn model_file() -> String {
         relax = rho * EPSILON0 * stack::SILICON_PERMITTIVITY
     ));
     line(format!(
-        ".param ccross = {{(turns - 1)*width*width*{e:e}/({tm2gap:e} - tm1*{tm1gap:e})}}",
-        e = EPSILON0 * stack::OXIDE_PERMITTIVITY,
-        tm2gap = stack::ILD_TM2 * 1e-6,
-        tm1gap = (stack::ILD_TM2 - stack::ILD_TM1) * 1e-6
+        ".param ccross = {{(nr_r - 1)*w*{permittivity:e}*(w/{gap:e} + tm1*{walls:e})}}",
+        gap = stack::ILD_TM2 * 1e-6,
+        walls = 2.0 * thickness(Metal::TopMetal1) / UNDERPASS_CLEARANCE
     ));
 
     line("R1 LA n1 {rdc}".into());
     line("L1 n1 n2 {l1}".into());
     line("R2 n2 LB {r2}".into());
     line("L2 n2 LB {l2}".into());
-    line("CA LA na {cox/2}".into());
+    line("CA LA na {csub*cox/2}".into());
     line("RA na SUB {rend}".into());
-    line("CSA na SUB {cend}".into());
-    line("CB LB nb {cox/2}".into());
-    line("CU LB nb {cunder}".into());
+    line("CSA na SUB {csub*cend}".into());
+    line("CB LB nb {csub*cox/2}".into());
+    line("CU LB nb {csub*cunder}".into());
     line("RB nb SUB {rend}".into());
-    line("CSB nb SUB {cend}".into());
+    line("CSB nb SUB {csub*cend}".into());
     line("CX LA LB {ccross}".into());
-    line(".ends spiral".into());
+    line(".ends inductor2".into());
     out
 }
 
@@ -484,9 +637,6 @@ mod tests {
         for (stack_kind, values) in expected {
             let mut spiral = Spiral::new(4, 20.0, 5.0, 160.0);
             spiral.stack = stack_kind;
-            if stack_kind == Stack::TopMetal2TopMetal1 {
-                spiral.underpass = Metal::Metal5;
-            }
             for (corner, value) in CORNERS.iter().zip(values) {
                 let own = crowding::skin(stack_kind, corner, FREQUENCY).unwrap();
                 let model = lumped(&spiral, corner, FREQUENCY).unwrap().skin;
@@ -503,5 +653,84 @@ mod tests {
             }
             assert_eq!(crowding::skin(stack_kind, &CORNERS[0], 0.0).unwrap(), 1.0);
         }
+    }
+
+    /// The overlap from a chain of `steps` sections, each with a resistor on both metals and
+    /// the vias of its length between them, stepped from the end where the current enters.
+    fn overlap_by_steps(joined: &Joined, length: f64, steps: usize) -> f64 {
+        let h = length / steps as f64;
+        let conductance = joined.decay.powi(2) / (joined.tm2 + joined.tm1);
+        let walk = |start: f64| {
+            let (mut tm2_volts, mut tm1_volts) = (start, 0.0);
+            let (mut tm2_amps, mut tm1_amps) = (1.0, 0.0);
+            for node in 0..=steps {
+                let share = if node == 0 || node == steps { 0.5 } else { 1.0 };
+                let through = share * conductance * h * (tm2_volts - tm1_volts);
+                tm2_amps -= through;
+                tm1_amps += through;
+                if node < steps {
+                    tm2_volts -= joined.tm2 * h * tm2_amps;
+                    tm1_volts -= joined.tm1 * h * tm1_amps;
+                }
+            }
+            (tm2_amps, tm1_volts)
+        };
+
+        // no current may leave on TopMetal2, which is linear in the starting potential
+        let (left_at_zero, _) = walk(0.0);
+        let (left_at_one, _) = walk(1.0);
+        let start = -left_at_zero / (left_at_one - left_at_zero);
+        let (_, end_volts) = walk(start);
+        start - end_volts
+    }
+
+    #[test]
+    fn overlap_agrees_with_a_chain_of_sections() {
+        for (w, corner) in [
+            (20e-6, &CORNERS[0]),
+            (8e-6, &CORNERS[2]),
+            (12e-6, &CORNERS[1]),
+        ] {
+            let joined = Joined::new(
+                w,
+                sheet_resistance(Metal::TopMetal2, corner),
+                sheet_resistance(Metal::TopMetal1, corner),
+            );
+            let closed = joined.overlap(w);
+            let stepped = overlap_by_steps(&joined, w, 4000);
+            assert!(
+                (closed / stepped - 1.0).abs() < 1e-4,
+                "{w} {}: {closed} against {stepped}",
+                corner.name
+            );
+        }
+    }
+
+    #[test]
+    fn long_overlap_adds_both_end_terms() {
+        let joined = Joined::new(20e-6, 0.011, 0.018);
+        let (a, b) = (joined.tm2, joined.tm1);
+        let length = 30.0 / joined.decay;
+        let excess = joined.overlap(length) - a * b * length / (a + b);
+        let ends = joined.end(a) + joined.end(b);
+        assert!(
+            (excess / ends - 1.0).abs() < 1e-9,
+            "{excess} against {ends}"
+        );
+        assert!(joined.end(a) < joined.end(b));
+    }
+
+    #[test]
+    fn sparse_vias_leave_the_array_in_series() {
+        // with few vias the overlap tends to both metals in series and one via array
+        let joined = Joined {
+            tm2: 550.0,
+            tm1: 900.0,
+            decay: 1.0,
+        };
+        let length = 20e-6;
+        let conductance = 1.0 / (550.0 + 900.0);
+        let series = 1.0 / (conductance * length);
+        assert!((joined.overlap(length) / series - 1.0).abs() < 1e-3);
     }
 }
