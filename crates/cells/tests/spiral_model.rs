@@ -522,9 +522,11 @@ fn magic_capacitance(spiral: &Spiral, folder: &Path) -> f64 {
 
 #[test]
 fn capacitance_agrees_with_magic() {
-    // a miss of more than 10 % must stand on signoff/pending with both values
+    // a miss of more than 10 % must stand on signoff/pending with both values; every cell is
+    // extracted before the test fails, so that one run gives every figure
     let pending = fs::read_to_string(root().join("signoff/pending")).unwrap();
     let folder = tempfile::tempdir().unwrap();
+    let mut problems = Vec::new();
     for spiral in spirals() {
         let model = spiral_model::lumped(&spiral, &CORNERS[0], FREQUENCY).unwrap();
         let ours = (model.oxide_capacitance + model.underpass_capacitance) * 1e15;
@@ -534,18 +536,16 @@ fn capacitance_agrees_with_magic() {
             continue;
         }
         let key = format!("miss:spiral:magic_capacitance:{}", spiral.name());
-        let row = pending
-            .lines()
-            .find(|l| l.starts_with(&key))
-            .unwrap_or_else(|| {
-                panic!(
-                    "model {ours:.1} fF, Magic {magic:.1} fF, and signoff/pending has no {key} row"
-                )
-            });
         let (ours_text, magic_text) = (format!("{ours:.1} fF"), format!("{magic:.1} fF"));
-        assert!(
-            row.contains(&ours_text) && row.contains(&magic_text),
-            "{key} must give {ours_text} and {magic_text}: {row}"
-        );
+        match pending.lines().find(|l| l.starts_with(&key)) {
+            None => problems.push(format!(
+                "model {ours_text}, Magic {magic_text}, and signoff/pending has no {key} row"
+            )),
+            Some(row) if !(row.contains(&ours_text) && row.contains(&magic_text)) => problems.push(
+                format!("{key} must give {ours_text} and {magic_text}: {row}"),
+            ),
+            Some(_) => {}
+        }
     }
+    assert!(problems.is_empty(), "{}", problems.join("\n"));
 }

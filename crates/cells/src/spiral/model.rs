@@ -49,8 +49,9 @@ pub fn current_sheet(turns: f64, inner: f64, outer: f64) -> f64 {
 /// Each turn is a full octagon at its centre line, since the step to the next turn lengthens
 /// one diagonal by exactly as much as it shortens the flat before it. The outer lead crosses
 /// the keep-out and reaches one width beyond the marker, and adds 0.79 widths more. Its joint
-/// takes 0.41 widths off the first diagonal, and the inner end stops 1.21 widths and sqrt(2)
-/// spacings short of a full last flat.
+/// takes 0.41 widths off the first diagonal, and the inner end stops 1.21 widths and the gap
+/// to the entering diagonal, the larger of sqrt(2) spacings and a spacing and TM1.b, short of a
+/// full last flat.
 pub fn winding_length(g: &Geometry) -> f64 {
     let (n, w, s, d) = geometry_m(g);
     let sides = 16.0 * (SQRT_2 - 1.0);
@@ -58,7 +59,7 @@ pub fn winding_length(g: &Geometry) -> f64 {
     sides * centre_sum + keep_out() + w + (1.5 - 0.5 * SQRT_2) * w
         - (SQRT_2 - 1.0) * w
         - (0.5 + 0.5 * SQRT_2) * w
-        - SQRT_2 * s
+        - (SQRT_2 * s).max(s + UNDERPASS_CLEARANCE)
 }
 
 fn keep_out() -> f64 {
@@ -123,9 +124,10 @@ impl Joined {
     /// An overlap of `length`, the current entering on TopMetal2 at one end and leaving on
     /// TopMetal1 at the other.
     ///
-    /// Solving both lines with those ends gives ab L/(a + b) + (a^2 + b^2)/((a + b) k tanh kL)
-    /// + 2ab/((a + b) k sinh kL). The first term is both metals in parallel. The others tend to
-    /// the series via array, 1/(g L), where kL is small.
+    /// Solving both lines with those ends gives
+    /// ab L/(a + b) + (a^2 + b^2)/((a + b) k tanh kL) + 2ab/((a + b) k sinh kL).
+    /// The first term is both metals in parallel. The others tend to the series via array,
+    /// 1/(g L), where kL is small.
     pub fn overlap(&self, length: f64) -> f64 {
         let (a, b, k) = (self.tm2, self.tm1, self.decay);
         let kl = k * length;
@@ -184,7 +186,7 @@ pub struct Lumped {
     /// winding centre-line length, m
     pub length: f64,
     /// dc resistance of the winding's count of squares, of what its cuts and crossings add,
-    /// and of the underpass with its two via arrays
+    /// and of the underpass with its via arrays
     pub winding_dc: f64,
     pub bridge_dc: f64,
     pub underpass_dc: f64,
@@ -456,7 +458,8 @@ pub fn model_file() -> String {
         ".param lsheet = {{{MU0:e}*nr_r*nr_r*(d + outer)/2*{SHEET_C1}/2*(ln({SHEET_C2}/fill) + {SHEET_C3}*fill + {SHEET_C4}*fill*fill)}}"
     ));
     line(format!(
-        ".param length = {{16*(sqrt(2) - 1)*(nr_r*(d + w)/2 + pitch*nr_r*(nr_r - 1)/2) + {keep:e} + w + (1.5 - 0.5*sqrt(2))*w - (sqrt(2) - 1)*w - (0.5 + 0.5*sqrt(2))*w - sqrt(2)*s}}"
+        ".param length = {{16*(sqrt(2) - 1)*(nr_r*(d + w)/2 + pitch*nr_r*(nr_r - 1)/2) + {keep:e} + w + (1.5 - 0.5*sqrt(2))*w - (sqrt(2) - 1)*w - (0.5 + 0.5*sqrt(2))*w - max(sqrt(2)*s, s + {clear:e})}}",
+        clear = UNDERPASS_CLEARANCE
     ));
     line(format!(".param uplength = {{outer/2 + {keep:e} - d/2}}"));
 

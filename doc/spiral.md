@@ -36,7 +36,32 @@ The cell name carries every parameter that changes the drawing, for example spir
 
 ## Model
 
-The model is the subcircuit `spiral` of build/models/spiral.spice, written by `pemrf build` and committed as models/spiral.spice. Its instance parameters are the ones that LVS compares (turns, width, spacing, diameter, tm1, underpass as the metal's number from 1 for Metal1 to 6 for TopMetal1, shield). It reads the corner's parameter rsh_tm2 and the simulation temperature. A block's netlist instantiates the device, and benches and signoff include the model file. The same expressions are evaluated in crates/cells/src/spiral/model.rs, whose values this document prints.
+The model is the subcircuit `inductor2` of build/models/spiral.spice, written by `pemrf build` and committed as models/spiral.spice. A cell's schematic holds the spiral as a single device line under the kit's device name, for example
+
+    XL1 LA LB SUB inductor2 w=20u s=5u d=160u nr_r=4 tm1=0 underpass=6 shield=0
+
+and declares no subcircuit for it, because signoff and the kit's LVS deck treat inductor2 as a device. Benches include the model file, and signoff reads it through spice.include. The model reads the corner's parameter rsh_tm2 and the simulation temperature. The same expressions are evaluated in crates/cells/src/spiral/model.rs, whose values this document prints.
+
+| parameter | default | meaning |
+|---|---|---|
+| w | 8u | conductor width, m |
+| s | 2u | spacing between turns, m |
+| d | 60u | inner diameter across flats, m |
+| nr_r | 2 | number of turns |
+| tm1 | 0 | 1 for TopMetal1 under TopMetal2 |
+| underpass | 6 | lowest metal of the underpass, from 1 (Metal1) to 6 (TopMetal1) |
+| shield | 0 | 1 with the Metal1 shield |
+| csub | 1 | 0 leaves out the substrate network |
+
+| element | nodes | value |
+|---|---|---|
+| R1, L1, R2 parallel to L2 | LA to LB | the series branch, the ladder of Series resistance |
+| CA, CB | LA to na, LB to nb | half the winding's capacitance to substrate each |
+| CU | LB to nb | the underpass's capacitance to substrate |
+| RA with CSA, RB with CSB | na and nb to SUB | the substrate or shield branch at each end |
+| CX | LA to LB | the crossings of the underpass under the turns |
+
+With csub = 0 the capacitors CA, CB, CU, CSA and CSB are zero, so no current flows in the substrate network and the series branch and CX remain. An extracted netlist uses this to place Magic's capacitance of the winding at both ends instead, each in series with the model's end resistance.
 
 The model holds from dc to 7.2 GHz, the third harmonic of the design frequency, over the range that `check` enforces (the turns, widths, spacings and inner diameters of the table above). The skin and crowding factors are taken at 2.4 GHz, and the ladder below carries the resistance to the harmonics.
 
@@ -46,19 +71,28 @@ The inductance is the current-sheet expression for octagons, L = mu0 n^2 d_avg c
 
 ### Series resistance
 
-The winding's centre line is n full octagons at the centre-line half widths of its turns, because each step to the next turn lengthens one diagonal by exactly as much as it shortens the flat before it. The outer lead adds the keep-out and 0.79 w, its joint takes 0.41 w off the first diagonal, and the inner end stops 1.21 w + 1.41 s short of a full last flat. The dc resistance is that length over w on the sheet resistance of the winding, TopMetal2 alone or TopMetal2 in parallel with TopMetal1. The closed form is within 0.2 % of the drawn winding's area over its width.
+The winding's centre line is n full octagons at the centre-line half widths of its turns, because each step to the next turn lengthens one diagonal by exactly as much as it shortens the flat before it. The outer lead adds the keep-out, the width by which it reaches beyond the marker, and 0.79 w. Its joint takes 0.41 w off the first diagonal, and the inner end stops 1.21 w short of a full last flat and a further gap short of the diagonal that enters the innermost turn, the larger of 1.41 s and s + 1.64 um (TM1.b). The dc resistance of this count of squares is that length over w on the sheet resistance of the winding, TopMetal2 alone or TopMetal2 in parallel with TopMetal1.
 
 The sheet resistances follow the corner. TopMetal2 is rsh_tm2 (11 mohm at typ, 14.5 at slow_hot, 7.5 at fast_cold). Every other metal is placed at the same fraction of its specified range ("SG13G2 Process Specification", section 2.13), which for TopMetal1 gives rsh_tm1 = 18 + (rsh_tm2 - 11) x 6/7 mohm, and Metal2 to Metal5 move from 73 to 103 mohm. Each is scaled by its temperature coefficient from 27 C (3800 ppm/K for TopMetal2, 3700 for TopMetal1, 3500 for Metal2 to Metal5, 3400 for Metal1).
 
-At 2.4 GHz the winding's resistance is multiplied by a skin factor and a crowding factor. The skin factor is the exact one for a metal of thickness t driven equally from both faces, (x/2)(sinh x + sin x)/(cosh x - cos x) with x = t/delta and delta = sqrt(rho/(pi f mu0)) at the corner's resistivity. It gives 1.037 at typ, 1.014 at slow_hot and 1.135 at fast_cold for TopMetal2, and with both metals the two skin-corrected sheets are taken in parallel. The simpler x/(1 - exp(-x)) with x = t/(2 delta), about 1.35 to 1.67, assumes the current in a skin depth under each face, which 3 um of TopMetal2 at 1.3 to 2.3 skin depths does not approach, and in a first fit on 2026-12-23, against the first filament calculation that the section on crowding describes, it lay above the coupled-filament result at all 60 TopMetal2 points of the fitted set (the filament result was 0.80 to 0.98 of it). That comparison was not made again with the mitred calculation. The crowding factor carries the current's move towards the conductor edges and the inner turns, which in these windings is the larger part. It is described below with its comparison against the project's coupled-filament calculation.
+The count of squares treats every turn as unbroken, but TopMetal2 is cut once in each of the n - 1 outer turns, and on two metals TopMetal1 is cleared at each of the n - 1 crossings of the underpass. Both add resistance. Where TopMetal2 and TopMetal1 lie on each other, joined by TopVia2, they are taken as two lines of a = rsh_tm2/w and b = rsh_tm1/w ohm per metre with a conductance g = N/(R_TV2 w) per metre between them, N being the cuts of a w by w array at 1.1 ohm each. The current moves between the lines with the decay constant k = sqrt(g (a + b)).
 
-The underpass adds its length between the via landings over w on the parallel sheets of its metals, and each landing adds its via stack at the via resistances of the specification's section 2.14 (1.1 ohm per TopVia2, 2.2 per TopVia1, 9 per Via1 to Via4), divided by the cuts that fit a pad of one width. The underpass is taken at its dc value, for the reason given under Crowding.
+- On TopMetal2 alone each cut is bridged on TopMetal1 over s + 2w, with a TopVia2 array in each w by w overlap. An overlap of length L = w, entered on TopMetal2 at one end and left on TopMetal1 at the other, has R = ab L/(a + b) + (a^2 + b^2)/((a + b) k tanh kL) + 2ab/((a + b) k sinh kL). A cut adds two overlaps and s/w squares of TopMetal1, less the (s + 2w)/w squares of TopMetal2 that the count holds there.
+- On two metals TopMetal1 alone carries the current across each cut (s long), and TopMetal2 alone across each crossing, where TopMetal1 is cleared over w + 2 x 1.64 um (TM1.b). Each such stretch adds its squares at the single metal's sheet less the parallel sheet. Each of its ends adds a^2/((a + b) k) where TopMetal2 is alone and b^2/((a + b) k) where TopMetal1 is alone, the limit of the overlap above for a long stretch, because the current moves between the metals through the flats' TopVia2 over about 1/k. The winding adds one end of each kind, since the current enters it on TopMetal2 at LA and leaves it on TopMetal1 into the underpass.
+
+For the stage spiral (4 turns of 20 um at 5 um spacing, 160 um inner diameter) at typ, the three cuts add 0.0622 ohm on TopMetal2 alone, 3.3 % of its count of squares, and the cuts and crossings add 0.0891 ohm on two metals (7.7 %).
+
+At 2.4 GHz the resistance of the count of squares is multiplied by a skin factor and a crowding factor. The skin factor is the exact one for a metal of thickness t driven equally from both faces, (x/2)(sinh x + sin x)/(cosh x - cos x) with x = t/delta and delta = sqrt(rho/(pi f mu0)) at the corner's resistivity. It gives 1.037 at typ, 1.014 at slow_hot and 1.135 at fast_cold for TopMetal2, and with both metals the two skin-corrected sheets are taken in parallel. The simpler x/(1 - exp(-x)) with x = t/(2 delta), about 1.35 to 1.67, assumes the current in a skin depth under each face, which 3 um of TopMetal2 at 1.3 to 2.3 skin depths does not approach, and in a first fit on 2026-12-23, against the first filament calculation that the section on crowding describes, it lay above the coupled-filament result at all 60 TopMetal2 points of the fitted set (the filament result was 0.80 to 0.98 of it). That comparison was not made again with the mitred calculation. The crowding factor carries the current's move towards the conductor edges and the inner turns, which in these windings is the larger part. It is described below with its comparison against the project's coupled-filament calculation. The cuts and crossings are taken at their dc values.
+
+The underpass is TopMetal1 on both stacks. It runs from its landing at the inner end to a landing just outside the marker, d_out/2 + 30 um - d_in/2 between the landings' centres, and adds that length over w at TopMetal1's sheet. The landing at LB adds a TopVia2 array at 1.1 ohm per cut ("SG13G2 Process Specification", section 2.14), divided by the cuts that fit a pad of one width, and so does the landing at the inner end of a winding on TopMetal2 alone. On two metals the underpass continues the winding's TopMetal1 at the inner end. The model file also accepts a lower underpass metal, which it stacks up to TopMetal1 with 2.2 ohm per TopVia1 and 9 per Via1 to Via4 at each landing, but the cell's check refuses every underpass other than TopMetal1. The underpass is taken at its dc value, for the reason given under Crowding.
 
 The frequency dependence is carried by a ladder. The dc resistance is in series with L1, followed by R2 in parallel with L2, where R2 = 2 (R_ac - R_dc), omega0 L2 = R2 at omega0 = 2 pi x 2.4 GHz, and L1 = L - R2/(2 omega0). The ladder gives R_dc at dc, and R_ac and L exactly at 2.4 GHz, and its resistance rises towards R_dc + R2 at the harmonics.
 
 ### Substrate and shield
 
-The capacitance from the winding's lowest metal to the silicon is a plate over the winding's area, epsilon0 x 4.1 x A / h, with h = 11.23 um under TopMetal2 and 6.43 um under TopMetal1 ("SG13G2 Process Specification", section 2.16, from the trench oxide up). The fringe is left out because the turns shield each other's inner edges. Half of this capacitance goes to each end, in series with a substrate branch. Without the shield, the branch is twice the spreading resistance of a disk of the winding's area into the 50 ohm cm substrate, rho/(4 a) with a = sqrt(A/pi), in parallel with half of the substrate capacitance of the same disk, rho epsilon_si / R (the relaxation time of the silicon fixes the ratio of both for a uniform medium). With the shield, the capacitance is taken to the top of Metal1 (9.77 um under TopMetal2, 4.97 um under TopMetal1), because the 1 um slots are narrow against that height, and the branch is twice the strips' resistance to the ring, rsh P/(24 w) for strips of width w = 2 um at pitch P = 3 um, collecting their current evenly. A capacitance between LA and LB stands for the n - 1 crossings of the underpass under the turns, each w by w over the oxide between the underpass's top metal and the winding.
+The capacitance from the winding to the silicon is a plate under each metal's exposed area at that metal's height, epsilon0 x 4.1 x A / h, with h = 11.23 um under TopMetal2 and 6.43 um under TopMetal1 ("SG13G2 Process Specification", section 2.16, from the trench oxide up). A two-metal winding is seen on TopMetal1, except over the 1.64 um beside each crossing, where TopMetal2 is alone. On TopMetal2 alone the bridges of the cuts lie at TopMetal1's height, s + 2w long, and hide the TopMetal2 above them. The underpass hides the w by w of each crossed turn. The fringe is left out. The turns shield each other's inner edges, so it weighs least on a wide winding. Half of this capacitance goes to each end, in series with a substrate branch. Without the shield, the branch is twice the spreading resistance of a disk of the winding's area into the 50 ohm cm substrate, rho/(4 a) with a = sqrt(A/pi), in parallel with half of the substrate capacitance of the same disk, rho epsilon_si / R (the relaxation time of the silicon fixes the ratio of both for a uniform medium). With the shield, the capacitance is taken to the top of Metal1 (9.77 um under TopMetal2, 4.97 um under TopMetal1), because the 1 um slots are narrow against that height, and the branch is twice the strips' resistance to the ring, rsh P/(24 w) for strips of width w = 2 um at pitch P = 3 um, collecting their current evenly. The underpass's own plate, w wide and one width longer than the distance between its landings' centres, is the capacitance CU at LB.
+
+The capacitance CX between LA and LB stands for the n - 1 crossings of the TopMetal1 underpass under the turns, each w by w over the 2.8 um between TopMetal1 and TopMetal2. On two metals it also holds the side walls of the TopMetal1 winding, 2 um high and w long, that face the underpass across 1.64 um on both sides of each crossing.
 
 ### Crowding
 
@@ -79,14 +113,14 @@ A rerun of the fit (the ignored test `fitted_set_gives_the_stated_constants` of 
 
 | stack | corner | filament R/R_dc | rings R/R_dc | model R/R_dc | model against filament |
 |---|---|---|---|---|---|
-| TopMetal2 | typ | 1.890 | 1.844 | 1.911 | +1.1 % |
-| TopMetal2 | slow_hot | 1.626 | 1.593 | 1.644 | +1.1 % |
-| TopMetal2 | fast_cold | 2.389 | 2.325 | 2.526 | +5.7 % |
-| TopMetal2 and TopMetal1 | typ | 2.739 | 2.647 | 2.864 | +4.5 % |
-| TopMetal2 and TopMetal1 | slow_hot | 2.261 | 2.192 | 2.365 | +4.6 % |
-| TopMetal2 and TopMetal1 | fast_cold | 3.711 | 3.573 | 3.915 | +5.5 % |
+| TopMetal2 | typ | 1.888 | 1.844 | 1.911 | +1.3 % |
+| TopMetal2 | slow_hot | 1.624 | 1.593 | 1.644 | +1.3 % |
+| TopMetal2 | fast_cold | 2.385 | 2.325 | 2.526 | +5.9 % |
+| TopMetal2 and TopMetal1 | typ | 2.734 | 2.647 | 2.864 | +4.8 % |
+| TopMetal2 and TopMetal1 | slow_hot | 2.257 | 2.192 | 2.365 | +4.8 % |
+| TopMetal2 and TopMetal1 | fast_cold | 3.703 | 3.573 | 3.915 | +5.7 % |
 
-The design review's own coupled-filament calculation with mitred ends gave 1.61 times dc on TopMetal2 alone and 2.20 times with TopMetal1 at slow_hot for this geometry, against 1.626 and 2.261 here. The review's figures were not used in the fit.
+The design review's own coupled-filament calculation with mitred ends gave 1.61 times dc on TopMetal2 alone and 2.20 times with TopMetal1 at slow_hot for this geometry, against 1.624 and 2.257 here. The review's figures were not used in the fit.
 
 The underpass lies across the turns, so its filaments meet those of the winding at right angles and couple to them only through the diagonals. The filament calculation carries it as a last piece of the chain on its own metals, from the centre of the landing at the inner end, where the joint is mitred like the others, to the centre of LB, without the via stacks. In the run of `underpass_moves_less_than_2_percent_from_dc_to_2g4` on 2026-12-23, at 20 um, 5 um, 4 turns, 160 um and at 20 um, 5 um, 2 turns, 120 um, for TopMetal2 with a TopMetal1 underpass and for both metals with one from Metal3, the underpass carried 2.0 to 10.5 % of the spiral's resistance at 2.4 GHz. Its resistance at 2.4 GHz differed from its dc count by -1.1 to +1.5 % of the spiral's resistance, and the test holds that difference under 2 % at every corner. The model therefore takes the underpass at its dc value.
 
@@ -96,12 +130,12 @@ The first filament calculation gave every filament of a straight piece the start
 
 | stack | corner | first calculation | mitred | change |
 |---|---|---|---|---|
-| TopMetal2 | typ | 1.420 | 1.890 | +33.1 % |
-| TopMetal2 | slow_hot | 1.289 | 1.626 | +26.2 % |
-| TopMetal2 | fast_cold | 1.684 | 2.389 | +41.9 % |
-| TopMetal2 and TopMetal1 | typ | 1.817 | 2.739 | +50.8 % |
-| TopMetal2 and TopMetal1 | slow_hot | 1.570 | 2.261 | +44.0 % |
-| TopMetal2 and TopMetal1 | fast_cold | 2.361 | 3.711 | +57.2 % |
+| TopMetal2 | typ | 1.420 | 1.888 | +32.9 % |
+| TopMetal2 | slow_hot | 1.289 | 1.624 | +26.0 % |
+| TopMetal2 | fast_cold | 1.684 | 2.385 | +41.6 % |
+| TopMetal2 and TopMetal1 | typ | 1.817 | 2.734 | +50.5 % |
+| TopMetal2 and TopMetal1 | slow_hot | 1.570 | 2.257 | +43.7 % |
+| TopMetal2 and TopMetal1 | fast_cold | 2.361 | 3.703 | +56.9 % |
 
 The fit of the first calculation had three constants, with no fill and width terms (d and e of zero).
 
@@ -110,18 +144,18 @@ The fit of the first calculation had three constants, with no fill and width ter
 | TopMetal2 | 0.26937 | 0.20954 | 0.31512 |
 | TopMetal2 and TopMetal1 | 0.55803 | 0.21444 | 0.40357 |
 
-The best Q at typ of the Q table within 3.5 to 10 nH, whose inner diameters then went up to 200 um, moved from 23.7 (20 um, 3 turns, 200 um inner diameter, both metals with the shield) to 19.3 (16 um, 3 turns, 200 um inner diameter, TopMetal2 and TopMetal1 with the shield) in this run of `make spiral-report`. With the inner diameters of 240 and 280 um that the table now holds, within 400 um across, it is 20.3 (20 um, 3 turns, 240 um inner diameter, TopMetal2 with the shield).
+The best Q at typ of the Q table within 3.5 to 10 nH, whose inner diameters then went up to 200 um, moved from 23.7 (20 um, 3 turns, 200 um inner diameter, both metals with the shield) to 19.6 (16 um, 3 turns, 200 um inner diameter, TopMetal2 and TopMetal1 with the shield) in this run of `make spiral-report`. With the inner diameters of 240 and 280 um that the table now holds, within 400 um across, it is 20.2 (16 um, 3 turns, 240 um inner diameter, TopMetal2 and TopMetal1 with the shield).
 
 ## Cells of the sweep
 
-The four spirals of the fixed sweep, at 2.4 GHz. R is the series resistance of winding and underpass, and Q is taken at LA with LB and SUB grounded, the substrate loss of the LA end included.
+The four spirals of the fixed sweep, at 2.4 GHz. R is the series resistance of winding, cuts and underpass, and the column of cuts gives what the turn cuts and crossings add at dc and typ. Q is taken at LA with LB and SUB grounded, the substrate loss of the LA end included.
 
-| cell | outer (um) | L (nH) | R typ (ohm) | R slow_hot | R fast_cold | Q typ | Q slow_hot | Q fast_cold | C to substrate (fF) |
-|---|---|---|---|---|---|---|---|---|---|
-| spiral_n2_w8000_s2000_d70000_tm2_utm1 | 106 | 0.57 | 1.295 | 1.814 | 0.866 | 6.7 | 4.8 | 10.0 | 17.6 |
-| spiral_n3_w20000_s5000_d200000_tm2_utm1_pgs | 340 | 3.58 | 2.547 | 3.604 | 1.664 | 19.3 | 13.6 | 29.6 | 211.6 |
-| spiral_n4_w20000_s5000_d160000_tm21_um3 | 350 | 5.05 | 3.516 | 4.451 | 2.627 | 11.6 | 10.0 | 13.6 | 405.5 |
-| spiral_n6_w10000_s3000_d140000_tm21_um4_pgs | 290 | 9.91 | 7.529 | 9.193 | 5.758 | 11.9 | 9.8 | 15.6 | 324.5 |
+| cell | outer (um) | L (nH) | R typ (ohm) | R slow_hot | R fast_cold | cuts typ (ohm) | Q typ | Q slow_hot | Q fast_cold | C to substrate (fF) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| spiral_n2_w8000_s2000_d70000_tm2_utm1 | 106 | 0.57 | 1.462 | 1.990 | 1.025 | 0.1365 | 5.9 | 4.3 | 8.4 | 18.5 |
+| spiral_n3_w20000_s5000_d200000_tm2_utm1_pgs | 340 | 3.58 | 2.625 | 3.689 | 1.734 | 0.0415 | 18.7 | 13.3 | 28.3 | 222.4 |
+| spiral_n4_w20000_s5000_d160000_tm21_utm1 | 350 | 5.05 | 3.543 | 4.494 | 2.639 | 0.0891 | 11.9 | 10.3 | 14.1 | 393.8 |
+| spiral_n6_w10000_s3000_d140000_tm21_utm1_pgs | 290 | 9.91 | 7.446 | 9.088 | 5.693 | 0.2524 | 12.5 | 10.3 | 16.4 | 318.4 |
 
 ## Comparisons
 
@@ -131,352 +165,354 @@ Each figure of the model is compared at one point with an independent calculatio
 |---|---|---|---|
 | inductance | the modified Wheeler expression for octagons, K1 = 2.25, K2 = 3.55 ("Simple Accurate Expressions for Planar Spiral Inductances", Table I), on the four sweep spirals | within 5 % | `inductance_agrees_with_modified_wheeler` |
 | inductance | the estimate that the kit's inductor2 PCell reports in KLayout for 4 turns, 20 um, 5 um, 160 um | 33.303 pH against 5.053 nH, a listed miss | `inductance_against_the_kit_estimate` |
-| dc resistance | the squares of the drawn centre line's straight pieces, on the four sweep spirals, and a count of the stage spiral's 169.3 squares | within 1 % | `dc_resistance_matches_a_count_of_squares`, `stage_spiral_resistance_by_hand` |
+| dc resistance | the squares of the drawn centre line's straight pieces, on the four sweep spirals, and a count of the stage spiral's 170.3 squares | within 1 % and 0.2 % | `dc_resistance_matches_a_count_of_squares`, `stage_spiral_squares_written_out` |
+| cuts and crossings | the stage spiral's figures on both stacks at typ, from a calculation written out in the test | within 0.5 % | `stage_spiral_bridges_written_out` |
+| overlap of a bridge | a chain of 4000 sections of both metals and their vias, at three widths and corners | within 1e-4 | `overlap_agrees_with_a_chain_of_sections` |
 | winding length | the drawn winding's area over its width | within 0.2 % | `closed_form_length_matches_the_drawn_winding` |
-| the model file | the same model in the crate, in ngspice at every corner, dc and 2.4 GHz | within 1e-6 at dc and 1e-4 at 2.4 GHz | `model_file_in_ngspice_agrees_with_the_crate` |
+| the model file | the same model in the crate, in ngspice at every corner, dc and 2.4 GHz, with csub of 1 and 0 | within 1e-6 at dc and 1e-4 at 2.4 GHz | `model_file_in_ngspice_agrees_with_the_crate` |
 | skin factor | a finite-difference solution of the diffusion equation through the thickness, TopMetal2 and TopMetal1 at every corner | within 1e-4 | `skin_factor_against_a_difference_solution` |
 | resistance at 2.4 GHz | the coupled-filament calculation at 20 um, 5 um, 4 turns and 160 um, both stacks at every corner | within 10 % (the table of Crowding) | `topmetal2_model_meets_the_filament_calculation`, `topmetal2_topmetal1_model_meets_the_filament_calculation` |
 | filament calculation | the concentric-rings calculation at three geometries, both stacks at every corner | within 5 % | `four_turns_of_20_um_at_160_um_agree`, `five_turns_of_10_um_at_100_um_agree`, `two_turns_of_20_um_at_200_um_agree` |
 | underpass at 2.4 GHz | its dc count, in the filament calculation at two geometries and both stacks | within 2 % of the spiral's resistance | `underpass_moves_less_than_2_percent_from_dc_to_2g4` |
-| capacitance to substrate | Magic's extraction with the kit's set-up, on the four sweep spirals | within 10 % on three, 10.2 % on the fourth, a listed miss | `capacitance_agrees_with_magic` |
+| capacitance to substrate | Magic's extraction with the kit's set-up, on the four sweep spirals | within 10 % on three, 10.9 % on the first, a listed miss | `capacitance_agrees_with_magic` |
 
 The kit's inductor2 PCell reports lEstim = 33.303 pH for every geometry tried (1, 3 and 4 turns), its default, because the callback file with which the kit's PCell wrapper would update the estimate is not in the kit on this machine. That comparison stands as the row miss:spiral:kit_estimate of signoff/pending.
 
-In the run of `capacitance_agrees_with_magic` on 2026-12-23, which prints both values of every cell, Magic gave 18.18, 205.5, 387.5 and 294.5 fF from the winding to SUB for the four sweep spirals in the order of the table above. signoff's pex reported the same figures for the last three in a probe. The model's plate capacitance of winding and underpass, in the last column of that table, is within 10 % of the first three. The fourth, with both metals over the shield, is 10.2 % high and stands as miss:spiral:magic_capacitance on signoff/pending. The model takes the whole field to the shield, because its 1 um slots are narrow against the 5 um from TopMetal1 to the strips, where Magic's area rule counts the slots as open to the substrate.
+In the run of `capacitance_agrees_with_magic` on 2026-12-23 with the drawing that the kit's LVS deck measures, which prints both values of every cell, Magic gave 20.74, 218.95, 379.80 and 291.40 fF from the winding to SUB for the four sweep spirals in the order of the table above. The model's plate capacitance of winding and underpass, in the last column of that table, is within 10 % of the last three. Magic counts the same areas at the same capacitance per area as the model (3.23 aF/um2 under TopMetal2 and 5.65 under TopMetal1), and adds the fringe along the conductors' edges, which the model leaves out. The first spiral, the narrowest winding of the sweep, is therefore 10.9 % low and stands as miss:spiral:magic_capacitance on signoff/pending. The fourth, with both metals over the shield, is 9.3 % high, because the model takes the whole field to the shield, where Magic's area rule counts the 1 um slots as open to the substrate 1.46 um further down.
 
 ## Q table
 
-Spacing 5 um, underpass on TopMetal1 for TopMetal2 alone and on Metal3 to Metal5 for both metals, at 2.4 GHz. Q is the single-ended Q of the sweep table, with the substrate or shield loss of the LA end. A mark of 20 is a geometry of 3.5 to 10 nH with Q of at least 20 at typ, and a mark of 30 one that also reaches about 30 (at least 28.5). A spiral whose Q at typ is negative is above its self-resonance at 2.4 GHz, where its capacitance to the shield or substrate outweighs its inductance. Geometries wider than 400 um across flats, the largest spiral of the stage's area budget, are left out.
+Spacing 5 um, underpass on TopMetal1, at 2.4 GHz. Q is the single-ended Q of the sweep table, with the substrate or shield loss of the LA end. A mark of 20 is a geometry of 3.5 to 10 nH with Q of at least 20 at typ, and a mark of 30 one that also reaches about 30 (at least 28.5). A spiral whose Q at typ is negative is above its self-resonance at 2.4 GHz, where its capacitance to the shield or substrate outweighs its inductance. Geometries wider than 400 um across flats, the largest spiral of the stage's area budget, are left out.
 
 ### TopMetal2, no shield
 
 | width (um) | turns | inner (um) | outer (um) | L (nH) | R typ (ohm) | R slow_hot | R fast_cold | Q typ | Q slow_hot | Q fast_cold | mark |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 8 | 2 | 120 | 162 | 1.04 | 1.775 | 2.567 | 1.142 | 8.7 | 6.1 | 13.5 |  |
-| 8 | 2 | 160 | 202 | 1.45 | 2.190 | 3.193 | 1.390 | 9.9 | 6.8 | 15.4 |  |
-| 8 | 2 | 200 | 242 | 1.89 | 2.604 | 3.819 | 1.637 | 10.7 | 7.3 | 16.8 |  |
-| 8 | 2 | 240 | 282 | 2.35 | 3.018 | 4.444 | 1.884 | 11.3 | 7.7 | 17.7 |  |
-| 8 | 2 | 280 | 322 | 2.83 | 3.432 | 5.070 | 2.131 | 11.7 | 8.1 | 18.4 |  |
-| 8 | 3 | 120 | 188 | 2.19 | 2.851 | 4.115 | 1.834 | 11.2 | 7.8 | 17.1 |  |
-| 8 | 3 | 160 | 228 | 3.02 | 3.475 | 5.056 | 2.208 | 12.3 | 8.6 | 18.8 |  |
-| 8 | 3 | 200 | 268 | 3.91 | 4.102 | 5.999 | 2.584 | 13.0 | 9.1 | 19.6 |  |
-| 8 | 3 | 240 | 308 | 4.84 | 4.728 | 6.943 | 2.961 | 13.2 | 9.4 | 19.7 |  |
-| 8 | 3 | 280 | 348 | 5.80 | 5.355 | 7.886 | 3.338 | 13.2 | 9.5 | 19.2 |  |
-| 8 | 4 | 120 | 214 | 3.79 | 4.149 | 5.941 | 2.695 | 12.6 | 9.0 | 18.6 |  |
-| 8 | 4 | 160 | 254 | 5.17 | 4.981 | 7.195 | 3.194 | 13.3 | 9.6 | 19.2 |  |
-| 8 | 4 | 200 | 294 | 6.63 | 5.819 | 8.456 | 3.699 | 13.3 | 9.7 | 18.7 |  |
-| 8 | 4 | 240 | 334 | 8.16 | 6.660 | 9.719 | 4.207 | 12.8 | 9.6 | 17.4 |  |
-| 8 | 4 | 280 | 374 | 9.75 | 7.503 | 10.983 | 4.716 | 12.0 | 9.2 | 15.8 |  |
-| 8 | 5 | 120 | 240 | 5.89 | 5.689 | 8.063 | 3.747 | 12.8 | 9.5 | 17.9 |  |
-| 8 | 5 | 160 | 280 | 7.92 | 6.722 | 9.625 | 4.362 | 12.7 | 9.6 | 17.1 |  |
-| 8 | 5 | 200 | 320 | 10.07 | 7.770 | 11.200 | 4.994 | 11.8 | 9.2 | 15.3 |  |
-| 8 | 5 | 240 | 360 | 12.33 | 8.825 | 12.782 | 5.633 | 10.6 | 8.5 | 13.2 |  |
-| 8 | 5 | 280 | 400 | 14.68 | 9.884 | 14.367 | 6.275 | 9.3 | 7.7 | 11.2 |  |
-| 8 | 6 | 120 | 266 | 8.54 | 7.496 | 10.500 | 5.013 | 11.9 | 9.2 | 15.6 |  |
-| 8 | 6 | 160 | 306 | 11.32 | 8.716 | 12.359 | 5.733 | 10.9 | 8.7 | 13.7 |  |
-| 8 | 6 | 200 | 346 | 14.28 | 9.968 | 14.245 | 6.485 | 9.5 | 7.8 | 11.4 |  |
-| 8 | 6 | 240 | 386 | 17.38 | 11.235 | 16.143 | 7.252 | 8.0 | 6.8 | 9.2 |  |
-| 12 | 2 | 120 | 178 | 0.99 | 1.344 | 1.925 | 0.863 | 11.0 | 7.7 | 17.0 |  |
-| 12 | 2 | 160 | 218 | 1.38 | 1.639 | 2.366 | 1.041 | 12.3 | 8.6 | 19.1 |  |
-| 12 | 2 | 200 | 258 | 1.78 | 1.935 | 2.807 | 1.220 | 13.3 | 9.3 | 20.6 |  |
-| 12 | 2 | 240 | 298 | 2.21 | 2.232 | 3.249 | 1.399 | 14.0 | 9.8 | 21.5 |  |
-| 12 | 2 | 280 | 338 | 2.66 | 2.528 | 3.691 | 1.578 | 14.4 | 10.1 | 21.9 |  |
-| 12 | 3 | 120 | 212 | 2.14 | 2.312 | 3.272 | 1.502 | 13.1 | 9.4 | 19.7 |  |
-| 12 | 3 | 160 | 252 | 2.91 | 2.756 | 3.934 | 1.770 | 14.3 | 10.3 | 21.2 |  |
-| 12 | 3 | 200 | 292 | 3.74 | 3.205 | 4.602 | 2.043 | 14.8 | 10.8 | 21.5 |  |
-| 12 | 3 | 240 | 332 | 4.60 | 3.657 | 5.272 | 2.318 | 14.8 | 10.9 | 21.0 |  |
-| 12 | 3 | 280 | 372 | 5.50 | 4.109 | 5.943 | 2.593 | 14.4 | 10.8 | 19.8 |  |
-| 12 | 4 | 120 | 246 | 3.77 | 3.566 | 4.970 | 2.357 | 13.6 | 10.1 | 19.3 |  |
-| 12 | 4 | 160 | 286 | 5.06 | 4.148 | 5.843 | 2.706 | 14.0 | 10.6 | 19.3 |  |
-| 12 | 4 | 200 | 326 | 6.42 | 4.746 | 6.733 | 3.069 | 13.5 | 10.5 | 17.9 |  |
-| 12 | 4 | 240 | 366 | 7.85 | 5.353 | 7.631 | 3.439 | 12.6 | 10.0 | 16.1 |  |
-| 12 | 5 | 120 | 280 | 5.97 | 5.151 | 7.066 | 3.468 | 12.5 | 9.8 | 16.6 |  |
-| 12 | 5 | 160 | 320 | 7.86 | 5.851 | 8.129 | 3.880 | 11.9 | 9.6 | 15.1 |  |
-| 12 | 5 | 200 | 360 | 9.87 | 6.589 | 9.231 | 4.325 | 10.7 | 8.8 | 13.0 |  |
-| 12 | 5 | 240 | 400 | 11.98 | 7.345 | 10.352 | 4.786 | 9.2 | 7.9 | 10.8 |  |
-| 12 | 6 | 120 | 314 | 8.78 | 7.118 | 9.612 | 4.878 | 10.4 | 8.6 | 12.9 |  |
-| 12 | 6 | 160 | 354 | 11.38 | 7.903 | 10.832 | 5.325 | 9.2 | 7.8 | 10.8 |  |
-| 12 | 6 | 200 | 394 | 14.15 | 8.764 | 12.129 | 5.837 | 7.6 | 6.7 | 8.7 |  |
-| 16 | 2 | 120 | 194 | 0.96 | 1.144 | 1.632 | 0.739 | 12.4 | 8.8 | 19.1 |  |
-| 16 | 2 | 160 | 234 | 1.33 | 1.376 | 1.977 | 0.879 | 14.0 | 9.8 | 21.5 |  |
-| 16 | 2 | 200 | 274 | 1.71 | 1.610 | 2.324 | 1.021 | 15.0 | 10.6 | 23.0 |  |
-| 16 | 2 | 240 | 314 | 2.12 | 1.844 | 2.672 | 1.164 | 15.7 | 11.1 | 23.7 |  |
-| 16 | 2 | 280 | 354 | 2.54 | 2.079 | 3.020 | 1.307 | 16.1 | 11.5 | 23.9 |  |
-| 16 | 3 | 120 | 236 | 2.12 | 2.087 | 2.928 | 1.373 | 14.0 | 10.2 | 20.6 |  |
-| 16 | 3 | 160 | 276 | 2.86 | 2.430 | 3.440 | 1.580 | 15.2 | 11.2 | 21.9 |  |
-| 16 | 3 | 200 | 316 | 3.64 | 2.783 | 3.964 | 1.795 | 15.5 | 11.6 | 21.8 |  |
-| 16 | 3 | 240 | 356 | 4.46 | 3.140 | 4.492 | 2.014 | 15.3 | 11.6 | 20.7 |  |
-| 16 | 3 | 280 | 396 | 5.31 | 3.500 | 5.022 | 2.235 | 14.6 | 11.3 | 19.2 |  |
-| 16 | 4 | 120 | 278 | 3.82 | 3.381 | 4.659 | 2.271 | 13.5 | 10.3 | 18.5 |  |
-| 16 | 4 | 160 | 318 | 5.03 | 3.814 | 5.316 | 2.527 | 13.7 | 10.7 | 18.0 |  |
-| 16 | 4 | 200 | 358 | 6.32 | 4.277 | 6.005 | 2.808 | 12.9 | 10.3 | 16.4 |  |
-| 16 | 4 | 240 | 398 | 7.67 | 4.753 | 6.709 | 3.099 | 11.7 | 9.7 | 14.3 |  |
-| 16 | 5 | 120 | 320 | 6.12 | 5.098 | 6.907 | 3.492 | 11.5 | 9.2 | 14.5 |  |
-| 16 | 5 | 160 | 360 | 7.92 | 5.585 | 7.667 | 3.767 | 10.6 | 8.8 | 12.9 |  |
-| 16 | 5 | 200 | 400 | 9.82 | 6.137 | 8.500 | 4.097 | 9.3 | 7.9 | 10.8 |  |
-| 16 | 6 | 120 | 362 | 9.13 | 7.318 | 9.761 | 5.102 | 8.7 | 7.4 | 10.3 |  |
-| 20 | 2 | 120 | 210 | 0.95 | 1.034 | 1.468 | 0.673 | 13.5 | 9.6 | 20.4 |  |
-| 20 | 2 | 160 | 250 | 1.30 | 1.224 | 1.751 | 0.789 | 15.1 | 10.7 | 22.9 |  |
-| 20 | 2 | 200 | 290 | 1.67 | 1.418 | 2.039 | 0.908 | 16.2 | 11.6 | 24.4 |  |
-| 20 | 2 | 240 | 330 | 2.05 | 1.613 | 2.328 | 1.027 | 16.9 | 12.1 | 25.0 |  |
-| 20 | 2 | 280 | 370 | 2.46 | 1.809 | 2.617 | 1.147 | 17.2 | 12.4 | 24.9 |  |
-| 20 | 3 | 120 | 260 | 2.13 | 1.984 | 2.763 | 1.323 | 14.4 | 10.6 | 20.6 |  |
-| 20 | 3 | 160 | 300 | 2.83 | 2.258 | 3.175 | 1.487 | 15.5 | 11.6 | 21.7 |  |
-| 20 | 3 | 200 | 340 | 3.58 | 2.547 | 3.604 | 1.664 | 15.6 | 11.9 | 21.3 |  |
-| 20 | 3 | 240 | 380 | 4.36 | 2.843 | 4.041 | 1.846 | 15.2 | 11.8 | 19.9 |  |
-| 20 | 4 | 120 | 310 | 3.89 | 3.351 | 4.581 | 2.286 | 13.0 | 10.1 | 17.2 |  |
-| 20 | 4 | 160 | 350 | 5.05 | 3.676 | 5.083 | 2.472 | 12.9 | 10.3 | 16.5 |  |
-| 20 | 4 | 200 | 390 | 6.29 | 4.044 | 5.635 | 2.693 | 12.0 | 9.9 | 14.7 |  |
-| 20 | 5 | 120 | 360 | 6.33 | 5.237 | 7.039 | 3.644 | 10.2 | 8.4 | 12.5 |  |
-| 20 | 5 | 160 | 400 | 8.05 | 5.557 | 7.567 | 3.808 | 9.3 | 7.9 | 10.9 |  |
+| 8 | 2 | 120 | 162 | 1.04 | 1.946 | 2.747 | 1.303 | 8.0 | 5.7 | 11.9 |  |
+| 8 | 2 | 160 | 202 | 1.45 | 2.360 | 3.373 | 1.550 | 9.1 | 6.4 | 13.8 |  |
+| 8 | 2 | 200 | 242 | 1.89 | 2.774 | 3.999 | 1.797 | 10.0 | 7.0 | 15.3 |  |
+| 8 | 2 | 240 | 282 | 2.35 | 3.188 | 4.625 | 2.044 | 10.7 | 7.4 | 16.4 |  |
+| 8 | 2 | 280 | 322 | 2.83 | 3.601 | 5.250 | 2.291 | 11.2 | 7.8 | 17.1 |  |
+| 8 | 3 | 120 | 188 | 2.19 | 3.161 | 4.431 | 2.136 | 10.1 | 7.3 | 14.8 |  |
+| 8 | 3 | 160 | 228 | 3.02 | 3.785 | 5.373 | 2.510 | 11.3 | 8.1 | 16.7 |  |
+| 8 | 3 | 200 | 268 | 3.91 | 4.411 | 6.315 | 2.886 | 12.1 | 8.7 | 17.8 |  |
+| 8 | 3 | 240 | 308 | 4.84 | 5.038 | 7.259 | 3.262 | 12.5 | 9.0 | 18.1 |  |
+| 8 | 3 | 280 | 348 | 5.80 | 5.664 | 8.202 | 3.639 | 12.6 | 9.2 | 18.0 |  |
+| 8 | 4 | 120 | 214 | 3.79 | 4.598 | 6.393 | 3.139 | 11.4 | 8.4 | 16.2 |  |
+| 8 | 4 | 160 | 254 | 5.17 | 5.430 | 7.648 | 3.637 | 12.3 | 9.0 | 17.3 |  |
+| 8 | 4 | 200 | 294 | 6.63 | 6.268 | 8.908 | 4.142 | 12.5 | 9.3 | 17.1 |  |
+| 8 | 4 | 240 | 334 | 8.16 | 7.109 | 10.171 | 4.650 | 12.1 | 9.2 | 16.3 |  |
+| 8 | 4 | 280 | 374 | 9.75 | 7.952 | 11.435 | 5.159 | 11.5 | 8.9 | 14.9 |  |
+| 8 | 5 | 120 | 240 | 5.89 | 6.278 | 8.651 | 4.332 | 11.7 | 8.9 | 15.9 |  |
+| 8 | 5 | 160 | 280 | 7.92 | 7.310 | 10.213 | 4.947 | 11.8 | 9.1 | 15.7 |  |
+| 8 | 5 | 200 | 320 | 10.07 | 8.358 | 11.788 | 5.578 | 11.2 | 8.8 | 14.3 |  |
+| 8 | 5 | 240 | 360 | 12.33 | 9.413 | 13.370 | 6.217 | 10.2 | 8.2 | 12.6 |  |
+| 8 | 5 | 280 | 400 | 14.68 | 10.472 | 14.955 | 6.859 | 9.0 | 7.5 | 10.8 |  |
+| 8 | 6 | 120 | 266 | 8.54 | 8.224 | 11.225 | 5.740 | 11.0 | 8.7 | 14.2 |  |
+| 8 | 6 | 160 | 306 | 11.32 | 9.444 | 13.083 | 6.459 | 10.3 | 8.4 | 12.8 |  |
+| 8 | 6 | 200 | 346 | 14.28 | 10.696 | 14.969 | 7.211 | 9.1 | 7.6 | 10.9 |  |
+| 8 | 6 | 240 | 386 | 17.38 | 11.963 | 16.867 | 7.978 | 7.7 | 6.6 | 8.9 |  |
+| 12 | 2 | 120 | 178 | 0.99 | 1.437 | 2.029 | 0.946 | 10.2 | 7.3 | 15.5 |  |
+| 12 | 2 | 160 | 218 | 1.38 | 1.733 | 2.470 | 1.124 | 11.7 | 8.2 | 17.8 |  |
+| 12 | 2 | 200 | 258 | 1.78 | 2.029 | 2.911 | 1.303 | 12.7 | 8.9 | 19.3 |  |
+| 12 | 2 | 240 | 298 | 2.21 | 2.325 | 3.353 | 1.482 | 13.4 | 9.5 | 20.4 |  |
+| 12 | 2 | 280 | 338 | 2.66 | 2.621 | 3.795 | 1.661 | 13.9 | 9.8 | 20.9 |  |
+| 12 | 3 | 120 | 212 | 2.14 | 2.468 | 3.435 | 1.651 | 12.3 | 9.0 | 18.0 |  |
+| 12 | 3 | 160 | 252 | 2.91 | 2.911 | 4.096 | 1.918 | 13.6 | 9.9 | 19.7 |  |
+| 12 | 3 | 200 | 292 | 3.74 | 3.360 | 4.764 | 2.191 | 14.2 | 10.4 | 20.3 |  |
+| 12 | 3 | 240 | 332 | 4.60 | 3.812 | 5.434 | 2.465 | 14.3 | 10.6 | 20.0 |  |
+| 12 | 3 | 280 | 372 | 5.50 | 4.264 | 6.105 | 2.741 | 14.0 | 10.6 | 19.1 |  |
+| 12 | 4 | 120 | 246 | 3.77 | 3.784 | 5.192 | 2.570 | 12.9 | 9.7 | 17.9 |  |
+| 12 | 4 | 160 | 286 | 5.06 | 4.365 | 6.064 | 2.918 | 13.4 | 10.2 | 18.2 |  |
+| 12 | 4 | 200 | 326 | 6.42 | 4.964 | 6.954 | 3.281 | 13.1 | 10.2 | 17.1 |  |
+| 12 | 4 | 240 | 366 | 7.85 | 5.570 | 7.851 | 3.651 | 12.2 | 9.8 | 15.5 |  |
+| 12 | 5 | 120 | 280 | 5.97 | 5.432 | 7.347 | 3.745 | 12.0 | 9.5 | 15.6 |  |
+| 12 | 5 | 160 | 320 | 7.86 | 6.130 | 8.409 | 4.156 | 11.5 | 9.3 | 14.5 |  |
+| 12 | 5 | 200 | 360 | 9.87 | 6.868 | 9.510 | 4.601 | 10.4 | 8.6 | 12.5 |  |
+| 12 | 5 | 240 | 400 | 11.98 | 7.624 | 10.631 | 5.062 | 9.0 | 7.7 | 10.5 |  |
+| 12 | 6 | 120 | 314 | 8.78 | 7.461 | 9.951 | 5.219 | 10.1 | 8.4 | 12.3 |  |
+| 12 | 6 | 160 | 354 | 11.38 | 8.246 | 11.170 | 5.666 | 8.9 | 7.6 | 10.5 |  |
+| 12 | 6 | 200 | 394 | 14.15 | 9.106 | 12.466 | 6.178 | 7.5 | 6.6 | 8.5 |  |
+| 16 | 2 | 120 | 194 | 0.96 | 1.212 | 1.710 | 0.796 | 11.7 | 8.4 | 17.7 |  |
+| 16 | 2 | 160 | 234 | 1.33 | 1.443 | 2.055 | 0.936 | 13.3 | 9.5 | 20.2 |  |
+| 16 | 2 | 200 | 274 | 1.71 | 1.677 | 2.402 | 1.078 | 14.4 | 10.3 | 21.8 |  |
+| 16 | 2 | 240 | 314 | 2.12 | 1.911 | 2.750 | 1.221 | 15.2 | 10.8 | 22.7 |  |
+| 16 | 2 | 280 | 354 | 2.54 | 2.145 | 3.098 | 1.364 | 15.6 | 11.2 | 23.0 |  |
+| 16 | 3 | 120 | 236 | 2.12 | 2.190 | 3.038 | 1.468 | 13.4 | 9.9 | 19.3 |  |
+| 16 | 3 | 160 | 276 | 2.86 | 2.533 | 3.550 | 1.675 | 14.6 | 10.8 | 20.8 |  |
+| 16 | 3 | 200 | 316 | 3.64 | 2.885 | 4.072 | 1.890 | 15.0 | 11.3 | 20.9 |  |
+| 16 | 3 | 240 | 356 | 4.46 | 3.242 | 4.600 | 2.108 | 14.8 | 11.3 | 20.0 |  |
+| 16 | 3 | 280 | 396 | 5.31 | 3.601 | 5.131 | 2.329 | 14.2 | 11.1 | 18.7 |  |
+| 16 | 4 | 120 | 278 | 3.82 | 3.519 | 4.801 | 2.404 | 13.0 | 10.0 | 17.6 |  |
+| 16 | 4 | 160 | 318 | 5.03 | 3.952 | 5.457 | 2.659 | 13.2 | 10.4 | 17.3 |  |
+| 16 | 4 | 200 | 358 | 6.32 | 4.414 | 6.145 | 2.939 | 12.6 | 10.1 | 15.9 |  |
+| 16 | 4 | 240 | 398 | 7.67 | 4.889 | 6.849 | 3.230 | 11.5 | 9.5 | 14.0 |  |
+| 16 | 5 | 120 | 320 | 6.12 | 5.272 | 7.081 | 3.662 | 11.1 | 9.0 | 14.0 |  |
+| 16 | 5 | 160 | 360 | 7.92 | 5.758 | 7.840 | 3.936 | 10.4 | 8.7 | 12.5 |  |
+| 16 | 5 | 200 | 400 | 9.82 | 6.309 | 8.672 | 4.265 | 9.1 | 7.8 | 10.6 |  |
+| 16 | 6 | 120 | 362 | 9.13 | 7.528 | 9.967 | 5.311 | 8.5 | 7.3 | 10.0 |  |
+| 20 | 2 | 120 | 210 | 0.95 | 1.090 | 1.535 | 0.719 | 12.8 | 9.1 | 19.1 |  |
+| 20 | 2 | 160 | 250 | 1.30 | 1.280 | 1.818 | 0.834 | 14.5 | 10.3 | 21.7 |  |
+| 20 | 2 | 200 | 290 | 1.67 | 1.473 | 2.105 | 0.953 | 15.7 | 11.2 | 23.3 |  |
+| 20 | 2 | 240 | 330 | 2.05 | 1.668 | 2.393 | 1.072 | 16.4 | 11.8 | 24.0 |  |
+| 20 | 2 | 280 | 370 | 2.46 | 1.864 | 2.683 | 1.192 | 16.7 | 12.1 | 24.1 |  |
+| 20 | 3 | 120 | 260 | 2.13 | 2.063 | 2.850 | 1.394 | 13.9 | 10.3 | 19.6 |  |
+| 20 | 3 | 160 | 300 | 2.83 | 2.337 | 3.261 | 1.558 | 15.0 | 11.2 | 20.8 |  |
+| 20 | 3 | 200 | 340 | 3.58 | 2.625 | 3.689 | 1.734 | 15.2 | 11.6 | 20.5 |  |
+| 20 | 3 | 240 | 380 | 4.36 | 2.920 | 4.125 | 1.915 | 14.8 | 11.5 | 19.4 |  |
+| 20 | 4 | 120 | 310 | 3.89 | 3.454 | 4.688 | 2.383 | 12.6 | 9.9 | 16.6 |  |
+| 20 | 4 | 160 | 350 | 5.05 | 3.778 | 5.188 | 2.568 | 12.6 | 10.1 | 16.0 |  |
+| 20 | 4 | 200 | 390 | 6.29 | 4.144 | 5.738 | 2.788 | 11.7 | 9.7 | 14.3 |  |
+| 20 | 5 | 120 | 360 | 6.33 | 5.364 | 7.166 | 3.767 | 10.0 | 8.3 | 12.2 |  |
+| 20 | 5 | 160 | 400 | 8.05 | 5.681 | 7.691 | 3.928 | 9.1 | 7.8 | 10.7 |  |
 
 ### TopMetal2 with the shield
 
 | width (um) | turns | inner (um) | outer (um) | L (nH) | R typ (ohm) | R slow_hot | R fast_cold | Q typ | Q slow_hot | Q fast_cold | mark |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 8 | 2 | 120 | 162 | 1.04 | 1.775 | 2.567 | 1.142 | 8.8 | 6.1 | 13.7 |  |
-| 8 | 2 | 160 | 202 | 1.45 | 2.190 | 3.193 | 1.390 | 9.9 | 6.8 | 15.7 |  |
-| 8 | 2 | 200 | 242 | 1.89 | 2.604 | 3.819 | 1.637 | 10.9 | 7.4 | 17.3 |  |
-| 8 | 2 | 240 | 282 | 2.35 | 3.018 | 4.444 | 1.884 | 11.6 | 7.9 | 18.5 |  |
-| 8 | 2 | 280 | 322 | 2.83 | 3.432 | 5.070 | 2.131 | 12.2 | 8.2 | 19.6 |  |
-| 8 | 3 | 120 | 188 | 2.19 | 2.851 | 4.115 | 1.834 | 11.4 | 7.9 | 17.8 |  |
-| 8 | 3 | 160 | 228 | 3.02 | 3.475 | 5.056 | 2.208 | 12.8 | 8.8 | 20.2 |  |
-| 8 | 3 | 200 | 268 | 3.91 | 4.102 | 5.999 | 2.584 | 13.9 | 9.5 | 22.1 |  |
-| 8 | 3 | 240 | 308 | 4.84 | 4.728 | 6.943 | 2.961 | 14.7 | 10.0 | 23.5 |  |
-| 8 | 3 | 280 | 348 | 5.80 | 5.355 | 7.886 | 3.338 | 15.3 | 10.4 | 24.5 |  |
-| 8 | 4 | 120 | 214 | 3.79 | 4.149 | 5.941 | 2.695 | 13.4 | 9.3 | 20.6 |  |
-| 8 | 4 | 160 | 254 | 5.17 | 4.981 | 7.195 | 3.194 | 14.8 | 10.3 | 23.2 |  |
-| 8 | 4 | 200 | 294 | 6.63 | 5.819 | 8.456 | 3.699 | 15.9 | 10.9 | 24.9 |  |
-| 8 | 4 | 240 | 334 | 8.16 | 6.660 | 9.719 | 4.207 | 16.4 | 11.3 | 26.0 |  |
-| 8 | 4 | 280 | 374 | 9.75 | 7.503 | 10.983 | 4.716 | 16.7 | 11.4 | 26.6 |  |
-| 8 | 5 | 120 | 240 | 5.89 | 5.689 | 8.063 | 3.747 | 14.6 | 10.3 | 22.2 |  |
-| 8 | 5 | 160 | 280 | 7.92 | 6.722 | 9.625 | 4.362 | 15.9 | 11.1 | 24.6 |  |
-| 8 | 5 | 200 | 320 | 10.07 | 7.770 | 11.200 | 4.994 | 16.5 | 11.5 | 25.7 |  |
-| 8 | 5 | 240 | 360 | 12.33 | 8.825 | 12.782 | 5.633 | 16.5 | 11.4 | 25.9 |  |
-| 8 | 5 | 280 | 400 | 14.68 | 9.884 | 14.367 | 6.275 | 15.9 | 10.9 | 25.0 |  |
-| 8 | 6 | 120 | 266 | 8.54 | 7.496 | 10.500 | 5.013 | 15.1 | 10.8 | 22.6 |  |
-| 8 | 6 | 160 | 306 | 11.32 | 8.716 | 12.359 | 5.733 | 15.9 | 11.2 | 24.2 |  |
-| 8 | 6 | 200 | 346 | 14.28 | 9.968 | 14.245 | 6.485 | 15.7 | 11.0 | 24.1 |  |
-| 8 | 6 | 240 | 386 | 17.38 | 11.235 | 16.143 | 7.252 | 14.4 | 10.0 | 22.4 |  |
-| 12 | 2 | 120 | 178 | 0.99 | 1.344 | 1.925 | 0.863 | 11.1 | 7.7 | 17.2 |  |
-| 12 | 2 | 160 | 218 | 1.38 | 1.639 | 2.366 | 1.041 | 12.5 | 8.7 | 19.8 |  |
-| 12 | 2 | 200 | 258 | 1.78 | 1.935 | 2.807 | 1.220 | 13.7 | 9.4 | 21.7 |  |
-| 12 | 2 | 240 | 298 | 2.21 | 2.232 | 3.249 | 1.399 | 14.6 | 10.0 | 23.3 |  |
-| 12 | 2 | 280 | 338 | 2.66 | 2.528 | 3.691 | 1.578 | 15.4 | 10.5 | 24.7 |  |
-| 12 | 3 | 120 | 212 | 2.14 | 2.312 | 3.272 | 1.502 | 13.7 | 9.6 | 21.0 |  |
-| 12 | 3 | 160 | 252 | 2.91 | 2.756 | 3.934 | 1.770 | 15.4 | 10.8 | 24.0 |  |
-| 12 | 3 | 200 | 292 | 3.74 | 3.205 | 4.602 | 2.043 | 16.7 | 11.6 | 26.2 |  |
-| 12 | 3 | 240 | 332 | 4.60 | 3.657 | 5.272 | 2.318 | 17.7 | 12.2 | 27.9 |  |
-| 12 | 3 | 280 | 372 | 5.50 | 4.109 | 5.943 | 2.593 | 18.3 | 12.6 | 29.0 |  |
-| 12 | 4 | 120 | 246 | 3.77 | 3.566 | 4.970 | 2.357 | 15.1 | 10.9 | 22.9 |  |
-| 12 | 4 | 160 | 286 | 5.06 | 4.148 | 5.843 | 2.706 | 16.9 | 12.0 | 25.9 |  |
-| 12 | 4 | 200 | 326 | 6.42 | 4.746 | 6.733 | 3.069 | 17.9 | 12.6 | 27.7 |  |
-| 12 | 4 | 240 | 366 | 7.85 | 5.353 | 7.631 | 3.439 | 18.4 | 12.9 | 28.6 |  |
-| 12 | 5 | 120 | 280 | 5.97 | 5.151 | 7.066 | 3.468 | 15.6 | 11.3 | 23.1 |  |
-| 12 | 5 | 160 | 320 | 7.86 | 5.851 | 8.129 | 3.880 | 16.8 | 12.1 | 25.3 |  |
-| 12 | 5 | 200 | 360 | 9.87 | 6.589 | 9.231 | 4.325 | 17.0 | 12.1 | 25.9 |  |
-| 12 | 5 | 240 | 400 | 11.98 | 7.345 | 10.352 | 4.786 | 16.2 | 11.5 | 24.9 |  |
-| 12 | 6 | 120 | 314 | 8.78 | 7.118 | 9.612 | 4.878 | 14.7 | 10.9 | 21.5 |  |
-| 12 | 6 | 160 | 354 | 11.38 | 7.903 | 10.832 | 5.325 | 14.8 | 10.8 | 22.0 |  |
-| 12 | 6 | 200 | 394 | 14.15 | 8.764 | 12.129 | 5.837 | 13.4 | 9.6 | 20.1 |  |
-| 16 | 2 | 120 | 194 | 0.96 | 1.144 | 1.632 | 0.739 | 12.6 | 8.8 | 19.5 |  |
-| 16 | 2 | 160 | 234 | 1.33 | 1.376 | 1.977 | 0.879 | 14.4 | 10.0 | 22.5 |  |
-| 16 | 2 | 200 | 274 | 1.71 | 1.610 | 2.324 | 1.021 | 15.7 | 10.9 | 24.8 |  |
-| 16 | 2 | 240 | 314 | 2.12 | 1.844 | 2.672 | 1.164 | 16.8 | 11.6 | 26.7 |  |
-| 16 | 2 | 280 | 354 | 2.54 | 2.079 | 3.020 | 1.307 | 17.7 | 12.2 | 28.2 |  |
-| 16 | 3 | 120 | 236 | 2.12 | 2.087 | 2.928 | 1.373 | 14.9 | 10.6 | 22.6 |  |
-| 16 | 3 | 160 | 276 | 2.86 | 2.430 | 3.440 | 1.580 | 16.9 | 11.9 | 26.0 |  |
-| 16 | 3 | 200 | 316 | 3.64 | 2.783 | 3.964 | 1.795 | 18.4 | 12.9 | 28.5 |  |
-| 16 | 3 | 240 | 356 | 4.46 | 3.140 | 4.492 | 2.014 | 19.4 | 13.5 | 30.2 |  |
-| 16 | 3 | 280 | 396 | 5.31 | 3.500 | 5.022 | 2.235 | 19.9 | 13.9 | 31.2 |  |
-| 16 | 4 | 120 | 278 | 3.82 | 3.381 | 4.659 | 2.271 | 15.7 | 11.4 | 23.4 |  |
-| 16 | 4 | 160 | 318 | 5.03 | 3.814 | 5.316 | 2.527 | 17.5 | 12.6 | 26.5 |  |
-| 16 | 4 | 200 | 358 | 6.32 | 4.277 | 6.005 | 2.808 | 18.5 | 13.1 | 28.1 |  |
-| 16 | 4 | 240 | 398 | 7.67 | 4.753 | 6.709 | 3.099 | 18.6 | 13.2 | 28.6 |  |
-| 16 | 5 | 120 | 320 | 6.12 | 5.098 | 6.907 | 3.492 | 15.1 | 11.1 | 22.0 |  |
-| 16 | 5 | 160 | 360 | 7.92 | 5.585 | 7.667 | 3.767 | 16.0 | 11.6 | 23.7 |  |
-| 16 | 5 | 200 | 400 | 9.82 | 6.137 | 8.500 | 4.097 | 15.5 | 11.2 | 23.3 |  |
-| 16 | 6 | 120 | 362 | 9.13 | 7.318 | 9.761 | 5.102 | 12.7 | 9.5 | 18.2 |  |
-| 20 | 2 | 120 | 210 | 0.95 | 1.034 | 1.468 | 0.673 | 13.7 | 9.7 | 21.1 |  |
-| 20 | 2 | 160 | 250 | 1.30 | 1.224 | 1.751 | 0.789 | 15.7 | 11.0 | 24.4 |  |
-| 20 | 2 | 200 | 290 | 1.67 | 1.418 | 2.039 | 0.908 | 17.3 | 12.0 | 27.0 |  |
-| 20 | 2 | 240 | 330 | 2.05 | 1.613 | 2.328 | 1.027 | 18.5 | 12.8 | 29.1 |  |
-| 20 | 2 | 280 | 370 | 2.46 | 1.809 | 2.617 | 1.147 | 19.5 | 13.5 | 30.7 |  |
-| 20 | 3 | 120 | 260 | 2.13 | 1.984 | 2.763 | 1.323 | 15.6 | 11.2 | 23.3 |  |
-| 20 | 3 | 160 | 300 | 2.83 | 2.258 | 3.175 | 1.487 | 17.8 | 12.6 | 27.0 |  |
-| 20 | 3 | 200 | 340 | 3.58 | 2.547 | 3.604 | 1.664 | 19.3 | 13.6 | 29.6 |  |
-| 20 | 3 | 240 | 380 | 4.36 | 2.843 | 4.041 | 1.846 | 20.3 | 14.3 | 31.3 | 20 |
-| 20 | 4 | 120 | 310 | 3.89 | 3.351 | 4.581 | 2.286 | 15.7 | 11.4 | 23.0 |  |
-| 20 | 4 | 160 | 350 | 5.05 | 3.676 | 5.083 | 2.472 | 17.4 | 12.6 | 25.9 |  |
-| 20 | 4 | 200 | 390 | 6.29 | 4.044 | 5.635 | 2.693 | 18.1 | 13.0 | 27.2 |  |
-| 20 | 5 | 120 | 360 | 6.33 | 5.237 | 7.039 | 3.644 | 13.9 | 10.3 | 19.9 |  |
-| 20 | 5 | 160 | 400 | 8.05 | 5.557 | 7.567 | 3.808 | 14.2 | 10.4 | 20.8 |  |
+| 8 | 2 | 120 | 162 | 1.04 | 1.946 | 2.747 | 1.303 | 8.0 | 5.7 | 12.0 |  |
+| 8 | 2 | 160 | 202 | 1.45 | 2.360 | 3.373 | 1.550 | 9.2 | 6.5 | 14.0 |  |
+| 8 | 2 | 200 | 242 | 1.89 | 2.774 | 3.999 | 1.797 | 10.2 | 7.1 | 15.7 |  |
+| 8 | 2 | 240 | 282 | 2.35 | 3.188 | 4.625 | 2.044 | 11.0 | 7.6 | 17.1 |  |
+| 8 | 2 | 280 | 322 | 2.83 | 3.601 | 5.250 | 2.291 | 11.6 | 8.0 | 18.2 |  |
+| 8 | 3 | 120 | 188 | 2.19 | 3.161 | 4.431 | 2.136 | 10.3 | 7.4 | 15.3 |  |
+| 8 | 3 | 160 | 228 | 3.02 | 3.785 | 5.373 | 2.510 | 11.8 | 8.3 | 17.8 |  |
+| 8 | 3 | 200 | 268 | 3.91 | 4.411 | 6.315 | 2.886 | 12.9 | 9.0 | 19.8 |  |
+| 8 | 3 | 240 | 308 | 4.84 | 5.038 | 7.259 | 3.262 | 13.8 | 9.6 | 21.3 |  |
+| 8 | 3 | 280 | 348 | 5.80 | 5.664 | 8.202 | 3.639 | 14.4 | 10.0 | 22.5 |  |
+| 8 | 4 | 120 | 214 | 3.79 | 4.598 | 6.393 | 3.139 | 12.0 | 8.7 | 17.7 |  |
+| 8 | 4 | 160 | 254 | 5.17 | 5.430 | 7.648 | 3.637 | 13.6 | 9.7 | 20.3 |  |
+| 8 | 4 | 200 | 294 | 6.63 | 6.268 | 8.908 | 4.142 | 14.7 | 10.3 | 22.2 |  |
+| 8 | 4 | 240 | 334 | 8.16 | 7.109 | 10.171 | 4.650 | 15.4 | 10.7 | 23.5 |  |
+| 8 | 4 | 280 | 374 | 9.75 | 7.952 | 11.435 | 5.159 | 15.7 | 10.9 | 24.2 |  |
+| 8 | 5 | 120 | 240 | 5.89 | 6.278 | 8.651 | 4.332 | 13.2 | 9.6 | 19.2 |  |
+| 8 | 5 | 160 | 280 | 7.92 | 7.310 | 10.213 | 4.947 | 14.6 | 10.5 | 21.6 |  |
+| 8 | 5 | 200 | 320 | 10.07 | 8.358 | 11.788 | 5.578 | 15.3 | 10.9 | 23.0 |  |
+| 8 | 5 | 240 | 360 | 12.33 | 9.413 | 13.370 | 6.217 | 15.4 | 10.8 | 23.3 |  |
+| 8 | 5 | 280 | 400 | 14.68 | 10.472 | 14.955 | 6.859 | 14.9 | 10.4 | 22.8 |  |
+| 8 | 6 | 120 | 266 | 8.54 | 8.224 | 11.225 | 5.740 | 13.7 | 10.1 | 19.7 |  |
+| 8 | 6 | 160 | 306 | 11.32 | 9.444 | 13.083 | 6.459 | 14.6 | 10.5 | 21.4 |  |
+| 8 | 6 | 200 | 346 | 14.28 | 10.696 | 14.969 | 7.211 | 14.5 | 10.3 | 21.5 |  |
+| 8 | 6 | 240 | 386 | 17.38 | 11.963 | 16.867 | 7.978 | 13.4 | 9.5 | 20.1 |  |
+| 12 | 2 | 120 | 178 | 0.99 | 1.437 | 2.029 | 0.946 | 10.3 | 7.3 | 15.7 |  |
+| 12 | 2 | 160 | 218 | 1.38 | 1.733 | 2.470 | 1.124 | 11.9 | 8.3 | 18.3 |  |
+| 12 | 2 | 200 | 258 | 1.78 | 2.029 | 2.911 | 1.303 | 13.1 | 9.1 | 20.3 |  |
+| 12 | 2 | 240 | 298 | 2.21 | 2.325 | 3.353 | 1.482 | 14.0 | 9.7 | 22.0 |  |
+| 12 | 2 | 280 | 338 | 2.66 | 2.621 | 3.795 | 1.661 | 14.8 | 10.2 | 23.4 |  |
+| 12 | 3 | 120 | 212 | 2.14 | 2.468 | 3.435 | 1.651 | 12.8 | 9.2 | 19.1 |  |
+| 12 | 3 | 160 | 252 | 2.91 | 2.911 | 4.096 | 1.918 | 14.6 | 10.4 | 22.1 |  |
+| 12 | 3 | 200 | 292 | 3.74 | 3.360 | 4.764 | 2.191 | 15.9 | 11.2 | 24.4 |  |
+| 12 | 3 | 240 | 332 | 4.60 | 3.812 | 5.434 | 2.465 | 16.9 | 11.9 | 26.1 |  |
+| 12 | 3 | 280 | 372 | 5.50 | 4.264 | 6.105 | 2.741 | 17.6 | 12.3 | 27.4 |  |
+| 12 | 4 | 120 | 246 | 3.77 | 3.784 | 5.192 | 2.570 | 14.2 | 10.4 | 21.0 |  |
+| 12 | 4 | 160 | 286 | 5.06 | 4.365 | 6.064 | 2.918 | 16.0 | 11.5 | 23.9 |  |
+| 12 | 4 | 200 | 326 | 6.42 | 4.964 | 6.954 | 3.281 | 17.1 | 12.2 | 25.8 |  |
+| 12 | 4 | 240 | 366 | 7.85 | 5.570 | 7.851 | 3.651 | 17.6 | 12.5 | 26.8 |  |
+| 12 | 5 | 120 | 280 | 5.97 | 5.432 | 7.347 | 3.745 | 14.7 | 10.9 | 21.3 |  |
+| 12 | 5 | 160 | 320 | 7.86 | 6.130 | 8.409 | 4.156 | 15.9 | 11.6 | 23.5 |  |
+| 12 | 5 | 200 | 360 | 9.87 | 6.868 | 9.510 | 4.601 | 16.2 | 11.7 | 24.1 |  |
+| 12 | 5 | 240 | 400 | 11.98 | 7.624 | 10.631 | 5.062 | 15.4 | 11.1 | 23.3 |  |
+| 12 | 6 | 120 | 314 | 8.78 | 7.461 | 9.951 | 5.219 | 13.9 | 10.4 | 19.9 |  |
+| 12 | 6 | 160 | 354 | 11.38 | 8.246 | 11.170 | 5.666 | 14.0 | 10.3 | 20.4 |  |
+| 12 | 6 | 200 | 394 | 14.15 | 9.106 | 12.466 | 6.178 | 12.6 | 9.2 | 18.6 |  |
+| 16 | 2 | 120 | 194 | 0.96 | 1.212 | 1.710 | 0.796 | 11.9 | 8.4 | 18.1 |  |
+| 16 | 2 | 160 | 234 | 1.33 | 1.443 | 2.055 | 0.936 | 13.7 | 9.6 | 21.1 |  |
+| 16 | 2 | 200 | 274 | 1.71 | 1.677 | 2.402 | 1.078 | 15.1 | 10.5 | 23.5 |  |
+| 16 | 2 | 240 | 314 | 2.12 | 1.911 | 2.750 | 1.221 | 16.2 | 11.3 | 25.4 |  |
+| 16 | 2 | 280 | 354 | 2.54 | 2.145 | 3.098 | 1.364 | 17.2 | 11.9 | 27.0 |  |
+| 16 | 3 | 120 | 236 | 2.12 | 2.190 | 3.038 | 1.468 | 14.2 | 10.2 | 21.1 |  |
+| 16 | 3 | 160 | 276 | 2.86 | 2.533 | 3.550 | 1.675 | 16.2 | 11.6 | 24.5 |  |
+| 16 | 3 | 200 | 316 | 3.64 | 2.885 | 4.072 | 1.890 | 17.7 | 12.5 | 27.0 |  |
+| 16 | 3 | 240 | 356 | 4.46 | 3.242 | 4.600 | 2.108 | 18.7 | 13.2 | 28.8 |  |
+| 16 | 3 | 280 | 396 | 5.31 | 3.601 | 5.131 | 2.329 | 19.3 | 13.6 | 29.9 |  |
+| 16 | 4 | 120 | 278 | 3.82 | 3.519 | 4.801 | 2.404 | 15.1 | 11.0 | 22.0 |  |
+| 16 | 4 | 160 | 318 | 5.03 | 3.952 | 5.457 | 2.659 | 16.8 | 12.2 | 25.0 |  |
+| 16 | 4 | 200 | 358 | 6.32 | 4.414 | 6.145 | 2.939 | 17.8 | 12.8 | 26.7 |  |
+| 16 | 4 | 240 | 398 | 7.67 | 4.889 | 6.849 | 3.230 | 17.9 | 12.8 | 27.2 |  |
+| 16 | 5 | 120 | 320 | 6.12 | 5.272 | 7.081 | 3.662 | 14.5 | 10.8 | 20.8 |  |
+| 16 | 5 | 160 | 360 | 7.92 | 5.758 | 7.840 | 3.936 | 15.3 | 11.3 | 22.4 |  |
+| 16 | 5 | 200 | 400 | 9.82 | 6.309 | 8.672 | 4.265 | 14.9 | 10.8 | 22.0 |  |
+| 16 | 6 | 120 | 362 | 9.13 | 7.528 | 9.967 | 5.311 | 12.1 | 9.1 | 17.2 |  |
+| 20 | 2 | 120 | 210 | 0.95 | 1.090 | 1.535 | 0.719 | 13.0 | 9.2 | 19.7 |  |
+| 20 | 2 | 160 | 250 | 1.30 | 1.280 | 1.818 | 0.834 | 15.0 | 10.6 | 23.1 |  |
+| 20 | 2 | 200 | 290 | 1.67 | 1.473 | 2.105 | 0.953 | 16.6 | 11.6 | 25.7 |  |
+| 20 | 2 | 240 | 330 | 2.05 | 1.668 | 2.393 | 1.072 | 17.9 | 12.5 | 27.8 |  |
+| 20 | 2 | 280 | 370 | 2.46 | 1.864 | 2.683 | 1.192 | 18.9 | 13.1 | 29.6 |  |
+| 20 | 3 | 120 | 260 | 2.13 | 2.063 | 2.850 | 1.394 | 14.9 | 10.8 | 22.1 |  |
+| 20 | 3 | 160 | 300 | 2.83 | 2.337 | 3.261 | 1.558 | 17.1 | 12.3 | 25.7 |  |
+| 20 | 3 | 200 | 340 | 3.58 | 2.625 | 3.689 | 1.734 | 18.7 | 13.3 | 28.3 |  |
+| 20 | 3 | 240 | 380 | 4.36 | 2.920 | 4.125 | 1.915 | 19.7 | 13.9 | 30.0 |  |
+| 20 | 4 | 120 | 310 | 3.89 | 3.454 | 4.688 | 2.383 | 15.1 | 11.1 | 21.9 |  |
+| 20 | 4 | 160 | 350 | 5.05 | 3.778 | 5.188 | 2.568 | 16.8 | 12.2 | 24.7 |  |
+| 20 | 4 | 200 | 390 | 6.29 | 4.144 | 5.738 | 2.788 | 17.5 | 12.6 | 26.0 |  |
+| 20 | 5 | 120 | 360 | 6.33 | 5.364 | 7.166 | 3.767 | 13.3 | 10.0 | 19.0 |  |
+| 20 | 5 | 160 | 400 | 8.05 | 5.681 | 7.691 | 3.928 | 13.6 | 10.0 | 19.7 |  |
 
 ### TopMetal2 and TopMetal1, no shield
 
 | width (um) | turns | inner (um) | outer (um) | L (nH) | R typ (ohm) | R slow_hot | R fast_cold | Q typ | Q slow_hot | Q fast_cold | mark |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 8 | 2 | 120 | 162 | 1.04 | 1.559 | 2.011 | 1.159 | 9.9 | 7.7 | 13.2 |  |
-| 8 | 2 | 160 | 202 | 1.45 | 1.845 | 2.407 | 1.349 | 11.5 | 8.9 | 15.6 |  |
-| 8 | 2 | 200 | 242 | 1.89 | 2.131 | 2.803 | 1.539 | 12.8 | 9.8 | 17.4 |  |
-| 8 | 2 | 240 | 282 | 2.35 | 2.416 | 3.199 | 1.729 | 13.6 | 10.4 | 18.6 |  |
-| 8 | 2 | 280 | 322 | 2.83 | 2.701 | 3.594 | 1.919 | 14.2 | 10.9 | 19.3 |  |
-| 8 | 3 | 120 | 188 | 2.19 | 2.426 | 3.121 | 1.796 | 12.8 | 10.1 | 17.0 |  |
-| 8 | 3 | 160 | 228 | 3.02 | 2.867 | 3.726 | 2.094 | 14.2 | 11.2 | 18.8 |  |
-| 8 | 3 | 200 | 268 | 3.91 | 3.311 | 4.333 | 2.394 | 14.9 | 11.8 | 19.5 |  |
-| 8 | 3 | 240 | 308 | 4.84 | 3.755 | 4.940 | 2.695 | 15.0 | 12.0 | 19.3 |  |
-| 8 | 3 | 280 | 348 | 5.80 | 4.199 | 5.548 | 2.996 | 14.6 | 11.9 | 18.5 |  |
-| 8 | 4 | 120 | 214 | 3.79 | 3.532 | 4.486 | 2.643 | 13.8 | 11.2 | 17.7 |  |
-| 8 | 4 | 160 | 254 | 5.17 | 4.130 | 5.301 | 3.050 | 14.3 | 11.7 | 18.0 |  |
-| 8 | 4 | 200 | 294 | 6.63 | 4.737 | 6.123 | 3.466 | 13.9 | 11.6 | 17.1 |  |
-| 8 | 4 | 240 | 334 | 8.16 | 5.346 | 6.949 | 3.885 | 12.9 | 11.0 | 15.4 |  |
-| 8 | 4 | 280 | 374 | 9.75 | 5.958 | 7.775 | 4.305 | 11.7 | 10.1 | 13.7 |  |
-| 8 | 5 | 120 | 240 | 5.89 | 4.913 | 6.137 | 3.736 | 13.1 | 11.1 | 16.1 |  |
-| 8 | 5 | 160 | 280 | 7.92 | 5.664 | 7.159 | 4.249 | 12.5 | 10.7 | 14.9 |  |
-| 8 | 5 | 200 | 320 | 10.07 | 6.434 | 8.197 | 4.781 | 11.2 | 9.8 | 12.9 |  |
-| 8 | 5 | 240 | 360 | 12.33 | 7.213 | 9.243 | 5.322 | 9.7 | 8.7 | 10.9 |  |
-| 8 | 5 | 280 | 400 | 14.68 | 7.997 | 10.293 | 5.867 | 8.2 | 7.5 | 9.0 |  |
-| 8 | 6 | 120 | 266 | 8.54 | 6.610 | 8.110 | 5.119 | 11.3 | 9.9 | 13.1 |  |
-| 8 | 6 | 160 | 306 | 11.32 | 7.502 | 9.327 | 5.724 | 9.9 | 8.9 | 11.2 |  |
-| 8 | 6 | 200 | 346 | 14.28 | 8.432 | 10.579 | 6.368 | 8.2 | 7.5 | 9.0 |  |
-| 8 | 6 | 240 | 386 | 17.38 | 9.382 | 11.846 | 7.032 | 6.7 | 6.2 | 7.2 |  |
-| 12 | 2 | 120 | 178 | 0.99 | 1.173 | 1.522 | 0.853 | 12.4 | 9.6 | 16.9 |  |
-| 12 | 2 | 160 | 218 | 1.38 | 1.389 | 1.817 | 0.998 | 14.2 | 11.0 | 19.5 |  |
-| 12 | 2 | 200 | 258 | 1.78 | 1.605 | 2.113 | 1.143 | 15.5 | 12.0 | 21.2 |  |
-| 12 | 2 | 240 | 298 | 2.21 | 1.822 | 2.409 | 1.289 | 16.3 | 12.6 | 22.1 |  |
-| 12 | 2 | 280 | 338 | 2.66 | 2.039 | 2.705 | 1.434 | 16.7 | 13.0 | 22.4 |  |
-| 12 | 3 | 120 | 212 | 2.14 | 2.035 | 2.604 | 1.492 | 14.3 | 11.4 | 19.0 |  |
-| 12 | 3 | 160 | 252 | 2.91 | 2.370 | 3.058 | 1.719 | 15.6 | 12.5 | 20.3 |  |
-| 12 | 3 | 200 | 292 | 3.74 | 2.711 | 3.519 | 1.952 | 15.9 | 12.8 | 20.3 |  |
-| 12 | 3 | 240 | 332 | 4.60 | 3.055 | 3.982 | 2.187 | 15.5 | 12.8 | 19.4 |  |
-| 12 | 3 | 280 | 372 | 5.50 | 3.400 | 4.447 | 2.424 | 14.7 | 12.3 | 18.0 |  |
-| 12 | 4 | 120 | 246 | 3.77 | 3.228 | 4.055 | 2.406 | 13.8 | 11.4 | 17.4 |  |
-| 12 | 4 | 160 | 286 | 5.06 | 3.677 | 4.663 | 2.711 | 13.9 | 11.7 | 17.0 |  |
-| 12 | 4 | 200 | 326 | 6.42 | 4.145 | 5.291 | 3.033 | 13.0 | 11.1 | 15.4 |  |
-| 12 | 4 | 240 | 366 | 7.85 | 4.621 | 5.926 | 3.363 | 11.7 | 10.2 | 13.5 |  |
-| 12 | 5 | 120 | 280 | 5.97 | 4.824 | 5.949 | 3.660 | 11.7 | 10.1 | 14.0 |  |
-| 12 | 5 | 160 | 320 | 7.86 | 5.369 | 6.692 | 4.027 | 10.7 | 9.5 | 12.4 |  |
-| 12 | 5 | 200 | 360 | 9.87 | 5.957 | 7.479 | 4.432 | 9.3 | 8.4 | 10.4 |  |
-| 12 | 5 | 240 | 400 | 11.98 | 6.565 | 8.287 | 4.855 | 7.8 | 7.1 | 8.5 |  |
-| 12 | 6 | 120 | 314 | 8.78 | 6.904 | 8.366 | 5.325 | 8.9 | 8.0 | 10.2 |  |
-| 12 | 6 | 160 | 354 | 11.38 | 7.510 | 9.210 | 5.723 | 7.6 | 6.9 | 8.3 |  |
-| 12 | 6 | 200 | 394 | 14.15 | 8.202 | 10.141 | 6.197 | 6.1 | 5.7 | 6.5 |  |
-| 16 | 2 | 120 | 194 | 0.96 | 1.004 | 1.309 | 0.725 | 14.0 | 10.8 | 19.1 |  |
-| 16 | 2 | 160 | 234 | 1.33 | 1.179 | 1.548 | 0.843 | 15.9 | 12.3 | 21.7 |  |
-| 16 | 2 | 200 | 274 | 1.71 | 1.356 | 1.790 | 0.963 | 17.1 | 13.2 | 23.2 |  |
-| 16 | 2 | 240 | 314 | 2.12 | 1.534 | 2.032 | 1.084 | 17.7 | 13.9 | 23.8 |  |
-| 16 | 2 | 280 | 354 | 2.54 | 1.712 | 2.274 | 1.205 | 18.0 | 14.1 | 23.7 |  |
-| 16 | 3 | 120 | 236 | 2.12 | 1.888 | 2.419 | 1.386 | 14.8 | 11.8 | 19.4 |  |
-| 16 | 3 | 160 | 276 | 2.86 | 2.158 | 2.785 | 1.570 | 15.8 | 12.8 | 20.3 |  |
-| 16 | 3 | 200 | 316 | 3.64 | 2.438 | 3.163 | 1.762 | 15.8 | 13.0 | 19.8 |  |
-| 16 | 3 | 240 | 356 | 4.46 | 2.722 | 3.546 | 1.958 | 15.2 | 12.7 | 18.5 |  |
-| 16 | 3 | 280 | 396 | 5.31 | 3.008 | 3.931 | 2.156 | 14.1 | 12.0 | 16.8 |  |
-| 16 | 4 | 120 | 278 | 3.82 | 3.187 | 4.007 | 2.386 | 13.0 | 10.9 | 16.1 |  |
-| 16 | 4 | 160 | 318 | 5.03 | 3.535 | 4.482 | 2.620 | 12.8 | 10.9 | 15.3 |  |
-| 16 | 4 | 200 | 358 | 6.32 | 3.912 | 4.991 | 2.880 | 11.7 | 10.2 | 13.6 |  |
-| 16 | 4 | 240 | 398 | 7.67 | 4.304 | 5.515 | 3.153 | 10.3 | 9.2 | 11.7 |  |
-| 16 | 5 | 120 | 320 | 6.12 | 5.009 | 6.190 | 3.816 | 10.0 | 8.8 | 11.7 |  |
-| 16 | 5 | 160 | 360 | 7.92 | 5.397 | 6.734 | 4.069 | 9.0 | 8.0 | 10.2 |  |
-| 16 | 5 | 200 | 400 | 9.82 | 5.856 | 7.355 | 4.383 | 7.6 | 6.9 | 8.3 |  |
-| 16 | 6 | 120 | 362 | 9.13 | 7.471 | 9.097 | 5.777 | 7.0 | 6.3 | 7.8 |  |
-| 20 | 2 | 120 | 210 | 0.95 | 0.914 | 1.193 | 0.661 | 14.9 | 11.6 | 20.4 |  |
-| 20 | 2 | 160 | 250 | 1.30 | 1.062 | 1.395 | 0.761 | 16.9 | 13.1 | 22.9 |  |
-| 20 | 2 | 200 | 290 | 1.67 | 1.212 | 1.600 | 0.864 | 18.0 | 14.1 | 24.2 |  |
-| 20 | 2 | 240 | 330 | 2.05 | 1.364 | 1.807 | 0.968 | 18.6 | 14.6 | 24.5 |  |
-| 20 | 2 | 280 | 370 | 2.46 | 1.517 | 2.014 | 1.072 | 18.6 | 14.8 | 24.2 |  |
-| 20 | 3 | 120 | 260 | 2.13 | 1.835 | 2.347 | 1.356 | 14.7 | 11.8 | 19.0 |  |
-| 20 | 3 | 160 | 300 | 2.83 | 2.056 | 2.650 | 1.506 | 15.5 | 12.7 | 19.6 |  |
-| 20 | 3 | 200 | 340 | 3.58 | 2.292 | 2.969 | 1.668 | 15.3 | 12.7 | 18.9 |  |
-| 20 | 3 | 240 | 380 | 4.36 | 2.534 | 3.295 | 1.836 | 14.5 | 12.3 | 17.4 |  |
-| 20 | 4 | 120 | 310 | 3.89 | 3.250 | 4.082 | 2.451 | 12.0 | 10.1 | 14.6 |  |
-| 20 | 4 | 160 | 350 | 5.05 | 3.516 | 4.451 | 2.627 | 11.6 | 10.0 | 13.6 |  |
-| 20 | 4 | 200 | 390 | 6.29 | 3.824 | 4.870 | 2.838 | 10.4 | 9.2 | 11.9 |  |
-| 20 | 5 | 120 | 360 | 6.33 | 5.305 | 6.559 | 4.069 | 8.5 | 7.5 | 9.8 |  |
-| 20 | 5 | 160 | 400 | 8.05 | 5.557 | 6.932 | 4.222 | 7.4 | 6.7 | 8.3 |  |
+| 8 | 2 | 120 | 162 | 1.04 | 1.361 | 1.820 | 0.954 | 11.3 | 8.5 | 16.0 |  |
+| 8 | 2 | 160 | 202 | 1.45 | 1.647 | 2.216 | 1.144 | 12.9 | 9.6 | 18.3 |  |
+| 8 | 2 | 200 | 242 | 1.89 | 1.933 | 2.612 | 1.334 | 14.0 | 10.5 | 19.9 |  |
+| 8 | 2 | 240 | 282 | 2.35 | 2.218 | 3.008 | 1.524 | 14.8 | 11.1 | 20.8 |  |
+| 8 | 2 | 280 | 322 | 2.83 | 2.504 | 3.403 | 1.713 | 15.2 | 11.5 | 21.3 |  |
+| 8 | 3 | 120 | 188 | 2.19 | 2.271 | 2.982 | 1.625 | 13.6 | 10.5 | 18.7 |  |
+| 8 | 3 | 160 | 228 | 3.02 | 2.712 | 3.586 | 1.923 | 15.0 | 11.6 | 20.3 |  |
+| 8 | 3 | 200 | 268 | 3.91 | 3.155 | 4.193 | 2.223 | 15.5 | 12.1 | 20.7 |  |
+| 8 | 3 | 240 | 308 | 4.84 | 3.599 | 4.800 | 2.523 | 15.5 | 12.3 | 20.2 |  |
+| 8 | 3 | 280 | 348 | 5.80 | 4.044 | 5.408 | 2.824 | 15.1 | 12.1 | 19.2 |  |
+| 8 | 4 | 120 | 214 | 3.79 | 3.419 | 4.397 | 2.505 | 14.3 | 11.4 | 18.6 |  |
+| 8 | 4 | 160 | 254 | 5.17 | 4.017 | 5.212 | 2.913 | 14.7 | 11.9 | 18.7 |  |
+| 8 | 4 | 200 | 294 | 6.63 | 4.623 | 6.034 | 3.328 | 14.2 | 11.8 | 17.6 |  |
+| 8 | 4 | 240 | 334 | 8.16 | 5.233 | 6.859 | 3.747 | 13.2 | 11.1 | 15.8 |  |
+| 8 | 4 | 280 | 374 | 9.75 | 5.844 | 7.686 | 4.167 | 11.9 | 10.3 | 14.0 |  |
+| 8 | 5 | 120 | 240 | 5.89 | 4.842 | 6.099 | 3.633 | 13.4 | 11.2 | 16.5 |  |
+| 8 | 5 | 160 | 280 | 7.92 | 5.593 | 7.120 | 4.145 | 12.7 | 10.9 | 15.2 |  |
+| 8 | 5 | 200 | 320 | 10.07 | 6.363 | 8.159 | 4.677 | 11.4 | 10.0 | 13.2 |  |
+| 8 | 5 | 240 | 360 | 12.33 | 7.142 | 9.205 | 5.218 | 9.9 | 8.8 | 11.1 |  |
+| 8 | 5 | 280 | 400 | 14.68 | 7.926 | 10.255 | 5.763 | 8.4 | 7.6 | 9.2 |  |
+| 8 | 6 | 120 | 266 | 8.54 | 6.583 | 8.123 | 5.050 | 11.5 | 10.0 | 13.4 |  |
+| 8 | 6 | 160 | 306 | 11.32 | 7.473 | 9.340 | 5.654 | 10.1 | 9.0 | 11.4 |  |
+| 8 | 6 | 200 | 346 | 14.28 | 8.404 | 10.591 | 6.298 | 8.4 | 7.7 | 9.3 |  |
+| 8 | 6 | 240 | 386 | 17.38 | 9.353 | 11.858 | 6.962 | 6.9 | 6.4 | 7.4 |  |
+| 12 | 2 | 120 | 178 | 0.99 | 1.101 | 1.458 | 0.772 | 13.2 | 10.0 | 18.7 |  |
+| 12 | 2 | 160 | 218 | 1.38 | 1.316 | 1.752 | 0.917 | 15.0 | 11.4 | 21.1 |  |
+| 12 | 2 | 200 | 258 | 1.78 | 1.533 | 2.048 | 1.062 | 16.2 | 12.3 | 22.6 |  |
+| 12 | 2 | 240 | 298 | 2.21 | 1.749 | 2.344 | 1.208 | 16.9 | 12.9 | 23.3 |  |
+| 12 | 2 | 280 | 338 | 2.66 | 1.966 | 2.640 | 1.353 | 17.2 | 13.3 | 23.5 |  |
+| 12 | 3 | 120 | 212 | 2.14 | 1.989 | 2.572 | 1.433 | 14.7 | 11.6 | 19.7 |  |
+| 12 | 3 | 160 | 252 | 2.91 | 2.324 | 3.026 | 1.660 | 15.9 | 12.6 | 21.0 |  |
+| 12 | 3 | 200 | 292 | 3.74 | 2.665 | 3.486 | 1.893 | 16.1 | 13.0 | 20.9 |  |
+| 12 | 3 | 240 | 332 | 4.60 | 3.009 | 3.949 | 2.128 | 15.8 | 12.9 | 19.9 |  |
+| 12 | 3 | 280 | 372 | 5.50 | 3.353 | 4.414 | 2.364 | 15.0 | 12.5 | 18.4 |  |
+| 12 | 4 | 120 | 246 | 3.77 | 3.209 | 4.055 | 2.369 | 14.0 | 11.5 | 17.8 |  |
+| 12 | 4 | 160 | 286 | 5.06 | 3.658 | 4.663 | 2.674 | 14.1 | 11.8 | 17.3 |  |
+| 12 | 4 | 200 | 326 | 6.42 | 4.125 | 5.290 | 2.995 | 13.2 | 11.3 | 15.8 |  |
+| 12 | 4 | 240 | 366 | 7.85 | 4.601 | 5.925 | 3.325 | 11.9 | 10.4 | 13.8 |  |
+| 12 | 5 | 120 | 280 | 5.97 | 4.833 | 5.981 | 3.645 | 11.9 | 10.2 | 14.2 |  |
+| 12 | 5 | 160 | 320 | 7.86 | 5.377 | 6.724 | 4.011 | 11.0 | 9.7 | 12.7 |  |
+| 12 | 5 | 200 | 360 | 9.87 | 5.964 | 7.510 | 4.415 | 9.6 | 8.6 | 10.7 |  |
+| 12 | 5 | 240 | 400 | 11.98 | 6.572 | 8.318 | 4.838 | 8.1 | 7.4 | 8.9 |  |
+| 12 | 6 | 120 | 314 | 8.78 | 6.941 | 8.432 | 5.332 | 9.2 | 8.3 | 10.5 |  |
+| 12 | 6 | 160 | 354 | 11.38 | 7.545 | 9.274 | 5.729 | 7.9 | 7.3 | 8.7 |  |
+| 12 | 6 | 200 | 394 | 14.15 | 8.236 | 10.204 | 6.202 | 6.5 | 6.0 | 7.0 |  |
+| 16 | 2 | 120 | 194 | 0.96 | 0.978 | 1.292 | 0.691 | 14.3 | 10.9 | 20.0 |  |
+| 16 | 2 | 160 | 234 | 1.33 | 1.153 | 1.531 | 0.809 | 16.2 | 12.4 | 22.6 |  |
+| 16 | 2 | 200 | 274 | 1.71 | 1.330 | 1.773 | 0.929 | 17.4 | 13.4 | 24.0 |  |
+| 16 | 2 | 240 | 314 | 2.12 | 1.508 | 2.015 | 1.049 | 18.0 | 14.0 | 24.5 |  |
+| 16 | 2 | 280 | 354 | 2.54 | 1.686 | 2.257 | 1.170 | 18.2 | 14.3 | 24.3 |  |
+| 16 | 3 | 120 | 236 | 2.12 | 1.883 | 2.426 | 1.368 | 14.9 | 11.9 | 19.7 |  |
+| 16 | 3 | 160 | 276 | 2.86 | 2.152 | 2.792 | 1.551 | 15.9 | 12.8 | 20.6 |  |
+| 16 | 3 | 200 | 316 | 3.64 | 2.431 | 3.169 | 1.743 | 16.0 | 13.1 | 20.2 |  |
+| 16 | 3 | 240 | 356 | 4.46 | 2.715 | 3.551 | 1.938 | 15.4 | 12.8 | 18.8 |  |
+| 16 | 3 | 280 | 396 | 5.31 | 3.001 | 3.936 | 2.136 | 14.4 | 12.2 | 17.2 |  |
+| 16 | 4 | 120 | 278 | 3.82 | 3.202 | 4.037 | 2.384 | 13.2 | 11.0 | 16.4 |  |
+| 16 | 4 | 160 | 318 | 5.03 | 3.548 | 4.512 | 2.617 | 13.0 | 11.1 | 15.7 |  |
+| 16 | 4 | 200 | 358 | 6.32 | 3.925 | 5.020 | 2.877 | 12.0 | 10.5 | 14.0 |  |
+| 16 | 4 | 240 | 398 | 7.67 | 4.316 | 5.543 | 3.149 | 10.7 | 9.5 | 12.1 |  |
+| 16 | 5 | 120 | 320 | 6.12 | 5.043 | 6.245 | 3.830 | 10.4 | 9.1 | 12.2 |  |
+| 16 | 5 | 160 | 360 | 7.92 | 5.430 | 6.787 | 4.083 | 9.4 | 8.4 | 10.7 |  |
+| 16 | 5 | 200 | 400 | 9.82 | 5.888 | 7.407 | 4.395 | 8.1 | 7.4 | 8.9 |  |
+| 16 | 6 | 120 | 362 | 9.13 | 7.526 | 9.177 | 5.808 | 7.5 | 6.8 | 8.4 |  |
+| 20 | 2 | 120 | 210 | 0.95 | 0.911 | 1.200 | 0.649 | 15.0 | 11.5 | 20.7 |  |
+| 20 | 2 | 160 | 250 | 1.30 | 1.058 | 1.401 | 0.749 | 17.0 | 13.1 | 23.3 |  |
+| 20 | 2 | 200 | 290 | 1.67 | 1.209 | 1.606 | 0.852 | 18.1 | 14.1 | 24.6 |  |
+| 20 | 2 | 240 | 330 | 2.05 | 1.361 | 1.812 | 0.955 | 18.7 | 14.6 | 24.9 |  |
+| 20 | 2 | 280 | 370 | 2.46 | 1.513 | 2.019 | 1.059 | 18.7 | 14.9 | 24.5 |  |
+| 20 | 3 | 120 | 260 | 2.13 | 1.848 | 2.373 | 1.357 | 14.7 | 11.8 | 19.1 |  |
+| 20 | 3 | 160 | 300 | 2.83 | 2.068 | 2.674 | 1.506 | 15.7 | 12.7 | 19.9 |  |
+| 20 | 3 | 200 | 340 | 3.58 | 2.303 | 2.992 | 1.668 | 15.5 | 12.9 | 19.2 |  |
+| 20 | 3 | 240 | 380 | 4.36 | 2.545 | 3.318 | 1.836 | 14.8 | 12.5 | 17.7 |  |
+| 20 | 4 | 120 | 310 | 3.89 | 3.279 | 4.127 | 2.465 | 12.3 | 10.3 | 14.9 |  |
+| 20 | 4 | 160 | 350 | 5.05 | 3.543 | 4.494 | 2.639 | 11.9 | 10.3 | 14.1 |  |
+| 20 | 4 | 200 | 390 | 6.29 | 3.851 | 4.912 | 2.850 | 10.9 | 9.6 | 12.4 |  |
+| 20 | 5 | 120 | 360 | 6.33 | 5.350 | 6.623 | 4.097 | 9.0 | 8.0 | 10.4 |  |
+| 20 | 5 | 160 | 400 | 8.05 | 5.600 | 6.993 | 4.247 | 8.1 | 7.3 | 9.0 |  |
 
 ### TopMetal2 and TopMetal1 with the shield
 
 | width (um) | turns | inner (um) | outer (um) | L (nH) | R typ (ohm) | R slow_hot | R fast_cold | Q typ | Q slow_hot | Q fast_cold | mark |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 8 | 2 | 120 | 162 | 1.04 | 1.559 | 2.011 | 1.159 | 10.0 | 7.7 | 13.4 |  |
-| 8 | 2 | 160 | 202 | 1.45 | 1.845 | 2.407 | 1.349 | 11.7 | 9.0 | 16.0 |  |
-| 8 | 2 | 200 | 242 | 1.89 | 2.131 | 2.803 | 1.539 | 13.1 | 10.0 | 18.2 |  |
-| 8 | 2 | 240 | 282 | 2.35 | 2.416 | 3.199 | 1.729 | 14.3 | 10.8 | 19.9 |  |
-| 8 | 2 | 280 | 322 | 2.83 | 2.701 | 3.594 | 1.919 | 15.2 | 11.4 | 21.3 |  |
-| 8 | 3 | 120 | 188 | 2.19 | 2.426 | 3.121 | 1.796 | 13.3 | 10.3 | 17.9 |  |
-| 8 | 3 | 160 | 228 | 3.02 | 2.867 | 3.726 | 2.094 | 15.2 | 11.7 | 20.8 |  |
-| 8 | 3 | 200 | 268 | 3.91 | 3.311 | 4.333 | 2.394 | 16.6 | 12.7 | 23.0 |  |
-| 8 | 3 | 240 | 308 | 4.84 | 3.755 | 4.940 | 2.695 | 17.6 | 13.4 | 24.5 |  |
-| 8 | 3 | 280 | 348 | 5.80 | 4.199 | 5.548 | 2.996 | 18.2 | 13.7 | 25.5 |  |
-| 8 | 4 | 120 | 214 | 3.79 | 3.532 | 4.486 | 2.643 | 15.2 | 11.9 | 20.3 |  |
-| 8 | 4 | 160 | 254 | 5.17 | 4.130 | 5.301 | 3.050 | 16.9 | 13.2 | 22.9 |  |
-| 8 | 4 | 200 | 294 | 6.63 | 4.737 | 6.123 | 3.466 | 17.8 | 13.8 | 24.3 |  |
-| 8 | 4 | 240 | 334 | 8.16 | 5.346 | 6.949 | 3.885 | 17.9 | 13.8 | 24.7 |  |
-| 8 | 4 | 280 | 374 | 9.75 | 5.958 | 7.775 | 4.305 | 17.3 | 13.2 | 23.9 |  |
-| 8 | 5 | 120 | 240 | 5.89 | 4.913 | 6.137 | 3.736 | 15.7 | 12.6 | 20.7 |  |
-| 8 | 5 | 160 | 280 | 7.92 | 5.664 | 7.159 | 4.249 | 16.6 | 13.2 | 22.2 |  |
-| 8 | 5 | 200 | 320 | 10.07 | 6.434 | 8.197 | 4.781 | 16.2 | 12.7 | 21.8 |  |
-| 8 | 5 | 240 | 360 | 12.33 | 7.213 | 9.243 | 5.322 | 14.5 | 11.3 | 19.7 |  |
-| 8 | 5 | 280 | 400 | 14.68 | 7.997 | 10.293 | 5.867 | 11.5 | 8.9 | 15.7 |  |
-| 8 | 6 | 120 | 266 | 8.54 | 6.610 | 8.110 | 5.119 | 14.7 | 12.0 | 19.0 |  |
-| 8 | 6 | 160 | 306 | 11.32 | 7.502 | 9.327 | 5.724 | 14.0 | 11.3 | 18.4 |  |
-| 8 | 6 | 200 | 346 | 14.28 | 8.432 | 10.579 | 6.368 | 11.3 | 9.0 | 15.0 |  |
-| 8 | 6 | 240 | 386 | 17.38 | 9.382 | 11.846 | 7.032 | 6.4 | 5.1 | 8.5 |  |
-| 12 | 2 | 120 | 178 | 0.99 | 1.173 | 1.522 | 0.853 | 12.6 | 9.7 | 17.3 |  |
-| 12 | 2 | 160 | 218 | 1.38 | 1.389 | 1.817 | 0.998 | 14.7 | 11.2 | 20.4 |  |
-| 12 | 2 | 200 | 258 | 1.78 | 1.605 | 2.113 | 1.143 | 16.3 | 12.4 | 22.8 |  |
-| 12 | 2 | 240 | 298 | 2.21 | 1.822 | 2.409 | 1.289 | 17.5 | 13.3 | 24.8 |  |
-| 12 | 2 | 280 | 338 | 2.66 | 2.039 | 2.705 | 1.434 | 18.5 | 13.9 | 26.3 |  |
-| 12 | 3 | 120 | 212 | 2.14 | 2.035 | 2.604 | 1.492 | 15.2 | 11.9 | 20.7 |  |
-| 12 | 3 | 160 | 252 | 2.91 | 2.370 | 3.058 | 1.719 | 17.3 | 13.4 | 23.8 |  |
-| 12 | 3 | 200 | 292 | 3.74 | 2.711 | 3.519 | 1.952 | 18.7 | 14.4 | 26.0 |  |
-| 12 | 3 | 240 | 332 | 4.60 | 3.055 | 3.982 | 2.187 | 19.5 | 14.9 | 27.2 |  |
-| 12 | 3 | 280 | 372 | 5.50 | 3.400 | 4.447 | 2.424 | 19.7 | 15.1 | 27.6 |  |
-| 12 | 4 | 120 | 246 | 3.77 | 3.228 | 4.055 | 2.406 | 15.8 | 12.5 | 21.1 |  |
-| 12 | 4 | 160 | 286 | 5.06 | 3.677 | 4.663 | 2.711 | 17.2 | 13.6 | 23.4 |  |
-| 12 | 4 | 200 | 326 | 6.42 | 4.145 | 5.291 | 3.033 | 17.5 | 13.7 | 24.0 |  |
-| 12 | 4 | 240 | 366 | 7.85 | 4.621 | 5.926 | 3.363 | 16.7 | 13.1 | 23.0 |  |
-| 12 | 5 | 120 | 280 | 5.97 | 4.824 | 5.949 | 3.660 | 14.4 | 11.7 | 19.0 |  |
-| 12 | 5 | 160 | 320 | 7.86 | 5.369 | 6.692 | 4.027 | 14.3 | 11.4 | 19.0 |  |
-| 12 | 5 | 200 | 360 | 9.87 | 5.957 | 7.479 | 4.432 | 12.3 | 9.8 | 16.5 |  |
-| 12 | 5 | 240 | 400 | 11.98 | 6.565 | 8.287 | 4.855 | 8.3 | 6.6 | 11.3 |  |
-| 12 | 6 | 120 | 314 | 8.78 | 6.904 | 8.366 | 5.325 | 10.8 | 8.9 | 14.0 |  |
-| 12 | 6 | 160 | 354 | 11.38 | 7.510 | 9.210 | 5.723 | 7.9 | 6.4 | 10.4 |  |
-| 12 | 6 | 200 | 394 | 14.15 | 8.202 | 10.141 | 6.197 | 1.9 | 1.5 | 2.6 |  |
-| 16 | 2 | 120 | 194 | 0.96 | 1.004 | 1.309 | 0.725 | 14.3 | 10.9 | 19.8 |  |
-| 16 | 2 | 160 | 234 | 1.33 | 1.179 | 1.548 | 0.843 | 16.5 | 12.6 | 23.1 |  |
-| 16 | 2 | 200 | 274 | 1.71 | 1.356 | 1.790 | 0.963 | 18.3 | 13.9 | 25.8 |  |
-| 16 | 2 | 240 | 314 | 2.12 | 1.534 | 2.032 | 1.084 | 19.6 | 14.8 | 27.8 |  |
-| 16 | 2 | 280 | 354 | 2.54 | 1.712 | 2.274 | 1.205 | 20.6 | 15.5 | 29.3 |  |
-| 16 | 3 | 120 | 236 | 2.12 | 1.888 | 2.419 | 1.386 | 15.9 | 12.4 | 21.7 |  |
-| 16 | 3 | 160 | 276 | 2.86 | 2.158 | 2.785 | 1.570 | 18.1 | 14.0 | 24.8 |  |
-| 16 | 3 | 200 | 316 | 3.64 | 2.438 | 3.163 | 1.762 | 19.3 | 14.9 | 26.7 |  |
-| 16 | 3 | 240 | 356 | 4.46 | 2.722 | 3.546 | 1.958 | 19.8 | 15.2 | 27.6 |  |
-| 16 | 3 | 280 | 396 | 5.31 | 3.008 | 3.931 | 2.156 | 19.6 | 15.0 | 27.4 |  |
-| 16 | 4 | 120 | 278 | 3.82 | 3.187 | 4.007 | 2.386 | 15.1 | 12.0 | 20.2 |  |
-| 16 | 4 | 160 | 318 | 5.03 | 3.535 | 4.482 | 2.620 | 16.1 | 12.7 | 21.8 |  |
-| 16 | 4 | 200 | 358 | 6.32 | 3.912 | 4.991 | 2.880 | 15.7 | 12.3 | 21.3 |  |
-| 16 | 4 | 240 | 398 | 7.67 | 4.304 | 5.515 | 3.153 | 13.8 | 10.8 | 18.9 |  |
-| 16 | 5 | 120 | 320 | 6.12 | 5.009 | 6.190 | 3.816 | 11.9 | 9.6 | 15.6 |  |
-| 16 | 5 | 160 | 360 | 7.92 | 5.397 | 6.734 | 4.069 | 10.5 | 8.4 | 13.9 |  |
-| 16 | 5 | 200 | 400 | 9.82 | 5.856 | 7.355 | 4.383 | 6.6 | 5.2 | 8.8 |  |
-| 16 | 6 | 120 | 362 | 9.13 | 7.471 | 9.097 | 5.777 | 5.7 | 4.7 | 7.4 |  |
-| 20 | 2 | 120 | 210 | 0.95 | 0.914 | 1.193 | 0.661 | 15.4 | 11.8 | 21.2 |  |
-| 20 | 2 | 160 | 250 | 1.30 | 1.062 | 1.395 | 0.761 | 17.8 | 13.6 | 24.8 |  |
-| 20 | 2 | 200 | 290 | 1.67 | 1.212 | 1.600 | 0.864 | 19.7 | 14.9 | 27.6 |  |
-| 20 | 2 | 240 | 330 | 2.05 | 1.364 | 1.807 | 0.968 | 21.1 | 15.9 | 29.7 |  |
-| 20 | 2 | 280 | 370 | 2.46 | 1.517 | 2.014 | 1.072 | 22.0 | 16.6 | 31.2 |  |
-| 20 | 3 | 120 | 260 | 2.13 | 1.835 | 2.347 | 1.356 | 16.1 | 12.6 | 21.7 |  |
-| 20 | 3 | 160 | 300 | 2.83 | 2.056 | 2.650 | 1.506 | 18.1 | 14.0 | 24.7 |  |
-| 20 | 3 | 200 | 340 | 3.58 | 2.292 | 2.969 | 1.668 | 19.2 | 14.8 | 26.3 |  |
-| 20 | 3 | 240 | 380 | 4.36 | 2.534 | 3.295 | 1.836 | 19.3 | 14.9 | 26.7 |  |
-| 20 | 4 | 120 | 310 | 3.89 | 3.250 | 4.082 | 2.451 | 14.0 | 11.1 | 18.5 |  |
-| 20 | 4 | 160 | 350 | 5.05 | 3.516 | 4.451 | 2.627 | 14.3 | 11.3 | 19.2 |  |
-| 20 | 4 | 200 | 390 | 6.29 | 3.824 | 4.870 | 2.838 | 13.0 | 10.2 | 17.5 |  |
-| 20 | 5 | 120 | 360 | 6.33 | 5.305 | 6.559 | 4.069 | 8.8 | 7.1 | 11.5 |  |
-| 20 | 5 | 160 | 400 | 8.05 | 5.557 | 6.932 | 4.222 | 5.7 | 4.6 | 7.6 |  |
+| 8 | 2 | 120 | 162 | 1.04 | 1.361 | 1.820 | 0.954 | 11.4 | 8.5 | 16.3 |  |
+| 8 | 2 | 160 | 202 | 1.45 | 1.647 | 2.216 | 1.144 | 13.1 | 9.8 | 18.9 |  |
+| 8 | 2 | 200 | 242 | 1.89 | 1.933 | 2.612 | 1.334 | 14.5 | 10.7 | 21.0 |  |
+| 8 | 2 | 240 | 282 | 2.35 | 2.218 | 3.008 | 1.524 | 15.5 | 11.5 | 22.6 |  |
+| 8 | 2 | 280 | 322 | 2.83 | 2.504 | 3.403 | 1.713 | 16.4 | 12.0 | 23.9 |  |
+| 8 | 3 | 120 | 188 | 2.19 | 2.271 | 2.982 | 1.625 | 14.2 | 10.8 | 19.8 |  |
+| 8 | 3 | 160 | 228 | 3.02 | 2.712 | 3.586 | 1.923 | 16.1 | 12.2 | 22.7 |  |
+| 8 | 3 | 200 | 268 | 3.91 | 3.155 | 4.193 | 2.223 | 17.5 | 13.2 | 24.8 |  |
+| 8 | 3 | 240 | 308 | 4.84 | 3.599 | 4.800 | 2.523 | 18.4 | 13.8 | 26.3 |  |
+| 8 | 3 | 280 | 348 | 5.80 | 4.044 | 5.408 | 2.824 | 18.9 | 14.2 | 27.1 |  |
+| 8 | 4 | 120 | 214 | 3.79 | 3.419 | 4.397 | 2.505 | 15.7 | 12.2 | 21.5 |  |
+| 8 | 4 | 160 | 254 | 5.17 | 4.017 | 5.212 | 2.913 | 17.5 | 13.5 | 24.1 |  |
+| 8 | 4 | 200 | 294 | 6.63 | 4.623 | 6.034 | 3.328 | 18.3 | 14.1 | 25.5 |  |
+| 8 | 4 | 240 | 334 | 8.16 | 5.233 | 6.859 | 3.747 | 18.5 | 14.1 | 25.8 |  |
+| 8 | 4 | 280 | 374 | 9.75 | 5.844 | 7.686 | 4.167 | 17.8 | 13.6 | 25.0 |  |
+| 8 | 5 | 120 | 240 | 5.89 | 4.842 | 6.099 | 3.633 | 16.1 | 12.7 | 21.4 |  |
+| 8 | 5 | 160 | 280 | 7.92 | 5.593 | 7.120 | 4.145 | 17.0 | 13.4 | 23.0 |  |
+| 8 | 5 | 200 | 320 | 10.07 | 6.363 | 8.159 | 4.677 | 16.7 | 13.0 | 22.7 |  |
+| 8 | 5 | 240 | 360 | 12.33 | 7.142 | 9.205 | 5.218 | 15.0 | 11.6 | 20.5 |  |
+| 8 | 5 | 280 | 400 | 14.68 | 7.926 | 10.255 | 5.763 | 12.0 | 9.3 | 16.5 |  |
+| 8 | 6 | 120 | 266 | 8.54 | 6.583 | 8.123 | 5.050 | 15.0 | 12.2 | 19.6 |  |
+| 8 | 6 | 160 | 306 | 11.32 | 7.473 | 9.340 | 5.654 | 14.5 | 11.6 | 19.1 |  |
+| 8 | 6 | 200 | 346 | 14.28 | 8.404 | 10.591 | 6.298 | 11.8 | 9.4 | 15.8 |  |
+| 8 | 6 | 240 | 386 | 17.38 | 9.353 | 11.858 | 6.962 | 7.1 | 5.6 | 9.5 |  |
+| 12 | 2 | 120 | 178 | 0.99 | 1.101 | 1.458 | 0.772 | 13.4 | 10.1 | 19.1 |  |
+| 12 | 2 | 160 | 218 | 1.38 | 1.316 | 1.752 | 0.917 | 15.5 | 11.6 | 22.2 |  |
+| 12 | 2 | 200 | 258 | 1.78 | 1.533 | 2.048 | 1.062 | 17.1 | 12.8 | 24.6 |  |
+| 12 | 2 | 240 | 298 | 2.21 | 1.749 | 2.344 | 1.208 | 18.3 | 13.6 | 26.5 |  |
+| 12 | 2 | 280 | 338 | 2.66 | 1.966 | 2.640 | 1.353 | 19.2 | 14.3 | 27.9 |  |
+| 12 | 3 | 120 | 212 | 2.14 | 1.989 | 2.572 | 1.433 | 15.6 | 12.0 | 21.6 |  |
+| 12 | 3 | 160 | 252 | 2.91 | 2.324 | 3.026 | 1.660 | 17.7 | 13.6 | 24.8 |  |
+| 12 | 3 | 200 | 292 | 3.74 | 2.665 | 3.486 | 1.893 | 19.1 | 14.6 | 26.9 |  |
+| 12 | 3 | 240 | 332 | 4.60 | 3.009 | 3.949 | 2.128 | 19.9 | 15.2 | 28.2 |  |
+| 12 | 3 | 280 | 372 | 5.50 | 3.353 | 4.414 | 2.364 | 20.2 | 15.3 | 28.6 | 20 |
+| 12 | 4 | 120 | 246 | 3.77 | 3.209 | 4.055 | 2.369 | 16.0 | 12.7 | 21.7 |  |
+| 12 | 4 | 160 | 286 | 5.06 | 3.658 | 4.663 | 2.674 | 17.5 | 13.8 | 24.0 |  |
+| 12 | 4 | 200 | 326 | 6.42 | 4.125 | 5.290 | 2.995 | 17.9 | 14.0 | 24.7 |  |
+| 12 | 4 | 240 | 366 | 7.85 | 4.601 | 5.925 | 3.325 | 17.3 | 13.4 | 23.9 |  |
+| 12 | 5 | 120 | 280 | 5.97 | 4.833 | 5.981 | 3.645 | 14.7 | 11.9 | 19.5 |  |
+| 12 | 5 | 160 | 320 | 7.86 | 5.377 | 6.724 | 4.011 | 14.7 | 11.8 | 19.8 |  |
+| 12 | 5 | 200 | 360 | 9.87 | 5.964 | 7.510 | 4.415 | 13.0 | 10.3 | 17.5 |  |
+| 12 | 5 | 240 | 400 | 11.98 | 6.572 | 8.318 | 4.838 | 9.3 | 7.3 | 12.6 |  |
+| 12 | 6 | 120 | 314 | 8.78 | 6.941 | 8.432 | 5.332 | 11.4 | 9.3 | 14.8 |  |
+| 12 | 6 | 160 | 354 | 11.38 | 7.545 | 9.274 | 5.729 | 8.8 | 7.1 | 11.6 |  |
+| 12 | 6 | 200 | 394 | 14.15 | 8.236 | 10.204 | 6.202 | 3.2 | 2.6 | 4.3 |  |
+| 16 | 2 | 120 | 194 | 0.96 | 0.978 | 1.292 | 0.691 | 14.7 | 11.1 | 20.7 |  |
+| 16 | 2 | 160 | 234 | 1.33 | 1.153 | 1.531 | 0.809 | 16.9 | 12.8 | 24.2 |  |
+| 16 | 2 | 200 | 274 | 1.71 | 1.330 | 1.773 | 0.929 | 18.7 | 14.0 | 26.8 |  |
+| 16 | 2 | 240 | 314 | 2.12 | 1.508 | 2.015 | 1.049 | 20.0 | 15.0 | 28.8 |  |
+| 16 | 2 | 280 | 354 | 2.54 | 1.686 | 2.257 | 1.170 | 21.0 | 15.7 | 30.3 |  |
+| 16 | 3 | 120 | 236 | 2.12 | 1.883 | 2.426 | 1.368 | 16.1 | 12.5 | 22.1 |  |
+| 16 | 3 | 160 | 276 | 2.86 | 2.152 | 2.792 | 1.551 | 18.3 | 14.1 | 25.3 |  |
+| 16 | 3 | 200 | 316 | 3.64 | 2.431 | 3.169 | 1.743 | 19.6 | 15.0 | 27.3 |  |
+| 16 | 3 | 240 | 356 | 4.46 | 2.715 | 3.551 | 1.938 | 20.2 | 15.4 | 28.3 | 20 |
+| 16 | 3 | 280 | 396 | 5.31 | 3.001 | 3.936 | 2.136 | 20.1 | 15.3 | 28.2 | 20 |
+| 16 | 4 | 120 | 278 | 3.82 | 3.202 | 4.037 | 2.384 | 15.4 | 12.2 | 20.6 |  |
+| 16 | 4 | 160 | 318 | 5.03 | 3.548 | 4.512 | 2.617 | 16.5 | 13.0 | 22.4 |  |
+| 16 | 4 | 200 | 358 | 6.32 | 3.925 | 5.020 | 2.877 | 16.3 | 12.7 | 22.2 |  |
+| 16 | 4 | 240 | 398 | 7.67 | 4.316 | 5.543 | 3.149 | 14.6 | 11.4 | 20.1 |  |
+| 16 | 5 | 120 | 320 | 6.12 | 5.043 | 6.245 | 3.830 | 12.4 | 10.0 | 16.4 |  |
+| 16 | 5 | 160 | 360 | 7.92 | 5.430 | 6.787 | 4.083 | 11.3 | 9.1 | 15.1 |  |
+| 16 | 5 | 200 | 400 | 9.82 | 5.888 | 7.407 | 4.395 | 7.9 | 6.3 | 10.6 |  |
+| 16 | 6 | 120 | 362 | 9.13 | 7.526 | 9.177 | 5.808 | 6.9 | 5.6 | 8.9 |  |
+| 20 | 2 | 120 | 210 | 0.95 | 0.911 | 1.200 | 0.649 | 15.4 | 11.7 | 21.7 |  |
+| 20 | 2 | 160 | 250 | 1.30 | 1.058 | 1.401 | 0.749 | 17.9 | 13.5 | 25.3 |  |
+| 20 | 2 | 200 | 290 | 1.67 | 1.209 | 1.606 | 0.852 | 19.8 | 14.9 | 28.1 |  |
+| 20 | 2 | 240 | 330 | 2.05 | 1.361 | 1.812 | 0.955 | 21.2 | 15.9 | 30.2 |  |
+| 20 | 2 | 280 | 370 | 2.46 | 1.513 | 2.019 | 1.059 | 22.2 | 16.6 | 31.7 |  |
+| 20 | 3 | 120 | 260 | 2.13 | 1.848 | 2.373 | 1.357 | 16.1 | 12.5 | 21.9 |  |
+| 20 | 3 | 160 | 300 | 2.83 | 2.068 | 2.674 | 1.506 | 18.3 | 14.1 | 25.1 |  |
+| 20 | 3 | 200 | 340 | 3.58 | 2.303 | 2.992 | 1.668 | 19.4 | 15.0 | 26.9 |  |
+| 20 | 3 | 240 | 380 | 4.36 | 2.545 | 3.318 | 1.836 | 19.7 | 15.1 | 27.4 |  |
+| 20 | 4 | 120 | 310 | 3.89 | 3.279 | 4.127 | 2.465 | 14.3 | 11.4 | 19.0 |  |
+| 20 | 4 | 160 | 350 | 5.05 | 3.543 | 4.494 | 2.639 | 14.9 | 11.8 | 20.1 |  |
+| 20 | 4 | 200 | 390 | 6.29 | 3.851 | 4.912 | 2.850 | 13.9 | 10.9 | 18.8 |  |
+| 20 | 5 | 120 | 360 | 6.33 | 5.350 | 6.623 | 4.097 | 9.8 | 7.9 | 12.7 |  |
+| 20 | 5 | 160 | 400 | 8.05 | 5.600 | 6.993 | 4.247 | 7.3 | 5.8 | 9.6 |  |
 
-The highest Q at typ within 3.5 to 10 nH and 400 um is 20.3, for 20 um, 3 turns, 240 um inner diameter, TopMetal2 with the shield.
+The highest Q at typ within 3.5 to 10 nH and 400 um is 20.2, for 16 um, 3 turns, 240 um inner diameter, TopMetal2 and TopMetal1 with the shield.
 
 No geometry of the table reaches about 30 at typ within 3.5 to 10 nH.
 
