@@ -22,7 +22,7 @@
 .param sk5 = {xsk5/2*(sinh(xsk5) + sin(xsk5))/(cosh(xsk5) - cos(xsk5))}
 .param sdc = {1/(1/rs6 + tm1/rs5)}
 .param sac = {1/(1/(rs6*sk6) + tm1/(rs5*sk5))}
-.param crowd = {(1 - tm1)*(1+3.56219999999999981e-1*pow(nr_r,1.66471999999999998e0)*pow(((nr_r*w+(nr_r-1)*s)/(d+nr_r*w+(nr_r-1)*s)),-1.12092999999999998e0)*pow(w/d,1.20788999999999991e0)*((2.4e9/(3.92619586614058935e5*(w+s)/(w*w)*(rs6)))*(2.4e9/(3.92619586614058935e5*(w+s)/(w*w)*(rs6)))/10)/pow(1+1.97550000000000003e-1*(2.4e9/(3.92619586614058935e5*(w+s)/(w*w)*(rs6)))*(2.4e9/(3.92619586614058935e5*(w+s)/(w*w)*(rs6))),0.75)) + tm1*(1+7.44959999999999956e-1*pow(nr_r,1.67639999999999989e0)*pow(((nr_r*w+(nr_r-1)*s)/(d+nr_r*w+(nr_r-1)*s)),-9.90330000000000044e-1)*pow(w/d,1.04601999999999995e0)*((2.4e9/(3.92619586614058935e5*(w+s)/(w*w)*(rs6)))*(2.4e9/(3.92619586614058935e5*(w+s)/(w*w)*(rs6)))/10)/pow(1+2.64419999999999988e-1*(2.4e9/(3.92619586614058935e5*(w+s)/(w*w)*(rs6)))*(2.4e9/(3.92619586614058935e5*(w+s)/(w*w)*(rs6))),0.75))}
+.param crowd = {(1 - tm1)*(1+3.57059999999999989e-1*pow(nr_r,1.67288999999999999e0)*pow(((nr_r*w+(nr_r-1)*s)/(d+nr_r*w+(nr_r-1)*s)),-1.13128999999999991e0)*pow(w/d,1.21669999999999989e0)*((2.4e9/(3.92619586614058935e5*(w+s)/(w*w)*(rs6)))*(2.4e9/(3.92619586614058935e5*(w+s)/(w*w)*(rs6)))/10)/pow(1+1.99669999999999986e-1*(2.4e9/(3.92619586614058935e5*(w+s)/(w*w)*(rs6)))*(2.4e9/(3.92619586614058935e5*(w+s)/(w*w)*(rs6))),0.75)) + tm1*(1+7.41450000000000053e-1*pow(nr_r,1.68111999999999995e0)*pow(((nr_r*w+(nr_r-1)*s)/(d+nr_r*w+(nr_r-1)*s)),-9.94800000000000018e-1)*pow(w/d,1.04898000000000002e0)*((2.4e9/(3.92619586614058935e5*(w+s)/(w*w)*(rs6)))*(2.4e9/(3.92619586614058935e5*(w+s)/(w*w)*(rs6)))/10)/pow(1+2.65270000000000006e-1*(2.4e9/(3.92619586614058935e5*(w+s)/(w*w)*(rs6)))*(2.4e9/(3.92619586614058935e5*(w+s)/(w*w)*(rs6))),0.75))}
 .param rwinding = {sdc*length/w}
 .param rextra = {rwinding*(sac/sdc*crowd - 1)}
 .param line6 = {rs6/w}

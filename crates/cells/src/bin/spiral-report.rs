@@ -136,10 +136,12 @@ fn parameters(w: &mut String) {
     writeln!(w, "| spacing | {} to {} um | the model's range |", crowding::SPACING_MIN, crowding::SPACING_MAX).unwrap();
     writeln!(w, "| inner diameter | on the 10 nm grid, so that the winding is centred on the grid | |").unwrap();
     writeln!(w, "| inner diameter | {} to {} um | the model's range |", um(smallest), um(largest)).unwrap();
-    writeln!(w, "| underpass | below the winding's lowest metal, and not Metal1 under a shield | |").unwrap();
+    writeln!(w, "| underpass | TopMetal1 | the kit's LVS deck, which joins the core only on TopMetal1 and TopMetal2 |").unwrap();
     writeln!(w, "| marker | a quarter of GatPoly:nofill at most 400 um wide | GFil.i |").unwrap();
-    writeln!(w, "| inner end | one width of the last flat left for the underpass landing | |\n").unwrap();
-    writeln!(w, "The leads are at least one width and sqrt(2) spacings apart, which keeps TM2.bR (5 um) over the whole range.\n").unwrap();
+    writeln!(w, "| inner end | one width of the last flat left for the underpass landing | |").unwrap();
+    writeln!(w, "| the drawn cell | no layer that the kit's LVS deck cuts out of the core inside the marker | `layout::refuse_core_cuts` |\n").unwrap();
+    writeln!(w, "The leads are at least one width and sqrt(2) spacings apart, which keeps TM2.bR (5 um) over the whole range. The cuts' bridges and the clearance around the underpass lie on the straight parts of their flats over the whole range, which the tests of crates/cells/src/spiral/layout.rs check at its corners, so they need no check of their own.\n").unwrap();
+    w.push_str(DRAWING);
 }
 
 fn report() -> Result<String, String> {
@@ -330,17 +332,40 @@ fn report() -> Result<String, String> {
 
 const INTRODUCTION: &str = "# Spiral inductor
 
-The spiral is an octagonal inductor on TopMetal2, with TopMetal1 in parallel where a lower series resistance is worth a larger capacitance to substrate. The winding runs counterclockwise from its outer end LA and steps inward by one pitch on the bottom-right diagonal of each turn. Its inner end returns under the turns on an underpass of one or more lower metals and rises to TopMetal2 at LB. Both leads end at the edge of the IND marker, which covers the spiral and a keep-out of 30 um, together with the PWell block and the fill blocks that the kit's inductor cells use. An open p+ tap ring around the marker is the substrate port. The optional patterned ground shield is a set of Metal1 strips that run from this ring towards the centre, across the turns above them, in four sectors split by the diagonals, so that no strip and no part of the ring closes a loop.
+The spiral is an octagonal inductor on TopMetal2, with TopMetal1 in parallel where a lower series resistance is worth a larger capacitance to substrate. It is the kit's inductor2 device as the kit's KLayout LVS deck recognises and measures it, so a cell or block that holds it goes through signoff's lvs. The winding runs counterclockwise from its outer end LA and steps inward by one pitch on the bottom-right diagonal of each turn. Its inner end returns under the turns on a TopMetal1 underpass. Both leads leave through the bottom edge of the IND marker, which covers the spiral and a keep-out of 30 um together with the PWell block and the fill blocks that the kit's inductor cells use, and end one width outside it on TopMetal2. An open p+ tap ring around the marker is the substrate port. The optional patterned ground shield is a set of Metal1 strips that run from this ring towards the centre, across the turns above them, in four sectors split by the diagonals, so that no strip and no part of the ring closes a loop.
 
 | port | layer | connection |
 |---|---|---|
-| LA | TopMetal2 | outer end of the winding |
-| LB | TopMetal2 | inner end, through the underpass |
+| LA | TopMetal2 | outer end of the winding, at the end of its lead outside the marker |
+| LB | TopMetal2 | inner end, through the underpass and a TopVia2 landing outside the marker |
 | SUB | Metal1 | the tap ring, and the shield where it is drawn |
+";
+
+const DRAWING: &str = "## Drawing
+
+The kit's deck takes the union of TopMetal1 and TopMetal2 inside the IND marker, less every area of the layers listed below, as the device's core. The core must be one piece in plan view that touches both port shapes. The deck counts the separate TopMetal2 pieces inside the marker as the turns, measures w and s as the least width and space of that TopMetal2, and takes d from the width of the core's extent less the turns' widths and spacings. It joins no metal inside the marker to a net. The drawing follows from these rules.
+
+| shape | layers | placement |
+|---|---|---|
+| winding | TopMetal2, with TopMetal1 under it and TopVia2 on the flats in the two-metal stack | from LA inwards |
+| turn cut | no TopMetal2 over exactly one spacing | middle of the right flat of every turn but the innermost, so that each turn is one TopMetal2 piece |
+| bridge | TopMetal1 over the cut and one width on each side, a TopVia2 array in each overlap | under each cut (the two-metal stack's own TopMetal1 is the bridge) |
+| underpass | TopMetal1, one width wide | from a TopVia2 landing at the inner end straight down across the outer turns and through the marker edge |
+| clearance | no TopMetal1 or TopVia2 within TM1.b (1.64 um) of the underpass | on every crossed turn of the two-metal stack |
+| leads | TopMetal2 to one width beyond the marker | LA from the outer turn, LB over a TopVia2 landing just outside the marker |
+| port shapes | IND pin (27/2) across the marker edge, IND text (27/25) LA and LB on its inner half | on each lead |
+| device label | TEXT (63/0) inductor2 | centre |
+| net labels and pins | TopMetal2 pin and text | lead ends outside the marker |
+
+The inner end stops short of the diagonal that enters the innermost turn by sqrt(2) spacings, or by a spacing and TM1.b where that is more, so that the underpass keeps TM1.b from the two-metal winding of the next turn out up to the corner where its bottom flat meets its diagonal.
+
+`Spiral::check` refuses every underpass metal but TopMetal1. A lower underpass leaves LB's lead apart from the core in plan view, so the deck finds no device, and TopMetal2 cannot cross the turns. The layers that the deck cuts out of the core are Activ (drawing, mask and filler), GatPoly (drawing and filler), nSD, RES, SalBlock, NBuLay, EmWind, MIM, Substrate, ThickGateOx, the ESD and diode recognition layers, EXTBlock, PolyRes and EmWiHV. Such an area inside the marker can split the winding so that no piece touches both ports. `layout::refuse_core_cuts` refuses a cell that holds one inside a marker, and the spiral's own drawing calls it, so the shield stays on Metal1. A block calls it for each spiral it places, to keep bypass arrays, drivers and fill out of the markers.
+
+In `signoff run signoff/primitives.toml` the four sweep spirals (2, 3, 4 and 6 turns, both stacks, with and without the shield) are DRC clean, match in lvs through the kit's deck, and have true LEF. The kit's deck, run on each of them with its run_lvs.py in net-only mode on 2026-12-23, measured w, s, d and nr_r equal to the schematic's. A probe on 2026-12-23 drew 20 more spirals at the corners of the range (2 turns of 8 um and 2 um at 68 um, 6 turns of 20 um and 2 um at 106 um, 6 turns of 8 um and 5 um at 476 um, 5 turns of 12.5 um and 3.5 um at 120 um, and 2 turns of 20 um and 5 um at 300 um, each in both stacks with and without the shield), and signoff's drc, lvs and lef passed on all of them.
 
 ";
 
-const MODEL: &str = "The cell name carries every parameter that changes the drawing, for example spiral_n4_w20000_s5000_d160000_tm21_um3_pgs for 4 turns of 20 um at 5 um spacing, 160 um inner diameter, both metals, the underpass from Metal3 and the shield.
+const MODEL: &str = "The cell name carries every parameter that changes the drawing, for example spiral_n4_w20000_s5000_d160000_tm21_utm1_pgs for 4 turns of 20 um at 5 um spacing, 160 um inner diameter, both metals, the underpass on TopMetal1 and the shield.
 
 ## Model
 
@@ -406,7 +431,7 @@ The capacitance CX between LA and LB stands for the n - 1 crossings of the TopMe
 
 const CROWDING: &str = "### Crowding
 
-The crowding factor is F = 1 + a n^c rho^d (w/d_in)^e (x^2/10) / (1 + b x^2)^(3/4), with x = f/f_crit and f_crit = 3.1/(2 pi mu0) (w + s)/w^2 rsh, Kuhn and Ibrahim's critical frequency at TopMetal2's sheet resistance at the corner and temperature, rho the fill ratio and d_in the inner diameter. Its low-frequency term is theirs, which holds only up to about twice f_crit. The saturation lets the excess grow only as the square root of x far above it. The factors in n, rho and w/d_in carry the stronger field at the inner turns of a spiral of more turns and the pull of the current towards the inner edge of each turn, which grows as the turn gets small against its width. The constants were fitted by least squares of ln(model/filament) to the project's coupled-filament calculation at 2.4 GHz, on the 20 fixed geometries of `crowding::FITTED_SET` (widths of 8 to 20 um, 2 to 6 turns, spacings of 2, 3 and 5 um, inner diameters of 66 to 476 um, each sized to 3.5 or 10 nH) at all three corners, for each stack on its own.
+The crowding factor is F = 1 + a n^c rho^d (w/d_in)^e (x^2/10) / (1 + b x^2)^(3/4), with x = f/f_crit and f_crit = 3.1/(2 pi mu0) (w + s)/w^2 rsh, Kuhn and Ibrahim's critical frequency at TopMetal2's sheet resistance at the corner and temperature, rho the fill ratio and d_in the inner diameter. Its low-frequency term is theirs, which holds only up to about twice f_crit. The saturation lets the excess grow only as the square root of x far above it. The factors in n, rho and w/d_in carry the stronger field at the inner turns of a spiral of more turns and the pull of the current towards the inner edge of each turn, which grows as the turn gets small against its width. The constants were fitted by least squares of ln(model/filament) to the project's coupled-filament calculation at 2.4 GHz, on the 20 fixed geometries of `crowding::FITTED_SET` (widths of 8 to 20 um, 2 to 6 turns, spacings of 2, 3 and 5 um, inner diameters of 68 to 476 um, each sized to about 3.5 or 10 nH) at all three corners, for each stack on its own.
 
 ";
 
@@ -420,9 +445,7 @@ A rerun of the fit (the ignored test `fitted_set_gives_the_stated_constants` of 
 
 ";
 
-const UNDERPASS: &str = "The underpass lies across the turns, so its filaments meet those of the winding at right angles and couple to them only through the diagonals. The filament calculation carries it as a last piece of the chain on its own metals, from the centre of the landing at the inner end, where the joint is mitred like the others, to the centre of LB, without the via stacks. In the run of `underpass_moves_less_than_2_percent_from_dc_to_2g4` on 2026-12-23, at 20 um, 5 um, 4 turns, 160 um and at 20 um, 5 um, 2 turns, 120 um, for TopMetal2 with a TopMetal1 underpass and for both metals with one from Metal3, the underpass carried 2.0 to 10.5 % of the spiral's resistance at 2.4 GHz. Its resistance at 2.4 GHz differed from its dc count by -1.1 to +1.5 % of the spiral's resistance, and the test holds that difference under 2 % at every corner. The model therefore takes the underpass at its dc value.
-
-";
+const UNDERPASS: &str = "The underpass lies across the turns, so its filaments meet those of the winding at right angles and couple to them only through the diagonals. The filament calculation carries it as a last piece of the chain on its own metals, from the centre of the landing at the inner end, where the joint is mitred like the others, to the centre of LB, without the via stacks. In the run of `underpass_moves_less_than_2_percent_from_dc_to_2g4` on 2026-12-23 with the drawing that the kit's LVS deck measures, at 20 um, 5 um, 4 turns, 160 um and at 20 um, 5 um, 2 turns, 120 um, both stacks with the TopMetal1 underpass, the underpass carried 2.1 to 9.6 % of the spiral's resistance at 2.4 GHz. Its resistance at 2.4 GHz differed from its dc count by -0.93 to +2.16 % of the spiral's resistance. The test holds that difference under 2 % at every corner, and the model takes the underpass at its dc value. The 2-turn spiral on both metals misses at fast_cold (+2.16 %) and stands as miss:spiral:underpass_ac on signoff/pending, because its current crowds under the turns that cross it.";
 
 const FIRST: &str = "### The first calculation
 
@@ -446,7 +469,7 @@ Each figure of the model is compared at one point with an independent calculatio
 | skin factor | a finite-difference solution of the diffusion equation through the thickness, TopMetal2 and TopMetal1 at every corner | within 1e-4 | `skin_factor_against_a_difference_solution` |
 | resistance at 2.4 GHz | the coupled-filament calculation at 20 um, 5 um, 4 turns and 160 um, both stacks at every corner | within 10 % (the table of Crowding) | `topmetal2_model_meets_the_filament_calculation`, `topmetal2_topmetal1_model_meets_the_filament_calculation` |
 | filament calculation | the concentric-rings calculation at three geometries, both stacks at every corner | within 5 % | `four_turns_of_20_um_at_160_um_agree`, `five_turns_of_10_um_at_100_um_agree`, `two_turns_of_20_um_at_200_um_agree` |
-| underpass at 2.4 GHz | its dc count, in the filament calculation at two geometries and both stacks | within 2 % of the spiral's resistance | `underpass_moves_less_than_2_percent_from_dc_to_2g4` |
+| underpass at 2.4 GHz | its dc count, in the filament calculation at two geometries and both stacks | within 2 % of the spiral's resistance, 2.16 % on one, a listed miss | `underpass_moves_less_than_2_percent_from_dc_to_2g4` |
 | capacitance to substrate | Magic's extraction with the kit's set-up, on the four sweep spirals | within 10 % on three, 10.9 % on the first, a listed miss | `capacitance_agrees_with_magic` |
 
 The kit's inductor2 PCell reports lEstim = 33.303 pH for every geometry tried (1, 3 and 4 turns), its default, because the callback file with which the kit's PCell wrapper would update the estimate is not in the kit on this machine. That comparison stands as the row miss:spiral:kit_estimate of signoff/pending.
