@@ -3,8 +3,19 @@
 module SpiralRule
   GRID = 0.005
   TAP_REACH = 2.0
-  PARAMETERS = %w[turns width spacing diameter].freeze
+  LEAD_BAND = 1.0
+  MODEL = 'inductor2'
   TERMINALS = %w[LA LB SUB].freeze
+  LENGTHS = %w[w s d].freeze
+  COUNTS = { 'nr_r' => 1..1000, 'tm1' => 0..1, 'underpass' => 1..6, 'shield' => 0..1 }.freeze
+  PARAMETERS = %w[nr_r w s d tm1 underpass shield].freeze
+  LABELS = {
+    'nr_r' => 'the turn count nr_r', 'w' => 'the width w', 's' => 'the spacing s',
+    'd' => 'the inner diameter d', 'tm1' => 'the TopMetal1 stack tm1',
+    'underpass' => 'the underpass metal', 'shield' => 'the shield'
+  }.freeze
+  METALS = %w[Metal1 Metal2 Metal3 Metal4 Metal5 TopMetal1 TopMetal2].freeze
+  NUMBER = /\A[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?(meg|[fpnumkgt])?\z/i.freeze
 
   def self.um(value)
     format('%.3f', value).sub(/\.?0+\z/, '')
@@ -12,20 +23,50 @@ module SpiralRule
 
   def self.key(device, name)
     value = device.parameter(name)
-    name == 'turns' ? value.round : (value / GRID).round
+    LENGTHS.include?(name) ? (value / GRID).round : value.round
   end
 
   def self.value(device, name)
-    name == 'turns' ? key(device, name).to_s : "#{um(device.parameter(name))} um"
+    return "#{um(device.parameter(name))} um" if LENGTHS.include?(name)
+    return "#{key(device, name)} (#{METALS[key(device, name) - 1]})" if name == 'underpass'
+
+    key(device, name).to_s
   end
 
   def self.line(device)
-    PARAMETERS.map { |p| p == 'turns' ? "turns=#{key(device, p)}" : "#{p}=#{um(device.parameter(p))}u" }.join(' ')
+    PARAMETERS.map { |p| LENGTHS.include?(p) ? "#{p}=#{um(device.parameter(p))}u" : "#{p}=#{key(device, p)}" }.join(' ')
+  end
+
+  # KLayout's reader takes "20uu" as 20u and "4x" as 4, and fails without a message on an empty
+  # value, so every inductor2 line is checked before it reads the file
+  def self.check_schematic(path)
+    raise "schematic #{path} does not exist" unless File.file?(path)
+
+    lines = []
+    File.foreach(path).with_index(1) do |text, number|
+      if text.start_with?('+') && !lines.empty?
+        lines[-1][0] += " #{text[1..]}"
+      else
+        lines << [text.dup, number]
+      end
+    end
+    lines.each do |text, number|
+      fields = text.gsub(/\s*=\s*/, '=').split
+      next unless fields[0]&.match?(/\AX/i) && fields.any? { |f| f.casecmp?(MODEL) }
+
+      where = "#{fields[0]} (line #{number})"
+      given = fields.drop_while { |f| !f.casecmp?(MODEL) }.drop(1)
+      given.each do |field|
+        name, value = field.split('=', 2)
+        raise "#{where}: #{MODEL} parameter #{field} is not name=value" unless value
+        raise "#{where}: #{MODEL} parameter #{name} has no number, #{value}" unless value.match?(NUMBER)
+      end
+    end
   end
 
   def self.device_class
     cls = RBA::DeviceClass.new
-    cls.name = 'spiral'
+    cls.name = MODEL
     cls.description = 'octagonal spiral inductor'
     TERMINALS.each { |t| cls.add_terminal(RBA::DeviceTerminalDefinition.new(t)) }
     PARAMETERS.each { |p| cls.add_parameter(RBA::DeviceParameterDefinition.new(p, p, 0.0, true)) }
@@ -43,118 +84,243 @@ module SpiralRule
   end
 
   class Extractor < RBA::GenericDeviceExtractor
-    attr_reader :problems, :found
+    LAYERS = %w[marker halo tm2 tm1 topvia2 topvia1 metal5 via4 metal4 via3 metal3 via2 metal2 via1 metal1
+                ring lead2 lead1].freeze
+    STACK = [%w[topvia1 metal5], %w[via4 metal4], %w[via3 metal3], %w[via2 metal2], %w[via1 metal1]].freeze
 
     def initialize(dbu)
       create
-      self.name = 'spiral'
+      self.name = MODEL
       @dbu = dbu
       @grid = (GRID / dbu).round
-      @problems = []
-      @found = []
     end
 
     def setup
-      define_layer('marker', 'IND marker')
-      define_layer('body', 'TopMetal2 winding inside the marker, less the pads')
-      define_layer('pads', 'TopMetal2 port pads on the marker edge')
-      define_layer('ring', 'p+ substrate tap')
-      define_layer('halo', 'marker grown to reach its tap ring')
+      LAYERS.each { |layer| define_layer(layer, layer) }
       register_device_class(SpiralRule.device_class)
     end
 
     def get_connectivity(_layout, layers)
-      marker, body, pads, ring, halo = layers
+      index = LAYERS.each_with_index.to_h
       conn = RBA::Connectivity.new
-      conn.connect(marker, marker)
-      conn.connect(marker, body)
-      conn.connect(marker, pads)
-      conn.connect(marker, halo)
-      conn.connect(halo, ring)
+      conn.connect(layers[index['marker']], layers[index['halo']])
+      LAYERS.drop(1).each { |layer| conn.connect(layers[index['halo']], layers[index[layer]]) }
       conn
     end
 
     def extract_devices(geometry)
-      markers, body, pads, ring, halo = geometry
-      markers.merged.each do |polygon|
-        marker = RBA::Region.new(polygon)
-        taps = ring.interacting(halo.interacting(marker))
-        spiral(marker, body & marker, (pads & marker).merged, taps)
+      layers = LAYERS.zip(geometry).to_h
+      layers['marker'].merged.each do |polygon|
+        box = polygon.bbox
+        halo = RBA::Region.new(box.enlarged(reach, reach))
+        local = layers.transform_values { |region| region & halo }
+        @marker = polygon
+        spiral(RBA::Region.new(polygon), halo, local)
       end
     end
 
     private
 
-    def spiral(marker, body, pads, ring)
-      box = marker.bbox
-      where = "spiral at (#{SpiralRule.um(box.center.x * @dbu)}, #{SpiralRule.um(box.center.y * @dbu)})"
-      la = pads.interacting(body)
-      lb = pads.not_interacting(body)
-      return @problems << "#{where}: #{pads.count} port pads on the marker edge, not 2" if pads.count != 2
-      return @problems << "#{where}: neither or both pads are joined to the winding" if la.count != 1
-      return @problems << "#{where}: no substrate tap ring beside the marker" if ring.is_empty?
-
-      # crossings of the right flats with the positive x axis, innermost first
-      axis = RBA::Edges.new(RBA::Edge.new(box.center.x, box.center.y, box.right, box.center.y))
-      crossings = (axis & body).merged.each.map { |e| [e.x1, e.x2].minmax }.sort
-      return @problems << "#{where}: no winding on the positive x axis" if crossings.empty?
-
-      widths = crossings.map { |a, b| b - a }
-      gaps = crossings.each_cons(2).map { |(_, a), (b, _)| b - a }
-      inner = 2 * crossings[0][0] - box.left - box.right
-      check(where, 'widths', widths)
-      check(where, 'spacings', gaps)
-      check(where, 'inner diameters', [inner])
-
-      device = create_device
-      device.set_parameter('turns', crossings.size)
-      device.set_parameter('width', widths.min * @dbu)
-      device.set_parameter('spacing', (gaps.min || 0) * @dbu)
-      device.set_parameter('diameter', inner * @dbu)
-      define_terminal(device, device_class.terminal_id('LA'), 2, la[0])
-      define_terminal(device, device_class.terminal_id('LB'), 2, lb[0])
-      define_terminal(device, device_class.terminal_id('SUB'), 3, ring[0])
-      @found << "#{where}: #{SpiralRule.line(device)}"
+    def reach
+      (TAP_REACH / @dbu).round
     end
 
-    def check(where, what, values)
+    def um(value)
+      "#{SpiralRule.um(value * @dbu)} um"
+    end
+
+    def spiral(marker, halo, layers)
+      box = marker.bbox
+      outside = halo - marker
+      inside2 = (layers['tm2'] & marker).merged
+      inside1 = (layers['tm1'] & marker).merged
+
+      # leads: LA crosses the marker edge on TopMetal2, LB on TopMetal1 away from LA
+      cross2 = layers['tm2'].merged.overlapping(marker).overlapping(outside)
+      return problem("#{cross2.count} TopMetal2 leads cross the marker edge, not 1 (LA)") if cross2.count != 1
+
+      la_out = cross2 & outside
+      cross1 = layers['tm1'].merged.overlapping(marker).overlapping(outside)
+      cross1 = RBA::Region.new(cross1.each.reject { |p| (RBA::Region.new(p) & outside).overlapping(la_out).count.positive? })
+      return problem("#{cross1.count} TopMetal1 underpasses cross the marker edge apart from LA, not 1 (LB)") if cross1.count != 1
+
+      la = layers['lead2'].overlapping(cross2)
+      lb = layers['lead1'].overlapping(cross1)
+      return problem('LA has no TopMetal2 just outside the marker') if la.count != 1
+      return problem('LB has no TopMetal1 just outside the marker') if lb.count != 1
+
+      rings = layers['ring'].merged.each.select { |p| p.bbox.contains?(box.p1) && p.bbox.contains?(box.p2) }
+      return problem('no substrate tap ring around the marker') if rings.empty?
+
+      ring = RBA::Region.new(rings[0])
+      chain(inside2, inside1, layers['topvia2'] & marker, inside2.overlapping(cross2), inside1.overlapping(cross1))
+
+      # turns along the half axis opposite the leads, and along each side half axis that no cut
+      # crosses, innermost first
+      c = box.center
+      ends = { bottom: [c.x, box.bottom], top: [c.x, box.top], left: [box.left, c.y], right: [box.right, c.y] }
+      axes = ends.transform_values { |x, y| RBA::Edge.new(c.x, c.y, x, y) }
+      leads = side(la_out.bbox.center - c)
+      across = { bottom: :top, top: :bottom, left: :right, right: :left }[leads]
+      axes = [axes[across]] + axes.reject { |k, _| [leads, across].include?(k) }.values
+      along = axes.map { |axis| crossings(inside2, axis) }
+      turns = along[0].size
+      return problem('the winding does not cross the half axis opposite the leads') if turns.zero?
+
+      used = [0] + [1, 2].select { |i| along[i].size == turns }
+      problem("no side half axis crosses the #{turns} turns that the axis opposite the leads crosses") if used.size == 1
+      if inside2.count != turns
+        problem("TopMetal2 inside the marker is in #{inside2.count} pieces for #{turns} turns, so the kit's deck reads nr_r=#{inside2.count}")
+      end
+      along = used.map { |i| along[i] }
+      widths = along.flatten(1).map { |a, b| b - a }
+      gaps = along.flat_map { |axis| axis.each_cons(2).map { |(_, a), (b, _)| b - a } }
+      diameters = along.map { |axis| 2 * axis[0][0] }
+      check('widths', widths)
+      check('spacings', gaps)
+      check('inner diameters', diameters)
+
+      device = create_device
+      device.trans = RBA::DCplxTrans.new(c.x * @dbu, c.y * @dbu)
+      device.set_parameter('nr_r', turns)
+      device.set_parameter('w', widths.min * @dbu)
+      device.set_parameter('s', (gaps.min || 0) * @dbu)
+      device.set_parameter('d', diameters.min * @dbu)
+      device.set_parameter('tm1', stack(inside1, along, used.map { |i| axes[i] }))
+      device.set_parameter('underpass', underpass(inside1, marker, layers))
+      device.set_parameter('shield', shield(marker, ring, layers))
+      define_terminal(device, device_class.terminal_id('LA'), LAYERS.index('lead2'), la[0])
+      define_terminal(device, device_class.terminal_id('LB'), LAYERS.index('lead1'), lb[0])
+      define_terminal(device, device_class.terminal_id('SUB'), LAYERS.index('ring'), rings[0])
+    end
+
+    # The extractor sees each marker shifted, so a problem is logged on the marker, which KLayout
+    # moves back into place. An error would stop the extraction, so it is logged as a warning.
+    def problem(text)
+      warn(text, @marker)
+      nil
+    end
+
+    # pieces of `region` along the half axis `edge`, as distances from the centre
+    def crossings(region, edge)
+      length = ->(point) { (point - edge.p1).abs.round }
+      (RBA::Edges.new(edge) & region).merged.each.map { |e| [length.call(e.p1), length.call(e.p2)].minmax }.sort
+    end
+
+    # TopMetal2 and TopMetal1 pieces joined by TopVia2 must form one chain from LA to LB
+    def chain(inside2, inside1, vias, la, lb)
+      upper = inside2.each.to_a
+      lower = inside1.each.to_a
+      pieces = upper + lower
+      links = Array.new(pieces.size) { [] }
+      upper.each_with_index do |a, i|
+        cuts = vias.overlapping(RBA::Region.new(a))
+        lower.each_with_index do |b, j|
+          next if cuts.overlapping(RBA::Region.new(b)).is_empty?
+
+          links[i] << upper.size + j
+          links[upper.size + j] << i
+        end
+      end
+      first = upper.index { |p| la.each.any? { |q| q == p } }
+      last = lower.index { |p| lb.each.any? { |q| q == p } }
+      return problem('the winding has no piece at LA or LB inside the marker') unless first && last
+
+      last += upper.size
+
+      seen = [first]
+      seen.each { |i| links[i].each { |j| seen << j unless seen.include?(j) } }
+      return problem('the winding is open between LA and LB inside the marker') unless seen.include?(last)
+      return problem("#{pieces.size - seen.size} pieces of TopMetal1 or TopMetal2 inside the marker are not joined to the winding") if seen.size < pieces.size
+
+      edges = links.sum(&:size) / 2
+      return if edges == pieces.size - 1 && links.all? { |l| l.size <= 2 } && links[first].size == 1 && links[last].size == 1
+
+      problem('the winding branches or closes a loop between LA and LB inside the marker')
+    end
+
+    def stack(inside1, along, axes)
+      under = axes.map { |axis| crossings(inside1, axis) }
+      return 1 if under == along
+      return 0 if under.all?(&:empty?)
+
+      problem('TopMetal1 lies under only part of the winding on the measured half axes')
+      0
+    end
+
+    def side(offset)
+      return offset.y.negative? ? :bottom : :top if offset.y.abs > offset.x.abs
+
+      offset.x.negative? ? :left : :right
+    end
+
+    # the lowest metal joined to the winding's TopMetal1 through vias inside the marker
+    def underpass(inside1, marker, layers)
+      return 7 if inside1.is_empty?
+
+      joined = inside1
+      lowest = 6
+      STACK.each_with_index do |(via, metal), i|
+        cuts = (layers[via] & marker).overlapping(joined)
+        joined = (layers[metal] & marker).merged.overlapping(cuts)
+        break if joined.is_empty?
+
+        lowest = 5 - i
+      end
+      lowest
+    end
+
+    # Metal1 under the marker joined to the tap ring; other Metal1 there must belong to the underpass
+    def shield(marker, ring, layers)
+      metal1 = layers['metal1'].merged
+      strips = metal1.overlapping(ring).overlapping(marker)
+      loose = (metal1 & marker).merged.not_overlapping(strips)
+      problem("#{loose.count} pieces of Metal1 under the marker are not joined to the tap ring") if loose.count.positive? && strips.count.positive?
+      strips.is_empty? ? 0 : 1
+    end
+
+    def check(what, values)
       if values.uniq.size > 1
-        range = values.minmax.map { |v| "#{SpiralRule.um(v * @dbu)} um" }.join(' to ')
-        @problems << "#{where}: #{what} along the x axis differ, #{range}"
+        problem("#{what} on the measured half axes differ, #{values.minmax.map { |v| um(v) }.join(' to ')}")
       end
       off = values.reject { |v| (v % @grid).zero? }
-      return if off.empty?
-
-      @problems << "#{where}: #{what} of #{off.map { |v| "#{SpiralRule.um(v * @dbu)} um" }.join(', ')} off the 5 nm grid"
+      problem("#{what} of #{off.uniq.map { |v| um(v) }.join(', ')} off the 5 nm grid") unless off.empty?
     end
   end
 
-  # reads "X... LA LB SUB spiral turns=.. width=..u spacing=..u diameter=..u" as a device
+  # reads "X... LA LB SUB inductor2 w=..u s=..u d=..u nr_r=.. tm1=.. underpass=.. shield=.." as a device
   class Reader < RBA::NetlistSpiceReaderDelegate
     def wants_subcircuit(name)
-      name.casecmp?('spiral')
+      name.casecmp?(MODEL)
     end
 
     def element(circuit, element, name, model, value, nets, params)
-      return super unless element == 'X' && model.casecmp?('spiral')
+      return super unless element == 'X' && model.casecmp?(MODEL)
 
-      error("X#{name}: spiral has #{nets.size} nets, not #{TERMINALS.size}") if nets.size != TERMINALS.size
-      cls = circuit.netlist.device_class_by_name('spiral')
+      error("X#{name}: #{MODEL} has #{nets.size} nets, not #{TERMINALS.size}") if nets.size != TERMINALS.size
+      extra = params.keys.map(&:downcase) - PARAMETERS
+      error("X#{name}: #{MODEL} has no parameter #{extra.join(', ')}") unless extra.empty?
+      cls = circuit.netlist.device_class_by_name(MODEL)
       cls ||= SpiralRule.device_class.tap { |c| circuit.netlist.add(c) }
       device = circuit.create_device(cls, name)
       TERMINALS.each_with_index { |t, i| device.connect_terminal(t, nets[i]) }
-      PARAMETERS.each do |p|
-        given = params[p.upcase]
-        error("X#{name}: spiral has no #{p}") if given.nil?
-        if p == 'turns'
-          error("X#{name}: turns #{given} is not a whole number") if given != given.round
-        else
-          given *= 1e6
-          error("X#{name}: #{p} #{SpiralRule.um(given)} um is off the 5 nm grid") if ((given / GRID) - (given / GRID).round).abs > 1e-6
-        end
-        device.set_parameter(p, given)
-      end
+      PARAMETERS.each { |p| device.set_parameter(p, parameter(name, p, params[p.upcase])) }
       true
+    end
+
+    private
+
+    def parameter(name, key, given)
+      error("X#{name}: #{MODEL} has no #{key}") if given.nil?
+      if LENGTHS.include?(key)
+        given *= 1e6
+        error("X#{name}: #{key} #{SpiralRule.um(given)} um is not positive") unless given.positive?
+        error("X#{name}: #{key} #{SpiralRule.um(given)} um is off the 5 nm grid") if ((given / GRID) - (given / GRID).round).abs > 1e-6
+      else
+        error("X#{name}: #{key} #{given} is not a whole number") if given != given.round
+        error("X#{name}: #{key} #{given.round} is outside #{COUNTS[key].minmax.join(' to ')}") unless COUNTS[key].cover?(given.round)
+      end
+      given
     end
   end
 end
@@ -166,6 +332,7 @@ begin
 
   report_lvs(File.expand_path($report)) if $report
   $top ? source(File.expand_path($input), $top) : source(File.expand_path($input))
+  flat
   threads(1)
 
   activ = input(1, 0)
@@ -184,22 +351,24 @@ begin
   topmetal1 = input(126, 0)
   topvia2 = input(133, 0)
   topmetal2 = input(134, 0)
-  topmetal2_pin = input(134, 2)
   ind = input(27, 0)
 
-  # device body and port pads
+  # the winding inside the marker joins nothing but the device
   ptap = activ & psd
-  pads = topmetal2_pin.and(topmetal2).and(ind).interacting(ind.edges)
-  topmetal2_body = (topmetal2 & ind) - pads
-  # TopMetal1 is winding only where it lies wholly under TopMetal2, otherwise it is underpass
-  topmetal1_body = (topmetal1 & ind).inside(topmetal2 & ind) - pads
-  topmetal2_con = topmetal2 - topmetal2_body
-  topmetal1_con = topmetal1 - topmetal1_body
+  halo = ind.extents.sized(SpiralRule::TAP_REACH)
+  band = ind.sized(SpiralRule::LEAD_BAND) - ind
+  lead2 = topmetal2 & band
+  lead1 = topmetal1 & band
+  topmetal2_con = topmetal2 - ind
+  topmetal1_con = topmetal1 - ind
 
   extractor = SpiralRule::Extractor.new(dbu)
   extract_devices(extractor, {
-    'marker' => ind, 'body' => topmetal2_body, 'pads' => pads,
-    'ring' => ptap, 'halo' => ind.sized(SpiralRule::TAP_REACH)
+    'marker' => ind, 'halo' => halo, 'tm2' => topmetal2 & halo, 'tm1' => topmetal1 & halo,
+    'topvia2' => topvia2 & ind, 'topvia1' => topvia1 & ind, 'metal5' => metal5 & ind,
+    'via4' => via4 & ind, 'metal4' => metal4 & ind, 'via3' => via3 & ind, 'metal3' => metal3 & ind,
+    'via2' => via2 & ind, 'metal2' => metal2 & ind, 'via1' => via1 & ind, 'metal1' => metal1 & halo,
+    'ring' => ptap, 'lead2' => lead2, 'lead1' => lead1
   })
 
   # connectivity
@@ -217,19 +386,27 @@ begin
   connect(topvia1, topmetal1_con)
   connect(topmetal1_con, topvia2)
   connect(topvia2, topmetal2_con)
-  connect(pads, topmetal2_con)
+  connect(lead2, topmetal2_con)
+  connect(lead1, topmetal1_con)
   [[metal1, 8], [metal2, 10], [metal3, 30], [metal4, 50], [metal5, 67],
    [topmetal1_con, 126], [topmetal2_con, 134]].each do |layer, number|
     connect(layer, labels(number, 25))
   end
 
+  SpiralRule.check_schematic($schematic)
   schematic(File.expand_path($schematic), RBA::NetlistSpiceReader.new(SpiralRule::Reader.new))
-  reasons = extractor.problems.dup
+  reasons = []
   reasons << 'no IND marker (27/0) in the layout, so no spiral is recognised' if ind.is_empty?
 
   # port nets joined or split in the layout, read from the labels before pins are made
   circuit = netlist.top_circuit
   raise 'the layout has more than one top cell, give -rd top=CELL' unless circuit
+
+  extractor.each_log_entry do |entry|
+    at = entry.geometry.bbox.center
+    reasons << "spiral at (#{SpiralRule.um(at.x)}, #{SpiralRule.um(at.y)}): #{entry.message}"
+  end
+
   reference = schematic.circuit_by_name(circuit.name)
   ports = []
   reference&.each_pin { |pin| ports << pin.name.upcase }
@@ -241,13 +418,33 @@ begin
   end
   nets.each { |name, count| reasons << "#{name} is split over #{count} nets (open)" if count > 1 }
 
+  # The layout is extracted flat, so a net carries the labels of every cell it passes through. Each
+  # terminal is named by the one label that the schematic's top cell knows, where there is one.
+  known = []
+  reference&.each_net { |net| known << net.name.to_s.upcase }
+  named = lambda do |net|
+    return '(none)' unless net
+
+    names = net.expanded_name.split(',').select { |n| known.include?(n.upcase) }
+    names.size == 1 ? names[0] : net.expanded_name
+  end
+  found = circuit.each_device.select { |d| d.device_class.name == SpiralRule::MODEL }.map do |device|
+    at = device.trans.disp
+    terminals = SpiralRule::TERMINALS.map do |t|
+      "#{t}=#{named.call(device.net_for_terminal(device.device_class.terminal_id(t)))}"
+    end
+    [at.x, at.y, "spiral at (#{SpiralRule.um(at.x)}, #{SpiralRule.um(at.y)}): #{SpiralRule.line(device)} #{terminals.join(' ')}"]
+  end
+
   netlist.make_top_level_pins
   netlist.purge_nets
+  align
   matched = compare
 
   xref = lvs_data.xref
   xref.each_circuit_pair do |pair|
-    drawn, wanted = pair.first, pair.second
+    drawn = pair.first
+    wanted = pair.second
     unless drawn && wanted
       reasons << "cell #{(drawn || wanted).name} is only in the #{drawn ? 'layout' : 'schematic'}"
       next
@@ -260,13 +457,13 @@ begin
       extra << devices.first if devices.first && !devices.second
       missing << devices.second if devices.second && !devices.first
     end
-    spirals = ->(list) { list.select { |d| d.device_class.name.casecmp?('spiral') } }
+    spirals = ->(list) { list.select { |d| d.device_class.name.casecmp?(SpiralRule::MODEL) } }
     if spirals.call(extra).size == spirals.call(missing).size
       spirals.call(extra).zip(spirals.call(missing)).each do |a, b|
         differ = SpiralRule::PARAMETERS.reject { |p| SpiralRule.key(a, p) == SpiralRule.key(b, p) }
         differ.each do |p|
-          reasons << "device #{b.expanded_name}: #{p} is #{SpiralRule.value(a, p)} in the layout " \
-                     "and #{SpiralRule.value(b, p)} in the schematic"
+          reasons << "device #{b.expanded_name}: #{SpiralRule::LABELS[p]} is #{SpiralRule.value(a, p)} " \
+                     "in the layout and #{SpiralRule.value(b, p)} in the schematic"
         end
         reasons << "device #{b.expanded_name}: the spiral is connected otherwise in the layout" if differ.empty?
         extra.delete(a)
@@ -278,12 +475,13 @@ begin
 
     # pins by name, since the compare pairs nets by topology alone
     pins = []
-    drawn.each_pin { |pin| pins << pin.name.to_s.upcase }
+    drawn.each_pin { |pin| pins.concat(pin.name.to_s.upcase.split(',')) }
     wanted.each_pin do |pin|
       reasons << "pin #{pin.name} of the schematic is not a pin of the layout" unless pins.include?(pin.name.upcase)
     end
     xref.each_net_pair(pair) do |net|
-      a, b = net.first, net.second
+      a = net.first
+      b = net.second
       next unless a && b && b.pin_count.positive? && !a.name.to_s.empty?
       next if a.name.upcase.split(',').include?(b.name.upcase)
 
@@ -296,7 +494,7 @@ rescue StandardError => e
   exit(2)
 end
 
-extractor.found.each { |line| puts line }
+found.sort.each { |_, _, line| puts line }
 if reasons.empty?
   puts 'spiral LVS: match'
   exit(0)
