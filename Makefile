@@ -5,9 +5,9 @@ SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 CONFIGS := signoff/primitives.toml
 STUDY_DECKS := benches/studies
 
-.PHONY: all build test check-rings check-repeat studies test-studies sizing-report \
-	check-sizing-report sizing-timing spiral-report check-spiral-report signoff check \
-	clean
+.PHONY: all build test check-rings check-spirals test-spirals check-repeat studies test-studies \
+	sizing-report check-sizing-report sizing-timing spiral-report check-spiral-report signoff \
+	check clean
 
 all: build
 
@@ -20,6 +20,53 @@ test:
 
 check-rings: build
 	$(PEMRF) check rings --gds build/gds
+
+# the project's spiral rule on every spiral cell of a build, each against its own schematic
+SPIRAL_BUILD := build
+check-spirals: build
+	@mkdir -p $(SPIRAL_BUILD)/lvs
+	@cells=$$(ls $(SPIRAL_BUILD)/gds/spiral_*.gds 2> /dev/null); \
+	[ -n "$$cells" ] || { echo "check-spirals: no spiral cell in $(SPIRAL_BUILD)/gds"; exit 1; }; \
+	failed=0; \
+	for gds in $$cells; do \
+		cell=$$(basename $$gds .gds); \
+		log=$(SPIRAL_BUILD)/lvs/$$cell.txt; \
+		klayout -b -r lvs/spiral.lvs -rd input=$$gds -rd schematic=$(SPIRAL_BUILD)/spice/$$cell.spice \
+			-rd report=$(SPIRAL_BUILD)/lvs/$$cell.lvsdb > $$log 2>&1; \
+		status=$$?; \
+		if [ $$status -eq 0 ] && [ "$$(tail -n 1 $$log)" = "spiral LVS: match" ]; then \
+			echo "check-spirals: $$cell matches"; \
+		else \
+			echo "check-spirals: $$cell failed (exit $$status), see $$log"; \
+			sed 's/^/    /' $$log; \
+			failed=1; \
+		fi; \
+	done; \
+	exit $$failed
+
+# check-spirals on builds made from the first sweep spiral: none, its schematic given one turn
+# more, and no schematic, each with the message it must give
+test-spirals: build
+	@first=$$(ls build/gds/spiral_*.gds 2> /dev/null | head -n 1); \
+	[ -n "$$first" ] || { echo "test-spirals: no spiral cell in build/gds"; exit 1; }; \
+	cell=$$(basename $$first .gds); \
+	cases=build/test-spirals; \
+	rm -rf $$cases; \
+	for case in none turns schematic; do mkdir -p $$cases/$$case/gds $$cases/$$case/spice; done; \
+	cp $$first $$cases/turns/gds/ && cp $$first $$cases/schematic/gds/ || exit 1; \
+	awk '{ for (i = 1; i <= NF; i++) if ($$i ~ /^nr_r=/) $$i = "nr_r=" substr($$i, 6) + 1; print }' \
+		build/spice/$$cell.spice > $$cases/turns/spice/$$cell.spice; \
+	grep -q "nr_r=" $$cases/turns/spice/$$cell.spice || { echo "test-spirals: no nr_r in $$cell.spice"; exit 1; }; \
+	for expected in "none:no spiral cell in" "turns:the turn count nr_r is" "schematic:does not exist"; do \
+		case=$${expected%%:*}; \
+		if $(MAKE) --no-print-directory -o build check-spirals SPIRAL_BUILD=$$cases/$$case \
+			> $$cases/$$case.txt 2>&1; then \
+			echo "test-spirals: the $$case case passed"; cat $$cases/$$case.txt; exit 1; \
+		fi; \
+		grep -q -F "$${expected#*:}" $$cases/$$case.txt \
+			|| { echo "test-spirals: the $$case case did not give '$${expected#*:}'"; cat $$cases/$$case.txt; exit 1; }; \
+	done
+	@echo "test-spirals: every case failed with its expected message"
 
 # a second build into its own folder must give the same bytes
 check-repeat: build
@@ -144,8 +191,8 @@ signoff: build
 		[ $$status -eq 0 ] || { echo "make: signoff on $$config exited $$status"; exit 1; }; \
 	done
 
-check: test check-sizing-report check-spiral-report check-rings check-repeat test-studies \
-	studies signoff
+check: test check-sizing-report check-spiral-report check-rings check-spirals test-spirals \
+	check-repeat test-studies studies signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
