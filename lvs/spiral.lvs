@@ -21,6 +21,10 @@ module SpiralRule
     format('%.3f', value).sub(/\.?0+\z/, '')
   end
 
+  def self.pieces(count)
+    count == 1 ? '1 piece' : "#{count} pieces"
+  end
+
   def self.key(device, name)
     value = device.parameter(name)
     LENGTHS.include?(name) ? (value / GRID).round : value.round
@@ -187,8 +191,9 @@ module SpiralRule
       device.set_parameter('s', (gaps.min || 0) * @dbu)
       device.set_parameter('d', diameters.min * @dbu)
       device.set_parameter('tm1', stack(inside1, along, used.map { |i| axes[i] }))
-      device.set_parameter('underpass', underpass(inside1, marker, layers))
-      device.set_parameter('shield', shield(marker, ring, layers))
+      lowest, joined = underpass(inside1, marker, layers)
+      device.set_parameter('underpass', lowest)
+      device.set_parameter('shield', shield(marker, ring, layers['metal1'], joined))
       define_terminal(device, device_class.terminal_id('LA'), LAYERS.index('lead2'), la[0])
       define_terminal(device, device_class.terminal_id('LB'), LAYERS.index('lead1'), lb[0])
       define_terminal(device, device_class.terminal_id('SUB'), LAYERS.index('ring'), rings[0])
@@ -231,7 +236,8 @@ module SpiralRule
       seen = [first]
       seen.each { |i| links[i].each { |j| seen << j unless seen.include?(j) } }
       return problem('the winding is open between LA and LB inside the marker') unless seen.include?(last)
-      return problem("#{pieces.size - seen.size} pieces of TopMetal1 or TopMetal2 inside the marker are not joined to the winding") if seen.size < pieces.size
+      loose = pieces.size - seen.size
+      return problem("#{SpiralRule.pieces(loose)} of TopMetal1 or TopMetal2 inside the marker not joined to the winding") if loose.positive?
 
       edges = links.sum(&:size) / 2
       return if edges == pieces.size - 1 && links.all? { |l| l.size <= 2 } && links[first].size == 1 && links[last].size == 1
@@ -254,28 +260,29 @@ module SpiralRule
       offset.x.negative? ? :left : :right
     end
 
-    # the lowest metal joined to the winding's TopMetal1 through vias inside the marker
+    # the lowest metal joined to the winding's TopMetal1 through vias inside the marker, with what
+    # it holds of Metal1
     def underpass(inside1, marker, layers)
-      return 7 if inside1.is_empty?
+      return [7, RBA::Region.new] if inside1.is_empty?
 
       joined = inside1
       lowest = 6
       STACK.each_with_index do |(via, metal), i|
         cuts = (layers[via] & marker).overlapping(joined)
         joined = (layers[metal] & marker).merged.overlapping(cuts)
-        break if joined.is_empty?
+        return [lowest, RBA::Region.new] if joined.is_empty?
 
         lowest = 5 - i
       end
-      lowest
+      [lowest, joined]
     end
 
-    # Metal1 under the marker joined to the tap ring; other Metal1 there must belong to the underpass
-    def shield(marker, ring, layers)
-      metal1 = layers['metal1'].merged
+    # Metal1 under the marker that is joined to the tap ring, every other piece being underpass
+    def shield(marker, ring, metal1, underpass)
+      metal1 = metal1.merged
       strips = metal1.overlapping(ring).overlapping(marker)
-      loose = (metal1 & marker).merged.not_overlapping(strips)
-      problem("#{loose.count} pieces of Metal1 under the marker are not joined to the tap ring") if loose.count.positive? && strips.count.positive?
+      loose = (metal1 & marker).merged.not_overlapping(strips).not_overlapping(underpass)
+      problem("#{SpiralRule.pieces(loose.count)} of Metal1 under the marker not joined to the tap ring") unless loose.is_empty?
       strips.is_empty? ? 0 : 1
     end
 

@@ -121,8 +121,8 @@ fn klayout(program: &Path, layout: &Path, schematic: &Path, folder: &Path) -> Ru
     }
 }
 
-/// Writes the layout of `top` and the schematic of `schematic` as `pemrf build` does, each
-/// with the cells that it places.
+/// Writes `drawn` as GDS and `schematic` as SPICE, as `pemrf build` does, the last cell of
+/// each being the top.
 fn write_library(drawn: &[Cell], schematic: &[Cell], folder: &Path) -> (PathBuf, PathBuf) {
     let top = &drawn[drawn.len() - 1];
     let layout = folder.join(format!("{}.gds", top.name));
@@ -551,7 +551,7 @@ fn topmetal1_under_one_turn_is_no_stack() {
     let run = lvs(&cell, &schematic);
     run.assert_mismatch(&[
         "TopMetal1 lies under only part of the winding on the measured half axes",
-        "1 pieces of TopMetal1 or TopMetal2 inside the marker are not joined to the winding",
+        "1 piece of TopMetal1 or TopMetal2 inside the marker not joined to the winding",
     ]);
 }
 
@@ -578,7 +578,7 @@ fn shield_strip_off_the_ring_fails() {
     let b = strip.geometry.bbox().unwrap();
     strip.geometry = Geometry::Rect(Rect::new(b.x0, b.y0, b.x1, b.y1 - 1_500));
     let run = lvs(&cell, &schematic);
-    run.assert_mismatch(&["1 pieces of Metal1 under the marker are not joined to the tap ring"]);
+    run.assert_mismatch(&["1 piece of Metal1 under the marker not joined to the tap ring"]);
 }
 
 #[test]
