@@ -7,7 +7,6 @@ use pemrf_cells::spiral::rings::{self, Rings};
 use pemrf_cells::spiral::{fitted_inner_diameters, Spiral, Stack, WIDTH_MAX};
 use pemrf_cells::spiral::model::{self as spiral_model, Lumped, CORNERS, FREQUENCY};
 use pemrf_cells::{sweep, Primitive};
-use pemrf_sg13g2::layers::Metal;
 
 const COMMAND: &str = "make spiral-report";
 const USAGE: &str = "usage: spiral-report [--out FILE]";
@@ -54,10 +53,6 @@ fn spiral(turns: u32, width: f64, inner: f64, stack: Stack, shield: bool) -> Spi
     let mut s = Spiral::new(turns, width, SPACING, inner);
     s.stack = stack;
     s.shield = shield;
-    s.underpass = match stack {
-        Stack::TopMetal2 => Metal::TopMetal1,
-        Stack::TopMetal2TopMetal1 => Metal::Metal3,
-    };
     s
 }
 
@@ -109,6 +104,20 @@ fn at_corners(s: &Spiral) -> Result<Vec<Lumped>, String> {
         .collect()
 }
 
+/// What the cuts and crossings add for the stage spiral at typ, on both stacks.
+fn stage_bridges(w: &mut String) -> Result<(), String> {
+    let mut figures = Vec::new();
+    for stack in [Stack::TopMetal2, Stack::TopMetal2TopMetal1] {
+        let mut s = Spiral::new(4, 20.0, 5.0, 160.0);
+        s.stack = stack;
+        let typ = &at_corners(&s)?[0];
+        figures.push((typ.bridge_dc, 100.0 * typ.bridge_dc / typ.winding_dc));
+    }
+    let [(alone, alone_pct), (both, both_pct)] = [figures[0], figures[1]];
+    writeln!(w, "For the stage spiral (4 turns of 20 um at 5 um spacing, 160 um inner diameter) at typ, the three cuts add {alone:.4} ohm on TopMetal2 alone, {alone_pct:.1} % of its count of squares, and the cuts and crossings add {both:.4} ohm on two metals ({both_pct:.1} %).\n").unwrap();
+    Ok(())
+}
+
 fn parameters(w: &mut String) {
     let (smallest, largest) = fitted_inner_diameters();
     let um = |nm: i64| nm as f64 / 1000.0;
@@ -127,10 +136,12 @@ fn parameters(w: &mut String) {
     writeln!(w, "| spacing | {} to {} um | the model's range |", crowding::SPACING_MIN, crowding::SPACING_MAX).unwrap();
     writeln!(w, "| inner diameter | on the 10 nm grid, so that the winding is centred on the grid | |").unwrap();
     writeln!(w, "| inner diameter | {} to {} um | the model's range |", um(smallest), um(largest)).unwrap();
-    writeln!(w, "| underpass | below the winding's lowest metal, and not Metal1 under a shield | |").unwrap();
+    writeln!(w, "| underpass | TopMetal1 | the kit's LVS deck, which joins the core only on TopMetal1 and TopMetal2 |").unwrap();
     writeln!(w, "| marker | a quarter of GatPoly:nofill at most 400 um wide | GFil.i |").unwrap();
-    writeln!(w, "| inner end | one width of the last flat left for the underpass landing | |\n").unwrap();
-    writeln!(w, "The leads are at least one width and sqrt(2) spacings apart, which keeps TM2.bR (5 um) over the whole range.\n").unwrap();
+    writeln!(w, "| inner end | one width of the last flat left for the underpass landing | |").unwrap();
+    writeln!(w, "| the drawn cell | no layer that the kit's LVS deck cuts out of the core inside the marker | `layout::refuse_core_cuts` |\n").unwrap();
+    writeln!(w, "The leads are at least one width and sqrt(2) spacings apart, which keeps TM2.bR (5 um) over the whole range. The cuts' bridges and the clearance around the underpass lie on the straight parts of their flats over the whole range, which the tests of crates/cells/src/spiral/layout.rs check at its corners, so they need no check of their own.\n").unwrap();
+    w.push_str(DRAWING);
 }
 
 fn report() -> Result<String, String> {
@@ -140,6 +151,8 @@ fn report() -> Result<String, String> {
     w.push_str(INTRODUCTION);
     parameters(w);
     w.push_str(MODEL);
+    stage_bridges(w)?;
+    w.push_str(SERIES);
     w.push_str(CROWDING);
     writeln!(w, "| stack | a | b | c | d | e |").unwrap();
     writeln!(w, "|---|---|---|---|---|---|").unwrap();
@@ -160,7 +173,6 @@ fn report() -> Result<String, String> {
     for (stack, title) in stacks() {
         let mut held_out = Spiral::new(4, 20.0, 5.0, 160.0);
         held_out.stack = stack;
-        held_out.underpass = Metal::Metal3;
         let network = Winding::spiral(&held_out, 0.011, 27.0, Counts::STANDARD)
             .and_then(|winding| winding.network())
             .map_err(|e| e.to_string())?;
@@ -223,22 +235,23 @@ fn report() -> Result<String, String> {
 
     // the sweep
     writeln!(w, "## Cells of the sweep\n").unwrap();
-    writeln!(w, "The four spirals of the fixed sweep, at 2.4 GHz. R is the series resistance of winding and underpass, and Q is taken at LA with LB and SUB grounded, the substrate loss of the LA end included.\n").unwrap();
-    writeln!(w, "| cell | outer (um) | L (nH) | R typ (ohm) | R slow_hot | R fast_cold | Q typ | Q slow_hot | Q fast_cold | C to substrate (fF) |").unwrap();
-    writeln!(w, "|---|---|---|---|---|---|---|---|---|---|").unwrap();
+    writeln!(w, "The four spirals of the fixed sweep, at 2.4 GHz. R is the series resistance of winding, cuts and underpass, and the column of cuts gives what the turn cuts and crossings add at dc and typ. Q is taken at LA with LB and SUB grounded, the substrate loss of the LA end included.\n").unwrap();
+    writeln!(w, "| cell | outer (um) | L (nH) | R typ (ohm) | R slow_hot | R fast_cold | cuts typ (ohm) | Q typ | Q slow_hot | Q fast_cold | C to substrate (fF) |").unwrap();
+    writeln!(w, "|---|---|---|---|---|---|---|---|---|---|---|").unwrap();
     for p in sweep() {
         let Primitive::Spiral(s) = p else { continue };
         let g = s.geometry().map_err(|e| e.to_string())?;
         let m = at_corners(&s)?;
         writeln!(
             w,
-            "| {} | {:.0} | {:.2} | {:.3} | {:.3} | {:.3} | {:.1} | {:.1} | {:.1} | {:.1} |",
+            "| {} | {:.0} | {:.2} | {:.3} | {:.3} | {:.3} | {:.4} | {:.1} | {:.1} | {:.1} | {:.1} |",
             s.name(),
             g.outer_diameter as f64 / 1000.0,
             m[0].inductance * 1e9,
             m[0].resistance,
             m[1].resistance,
             m[2].resistance,
+            m[0].bridge_dc,
             m[0].q(),
             m[1].q(),
             m[2].q(),
@@ -251,7 +264,7 @@ fn report() -> Result<String, String> {
 
     // the Q table
     writeln!(w, "## Q table\n").unwrap();
-    writeln!(w, "Spacing {SPACING} um, underpass on TopMetal1 for TopMetal2 alone and on Metal3 to Metal5 for both metals, at 2.4 GHz. Q is the single-ended Q of the sweep table, with the substrate or shield loss of the LA end. A mark of 20 is a geometry of {} to {} nH with Q of at least {Q_MIN} at typ, and a mark of 30 one that also reaches about 30 (at least {Q_ABOUT_30}). A spiral whose Q at typ is negative is above its self-resonance at 2.4 GHz, where its capacitance to the shield or substrate outweighs its inductance. Geometries wider than {OUTER_MAX} um across flats, the largest spiral of the stage's area budget, are left out.\n", L_RANGE_NH.0, L_RANGE_NH.1).unwrap();
+    writeln!(w, "Spacing {SPACING} um, underpass on TopMetal1, at 2.4 GHz. Q is the single-ended Q of the sweep table, with the substrate or shield loss of the LA end. A mark of 20 is a geometry of {} to {} nH with Q of at least {Q_MIN} at typ, and a mark of 30 one that also reaches about 30 (at least {Q_ABOUT_30}). A spiral whose Q at typ is negative is above its self-resonance at 2.4 GHz, where its capacitance to the shield or substrate outweighs its inductance. Geometries wider than {OUTER_MAX} um across flats, the largest spiral of the stage's area budget, are left out.\n", L_RANGE_NH.0, L_RANGE_NH.1).unwrap();
     let mut about_30 = Vec::new();
     for (stack, shield, title) in variants() {
         writeln!(w, "### {title}\n").unwrap();
@@ -319,21 +332,69 @@ fn report() -> Result<String, String> {
 
 const INTRODUCTION: &str = "# Spiral inductor
 
-The spiral is an octagonal inductor on TopMetal2, with TopMetal1 in parallel where a lower series resistance is worth a larger capacitance to substrate. The winding runs counterclockwise from its outer end LA and steps inward by one pitch on the bottom-right diagonal of each turn. Its inner end returns under the turns on an underpass of one or more lower metals and rises to TopMetal2 at LB. Both leads end at the edge of the IND marker, which covers the spiral and a keep-out of 30 um, together with the PWell block and the fill blocks that the kit's inductor cells use. An open p+ tap ring around the marker is the substrate port. The optional patterned ground shield is a set of Metal1 strips that run from this ring towards the centre, across the turns above them, in four sectors split by the diagonals, so that no strip and no part of the ring closes a loop.
+The spiral is an octagonal inductor on TopMetal2, with TopMetal1 in parallel where a lower series resistance is worth a larger capacitance to substrate. It is the kit's inductor2 device as the kit's KLayout LVS deck recognises and measures it, so a cell or block that holds it goes through signoff's lvs. The winding runs counterclockwise from its outer end LA and steps inward by one pitch on the bottom-right diagonal of each turn. Its inner end returns under the turns on a TopMetal1 underpass. Both leads leave through the bottom edge of the IND marker, which covers the spiral and a keep-out of 30 um together with the PWell block and the fill blocks that the kit's inductor cells use, and end one width outside it on TopMetal2. An open p+ tap ring around the marker is the substrate port. The optional patterned ground shield is a set of Metal1 strips that run from this ring towards the centre, across the turns above them, in four sectors split by the diagonals, so that no strip and no part of the ring closes a loop.
 
 | port | layer | connection |
 |---|---|---|
-| LA | TopMetal2 | outer end of the winding |
-| LB | TopMetal2 | inner end, through the underpass |
+| LA | TopMetal2 | outer end of the winding, at the end of its lead outside the marker |
+| LB | TopMetal2 | inner end, through the underpass and a TopVia2 landing outside the marker |
 | SUB | Metal1 | the tap ring, and the shield where it is drawn |
+";
+
+const DRAWING: &str = "## Drawing
+
+The kit's deck takes the union of TopMetal1 and TopMetal2 inside the IND marker, less every area of the layers listed below, as the device's core. The core must be one piece in plan view that touches both port shapes. The deck counts the separate TopMetal2 pieces inside the marker as the turns, measures w and s as the least width and space of that TopMetal2, and takes d from the width of the core's extent less the turns' widths and spacings. It joins no metal inside the marker to a net. The drawing follows from these rules.
+
+| shape | layers | placement |
+|---|---|---|
+| winding | TopMetal2, with TopMetal1 under it and TopVia2 on the flats in the two-metal stack | from LA inwards |
+| turn cut | no TopMetal2 over exactly one spacing | middle of the right flat of every turn but the innermost, so that each turn is one TopMetal2 piece |
+| bridge | TopMetal1 over the cut and one width on each side, a TopVia2 array in each overlap | under each cut (the two-metal stack's own TopMetal1 is the bridge) |
+| underpass | TopMetal1, one width wide | from a TopVia2 landing at the inner end straight down across the outer turns and through the marker edge |
+| clearance | no TopMetal1 or TopVia2 within TM1.b (1.64 um) of the underpass | on every crossed turn of the two-metal stack |
+| leads | TopMetal2 to one width beyond the marker | LA from the outer turn, LB over a TopVia2 landing just outside the marker |
+| port shapes | IND pin (27/2) across the marker edge, IND text (27/25) LA and LB on its inner half | on each lead |
+| device label | TEXT (63/0) inductor2 | centre |
+| net labels and pins | TopMetal2 pin and text | lead ends outside the marker |
+
+The inner end stops short of the diagonal that enters the innermost turn by sqrt(2) spacings, or by a spacing and TM1.b where that is more, so that the underpass keeps TM1.b from the two-metal winding of the next turn out up to the corner where its bottom flat meets its diagonal.
+
+`Spiral::check` refuses every underpass metal but TopMetal1. A lower underpass leaves LB's lead apart from the core in plan view, so the deck finds no device, and TopMetal2 cannot cross the turns. The layers that the deck cuts out of the core are Activ (drawing, mask and filler), GatPoly (drawing and filler), nSD, RES, SalBlock, NBuLay, EmWind, MIM, Substrate, ThickGateOx, the ESD and diode recognition layers, EXTBlock, PolyRes and EmWiHV. Such an area inside the marker can split the winding so that no piece touches both ports. `layout::refuse_core_cuts` refuses a cell that holds one inside a marker, and the spiral's own drawing calls it, so the shield stays on Metal1. A block calls it for each spiral it places, to keep bypass arrays, drivers and fill out of the markers.
+
+In `signoff run signoff/primitives.toml` the four sweep spirals (2, 3, 4 and 6 turns, both stacks, with and without the shield) are DRC clean, match in lvs through the kit's deck, and have true LEF. The kit's deck, run on each of them with its run_lvs.py in net-only mode on 2026-12-23, measured w, s, d and nr_r equal to the schematic's. A probe on 2026-12-23 drew 20 more spirals at the corners of the range (2 turns of 8 um and 2 um at 68 um, 6 turns of 20 um and 2 um at 106 um, 6 turns of 8 um and 5 um at 476 um, 5 turns of 12.5 um and 3.5 um at 120 um, and 2 turns of 20 um and 5 um at 300 um, each in both stacks with and without the shield), and signoff's drc, lvs and lef passed on all of them.
 
 ";
 
-const MODEL: &str = "The cell name carries every parameter that changes the drawing, for example spiral_n4_w20000_s5000_d160000_tm21_um3_pgs for 4 turns of 20 um at 5 um spacing, 160 um inner diameter, both metals, the underpass from Metal3 and the shield.
+const MODEL: &str = "The cell name carries every parameter that changes the drawing, for example spiral_n4_w20000_s5000_d160000_tm21_utm1_pgs for 4 turns of 20 um at 5 um spacing, 160 um inner diameter, both metals, the underpass on TopMetal1 and the shield.
 
 ## Model
 
-The model is the subcircuit `spiral` of build/models/spiral.spice, written by `pemrf build` and committed as models/spiral.spice. Its instance parameters are the ones that LVS compares (turns, width, spacing, diameter, tm1, underpass as the metal's number from 1 for Metal1 to 6 for TopMetal1, shield). It reads the corner's parameter rsh_tm2 and the simulation temperature. A block's netlist instantiates the device, and benches and signoff include the model file. The same expressions are evaluated in crates/cells/src/spiral/model.rs, whose values this document prints.
+The model is the subcircuit `inductor2` of build/models/spiral.spice, written by `pemrf build` and committed as models/spiral.spice. A cell's schematic holds the spiral as a single device line under the kit's device name, for example
+
+    XL1 LA LB SUB inductor2 w=20u s=5u d=160u nr_r=4 tm1=0 underpass=6 shield=0
+
+and declares no subcircuit for it, because signoff and the kit's LVS deck treat inductor2 as a device. Benches include the model file, and signoff reads it through spice.include. The model reads the corner's parameter rsh_tm2 and the simulation temperature. The same expressions are evaluated in crates/cells/src/spiral/model.rs, whose values this document prints.
+
+| parameter | default | meaning |
+|---|---|---|
+| w | 8u | conductor width, m |
+| s | 2u | spacing between turns, m |
+| d | 60u | inner diameter across flats, m |
+| nr_r | 2 | number of turns |
+| tm1 | 0 | 1 for TopMetal1 under TopMetal2 |
+| underpass | 6 | lowest metal of the underpass, from 1 (Metal1) to 6 (TopMetal1) |
+| shield | 0 | 1 with the Metal1 shield |
+| csub | 1 | 0 leaves out the substrate network |
+
+| element | nodes | value |
+|---|---|---|
+| R1, L1, R2 parallel to L2 | LA to LB | the series branch, the ladder of Series resistance |
+| CA, CB | LA to na, LB to nb | half the winding's capacitance to substrate each |
+| CU | LB to nb | the underpass's capacitance to substrate |
+| RA with CSA, RB with CSB | na and nb to SUB | the substrate or shield branch at each end |
+| CX | LA to LB | the crossings of the underpass under the turns |
+
+With csub = 0 the capacitors CA, CB, CU, CSA and CSB are zero, so no current flows in the substrate network and the series branch and CX remain. An extracted netlist uses this to place Magic's capacitance of the winding at both ends instead, each in series with the model's end resistance.
 
 The model holds from dc to 7.2 GHz, the third harmonic of the design frequency, over the range that `check` enforces (the turns, widths, spacings and inner diameters of the table above). The skin and crowding factors are taken at 2.4 GHz, and the ladder below carries the resistance to the harmonics.
 
@@ -343,25 +404,34 @@ The inductance is the current-sheet expression for octagons, L = mu0 n^2 d_avg c
 
 ### Series resistance
 
-The winding's centre line is n full octagons at the centre-line half widths of its turns, because each step to the next turn lengthens one diagonal by exactly as much as it shortens the flat before it. The outer lead adds the keep-out and 0.79 w, its joint takes 0.41 w off the first diagonal, and the inner end stops 1.21 w + 1.41 s short of a full last flat. The dc resistance is that length over w on the sheet resistance of the winding, TopMetal2 alone or TopMetal2 in parallel with TopMetal1. The closed form is within 0.2 % of the drawn winding's area over its width.
+The winding's centre line is n full octagons at the centre-line half widths of its turns, because each step to the next turn lengthens one diagonal by exactly as much as it shortens the flat before it. The outer lead adds the keep-out, the width by which it reaches beyond the marker, and 0.79 w. Its joint takes 0.41 w off the first diagonal, and the inner end stops 1.21 w short of a full last flat and a further gap short of the diagonal that enters the innermost turn, the larger of 1.41 s and s + 1.64 um (TM1.b). The dc resistance of this count of squares is that length over w on the sheet resistance of the winding, TopMetal2 alone or TopMetal2 in parallel with TopMetal1.
 
 The sheet resistances follow the corner. TopMetal2 is rsh_tm2 (11 mohm at typ, 14.5 at slow_hot, 7.5 at fast_cold). Every other metal is placed at the same fraction of its specified range (\"SG13G2 Process Specification\", section 2.13), which for TopMetal1 gives rsh_tm1 = 18 + (rsh_tm2 - 11) x 6/7 mohm, and Metal2 to Metal5 move from 73 to 103 mohm. Each is scaled by its temperature coefficient from 27 C (3800 ppm/K for TopMetal2, 3700 for TopMetal1, 3500 for Metal2 to Metal5, 3400 for Metal1).
 
-At 2.4 GHz the winding's resistance is multiplied by a skin factor and a crowding factor. The skin factor is the exact one for a metal of thickness t driven equally from both faces, (x/2)(sinh x + sin x)/(cosh x - cos x) with x = t/delta and delta = sqrt(rho/(pi f mu0)) at the corner's resistivity. It gives 1.037 at typ, 1.014 at slow_hot and 1.135 at fast_cold for TopMetal2, and with both metals the two skin-corrected sheets are taken in parallel. The simpler x/(1 - exp(-x)) with x = t/(2 delta), about 1.35 to 1.67, assumes the current in a skin depth under each face, which 3 um of TopMetal2 at 1.3 to 2.3 skin depths does not approach, and in a first fit on 2026-12-23, against the first filament calculation that the section on crowding describes, it lay above the coupled-filament result at all 60 TopMetal2 points of the fitted set (the filament result was 0.80 to 0.98 of it). That comparison was not made again with the mitred calculation. The crowding factor carries the current's move towards the conductor edges and the inner turns, which in these windings is the larger part. It is described below with its comparison against the project's coupled-filament calculation.
+The count of squares treats every turn as unbroken, but TopMetal2 is cut once in each of the n - 1 outer turns, and on two metals TopMetal1 is cleared at each of the n - 1 crossings of the underpass. Both add resistance. Where TopMetal2 and TopMetal1 lie on each other, joined by TopVia2, they are taken as two lines of a = rsh_tm2/w and b = rsh_tm1/w ohm per metre with a conductance g = N/(R_TV2 w) per metre between them, N being the cuts of a w by w array at 1.1 ohm each. The current moves between the lines with the decay constant k = sqrt(g (a + b)).
 
-The underpass adds its length between the via landings over w on the parallel sheets of its metals, and each landing adds its via stack at the via resistances of the specification's section 2.14 (1.1 ohm per TopVia2, 2.2 per TopVia1, 9 per Via1 to Via4), divided by the cuts that fit a pad of one width. The underpass is taken at its dc value, for the reason given under Crowding.
+- On TopMetal2 alone each cut is bridged on TopMetal1 over s + 2w, with a TopVia2 array in each w by w overlap. An overlap of length L = w, entered on TopMetal2 at one end and left on TopMetal1 at the other, has R = ab L/(a + b) + (a^2 + b^2)/((a + b) k tanh kL) + 2ab/((a + b) k sinh kL). A cut adds two overlaps and s/w squares of TopMetal1, less the (s + 2w)/w squares of TopMetal2 that the count holds there.
+- On two metals TopMetal1 alone carries the current across each cut (s long), and TopMetal2 alone across each crossing, where TopMetal1 is cleared over w + 2 x 1.64 um (TM1.b). Each such stretch adds its squares at the single metal's sheet less the parallel sheet. Each of its ends adds a^2/((a + b) k) where TopMetal2 is alone and b^2/((a + b) k) where TopMetal1 is alone, the limit of the overlap above for a long stretch, because the current moves between the metals through the flats' TopVia2 over about 1/k. The winding adds one end of each kind, since the current enters it on TopMetal2 at LA and leaves it on TopMetal1 into the underpass.
+
+";
+
+const SERIES: &str = "At 2.4 GHz the resistance of the count of squares is multiplied by a skin factor and a crowding factor. The skin factor is the exact one for a metal of thickness t driven equally from both faces, (x/2)(sinh x + sin x)/(cosh x - cos x) with x = t/delta and delta = sqrt(rho/(pi f mu0)) at the corner's resistivity. It gives 1.037 at typ, 1.014 at slow_hot and 1.135 at fast_cold for TopMetal2, and with both metals the two skin-corrected sheets are taken in parallel. The simpler x/(1 - exp(-x)) with x = t/(2 delta), about 1.35 to 1.67, assumes the current in a skin depth under each face, which 3 um of TopMetal2 at 1.3 to 2.3 skin depths does not approach, and in a first fit on 2026-12-23, against the first filament calculation that the section on crowding describes, it lay above the coupled-filament result at all 60 TopMetal2 points of the fitted set (the filament result was 0.80 to 0.98 of it). That comparison was not made again with the mitred calculation. The crowding factor carries the current's move towards the conductor edges and the inner turns, which in these windings is the larger part. It is described below with its comparison against the project's coupled-filament calculation. The cuts and crossings are taken at their dc values.
+
+The underpass is TopMetal1 on both stacks. It runs from its landing at the inner end to a landing just outside the marker, d_out/2 + 30 um - d_in/2 between the landings' centres, and adds that length over w at TopMetal1's sheet. The landing at LB adds a TopVia2 array at 1.1 ohm per cut (\"SG13G2 Process Specification\", section 2.14), divided by the cuts that fit a pad of one width, and so does the landing at the inner end of a winding on TopMetal2 alone. On two metals the underpass continues the winding's TopMetal1 at the inner end. The model file also accepts a lower underpass metal, which it stacks up to TopMetal1 with 2.2 ohm per TopVia1 and 9 per Via1 to Via4 at each landing, but the cell's check refuses every underpass other than TopMetal1. The underpass is taken at its dc value, for the reason given under Crowding.
 
 The frequency dependence is carried by a ladder. The dc resistance is in series with L1, followed by R2 in parallel with L2, where R2 = 2 (R_ac - R_dc), omega0 L2 = R2 at omega0 = 2 pi x 2.4 GHz, and L1 = L - R2/(2 omega0). The ladder gives R_dc at dc, and R_ac and L exactly at 2.4 GHz, and its resistance rises towards R_dc + R2 at the harmonics.
 
 ### Substrate and shield
 
-The capacitance from the winding's lowest metal to the silicon is a plate over the winding's area, epsilon0 x 4.1 x A / h, with h = 11.23 um under TopMetal2 and 6.43 um under TopMetal1 (\"SG13G2 Process Specification\", section 2.16, from the trench oxide up). The fringe is left out because the turns shield each other's inner edges. Half of this capacitance goes to each end, in series with a substrate branch. Without the shield, the branch is twice the spreading resistance of a disk of the winding's area into the 50 ohm cm substrate, rho/(4 a) with a = sqrt(A/pi), in parallel with half of the substrate capacitance of the same disk, rho epsilon_si / R (the relaxation time of the silicon fixes the ratio of both for a uniform medium). With the shield, the capacitance is taken to the top of Metal1 (9.77 um under TopMetal2, 4.97 um under TopMetal1), because the 1 um slots are narrow against that height, and the branch is twice the strips' resistance to the ring, rsh P/(24 w) for strips of width w = 2 um at pitch P = 3 um, collecting their current evenly. A capacitance between LA and LB stands for the n - 1 crossings of the underpass under the turns, each w by w over the oxide between the underpass's top metal and the winding.
+The capacitance from the winding to the silicon is a plate under each metal's exposed area at that metal's height, epsilon0 x 4.1 x A / h, with h = 11.23 um under TopMetal2 and 6.43 um under TopMetal1 (\"SG13G2 Process Specification\", section 2.16, from the trench oxide up). A two-metal winding is seen on TopMetal1, except over the 1.64 um beside each crossing, where TopMetal2 is alone. On TopMetal2 alone the bridges of the cuts lie at TopMetal1's height, s + 2w long, and hide the TopMetal2 above them. The underpass hides the w by w of each crossed turn. The fringe is left out. The turns shield each other's inner edges, so it weighs least on a wide winding. Half of this capacitance goes to each end, in series with a substrate branch. Without the shield, the branch is twice the spreading resistance of a disk of the winding's area into the 50 ohm cm substrate, rho/(4 a) with a = sqrt(A/pi), in parallel with half of the substrate capacitance of the same disk, rho epsilon_si / R (the relaxation time of the silicon fixes the ratio of both for a uniform medium). With the shield, the capacitance is taken to the top of Metal1 (9.77 um under TopMetal2, 4.97 um under TopMetal1), because the 1 um slots are narrow against that height, and the branch is twice the strips' resistance to the ring, rsh P/(24 w) for strips of width w = 2 um at pitch P = 3 um, collecting their current evenly. The underpass's own plate, w wide and one width longer than the distance between its landings' centres, is the capacitance CU at LB.
+
+The capacitance CX between LA and LB stands for the n - 1 crossings of the TopMetal1 underpass under the turns, each w by w over the 2.8 um between TopMetal1 and TopMetal2. On two metals it also holds the side walls of the TopMetal1 winding, 2 um high and w long, that face the underpass across 1.64 um on both sides of each crossing.
 
 ";
 
 const CROWDING: &str = "### Crowding
 
-The crowding factor is F = 1 + a n^c rho^d (w/d_in)^e (x^2/10) / (1 + b x^2)^(3/4), with x = f/f_crit and f_crit = 3.1/(2 pi mu0) (w + s)/w^2 rsh, Kuhn and Ibrahim's critical frequency at TopMetal2's sheet resistance at the corner and temperature, rho the fill ratio and d_in the inner diameter. Its low-frequency term is theirs, which holds only up to about twice f_crit. The saturation lets the excess grow only as the square root of x far above it. The factors in n, rho and w/d_in carry the stronger field at the inner turns of a spiral of more turns and the pull of the current towards the inner edge of each turn, which grows as the turn gets small against its width. The constants were fitted by least squares of ln(model/filament) to the project's coupled-filament calculation at 2.4 GHz, on the 20 fixed geometries of `crowding::FITTED_SET` (widths of 8 to 20 um, 2 to 6 turns, spacings of 2, 3 and 5 um, inner diameters of 66 to 476 um, each sized to 3.5 or 10 nH) at all three corners, for each stack on its own.
+The crowding factor is F = 1 + a n^c rho^d (w/d_in)^e (x^2/10) / (1 + b x^2)^(3/4), with x = f/f_crit and f_crit = 3.1/(2 pi mu0) (w + s)/w^2 rsh, Kuhn and Ibrahim's critical frequency at TopMetal2's sheet resistance at the corner and temperature, rho the fill ratio and d_in the inner diameter. Its low-frequency term is theirs, which holds only up to about twice f_crit. The saturation lets the excess grow only as the square root of x far above it. The factors in n, rho and w/d_in carry the stronger field at the inner turns of a spiral of more turns and the pull of the current towards the inner edge of each turn, which grows as the turn gets small against its width. The constants were fitted by least squares of ln(model/filament) to the project's coupled-filament calculation at 2.4 GHz, on the 20 fixed geometries of `crowding::FITTED_SET` (widths of 8 to 20 um, 2 to 6 turns, spacings of 2, 3 and 5 um, inner diameters of 68 to 476 um, each sized to about 3.5 or 10 nH) at all three corners, for each stack on its own.
 
 ";
 
@@ -375,9 +445,7 @@ A rerun of the fit (the ignored test `fitted_set_gives_the_stated_constants` of 
 
 ";
 
-const UNDERPASS: &str = "The underpass lies across the turns, so its filaments meet those of the winding at right angles and couple to them only through the diagonals. The filament calculation carries it as a last piece of the chain on its own metals, from the centre of the landing at the inner end, where the joint is mitred like the others, to the centre of LB, without the via stacks. In the run of `underpass_moves_less_than_2_percent_from_dc_to_2g4` on 2026-12-23, at 20 um, 5 um, 4 turns, 160 um and at 20 um, 5 um, 2 turns, 120 um, for TopMetal2 with a TopMetal1 underpass and for both metals with one from Metal3, the underpass carried 2.0 to 10.5 % of the spiral's resistance at 2.4 GHz. Its resistance at 2.4 GHz differed from its dc count by -1.1 to +1.5 % of the spiral's resistance, and the test holds that difference under 2 % at every corner. The model therefore takes the underpass at its dc value.
-
-";
+const UNDERPASS: &str = "The underpass lies across the turns, so its filaments meet those of the winding at right angles and couple to them only through the diagonals. The filament calculation carries it as a last piece of the chain on its own metals, from the centre of the landing at the inner end, where the joint is mitred like the others, to the centre of LB, without the via stacks. In the run of `underpass_moves_less_than_2_percent_from_dc_to_2g4` on 2026-12-23 with the drawing that the kit's LVS deck measures, at 20 um, 5 um, 4 turns, 160 um and at 20 um, 5 um, 2 turns, 120 um, both stacks with the TopMetal1 underpass, the underpass carried 2.1 to 9.6 % of the spiral's resistance at 2.4 GHz. Its resistance at 2.4 GHz differed from its dc count by -0.93 to +2.16 % of the spiral's resistance. The test holds that difference under 2 % at every corner, and the model takes the underpass at its dc value. The 2-turn spiral on both metals misses at fast_cold (+2.16 %) and stands as miss:spiral:underpass_ac on signoff/pending, because its current crowds under the turns that cross it.";
 
 const FIRST: &str = "### The first calculation
 
@@ -393,18 +461,20 @@ Each figure of the model is compared at one point with an independent calculatio
 |---|---|---|---|
 | inductance | the modified Wheeler expression for octagons, K1 = 2.25, K2 = 3.55 (\"Simple Accurate Expressions for Planar Spiral Inductances\", Table I), on the four sweep spirals | within 5 % | `inductance_agrees_with_modified_wheeler` |
 | inductance | the estimate that the kit's inductor2 PCell reports in KLayout for 4 turns, 20 um, 5 um, 160 um | 33.303 pH against 5.053 nH, a listed miss | `inductance_against_the_kit_estimate` |
-| dc resistance | the squares of the drawn centre line's straight pieces, on the four sweep spirals, and a count of the stage spiral's 169.3 squares | within 1 % | `dc_resistance_matches_a_count_of_squares`, `stage_spiral_resistance_by_hand` |
+| dc resistance | the squares of the drawn centre line's straight pieces, on the four sweep spirals, and a count of the stage spiral's 170.3 squares | within 1 % and 0.2 % | `dc_resistance_matches_a_count_of_squares`, `stage_spiral_squares_written_out` |
+| cuts and crossings | the stage spiral's figures on both stacks at typ, from a calculation written out in the test | within 0.5 % | `stage_spiral_bridges_written_out` |
+| overlap of a bridge | a chain of 4000 sections of both metals and their vias, at three widths and corners | within 1e-4 | `overlap_agrees_with_a_chain_of_sections` |
 | winding length | the drawn winding's area over its width | within 0.2 % | `closed_form_length_matches_the_drawn_winding` |
-| the model file | the same model in the crate, in ngspice at every corner, dc and 2.4 GHz | within 1e-6 at dc and 1e-4 at 2.4 GHz | `model_file_in_ngspice_agrees_with_the_crate` |
+| the model file | the same model in the crate, in ngspice at every corner, dc and 2.4 GHz, with csub of 1 and 0 | within 1e-6 at dc and 1e-4 at 2.4 GHz | `model_file_in_ngspice_agrees_with_the_crate` |
 | skin factor | a finite-difference solution of the diffusion equation through the thickness, TopMetal2 and TopMetal1 at every corner | within 1e-4 | `skin_factor_against_a_difference_solution` |
 | resistance at 2.4 GHz | the coupled-filament calculation at 20 um, 5 um, 4 turns and 160 um, both stacks at every corner | within 10 % (the table of Crowding) | `topmetal2_model_meets_the_filament_calculation`, `topmetal2_topmetal1_model_meets_the_filament_calculation` |
 | filament calculation | the concentric-rings calculation at three geometries, both stacks at every corner | within 5 % | `four_turns_of_20_um_at_160_um_agree`, `five_turns_of_10_um_at_100_um_agree`, `two_turns_of_20_um_at_200_um_agree` |
-| underpass at 2.4 GHz | its dc count, in the filament calculation at two geometries and both stacks | within 2 % of the spiral's resistance | `underpass_moves_less_than_2_percent_from_dc_to_2g4` |
-| capacitance to substrate | Magic's extraction with the kit's set-up, on the four sweep spirals | within 10 % on three, 10.2 % on the fourth, a listed miss | `capacitance_agrees_with_magic` |
+| underpass at 2.4 GHz | its dc count, in the filament calculation at two geometries and both stacks | within 2 % of the spiral's resistance, 2.16 % on one, a listed miss | `underpass_moves_less_than_2_percent_from_dc_to_2g4` |
+| capacitance to substrate | Magic's extraction with the kit's set-up, on the four sweep spirals | within 10 % on three, 10.9 % on the first, a listed miss | `capacitance_agrees_with_magic` |
 
 The kit's inductor2 PCell reports lEstim = 33.303 pH for every geometry tried (1, 3 and 4 turns), its default, because the callback file with which the kit's PCell wrapper would update the estimate is not in the kit on this machine. That comparison stands as the row miss:spiral:kit_estimate of signoff/pending.
 
-In the run of `capacitance_agrees_with_magic` on 2026-12-23, which prints both values of every cell, Magic gave 18.18, 205.5, 387.5 and 294.5 fF from the winding to SUB for the four sweep spirals in the order of the table above. signoff's pex reported the same figures for the last three in a probe. The model's plate capacitance of winding and underpass, in the last column of that table, is within 10 % of the first three. The fourth, with both metals over the shield, is 10.2 % high and stands as miss:spiral:magic_capacitance on signoff/pending. The model takes the whole field to the shield, because its 1 um slots are narrow against the 5 um from TopMetal1 to the strips, where Magic's area rule counts the slots as open to the substrate.
+In the run of `capacitance_agrees_with_magic` on 2026-12-23 with the drawing that the kit's LVS deck measures, which prints both values of every cell, Magic gave 20.74, 218.95, 379.80 and 291.40 fF from the winding to SUB for the four sweep spirals in the order of the table above. The model's plate capacitance of winding and underpass, in the last column of that table, is within 10 % of the last three. Magic counts the same areas at the same capacitance per area as the model (3.23 aF/um2 under TopMetal2 and 5.65 under TopMetal1), and adds the fringe along the conductors' edges, which the model leaves out. The first spiral, the narrowest winding of the sweep, is therefore 10.9 % low and stands as miss:spiral:magic_capacitance on signoff/pending. The fourth, with both metals over the shield, is 9.3 % high, because the model takes the whole field to the shield, where Magic's area rule counts the 1 um slots as open to the substrate 1.46 um further down.
 
 ";
 
