@@ -59,4 +59,6 @@ A failed step stops the cell with a message that names the cause, and no netlist
 
 crates/cells/tests/spiral_extract.rs runs `pemrf extract spiral`'s module on the inputs of tests/cases/extract: a good pair against the netlist computed from the model, a shielded spiral, a measured turn count that differs from the cell's name, each failure of the table above, and every field of a measured line at its limits. crates/pemrf/tests/extract.rs runs lvs/extract with the real rule, Magic and the pemrf binary on cells drawn in the test: the stage spiral, a copy without its IND marker, copies whose LA or LB lead ends 2 um inside the marker, a layout with one turn fewer than its schematic, and missing programs and layouts.
 
-The same file compares the extracted netlist with the model at 2.4 GHz. For the stage spiral (4 turns, 20 um, 5 um, 160 um, TopMetal2 alone), ngspice (one thread, rsh_tm2 = 0.011, 27 C) gives the impedance at LA with LB and SUB grounded, once for the extracted cell and once for the model alone with csub=1. The real and the imaginary parts must each agree within 2 %.
+The same file compares the extracted netlist with the model at 2.4 GHz. For the stage spiral (4 turns, 20 um, 5 um, 160 um, TopMetal2 alone), ngspice (one thread, rsh_tm2 = 0.011, 27 C) gives the impedance at LA with LB and SUB grounded, once for the extracted cell and once for the model alone with csub=1. The real and the imaginary parts must each agree within 2 %. The test printed 6.384 + j80.157 ohm for the extracted cell and 6.359 + j80.154 ohm for the model, 0.39 % apart in the real part and 0.005 % in the imaginary part.
+
+`signoff run signoff/primitives.toml --only pex` accepted the four netlists of the sweep. It counted 37.36, 219.0, 441.9 and 291.4 fF of wiring capacitance in spiral_n2_w8000_s2000_d70000_tm2_utm1, spiral_n3_w20000_s5000_d200000_tm2_utm1_pgs, spiral_n4_w20000_s5000_d160000_tm21_utm1 and spiral_n6_w10000_s3000_d140000_tm21_utm1_pgs, which is Magic's capacitance with the silicon capacitance of both ends added where there is no shield, and took RA and RB as two resistors of wiring.
