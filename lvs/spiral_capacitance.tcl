@@ -1,6 +1,5 @@
-# Magic's capacitance of one spiral cell, without resistance, as a flat SPICE netlist. The
-# cell's GDS is read from SPIRAL_GDS, the netlist is written to SPIRAL_NETLIST, and Magic's
-# .ext file stays in the folder that Magic is started in.
+# Magic's capacitance of one spiral cell as a flat SPICE netlist (doc/extraction.md). Magic
+# writes its .ext file into the folder that it is started in.
 
 proc fail {message} {
     puts stderr "spiral_capacitance: error: $message"
