@@ -66,7 +66,7 @@ This table carries every finding, DR1 to DR25, of "Design review of the architec
      - critical
      - The spiral's 2.4 GHz resistance was planned as its dc resistance times a skin factor for the 3 um metal alone, so a wider conductor always looked better. In a multi-turn spiral the field of the neighbouring turns crowds the current towards the conductor edges and the inner turns. A coupled-filament calculation of a 4-turn, 20 um wide spiral at slow_hot gave 1.61 times dc on TopMetal2 and 2.20 times with TopMetal1 in parallel, against 1.35 from the skin factor, and the best reachable Q within 400 um is about 23 to 25 at typ, short of the 30 the budget had assumed.
      - The spiral model carries a crowding factor in width, spacing, turns, frequency and the corner's resistivity, checked at one geometry and every corner against the project's own coupled-filament calculation within 10 %. The width is taken from the model, the outer diameter is spent within the area budget, and TopMetal1's sheet resistance follows the corner by a stated map.
-     - The spiral model (crates/cells/src/spiral/model.rs) multiplies the winding's dc resistance by the exact skin factor of the metal's thickness and by a crowding factor in width, spacing, turns, frequency and the corner's resistivity, fitted to the project's coupled-filament calculation (crates/cells/src/spiral/filament.rs) over 20 geometries with this case left out. The tests ``topmetal2_model_meets_the_filament_calculation`` and ``topmetal2_topmetal1_model_meets_the_filament_calculation`` in crates/cells/tests/spiral_crowding.rs hold the model within 10 % of the calculation for this case at every corner, and doc/spiral.md gives the figures and the Q table with crowding. TopMetal1's sheet resistance follows the corner by the stated map in ``spiral_model::sheet_resistance``. The calculation now ends its filaments on the mitre line of each joint (DR20), and the fit and the comparison are made against it.
+     - The spiral model (crates/cells/src/spiral/model.rs) multiplies the winding's dc resistance by the exact skin factor of the metal's thickness and by a crowding factor in width, spacing, turns, frequency and the corner's resistivity, fitted to the project's coupled-filament calculation (crates/cells/src/spiral/filament.rs) over 20 geometries with this case left out. The tests ``topmetal2_model_meets_the_filament_calculation`` and ``topmetal2_topmetal1_model_meets_the_filament_calculation`` in crates/cells/tests/spiral_crowding.rs hold the model within 10 % of the calculation for this case at every corner, and doc/spiral.md gives the figures and the Q table with crowding. TopMetal1's sheet resistance follows the corner by the stated map in ``metals::sheet_resistance``. The calculation now ends its filaments on the mitre line of each joint (DR20), and the fit and the comparison are made against it.
    * - DR12
      - major
      - With RFIN resting high and VDRAIN present the switch stays on, and the dc feed carries VDRAIN over the switch and feed resistance. The first turn-off after a restart dumps that current into the drain capacitance, and the planned tran bench ramped VDRAIN only while the drive ran, so vds_peak_v could not see it. A study run on the stage switch, given below, confirms the case.
@@ -117,17 +117,17 @@ This table carries every finding, DR1 to DR25, of "Design review of the architec
      - critical
      - signoff's lvs takes every cell with an inductor2 through the kit's KLayout deck, which counts turns as separate TopMetal2 pieces, takes d from the extent opposite the ports and joins no metal inside the IND marker to a net. The project's continuous winding came out as 2 turns and 250 um for 3 turns of 200 um, the two-metal windings as no device and every port as unlabelled, so no block holding such a spiral can pass lvs.
      - The spiral is drawn as the deck measures it, with TopMetal2 cut at each step between turns and bridged on TopMetal1, both leads on one side, the IND pin and text shapes, the TEXT label inductor2 and the net labels outside the marker. The schematic names inductor2 with w, s, d and nr_r.
-     - ``unbuilt:cell:spiral_deck_drawing``, ``primitives:lvs:spiral_*``, ``primitives:pex:spiral_*``
+     - crates/cells/src/spiral/layout.rs draws the spiral so, and its tests ``one_topmetal2_piece_for_each_turn``, ``bridges_and_clearances_lie_on_straight_flats``, ``no_topvia2_in_a_cut_or_a_clearance`` and ``recognition_shapes_of_the_kit_deck`` hold the drawing at the corners of the parameter range. In ``signoff run signoff/primitives.toml`` the four sweep spirals (2, 3, 4 and 6 turns, both stacks, with and without the shield) match in lvs through the kit's deck and pass pex with the project's extracted netlists, and the kit's deck in net-only mode measured w, s, d and nr_r equal to the schematic's on each of them. A probe of 20 more spirals at the corners of the range passed signoff's drc, lvs and lef (doc/spiral.md, section Drawing). classe_pa's lvs waits for ``classe:*``.
    * - DR22
      - major
      - Once a cell holds an inductor2, signoff's pex takes only the project's own netlist, so Magic's resistance of the switch's drain and source wiring is no longer extracted by signoff. A netlist of the devices and half of Magic's capacitance alone would pass pex.
      - The project's extraction flow runs Magic's R and C extraction on a copy of the block without the windings, adds the inductor2 devices and the spirals' capacitances in series with their substrate resistance, and is compared once with the schematic.
-     - ``unbuilt:check:extraction_flow``
+     - The spiral's part of the flow is built (doc/extraction.md): lvs/extract writes each spiral cell's netlist with the measured parameters, csub=0 and Magic's capacitance in series with the model's end resistance, and is covered by the tests of crates/cells/tests/spiral_extract.rs and crates/pemrf/tests/extract.rs. ``extracted_stage_spiral_agrees_with_the_model_at_2_4_ghz`` compares the extracted stage spiral with the model's own substrate network at 2.4 GHz (within 0.4 %). The block part, with Magic's wiring resistance of classe_pa and the comparison with the schematic, waits for ``unbuilt:check:extraction_flow``.
    * - DR23
      - critical
      - The kit's deck compares only w, s and d of an inductor2 and derives d from the measured turn count, so a 4-turn spiral that loses its outer turn in the layout alone passes while its inductance falls from 6.3 to 3.65 nH.
      - lvs/spiral.lvs compares the turn count exactly, with the stack, underpass and shield. The extraction flow writes each spiral with the parameters measured on the layout, and a planted fault removes a turn from the layout alone.
-     - The turn count of lvs/spiral.lvs is covered by the tests of crates/cells/tests/spiral_lvs.rs, in which one turn fewer is reported as a mismatch. The planted fault and the flow's measured parameters wait for ``unbuilt:fault:spiral_turn_removed_layout`` and ``unbuilt:check:extraction_flow``.
+     - The fault ``spiral_turn_removed_layout`` of signoff/primitives.toml draws one turn fewer in every spiral's GDS than its schematic states, and ``make check-spirals`` must fail on it with the rule's turn-count mismatch. The test ``one_turn_fewer_in_the_layout_fails_on_the_turn_count`` in crates/cells/tests/spiral_lvs.rs covers the rule, and ``measured_turn_count_reaches_the_instance`` in crates/cells/tests/spiral_extract.rs and ``measured_turn_count_reaches_the_netlist`` in crates/pemrf/tests/extract.rs show that the extracted netlist carries the measured turn count.
    * - DR24
      - critical
      - The sizing exploration's margin exists only at its 800 um switch (50.2 % at slow_hot at 400 um and 46.3 % at 320 um), and a 400/1000 um final inverter drew 53 mA at fast_cold and swung the 800 um gate only from 0.19 to 2.72 V at slow_hot.
@@ -137,7 +137,7 @@ This table carries every finding, DR1 to DR25, of "Design review of the architec
      - major
      - The deck removes from the winding, in plan view, every area that also holds GatPoly, Activ, nSD, NBuLay, ThickGateOx, SalBlock, PolyRes, MIM, ExtBlock, RES, the diode and ESD marks or Substrate, so a shield of GatPoly or Activ or a MIM bypass inside the marker splits the winding and no spiral is found.
      - The shield is drawn on Metal1 or Metal2, nothing of those layers lies inside a marker, and classe_pa goes through signoff's lvs with its shields and keep-out contents in place.
-     - The shield is drawn on Metal1 today (doc/spiral.md). The refusal of those layers inside the marker and the shielded spirals in signoff's lvs wait for ``unbuilt:cell:spiral_deck_drawing`` and ``primitives:lvs:spiral_*``, and classe_pa's lvs for ``classe:*``.
+     - The shield is drawn on Metal1. ``layout::refuse_core_cuts`` refuses a cell with any of those layers inside a marker, and the spiral's drawing calls it (test ``core_cut_layers_inside_the_marker_are_refused`` in crates/cells/src/spiral/layout.rs). The shielded sweep spirals spiral_n3_w20000_s5000_d200000_tm2_utm1_pgs and spiral_n6_w10000_s3000_d140000_tm21_utm1_pgs match in signoff's lvs. classe_pa's lvs waits for ``classe:*``.
 
 Later work fills in the rows as the parts land, and each pending name is then replaced by the test or run that covers the finding.
 

@@ -101,12 +101,12 @@ A square unit of 1.14 um is 1.2996 um2 and fails MIM.f, so the smallest square u
 
 ## Spiral
 
-The Spiral is an octagonal inductor on TopMetal2, optionally with TopMetal1 in parallel and a patterned ground shield of Metal1, with its inner end returned on an underpass. Its drawing, its checks, its lumped model, the model's comparisons and its Q table are in doc/spiral.md. Its schematic holds one device `L1` of the project's own kind `spiral`, with the parameters turns, width, spacing, diameter, tm1, underpass and shield, and declares `spiral` as an empty subcircuit, since LVS compares devices and the model lives in models/spiral.spice.
+The Spiral is an octagonal inductor on TopMetal2, optionally with TopMetal1 in parallel and a patterned ground shield of Metal1, with its inner end returned on a TopMetal1 underpass. It is drawn as the kit's inductor2, as the kit's KLayout LVS deck recognises and measures it. Its drawing, its checks, its lumped model, the model's comparisons and its Q table are in doc/spiral.md, and the extraction of its netlist in doc/extraction.md. Its schematic holds one device line `XL1 LA LB SUB inductor2` with the kit's parameters w, s, d and nr_r and the project's own tm1, underpass and shield. The model is the subcircuit inductor2 of models/spiral.spice, which signoff/primitives.toml gives to signoff in spice.include.
 
 | port | layer | description |
 |---|---|---|
-| LA | TopMetal2 | outer end of the winding |
-| LB | TopMetal2 | inner end, through the underpass |
+| LA | TopMetal2 | outer end of the winding, one width outside the IND marker |
+| LB | TopMetal2 | inner end, through the underpass, one width outside the IND marker |
 | SUB | Metal1 | open p+ tap ring around the IND marker, and the shield |
 
 ## Fixed sweep
@@ -131,8 +131,8 @@ The sweep in crates/cells/src/sweep.rs is the fixed list of cells that `pemrf bu
 | cmim_4x4_u10000 | CmimArray | 4 by 4 units of 10 um, the stage's array |
 | spiral_n2_w8000_s2000_d70000_tm2_utm1 | Spiral | 2 turns of 8 um at 2 um spacing, 70 um inner diameter, TopMetal2 with a TopMetal1 underpass, 0.57 nH |
 | spiral_n3_w20000_s5000_d200000_tm2_utm1_pgs | Spiral | 3 turns of 20 um at 5 um, 200 um, TopMetal2 with the shield, 3.6 nH |
-| spiral_n4_w20000_s5000_d160000_tm21_um3 | Spiral | 4 turns of 20 um at 5 um, 160 um, both metals with a Metal3 to Metal5 underpass, 5.1 nH, the geometry of the design review's coupled-filament case |
-| spiral_n6_w10000_s3000_d140000_tm21_um4_pgs | Spiral | 6 turns of 10 um at 3 um, 140 um, both metals with a Metal4 and Metal5 underpass and the shield, 9.9 nH |
+| spiral_n4_w20000_s5000_d160000_tm21_utm1 | Spiral | 4 turns of 20 um at 5 um, 160 um, both metals, 5.1 nH, the geometry of the design review's coupled-filament case |
+| spiral_n6_w10000_s3000_d140000_tm21_utm1_pgs | Spiral | 6 turns of 10 um at 3 um, 140 um, both metals with the shield, 9.9 nH |
 
 ## Project checks
 
@@ -152,7 +152,7 @@ The check judges substrate rings only. A well ring is judged by DRC, whose LU.a 
 
 ## Results
 
-The figures in this section come from `signoff run signoff/primitives.toml` of 2026-12-23 (signoff 1.6c), unless a paragraph names another run. The six switch cells were extracted with `parasitics = "rc"` and every other cell with `parasitics = "c"`, so wire resistance is extracted on the switch cells only. signoff's verdict was OPEN, because the LVS and pex items of the four spirals are on signoff/pending. Every other cell, the four ring cells included, matched in LVS.
+The figures in this section come from `signoff run signoff/primitives.toml` of 2026-12-23 (signoff 1.6c), unless a paragraph names another run. The six switch cells were extracted with `parasitics = "rc"` and every other cell with `parasitics = "c"`, so wire resistance is extracted on the switch cells only. signoff's verdict was PASS. Every cell, the four ring cells and the four spirals included, matched in LVS, and the spirals' pex took the netlists that `make extract` wrote.
 
 The benches compare the extracted cell with the bare kit device of the same size in the same deck. benches/prim_ron.sp holds the switch at VDS = 50 mV with the gate at the corner's vdd and the source and ring at 0 V, and prints `ron_ohm`, the bare device's `ron_device_ohm` and `strap_pct` = 100 (ron_ohm / ron_device_ohm - 1). benches/prim_cmim.sp measures PLUS with MINUS at ground at 10 MHz against sixteen bare 10 um cap_cmim units and prints `c_pf`, `c_model_pf` and `c_dev_pct` = 100 |c_pf / c_model_pf - 1|. The corners are typ (tt, 27 C, vdd 3.0 V), slow_hot (ss, 85 C, 2.85 V, wcs passives) and fast_cold (ff, -40 C, 3.15 V, bcs passives).
 
@@ -184,18 +184,19 @@ Cells, from `signoff run signoff/primitives.toml` of 2026-12-23:
 | cmim_2x2_u5000 | 162.8 | matches with device sizes |
 | cmim_1x3_u7000x3000 | 106.7 | matches with device sizes |
 | cmim_4x4_u10000 | 1935 | matches with device sizes |
-| spiral_n2_w8000_s2000_d70000_tm2_utm1 | 28920 | open, `primitives:lvs:spiral_*`; lvs/spiral.lvs matches |
-| spiral_n3_w20000_s5000_d200000_tm2_utm1_pgs | 163260 | open, `primitives:lvs:spiral_*`; lvs/spiral.lvs matches |
-| spiral_n4_w20000_s5000_d160000_tm21_um3 | 171450 | open, `primitives:lvs:spiral_*`; lvs/spiral.lvs matches |
-| spiral_n6_w10000_s3000_d140000_tm21_um4_pgs | 125360 | open, `primitives:lvs:spiral_*`; lvs/spiral.lvs matches |
+| spiral_n2_w8000_s2000_d70000_tm2_utm1 | 29936 | matches with device sizes in the kit's deck; lvs/spiral.lvs matches |
+| spiral_n3_w20000_s5000_d200000_tm2_utm1_pgs | 170530 | matches with device sizes in the kit's deck; lvs/spiral.lvs matches |
+| spiral_n4_w20000_s5000_d160000_tm21_utm1 | 178890 | matches with device sizes in the kit's deck; lvs/spiral.lvs matches |
+| spiral_n6_w10000_s3000_d140000_tm21_utm1_pgs | 128180 | matches with device sizes in the kit's deck; lvs/spiral.lvs matches |
 
-DRC found no violation on any cell in the kit's KLayout decks, including the latch-up rules LU.a, LU.b, LU.c, LU.c1, LU.d and LU.d1. Density rules were not run, because signoff runs them only on cells marked `density = true` and the configuration marks none. Antenna rules were not run, because signoff does not run them. The LEF check passed 54 of 54 items (cover, pins and size of each cell). The four spirals were added to the run on 2026-12-23 after the other cells. Their pex is open as `primitives:pex:spiral_*`, because Magic extracts a winding as one wire, and their `rebuilt` item holds models/spiral.spice to the model file that `pemrf build` writes. The matches of lvs/spiral.lvs are those of the tests in crates/cells/tests/spiral_lvs.rs.
+DRC found no violation on any cell in the kit's KLayout decks, including the latch-up rules LU.a, LU.b, LU.c, LU.c1, LU.d and LU.d1. Density rules were not run, because signoff runs them only on cells marked `density = true` and the configuration marks none. Antenna rules were not run, because signoff does not run them. The LEF check passed 54 of 54 items (cover, pins and size of each cell). The spirals' areas, which signoff prints to five significant digits, include their leads outside the marker. Their pex took the project's netlists (signoff's wiring_fF of 37.4, 219.0, 441.9 and 291.4 fF in the order of the table, the silicon capacitors of the two spirals without the shield included), their `rebuilt` item holds models/spiral.spice to the model file that `pemrf build` writes, and the matches of lvs/spiral.lvs are those of `make check-spirals` in the same `make check`.
 
 | fault | patch | caught by | message |
 |---|---|---|---|
 | guard_ring_dropped | the switch cells keep their ring width but no longer draw the ring | the project's guard-ring check (`make check-rings`) | is not inside a closed substrate-tap ring |
 | well_ring_dropped | the PMOS switch cells keep their ring width but no longer draw the well ring | lvs on switch_f1_w300_l500_pmos | the ports D and S are shorted (that net is the substrate's) |
 | drain_source_bridge | a Metal2 bridge joins the first source strap to the first drain strap | lvs on switch_f32_w10000_l600_b3000 | the ports D and S are shorted |
+| spiral_turn_removed_layout | every spiral's GDS is drawn with its outer turn left off while its schematic keeps the turn count | lvs/spiral.lvs (`make check-spirals`) | the turn count nr_r is |
 
 A separate run of signoff's drc on 2026-12-23, on a copy of the project with tests/faults/guard_ring_dropped.patch applied, reported LU.b on each of the four NMOS switch cells and no violation on the two PMOS switch cells, whose p+ device without its well ring lies in the substrate, where the decks have no rule against it. signoff's lvs on the same copy reported the ports D and S of both PMOS switch cells shorted through the substrate, and the fault well_ring_dropped requires that result in every signoff run.
 

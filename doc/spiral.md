@@ -538,4 +538,6 @@ No geometry of the table reaches about 30 at typ within 3.5 to 10 nH.
 
 ## Sign-off
 
-`signoff run signoff/primitives.toml` holds the four sweep spirals. DRC and LEF judge them as they judge every primitive. signoff's lvs and pex cannot serve a device of the project's own, so both stand on signoff/pending as 'tool:' rows with what was seen. lvs/spiral.lvs, the project's KLayout rule, stands in for LVS. It recognises the spiral by its IND marker, measures turns, width, spacing and inner diameter, and compares them with the schematic's device. The tests of crates/cells/tests/spiral_lvs.rs run it on every sweep spiral, on a copy without the marker (reported as LA and LB shorted), on a layout with one turn fewer than its schematic, and on a missing and a garbled GDS.
+`signoff run signoff/primitives.toml` holds the four sweep spirals. DRC and LEF judge them as they judge every primitive. signoff's lvs extracts each of them with the kit's KLayout deck, which recognises the inductor2 device and measures w, s, d and nr_r. signoff's pex takes the project's own netlist of each spiral, which the extraction flow writes from the parameters that lvs/spiral.lvs measured on the layout and from Magic's capacitance of the winding (doc/extraction.md).
+
+The kit's deck measures nr_r without comparing it and derives d from it, so a layout that loses its outer turn keeps w, s and d and passes the deck. lvs/spiral.lvs, the project's KLayout rule, therefore compares the turn count exactly, with the stack, the underpass metal and the shield, and also the width, spacing and inner diameter on the 5 nm grid. `make check-spirals` runs it on every sweep spiral, and the fault spiral_turn_removed_layout of signoff/primitives.toml, which draws one turn fewer in the GDS than the schematic states, must fail it on the turn count. The tests of crates/cells/tests/spiral_lvs.rs run the rule on every sweep spiral and on its failing cases: one turn fewer, each parameter that differs, a missing marker, shorts, opens at the bridges and at LB, a missing tap ring, a shield strip off the ring, a spiral placed in a block, and missing or garbled inputs.
