@@ -232,12 +232,9 @@ impl Spiral {
         match self.stack {
             // each cut bridged on TopMetal1
             Stack::TopMetal2 => {
-                for cut in &cuts {
-                    let (Line::Vertical(x, _), Line::Horizontal(low, _), Line::Horizontal(high, _)) =
-                        (winding(&g, g.lead_end()).0[cut.line], cut.end, cut.start)
-                    else {
-                        unreachable!("turn cuts lie on right flats");
-                    };
+                let (low, high) = cut_span(&g);
+                for turn in 0..g.turns - 1 {
+                    let x = g.inner_edge(turn);
                     cell.rect(layers::TOPMETAL1, Rect::new(x, low - w, x + w, high + w));
                     draw::cuts(&mut cell, &top_via, Rect::new(x, low - w, x + w, low));
                     draw::cuts(&mut cell, &top_via, Rect::new(x, high, x + w, high + w));
