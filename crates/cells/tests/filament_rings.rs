@@ -32,13 +32,7 @@ fn ratios(spiral: &Spiral) -> Vec<(&'static str, f64, f64)> {
                 filament::Counts::STANDARD,
             )
             .unwrap();
-            let resistance = network
-                .with_sheet_resistance(&winding.sheet_resistances())
-                .unwrap()
-                .impedance(FREQUENCY)
-                .unwrap()
-                .re;
-            let filament = resistance / winding.dc_resistance().unwrap();
+            let filament = winding.resistance_ratio(&network, FREQUENCY).unwrap();
             let ring = Rings::spiral(
                 spiral,
                 corner.rsh_tm2,

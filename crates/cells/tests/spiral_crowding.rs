@@ -94,13 +94,7 @@ fn filament_ratios(geometry: &Geometry, stack: Stack) -> [f64; 3] {
             Counts::STANDARD,
         )
         .unwrap();
-        let resistance = network
-            .with_sheet_resistance(&winding.sheet_resistances())
-            .unwrap()
-            .impedance(FREQUENCY)
-            .unwrap()
-            .re;
-        resistance / winding.dc_resistance().unwrap()
+        winding.resistance_ratio(&network, FREQUENCY).unwrap()
     })
 }
 

@@ -179,16 +179,13 @@ fn report() -> Result<String, String> {
         for corner in &CORNERS {
             let winding = Winding::spiral(&held_out, corner.rsh_tm2, corner.temperature, Counts::STANDARD)
                 .map_err(|e| e.to_string())?;
-            let dc = winding.dc_resistance().map_err(|e| e.to_string())?;
-            let (ac, _) = network
-                .with_sheet_resistance(&winding.sheet_resistances())
-                .and_then(|n| n.resistance_inductance(FREQUENCY))
+            let filament = winding
+                .resistance_ratio(&network, FREQUENCY)
                 .map_err(|e| e.to_string())?;
             let ring = Rings::spiral(&held_out, corner.rsh_tm2, corner.temperature, rings::Counts::STANDARD)
                 .and_then(|r| r.ratio(FREQUENCY))
                 .map_err(|e| e.to_string())?;
             let m = spiral_model::lumped(&held_out, corner, FREQUENCY).map_err(|e| e.to_string())?;
-            let filament = ac / dc;
             let model = m.skin * m.crowding;
             ratios.push((stack, corner.name, filament));
             writeln!(

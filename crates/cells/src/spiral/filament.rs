@@ -366,6 +366,20 @@ impl Winding {
         Ok(resistance)
     }
 
+    /// R at `frequency` over R at dc, from `network` solved once for this winding's geometry and
+    /// given this winding's sheet resistances, so that a network serves every corner.
+    pub fn resistance_ratio(
+        &self,
+        network: &Network,
+        frequency: f64,
+    ) -> Result<f64, FilamentError> {
+        let resistance = network
+            .with_sheet_resistance(&self.sheet_resistances())?
+            .impedance(frequency)?
+            .re;
+        Ok(resistance / self.dc_resistance()?)
+    }
+
     /// The squares of the centre line, the layers of each piece in parallel.
     pub fn centreline_resistance(&self) -> Result<f64, FilamentError> {
         self.validate()?;
@@ -992,6 +1006,25 @@ mod tests {
             * length
             * 1e-6
             * ((x + (1.0 + x * x).sqrt()).ln() - (1.0 + 1.0 / (x * x)).sqrt() + 1.0 / x)
+    }
+
+    #[test]
+    fn one_network_serves_every_corner() {
+        let spiral = stage(Stack::TopMetal2TopMetal1);
+        let typ = Winding::spiral(&spiral, 0.011, 27.0, Counts::STANDARD).unwrap();
+        let hot = Winding::spiral(&spiral, 0.0145, 85.0, Counts::STANDARD).unwrap();
+        let network = typ.network().unwrap();
+
+        // near dc the ratio is 1, and at 2.4 GHz it is that of the corner's own network
+        assert!((hot.resistance_ratio(&network, 1e3).unwrap() - 1.0).abs() < 1e-3);
+        let own = hot.network().unwrap().impedance(2.4e9).unwrap().re;
+        let ratio = hot.resistance_ratio(&network, 2.4e9).unwrap();
+        assert!((ratio * hot.dc_resistance().unwrap() / own - 1.0).abs() < 1e-9);
+
+        // a winding of one metal cannot take the sheets of the two-metal network
+        let single = Winding::spiral(&stage(Stack::TopMetal2), 0.011, 27.0, Counts::STANDARD);
+        assert!(single.unwrap().resistance_ratio(&network, 2.4e9).is_err());
+        assert!(hot.resistance_ratio(&network, f64::NAN).is_err());
     }
 
     #[test]
