@@ -1,6 +1,7 @@
 * spiral inductor model of pemrfcells, written by pemrf build from
 * crates/cells/src/spiral/model.rs; edit the generator, not this file
-* valid from dc to 7.2 GHz; skin and crowding taken at 2.4 GHz; needs .param rsh_tm2
+* valid from dc to 7.2 GHz; skin, crowding and the inductance's fall taken at 2.4 GHz;
+* needs .param rsh_tm2
 * csub=0 leaves out the substrate network, for a netlist that carries its own
 
 .subckt inductor2 LA LB SUB w=8u s=2u d=60u nr_r=2 tm1=0 underpass=6 shield=0 csub=1
@@ -25,6 +26,10 @@
 .param crowd = {(1 - tm1)*(1+3.57059999999999989e-1*pow(nr_r,1.67288999999999999e0)*pow(((nr_r*w+(nr_r-1)*s)/(d+nr_r*w+(nr_r-1)*s)),-1.13128999999999991e0)*pow(w/d,1.21669999999999989e0)*((2.4e9/(3.92619586614058935e5*(w+s)/(w*w)*(rs6)))*(2.4e9/(3.92619586614058935e5*(w+s)/(w*w)*(rs6)))/10)/pow(1+1.99669999999999986e-1*(2.4e9/(3.92619586614058935e5*(w+s)/(w*w)*(rs6)))*(2.4e9/(3.92619586614058935e5*(w+s)/(w*w)*(rs6))),0.75)) + tm1*(1+7.41450000000000053e-1*pow(nr_r,1.68111999999999995e0)*pow(((nr_r*w+(nr_r-1)*s)/(d+nr_r*w+(nr_r-1)*s)),-9.94800000000000018e-1)*pow(w/d,1.04898000000000002e0)*((2.4e9/(3.92619586614058935e5*(w+s)/(w*w)*(rs6)))*(2.4e9/(3.92619586614058935e5*(w+s)/(w*w)*(rs6)))/10)/pow(1+2.65270000000000006e-1*(2.4e9/(3.92619586614058935e5*(w+s)/(w*w)*(rs6)))*(2.4e9/(3.92619586614058935e5*(w+s)/(w*w)*(rs6))),0.75))}
 .param rwinding = {sdc*length/w}
 .param rextra = {rwinding*(sac/sdc*crowd - 1)}
+.param kdc = {(1 - tm1)*(exp(-4.30250000000000007e-2)*pow(3e-6/w,-1.13360000000000006e-2)*pow(((nr_r*w+(nr_r-1)*s)/(d+nr_r*w+(nr_r-1)*s)),1.98480000000000011e-2)*pow(w/d,-6.48599999999999958e-3)) + tm1*(exp(-1.37842999999999993e-1)*pow(7.8e-6/w,-4.65049999999999977e-2)*pow(((nr_r*w+(nr_r-1)*s)/(d+nr_r*w+(nr_r-1)*s)),4.68410000000000007e-2)*pow(w/d,-3.81130000000000010e-2))}
+.param kfall = {(1 - tm1)*(exp(-2.84412699999999985e0)*pow(3e-6/w,-6.87348999999999988e-1)*pow(((nr_r*w+(nr_r-1)*s)/(d+nr_r*w+(nr_r-1)*s)),-1.84738999999999987e-1)*pow(w/d,8.15393999999999952e-1)*pow(rs6/1.1e-2,-5.73733999999999966e-1)) + tm1*(exp(-1.64620000000000011e0)*pow(7.8e-6/w,-4.97696000000000027e-1)*pow(((nr_r*w+(nr_r-1)*s)/(d+nr_r*w+(nr_r-1)*s)),-1.20151999999999995e-1)*pow(w/d,7.93305000000000038e-1)*pow(rs6/1.1e-2,-5.13229999999999964e-1))}
+.param ldc = {lsheet*kdc}
+.param lac = {ldc*exp(-kfall)}
 .param line6 = {rs6/w}
 .param line5 = {rs5/w}
 .param decay = {sqrt(pow(max(floor((w - 1e-6 - 9e-7)/1.96e-6) + 1, 1), 2)/(1.1*w)*(line6 + line5))}
@@ -37,9 +42,10 @@
 .param gunder = {max(0, min(1, 1 - underpass + 1))/rs1 + max(0, min(1, 2 - underpass + 1))/rs2 + max(0, min(1, 3 - underpass + 1))/rs2 + max(0, min(1, 4 - underpass + 1))/rs2 + max(0, min(1, 5 - underpass + 1))/rs2 + max(0, min(1, 6 - underpass + 1))/rs5}
 .param rvias = {max(0, min(1, 1 - underpass + 1))*2*9/pow(max(floor((w - 1e-7 - 1.9e-7)/4.8e-7) + 1, 1), 2) + max(0, min(1, 2 - underpass + 1))*2*9/pow(max(floor((w - 1e-7 - 1.9e-7)/4.8e-7) + 1, 1), 2) + max(0, min(1, 3 - underpass + 1))*2*9/pow(max(floor((w - 1e-7 - 1.9e-7)/4.8e-7) + 1, 1), 2) + max(0, min(1, 4 - underpass + 1))*2*9/pow(max(floor((w - 1e-7 - 1.9e-7)/4.8e-7) + 1, 1), 2) + max(0, min(1, 5 - underpass + 1))*2*2.2/pow(max(floor((w - 8.4e-7 - 4.2e-7)/8.4e-7) + 1, 1), 2) + max(0, min(1, 6 - underpass + 1))*(2 - tm1)*1.1/pow(max(floor((w - 1e-6 - 9e-7)/1.96e-6) + 1, 1), 2)}
 .param rdc = {rwinding + rbridges + uplength/w/gunder + rvias}
-.param r2 = {2*rextra}
-.param l2 = {r2/1.5079644737231007e10}
-.param l1 = {lsheet - r2/(2*1.5079644737231007e10)}
+.param xfall = {1.5079644737231007e10*(ldc - lac)}
+.param r2 = {rextra*(rextra*rextra + xfall*xfall)/(xfall*xfall)}
+.param l2 = {(rextra*rextra + xfall*xfall)/xfall/1.5079644737231007e10}
+.param l1 = {ldc - l2}
 .param h6 = {1.123e-5 - shield*1.46e-6}
 .param h5 = {6.429999999999999e-6 - shield*1.46e-6}
 .param atm1 = {(1 - tm1)*(nr_r - 1)*w*(s + 2*w) + tm1*(length*w - (nr_r - 1)*w*(w + 3.2800000000000004e-6))}

@@ -267,10 +267,10 @@ fn inductance_agrees_with_modified_wheeler() {
         let model = spiral_model::lumped(&spiral, &CORNERS[0], FREQUENCY).unwrap();
         let wheeler = modified_wheeler(&spiral);
         assert!(
-            ((model.inductance - wheeler) / wheeler).abs() < 0.05,
+            ((model.current_sheet - wheeler) / wheeler).abs() < 0.05,
             "{}: current sheet {} nH, modified Wheeler {} nH",
             spiral.name(),
-            model.inductance * 1e9,
+            model.current_sheet * 1e9,
             wheeler * 1e9
         );
     }
@@ -325,12 +325,14 @@ fn engineering_values_are_read_or_refused() {
 
 #[test]
 fn inductance_against_the_kit_estimate() {
-    // a factor of 2 either way is a miss, which signoff/pending must list with both values
+    // the kit's estimate comes from a thin-sheet expression of its own, so it is held against
+    // the current-sheet term; a factor of 2 either way is a miss, which signoff/pending must
+    // list with both values
     let pending = fs::read_to_string(root().join("signoff/pending")).unwrap();
     let spiral = Spiral::new(4, 20.0, 5.0, 160.0);
     let model = spiral_model::lumped(&spiral, &CORNERS[0], FREQUENCY).unwrap();
     let kit = kit_estimate(&spiral);
-    let ratio = model.inductance / kit;
+    let ratio = model.current_sheet / kit;
     if !(0.5..2.0).contains(&ratio) {
         let key = format!("miss:spiral:kit_estimate:{}", spiral.name());
         let row = pending
@@ -340,11 +342,11 @@ fn inductance_against_the_kit_estimate() {
                 panic!(
                     "the kit reports {} nH against the model's {} nH, and signoff/pending has no {key} row",
                     kit * 1e9,
-                    model.inductance * 1e9
+                    model.current_sheet * 1e9
                 )
             });
         let kit_text = format!("{:.3} pH", kit * 1e12);
-        let model_text = format!("{:.3} nH", model.inductance * 1e9);
+        let model_text = format!("{:.3} nH", model.current_sheet * 1e9);
         assert!(
             row.contains(&kit_text) && row.contains(&model_text),
             "{key} must give {kit_text} and {model_text}: {row}"

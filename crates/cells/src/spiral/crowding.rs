@@ -17,7 +17,7 @@ pub const FREQUENCY_MAX: f64 = 3.0e9;
 /// Frequency of the fit, Hz.
 pub const FIT_FREQUENCY: f64 = metals::FREQUENCY;
 
-/// Why a crowding factor cannot be given.
+/// Why a fitted factor cannot be given.
 #[derive(Debug, Clone, PartialEq, thiserror::Error)]
 pub enum CrowdingError {
     #[error("{name} is {value}, not a finite number")]
@@ -31,6 +31,12 @@ pub enum CrowdingError {
     },
     #[error("the fit has no sample")]
     NoSample,
+    #[error("the fit needs at least {needed} samples, {given} were given")]
+    TooFewSamples { given: usize, needed: usize },
+    #[error("the fit's samples mix both stacks")]
+    MixedStacks,
+    #[error("the inductance at 2.4 GHz, {design} H, is not below the dc inductance, {dc} H")]
+    NoFall { dc: f64, design: f64 },
 }
 
 /// Constants of `1 + scale n^turn_exponent rho^fill_exponent (w/d)^width_exponent (x^2 / 10)
@@ -165,20 +171,29 @@ pub fn factor(
     sheet: f64,
     stack_kind: Stack,
 ) -> Result<f64, CrowdingError> {
-    let g = geometry;
+    in_range(geometry)?;
+    finite("frequency", frequency)?;
+    finite("sheet resistance", sheet)?;
+    within("frequency", frequency, 0.0, FREQUENCY_MAX)?;
+    positive("sheet resistance", sheet)?;
+    Ok(closed_form(
+        &constants(stack_kind),
+        geometry,
+        frequency,
+        sheet,
+    ))
+}
+
+/// Refuses a geometry outside the range of the fit.
+pub(super) fn in_range(g: &Geometry) -> Result<(), CrowdingError> {
     finite("conductor width", g.width)?;
     finite("turn spacing", g.spacing)?;
     finite("inner diameter", g.inner_diameter)?;
-    finite("frequency", frequency)?;
-    finite("sheet resistance", sheet)?;
     within("conductor width", g.width, WIDTH_MIN, WIDTH_MAX)?;
     within("turn spacing", g.spacing, SPACING_MIN, SPACING_MAX)?;
     within("turns", g.turns as f64, TURNS_MIN as f64, TURNS_MAX as f64)?;
     let (smallest, largest) = inner_diameter_range();
-    within("inner diameter", g.inner_diameter, smallest, largest)?;
-    within("frequency", frequency, 0.0, FREQUENCY_MAX)?;
-    positive("sheet resistance", sheet)?;
-    Ok(closed_form(&constants(stack_kind), g, frequency, sheet))
+    within("inner diameter", g.inner_diameter, smallest, largest)
 }
 
 fn closed_form(c: &Constants, g: &Geometry, frequency: f64, sheet: f64) -> f64 {
@@ -400,7 +415,7 @@ fn simplex(
     points[best]
 }
 
-fn finite(name: &'static str, value: f64) -> Result<(), CrowdingError> {
+pub(super) fn finite(name: &'static str, value: f64) -> Result<(), CrowdingError> {
     if value.is_finite() {
         Ok(())
     } else {
@@ -408,7 +423,7 @@ fn finite(name: &'static str, value: f64) -> Result<(), CrowdingError> {
     }
 }
 
-fn positive(name: &'static str, value: f64) -> Result<(), CrowdingError> {
+pub(super) fn positive(name: &'static str, value: f64) -> Result<(), CrowdingError> {
     if value > 0.0 {
         Ok(())
     } else {

@@ -6,6 +6,7 @@ use pemrf_sg13g2::{rules, stack};
 
 use super::crowding::{self, CrowdingError, Names};
 use super::geometry::{Geometry, Spiral, KEEP_OUT, SHIELD_SLOT, SHIELD_STRIP};
+use super::inductance::{self, current_sheet};
 use super::metals::{bottom, metal_sheet, parallel, thickness, Stack, MU0, RSH_TM2_HALF_RANGE};
 use crate::check::CheckError;
 
@@ -14,12 +15,8 @@ pub use super::metals::{sheet_resistance, skin_factor, Corner, CORNERS, FREQUENC
 
 const EPSILON0: f64 = 8.854_187_8e-12;
 
-/// Current-sheet coefficients for an octagon ("Simple Accurate Expressions for Planar Spiral
-/// Inductances", Table II).
-const SHEET_C1: f64 = 1.07;
-const SHEET_C2: f64 = 2.29;
-const SHEET_C3: f64 = 0.0;
-const SHEET_C4: f64 = 0.19;
+/// The model holds from dc to the third harmonic of the design frequency, Hz.
+pub const FREQUENCY_LIMIT: f64 = 7.2e9;
 
 /// Via resistances RTV2, RTV1 and RVIA1 to RVIA4 ("SG13G2 Process Specification", section
 /// 2.14), ohm per cut, at their typical values at every corner.
@@ -34,14 +31,10 @@ pub enum ModelError {
     Check(#[from] CheckError),
     #[error(transparent)]
     Crowding(#[from] CrowdingError),
-}
-
-/// The spiral's inductance from the current-sheet expression for octagons, H.
-pub fn current_sheet(turns: f64, inner: f64, outer: f64) -> f64 {
-    let average = (inner + outer) / 2.0;
-    let fill = (outer - inner) / (outer + inner);
-    MU0 * turns * turns * average * SHEET_C1 / 2.0
-        * ((SHEET_C2 / fill).ln() + SHEET_C3 * fill + SHEET_C4 * fill * fill)
+    #[error("frequency {0} Hz lies outside the model's range of dc to 7.2 GHz")]
+    Frequency(f64),
+    #[error("no ladder gives these figures: {0}")]
+    Ladder(String),
 }
 
 /// Length of the winding's centre line, m, from the end of the outer lead to the inner end.
@@ -178,10 +171,74 @@ pub fn bridge_resistance(
     }
 }
 
+/// The series branch: R1 and L1 in series with R2 and L2 in parallel.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Ladder {
+    pub r1: f64,
+    pub l1: f64,
+    pub r2: f64,
+    pub l2: f64,
+}
+
+impl Ladder {
+    /// The ladder that gives `resistance_dc` and `inductance_dc` at dc, and `resistance` and
+    /// `inductance` at `frequency`.
+    ///
+    /// R1 is the dc resistance and L1 + L2 the dc inductance. At the frequency R2 parallel to
+    /// L2 must add dR = R - R_dc and a reactance dX = omega (L_dc - L) below omega L2, which
+    /// R2 = dR (dR^2 + dX^2) / dX^2 and omega L2 = (dR^2 + dX^2) / dX give.
+    pub fn solve(
+        resistance_dc: f64,
+        inductance_dc: f64,
+        resistance: f64,
+        inductance: f64,
+        frequency: f64,
+    ) -> Result<Ladder, ModelError> {
+        let omega = 2.0 * PI * frequency;
+        let rise = resistance - resistance_dc;
+        let fall = omega * (inductance_dc - inductance);
+        if !(rise > 0.0 && fall > 0.0 && rise.is_finite() && fall.is_finite()) {
+            return Err(ModelError::Ladder(format!(
+                "the resistance must rise and the inductance fall from dc to {frequency} Hz, \
+                 {resistance_dc} to {resistance} ohm and {inductance_dc} to {inductance} H"
+            )));
+        }
+        let sum = rise * rise + fall * fall;
+        let l2 = sum / fall / omega;
+        if l2 >= inductance_dc {
+            return Err(ModelError::Ladder(format!(
+                "L2 of {l2} H leaves no series inductance of the dc {inductance_dc} H"
+            )));
+        }
+        Ok(Ladder {
+            r1: resistance_dc,
+            l1: inductance_dc - l2,
+            r2: rise * sum / (fall * fall),
+            l2,
+        })
+    }
+
+    /// Resistance (ohm) and inductance (H) at `frequency`, the dc inductance at dc.
+    pub fn at(&self, frequency: f64) -> (f64, f64) {
+        if frequency == 0.0 {
+            return (self.r1, self.l1 + self.l2);
+        }
+        let omega = 2.0 * PI * frequency;
+        let parallel = (Complex::new(1.0 / self.r2, -1.0 / (omega * self.l2))).inverse();
+        (self.r1 + parallel.re, self.l1 + parallel.im / omega)
+    }
+}
+
 /// The lumped model at one corner and frequency.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Lumped {
-    /// current-sheet inductance, H
+    /// current-sheet inductance, and the model's inductance at dc and at the design frequency, H
+    pub current_sheet: f64,
+    pub inductance_dc: f64,
+    pub inductance_design: f64,
+    /// the series branch, with its resistance and inductance at the frequency
+    pub ladder: Ladder,
+    pub resistance: f64,
     pub inductance: f64,
     /// winding centre-line length, m
     pub length: f64,
@@ -190,10 +247,9 @@ pub struct Lumped {
     pub winding_dc: f64,
     pub bridge_dc: f64,
     pub underpass_dc: f64,
+    /// at the design frequency
     pub skin: f64,
     pub crowding: f64,
-    /// series resistance at the frequency
-    pub resistance: f64,
     /// from the winding to the substrate or the shield, whole spiral, F
     pub oxide_capacitance: f64,
     /// the series branch at each end: resistance and its parallel capacitance
@@ -209,6 +265,11 @@ pub struct Lumped {
 impl Lumped {
     pub fn dc_resistance(&self) -> f64 {
         self.winding_dc + self.bridge_dc + self.underpass_dc
+    }
+
+    /// The series resistance at the design frequency, where skin and crowding are taken.
+    pub fn design_resistance(&self) -> f64 {
+        self.winding_dc * self.skin * self.crowding + self.bridge_dc + self.underpass_dc
     }
 
     /// The model with csub = 0: the series branch and the crossing capacitance alone.
@@ -285,8 +346,11 @@ impl std::ops::Mul for Complex {
     }
 }
 
-/// The spiral's lumped model at a corner.
+/// The spiral's lumped model at a corner, with the series branch at `frequency`.
 pub fn lumped(spiral: &Spiral, corner: &Corner, frequency: f64) -> Result<Lumped, ModelError> {
+    if !(0.0..=FREQUENCY_LIMIT).contains(&frequency) {
+        return Err(ModelError::Frequency(frequency));
+    }
     let g = spiral.geometry()?;
     let (n, w, s, d) = geometry_m(&g);
     let outer = g.outer_diameter as f64 * 1e-9;
@@ -301,18 +365,14 @@ pub fn lumped(spiral: &Spiral, corner: &Corner, frequency: f64) -> Result<Lumped
     };
     let winding_dc = sheet_dc * length / w;
     let bridge_dc = bridge_resistance(spiral.stack, n, w, s, rsh_tm2, rsh_tm1);
-    let skin = crowding::skin(spiral.stack, corner, frequency)?;
-    let crowding = crowding::factor(
-        &crowding::Geometry {
-            turns: g.turns as u32,
-            width: g.width as f64 / 1000.0,
-            spacing: g.spacing as f64 / 1000.0,
-            inner_diameter: g.inner_diameter as f64 / 1000.0,
-        },
-        frequency,
-        rsh_tm2,
-        spiral.stack,
-    )?;
+    let fitted = crowding::Geometry {
+        turns: g.turns as u32,
+        width: g.width as f64 / 1000.0,
+        spacing: g.spacing as f64 / 1000.0,
+        inner_diameter: g.inner_diameter as f64 / 1000.0,
+    };
+    let skin = crowding::skin(spiral.stack, corner, FREQUENCY)?;
+    let crowding = crowding::factor(&fitted, FREQUENCY, rsh_tm2, spiral.stack)?;
 
     // underpass up to TopMetal1, with a via stack to TopMetal2 at LB and one to the winding's
     // lowest metal at the inner end
@@ -373,15 +433,34 @@ pub fn lumped(spiral: &Spiral, corner: &Corner, frequency: f64) -> Result<Lumped
         * stack::OXIDE_PERMITTIVITY
         * (w / (stack::ILD_TM2 * 1e-6) + side_walls);
 
+    // series branch
+    let sheet_inductance = current_sheet(n, d, outer);
+    let inductance_dc = sheet_inductance * inductance::dc_factor(&fitted, spiral.stack)?;
+    let inductance_design =
+        sheet_inductance * inductance::design_factor(&fitted, spiral.stack, rsh_tm2)?;
+    let resistance_dc = winding_dc + bridge_dc + underpass_dc;
+    let ladder = Ladder::solve(
+        resistance_dc,
+        inductance_dc,
+        winding_dc * skin * crowding + bridge_dc + underpass_dc,
+        inductance_design,
+        FREQUENCY,
+    )?;
+    let (resistance, inductance) = ladder.at(frequency);
+
     Ok(Lumped {
-        inductance: current_sheet(n, d, outer),
+        current_sheet: sheet_inductance,
+        inductance_dc,
+        inductance_design,
+        ladder,
+        resistance,
+        inductance,
         length,
         winding_dc,
         bridge_dc,
         underpass_dc,
         skin,
         crowding,
-        resistance: winding_dc * skin * crowding + bridge_dc + underpass_dc,
         oxide_capacitance,
         end_resistance,
         end_capacitance,
@@ -439,9 +518,10 @@ pub fn model_file() -> String {
     line("* spiral inductor model of pemrfcells, written by pemrf build from".into());
     line("* crates/cells/src/spiral/model.rs; edit the generator, not this file".into());
     line(
-        "* valid from dc to 7.2 GHz; skin and crowding taken at 2.4 GHz; needs .param rsh_tm2"
+        "* valid from dc to 7.2 GHz; skin, crowding and the inductance's fall taken at 2.4 GHz;"
             .into(),
     );
+    line("* needs .param rsh_tm2".into());
     line("* csub=0 leaves out the substrate network, for a netlist that carries its own".into());
     line(String::new());
     line(
@@ -455,7 +535,8 @@ pub fn model_file() -> String {
     line(".param outer = {d + 2*nr_r*w + 2*(nr_r - 1)*s}".into());
     line(".param fill = {(outer - d)/(outer + d)}".into());
     line(format!(
-        ".param lsheet = {{{MU0:e}*nr_r*nr_r*(d + outer)/2*{SHEET_C1}/2*(ln({SHEET_C2}/fill) + {SHEET_C3}*fill + {SHEET_C4}*fill*fill)}}"
+        ".param lsheet = {{{}}}",
+        inductance::current_sheet_expression("nr_r", "d", "outer", "fill")
     ));
     line(format!(
         ".param length = {{16*(sqrt(2) - 1)*(nr_r*(d + w)/2 + pitch*nr_r*(nr_r - 1)/2) + {keep:e} + w + (1.5 - 0.5*sqrt(2))*w - (sqrt(2) - 1)*w - (0.5 + 0.5*sqrt(2))*w - max(sqrt(2)*s, s + {clear:e})}}",
@@ -513,6 +594,18 @@ pub fn model_file() -> String {
     line(".param rwinding = {sdc*length/w}".into());
     line(".param rextra = {rwinding*(sac/sdc*crowd - 1)}".into());
 
+    // inductance at dc and its fall at the design frequency
+    let (dc_tm2, fall_tm2) = inductance::expressions(Stack::TopMetal2, &names);
+    let (dc_both, fall_both) = inductance::expressions(Stack::TopMetal2TopMetal1, &names);
+    line(format!(
+        ".param kdc = {{(1 - tm1)*{dc_tm2} + tm1*{dc_both}}}"
+    ));
+    line(format!(
+        ".param kfall = {{(1 - tm1)*{fall_tm2} + tm1*{fall_both}}}"
+    ));
+    line(".param ldc = {lsheet*kdc}".into());
+    line(".param lac = {ldc*exp(-kfall)}".into());
+
     // turn cuts, crossings and ends, as bridge_resistance
     line(".param line6 = {rs6/w}".into());
     line(".param line5 = {rs5/w}".into());
@@ -558,11 +651,14 @@ pub fn model_file() -> String {
     line(format!(".param rvias = {{{}}}", vias.join(" + ")));
     line(".param rdc = {rwinding + rbridges + uplength/w/gunder + rvias}".into());
 
-    // frequency ladder: dc resistance at dc, rdc + rextra and lsheet at the design frequency
+    // frequency ladder: rdc and ldc at dc, rdc + rextra and lac at the design frequency
     let omega = 2.0 * PI * f;
-    line(".param r2 = {2*rextra}".into());
-    line(format!(".param l2 = {{r2/{omega:e}}}"));
-    line(format!(".param l1 = {{lsheet - r2/(2*{omega:e})}}"));
+    line(format!(".param xfall = {{{omega:e}*(ldc - lac)}}"));
+    line(".param r2 = {rextra*(rextra*rextra + xfall*xfall)/(xfall*xfall)}".into());
+    line(format!(
+        ".param l2 = {{(rextra*rextra + xfall*xfall)/xfall/{omega:e}}}"
+    ));
+    line(".param l1 = {ldc - l2}".into());
 
     // substrate or shield under each metal of the winding
     let m1_top = bottom(Metal::Metal1) + thickness(Metal::Metal1);
@@ -655,6 +751,98 @@ mod tests {
                 );
             }
             assert_eq!(crowding::skin(stack_kind, &CORNERS[0], 0.0).unwrap(), 1.0);
+        }
+    }
+
+    #[test]
+    fn ladder_gives_its_three_figures() {
+        // dR = 3.256 - 1.375 = 1.881 ohm and dX = 1.50796e10 x 0.286 nH = 4.3128 ohm, so
+        // R2 = 1.881 x 22.138 / 18.600 = 2.2388 ohm and omega L2 = 22.138 / 4.3128 = 5.1332 ohm,
+        // L2 = 0.34040 nH and L1 = 4.3926 nH
+        let ladder = Ladder::solve(1.375, 4.733e-9, 3.256, 4.447e-9, FREQUENCY).unwrap();
+        assert!((ladder.r2 / 2.2388 - 1.0).abs() < 1e-4, "{ladder:?}");
+        assert!((ladder.l2 / 0.34040e-9 - 1.0).abs() < 1e-4, "{ladder:?}");
+        assert!((ladder.l1 / 4.3926e-9 - 1.0).abs() < 1e-4, "{ladder:?}");
+        let (r, l) = ladder.at(FREQUENCY);
+        assert!((r / 3.256 - 1.0).abs() < 1e-12 && (l / 4.447e-9 - 1.0).abs() < 1e-12);
+        assert_eq!(ladder.at(0.0), (1.375, ladder.l1 + ladder.l2));
+        let (r, l) = ladder.at(10e6);
+        assert!((r / 1.375 - 1.0).abs() < 1e-3 && (l / 4.733e-9 - 1.0).abs() < 1e-3);
+    }
+
+    #[test]
+    fn ladder_refuses_figures_it_cannot_meet() {
+        for (r_dc, l_dc, r, l) in [
+            (1.375, 4.733e-9, 1.375, 4.447e-9),
+            (1.375, 4.733e-9, 1.2, 4.447e-9),
+            (1.375, 4.733e-9, 3.256, 4.733e-9),
+            (1.375, 4.733e-9, 3.256, 4.9e-9),
+            (1.375, 4.733e-9, f64::NAN, 4.447e-9),
+            // a fall too small for the rise leaves L1 below zero
+            (1.375, 1.0e-9, 3.256, 0.999e-9),
+        ] {
+            assert!(
+                matches!(
+                    Ladder::solve(r_dc, l_dc, r, l, FREQUENCY),
+                    Err(ModelError::Ladder(_))
+                ),
+                "{r_dc} {l_dc} {r} {l}"
+            );
+        }
+    }
+
+    #[test]
+    fn every_corner_of_the_range_has_a_ladder() {
+        // the largest spirals of the box are too wide for the marker's fill blocks (GFil.i)
+        let mut drawn = 0;
+        for turns in [crowding::TURNS_MIN, crowding::TURNS_MAX] {
+            for width in [crowding::WIDTH_MIN, crowding::WIDTH_MAX] {
+                for spacing in [crowding::SPACING_MIN, crowding::SPACING_MAX] {
+                    for inner in [68.0, 476.0] {
+                        for stack_kind in [Stack::TopMetal2, Stack::TopMetal2TopMetal1] {
+                            let mut spiral = Spiral::new(turns, width, spacing, inner);
+                            spiral.stack = stack_kind;
+                            if spiral.geometry().is_err() {
+                                continue;
+                            }
+                            drawn += 1;
+                            for corner in &CORNERS {
+                                let model =
+                                    lumped(&spiral, corner, FREQUENCY).unwrap_or_else(|e| {
+                                        panic!("{} {}: {e}", spiral.name(), corner.name)
+                                    });
+                                assert!(
+                                    model.ladder.l1 > 0.0,
+                                    "{}: {:?}",
+                                    spiral.name(),
+                                    model.ladder
+                                );
+                            }
+                        }
+                    }
+                }
+            }
+        }
+        assert!(
+            drawn >= 20,
+            "only {drawn} corners of the range are drawable"
+        );
+    }
+
+    #[test]
+    fn frequency_outside_the_range_is_refused() {
+        let spiral = Spiral::new(4, 20.0, 5.0, 160.0);
+        let typ = &CORNERS[0];
+        assert!(lumped(&spiral, typ, 0.0).is_ok());
+        assert!(lumped(&spiral, typ, FREQUENCY_LIMIT).is_ok());
+        for frequency in [-1.0, FREQUENCY_LIMIT * 1.001, f64::NAN, f64::INFINITY] {
+            assert!(
+                matches!(
+                    lumped(&spiral, typ, frequency),
+                    Err(ModelError::Frequency(_))
+                ),
+                "{frequency}"
+            );
         }
     }
 
