@@ -1,8 +1,9 @@
 use std::fmt::Write as _;
 use std::process::ExitCode;
 
-use pemrf_cells::spiral::crowding;
+use pemrf_cells::spiral::crowding::{self, Geometry, HELD_OUT};
 use pemrf_cells::spiral::filament::{Counts, Winding};
+use pemrf_cells::spiral::inductance::{self, DC_FREQUENCY};
 use pemrf_cells::spiral::rings::{self, Rings};
 use pemrf_cells::spiral::{fitted_inner_diameters, Spiral, Stack, WIDTH_MAX};
 use pemrf_cells::spiral::model::{self as spiral_model, Lumped, CORNERS, FREQUENCY};
@@ -34,6 +35,25 @@ const FIRST_CONSTANTS: [(Stack, [f64; 3]); 2] = [
 ];
 const FIRST_BEST_Q: f64 = 23.7;
 const FIRST_INNER_MAX: f64 = 200.0;
+
+/// The best Q at typ that `make spiral-report` printed at commit d3c30d8 with the mitred
+/// calculation, up to the first table's inner diameters and over the whole table, and the
+/// geometry of the second, the model's inductance being the current-sheet expression.
+const MITRED_BEST_Q: [(f64, &str); 2] = [
+    (19.6, "16 um, 3 turns, 200 um inner diameter, TopMetal2 and TopMetal1 with the shield"),
+    (20.2, "16 um, 3 turns, 240 um inner diameter, TopMetal2 and TopMetal1 with the shield"),
+];
+
+/// The stage candidate of the Q table, like the review geometry left out of the fits.
+const STAGE_CANDIDATE: Geometry = Geometry {
+    turns: 3,
+    width: 16.0,
+    spacing: 5.0,
+    inner_diameter: 240.0,
+};
+
+/// The harmonics at which the ladder is set beside the filament calculation, Hz.
+const HARMONICS: [f64; 2] = [4.8e9, 7.2e9];
 
 /// The marks of the Q table: Q at typ of at least 20 for 3.5 to 10 nH, and about 30.
 const Q_MIN: f64 = 20.0;
@@ -70,14 +90,13 @@ fn title_of(stack: Stack) -> &'static str {
     }
 }
 
-/// The highest Q at typ of the Q table within the inductance range and up to the inner
-/// diameter `inner_max`, with its geometry.
-fn best_q(inner_max: f64) -> Result<(f64, String), String> {
+/// The highest Q at typ of the Q table within the inductance range, with its geometry.
+fn best_q() -> Result<(f64, String), String> {
     let mut best: Option<(f64, String)> = None;
     for (stack, shield, title) in variants() {
         for width in WIDTHS {
             for turns in TURNS {
-                for inner in INNER_DIAMETERS.into_iter().filter(|&d| d <= inner_max) {
+                for inner in INNER_DIAMETERS {
                     let s = spiral(turns, width, inner, stack, shield);
                     let Ok(g) = s.geometry() else { continue };
                     if g.outer_diameter as f64 / 1000.0 > OUTER_MAX {
@@ -97,11 +116,174 @@ fn best_q(inner_max: f64) -> Result<(f64, String), String> {
     best.ok_or_else(|| "no geometry of the Q table lies in the inductance range".to_string())
 }
 
+/// The filament calculation of a spiral with its underpass, resistance and inductance at each
+/// frequency and at every corner, the network built once.
+fn filament(s: &Spiral, frequencies: &[f64]) -> Result<Vec<Vec<(f64, f64)>>, String> {
+    let network = Winding::spiral_with_underpass(s, 0.011, 27.0, Counts::STANDARD)
+        .and_then(|winding| winding.network())
+        .map_err(|e| e.to_string())?;
+    CORNERS
+        .iter()
+        .map(|corner| {
+            let winding = Winding::spiral_with_underpass(s, corner.rsh_tm2, corner.temperature, Counts::STANDARD)
+                .map_err(|e| e.to_string())?;
+            let solved = network
+                .with_sheet_resistance(&winding.sheet_resistances())
+                .map_err(|e| e.to_string())?;
+            frequencies
+                .iter()
+                .map(|&f| solved.resistance_inductance(f).map_err(|e| e.to_string()))
+                .collect()
+        })
+        .collect()
+}
+
 fn at_corners(s: &Spiral) -> Result<Vec<Lumped>, String> {
     CORNERS
         .iter()
         .map(|c| spiral_model::lumped(s, c, FREQUENCY).map_err(|e| format!("{}: {e}", s.name())))
         .collect()
+}
+
+fn at(s: &Spiral, corner: usize, frequency: f64) -> Result<Lumped, String> {
+    spiral_model::lumped(s, &CORNERS[corner], frequency).map_err(|e| format!("{}: {e}", s.name()))
+}
+
+fn fitted_spiral(g: &Geometry, stack: Stack) -> Spiral {
+    let mut s = Spiral::new(g.turns, g.width, g.spacing, g.inner_diameter);
+    s.stack = stack;
+    s
+}
+
+/// The inductance's factors, the model against the filament calculation at the review
+/// geometry and the stage candidate, and both at the harmonics.
+fn inductance_section(w: &mut String) -> Result<(), String> {
+    w.push_str(INDUCTANCE);
+    writeln!(w, "| stack | k0 | k1 | k2 | k3 | f0 | f1 | f2 | f3 | f4 |").unwrap();
+    writeln!(w, "|---|---|---|---|---|---|---|---|---|---|").unwrap();
+    for (stack, title) in stacks() {
+        let c = inductance::constants(stack);
+        let values: Vec<String> = c.dc.iter().chain(&c.fall).map(|v| v.to_string()).collect();
+        writeln!(w, "| {title} | {} |", values.join(" | ")).unwrap();
+    }
+    writeln!(w).unwrap();
+
+    // four networks, solved on a thread each
+    let mut frequencies = vec![DC_FREQUENCY, FREQUENCY];
+    frequencies.extend(HARMONICS);
+    let jobs: Vec<(Geometry, Stack)> = [HELD_OUT, STAGE_CANDIDATE]
+        .into_iter()
+        .flat_map(|g| stacks().map(|(stack, _)| (g, stack)))
+        .collect();
+    let solved: Vec<Result<Vec<Vec<(f64, f64)>>, String>> = std::thread::scope(|scope| {
+        let handles: Vec<_> = jobs
+            .iter()
+            .map(|(g, stack)| {
+                let frequencies = &frequencies;
+                scope.spawn(move || filament(&fitted_spiral(g, *stack), frequencies))
+            })
+            .collect();
+        handles
+            .into_iter()
+            .map(|h| h.join().unwrap_or_else(|_| Err("a filament thread failed".to_string())))
+            .collect()
+    });
+
+    let mut spreads = Vec::new();
+    for ((g, stack), result) in jobs.iter().zip(&solved) {
+        if *g != HELD_OUT {
+            continue;
+        }
+        let figures = result.clone()?;
+        let spread = |column: usize| {
+            let values: Vec<f64> = figures.iter().map(|corner| corner[column].1).collect();
+            let (low, high) = values.iter().fold((f64::INFINITY, 0.0f64), |(a, b), &v| (a.min(v), b.max(v)));
+            100.0 * (high - low) / values[0]
+        };
+        spreads.push((title_of(*stack), spread(0), spread(1)));
+    }
+    for (title, low, design) in &spreads {
+        writeln!(w, "Between the corners the filament inductance of the review geometry on {title} spreads by {design:.2} % of its typ value at 2.4 GHz and by {low:.2} % at 100 MHz, in this run.").unwrap();
+    }
+    writeln!(w).unwrap();
+    w.push_str(INDUCTANCE_FIT);
+    writeln!(w, "| geometry | stack | corner | current sheet (nH) | filament 100 MHz | model 100 MHz | filament 2.4 GHz | model 2.4 GHz | model against filament at 2.4 GHz |").unwrap();
+    writeln!(w, "|---|---|---|---|---|---|---|---|---|").unwrap();
+    let mut review = Vec::new();
+    for ((g, stack), result) in jobs.iter().zip(&solved) {
+        let figures = result.clone()?;
+        let s = fitted_spiral(g, *stack);
+        for (index, corner) in CORNERS.iter().enumerate() {
+            let (low, design) = (at(&s, index, DC_FREQUENCY)?, at(&s, index, FREQUENCY)?);
+            let (filament_low, filament_design) = (figures[index][0].1, figures[index][1].1);
+            writeln!(
+                w,
+                "| {} um, {} um, {} turns, {} um | {} | {} | {:.3} | {:.3} | {:.3} | {:.3} | {:.3} | {:+.1} % |",
+                g.width,
+                g.spacing,
+                g.turns,
+                g.inner_diameter,
+                title_of(*stack),
+                corner.name,
+                design.current_sheet * 1e9,
+                filament_low * 1e9,
+                low.inductance * 1e9,
+                filament_design * 1e9,
+                design.inductance * 1e9,
+                100.0 * (design.inductance / filament_design - 1.0)
+            )
+            .unwrap();
+            if *g == HELD_OUT && index == 0 {
+                review.push((*stack, design.current_sheet, filament_design, design.inductance));
+            }
+        }
+    }
+    writeln!(w).unwrap();
+
+    // the first model
+    let before = review.iter().map(|(_, sheet, _, _)| sheet * 1e9).fold(f64::NAN, f64::max);
+    let [(_, _, tm2_filament, tm2_model), (_, _, both_filament, both_model)] = [review[0], review[1]];
+    let (best, best_geometry) = best_q()?;
+    let (first_best, first_geometry) = MITRED_BEST_Q[1];
+    writeln!(w, "The first model took the inductance from the current-sheet expression alone, at every frequency and on both stacks, and compared it only with the modified Wheeler expression, which comes from the same family and shares its bias. Its ladder set omega0 L2 = R2 = 2 (R_ac - R_dc) and L1 = L - R2/(2 omega0), so it met the resistance at dc and 2.4 GHz and the current-sheet inductance at 2.4 GHz, and gave more than that at dc. At the review geometry at typ it gave {before:.3} nH at 2.4 GHz, where the filament calculation gives {:.3} nH on TopMetal2 alone and {:.3} nH with TopMetal1, and the model now gives {:.3} and {:.3} nH ({:+.1} % and {:+.1} % from the first model). The best Q at typ of the Q table within {} to {} nH and {OUTER_MAX} um across moved from {first_best} ({first_geometry}), which `make spiral-report` printed at commit d3c30d8, to {best:.1} ({best_geometry}) in this run.\n",
+        tm2_filament * 1e9, both_filament * 1e9, tm2_model * 1e9, both_model * 1e9,
+        100.0 * (tm2_model * 1e9 / before - 1.0), 100.0 * (both_model * 1e9 / before - 1.0),
+        L_RANGE_NH.0, L_RANGE_NH.1).unwrap();
+
+    // the harmonics
+    let mut rows = Vec::new();
+    let mut last = Vec::new();
+    for ((g, stack), result) in jobs.iter().zip(&solved) {
+        if *g != HELD_OUT {
+            continue;
+        }
+        let figures = result.clone()?;
+        let s = fitted_spiral(g, *stack);
+        for (column, frequency) in frequencies.iter().enumerate().skip(1) {
+            let m = at(&s, 0, *frequency)?;
+            let (r, l) = figures[0][column];
+            rows.push(format!(
+                "| {} | {:.1} | {r:.3} | {:.3} | {:.3} | {:.3} |",
+                title_of(*stack),
+                frequency / 1e9,
+                m.resistance,
+                l * 1e9,
+                m.inductance * 1e9
+            ));
+            if column == frequencies.len() - 1 {
+                last.push((100.0 * (m.resistance / r - 1.0), 100.0 * (m.inductance / l - 1.0)));
+            }
+        }
+    }
+    let [(r_tm2, l_tm2), (r_both, l_both)] = [last[0], last[1]];
+    writeln!(w, "Above 2.4 GHz the ladder's resistance levels off towards R_dc + R2 and its inductance towards L1, while the filament calculation's resistance keeps rising with the crowding. The table sets both at the review geometry at typ, in this run. The filament calculation leaves out the via arrays of the landings and the turn cuts' bridges and crossings, which the model holds at their dc value, so at 2.4 GHz the model's resistance lies above it. At 7.2 GHz the model's resistance lies {r_tm2:+.1} % from the filament calculation's on TopMetal2 alone and {r_both:+.1} % with TopMetal1, and its inductance {l_tm2:+.1} % and {l_both:+.1} %. The model therefore understates the loss of a current at the harmonics. This comparison gates nothing.\n").unwrap();
+    writeln!(w, "| stack | frequency (GHz) | filament R (ohm) | model R (ohm) | filament L (nH) | model L (nH) |").unwrap();
+    writeln!(w, "|---|---|---|---|---|---|").unwrap();
+    for row in rows {
+        writeln!(w, "{row}").unwrap();
+    }
+    writeln!(w).unwrap();
+    Ok(())
 }
 
 /// What the cuts and crossings add for the stage spiral at typ, on both stacks.
@@ -151,6 +333,8 @@ fn report() -> Result<String, String> {
     w.push_str(INTRODUCTION);
     parameters(w);
     w.push_str(MODEL);
+    inductance_section(w)?;
+    w.push_str(COUNT);
     stage_bridges(w)?;
     w.push_str(SERIES);
     w.push_str(CROWDING);
@@ -226,24 +410,24 @@ fn report() -> Result<String, String> {
         writeln!(w, "| {} | {a} | {b} | {c} |", title_of(stack)).unwrap();
     }
     writeln!(w).unwrap();
-    let (same, same_geometry) = best_q(FIRST_INNER_MAX)?;
-    let (best, best_geometry) = best_q(f64::INFINITY)?;
-    writeln!(w, "The best Q at typ of the Q table within {} to {} nH, whose inner diameters then went up to {FIRST_INNER_MAX} um, moved from {FIRST_BEST_Q} (20 um, 3 turns, 200 um inner diameter, both metals with the shield) to {same:.1} ({same_geometry}) in this run of `{COMMAND}`. With the inner diameters of 240 and 280 um that the table now holds, within {OUTER_MAX} um across, it is {best:.1} ({best_geometry}).\n", L_RANGE_NH.0, L_RANGE_NH.1).unwrap();
+    let [(same, same_geometry), (best, best_geometry)] = MITRED_BEST_Q;
+    writeln!(w, "The best Q at typ of the Q table within {} to {} nH, whose inner diameters then went up to {FIRST_INNER_MAX} um, moved from {FIRST_BEST_Q} (20 um, 3 turns, 200 um inner diameter, both metals with the shield) to {same} ({same_geometry}) in the run of `{COMMAND}` at commit d3c30d8, with the current-sheet inductance. With the inner diameters of 240 and 280 um that the table now holds, within {OUTER_MAX} um across, it was {best} ({best_geometry}). Inductance gives its move with the fitted inductance.\n", L_RANGE_NH.0, L_RANGE_NH.1).unwrap();
 
     // the sweep
     writeln!(w, "## Cells of the sweep\n").unwrap();
-    writeln!(w, "The four spirals of the fixed sweep, at 2.4 GHz. R is the series resistance of winding, cuts and underpass, and the column of cuts gives what the turn cuts and crossings add at dc and typ. Q is taken at LA with LB and SUB grounded, the substrate loss of the LA end included.\n").unwrap();
-    writeln!(w, "| cell | outer (um) | L (nH) | R typ (ohm) | R slow_hot | R fast_cold | cuts typ (ohm) | Q typ | Q slow_hot | Q fast_cold | C to substrate (fF) |").unwrap();
-    writeln!(w, "|---|---|---|---|---|---|---|---|---|---|---|").unwrap();
+    writeln!(w, "The four spirals of the fixed sweep, at 2.4 GHz but for the dc inductance. R is the series resistance of winding, cuts and underpass, and the column of cuts gives what the turn cuts and crossings add at dc and typ. Q is taken at LA with LB and SUB grounded, the substrate loss of the LA end included.\n").unwrap();
+    writeln!(w, "| cell | outer (um) | L dc (nH) | L (nH) | R typ (ohm) | R slow_hot | R fast_cold | cuts typ (ohm) | Q typ | Q slow_hot | Q fast_cold | C to substrate (fF) |").unwrap();
+    writeln!(w, "|---|---|---|---|---|---|---|---|---|---|---|---|").unwrap();
     for p in sweep() {
         let Primitive::Spiral(s) = p else { continue };
         let g = s.geometry().map_err(|e| e.to_string())?;
         let m = at_corners(&s)?;
         writeln!(
             w,
-            "| {} | {:.0} | {:.2} | {:.3} | {:.3} | {:.3} | {:.4} | {:.1} | {:.1} | {:.1} | {:.1} |",
+            "| {} | {:.0} | {:.2} | {:.2} | {:.3} | {:.3} | {:.3} | {:.4} | {:.1} | {:.1} | {:.1} | {:.1} |",
             s.name(),
             g.outer_diameter as f64 / 1000.0,
+            m[0].inductance_dc * 1e9,
             m[0].inductance * 1e9,
             m[0].resistance,
             m[1].resistance,
@@ -312,7 +496,7 @@ fn report() -> Result<String, String> {
         }
         writeln!(w).unwrap();
     }
-    let (best, geometry) = best_q(f64::INFINITY)?;
+    let (best, geometry) = best_q()?;
     writeln!(w, "The highest Q at typ within {} to {} nH and {OUTER_MAX} um is {best:.1}, for {geometry}.\n", L_RANGE_NH.0, L_RANGE_NH.1).unwrap();
     if about_30.is_empty() {
         writeln!(w, "No geometry of the table reaches about 30 at typ within {} to {} nH.\n", L_RANGE_NH.0, L_RANGE_NH.1).unwrap();
@@ -393,13 +577,11 @@ and declares no subcircuit for it, because signoff and the kit's LVS deck treat 
 
 With csub = 0 the capacitors CA, CB, CU, CSA and CSB are zero, so no current flows in the substrate network and the series branch and CX remain. An extracted netlist uses this to place Magic's capacitance of the winding at both ends instead, each in series with the model's end resistance.
 
-The model holds from dc to 7.2 GHz, the third harmonic of the design frequency, over the range that `check` enforces (the turns, widths, spacings and inner diameters of the table above). The skin and crowding factors are taken at 2.4 GHz, and the ladder below carries the resistance to the harmonics.
+The model holds from dc to 7.2 GHz, the third harmonic of the design frequency, over the range that `check` enforces (the turns, widths, spacings and inner diameters of the table above). The skin and crowding factors and the inductance's fall are taken at 2.4 GHz, and the ladder of Series resistance carries the resistance and the inductance from dc to the harmonics. `model::lumped` gives the ladder's figures at any frequency of that range and refuses others.
 
-### Inductance
+";
 
-The inductance is the current-sheet expression for octagons, L = mu0 n^2 d_avg c1/2 (ln(c2/rho) + c3 rho + c4 rho^2) with c1 = 1.07, c2 = 2.29, c3 = 0 and c4 = 0.19 (\"Simple Accurate Expressions for Planar Spiral Inductances\", Table II). Here d_avg is the mean of the inner and outer diameters across flats and rho = (d_out - d_in)/(d_out + d_in) is the fill ratio, with d_out = d_in + 2 n w + 2 (n - 1) s.
-
-### Series resistance
+const COUNT: &str = "### Series resistance
 
 The winding's centre line is n full octagons at the centre-line half widths of its turns, because each step to the next turn lengthens one diagonal by exactly as much as it shortens the flat before it. The outer lead adds the keep-out, the width by which it reaches beyond the marker, and 0.79 w. Its joint takes 0.41 w off the first diagonal, and the inner end stops 1.21 w short of a full last flat and a further gap short of the diagonal that enters the innermost turn, the larger of 1.41 s and s + 1.64 um (TM1.b). The dc resistance of this count of squares is that length over w on the sheet resistance of the winding, TopMetal2 alone or TopMetal2 in parallel with TopMetal1.
 
@@ -412,11 +594,30 @@ The count of squares treats every turn as unbroken, but TopMetal2 is cut once in
 
 ";
 
+const INDUCTANCE: &str = "### Inductance
+
+The inductance starts from the current-sheet expression for octagons, L_sheet = mu0 n^2 d_avg c1/2 (ln(c2/rho) + c3 rho + c4 rho^2) with c1 = 1.07, c2 = 2.29, c3 = 0 and c4 = 0.19 (\"Simple Accurate Expressions for Planar Spiral Inductances\", Table II). Here d_avg is the mean of the inner and outer diameters across flats and rho = (d_out - d_in)/(d_out + d_in) is the fill ratio, with d_out = d_in + 2 n w + 2 (n - 1) s. The expression was fitted to thin conductors at low frequency. It leaves out the thickness of the winding, which weighs most on TopMetal2 with TopMetal1 under it, and the fall of the inductance from dc to 2.4 GHz as the current crowds towards the inner edges of the turns. The coupled-filament calculation of Crowding carries both, so the model multiplies the expression by two factors fitted to it, for each stack on its own:
+
+    L_dc = L_sheet exp(k0) (t/w)^k1 rho^k2 (w/d_in)^k3
+    L_ac = L_dc exp(-D),   D = exp(f0) (t/w)^f1 rho^f2 (w/d_in)^f3 (rsh/rsh_typ)^f4
+
+Here t is the height of the winding's section from the bottom of its lowest metal to the top of TopMetal2 (3 um on TopMetal2 alone, 7.8 um with TopMetal1), rsh is TopMetal2's sheet resistance at the corner and temperature, and rsh_typ is 11 mohm. The fall D is positive for every geometry, so L_ac lies below L_dc, as the ladder needs. The fall carries the sheet resistance, because the filament inductance at 2.4 GHz moves by more than 1 % between the corners (the spread below), while the dc factor leaves it out. ln(L_dc/L_sheet) and ln D are linear in the constants, which are fitted by linear least squares (`inductance::fit`) to the filament calculation of each spiral with its underpass, at 100 MHz for L_dc and at 2.4 GHz for L_ac, on the 20 geometries of `crowding::FITTED_SET` at all three corners.
+
+";
+
+const INDUCTANCE_FIT: &str = "A rerun of the fit (the ignored test `fitted_set_gives_the_stated_inductance_factors` of crates/cells/tests/spiral_inductance.rs, run on 2026-12-23) gave a largest error over the fitted set of -0.96 % at 100 MHz and -0.98 % at 2.4 GHz on TopMetal2 alone, and +1.61 % and +1.29 % with TopMetal1. The table sets the model beside the filament calculation at the design review's geometry and at the stage candidate of the Q table, neither of them in the fitted set, in this run of `make spiral-report`. The test `inductance_meets_the_filament_calculation` holds the crate and the model file within 3 % of the filament calculation at both frequencies, at every corner and for both stacks, at these two geometries.
+
+";
+
 const SERIES: &str = "At 2.4 GHz the resistance of the count of squares is multiplied by a skin factor and a crowding factor. The skin factor is the exact one for a metal of thickness t driven equally from both faces, (x/2)(sinh x + sin x)/(cosh x - cos x) with x = t/delta and delta = sqrt(rho/(pi f mu0)) at the corner's resistivity. It gives 1.037 at typ, 1.014 at slow_hot and 1.135 at fast_cold for TopMetal2, and with both metals the two skin-corrected sheets are taken in parallel. The simpler x/(1 - exp(-x)) with x = t/(2 delta), about 1.35 to 1.67, assumes the current in a skin depth under each face, which 3 um of TopMetal2 at 1.3 to 2.3 skin depths does not approach, and in a first fit on 2026-12-23, against the first filament calculation that the section on crowding describes, it lay above the coupled-filament result at all 60 TopMetal2 points of the fitted set (the filament result was 0.80 to 0.98 of it). That comparison was not made again with the mitred calculation. The crowding factor carries the current's move towards the conductor edges and the inner turns, which in these windings is the larger part. It is described below with its comparison against the project's coupled-filament calculation. The cuts and crossings are taken at their dc values.
 
 The underpass is TopMetal1 on both stacks. It runs from its landing at the inner end to a landing just outside the marker, d_out/2 + 30 um - d_in/2 between the landings' centres, and adds that length over w at TopMetal1's sheet. The landing at LB adds a TopVia2 array at 1.1 ohm per cut (\"SG13G2 Process Specification\", section 2.14), divided by the cuts that fit a pad of one width, and so does the landing at the inner end of a winding on TopMetal2 alone. On two metals the underpass continues the winding's TopMetal1 at the inner end. The model file also accepts a lower underpass metal, which it stacks up to TopMetal1 with 2.2 ohm per TopVia1 and 9 per Via1 to Via4 at each landing, but the cell's check refuses every underpass other than TopMetal1. The underpass is taken at its dc value, for the reason given under Crowding.
 
-The frequency dependence is carried by a ladder. The dc resistance is in series with L1, followed by R2 in parallel with L2, where R2 = 2 (R_ac - R_dc), omega0 L2 = R2 at omega0 = 2 pi x 2.4 GHz, and L1 = L - R2/(2 omega0). The ladder gives R_dc at dc, and R_ac and L exactly at 2.4 GHz, and its resistance rises towards R_dc + R2 at the harmonics.
+The frequency dependence is carried by a ladder. The dc resistance R1 = R_dc is in series with L1, followed by R2 in parallel with L2. It must give R_dc and L_dc at dc, where R2 is shorted, so L1 + L2 = L_dc, and R_ac and L_ac at omega0 = 2 pi x 2.4 GHz. With dR = R_ac - R_dc and dX = omega0 (L_dc - L_ac), the parallel pair must add dR to the resistance and take dX off omega0 L2, which gives
+
+    R2 = dR (dR^2 + dX^2) / dX^2,   omega0 L2 = (dR^2 + dX^2) / dX,   L1 = L_dc - L2.
+
+Both dR and dX are positive, because crowding raises the resistance and the fall D of Inductance is positive, and `Ladder::solve` refuses figures whose L1 would not be positive. The test `every_corner_of_the_range_has_a_ladder` finds L1 positive at every corner of the range that can be drawn, at every corner of the process. At 10 MHz the ladder gives R_dc and L_dc within 1e-3, and its resistance rises towards R_dc + R2 at the harmonics.
 
 ### Substrate and shield
 
@@ -442,7 +643,9 @@ A rerun of the fit (the ignored test `fitted_set_gives_the_stated_constants` of 
 
 ";
 
-const UNDERPASS: &str = "The underpass lies across the turns, so its filaments meet those of the winding at right angles and couple to them only through the diagonals. The filament calculation carries it as a last piece of the chain on its own metals, from the centre of the landing at the inner end, where the joint is mitred like the others, to the centre of LB, without the via stacks. In the run of `underpass_moves_less_than_2_percent_from_dc_to_2g4` on 2026-12-23 with the drawing that the kit's LVS deck measures, at 20 um, 5 um, 4 turns, 160 um and at 20 um, 5 um, 2 turns, 120 um, both stacks with the TopMetal1 underpass, the underpass carried 2.1 to 9.6 % of the spiral's resistance at 2.4 GHz. Its resistance at 2.4 GHz differed from its dc count by -0.93 to +2.16 % of the spiral's resistance. The test holds that difference under 2 % at every corner, and the model takes the underpass at its dc value. The 2-turn spiral on both metals misses at fast_cold (+2.16 %) and stands as miss:spiral:underpass_ac on signoff/pending, because its current crowds under the turns that cross it.";
+const UNDERPASS: &str = "The underpass lies across the turns, so its filaments meet those of the winding at right angles and couple to them only through the diagonals. The filament calculation carries it as a last piece of the chain on its own metals, from the centre of the landing at the inner end, where the joint is mitred like the others, to the centre of LB, without the via stacks. In the run of `underpass_moves_less_than_2_percent_from_dc_to_2g4` on 2026-12-23 with the drawing that the kit's LVS deck measures, at 20 um, 5 um, 4 turns, 160 um and at 20 um, 5 um, 2 turns, 120 um, both stacks with the TopMetal1 underpass, the underpass carried 2.1 to 9.6 % of the spiral's resistance at 2.4 GHz. Its resistance at 2.4 GHz differed from its dc count by -0.93 to +2.16 % of the spiral's resistance. The test holds that difference under 2 % at every corner, and the model takes the underpass at its dc value. The 2-turn spiral on both metals misses at fast_cold (+2.16 %) and stands as miss:spiral:underpass_ac on signoff/pending, because its current crowds under the turns that cross it.
+
+";
 
 const FIRST: &str = "### The first calculation
 
@@ -452,12 +655,16 @@ The first filament calculation gave every filament of a straight piece the start
 
 const COMPARISONS: &str = "## Comparisons
 
-Each figure of the model is compared at one point with an independent calculation, in the tests of crates/cells/tests/spiral_model.rs and crates/cells/tests/spiral_crowding.rs.
+Each figure of the model is compared at one point with an independent calculation, in the tests of crates/cells/tests/spiral_model.rs, crates/cells/tests/spiral_inductance.rs and crates/cells/tests/spiral_crowding.rs and of the model's own modules.
 
 | figure | compared with | agreement | test |
 |---|---|---|---|
-| inductance | the modified Wheeler expression for octagons, K1 = 2.25, K2 = 3.55 (\"Simple Accurate Expressions for Planar Spiral Inductances\", Table I), on the four sweep spirals | within 5 % | `inductance_agrees_with_modified_wheeler` |
-| inductance | the estimate that the kit's inductor2 PCell reports in KLayout for 4 turns, 20 um, 5 um, 160 um | 33.303 pH against 5.053 nH, a listed miss | `inductance_against_the_kit_estimate` |
+| inductance at 100 MHz and 2.4 GHz | the coupled-filament calculation with the underpass at 20 um, 5 um, 4 turns, 160 um and at 16 um, 5 um, 3 turns, 240 um, both stacks at every corner, in the crate and in the model file | within 3 % (the table of Inductance) | `inductance_meets_the_filament_calculation` |
+| inductance factors | the coupled-filament calculation over the fitted set, both stacks at every corner | within 3 %, run on request | `fitted_set_gives_the_stated_inductance_factors` |
+| current-sheet inductance | the modified Wheeler expression for octagons, K1 = 2.25, K2 = 3.55 (\"Simple Accurate Expressions for Planar Spiral Inductances\", Table I), on the four sweep spirals, and a value written out in the test for the review geometry | within 5 % and 0.02 % | `inductance_agrees_with_modified_wheeler`, `current_sheet_of_the_review_geometry` |
+| current-sheet inductance | the estimate that the kit's inductor2 PCell reports in KLayout for 4 turns, 20 um, 5 um, 160 um | 33.303 pH against 5.053 nH, a listed miss | `inductance_against_the_kit_estimate` |
+| the ladder | a solution of R2, L2 and L1 written out in the test, and the model file in ngspice at 10 MHz and 2.4 GHz against R_dc, L_dc, R_ac and L_ac at four geometries, both stacks and every corner | within 1e-4 and 1e-3 | `ladder_gives_its_three_figures`, `model_file_gives_the_ladders_figures` |
+| inductance factors in the model file | the same factors in the crate, in ngspice at three geometries and corners | within 1e-9 | `ngspice_evaluates_the_same_factors` |
 | dc resistance | the squares of the drawn centre line's straight pieces, on the four sweep spirals, and a count of the stage spiral's 170.3 squares | within 1 % and 0.2 % | `dc_resistance_matches_a_count_of_squares`, `stage_spiral_squares_written_out` |
 | cuts and crossings | the stage spiral's figures on both stacks at typ, from a calculation written out in the test | within 0.5 % | `stage_spiral_bridges_written_out` |
 | overlap of a bridge | a chain of 4000 sections of both metals and their vias, at three widths and corners | within 1e-4 | `overlap_agrees_with_a_chain_of_sections` |
