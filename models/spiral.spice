@@ -44,8 +44,16 @@
 .param h5 = {6.429999999999999e-6 - shield*1.46e-6}
 .param atm1 = {(1 - tm1)*(nr_r - 1)*w*(s + 2*w) + tm1*(length*w - (nr_r - 1)*w*(w + 3.2800000000000004e-6))}
 .param atm2 = {length*w - (nr_r - 1)*w*w - atm1}
-.param cox = {3.630216997999999e-11*(atm2/h6 + atm1/h5)}
-.param cunder = {3.630216997999999e-11*w*(uplength + w)/(max(0, 1 - abs(underpass - 1))*1.04e-6 + max(0, 1 - abs(underpass - 2))*2e-6 + max(0, 1 - abs(underpass - 3))*3.0300000000000002e-6 + max(0, 1 - abs(underpass - 4))*4.06e-6 + max(0, 1 - abs(underpass - 5))*5.0899999999999995e-6 + max(0, 1 - abs(underpass - 6))*6.429999999999999e-6 - shield*1.46e-6)}
+.param hlow = {(1 - tm1)*h6 + tm1*h5}
+.param tlow = {1.423e-5 - (1 - tm1)*1.123e-5 - tm1*6.429999999999999e-6}
+.param edges = {8*(sqrt(2) - 1)*(outer + d) + 2*(3e-5 + w)}
+.param gaps = {8*(sqrt(2) - 1)*(nr_r - 1)*(d + nr_r*w + (nr_r - 1)*s)}
+.param cfringe = {edges*3.630216997999999e-11*(3.141592653589793/ln(1 + 2*hlow/tlow + sqrt(2*hlow/tlow*(2*hlow/tlow + 2))) - tlow/(4*hlow)) + 3.630216997999999e-11*s*gaps/hlow}
+.param cox = {3.630216997999999e-11*(atm2/h6 + atm1/h5) + cfringe}
+.param bunder = {max(0, 1 - abs(underpass - 1))*1.04e-6 + max(0, 1 - abs(underpass - 2))*2e-6 + max(0, 1 - abs(underpass - 3))*3.0300000000000002e-6 + max(0, 1 - abs(underpass - 4))*4.06e-6 + max(0, 1 - abs(underpass - 5))*5.0899999999999995e-6 + max(0, 1 - abs(underpass - 6))*6.429999999999999e-6}
+.param hunder = {bunder - shield*1.46e-6}
+.param tunder = {8.429999999999999e-6 - bunder}
+.param cunder = {3.630216997999999e-11*w*(uplength + w)/hunder + 2*(uplength + w)*3.630216997999999e-11*(3.141592653589793/ln(1 + 2*hunder/tunder + sqrt(2*hunder/tunder*(2*hunder/tunder + 2))) - tunder/(4*hunder))}
 .param spread = {0.5/(4*sqrt(length*w/3.141592653589793))}
 .param rend = {shield*2*rs1*6.25e-2 + (1 - shield)*2*spread}
 .param cend = {(1 - shield)*5.268241741e-11/spread/2}

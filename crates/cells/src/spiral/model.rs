@@ -83,6 +83,44 @@ pub fn underpass_length(g: &Geometry) -> f64 {
     outer / 2.0 + keep_out() - d / 2.0
 }
 
+/// Length of the winding's free edges, m: the outer edge of the outer turn, the inner edge of
+/// the inner turn and both edges of the LA lead.
+///
+/// Bridges, crossings, the winding's ends and LB's short lead are left out.
+pub fn free_edge_length(g: &Geometry) -> f64 {
+    let (_, w, _, d) = geometry_m(g);
+    let outer = g.outer_diameter as f64 * 1e-9;
+    8.0 * (SQRT_2 - 1.0) * (outer + d) + 2.0 * (keep_out() + w)
+}
+
+/// Length of the n - 1 gaps between turns along their centre lines, m.
+///
+/// The gap outside turn k (1 being the innermost) is an octagon of half width across flats
+/// d/2 + k w + (k - 1/2) s, and the sum over k is 8 (sqrt2 - 1) (n - 1) (d + n w + (n - 1) s).
+pub fn gap_length(g: &Geometry) -> f64 {
+    let (n, w, s, d) = geometry_m(g);
+    8.0 * (SQRT_2 - 1.0) * (n - 1.0) * (d + n * w + (n - 1.0) * s)
+}
+
+/// Length of both long edges of the underpass, m, over the same length as its plate.
+pub fn underpass_edge_length(g: &Geometry) -> f64 {
+    let (_, w, _, _) = geometry_m(g);
+    2.0 * (underpass_length(g) + w)
+}
+
+/// Fringe capacitance of one free edge of a conductor section `thickness` high, whose bottom
+/// lies `height` above the ground, F/m.
+///
+/// This is half the fringe term of Yuan and Trick's line over a plane ("A simple formula for
+/// the estimation of the capacitance of two-dimensional interconnects in VLSI circuits"),
+/// C/eps = W/H - T/(2H) + 2 pi / ln(1 + 2H/T + sqrt((2H/T)(2H/T + 2))). Its plate part W/H is
+/// counted with the conductor's area.
+pub fn edge_fringe(thickness: f64, height: f64) -> f64 {
+    let ratio = 2.0 * height / thickness;
+    let logarithm = (1.0 + ratio + (ratio * (ratio + 2.0)).sqrt()).ln();
+    EPSILON0 * stack::OXIDE_PERMITTIVITY * (PI / logarithm - thickness / (4.0 * height))
+}
+
 /// Cuts of width `size` and space `space` that fit in a square pad of side `w` with
 /// enclosure `enclosure`, as `draw::cuts` places them.
 fn cuts(w: f64, size: f64, space: f64, enclosure: f64) -> f64 {
@@ -194,13 +232,17 @@ pub struct Lumped {
     pub crowding: f64,
     /// series resistance at the frequency
     pub resistance: f64,
-    /// from the winding to the substrate or the shield, whole spiral, F
+    /// from the winding to the substrate or the shield, whole spiral, F, and the part of it
+    /// from the free edges and the gaps between turns
     pub oxide_capacitance: f64,
+    pub oxide_fringe: f64,
     /// the series branch at each end: resistance and its parallel capacitance
     pub end_resistance: f64,
     pub end_capacitance: f64,
-    /// from the underpass to the substrate or the shield, at LB, F
+    /// from the underpass to the substrate or the shield, at LB, F, and the part of it from
+    /// its edges
     pub underpass_capacitance: f64,
+    pub underpass_fringe: f64,
     /// between the underpass and the turns it crosses, F
     pub crossing_capacitance: f64,
     pub frequency: f64,
@@ -215,8 +257,10 @@ impl Lumped {
     pub fn without_substrate(&self) -> Lumped {
         Lumped {
             oxide_capacitance: 0.0,
+            oxide_fringe: 0.0,
             end_capacitance: 0.0,
             underpass_capacitance: 0.0,
+            underpass_fringe: 0.0,
             ..*self
         }
     }
@@ -345,13 +389,30 @@ pub fn lumped(spiral: &Spiral, corner: &Corner, frequency: f64) -> Result<Lumped
     // the underpass hides the crossed parts of the winding from the substrate
     let crossed = (n - 1.0) * w * w;
     let tm2_area = area - crossed - tm1_area;
-    let oxide_capacitance = EPSILON0
+    let oxide_plate = EPSILON0
         * stack::OXIDE_PERMITTIVITY
         * (tm2_area / (bottom(Metal::TopMetal2) - shield_top)
             + tm1_area / (bottom(Metal::TopMetal1) - shield_top));
     let underpass_area = w * (underpass_length(&g) + w);
-    let underpass_capacitance = EPSILON0 * stack::OXIDE_PERMITTIVITY * underpass_area
-        / (bottom(spiral.underpass) - shield_top);
+    let underpass_height = bottom(spiral.underpass) - shield_top;
+    let underpass_plate = EPSILON0 * stack::OXIDE_PERMITTIVITY * underpass_area / underpass_height;
+
+    // fringe of the free edges, and the gaps between turns as plate
+    //
+    // A two-metal section runs from TopMetal1's bottom to TopMetal2's top, because both metals
+    // are at one potential and the oxide between them holds no field. Each gap is counted as
+    // plate at the winding's lowest metal, because spacings of 2 to 5 um are narrow against
+    // heights of 4.97 um and more, so the silicon sees the turns as one plate.
+    let tm2_top = bottom(Metal::TopMetal2) + thickness(Metal::TopMetal2);
+    let lowest = bottom(spiral.stack.lowest());
+    let winding_height = lowest - shield_top;
+    let oxide_fringe = free_edge_length(&g) * edge_fringe(tm2_top - lowest, winding_height)
+        + EPSILON0 * stack::OXIDE_PERMITTIVITY * s * gap_length(&g) / winding_height;
+    let oxide_capacitance = oxide_plate + oxide_fringe;
+    let underpass_top = bottom(Metal::TopMetal1) + thickness(Metal::TopMetal1);
+    let underpass_fringe = underpass_edge_length(&g)
+        * edge_fringe(underpass_top - bottom(spiral.underpass), underpass_height);
+    let underpass_capacitance = underpass_plate + underpass_fringe;
     let (end_resistance, end_capacitance) = if spiral.shield {
         (2.0 * shield_resistance(corner), 0.0)
     } else {
@@ -383,9 +444,11 @@ pub fn lumped(spiral: &Spiral, corner: &Corner, frequency: f64) -> Result<Lumped
         crowding,
         resistance: winding_dc * skin * crowding + bridge_dc + underpass_dc,
         oxide_capacitance,
+        oxide_fringe,
         end_resistance,
         end_capacitance,
         underpass_capacitance,
+        underpass_fringe,
         crossing_capacitance,
         frequency,
     })
@@ -413,6 +476,15 @@ fn cuts_expression(metal: Metal) -> String {
         "pow(max(floor((w - {e2:e} - {size:e})/{pitch:e}) + 1, 1), 2)",
         e2 = 2.0 * enclosure,
         pitch = size + space
+    )
+}
+
+/// `edge_fringe` as an ngspice expression of the parameters `thickness` and `height`.
+fn fringe_expression(thickness: &str, height: &str) -> String {
+    let ratio = format!("2*{height}/{thickness}");
+    format!(
+        "{permittivity:e}*({PI}/ln(1 + {ratio} + sqrt({ratio}*({ratio} + 2))) - {thickness}/(4*{height}))",
+        permittivity = EPSILON0 * stack::OXIDE_PERMITTIVITY
     )
 }
 
@@ -580,9 +652,28 @@ pub fn model_file() -> String {
         clear = 2.0 * UNDERPASS_CLEARANCE
     ));
     line(".param atm2 = {length*w - (nr_r - 1)*w*w - atm1}".into());
+
+    // fringe of the free edges, and the gaps between turns as plate, as in lumped
+    let tm2_top = bottom(Metal::TopMetal2) + thickness(Metal::TopMetal2);
+    line(".param hlow = {(1 - tm1)*h6 + tm1*h5}".into());
     line(format!(
-        ".param cox = {{{permittivity:e}*(atm2/h6 + atm1/h5)}}"
+        ".param tlow = {{{tm2_top:e} - (1 - tm1)*{:e} - tm1*{:e}}}",
+        bottom(Metal::TopMetal2),
+        bottom(Metal::TopMetal1)
     ));
+    line(format!(
+        ".param edges = {{8*(sqrt(2) - 1)*(outer + d) + 2*({keep:e} + w)}}"
+    ));
+    line(".param gaps = {8*(sqrt(2) - 1)*(nr_r - 1)*(d + nr_r*w + (nr_r - 1)*s)}".into());
+    line(format!(
+        ".param cfringe = {{edges*{} + {permittivity:e}*s*gaps/hlow}}",
+        fringe_expression("tlow", "hlow")
+    ));
+    line(format!(
+        ".param cox = {{{permittivity:e}*(atm2/h6 + atm1/h5) + cfringe}}"
+    ));
+
+    // underpass plate and edges
     let mut heights = Vec::new();
     for metal in Metal::ALL[..6].iter() {
         heights.push(format!(
@@ -591,9 +682,13 @@ pub fn model_file() -> String {
             bottom(*metal)
         ));
     }
+    let underpass_top = bottom(Metal::TopMetal1) + thickness(Metal::TopMetal1);
+    line(format!(".param bunder = {{{}}}", heights.join(" + ")));
+    line(format!(".param hunder = {{bunder - shield*{m1_top:e}}}"));
+    line(format!(".param tunder = {{{underpass_top:e} - bunder}}"));
     line(format!(
-        ".param cunder = {{{permittivity:e}*w*(uplength + w)/({} - shield*{m1_top:e})}}",
-        heights.join(" + ")
+        ".param cunder = {{{permittivity:e}*w*(uplength + w)/hunder + 2*(uplength + w)*{}}}",
+        fringe_expression("tunder", "hunder")
     ));
     let rho = stack::SUBSTRATE_RESISTIVITY * 1e-2;
     line(format!(".param spread = {{{rho}/(4*sqrt(length*w/{PI}))}}"));
@@ -656,6 +751,58 @@ mod tests {
             }
             assert_eq!(crowding::skin(stack_kind, &CORNERS[0], 0.0).unwrap(), 1.0);
         }
+    }
+
+    #[test]
+    fn edge_fringe_written_out() {
+        // 3 um over 11.23 um: 2h/t = 7.4867, ln(1 + 7.4867 + sqrt(7.4867 x 9.4867)) = 2.82815,
+        // pi/2.82815 - 3/44.92 = 1.11083 - 0.06679 = 1.04404, times 36.302 pF/m
+        let fringe = edge_fringe(3e-6, 11.23e-6);
+        assert!((fringe - 37.901e-12).abs() < 0.005e-12, "{fringe} F/m");
+
+        // half of Yuan and Trick's whole line less its plate
+        let (width, thickness, height): (f64, f64, f64) = (8e-6, 3e-6, 11.23e-6);
+        let ratio = 2.0 * height / thickness;
+        let line = EPSILON0
+            * stack::OXIDE_PERMITTIVITY
+            * (width / height - thickness / (2.0 * height)
+                + 2.0 * PI / (1.0 + ratio + (ratio * (ratio + 2.0)).sqrt()).ln());
+        let plate = EPSILON0 * stack::OXIDE_PERMITTIVITY * width / height;
+        assert!(((line - plate) / 2.0 / fringe - 1.0).abs() < 1e-12);
+    }
+
+    #[test]
+    fn edge_fringe_falls_for_thin_or_far_strips() {
+        let base = edge_fringe(3e-6, 11.23e-6);
+        assert!(
+            edge_fringe(0.3e-6, 11.23e-6) < base,
+            "a thin strip must have less fringe"
+        );
+        assert!(
+            edge_fringe(3e-6, 100e-6) < base,
+            "a far strip must have less fringe"
+        );
+        assert!(
+            edge_fringe(7.8e-6, 6.43e-6) > base,
+            "a thick strip nearer the ground must have more fringe"
+        );
+    }
+
+    #[test]
+    fn edge_lengths_sum_the_octagons() {
+        let spiral = Spiral::new(4, 20.0, 5.0, 160.0);
+        let g = spiral.geometry().unwrap();
+        let perimeter = |half_width: f64| 16.0 * (SQRT_2 - 1.0) * half_width;
+        let gaps: f64 = (1..4)
+            .map(|k| perimeter(80.0 + k as f64 * 20.0 + (k as f64 - 0.5) * 5.0))
+            .sum();
+        assert!((gap_length(&g) / (gaps * 1e-6) - 1.0).abs() < 1e-12);
+
+        // outer edge at 80 + 4 x 20 + 3 x 5 um, inner at 80 um, lead edges 2 x (30 + 20) um
+        let free = perimeter(175.0) + perimeter(80.0) + 100.0;
+        assert!((free_edge_length(&g) / (free * 1e-6) - 1.0).abs() < 1e-12);
+        let underpass = 2.0 * (underpass_length(&g) + 20e-6);
+        assert_eq!(underpass_edge_length(&g), underpass);
     }
 
     /// The overlap from a chain of `steps` sections, each with a resistor on both metals and
