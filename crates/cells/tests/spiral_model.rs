@@ -4,9 +4,10 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use pemrf_cells::spiral::model::{self as spiral_model, Corner, CORNERS, FREQUENCY};
-use pemrf_cells::spiral::Stack;
+use pemrf_cells::spiral::{metals, Stack};
 use pemrf_cells::{sweep, Primitive, Spiral};
-use pemrf_sg13g2::layers::Metal;
+use pemrf_sg13g2::layers::{self, Metal};
+use pemrf_sg13g2::stack;
 
 fn root() -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
@@ -485,12 +486,30 @@ fn illegal_spiral_has_no_model() {
 
 /// Magic's capacitance from the winding to SUB, in F, for a spiral drawn to a GDS file.
 fn magic_capacitance(spiral: &Spiral, folder: &Path) -> f64 {
+    let name = spiral.name();
+    let netlist = magic_netlist(spiral.cell().unwrap(), folder);
+    let mut total = 0.0;
+    for line in netlist.lines().filter(|l| l.starts_with('C')) {
+        let fields: Vec<&str> = line.split_whitespace().collect();
+        assert_eq!(fields.len(), 4, "unread capacitor line {line}");
+        assert!(
+            fields[1] == "SUB" || fields[2] == "SUB",
+            "capacitor not to SUB: {line}"
+        );
+        total += parse_engineering(fields[3], "F").unwrap_or_else(|| panic!("unread value {line}"));
+    }
+    assert!(total > 0.0, "magic found no capacitance on {name}");
+    total
+}
+
+/// The flat netlist that lvs/spiral_capacitance.tcl writes for `cell` alone.
+fn magic_netlist(cell: pemrf_layout::Cell, folder: &Path) -> String {
     let pdk = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit's folder");
     let rc = Path::new(&pdk).join("ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc");
     assert!(rc.exists(), "no Magic set-up at {}", rc.display());
-    let name = spiral.name();
+    let name = cell.name.clone();
     let mut library = pemrf_layout::Library::new(name.clone());
-    library.add(spiral.cell().unwrap());
+    library.add(cell);
     pemrf_layout::gds::write(&library, &name, &folder.join(format!("{name}.gds"))).unwrap();
     let output = Command::new("magic")
         .args(["-dnull", "-noconsole", "-rcfile"])
@@ -506,20 +525,8 @@ fn magic_capacitance(spiral: &Spiral, folder: &Path) -> f64 {
         "magic failed on {name}:\n{}",
         String::from_utf8_lossy(&output.stderr)
     );
-    let netlist = fs::read_to_string(folder.join(format!("{name}.spice")))
-        .unwrap_or_else(|_| panic!("magic wrote no netlist for {name}"));
-    let mut total = 0.0;
-    for line in netlist.lines().filter(|l| l.starts_with('C')) {
-        let fields: Vec<&str> = line.split_whitespace().collect();
-        assert_eq!(fields.len(), 4, "unread capacitor line {line}");
-        assert!(
-            fields[1] == "SUB" || fields[2] == "SUB",
-            "capacitor not to SUB: {line}"
-        );
-        total += parse_engineering(fields[3], "F").unwrap_or_else(|| panic!("unread value {line}"));
-    }
-    assert!(total > 0.0, "magic found no capacitance on {name}");
-    total
+    fs::read_to_string(folder.join(format!("{name}.spice")))
+        .unwrap_or_else(|_| panic!("magic wrote no netlist for {name}"))
 }
 
 #[test]
@@ -546,6 +553,101 @@ fn capacitance_agrees_with_magic() {
             Some(row) if !(row.contains(&ours_text) && row.contains(&magic_text)) => problems.push(
                 format!("{key} must give {ours_text} and {magic_text}: {row}"),
             ),
+            Some(_) => {}
+        }
+    }
+    assert!(problems.is_empty(), "{}", problems.join("\n"));
+}
+
+/// Magic's capacitance to the substrate per unit length of `count` lines of `layer`, 8 um
+/// wide and `gap` apart, joined into one net by a bar across their bottom ends, F/m.
+///
+/// Two lengths are extracted and their difference is taken, so the ends and the bar cancel.
+fn magic_per_length(layer: pemrf_layout::Layer, count: i64, gap: f64, folder: &Path) -> f64 {
+    let width = 8_000;
+    let gap = (gap * 1000.0).round() as i64;
+    let lengths = [200_000, 500_000];
+    let mut totals = Vec::new();
+    for length in lengths {
+        let name = format!("lines_{}_{count}_{gap}_{length}", layer.name);
+        let mut cell = pemrf_layout::Cell::new(name.clone());
+        for line in 0..count {
+            let x = line * (width + gap);
+            cell.rect(layer, pemrf_layout::Rect::new(x, 0, x + width, length));
+        }
+        if count > 1 {
+            let across = count * width + (count - 1) * gap;
+            cell.rect(layer, pemrf_layout::Rect::new(0, -width, across, 0));
+        }
+        let netlist = magic_netlist(cell, folder);
+
+        // with no substrate label Magic names the substrate sub and marks the net floating
+        let mut total = 0.0;
+        for line in netlist.lines().filter(|l| l.starts_with('C')) {
+            let fields: Vec<&str> = line.split_whitespace().collect();
+            assert!(
+                fields.len() >= 4 && (fields[1] == "sub" || fields[2] == "sub"),
+                "capacitor not to the substrate in {name}: {line}"
+            );
+            total +=
+                parse_engineering(fields[3], "F").unwrap_or_else(|| panic!("unread value {line}"));
+        }
+        assert!(total > 0.0, "magic found no capacitance on {name}");
+        totals.push(total);
+    }
+    (totals[1] - totals[0]) / ((lengths[1] - lengths[0]) as f64 * 1e-9)
+}
+
+#[test]
+fn edge_fringe_agrees_with_magic_on_straight_lines() {
+    // Magic is compared only where it is sound, on Manhattan lines without fill blocks; a miss
+    // of more than 25 % must stand on signoff/pending with both values
+    let pending = fs::read_to_string(root().join("signoff/pending")).unwrap();
+    let folder = tempfile::tempdir().unwrap();
+    let permittivity = 8.854_187_8e-12 * stack::OXIDE_PERMITTIVITY;
+    let width = 8e-6;
+    let tm2_height = metals::bottom(Metal::TopMetal2);
+    let tm2_plate = permittivity * width / tm2_height;
+    let tm2_fringe = spiral_model::edge_fringe(metals::thickness(Metal::TopMetal2), tm2_height);
+    let tm1_height = metals::bottom(Metal::TopMetal1);
+    let tm1_plate = permittivity * width / tm1_height;
+    let tm1_fringe = spiral_model::edge_fringe(metals::thickness(Metal::TopMetal1), tm1_height);
+
+    // each isolated line less its plate is two free edges
+    let tm2_line = magic_per_length(layers::TOPMETAL2, 1, 0.0, folder.path());
+    let magic_tm2_edge = (tm2_line - tm2_plate) / 2.0;
+    let tm1_line = magic_per_length(layers::TOPMETAL1, 1, 0.0, folder.path());
+    let magic_tm1_edge = (tm1_line - tm1_plate) / 2.0;
+    let mut cases = vec![
+        ("topmetal2_edge".to_string(), tm2_fringe, magic_tm2_edge),
+        ("topmetal1_edge".to_string(), tm1_fringe, magic_tm1_edge),
+    ];
+
+    // a pair less two plates and its two outer free edges is the gap's part
+    for gap in [2.0, 5.0] {
+        let pair = magic_per_length(layers::TOPMETAL2, 2, gap, folder.path());
+        let magic_gap = pair - 2.0 * tm2_plate - 2.0 * magic_tm2_edge;
+        let model_gap = permittivity * gap * 1e-6 / tm2_height;
+        cases.push((format!("topmetal2_gap_{gap}um"), model_gap, magic_gap));
+    }
+
+    let mut problems = Vec::new();
+    for (case, model, magic) in cases {
+        let (ours, theirs) = (model * 1e12, magic * 1e12);
+        println!("{case}: model {ours:.2} aF/um, Magic {theirs:.2} aF/um");
+        if ((ours - theirs) / theirs).abs() < 0.25 {
+            continue;
+        }
+        let key = format!("miss:spiral:magic_fringe:{case}");
+        let (ours_text, theirs_text) = (format!("{ours:.2} aF/um"), format!("{theirs:.2} aF/um"));
+        match pending.lines().find(|l| l.starts_with(&key)) {
+            None => problems.push(format!(
+                "model {ours_text}, Magic {theirs_text}, and signoff/pending has no {key} row"
+            )),
+            Some(row) if !(row.contains(&ours_text) && row.contains(&theirs_text)) => problems
+                .push(format!(
+                    "{key} must give {ours_text} and {theirs_text}: {row}"
+                )),
             Some(_) => {}
         }
     }
