@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table carries every finding, DR1 to DR25, of "Design review of the architecture" to the test or run in this repository that covers it. Where that test or run does not exist yet, the last column names its row on signoff/pending exactly as it is written there. DR11 to DR15 were found by a second review that read the plan, and were checked by reasoning and, for DR11, by a coupled-filament calculation. DR16 to DR19 come from a review of the changed plan. DR20 to DR22 come from measurements of the landed spiral, sizing crate and primitives against references kept outside the project and from a probe of signoff, and DR23 to DR25 from a third review of the changed plan. The figures in the failing cases are those of the review's own runs and calculations, as "Design review of the architecture" gives them, and the figures of this repository's runs are in the section on study runs.
+This table carries every finding, DR1 to DR26, of "Design review of the architecture" to the test or run in this repository that covers it. Where that test or run does not exist yet, the last column names its row on signoff/pending exactly as it is written there. DR11 to DR15 were found by a second review that read the plan, and were checked by reasoning and, for DR11, by a coupled-filament calculation. DR16 to DR19 come from a review of the changed plan. DR20 to DR22 come from measurements of the landed spiral, sizing crate and primitives against references kept outside the project and from a probe of signoff, DR23 to DR25 from a third review of the changed plan, and DR26 from a comparison of the spiral model's inductance with filament solves made outside the project and with the project's own filament calculation. The figures in the failing cases are those of the review's own runs and calculations, as "Design review of the architecture" gives them, and the figures of this repository's runs are in the section on study runs.
 
 .. list-table::
    :header-rows: 1
@@ -122,7 +122,7 @@ This table carries every finding, DR1 to DR25, of "Design review of the architec
      - major
      - Once a cell holds an inductor2, signoff's pex takes only the project's own netlist, so Magic's resistance of the switch's drain and source wiring is no longer extracted by signoff. A netlist of the devices and half of Magic's capacitance alone would pass pex.
      - The project's extraction flow runs Magic's R and C extraction on a copy of the block without the windings, adds the inductor2 devices and the spirals' capacitances in series with their substrate resistance, and is compared once with the schematic.
-     - The spiral's part of the flow is built (doc/extraction.md): lvs/extract writes each spiral cell's netlist with the measured parameters, csub=0 and Magic's capacitance in series with the model's end resistance, and is covered by the tests of crates/cells/tests/spiral_extract.rs and crates/pemrf/tests/extract.rs. ``extracted_stage_spiral_agrees_with_the_model_at_2_4_ghz`` compares the extracted stage spiral with the model's own substrate network at 2.4 GHz (within 0.4 %). The block part, with Magic's wiring resistance of classe_pa and the comparison with the schematic, waits for ``unbuilt:check:extraction_flow``.
+     - The spiral's part of the flow is built (doc/extraction.md): lvs/extract writes each spiral cell's netlist with the measured parameters, csub=0 and Magic's capacitance in series with the model's end resistance, and is covered by the tests of crates/cells/tests/spiral_extract.rs and crates/pemrf/tests/extract.rs. ``extracted_stage_spiral_agrees_with_the_model_at_2_4_ghz`` compares the extracted stage spiral with the model's own substrate network at 2.4 GHz (within 0.18 % in its run of 2026-12-23). The block part, with Magic's wiring resistance of classe_pa and the comparison with the schematic, waits for ``unbuilt:check:extraction_flow``.
    * - DR23
      - critical
      - The kit's deck compares only w, s and d of an inductor2 and derives d from the measured turn count, so a 4-turn spiral that loses its outer turn in the layout alone passes while its inductance falls from 6.3 to 3.65 nH.
@@ -138,6 +138,11 @@ This table carries every finding, DR1 to DR25, of "Design review of the architec
      - The deck removes from the winding, in plan view, every area that also holds GatPoly, Activ, nSD, NBuLay, ThickGateOx, SalBlock, PolyRes, MIM, ExtBlock, RES, the diode and ESD marks or Substrate, so a shield of GatPoly or Activ or a MIM bypass inside the marker splits the winding and no spiral is found.
      - The shield is drawn on Metal1 or Metal2, nothing of those layers lies inside a marker, and classe_pa goes through signoff's lvs with its shields and keep-out contents in place.
      - The shield is drawn on Metal1. ``layout::refuse_core_cuts`` refuses a cell with any of those layers inside a marker, and the spiral's drawing calls it (test ``core_cut_layers_inside_the_marker_are_refused`` in crates/cells/src/spiral/layout.rs). The shielded sweep spirals spiral_n3_w20000_s5000_d200000_tm2_utm1_pgs and spiral_n6_w10000_s3000_d140000_tm21_utm1_pgs match in signoff's lvs. classe_pa's lvs waits for ``classe:*``.
+   * - DR26
+     - critical
+     - The model's inductance is the current-sheet expression, fitted to thin conductors at low frequency, and was compared only with the modified Wheeler expression of the same family. At 2.4 GHz it lies 5.7 to 7.3 % above a filament solve made outside the project on TopMetal2 and 11 to 16 % above on two metals. The project's own filament calculation gives 4.685 and 4.447 nH against the model's 5.053 nH at 20 um, 5 um, 4 turns, 160 um on TopMetal2 and on two metals. Extraction writes the same model, and a stage tuned on it is detuned on silicon.
+     - The inductance at dc and at 2.4 GHz is the current-sheet expression times factors fitted to the filament calculation, each stack on its own, and the ladder carries both. The model is held within 3 % of the filament calculation at both frequencies, the Q table and the best Q are made again, and the fringe joins the capacitance to substrate.
+     - crates/cells/src/spiral/inductance.rs holds the dc factor and the fall at 2.4 GHz, fitted by the ignored test ``fitted_set_gives_the_stated_inductance_factors`` over the fitted set (largest errors 0.96 to 1.61 % in its run of 2026-12-23), and the model's ladder is solved from the dc resistance and both inductances (``ladder_gives_its_three_figures``, ``model_file_gives_the_ladders_figures``). ``inductance_meets_the_filament_calculation`` in crates/cells/tests/spiral_inductance.rs holds the crate and the model file within 3 % of the filament calculation at 100 MHz and 2.4 GHz at 20 um, 5 um, 4 turns, 160 um and at the stage candidate 16 um, 5 um, 3 turns, 240 um, both left out of the fit, for both stacks at every corner. The fringe (``edge_fringe``) is compared with Magic on straight lines by ``edge_fringe_agrees_with_magic_on_straight_lines``, whose two gap cases are listed misses (``miss:spiral:magic_fringe:topmetal2_gap_2um``, ``miss:spiral:magic_fringe:topmetal2_gap_5um``), and with Magic on the four sweep spirals by ``capacitance_agrees_with_magic``, whose four misses stand as ``miss:spiral:magic_capacitance:*`` because the kit's Magic set-up counts no fringe inside the fill blocks. doc/spiral.md gives the Q table made again and the best Q's move from 20.2 to 17.3, and the extraction flow adds the model's fringe to Magic's capacitance. The stage's sizing on the new table waits for ``unbuilt:study:stage_sizing``.
 
 Later work fills in the rows as the parts land, and each pending name is then replaced by the test or run that covers the finding.
 

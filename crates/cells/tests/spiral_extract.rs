@@ -31,14 +31,17 @@ fn assert_names(message: &str, causes: &[&str]) {
     }
 }
 
-/// The netlist that the rule's line and Magic's capacitance must give, from the model at typ.
+/// The netlist that the rule's line and Magic's capacitance must give, from the model at typ:
+/// Magic's figure with the model's fringe added, split as the model splits its own.
 fn expected(spiral: &Spiral, instance: &str, magic: f64, rule: &str) -> String {
     let model = lumped(spiral, &CORNERS[0], FREQUENCY).unwrap();
     assert_eq!(CORNERS[0].name, "typ");
+    let fringe = model.oxide_fringe + model.underpass_fringe;
+    let total = magic + fringe;
     let half = model.oxide_capacitance / 2.0;
-    let at_la = magic * half / (2.0 * half + model.underpass_capacitance);
+    let at_la = total * half / (2.0 * half + model.underpass_capacitance);
     let at_lb =
-        magic * (half + model.underpass_capacitance) / (2.0 * half + model.underpass_capacitance);
+        total * (half + model.underpass_capacitance) / (2.0 * half + model.underpass_capacitance);
     let r = model.end_resistance;
     let mut lines = vec![
         format!(
@@ -46,6 +49,7 @@ fn expected(spiral: &Spiral, instance: &str, magic: f64, rule: &str) -> String {
             case(rule).display(),
             case("magic.spice").display()
         ),
+        format!("* Magic's capacitance {magic:.5e} F and the model's fringe {fringe:.5e} F"),
         format!(".subckt {CELL} LA LB SUB"),
         instance.to_string(),
         format!("CA LA na {at_la:.5e}"),
@@ -124,7 +128,7 @@ fn measured_turn_count_reaches_the_instance() {
 }
 
 #[test]
-fn both_shares_add_up_to_magics_capacitance() {
+fn both_shares_add_up_to_magics_capacitance_and_the_fringe() {
     let text = std::fs::read_to_string(case("rule_match.txt")).unwrap();
     let measured = &measurements(&text).unwrap()[0];
     let magic = std::fs::read_to_string(case("magic.spice")).unwrap();
@@ -140,7 +144,10 @@ fn both_shares_add_up_to_magics_capacitance() {
         line.split_whitespace().last().unwrap().parse().unwrap()
     };
     let (at_la, at_lb) = (value("CA"), value("CB"));
-    assert!(((at_la + at_lb) / total - 1.0).abs() < 1e-5);
+    let model = lumped(&measured.spiral(), &CORNERS[0], FREQUENCY).unwrap();
+    let fringe = model.oxide_fringe + model.underpass_fringe;
+    assert!(fringe > 0.1 * total, "{fringe} F of fringe against {total} F");
+    assert!(((at_la + at_lb) / (total + fringe) - 1.0).abs() < 1e-5);
     assert!(at_la < at_lb, "the underpass's share belongs to LB");
 }
 

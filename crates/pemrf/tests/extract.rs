@@ -4,6 +4,7 @@ use std::process::Command;
 use std::sync::Mutex;
 
 use pemrf_cells::spiral::extract::{self, measurements};
+use pemrf_cells::spiral::model::{lumped, CORNERS, FREQUENCY};
 use pemrf_cells::Spiral;
 use pemrf_layout::{gds, spice, Cell, Geometry, Library};
 use pemrf_sg13g2::layers;
@@ -123,11 +124,14 @@ fn stage_spiral_keeps_its_drawn_parameters_and_magics_capacitance() {
         "XL1 LA LB SUB inductor2 w=20u s=5u d=160u nr_r=4 tm1=0 underpass=6 shield=0 csub=0"
     );
 
-    // both ends' shares add up to Magic's capacitance of the winding
+    // both ends' shares add up to Magic's capacitance of the winding and the model's fringe
     let rule = fs::read_to_string(run.folder.join("rule.txt")).unwrap();
     let measured = &measurements(&rule).unwrap()[0];
     let magic = fs::read_to_string(run.folder.join("magic.spice")).unwrap();
-    let total = extract::magic_capacitance(&magic, measured).unwrap();
+    let model = lumped(&measured.spiral(), &CORNERS[0], FREQUENCY).unwrap();
+    let total = extract::magic_capacitance(&magic, measured).unwrap()
+        + model.oxide_fringe
+        + model.underpass_fringe;
     let share = |name: &str| -> f64 {
         let line = netlist
             .lines()

@@ -90,8 +90,9 @@ fn title_of(stack: Stack) -> &'static str {
     }
 }
 
-/// The highest Q at typ of the Q table within the inductance range, with its geometry.
-fn best_q() -> Result<(f64, String), String> {
+/// The highest Q at typ of the Q table within the inductance range, with its geometry, and
+/// with `plate` the capacitance to substrate of the plates alone, without the fringe.
+fn best_q(plate: bool) -> Result<(f64, String), String> {
     let mut best: Option<(f64, String)> = None;
     for (stack, shield, title) in variants() {
         for width in WIDTHS {
@@ -102,7 +103,11 @@ fn best_q() -> Result<(f64, String), String> {
                     if g.outer_diameter as f64 / 1000.0 > OUTER_MAX {
                         continue;
                     }
-                    let typ = &at_corners(&s)?[0];
+                    let mut typ = at_corners(&s)?[0];
+                    if plate {
+                        typ.oxide_capacitance -= typ.oxide_fringe;
+                        typ.underpass_capacitance -= typ.underpass_fringe;
+                    }
                     let l = typ.inductance * 1e9;
                     if (L_RANGE_NH.0..=L_RANGE_NH.1).contains(&l)
                         && best.as_ref().map_or(true, |(q, _)| typ.q() > *q)
@@ -243,12 +248,9 @@ fn inductance_section(w: &mut String) -> Result<(), String> {
     // the first model
     let before = review.iter().map(|(_, sheet, _, _)| sheet * 1e9).fold(f64::NAN, f64::max);
     let [(_, _, tm2_filament, tm2_model), (_, _, both_filament, both_model)] = [review[0], review[1]];
-    let (best, best_geometry) = best_q()?;
-    let (first_best, first_geometry) = MITRED_BEST_Q[1];
-    writeln!(w, "The first model took the inductance from the current-sheet expression alone, at every frequency and on both stacks, and compared it only with the modified Wheeler expression, which comes from the same family and shares its bias. Its ladder set omega0 L2 = R2 = 2 (R_ac - R_dc) and L1 = L - R2/(2 omega0), so it met the resistance at dc and 2.4 GHz and the current-sheet inductance at 2.4 GHz, and gave more than that at dc. At the review geometry at typ it gave {before:.3} nH at 2.4 GHz, where the filament calculation gives {:.3} nH on TopMetal2 alone and {:.3} nH with TopMetal1, and the model now gives {:.3} and {:.3} nH ({:+.1} % and {:+.1} % from the first model). The best Q at typ of the Q table within {} to {} nH and {OUTER_MAX} um across moved from {first_best} ({first_geometry}), which `make spiral-report` printed at commit d3c30d8, to {best:.1} ({best_geometry}) in this run.\n",
+    writeln!(w, "The first model took the inductance from the current-sheet expression alone, at every frequency and on both stacks, and compared it only with the modified Wheeler expression, which comes from the same family and shares its bias. Its ladder set omega0 L2 = R2 = 2 (R_ac - R_dc) and L1 = L - R2/(2 omega0), so it met the resistance at dc and 2.4 GHz and the current-sheet inductance at 2.4 GHz, and gave more than that at dc. At the review geometry at typ it gave {before:.3} nH at 2.4 GHz, where the filament calculation gives {:.3} nH on TopMetal2 alone and {:.3} nH with TopMetal1, and the model now gives {:.3} and {:.3} nH ({:+.1} % and {:+.1} % from the first model). The Q table gives the move of the best Q.\n",
         tm2_filament * 1e9, both_filament * 1e9, tm2_model * 1e9, both_model * 1e9,
-        100.0 * (tm2_model * 1e9 / before - 1.0), 100.0 * (both_model * 1e9 / before - 1.0),
-        L_RANGE_NH.0, L_RANGE_NH.1).unwrap();
+        100.0 * (tm2_model * 1e9 / before - 1.0), 100.0 * (both_model * 1e9 / before - 1.0)).unwrap();
 
     // the harmonics
     let mut rows = Vec::new();
@@ -411,7 +413,7 @@ fn report() -> Result<String, String> {
     }
     writeln!(w).unwrap();
     let [(same, same_geometry), (best, best_geometry)] = MITRED_BEST_Q;
-    writeln!(w, "The best Q at typ of the Q table within {} to {} nH, whose inner diameters then went up to {FIRST_INNER_MAX} um, moved from {FIRST_BEST_Q} (20 um, 3 turns, 200 um inner diameter, both metals with the shield) to {same} ({same_geometry}) in the run of `{COMMAND}` at commit d3c30d8, with the current-sheet inductance. With the inner diameters of 240 and 280 um that the table now holds, within {OUTER_MAX} um across, it was {best} ({best_geometry}). Inductance gives its move with the fitted inductance.\n", L_RANGE_NH.0, L_RANGE_NH.1).unwrap();
+    writeln!(w, "The best Q at typ of the Q table within {} to {} nH, whose inner diameters then went up to {FIRST_INNER_MAX} um, moved from {FIRST_BEST_Q} (20 um, 3 turns, 200 um inner diameter, both metals with the shield) to {same} ({same_geometry}) in the run of `{COMMAND}` at commit d3c30d8, with the current-sheet inductance. With the inner diameters of 240 and 280 um that the table now holds, within {OUTER_MAX} um across, it was {best} ({best_geometry}). The Q table gives its move with the fitted inductance and the fringe.\n", L_RANGE_NH.0, L_RANGE_NH.1).unwrap();
 
     // the sweep
     writeln!(w, "## Cells of the sweep\n").unwrap();
@@ -496,8 +498,10 @@ fn report() -> Result<String, String> {
         }
         writeln!(w).unwrap();
     }
-    let (best, geometry) = best_q()?;
-    writeln!(w, "The highest Q at typ within {} to {} nH and {OUTER_MAX} um is {best:.1}, for {geometry}.\n", L_RANGE_NH.0, L_RANGE_NH.1).unwrap();
+    let (best, geometry) = best_q(false)?;
+    let (plate_best, plate_geometry) = best_q(true)?;
+    let (first_best, first_geometry) = MITRED_BEST_Q[1];
+    writeln!(w, "The highest Q at typ within {} to {} nH and {OUTER_MAX} um is {best:.1}, for {geometry}. At commit d3c30d8, with the current-sheet inductance and the plates alone, `make spiral-report` printed {first_best} ({first_geometry}). In this run the fitted inductance with the plates alone gives {plate_best:.1} ({plate_geometry}), and the fringe takes it to {best:.1}.\n", L_RANGE_NH.0, L_RANGE_NH.1).unwrap();
     if about_30.is_empty() {
         writeln!(w, "No geometry of the table reaches about 30 at typ within {} to {} nH.\n", L_RANGE_NH.0, L_RANGE_NH.1).unwrap();
     } else {
@@ -621,7 +625,13 @@ Both dR and dX are positive, because crowding raises the resistance and the fall
 
 ### Substrate and shield
 
-The capacitance from the winding to the silicon is a plate under each metal's exposed area at that metal's height, epsilon0 x 4.1 x A / h, with h = 11.23 um under TopMetal2 and 6.43 um under TopMetal1 (\"SG13G2 Process Specification\", section 2.16, from the trench oxide up). A two-metal winding is seen on TopMetal1, except over the 1.64 um beside each crossing, where TopMetal2 is alone. On TopMetal2 alone the bridges of the cuts lie at TopMetal1's height, s + 2w long, and hide the TopMetal2 above them. The underpass hides the w by w of each crossed turn. The fringe is left out. The turns shield each other's inner edges, so it weighs least on a wide winding. Half of this capacitance goes to each end, in series with a substrate branch. Without the shield, the branch is twice the spreading resistance of a disk of the winding's area into the 50 ohm cm substrate, rho/(4 a) with a = sqrt(A/pi), in parallel with half of the substrate capacitance of the same disk, rho epsilon_si / R (the relaxation time of the silicon fixes the ratio of both for a uniform medium). With the shield, the capacitance is taken to the top of Metal1 (9.77 um under TopMetal2, 4.97 um under TopMetal1), because the 1 um slots are narrow against that height, and the branch is twice the strips' resistance to the ring, rsh P/(24 w) for strips of width w = 2 um at pitch P = 3 um, collecting their current evenly. The underpass's own plate, w wide and one width longer than the distance between its landings' centres, is the capacitance CU at LB.
+The capacitance from the winding to the silicon is a plate under each metal's exposed area at that metal's height, epsilon0 x 4.1 x A / h, with h = 11.23 um under TopMetal2 and 6.43 um under TopMetal1 (\"SG13G2 Process Specification\", section 2.16, from the trench oxide up). A two-metal winding is seen on TopMetal1, except over the 1.64 um beside each crossing, where TopMetal2 is alone. On TopMetal2 alone the bridges of the cuts lie at TopMetal1's height, s + 2w long, and hide the TopMetal2 above them. The underpass hides the w by w of each crossed turn.
+
+The fringe at the conductors' edges is added to the plates. A free edge of a section t high, whose bottom lies h above the silicon or the shield, adds per unit length half of the fringe term of Yuan and Trick's line over a plane (\"A simple formula for the estimation of the capacitance of two-dimensional interconnects in VLSI circuits\"), whose whole line is C/eps = W/H - T/(2H) + 2 pi / ln(1 + 2H/T + sqrt((2H/T)(2H/T + 2))) and whose plate part W/H the plates already count:
+
+    c_f = eps [pi / ln(1 + 2h/t + sqrt((2h/t)(2h/t + 2))) - t/(4h)]
+
+On TopMetal2 alone the section is TopMetal2 (t = 3 um at h = 11.23 um, 37.9 aF/um). On two metals it runs from TopMetal1's bottom to TopMetal2's top (t = 7.8 um at h = 6.43 um), because both metals are at one potential and the oxide between them holds no field. The free edges are the outer edge of the outer turn and the inner edge of the inner turn, 8 (sqrt2 - 1) times each diameter across flats, and both edges of the LA lead, 2 (30 um + w). The spaces of 2 to 5 um between turns are narrow against the heights of 4.97 um and more, so the silicon under them sees the turns as one plate, and each gap is counted as plate at the winding's lowest metal, eps s/h per unit length along the n - 1 octagons at half widths d_in/2 + k w + (k - 1/2) s. The underpass adds its two edges at TopMetal1 (t = 2 um at h = 6.43 um, 39.5 aF/um), over the length of its plate. The bridges, crossings, the winding's ends and LB's short lead are left out. Half of the winding's capacitance goes to each end, in series with a substrate branch. Without the shield, the branch is twice the spreading resistance of a disk of the winding's area into the 50 ohm cm substrate, rho/(4 a) with a = sqrt(A/pi), in parallel with half of the substrate capacitance of the same disk, rho epsilon_si / R (the relaxation time of the silicon fixes the ratio of both for a uniform medium). With the shield, the capacitance is taken to the top of Metal1 (9.77 um under TopMetal2, 4.97 um under TopMetal1), because the 1 um slots are narrow against that height, and the branch is twice the strips' resistance to the ring, rsh P/(24 w) for strips of width w = 2 um at pitch P = 3 um, collecting their current evenly. The underpass's own plate, w wide and one width longer than the distance between its landings' centres, is the capacitance CU at LB.
 
 The capacitance CX between LA and LB stands for the n - 1 crossings of the TopMetal1 underpass under the turns, each w by w over the 2.8 um between TopMetal1 and TopMetal2. On two metals it also holds the side walls of the TopMetal1 winding, 2 um high and w long, that face the underpass across 1.64 um on both sides of each crossing.
 
@@ -674,11 +684,14 @@ Each figure of the model is compared at one point with an independent calculatio
 | resistance at 2.4 GHz | the coupled-filament calculation at 20 um, 5 um, 4 turns and 160 um, both stacks at every corner | within 10 % (the table of Crowding) | `topmetal2_model_meets_the_filament_calculation`, `topmetal2_topmetal1_model_meets_the_filament_calculation` |
 | filament calculation | the concentric-rings calculation at three geometries, both stacks at every corner | within 5 % | `four_turns_of_20_um_at_160_um_agree`, `five_turns_of_10_um_at_100_um_agree`, `two_turns_of_20_um_at_200_um_agree` |
 | underpass at 2.4 GHz | its dc count, in the filament calculation at two geometries and both stacks | within 2 % of the spiral's resistance, 2.16 % on one, a listed miss | `underpass_moves_less_than_2_percent_from_dc_to_2g4` |
-| capacitance to substrate | Magic's extraction with the kit's set-up, on the four sweep spirals | within 10 % on three, 10.9 % on the first, a listed miss | `capacitance_agrees_with_magic` |
+| fringe per unit length | Magic's perimeter capacitance of straight 8 um lines without fill blocks: a free TopMetal2 edge, a free TopMetal1 edge, and the part of a 2 um and a 5 um gap between two TopMetal2 lines of one net | within 25 % on both edges, 26.6 % and 30.2 % on the gaps, listed misses | `edge_fringe_agrees_with_magic_on_straight_lines` |
+| capacitance to substrate | Magic's extraction with the kit's set-up, on the four sweep spirals | 53 to 140 % above, listed misses | `capacitance_agrees_with_magic` |
 
 The kit's inductor2 PCell reports lEstim = 33.303 pH for every geometry tried (1, 3 and 4 turns), its default, because the callback file with which the kit's PCell wrapper would update the estimate is not in the kit on this machine. That comparison stands as the row miss:spiral:kit_estimate of signoff/pending.
 
-In the run of `capacitance_agrees_with_magic` on 2026-12-23 with the drawing that the kit's LVS deck measures, which prints both values of every cell, Magic gave 20.74, 218.95, 379.80 and 291.40 fF from the winding to SUB for the four sweep spirals in the order of the table above. The model's plate capacitance of winding and underpass, in the last column of that table, is within 10 % of the last three. Magic counts the same areas at the same capacitance per area as the model (3.23 aF/um2 under TopMetal2 and 5.65 under TopMetal1), and adds the fringe along the conductors' edges, which the model leaves out. The first spiral, the narrowest winding of the sweep, is therefore 10.9 % low and stands as miss:spiral:magic_capacitance on signoff/pending. The fourth, with both metals over the shield, is 9.3 % high, because the model takes the whole field to the shield, where Magic's area rule counts the 1 um slots as open to the substrate 1.46 um further down.
+The kit's Magic set-up reads the nofill layers of TopMetal2 and TopMetal1 (134/23 and 126/23), which the spiral cell draws over its whole IND marker like the kit's inductor cells, as the obstruction types obsm7 and obsm6 on the metal planes, and Magic counts no perimeter capacitance on a metal edge that touches them. In a probe on 2026-12-23 an 8 by 508 um TopMetal2 rectangle gave 45.31 fF alone and 13.14 fF, its plate, with TopMetal2's nofill drawn around it. Magic's figure for a spiral cell is therefore about the plate alone, and in the run of `capacitance_agrees_with_magic` on 2026-12-23, which prints both values of every cell, the model with its fringe lay 53 to 140 % above Magic on the four sweep spirals. These stand as the rows miss:spiral:magic_capacitance of signoff/pending, each with both figures. With every obstruction type erased in the cell (`tech unlock` and `erase` in Magic), the probe gave 57.0, 377.0, 721.0 and 723.9 fF for the four sweep spirals in the order of the table above, and the model lies 10 to 31 % below them. Magic then counts the full fringe on both diagonal edges of every gap, because it does not shield the fringe of a 45-degree edge by the next turn of the same net (two separate 45-degree lines 2 um apart each gave the 45.6 fF of one line alone), and on a stacked edge it adds TopMetal1's and TopMetal2's perimeter capacitance (37.4 and 31.2 aF/um). On straight Manhattan lines, where Magic shields a facing edge, the test `edge_fringe_agrees_with_magic_on_straight_lines` compares the closed forms with Magic's figures per unit length. No field solution was made, so it is not known which of the two gap figures is nearer.
+
+The extraction flow adds the model's fringe of the measured spiral to Magic's figure, because Magic's set-up cannot count it inside the marker (doc/extraction.md).
 
 ";
 

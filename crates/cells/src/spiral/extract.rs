@@ -335,9 +335,10 @@ pub fn magic_capacitance(netlist: &str, spiral: &Measured) -> Result<f64, Extrac
 /// The extracted netlist of cell `cell`, from the measured spiral and Magic's capacitance of
 /// its winding to the substrate net, F.
 ///
-/// The capacitance is split between the ends as the model splits its own (half of the
-/// winding's at LA, the other half and the underpass's at LB), and each end runs through the
-/// model's end resistance, with the silicon's capacitance across it when there is no shield.
+/// The model's fringe of the measured spiral is added to Magic's figure, and the sum is split
+/// between the ends as the model splits its own (half of the winding's at LA, the other half
+/// and the underpass's at LB). Each end runs through the model's end resistance, with the
+/// silicon's capacitance across it when there is no shield.
 pub fn netlist(
     cell: &str,
     sources: &str,
@@ -352,14 +353,22 @@ pub fn netlist(
         .find(|c| c.name == "typ")
         .expect("the model has a typ corner");
     let lumped = model::lumped(&spiral.spiral(), typ, FREQUENCY)?;
+    // The kit's Magic set-up reads the nofill layers over the marker as obstructions on the
+    // metal planes and counts no fringe on an edge that touches them, so Magic's figure is
+    // about the plate alone inside the marker.
+    let fringe = lumped.oxide_fringe + lumped.underpass_fringe;
+    let total = capacitance + fringe;
     let whole = lumped.oxide_capacitance + lumped.underpass_capacitance;
-    let at_la = capacitance * lumped.oxide_capacitance / 2.0 / whole;
-    let at_lb = capacitance - at_la;
+    let at_la = total * lumped.oxide_capacitance / 2.0 / whole;
+    let at_lb = total - at_la;
 
     let mut out = String::new();
     let mut line = |text: String| writeln!(out, "{text}").unwrap();
     line(format!(
         "* {cell}, extracted by pemrf extract spiral from {sources} (generated; do not edit)"
+    ));
+    line(format!(
+        "* Magic's capacitance {capacitance:.5e} F and the model's fringe {fringe:.5e} F"
     ));
     line(format!(
         ".subckt {cell} {} {} {}",

@@ -1,6 +1,6 @@
 # Extraction of the spiral cells
 
-A spiral is a single wire between its ports LA and LB, so Magic, which does not know the device, extracts its winding as one net with LA and LB shorted. signoff's pex therefore takes the project's own netlist for every spiral cell, named by `extracted` in its [[cell]] entry of signoff/primitives.toml. The flow writes that netlist from two measurements of the cell's GDS. lvs/spiral.lvs recognises the spiral as the kit's LVS deck does and measures its parameters, and Magic gives the capacitance of the winding. The schematic serves only as the reference of the rule's comparison, so the netlist describes the spiral that was drawn, and a layout that lost a turn is simulated with the turns it has.
+A spiral is a single wire between its ports LA and LB, so Magic, which does not know the device, extracts its winding as one net with LA and LB shorted. signoff's pex therefore takes the project's own netlist for every spiral cell, named by `extracted` in its [[cell]] entry of signoff/primitives.toml. The flow writes that netlist from two measurements of the cell's GDS. lvs/spiral.lvs recognises the spiral as the kit's LVS deck does and measures its parameters, and Magic gives the capacitance of the winding, to which the model's fringe is added. The schematic serves only as the reference of the rule's comparison, so the netlist describes the spiral that was drawn, and a layout that lost a turn is simulated with the turns it has.
 
 ## Running the flow
 
@@ -20,21 +20,23 @@ The files of an earlier run are removed before the first step, so a step that fa
 
 lvs/spiral_capacitance.tcl reads the cell's GDS alone with the kit's Magic set-up and extracts the capacitance to the substrate and the coupling capacitance, without resistance. It writes a flat netlist with no capacitance threshold and no element between shorted ports. The crates/cells test `capacitance_agrees_with_magic` runs the same script. In a spiral cell the winding is one net, named after either lead, and the shield and the tap ring are the net SUB, so every capacitor of the netlist joins the winding to SUB.
 
+The kit's Magic set-up reads the nofill layers of TopMetal2 and TopMetal1, which the spiral cell draws over its whole IND marker as the kit's inductor cells do, as obstruction types on the metal planes, and Magic counts no perimeter capacitance on a metal edge that touches them. Inside the marker its figure is therefore about the plate capacitance alone (doc/spiral.md, section Comparisons). With the obstruction types erased Magic counts the fringe, but it does not shield a 45-degree edge by the next turn, and it adds TopMetal1's and TopMetal2's perimeter capacitance on a stacked edge, and on the four sweep spirals it gives 11 to 44 % more than the model. The flow therefore keeps the kit's set-up and adds the model's fringe of the measured spiral (`Lumped::oxide_fringe` and `underpass_fringe`), the free edges, the gaps between turns and the underpass's edges, to Magic's figure. Magic's figure also holds the fringe of the lead ends outside the marker, a few fF that the model's lead edges count too.
+
 ## The extracted netlist
 
-The first line names the cell and the two files that the netlist was written from. The subcircuit holds the device and the spiral's capacitance to SUB as explicit elements at both ends.
+The first line names the cell and the two files that the netlist was written from, and the second gives Magic's capacitance and the model's fringe. The subcircuit holds the device and the spiral's capacitance to SUB as explicit elements at both ends.
 
 | element | nodes | value |
 |---|---|---|
 | XL1 | LA LB SUB | inductor2 with w, s, d, nr_r, tm1, underpass and shield as lvs/spiral.lvs measured them, and csub=0 |
-| CA | LA na | Magic's capacitance times (cox/2) / (cox + cunder) |
+| CA | LA na | Magic's capacitance and the model's fringe, times (cox/2) / (cox + cunder) |
 | RA | na SUB | the model's end resistance |
 | CSA | na SUB | the model's silicon capacitance at the end, only without the shield |
-| CB | LB nb | the rest of Magic's capacitance, (cox/2 + cunder) / (cox + cunder) of it |
+| CB | LB nb | the rest, (cox/2 + cunder) / (cox + cunder) of it |
 | RB | nb SUB | the model's end resistance |
 | CSB | nb SUB | the model's silicon capacitance at the end, only without the shield |
 
-cox is the model's oxide capacitance of the winding and cunder that of the underpass, which the model places at LB, so Magic's capacitance is split between the ends in the model's own proportion. Both come from `model::lumped` for the measured spiral at typ, as do the end resistance and the silicon capacitance. csub=0 switches off the model's own substrate network, so nothing is counted twice, while its series branch and the crossing capacitance from LA to LB stay in the model.
+cox is the model's capacitance of the winding, with its fringe, and cunder that of the underpass, which the model places at LB, so the capacitance is split between the ends in the model's own proportion. Both come from `model::lumped` for the measured spiral at typ, as do the end resistance and the silicon capacitance. csub=0 switches off the model's own substrate network, so nothing is counted twice, while its series branch and the crossing capacitance from LA to LB stay in the model.
 
 The end resistance is taken at typ for every corner. With the shield it is the Metal1 shield's, 8 to 20 mohm from fast_cold to slow_hot, against the hundreds of ohm that each end's capacitance presents at 2.4 GHz. Without the shield it is the substrate's spreading resistance, which the model holds at every corner.
 
@@ -59,6 +61,6 @@ A failed step stops the cell with a message that names the cause, and no netlist
 
 crates/cells/tests/spiral_extract.rs runs `pemrf extract spiral`'s module on the inputs of tests/cases/extract: a good pair against the netlist computed from the model, a shielded spiral, a measured turn count that differs from the cell's name, each failure of the table above, and every field of a measured line at its limits. crates/pemrf/tests/extract.rs runs lvs/extract with the real rule, Magic and the pemrf binary on cells drawn in the test: the stage spiral, a copy without its IND marker, copies whose LA or LB lead ends 2 um inside the marker, a layout with one turn fewer than its schematic, and missing programs and layouts.
 
-The same file compares the extracted netlist with the model at 2.4 GHz. For the stage spiral (4 turns, 20 um, 5 um, 160 um, TopMetal2 alone), ngspice (one thread, rsh_tm2 = 0.011, 27 C) gives the impedance at LA with LB and SUB grounded, once for the extracted cell and once for the model alone with csub=1. The real and the imaginary parts must each agree within 2 %. The test printed 6.384 + j80.157 ohm for the extracted cell and 6.359 + j80.154 ohm for the model, 0.39 % apart in the real part and 0.005 % in the imaginary part.
+The same file compares the extracted netlist with the model at 2.4 GHz. For the stage spiral (4 turns, 20 um, 5 um, 160 um, TopMetal2 alone), ngspice (one thread, rsh_tm2 = 0.011, 27 C) gives the impedance at LA with LB and SUB grounded, once for the extracted cell and once for the model alone with csub=1. The real and the imaginary parts must each agree within 2 %. In its run of 2026-12-23 the test printed 6.4021 + j74.1114 ohm for the extracted cell and 6.3905 + j74.1115 ohm for the model, 0.18 % apart in the real part and less than 0.001 % in the imaginary part. With the first model, before the fitted inductance and the fringe, it had given 0.39 % in the real part.
 
 `signoff run signoff/primitives.toml --only pex` accepted the four netlists of the sweep. It counted 37.36, 219.0, 441.9 and 291.4 fF of wiring capacitance in spiral_n2_w8000_s2000_d70000_tm2_utm1, spiral_n3_w20000_s5000_d200000_tm2_utm1_pgs, spiral_n4_w20000_s5000_d160000_tm21_utm1 and spiral_n6_w10000_s3000_d140000_tm21_utm1_pgs, which is Magic's capacitance with the silicon capacitance of both ends added where there is no shield, and took RA and RB as two resistors of wiring.

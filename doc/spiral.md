@@ -85,11 +85,54 @@ and declares no subcircuit for it, because signoff and the kit's LVS deck treat 
 
 With csub = 0 the capacitors CA, CB, CU, CSA and CSB are zero, so no current flows in the substrate network and the series branch and CX remain. An extracted netlist uses this to place Magic's capacitance of the winding at both ends instead, each in series with the model's end resistance.
 
-The model holds from dc to 7.2 GHz, the third harmonic of the design frequency, over the range that `check` enforces (the turns, widths, spacings and inner diameters of the table above). The skin and crowding factors are taken at 2.4 GHz, and the ladder below carries the resistance to the harmonics.
+The model holds from dc to 7.2 GHz, the third harmonic of the design frequency, over the range that `check` enforces (the turns, widths, spacings and inner diameters of the table above). The skin and crowding factors and the inductance's fall are taken at 2.4 GHz, and the ladder of Series resistance carries the resistance and the inductance from dc to the harmonics. `model::lumped` gives the ladder's figures at any frequency of that range and refuses others.
 
 ### Inductance
 
-The inductance is the current-sheet expression for octagons, L = mu0 n^2 d_avg c1/2 (ln(c2/rho) + c3 rho + c4 rho^2) with c1 = 1.07, c2 = 2.29, c3 = 0 and c4 = 0.19 ("Simple Accurate Expressions for Planar Spiral Inductances", Table II). Here d_avg is the mean of the inner and outer diameters across flats and rho = (d_out - d_in)/(d_out + d_in) is the fill ratio, with d_out = d_in + 2 n w + 2 (n - 1) s.
+The inductance starts from the current-sheet expression for octagons, L_sheet = mu0 n^2 d_avg c1/2 (ln(c2/rho) + c3 rho + c4 rho^2) with c1 = 1.07, c2 = 2.29, c3 = 0 and c4 = 0.19 ("Simple Accurate Expressions for Planar Spiral Inductances", Table II). Here d_avg is the mean of the inner and outer diameters across flats and rho = (d_out - d_in)/(d_out + d_in) is the fill ratio, with d_out = d_in + 2 n w + 2 (n - 1) s. The expression was fitted to thin conductors at low frequency. It leaves out the thickness of the winding, which weighs most on TopMetal2 with TopMetal1 under it, and the fall of the inductance from dc to 2.4 GHz as the current crowds towards the inner edges of the turns. The coupled-filament calculation of Crowding carries both, so the model multiplies the expression by two factors fitted to it, for each stack on its own:
+
+    L_dc = L_sheet exp(k0) (t/w)^k1 rho^k2 (w/d_in)^k3
+    L_ac = L_dc exp(-D),   D = exp(f0) (t/w)^f1 rho^f2 (w/d_in)^f3 (rsh/rsh_typ)^f4
+
+Here t is the height of the winding's section from the bottom of its lowest metal to the top of TopMetal2 (3 um on TopMetal2 alone, 7.8 um with TopMetal1), rsh is TopMetal2's sheet resistance at the corner and temperature, and rsh_typ is 11 mohm. The fall D is positive for every geometry, so L_ac lies below L_dc, as the ladder needs. The fall carries the sheet resistance, because the filament inductance at 2.4 GHz moves by more than 1 % between the corners (the spread below), while the dc factor leaves it out. ln(L_dc/L_sheet) and ln D are linear in the constants, which are fitted by linear least squares (`inductance::fit`) to the filament calculation of each spiral with its underpass, at 100 MHz for L_dc and at 2.4 GHz for L_ac, on the 20 geometries of `crowding::FITTED_SET` at all three corners.
+
+| stack | k0 | k1 | k2 | k3 | f0 | f1 | f2 | f3 | f4 |
+|---|---|---|---|---|---|---|---|---|---|
+| TopMetal2 | -0.043025 | -0.011336 | 0.019848 | -0.006486 | -2.844127 | -0.687349 | -0.184739 | 0.815394 | -0.573734 |
+| TopMetal2 and TopMetal1 | -0.137843 | -0.046505 | 0.046841 | -0.038113 | -1.6462 | -0.497696 | -0.120152 | 0.793305 | -0.51323 |
+
+Between the corners the filament inductance of the review geometry on TopMetal2 spreads by 1.79 % of its typ value at 2.4 GHz and by 0.23 % at 100 MHz, in this run.
+Between the corners the filament inductance of the review geometry on TopMetal2 and TopMetal1 spreads by 1.87 % of its typ value at 2.4 GHz and by 0.12 % at 100 MHz, in this run.
+
+A rerun of the fit (the ignored test `fitted_set_gives_the_stated_inductance_factors` of crates/cells/tests/spiral_inductance.rs, run on 2026-12-23) gave a largest error over the fitted set of -0.96 % at 100 MHz and -0.98 % at 2.4 GHz on TopMetal2 alone, and +1.61 % and +1.29 % with TopMetal1. The table sets the model beside the filament calculation at the design review's geometry and at the stage candidate of the Q table, neither of them in the fitted set, in this run of `make spiral-report`. The test `inductance_meets_the_filament_calculation` holds the crate and the model file within 3 % of the filament calculation at both frequencies, at every corner and for both stacks, at these two geometries.
+
+| geometry | stack | corner | current sheet (nH) | filament 100 MHz | model 100 MHz | filament 2.4 GHz | model 2.4 GHz | model against filament at 2.4 GHz |
+|---|---|---|---|---|---|---|---|---|
+| 20 um, 5 um, 4 turns, 160 um | TopMetal2 | typ | 5.053 | 4.901 | 4.914 | 4.685 | 4.689 | +0.1 % |
+| 20 um, 5 um, 4 turns, 160 um | TopMetal2 | slow_hot | 5.053 | 4.903 | 4.915 | 4.726 | 4.742 | +0.3 % |
+| 20 um, 5 um, 4 turns, 160 um | TopMetal2 | fast_cold | 5.053 | 4.891 | 4.909 | 4.643 | 4.585 | -1.2 % |
+| 20 um, 5 um, 4 turns, 160 um | TopMetal2 and TopMetal1 | typ | 5.053 | 4.733 | 4.751 | 4.447 | 4.448 | +0.0 % |
+| 20 um, 5 um, 4 turns, 160 um | TopMetal2 and TopMetal1 | slow_hot | 5.053 | 4.732 | 4.753 | 4.486 | 4.512 | +0.6 % |
+| 20 um, 5 um, 4 turns, 160 um | TopMetal2 and TopMetal1 | fast_cold | 5.053 | 4.727 | 4.745 | 4.403 | 4.326 | -1.7 % |
+| 16 um, 5 um, 3 turns, 240 um | TopMetal2 | typ | 4.458 | 4.255 | 4.287 | 4.146 | 4.172 | +0.6 % |
+| 16 um, 5 um, 3 turns, 240 um | TopMetal2 | slow_hot | 4.458 | 4.256 | 4.287 | 4.173 | 4.199 | +0.6 % |
+| 16 um, 5 um, 3 turns, 240 um | TopMetal2 | fast_cold | 4.458 | 4.252 | 4.285 | 4.118 | 4.118 | +0.0 % |
+| 16 um, 5 um, 3 turns, 240 um | TopMetal2 and TopMetal1 | typ | 4.458 | 4.083 | 4.123 | 3.939 | 3.966 | +0.7 % |
+| 16 um, 5 um, 3 turns, 240 um | TopMetal2 and TopMetal1 | slow_hot | 4.458 | 4.081 | 4.123 | 3.963 | 3.999 | +0.9 % |
+| 16 um, 5 um, 3 turns, 240 um | TopMetal2 and TopMetal1 | fast_cold | 4.458 | 4.087 | 4.120 | 3.910 | 3.902 | -0.2 % |
+
+The first model took the inductance from the current-sheet expression alone, at every frequency and on both stacks, and compared it only with the modified Wheeler expression, which comes from the same family and shares its bias. Its ladder set omega0 L2 = R2 = 2 (R_ac - R_dc) and L1 = L - R2/(2 omega0), so it met the resistance at dc and 2.4 GHz and the current-sheet inductance at 2.4 GHz, and gave more than that at dc. At the review geometry at typ it gave 5.053 nH at 2.4 GHz, where the filament calculation gives 4.685 nH on TopMetal2 alone and 4.447 nH with TopMetal1, and the model now gives 4.689 and 4.448 nH (-7.2 % and -12.0 % from the first model). The Q table gives the move of the best Q.
+
+Above 2.4 GHz the ladder's resistance levels off towards R_dc + R2 and its inductance towards L1, while the filament calculation's resistance keeps rising with the crowding. The table sets both at the review geometry at typ, in this run. The filament calculation leaves out the via arrays of the landings and the turn cuts' bridges and crossings, which the model holds at their dc value, so at 2.4 GHz the model's resistance lies above it. At 7.2 GHz the model's resistance lies -22.8 % from the filament calculation's on TopMetal2 alone and -27.7 % with TopMetal1, and its inductance +0.4 % and +0.5 %. The model therefore understates the loss of a current at the harmonics. This comparison gates nothing.
+
+| stack | frequency (GHz) | filament R (ohm) | model R (ohm) | filament L (nH) | model L (nH) |
+|---|---|---|---|---|---|
+| TopMetal2 | 2.4 | 3.622 | 3.774 | 4.685 | 4.689 |
+| TopMetal2 | 4.8 | 4.577 | 4.074 | 4.641 | 4.649 |
+| TopMetal2 | 7.2 | 5.362 | 4.141 | 4.622 | 4.640 |
+| TopMetal2 and TopMetal1 | 2.4 | 3.256 | 3.538 | 4.447 | 4.448 |
+| TopMetal2 and TopMetal1 | 4.8 | 4.483 | 3.875 | 4.394 | 4.400 |
+| TopMetal2 and TopMetal1 | 7.2 | 5.459 | 3.949 | 4.369 | 4.389 |
 
 ### Series resistance
 
@@ -108,11 +151,21 @@ At 2.4 GHz the resistance of the count of squares is multiplied by a skin factor
 
 The underpass is TopMetal1 on both stacks. It runs from its landing at the inner end to a landing just outside the marker, d_out/2 + 30 um - d_in/2 between the landings' centres, and adds that length over w at TopMetal1's sheet. The landing at LB adds a TopVia2 array at 1.1 ohm per cut ("SG13G2 Process Specification", section 2.14), divided by the cuts that fit a pad of one width, and so does the landing at the inner end of a winding on TopMetal2 alone. On two metals the underpass continues the winding's TopMetal1 at the inner end. The model file also accepts a lower underpass metal, which it stacks up to TopMetal1 with 2.2 ohm per TopVia1 and 9 per Via1 to Via4 at each landing, but the cell's check refuses every underpass other than TopMetal1. The underpass is taken at its dc value, for the reason given under Crowding.
 
-The frequency dependence is carried by a ladder. The dc resistance is in series with L1, followed by R2 in parallel with L2, where R2 = 2 (R_ac - R_dc), omega0 L2 = R2 at omega0 = 2 pi x 2.4 GHz, and L1 = L - R2/(2 omega0). The ladder gives R_dc at dc, and R_ac and L exactly at 2.4 GHz, and its resistance rises towards R_dc + R2 at the harmonics.
+The frequency dependence is carried by a ladder. The dc resistance R1 = R_dc is in series with L1, followed by R2 in parallel with L2. It must give R_dc and L_dc at dc, where R2 is shorted, so L1 + L2 = L_dc, and R_ac and L_ac at omega0 = 2 pi x 2.4 GHz. With dR = R_ac - R_dc and dX = omega0 (L_dc - L_ac), the parallel pair must add dR to the resistance and take dX off omega0 L2, which gives
+
+    R2 = dR (dR^2 + dX^2) / dX^2,   omega0 L2 = (dR^2 + dX^2) / dX,   L1 = L_dc - L2.
+
+Both dR and dX are positive, because crowding raises the resistance and the fall D of Inductance is positive, and `Ladder::solve` refuses figures whose L1 would not be positive. The test `every_corner_of_the_range_has_a_ladder` finds L1 positive at every corner of the range that can be drawn, at every corner of the process. At 10 MHz the ladder gives R_dc and L_dc within 1e-3, and its resistance rises towards R_dc + R2 at the harmonics.
 
 ### Substrate and shield
 
-The capacitance from the winding to the silicon is a plate under each metal's exposed area at that metal's height, epsilon0 x 4.1 x A / h, with h = 11.23 um under TopMetal2 and 6.43 um under TopMetal1 ("SG13G2 Process Specification", section 2.16, from the trench oxide up). A two-metal winding is seen on TopMetal1, except over the 1.64 um beside each crossing, where TopMetal2 is alone. On TopMetal2 alone the bridges of the cuts lie at TopMetal1's height, s + 2w long, and hide the TopMetal2 above them. The underpass hides the w by w of each crossed turn. The fringe is left out. The turns shield each other's inner edges, so it weighs least on a wide winding. Half of this capacitance goes to each end, in series with a substrate branch. Without the shield, the branch is twice the spreading resistance of a disk of the winding's area into the 50 ohm cm substrate, rho/(4 a) with a = sqrt(A/pi), in parallel with half of the substrate capacitance of the same disk, rho epsilon_si / R (the relaxation time of the silicon fixes the ratio of both for a uniform medium). With the shield, the capacitance is taken to the top of Metal1 (9.77 um under TopMetal2, 4.97 um under TopMetal1), because the 1 um slots are narrow against that height, and the branch is twice the strips' resistance to the ring, rsh P/(24 w) for strips of width w = 2 um at pitch P = 3 um, collecting their current evenly. The underpass's own plate, w wide and one width longer than the distance between its landings' centres, is the capacitance CU at LB.
+The capacitance from the winding to the silicon is a plate under each metal's exposed area at that metal's height, epsilon0 x 4.1 x A / h, with h = 11.23 um under TopMetal2 and 6.43 um under TopMetal1 ("SG13G2 Process Specification", section 2.16, from the trench oxide up). A two-metal winding is seen on TopMetal1, except over the 1.64 um beside each crossing, where TopMetal2 is alone. On TopMetal2 alone the bridges of the cuts lie at TopMetal1's height, s + 2w long, and hide the TopMetal2 above them. The underpass hides the w by w of each crossed turn.
+
+The fringe at the conductors' edges is added to the plates. A free edge of a section t high, whose bottom lies h above the silicon or the shield, adds per unit length half of the fringe term of Yuan and Trick's line over a plane ("A simple formula for the estimation of the capacitance of two-dimensional interconnects in VLSI circuits"), whose whole line is C/eps = W/H - T/(2H) + 2 pi / ln(1 + 2H/T + sqrt((2H/T)(2H/T + 2))) and whose plate part W/H the plates already count:
+
+    c_f = eps [pi / ln(1 + 2h/t + sqrt((2h/t)(2h/t + 2))) - t/(4h)]
+
+On TopMetal2 alone the section is TopMetal2 (t = 3 um at h = 11.23 um, 37.9 aF/um). On two metals it runs from TopMetal1's bottom to TopMetal2's top (t = 7.8 um at h = 6.43 um), because both metals are at one potential and the oxide between them holds no field. The free edges are the outer edge of the outer turn and the inner edge of the inner turn, 8 (sqrt2 - 1) times each diameter across flats, and both edges of the LA lead, 2 (30 um + w). The spaces of 2 to 5 um between turns are narrow against the heights of 4.97 um and more, so the silicon under them sees the turns as one plate, and each gap is counted as plate at the winding's lowest metal, eps s/h per unit length along the n - 1 octagons at half widths d_in/2 + k w + (k - 1/2) s. The underpass adds its two edges at TopMetal1 (t = 2 um at h = 6.43 um, 39.5 aF/um), over the length of its plate. The bridges, crossings, the winding's ends and LB's short lead are left out. Half of the winding's capacitance goes to each end, in series with a substrate branch. Without the shield, the branch is twice the spreading resistance of a disk of the winding's area into the 50 ohm cm substrate, rho/(4 a) with a = sqrt(A/pi), in parallel with half of the substrate capacitance of the same disk, rho epsilon_si / R (the relaxation time of the silicon fixes the ratio of both for a uniform medium). With the shield, the capacitance is taken to the top of Metal1 (9.77 um under TopMetal2, 4.97 um under TopMetal1), because the 1 um slots are narrow against that height, and the branch is twice the strips' resistance to the ring, rsh P/(24 w) for strips of width w = 2 um at pitch P = 3 um, collecting their current evenly. The underpass's own plate, w wide and one width longer than the distance between its landings' centres, is the capacitance CU at LB.
 
 The capacitance CX between LA and LB stands for the n - 1 crossings of the TopMetal1 underpass under the turns, each w by w over the 2.8 um between TopMetal1 and TopMetal2. On two metals it also holds the side walls of the TopMetal1 winding, 2 um high and w long, that face the underpass across 1.64 um on both sides of each crossing.
 
@@ -144,7 +197,9 @@ A rerun of the fit (the ignored test `fitted_set_gives_the_stated_constants` of 
 
 The design review's own coupled-filament calculation with mitred ends gave 1.61 times dc on TopMetal2 alone and 2.20 times with TopMetal1 at slow_hot for this geometry, against 1.624 and 2.257 here. The review's figures were not used in the fit.
 
-The underpass lies across the turns, so its filaments meet those of the winding at right angles and couple to them only through the diagonals. The filament calculation carries it as a last piece of the chain on its own metals, from the centre of the landing at the inner end, where the joint is mitred like the others, to the centre of LB, without the via stacks. In the run of `underpass_moves_less_than_2_percent_from_dc_to_2g4` on 2026-12-23 with the drawing that the kit's LVS deck measures, at 20 um, 5 um, 4 turns, 160 um and at 20 um, 5 um, 2 turns, 120 um, both stacks with the TopMetal1 underpass, the underpass carried 2.1 to 9.6 % of the spiral's resistance at 2.4 GHz. Its resistance at 2.4 GHz differed from its dc count by -0.93 to +2.16 % of the spiral's resistance. The test holds that difference under 2 % at every corner, and the model takes the underpass at its dc value. The 2-turn spiral on both metals misses at fast_cold (+2.16 %) and stands as miss:spiral:underpass_ac on signoff/pending, because its current crowds under the turns that cross it.### The first calculation
+The underpass lies across the turns, so its filaments meet those of the winding at right angles and couple to them only through the diagonals. The filament calculation carries it as a last piece of the chain on its own metals, from the centre of the landing at the inner end, where the joint is mitred like the others, to the centre of LB, without the via stacks. In the run of `underpass_moves_less_than_2_percent_from_dc_to_2g4` on 2026-12-23 with the drawing that the kit's LVS deck measures, at 20 um, 5 um, 4 turns, 160 um and at 20 um, 5 um, 2 turns, 120 um, both stacks with the TopMetal1 underpass, the underpass carried 2.1 to 9.6 % of the spiral's resistance at 2.4 GHz. Its resistance at 2.4 GHz differed from its dc count by -0.93 to +2.16 % of the spiral's resistance. The test holds that difference under 2 % at every corner, and the model takes the underpass at its dc value. The 2-turn spiral on both metals misses at fast_cold (+2.16 %) and stands as miss:spiral:underpass_ac on signoff/pending, because its current crowds under the turns that cross it.
+
+### The first calculation
 
 The first filament calculation gave every filament of a straight piece the start of the centre line shifted across by its lateral offset and the full centre-line length, and took the mutual inductances within a piece as those of equal, aligned filaments. At each joint the filaments on the inner edge therefore ran past the corner and those on the outer edge stopped short. This lost the difference in loop inductance across the width that pushes the current to the inner edge of every turn at 2.4 GHz, so the resistance came out low by the amounts of the table below, and the fit and the Q table built on it were optimistic. The table gives the ratio at 20 um, 5 um, 4 turns, 160 um from `make spiral-report` at commit 7d15c24, the first calculation, against this run.
 
@@ -164,27 +219,31 @@ The fit of the first calculation had three constants, with no fill and width ter
 | TopMetal2 | 0.26937 | 0.20954 | 0.31512 |
 | TopMetal2 and TopMetal1 | 0.55803 | 0.21444 | 0.40357 |
 
-The best Q at typ of the Q table within 3.5 to 10 nH, whose inner diameters then went up to 200 um, moved from 23.7 (20 um, 3 turns, 200 um inner diameter, both metals with the shield) to 19.6 (16 um, 3 turns, 200 um inner diameter, TopMetal2 and TopMetal1 with the shield) in this run of `make spiral-report`. With the inner diameters of 240 and 280 um that the table now holds, within 400 um across, it is 20.2 (16 um, 3 turns, 240 um inner diameter, TopMetal2 and TopMetal1 with the shield).
+The best Q at typ of the Q table within 3.5 to 10 nH, whose inner diameters then went up to 200 um, moved from 23.7 (20 um, 3 turns, 200 um inner diameter, both metals with the shield) to 19.6 (16 um, 3 turns, 200 um inner diameter, TopMetal2 and TopMetal1 with the shield) in the run of `make spiral-report` at commit d3c30d8, with the current-sheet inductance. With the inner diameters of 240 and 280 um that the table now holds, within 400 um across, it was 20.2 (16 um, 3 turns, 240 um inner diameter, TopMetal2 and TopMetal1 with the shield). The Q table gives its move with the fitted inductance and the fringe.
 
 ## Cells of the sweep
 
-The four spirals of the fixed sweep, at 2.4 GHz. R is the series resistance of winding, cuts and underpass, and the column of cuts gives what the turn cuts and crossings add at dc and typ. Q is taken at LA with LB and SUB grounded, the substrate loss of the LA end included.
+The four spirals of the fixed sweep, at 2.4 GHz but for the dc inductance. R is the series resistance of winding, cuts and underpass, and the column of cuts gives what the turn cuts and crossings add at dc and typ. Q is taken at LA with LB and SUB grounded, the substrate loss of the LA end included.
 
-| cell | outer (um) | L (nH) | R typ (ohm) | R slow_hot | R fast_cold | cuts typ (ohm) | Q typ | Q slow_hot | Q fast_cold | C to substrate (fF) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| spiral_n2_w8000_s2000_d70000_tm2_utm1 | 106 | 0.57 | 1.462 | 1.991 | 1.024 | 0.1365 | 5.9 | 4.3 | 8.4 | 18.5 |
-| spiral_n3_w20000_s5000_d200000_tm2_utm1_pgs | 340 | 3.58 | 2.623 | 3.687 | 1.732 | 0.0415 | 18.7 | 13.3 | 28.3 | 222.4 |
-| spiral_n4_w20000_s5000_d160000_tm21_utm1 | 350 | 5.05 | 3.538 | 4.489 | 2.635 | 0.0891 | 12.0 | 10.3 | 14.1 | 393.8 |
-| spiral_n6_w10000_s3000_d140000_tm21_utm1_pgs | 290 | 9.91 | 7.441 | 9.084 | 5.687 | 0.2524 | 12.6 | 10.3 | 16.4 | 318.4 |
+| cell | outer (um) | L dc (nH) | L (nH) | R typ (ohm) | R slow_hot | R fast_cold | cuts typ (ohm) | Q typ | Q slow_hot | Q fast_cold | C to substrate (fF) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| spiral_n2_w8000_s2000_d70000_tm2_utm1 | 106 | 0.55 | 0.53 | 1.462 | 1.991 | 1.024 | 0.1365 | 5.5 | 4.0 | 7.7 | 49.8 |
+| spiral_n3_w20000_s5000_d200000_tm2_utm1_pgs | 340 | 3.46 | 3.32 | 2.623 | 3.687 | 1.732 | 0.0415 | 16.7 | 12.0 | 24.8 | 340.3 |
+| spiral_n4_w20000_s5000_d160000_tm21_utm1 | 350 | 4.75 | 4.45 | 3.538 | 4.489 | 2.635 | 0.0891 | 11.2 | 9.6 | 13.3 | 582.3 |
+| spiral_n6_w10000_s3000_d140000_tm21_utm1_pgs | 290 | 9.20 | 8.92 | 7.441 | 9.084 | 5.687 | 0.2524 | 8.8 | 7.2 | 11.5 | 502.1 |
 
 ## Comparisons
 
-Each figure of the model is compared at one point with an independent calculation, in the tests of crates/cells/tests/spiral_model.rs and crates/cells/tests/spiral_crowding.rs.
+Each figure of the model is compared at one point with an independent calculation, in the tests of crates/cells/tests/spiral_model.rs, crates/cells/tests/spiral_inductance.rs and crates/cells/tests/spiral_crowding.rs and of the model's own modules.
 
 | figure | compared with | agreement | test |
 |---|---|---|---|
-| inductance | the modified Wheeler expression for octagons, K1 = 2.25, K2 = 3.55 ("Simple Accurate Expressions for Planar Spiral Inductances", Table I), on the four sweep spirals | within 5 % | `inductance_agrees_with_modified_wheeler` |
-| inductance | the estimate that the kit's inductor2 PCell reports in KLayout for 4 turns, 20 um, 5 um, 160 um | 33.303 pH against 5.053 nH, a listed miss | `inductance_against_the_kit_estimate` |
+| inductance at 100 MHz and 2.4 GHz | the coupled-filament calculation with the underpass at 20 um, 5 um, 4 turns, 160 um and at 16 um, 5 um, 3 turns, 240 um, both stacks at every corner, in the crate and in the model file | within 3 % (the table of Inductance) | `inductance_meets_the_filament_calculation` |
+| inductance factors | the coupled-filament calculation over the fitted set, both stacks at every corner | within 3 %, run on request | `fitted_set_gives_the_stated_inductance_factors` |
+| current-sheet inductance | the modified Wheeler expression for octagons, K1 = 2.25, K2 = 3.55 ("Simple Accurate Expressions for Planar Spiral Inductances", Table I), on the four sweep spirals, and a value written out in the test for the review geometry | within 5 % and 0.02 % | `inductance_agrees_with_modified_wheeler`, `current_sheet_of_the_review_geometry` |
+| current-sheet inductance | the estimate that the kit's inductor2 PCell reports in KLayout for 4 turns, 20 um, 5 um, 160 um | 33.303 pH against 5.053 nH, a listed miss | `inductance_against_the_kit_estimate` |
+| the ladder | a solution of R2, L2 and L1 written out in the test, and the model file in ngspice at 10 MHz and 2.4 GHz against R_dc, L_dc, R_ac and L_ac at four geometries, both stacks and every corner | within 1e-4 and 1e-3 | `ladder_gives_its_three_figures`, `model_file_gives_the_ladders_figures` |
+| inductance factors in the model file | the same factors in the crate, in ngspice at three geometries and corners | within 1e-9 | `ngspice_evaluates_the_same_factors` |
 | dc resistance | the squares of the drawn centre line's straight pieces, on the four sweep spirals, and a count of the stage spiral's 170.3 squares | within 1 % and 0.2 % | `dc_resistance_matches_a_count_of_squares`, `stage_spiral_squares_written_out` |
 | cuts and crossings | the stage spiral's figures on both stacks at typ, from a calculation written out in the test | within 0.5 % | `stage_spiral_bridges_written_out` |
 | overlap of a bridge | a chain of 4000 sections of both metals and their vias, at three widths and corners | within 1e-4 | `overlap_agrees_with_a_chain_of_sections` |
@@ -194,11 +253,14 @@ Each figure of the model is compared at one point with an independent calculatio
 | resistance at 2.4 GHz | the coupled-filament calculation at 20 um, 5 um, 4 turns and 160 um, both stacks at every corner | within 10 % (the table of Crowding) | `topmetal2_model_meets_the_filament_calculation`, `topmetal2_topmetal1_model_meets_the_filament_calculation` |
 | filament calculation | the concentric-rings calculation at three geometries, both stacks at every corner | within 5 % | `four_turns_of_20_um_at_160_um_agree`, `five_turns_of_10_um_at_100_um_agree`, `two_turns_of_20_um_at_200_um_agree` |
 | underpass at 2.4 GHz | its dc count, in the filament calculation at two geometries and both stacks | within 2 % of the spiral's resistance, 2.16 % on one, a listed miss | `underpass_moves_less_than_2_percent_from_dc_to_2g4` |
-| capacitance to substrate | Magic's extraction with the kit's set-up, on the four sweep spirals | within 10 % on three, 10.9 % on the first, a listed miss | `capacitance_agrees_with_magic` |
+| fringe per unit length | Magic's perimeter capacitance of straight 8 um lines without fill blocks: a free TopMetal2 edge, a free TopMetal1 edge, and the part of a 2 um and a 5 um gap between two TopMetal2 lines of one net | within 25 % on both edges, 26.6 % and 30.2 % on the gaps, listed misses | `edge_fringe_agrees_with_magic_on_straight_lines` |
+| capacitance to substrate | Magic's extraction with the kit's set-up, on the four sweep spirals | 53 to 140 % above, listed misses | `capacitance_agrees_with_magic` |
 
 The kit's inductor2 PCell reports lEstim = 33.303 pH for every geometry tried (1, 3 and 4 turns), its default, because the callback file with which the kit's PCell wrapper would update the estimate is not in the kit on this machine. That comparison stands as the row miss:spiral:kit_estimate of signoff/pending.
 
-In the run of `capacitance_agrees_with_magic` on 2026-12-23 with the drawing that the kit's LVS deck measures, which prints both values of every cell, Magic gave 20.74, 218.95, 379.80 and 291.40 fF from the winding to SUB for the four sweep spirals in the order of the table above. The model's plate capacitance of winding and underpass, in the last column of that table, is within 10 % of the last three. Magic counts the same areas at the same capacitance per area as the model (3.23 aF/um2 under TopMetal2 and 5.65 under TopMetal1), and adds the fringe along the conductors' edges, which the model leaves out. The first spiral, the narrowest winding of the sweep, is therefore 10.9 % low and stands as miss:spiral:magic_capacitance on signoff/pending. The fourth, with both metals over the shield, is 9.3 % high, because the model takes the whole field to the shield, where Magic's area rule counts the 1 um slots as open to the substrate 1.46 um further down.
+The kit's Magic set-up reads the nofill layers of TopMetal2 and TopMetal1 (134/23 and 126/23), which the spiral cell draws over its whole IND marker like the kit's inductor cells, as the obstruction types obsm7 and obsm6 on the metal planes, and Magic counts no perimeter capacitance on a metal edge that touches them. In a probe on 2026-12-23 an 8 by 508 um TopMetal2 rectangle gave 45.31 fF alone and 13.14 fF, its plate, with TopMetal2's nofill drawn around it. Magic's figure for a spiral cell is therefore about the plate alone, and in the run of `capacitance_agrees_with_magic` on 2026-12-23, which prints both values of every cell, the model with its fringe lay 53 to 140 % above Magic on the four sweep spirals. These stand as the rows miss:spiral:magic_capacitance of signoff/pending, each with both figures. With every obstruction type erased in the cell (`tech unlock` and `erase` in Magic), the probe gave 57.0, 377.0, 721.0 and 723.9 fF for the four sweep spirals in the order of the table above, and the model lies 10 to 31 % below them. Magic then counts the full fringe on both diagonal edges of every gap, because it does not shield the fringe of a 45-degree edge by the next turn of the same net (two separate 45-degree lines 2 um apart each gave the 45.6 fF of one line alone), and on a stacked edge it adds TopMetal1's and TopMetal2's perimeter capacitance (37.4 and 31.2 aF/um). On straight Manhattan lines, where Magic shields a facing edge, the test `edge_fringe_agrees_with_magic_on_straight_lines` compares the closed forms with Magic's figures per unit length. No field solution was made, so it is not known which of the two gap figures is nearer.
+
+The extraction flow adds the model's fringe of the measured spiral to Magic's figure, because Magic's set-up cannot count it inside the marker (doc/extraction.md).
 
 ## Q table
 
@@ -208,331 +270,331 @@ Spacing 5 um, underpass on TopMetal1, at 2.4 GHz. Q is the single-ended Q of the
 
 | width (um) | turns | inner (um) | outer (um) | L (nH) | R typ (ohm) | R slow_hot | R fast_cold | Q typ | Q slow_hot | Q fast_cold | mark |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 8 | 2 | 120 | 162 | 1.04 | 1.945 | 2.748 | 1.302 | 8.0 | 5.7 | 11.9 |  |
-| 8 | 2 | 160 | 202 | 1.45 | 2.359 | 3.373 | 1.549 | 9.1 | 6.4 | 13.9 |  |
-| 8 | 2 | 200 | 242 | 1.89 | 2.774 | 3.999 | 1.796 | 10.0 | 7.0 | 15.3 |  |
-| 8 | 2 | 240 | 282 | 2.35 | 3.187 | 4.625 | 2.044 | 10.7 | 7.4 | 16.4 |  |
-| 8 | 2 | 280 | 322 | 2.83 | 3.601 | 5.251 | 2.290 | 11.2 | 7.8 | 17.2 |  |
-| 8 | 3 | 120 | 188 | 2.19 | 3.160 | 4.431 | 2.134 | 10.1 | 7.3 | 14.8 |  |
-| 8 | 3 | 160 | 228 | 3.02 | 3.784 | 5.373 | 2.508 | 11.4 | 8.1 | 16.7 |  |
-| 8 | 3 | 200 | 268 | 3.91 | 4.410 | 6.315 | 2.884 | 12.1 | 8.7 | 17.8 |  |
-| 8 | 3 | 240 | 308 | 4.84 | 5.037 | 7.259 | 3.260 | 12.5 | 9.0 | 18.2 |  |
-| 8 | 3 | 280 | 348 | 5.80 | 5.663 | 8.202 | 3.637 | 12.6 | 9.2 | 18.0 |  |
-| 8 | 4 | 120 | 214 | 3.79 | 4.597 | 6.393 | 3.136 | 11.4 | 8.4 | 16.2 |  |
-| 8 | 4 | 160 | 254 | 5.17 | 5.428 | 7.648 | 3.633 | 12.3 | 9.0 | 17.3 |  |
-| 8 | 4 | 200 | 294 | 6.63 | 6.266 | 8.908 | 4.138 | 12.5 | 9.3 | 17.2 |  |
-| 8 | 4 | 240 | 334 | 8.16 | 7.107 | 10.170 | 4.645 | 12.1 | 9.2 | 16.3 |  |
-| 8 | 4 | 280 | 374 | 9.75 | 7.949 | 11.434 | 5.154 | 11.5 | 8.9 | 14.9 |  |
-| 8 | 5 | 120 | 240 | 5.89 | 6.276 | 8.651 | 4.328 | 11.7 | 8.9 | 15.9 |  |
-| 8 | 5 | 160 | 280 | 7.92 | 7.307 | 10.213 | 4.942 | 11.8 | 9.1 | 15.7 |  |
-| 8 | 5 | 200 | 320 | 10.07 | 8.355 | 11.788 | 5.572 | 11.2 | 8.8 | 14.3 |  |
-| 8 | 5 | 240 | 360 | 12.33 | 9.410 | 13.369 | 6.210 | 10.2 | 8.2 | 12.6 |  |
-| 8 | 5 | 280 | 400 | 14.68 | 10.468 | 14.954 | 6.852 | 9.0 | 7.5 | 10.8 |  |
-| 8 | 6 | 120 | 266 | 8.54 | 8.222 | 11.226 | 5.734 | 11.0 | 8.7 | 14.2 |  |
-| 8 | 6 | 160 | 306 | 11.32 | 9.440 | 13.083 | 6.452 | 10.3 | 8.4 | 12.8 |  |
-| 8 | 6 | 200 | 346 | 14.28 | 10.691 | 14.968 | 7.202 | 9.1 | 7.6 | 10.9 |  |
-| 8 | 6 | 240 | 386 | 17.38 | 11.957 | 16.866 | 7.968 | 7.7 | 6.6 | 8.9 |  |
-| 12 | 2 | 120 | 178 | 0.99 | 1.437 | 2.029 | 0.946 | 10.3 | 7.3 | 15.5 |  |
-| 12 | 2 | 160 | 218 | 1.38 | 1.732 | 2.469 | 1.124 | 11.7 | 8.2 | 17.8 |  |
-| 12 | 2 | 200 | 258 | 1.78 | 2.028 | 2.911 | 1.302 | 12.7 | 8.9 | 19.4 |  |
-| 12 | 2 | 240 | 298 | 2.21 | 2.324 | 3.353 | 1.481 | 13.4 | 9.5 | 20.4 |  |
-| 12 | 2 | 280 | 338 | 2.66 | 2.620 | 3.795 | 1.660 | 13.9 | 9.8 | 21.0 |  |
-| 12 | 3 | 120 | 212 | 2.14 | 2.467 | 3.434 | 1.649 | 12.3 | 9.0 | 18.0 |  |
-| 12 | 3 | 160 | 252 | 2.91 | 2.910 | 4.096 | 1.916 | 13.6 | 9.9 | 19.8 |  |
-| 12 | 3 | 200 | 292 | 3.74 | 3.358 | 4.763 | 2.188 | 14.2 | 10.4 | 20.3 |  |
-| 12 | 3 | 240 | 332 | 4.60 | 3.810 | 5.433 | 2.463 | 14.3 | 10.6 | 20.0 |  |
-| 12 | 3 | 280 | 372 | 5.50 | 4.262 | 6.104 | 2.738 | 14.0 | 10.6 | 19.1 |  |
-| 12 | 4 | 120 | 246 | 3.77 | 3.782 | 5.191 | 2.567 | 12.9 | 9.7 | 17.9 |  |
-| 12 | 4 | 160 | 286 | 5.06 | 4.362 | 6.063 | 2.915 | 13.4 | 10.2 | 18.2 |  |
-| 12 | 4 | 200 | 326 | 6.42 | 4.960 | 6.952 | 3.277 | 13.1 | 10.2 | 17.1 |  |
-| 12 | 4 | 240 | 366 | 7.85 | 5.566 | 7.849 | 3.646 | 12.2 | 9.8 | 15.5 |  |
-| 12 | 5 | 120 | 280 | 5.97 | 5.428 | 7.346 | 3.741 | 12.0 | 9.5 | 15.7 |  |
-| 12 | 5 | 160 | 320 | 7.86 | 6.126 | 8.407 | 4.150 | 11.5 | 9.3 | 14.5 |  |
-| 12 | 5 | 200 | 360 | 9.87 | 6.863 | 9.508 | 4.594 | 10.4 | 8.6 | 12.5 |  |
-| 12 | 5 | 240 | 400 | 11.98 | 7.618 | 10.627 | 5.054 | 9.0 | 7.7 | 10.5 |  |
-| 12 | 6 | 120 | 314 | 8.78 | 7.457 | 9.951 | 5.213 | 10.1 | 8.4 | 12.3 |  |
-| 12 | 6 | 160 | 354 | 11.38 | 8.239 | 11.168 | 5.657 | 8.9 | 7.6 | 10.5 |  |
-| 12 | 6 | 200 | 394 | 14.15 | 9.098 | 12.463 | 6.168 | 7.5 | 6.6 | 8.5 |  |
-| 16 | 2 | 120 | 194 | 0.96 | 1.211 | 1.710 | 0.795 | 11.8 | 8.4 | 17.7 |  |
-| 16 | 2 | 160 | 234 | 1.33 | 1.443 | 2.055 | 0.936 | 13.3 | 9.5 | 20.2 |  |
-| 16 | 2 | 200 | 274 | 1.71 | 1.676 | 2.401 | 1.077 | 14.5 | 10.3 | 21.8 |  |
-| 16 | 2 | 240 | 314 | 2.12 | 1.910 | 2.749 | 1.220 | 15.2 | 10.8 | 22.7 |  |
-| 16 | 2 | 280 | 354 | 2.54 | 2.144 | 3.097 | 1.363 | 15.6 | 11.2 | 23.0 |  |
-| 16 | 3 | 120 | 236 | 2.12 | 2.189 | 3.037 | 1.467 | 13.4 | 9.9 | 19.3 |  |
-| 16 | 3 | 160 | 276 | 2.86 | 2.531 | 3.548 | 1.673 | 14.6 | 10.8 | 20.8 |  |
-| 16 | 3 | 200 | 316 | 3.64 | 2.883 | 4.071 | 1.887 | 15.0 | 11.3 | 20.9 |  |
-| 16 | 3 | 240 | 356 | 4.46 | 3.240 | 4.598 | 2.106 | 14.9 | 11.3 | 20.0 |  |
-| 16 | 3 | 280 | 396 | 5.31 | 3.598 | 5.129 | 2.326 | 14.3 | 11.1 | 18.7 |  |
-| 16 | 4 | 120 | 278 | 3.82 | 3.517 | 4.800 | 2.401 | 13.0 | 10.0 | 17.7 |  |
-| 16 | 4 | 160 | 318 | 5.03 | 3.949 | 5.455 | 2.656 | 13.3 | 10.4 | 17.3 |  |
-| 16 | 4 | 200 | 358 | 6.32 | 4.410 | 6.142 | 2.935 | 12.6 | 10.1 | 15.9 |  |
-| 16 | 4 | 240 | 398 | 7.67 | 4.885 | 6.845 | 3.226 | 11.5 | 9.5 | 14.0 |  |
-| 16 | 5 | 120 | 320 | 6.12 | 5.269 | 7.081 | 3.659 | 11.1 | 9.0 | 14.0 |  |
-| 16 | 5 | 160 | 360 | 7.92 | 5.753 | 7.837 | 3.931 | 10.4 | 8.7 | 12.5 |  |
-| 16 | 5 | 200 | 400 | 9.82 | 6.303 | 8.667 | 4.259 | 9.1 | 7.8 | 10.6 |  |
-| 16 | 6 | 120 | 362 | 9.13 | 7.525 | 9.968 | 5.306 | 8.5 | 7.3 | 10.0 |  |
-| 20 | 2 | 120 | 210 | 0.95 | 1.089 | 1.534 | 0.718 | 12.8 | 9.1 | 19.1 |  |
-| 20 | 2 | 160 | 250 | 1.30 | 1.279 | 1.817 | 0.834 | 14.5 | 10.3 | 21.7 |  |
-| 20 | 2 | 200 | 290 | 1.67 | 1.473 | 2.104 | 0.952 | 15.7 | 11.2 | 23.3 |  |
-| 20 | 2 | 240 | 330 | 2.05 | 1.667 | 2.392 | 1.071 | 16.4 | 11.8 | 24.0 |  |
-| 20 | 2 | 280 | 370 | 2.46 | 1.862 | 2.682 | 1.191 | 16.7 | 12.1 | 24.1 |  |
-| 20 | 3 | 120 | 260 | 2.13 | 2.062 | 2.849 | 1.393 | 13.9 | 10.3 | 19.6 |  |
-| 20 | 3 | 160 | 300 | 2.83 | 2.335 | 3.259 | 1.556 | 15.0 | 11.3 | 20.8 |  |
-| 20 | 3 | 200 | 340 | 3.58 | 2.623 | 3.687 | 1.732 | 15.2 | 11.6 | 20.6 |  |
-| 20 | 3 | 240 | 380 | 4.36 | 2.918 | 4.123 | 1.913 | 14.8 | 11.5 | 19.4 |  |
-| 20 | 4 | 120 | 310 | 3.89 | 3.452 | 4.687 | 2.381 | 12.6 | 9.9 | 16.6 |  |
-| 20 | 4 | 160 | 350 | 5.05 | 3.774 | 5.186 | 2.565 | 12.6 | 10.1 | 16.0 |  |
-| 20 | 4 | 200 | 390 | 6.29 | 4.140 | 5.735 | 2.784 | 11.8 | 9.7 | 14.3 |  |
-| 20 | 5 | 120 | 360 | 6.33 | 5.362 | 7.166 | 3.764 | 10.0 | 8.3 | 12.2 |  |
-| 20 | 5 | 160 | 400 | 8.05 | 5.677 | 7.688 | 3.924 | 9.1 | 7.8 | 10.7 |  |
+| 8 | 2 | 120 | 162 | 0.97 | 1.945 | 2.748 | 1.302 | 7.4 | 5.3 | 10.9 |  |
+| 8 | 2 | 160 | 202 | 1.35 | 2.359 | 3.373 | 1.549 | 8.4 | 6.0 | 12.6 |  |
+| 8 | 2 | 200 | 242 | 1.76 | 2.774 | 3.999 | 1.796 | 9.2 | 6.5 | 13.8 |  |
+| 8 | 2 | 240 | 282 | 2.19 | 3.187 | 4.625 | 2.044 | 9.7 | 6.8 | 14.6 |  |
+| 8 | 2 | 280 | 322 | 2.63 | 3.601 | 5.251 | 2.290 | 10.1 | 7.1 | 15.1 |  |
+| 8 | 3 | 120 | 188 | 2.06 | 3.160 | 4.431 | 2.134 | 9.3 | 6.8 | 13.5 |  |
+| 8 | 3 | 160 | 228 | 2.85 | 3.784 | 5.373 | 2.508 | 10.3 | 7.5 | 14.9 |  |
+| 8 | 3 | 200 | 268 | 3.68 | 4.410 | 6.315 | 2.884 | 10.9 | 7.9 | 15.6 |  |
+| 8 | 3 | 240 | 308 | 4.55 | 5.037 | 7.259 | 3.260 | 11.1 | 8.1 | 15.6 |  |
+| 8 | 3 | 280 | 348 | 5.45 | 5.663 | 8.202 | 3.637 | 11.0 | 8.1 | 15.2 |  |
+| 8 | 4 | 120 | 214 | 3.59 | 4.597 | 6.393 | 3.136 | 10.4 | 7.7 | 14.4 |  |
+| 8 | 4 | 160 | 254 | 4.89 | 5.428 | 7.648 | 3.633 | 10.9 | 8.2 | 15.0 |  |
+| 8 | 4 | 200 | 294 | 6.27 | 6.266 | 8.908 | 4.138 | 10.8 | 8.3 | 14.5 |  |
+| 8 | 4 | 240 | 334 | 7.72 | 7.107 | 10.170 | 4.645 | 10.4 | 8.1 | 13.4 |  |
+| 8 | 4 | 280 | 374 | 9.22 | 7.949 | 11.434 | 5.154 | 9.7 | 7.7 | 12.2 |  |
+| 8 | 5 | 120 | 240 | 5.60 | 6.276 | 8.651 | 4.328 | 10.4 | 8.0 | 13.8 |  |
+| 8 | 5 | 160 | 280 | 7.53 | 7.307 | 10.213 | 4.942 | 10.3 | 8.1 | 13.2 |  |
+| 8 | 5 | 200 | 320 | 9.57 | 8.355 | 11.788 | 5.572 | 9.5 | 7.7 | 11.8 |  |
+| 8 | 5 | 240 | 360 | 11.71 | 9.410 | 13.369 | 6.210 | 8.5 | 7.0 | 10.2 |  |
+| 8 | 5 | 280 | 400 | 13.94 | 10.468 | 14.954 | 6.852 | 7.4 | 6.3 | 8.7 |  |
+| 8 | 6 | 120 | 266 | 8.13 | 8.222 | 11.226 | 5.734 | 9.6 | 7.7 | 12.1 |  |
+| 8 | 6 | 160 | 306 | 10.79 | 9.440 | 13.083 | 6.452 | 8.8 | 7.2 | 10.6 |  |
+| 8 | 6 | 200 | 346 | 13.61 | 10.691 | 14.968 | 7.202 | 7.6 | 6.4 | 8.8 |  |
+| 8 | 6 | 240 | 386 | 16.57 | 11.957 | 16.866 | 7.968 | 6.4 | 5.6 | 7.2 |  |
+| 12 | 2 | 120 | 178 | 0.92 | 1.437 | 2.029 | 0.946 | 9.4 | 6.8 | 14.0 |  |
+| 12 | 2 | 160 | 218 | 1.28 | 1.732 | 2.469 | 1.124 | 10.7 | 7.6 | 16.0 |  |
+| 12 | 2 | 200 | 258 | 1.66 | 2.028 | 2.911 | 1.302 | 11.6 | 8.2 | 17.4 |  |
+| 12 | 2 | 240 | 298 | 2.06 | 2.324 | 3.353 | 1.481 | 12.2 | 8.7 | 18.1 |  |
+| 12 | 2 | 280 | 338 | 2.47 | 2.620 | 3.795 | 1.660 | 12.5 | 9.0 | 18.5 |  |
+| 12 | 3 | 120 | 212 | 2.00 | 2.467 | 3.434 | 1.649 | 11.3 | 8.3 | 16.2 |  |
+| 12 | 3 | 160 | 252 | 2.73 | 2.910 | 4.096 | 1.916 | 12.4 | 9.1 | 17.6 |  |
+| 12 | 3 | 200 | 292 | 3.51 | 3.358 | 4.763 | 2.188 | 12.8 | 9.5 | 17.9 |  |
+| 12 | 3 | 240 | 332 | 4.33 | 3.810 | 5.433 | 2.463 | 12.7 | 9.6 | 17.4 |  |
+| 12 | 3 | 280 | 372 | 5.17 | 4.262 | 6.104 | 2.738 | 12.3 | 9.5 | 16.4 |  |
+| 12 | 4 | 120 | 246 | 3.55 | 3.782 | 5.191 | 2.567 | 11.7 | 8.9 | 16.0 |  |
+| 12 | 4 | 160 | 286 | 4.77 | 4.362 | 6.063 | 2.915 | 12.0 | 9.3 | 16.0 |  |
+| 12 | 4 | 200 | 326 | 6.06 | 4.960 | 6.952 | 3.277 | 11.6 | 9.2 | 14.9 |  |
+| 12 | 4 | 240 | 366 | 7.41 | 5.566 | 7.849 | 3.646 | 10.7 | 8.7 | 13.4 |  |
+| 12 | 5 | 120 | 280 | 5.63 | 5.428 | 7.346 | 3.741 | 10.8 | 8.6 | 13.8 |  |
+| 12 | 5 | 160 | 320 | 7.44 | 6.126 | 8.407 | 4.150 | 10.2 | 8.4 | 12.7 |  |
+| 12 | 5 | 200 | 360 | 9.36 | 6.863 | 9.508 | 4.594 | 9.1 | 7.7 | 10.9 |  |
+| 12 | 5 | 240 | 400 | 11.37 | 7.618 | 10.627 | 5.054 | 7.9 | 6.8 | 9.1 |  |
+| 12 | 6 | 120 | 314 | 8.31 | 7.457 | 9.951 | 5.213 | 9.0 | 7.5 | 10.9 |  |
+| 12 | 6 | 160 | 354 | 10.81 | 8.239 | 11.168 | 5.657 | 7.9 | 6.8 | 9.2 |  |
+| 12 | 6 | 200 | 394 | 13.46 | 9.098 | 12.463 | 6.168 | 6.6 | 5.8 | 7.4 |  |
+| 16 | 2 | 120 | 194 | 0.88 | 1.211 | 1.710 | 0.795 | 10.7 | 7.7 | 15.8 |  |
+| 16 | 2 | 160 | 234 | 1.23 | 1.443 | 2.055 | 0.936 | 12.2 | 8.7 | 18.1 |  |
+| 16 | 2 | 200 | 274 | 1.59 | 1.676 | 2.401 | 1.077 | 13.2 | 9.4 | 19.5 |  |
+| 16 | 2 | 240 | 314 | 1.96 | 1.910 | 2.749 | 1.220 | 13.8 | 9.9 | 20.2 |  |
+| 16 | 2 | 280 | 354 | 2.36 | 2.144 | 3.097 | 1.363 | 14.1 | 10.2 | 20.4 |  |
+| 16 | 3 | 120 | 236 | 1.96 | 2.189 | 3.037 | 1.467 | 12.2 | 9.1 | 17.3 |  |
+| 16 | 3 | 160 | 276 | 2.66 | 2.531 | 3.548 | 1.673 | 13.3 | 10.0 | 18.6 |  |
+| 16 | 3 | 200 | 316 | 3.40 | 2.883 | 4.071 | 1.887 | 13.6 | 10.3 | 18.6 |  |
+| 16 | 3 | 240 | 356 | 4.17 | 3.240 | 4.598 | 2.106 | 13.4 | 10.3 | 17.8 |  |
+| 16 | 3 | 280 | 396 | 4.98 | 3.598 | 5.129 | 2.326 | 12.8 | 10.1 | 16.5 |  |
+| 16 | 4 | 120 | 278 | 3.55 | 3.517 | 4.800 | 2.401 | 11.9 | 9.3 | 15.8 |  |
+| 16 | 4 | 160 | 318 | 4.71 | 3.949 | 5.455 | 2.656 | 12.0 | 9.5 | 15.6 |  |
+| 16 | 4 | 200 | 358 | 5.94 | 4.410 | 6.142 | 2.935 | 11.4 | 9.2 | 14.2 |  |
+| 16 | 4 | 240 | 398 | 7.22 | 4.885 | 6.845 | 3.226 | 10.4 | 8.6 | 12.5 |  |
+| 16 | 5 | 120 | 320 | 5.72 | 5.269 | 7.081 | 3.659 | 10.2 | 8.3 | 12.7 |  |
+| 16 | 5 | 160 | 360 | 7.45 | 5.753 | 7.837 | 3.931 | 9.5 | 7.9 | 11.4 |  |
+| 16 | 5 | 200 | 400 | 9.27 | 6.303 | 8.667 | 4.259 | 8.3 | 7.1 | 9.6 |  |
+| 16 | 6 | 120 | 362 | 8.56 | 7.525 | 9.968 | 5.306 | 7.8 | 6.7 | 9.3 |  |
+| 20 | 2 | 120 | 210 | 0.86 | 1.089 | 1.534 | 0.718 | 11.5 | 8.4 | 16.8 |  |
+| 20 | 2 | 160 | 250 | 1.19 | 1.279 | 1.817 | 0.834 | 13.1 | 9.5 | 19.2 |  |
+| 20 | 2 | 200 | 290 | 1.53 | 1.473 | 2.104 | 0.952 | 14.2 | 10.3 | 20.7 |  |
+| 20 | 2 | 240 | 330 | 1.89 | 1.667 | 2.392 | 1.071 | 14.8 | 10.8 | 21.4 |  |
+| 20 | 2 | 280 | 370 | 2.27 | 1.862 | 2.682 | 1.191 | 15.1 | 11.1 | 21.4 |  |
+| 20 | 3 | 120 | 260 | 1.95 | 2.062 | 2.849 | 1.393 | 12.6 | 9.5 | 17.4 |  |
+| 20 | 3 | 160 | 300 | 2.61 | 2.335 | 3.259 | 1.556 | 13.7 | 10.4 | 18.7 |  |
+| 20 | 3 | 200 | 340 | 3.32 | 2.623 | 3.687 | 1.732 | 13.9 | 10.7 | 18.5 |  |
+| 20 | 3 | 240 | 380 | 4.06 | 2.918 | 4.123 | 1.913 | 13.5 | 10.6 | 17.5 |  |
+| 20 | 4 | 120 | 310 | 3.58 | 3.452 | 4.687 | 2.381 | 11.6 | 9.1 | 15.0 |  |
+| 20 | 4 | 160 | 350 | 4.69 | 3.774 | 5.186 | 2.565 | 11.6 | 9.4 | 14.6 |  |
+| 20 | 4 | 200 | 390 | 5.87 | 4.140 | 5.735 | 2.784 | 10.8 | 9.0 | 13.2 |  |
+| 20 | 5 | 120 | 360 | 5.84 | 5.362 | 7.166 | 3.764 | 9.3 | 7.7 | 11.3 |  |
+| 20 | 5 | 160 | 400 | 7.50 | 5.677 | 7.688 | 3.924 | 8.5 | 7.3 | 10.0 |  |
 
 ### TopMetal2 with the shield
 
 | width (um) | turns | inner (um) | outer (um) | L (nH) | R typ (ohm) | R slow_hot | R fast_cold | Q typ | Q slow_hot | Q fast_cold | mark |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 8 | 2 | 120 | 162 | 1.04 | 1.945 | 2.748 | 1.302 | 8.0 | 5.7 | 12.0 |  |
-| 8 | 2 | 160 | 202 | 1.45 | 2.359 | 3.373 | 1.549 | 9.2 | 6.5 | 14.1 |  |
-| 8 | 2 | 200 | 242 | 1.89 | 2.774 | 3.999 | 1.796 | 10.2 | 7.1 | 15.7 |  |
-| 8 | 2 | 240 | 282 | 2.35 | 3.187 | 4.625 | 2.044 | 11.0 | 7.6 | 17.1 |  |
-| 8 | 2 | 280 | 322 | 2.83 | 3.601 | 5.251 | 2.290 | 11.6 | 8.0 | 18.2 |  |
-| 8 | 3 | 120 | 188 | 2.19 | 3.160 | 4.431 | 2.134 | 10.3 | 7.4 | 15.3 |  |
-| 8 | 3 | 160 | 228 | 3.02 | 3.784 | 5.373 | 2.508 | 11.8 | 8.3 | 17.8 |  |
-| 8 | 3 | 200 | 268 | 3.91 | 4.410 | 6.315 | 2.884 | 12.9 | 9.0 | 19.8 |  |
-| 8 | 3 | 240 | 308 | 4.84 | 5.037 | 7.259 | 3.260 | 13.8 | 9.6 | 21.3 |  |
-| 8 | 3 | 280 | 348 | 5.80 | 5.663 | 8.202 | 3.637 | 14.5 | 10.0 | 22.5 |  |
-| 8 | 4 | 120 | 214 | 3.79 | 4.597 | 6.393 | 3.136 | 12.1 | 8.7 | 17.7 |  |
-| 8 | 4 | 160 | 254 | 5.17 | 5.428 | 7.648 | 3.633 | 13.6 | 9.7 | 20.3 |  |
-| 8 | 4 | 200 | 294 | 6.63 | 6.266 | 8.908 | 4.138 | 14.7 | 10.3 | 22.3 |  |
-| 8 | 4 | 240 | 334 | 8.16 | 7.107 | 10.170 | 4.645 | 15.4 | 10.7 | 23.5 |  |
-| 8 | 4 | 280 | 374 | 9.75 | 7.949 | 11.434 | 5.154 | 15.7 | 10.9 | 24.2 |  |
-| 8 | 5 | 120 | 240 | 5.89 | 6.276 | 8.651 | 4.328 | 13.2 | 9.6 | 19.2 |  |
-| 8 | 5 | 160 | 280 | 7.92 | 7.307 | 10.213 | 4.942 | 14.6 | 10.5 | 21.6 |  |
-| 8 | 5 | 200 | 320 | 10.07 | 8.355 | 11.788 | 5.572 | 15.3 | 10.9 | 23.0 |  |
-| 8 | 5 | 240 | 360 | 12.33 | 9.410 | 13.369 | 6.210 | 15.4 | 10.8 | 23.4 |  |
-| 8 | 5 | 280 | 400 | 14.68 | 10.468 | 14.954 | 6.852 | 14.9 | 10.4 | 22.8 |  |
-| 8 | 6 | 120 | 266 | 8.54 | 8.222 | 11.226 | 5.734 | 13.8 | 10.1 | 19.7 |  |
-| 8 | 6 | 160 | 306 | 11.32 | 9.440 | 13.083 | 6.452 | 14.6 | 10.5 | 21.4 |  |
-| 8 | 6 | 200 | 346 | 14.28 | 10.691 | 14.968 | 7.202 | 14.5 | 10.3 | 21.5 |  |
-| 8 | 6 | 240 | 386 | 17.38 | 11.957 | 16.866 | 7.968 | 13.4 | 9.5 | 20.2 |  |
-| 12 | 2 | 120 | 178 | 0.99 | 1.437 | 2.029 | 0.946 | 10.3 | 7.3 | 15.7 |  |
-| 12 | 2 | 160 | 218 | 1.38 | 1.732 | 2.469 | 1.124 | 11.9 | 8.3 | 18.3 |  |
-| 12 | 2 | 200 | 258 | 1.78 | 2.028 | 2.911 | 1.302 | 13.1 | 9.1 | 20.4 |  |
-| 12 | 2 | 240 | 298 | 2.21 | 2.324 | 3.353 | 1.481 | 14.0 | 9.7 | 22.0 |  |
-| 12 | 2 | 280 | 338 | 2.66 | 2.620 | 3.795 | 1.660 | 14.8 | 10.2 | 23.4 |  |
-| 12 | 3 | 120 | 212 | 2.14 | 2.467 | 3.434 | 1.649 | 12.8 | 9.2 | 19.1 |  |
-| 12 | 3 | 160 | 252 | 2.91 | 2.910 | 4.096 | 1.916 | 14.6 | 10.4 | 22.2 |  |
-| 12 | 3 | 200 | 292 | 3.74 | 3.358 | 4.763 | 2.188 | 15.9 | 11.2 | 24.5 |  |
-| 12 | 3 | 240 | 332 | 4.60 | 3.810 | 5.433 | 2.463 | 16.9 | 11.9 | 26.2 |  |
-| 12 | 3 | 280 | 372 | 5.50 | 4.262 | 6.104 | 2.738 | 17.6 | 12.3 | 27.4 |  |
-| 12 | 4 | 120 | 246 | 3.77 | 3.782 | 5.191 | 2.567 | 14.3 | 10.4 | 21.0 |  |
-| 12 | 4 | 160 | 286 | 5.06 | 4.362 | 6.063 | 2.915 | 16.0 | 11.5 | 24.0 |  |
-| 12 | 4 | 200 | 326 | 6.42 | 4.960 | 6.952 | 3.277 | 17.1 | 12.2 | 25.9 |  |
-| 12 | 4 | 240 | 366 | 7.85 | 5.566 | 7.849 | 3.646 | 17.6 | 12.5 | 26.8 |  |
-| 12 | 5 | 120 | 280 | 5.97 | 5.428 | 7.346 | 3.741 | 14.7 | 10.9 | 21.3 |  |
-| 12 | 5 | 160 | 320 | 7.86 | 6.126 | 8.407 | 4.150 | 15.9 | 11.6 | 23.5 |  |
-| 12 | 5 | 200 | 360 | 9.87 | 6.863 | 9.508 | 4.594 | 16.2 | 11.7 | 24.2 |  |
-| 12 | 5 | 240 | 400 | 11.98 | 7.618 | 10.627 | 5.054 | 15.4 | 11.1 | 23.3 |  |
-| 12 | 6 | 120 | 314 | 8.78 | 7.457 | 9.951 | 5.213 | 13.9 | 10.4 | 19.9 |  |
-| 12 | 6 | 160 | 354 | 11.38 | 8.239 | 11.168 | 5.657 | 14.0 | 10.4 | 20.5 |  |
-| 12 | 6 | 200 | 394 | 14.15 | 9.098 | 12.463 | 6.168 | 12.6 | 9.2 | 18.6 |  |
-| 16 | 2 | 120 | 194 | 0.96 | 1.211 | 1.710 | 0.795 | 11.9 | 8.4 | 18.1 |  |
-| 16 | 2 | 160 | 234 | 1.33 | 1.443 | 2.055 | 0.936 | 13.7 | 9.6 | 21.1 |  |
-| 16 | 2 | 200 | 274 | 1.71 | 1.676 | 2.401 | 1.077 | 15.1 | 10.5 | 23.5 |  |
-| 16 | 2 | 240 | 314 | 2.12 | 1.910 | 2.749 | 1.220 | 16.3 | 11.3 | 25.4 |  |
-| 16 | 2 | 280 | 354 | 2.54 | 2.144 | 3.097 | 1.363 | 17.2 | 11.9 | 27.0 |  |
-| 16 | 3 | 120 | 236 | 2.12 | 2.189 | 3.037 | 1.467 | 14.2 | 10.2 | 21.2 |  |
-| 16 | 3 | 160 | 276 | 2.86 | 2.531 | 3.548 | 1.673 | 16.2 | 11.6 | 24.5 |  |
-| 16 | 3 | 200 | 316 | 3.64 | 2.883 | 4.071 | 1.887 | 17.7 | 12.5 | 27.0 |  |
-| 16 | 3 | 240 | 356 | 4.46 | 3.240 | 4.598 | 2.106 | 18.7 | 13.2 | 28.8 |  |
-| 16 | 3 | 280 | 396 | 5.31 | 3.598 | 5.129 | 2.326 | 19.3 | 13.6 | 29.9 |  |
-| 16 | 4 | 120 | 278 | 3.82 | 3.517 | 4.800 | 2.401 | 15.1 | 11.0 | 22.1 |  |
-| 16 | 4 | 160 | 318 | 5.03 | 3.949 | 5.455 | 2.656 | 16.9 | 12.2 | 25.1 |  |
-| 16 | 4 | 200 | 358 | 6.32 | 4.410 | 6.142 | 2.935 | 17.8 | 12.8 | 26.7 |  |
-| 16 | 4 | 240 | 398 | 7.67 | 4.885 | 6.845 | 3.226 | 18.0 | 12.8 | 27.2 |  |
-| 16 | 5 | 120 | 320 | 6.12 | 5.269 | 7.081 | 3.659 | 14.5 | 10.8 | 20.8 |  |
-| 16 | 5 | 160 | 360 | 7.92 | 5.753 | 7.837 | 3.931 | 15.3 | 11.3 | 22.5 |  |
-| 16 | 5 | 200 | 400 | 9.82 | 6.303 | 8.667 | 4.259 | 14.9 | 10.8 | 22.0 |  |
-| 16 | 6 | 120 | 362 | 9.13 | 7.525 | 9.968 | 5.306 | 12.1 | 9.1 | 17.2 |  |
-| 20 | 2 | 120 | 210 | 0.95 | 1.089 | 1.534 | 0.718 | 13.0 | 9.2 | 19.8 |  |
-| 20 | 2 | 160 | 250 | 1.30 | 1.279 | 1.817 | 0.834 | 15.0 | 10.6 | 23.1 |  |
-| 20 | 2 | 200 | 290 | 1.67 | 1.473 | 2.104 | 0.952 | 16.6 | 11.6 | 25.7 |  |
-| 20 | 2 | 240 | 330 | 2.05 | 1.667 | 2.392 | 1.071 | 17.9 | 12.5 | 27.9 |  |
-| 20 | 2 | 280 | 370 | 2.46 | 1.862 | 2.682 | 1.191 | 18.9 | 13.1 | 29.6 |  |
-| 20 | 3 | 120 | 260 | 2.13 | 2.062 | 2.849 | 1.393 | 14.9 | 10.8 | 22.1 |  |
-| 20 | 3 | 160 | 300 | 2.83 | 2.335 | 3.259 | 1.556 | 17.1 | 12.3 | 25.7 |  |
-| 20 | 3 | 200 | 340 | 3.58 | 2.623 | 3.687 | 1.732 | 18.7 | 13.3 | 28.3 |  |
-| 20 | 3 | 240 | 380 | 4.36 | 2.918 | 4.123 | 1.913 | 19.7 | 13.9 | 30.0 |  |
-| 20 | 4 | 120 | 310 | 3.89 | 3.452 | 4.687 | 2.381 | 15.1 | 11.1 | 21.9 |  |
-| 20 | 4 | 160 | 350 | 5.05 | 3.774 | 5.186 | 2.565 | 16.8 | 12.2 | 24.8 |  |
-| 20 | 4 | 200 | 390 | 6.29 | 4.140 | 5.735 | 2.784 | 17.5 | 12.6 | 26.0 |  |
-| 20 | 5 | 120 | 360 | 6.33 | 5.362 | 7.166 | 3.764 | 13.4 | 10.0 | 19.0 |  |
-| 20 | 5 | 160 | 400 | 8.05 | 5.677 | 7.688 | 3.924 | 13.6 | 10.1 | 19.7 |  |
+| 8 | 2 | 120 | 162 | 0.97 | 1.945 | 2.748 | 1.302 | 7.4 | 5.3 | 11.0 |  |
+| 8 | 2 | 160 | 202 | 1.35 | 2.359 | 3.373 | 1.549 | 8.5 | 6.0 | 12.9 |  |
+| 8 | 2 | 200 | 242 | 1.76 | 2.774 | 3.999 | 1.796 | 9.4 | 6.5 | 14.4 |  |
+| 8 | 2 | 240 | 282 | 2.19 | 3.187 | 4.625 | 2.044 | 10.0 | 6.9 | 15.5 |  |
+| 8 | 2 | 280 | 322 | 2.63 | 3.601 | 5.251 | 2.290 | 10.5 | 7.2 | 16.4 |  |
+| 8 | 3 | 120 | 188 | 2.06 | 3.160 | 4.431 | 2.134 | 9.6 | 6.8 | 14.1 |  |
+| 8 | 3 | 160 | 228 | 2.85 | 3.784 | 5.373 | 2.508 | 10.8 | 7.6 | 16.2 |  |
+| 8 | 3 | 200 | 268 | 3.68 | 4.410 | 6.315 | 2.884 | 11.7 | 8.2 | 17.8 |  |
+| 8 | 3 | 240 | 308 | 4.55 | 5.037 | 7.259 | 3.260 | 12.2 | 8.5 | 18.8 |  |
+| 8 | 3 | 280 | 348 | 5.45 | 5.663 | 8.202 | 3.637 | 12.5 | 8.6 | 19.4 |  |
+| 8 | 4 | 120 | 214 | 3.59 | 4.597 | 6.393 | 3.136 | 11.0 | 8.0 | 16.1 |  |
+| 8 | 4 | 160 | 254 | 4.89 | 5.428 | 7.648 | 3.633 | 12.2 | 8.7 | 18.1 |  |
+| 8 | 4 | 200 | 294 | 6.27 | 6.266 | 8.908 | 4.138 | 12.7 | 9.0 | 19.2 |  |
+| 8 | 4 | 240 | 334 | 7.72 | 7.107 | 10.170 | 4.645 | 12.8 | 8.9 | 19.5 |  |
+| 8 | 4 | 280 | 374 | 9.22 | 7.949 | 11.434 | 5.154 | 12.3 | 8.5 | 18.9 |  |
+| 8 | 5 | 120 | 240 | 5.60 | 6.276 | 8.651 | 4.328 | 11.8 | 8.6 | 17.0 |  |
+| 8 | 5 | 160 | 280 | 7.53 | 7.307 | 10.213 | 4.942 | 12.4 | 8.9 | 18.3 |  |
+| 8 | 5 | 200 | 320 | 9.57 | 8.355 | 11.788 | 5.572 | 12.1 | 8.6 | 18.2 |  |
+| 8 | 5 | 240 | 360 | 11.71 | 9.410 | 13.369 | 6.210 | 11.0 | 7.7 | 16.6 |  |
+| 8 | 5 | 280 | 400 | 13.94 | 10.468 | 14.954 | 6.852 | 8.9 | 6.2 | 13.6 |  |
+| 8 | 6 | 120 | 266 | 8.13 | 8.222 | 11.226 | 5.734 | 11.6 | 8.5 | 16.6 |  |
+| 8 | 6 | 160 | 306 | 10.79 | 9.440 | 13.083 | 6.452 | 11.2 | 8.1 | 16.4 |  |
+| 8 | 6 | 200 | 346 | 13.61 | 10.691 | 14.968 | 7.202 | 9.4 | 6.7 | 13.9 |  |
+| 8 | 6 | 240 | 386 | 16.57 | 11.957 | 16.866 | 7.968 | 6.0 | 4.2 | 9.1 |  |
+| 12 | 2 | 120 | 178 | 0.92 | 1.437 | 2.029 | 0.946 | 9.5 | 6.8 | 14.3 |  |
+| 12 | 2 | 160 | 218 | 1.28 | 1.732 | 2.469 | 1.124 | 10.9 | 7.7 | 16.6 |  |
+| 12 | 2 | 200 | 258 | 1.66 | 2.028 | 2.911 | 1.302 | 12.0 | 8.4 | 18.5 |  |
+| 12 | 2 | 240 | 298 | 2.06 | 2.324 | 3.353 | 1.481 | 12.8 | 8.9 | 19.9 |  |
+| 12 | 2 | 280 | 338 | 2.47 | 2.620 | 3.795 | 1.660 | 13.4 | 9.3 | 21.0 |  |
+| 12 | 3 | 120 | 212 | 2.00 | 2.467 | 3.434 | 1.649 | 11.8 | 8.5 | 17.4 |  |
+| 12 | 3 | 160 | 252 | 2.73 | 2.910 | 4.096 | 1.916 | 13.3 | 9.5 | 20.1 |  |
+| 12 | 3 | 200 | 292 | 3.51 | 3.358 | 4.763 | 2.188 | 14.4 | 10.2 | 21.9 |  |
+| 12 | 3 | 240 | 332 | 4.33 | 3.810 | 5.433 | 2.463 | 15.0 | 10.6 | 23.1 |  |
+| 12 | 3 | 280 | 372 | 5.17 | 4.262 | 6.104 | 2.738 | 15.2 | 10.7 | 23.6 |  |
+| 12 | 4 | 120 | 246 | 3.55 | 3.782 | 5.191 | 2.567 | 13.0 | 9.5 | 18.9 |  |
+| 12 | 4 | 160 | 286 | 4.77 | 4.362 | 6.063 | 2.915 | 14.2 | 10.3 | 21.1 |  |
+| 12 | 4 | 200 | 326 | 6.06 | 4.960 | 6.952 | 3.277 | 14.7 | 10.5 | 22.1 |  |
+| 12 | 4 | 240 | 366 | 7.41 | 5.566 | 7.849 | 3.646 | 14.5 | 10.3 | 22.0 |  |
+| 12 | 5 | 120 | 280 | 5.63 | 5.428 | 7.346 | 3.741 | 12.9 | 9.6 | 18.6 |  |
+| 12 | 5 | 160 | 320 | 7.44 | 6.126 | 8.407 | 4.150 | 13.3 | 9.7 | 19.5 |  |
+| 12 | 5 | 200 | 360 | 9.36 | 6.863 | 9.508 | 4.594 | 12.4 | 9.0 | 18.5 |  |
+| 12 | 5 | 240 | 400 | 11.37 | 7.618 | 10.627 | 5.054 | 10.2 | 7.3 | 15.5 |  |
+| 12 | 6 | 120 | 314 | 8.31 | 7.457 | 9.951 | 5.213 | 11.3 | 8.5 | 16.1 |  |
+| 12 | 6 | 160 | 354 | 10.81 | 8.239 | 11.168 | 5.657 | 10.0 | 7.4 | 14.6 |  |
+| 12 | 6 | 200 | 394 | 13.46 | 9.098 | 12.463 | 6.168 | 6.6 | 4.8 | 9.9 |  |
+| 16 | 2 | 120 | 194 | 0.88 | 1.211 | 1.710 | 0.795 | 10.9 | 7.8 | 16.2 |  |
+| 16 | 2 | 160 | 234 | 1.23 | 1.443 | 2.055 | 0.936 | 12.5 | 8.9 | 19.0 |  |
+| 16 | 2 | 200 | 274 | 1.59 | 1.676 | 2.401 | 1.077 | 13.8 | 9.7 | 21.1 |  |
+| 16 | 2 | 240 | 314 | 1.96 | 1.910 | 2.749 | 1.220 | 14.8 | 10.3 | 22.8 |  |
+| 16 | 2 | 280 | 354 | 2.36 | 2.144 | 3.097 | 1.363 | 15.5 | 10.8 | 24.1 |  |
+| 16 | 3 | 120 | 236 | 1.96 | 2.189 | 3.037 | 1.467 | 12.9 | 9.4 | 18.9 |  |
+| 16 | 3 | 160 | 276 | 2.66 | 2.531 | 3.548 | 1.673 | 14.7 | 10.6 | 21.9 |  |
+| 16 | 3 | 200 | 316 | 3.40 | 2.883 | 4.071 | 1.887 | 15.9 | 11.3 | 24.0 |  |
+| 16 | 3 | 240 | 356 | 4.17 | 3.240 | 4.598 | 2.106 | 16.5 | 11.7 | 25.2 |  |
+| 16 | 3 | 280 | 396 | 4.98 | 3.598 | 5.129 | 2.326 | 16.7 | 11.8 | 25.6 |  |
+| 16 | 4 | 120 | 278 | 3.55 | 3.517 | 4.800 | 2.401 | 13.5 | 10.0 | 19.5 |  |
+| 16 | 4 | 160 | 318 | 4.71 | 3.949 | 5.455 | 2.656 | 14.9 | 10.8 | 21.8 |  |
+| 16 | 4 | 200 | 358 | 5.94 | 4.410 | 6.142 | 2.935 | 15.2 | 10.9 | 22.6 |  |
+| 16 | 4 | 240 | 398 | 7.22 | 4.885 | 6.845 | 3.226 | 14.5 | 10.4 | 21.9 |  |
+| 16 | 5 | 120 | 320 | 5.72 | 5.269 | 7.081 | 3.659 | 12.5 | 9.3 | 17.7 |  |
+| 16 | 5 | 160 | 360 | 7.45 | 5.753 | 7.837 | 3.931 | 12.5 | 9.2 | 18.2 |  |
+| 16 | 5 | 200 | 400 | 9.27 | 6.303 | 8.667 | 4.259 | 10.8 | 7.9 | 16.1 |  |
+| 16 | 6 | 120 | 362 | 8.56 | 7.525 | 9.968 | 5.306 | 9.3 | 7.0 | 13.2 |  |
+| 20 | 2 | 120 | 210 | 0.86 | 1.089 | 1.534 | 0.718 | 11.7 | 8.5 | 17.3 |  |
+| 20 | 2 | 160 | 250 | 1.19 | 1.279 | 1.817 | 0.834 | 13.6 | 9.7 | 20.4 |  |
+| 20 | 2 | 200 | 290 | 1.53 | 1.473 | 2.104 | 0.952 | 15.1 | 10.7 | 22.9 |  |
+| 20 | 2 | 240 | 330 | 1.89 | 1.667 | 2.392 | 1.071 | 16.2 | 11.4 | 24.8 |  |
+| 20 | 2 | 280 | 370 | 2.27 | 1.862 | 2.682 | 1.191 | 17.0 | 11.9 | 26.2 |  |
+| 20 | 3 | 120 | 260 | 1.95 | 2.062 | 2.849 | 1.393 | 13.5 | 9.9 | 19.4 |  |
+| 20 | 3 | 160 | 300 | 2.61 | 2.335 | 3.259 | 1.556 | 15.4 | 11.2 | 22.7 |  |
+| 20 | 3 | 200 | 340 | 3.32 | 2.623 | 3.687 | 1.732 | 16.7 | 12.0 | 24.8 |  |
+| 20 | 3 | 240 | 380 | 4.06 | 2.918 | 4.123 | 1.913 | 17.3 | 12.3 | 26.0 |  |
+| 20 | 4 | 120 | 310 | 3.58 | 3.452 | 4.687 | 2.381 | 13.4 | 10.0 | 19.0 |  |
+| 20 | 4 | 160 | 350 | 4.69 | 3.774 | 5.186 | 2.565 | 14.7 | 10.7 | 21.2 |  |
+| 20 | 4 | 200 | 390 | 5.87 | 4.140 | 5.735 | 2.784 | 14.7 | 10.7 | 21.7 |  |
+| 20 | 5 | 120 | 360 | 5.84 | 5.362 | 7.166 | 3.764 | 11.3 | 8.5 | 15.8 |  |
+| 20 | 5 | 160 | 400 | 7.50 | 5.677 | 7.688 | 3.924 | 10.7 | 7.9 | 15.4 |  |
 
 ### TopMetal2 and TopMetal1, no shield
 
 | width (um) | turns | inner (um) | outer (um) | L (nH) | R typ (ohm) | R slow_hot | R fast_cold | Q typ | Q slow_hot | Q fast_cold | mark |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 8 | 2 | 120 | 162 | 1.04 | 1.361 | 1.820 | 0.953 | 11.3 | 8.5 | 16.1 |  |
-| 8 | 2 | 160 | 202 | 1.45 | 1.646 | 2.216 | 1.143 | 12.9 | 9.6 | 18.4 |  |
-| 8 | 2 | 200 | 242 | 1.89 | 1.932 | 2.611 | 1.333 | 14.0 | 10.5 | 19.9 |  |
-| 8 | 2 | 240 | 282 | 2.35 | 2.217 | 3.007 | 1.523 | 14.8 | 11.1 | 20.8 |  |
-| 8 | 2 | 280 | 322 | 2.83 | 2.503 | 3.403 | 1.712 | 15.2 | 11.5 | 21.3 |  |
-| 8 | 3 | 120 | 188 | 2.19 | 2.270 | 2.981 | 1.623 | 13.7 | 10.5 | 18.7 |  |
-| 8 | 3 | 160 | 228 | 3.02 | 2.711 | 3.585 | 1.921 | 15.0 | 11.6 | 20.3 |  |
-| 8 | 3 | 200 | 268 | 3.91 | 3.154 | 4.192 | 2.221 | 15.5 | 12.2 | 20.7 |  |
-| 8 | 3 | 240 | 308 | 4.84 | 3.598 | 4.799 | 2.521 | 15.5 | 12.3 | 20.3 |  |
-| 8 | 3 | 280 | 348 | 5.80 | 4.042 | 5.407 | 2.822 | 15.1 | 12.1 | 19.2 |  |
-| 8 | 4 | 120 | 214 | 3.79 | 3.417 | 4.396 | 2.503 | 14.3 | 11.4 | 18.6 |  |
-| 8 | 4 | 160 | 254 | 5.17 | 4.015 | 5.211 | 2.910 | 14.7 | 11.9 | 18.7 |  |
-| 8 | 4 | 200 | 294 | 6.63 | 4.621 | 6.033 | 3.325 | 14.2 | 11.8 | 17.6 |  |
-| 8 | 4 | 240 | 334 | 8.16 | 5.230 | 6.858 | 3.744 | 13.2 | 11.1 | 15.8 |  |
-| 8 | 4 | 280 | 374 | 9.75 | 5.842 | 7.684 | 4.164 | 11.9 | 10.3 | 14.0 |  |
-| 8 | 5 | 120 | 240 | 5.89 | 4.839 | 6.097 | 3.629 | 13.4 | 11.2 | 16.5 |  |
-| 8 | 5 | 160 | 280 | 7.92 | 5.590 | 7.118 | 4.141 | 12.7 | 10.9 | 15.2 |  |
-| 8 | 5 | 200 | 320 | 10.07 | 6.360 | 8.157 | 4.672 | 11.4 | 10.0 | 13.2 |  |
-| 8 | 5 | 240 | 360 | 12.33 | 7.139 | 9.202 | 5.213 | 9.9 | 8.8 | 11.1 |  |
-| 8 | 5 | 280 | 400 | 14.68 | 7.922 | 10.253 | 5.758 | 8.4 | 7.6 | 9.2 |  |
-| 8 | 6 | 120 | 266 | 8.54 | 6.579 | 8.121 | 5.045 | 11.5 | 10.0 | 13.4 |  |
-| 8 | 6 | 160 | 306 | 11.32 | 7.469 | 9.337 | 5.648 | 10.1 | 9.0 | 11.4 |  |
-| 8 | 6 | 200 | 346 | 14.28 | 8.399 | 10.588 | 6.292 | 8.4 | 7.7 | 9.3 |  |
-| 8 | 6 | 240 | 386 | 17.38 | 9.348 | 11.856 | 6.955 | 6.9 | 6.4 | 7.4 |  |
-| 12 | 2 | 120 | 178 | 0.99 | 1.100 | 1.457 | 0.771 | 13.2 | 10.0 | 18.7 |  |
-| 12 | 2 | 160 | 218 | 1.38 | 1.315 | 1.751 | 0.916 | 15.0 | 11.4 | 21.1 |  |
-| 12 | 2 | 200 | 258 | 1.78 | 1.531 | 2.047 | 1.061 | 16.2 | 12.3 | 22.6 |  |
-| 12 | 2 | 240 | 298 | 2.21 | 1.748 | 2.343 | 1.206 | 16.9 | 12.9 | 23.4 |  |
-| 12 | 2 | 280 | 338 | 2.66 | 1.964 | 2.639 | 1.352 | 17.2 | 13.3 | 23.5 |  |
-| 12 | 3 | 120 | 212 | 2.14 | 1.987 | 2.570 | 1.431 | 14.7 | 11.6 | 19.8 |  |
-| 12 | 3 | 160 | 252 | 2.91 | 2.322 | 3.024 | 1.658 | 15.9 | 12.6 | 21.0 |  |
-| 12 | 3 | 200 | 292 | 3.74 | 2.663 | 3.484 | 1.890 | 16.2 | 13.0 | 20.9 |  |
-| 12 | 3 | 240 | 332 | 4.60 | 3.006 | 3.947 | 2.125 | 15.8 | 12.9 | 19.9 |  |
-| 12 | 3 | 280 | 372 | 5.50 | 3.351 | 4.412 | 2.361 | 15.0 | 12.5 | 18.4 |  |
-| 12 | 4 | 120 | 246 | 3.77 | 3.206 | 4.052 | 2.365 | 14.0 | 11.5 | 17.8 |  |
-| 12 | 4 | 160 | 286 | 5.06 | 3.654 | 4.660 | 2.670 | 14.1 | 11.8 | 17.3 |  |
-| 12 | 4 | 200 | 326 | 6.42 | 4.121 | 5.287 | 2.992 | 13.2 | 11.3 | 15.8 |  |
-| 12 | 4 | 240 | 366 | 7.85 | 4.597 | 5.922 | 3.321 | 11.9 | 10.4 | 13.8 |  |
-| 12 | 5 | 120 | 280 | 5.97 | 4.829 | 5.978 | 3.640 | 11.9 | 10.2 | 14.2 |  |
-| 12 | 5 | 160 | 320 | 7.86 | 5.372 | 6.720 | 4.006 | 11.0 | 9.7 | 12.7 |  |
-| 12 | 5 | 200 | 360 | 9.87 | 5.958 | 7.506 | 4.410 | 9.6 | 8.6 | 10.7 |  |
-| 12 | 5 | 240 | 400 | 11.98 | 6.566 | 8.313 | 4.833 | 8.1 | 7.4 | 8.9 |  |
-| 12 | 6 | 120 | 314 | 8.78 | 6.935 | 8.427 | 5.326 | 9.2 | 8.3 | 10.5 |  |
-| 12 | 6 | 160 | 354 | 11.38 | 7.539 | 9.269 | 5.722 | 7.9 | 7.3 | 8.7 |  |
-| 12 | 6 | 200 | 394 | 14.15 | 8.229 | 10.198 | 6.195 | 6.5 | 6.0 | 7.0 |  |
-| 16 | 2 | 120 | 194 | 0.96 | 0.977 | 1.291 | 0.690 | 14.3 | 10.9 | 20.1 |  |
-| 16 | 2 | 160 | 234 | 1.33 | 1.152 | 1.530 | 0.808 | 16.2 | 12.4 | 22.6 |  |
-| 16 | 2 | 200 | 274 | 1.71 | 1.329 | 1.771 | 0.927 | 17.4 | 13.4 | 24.0 |  |
-| 16 | 2 | 240 | 314 | 2.12 | 1.506 | 2.013 | 1.048 | 18.1 | 14.0 | 24.5 |  |
-| 16 | 2 | 280 | 354 | 2.54 | 1.684 | 2.256 | 1.168 | 18.2 | 14.3 | 24.3 |  |
-| 16 | 3 | 120 | 236 | 2.12 | 1.880 | 2.423 | 1.366 | 14.9 | 11.9 | 19.7 |  |
-| 16 | 3 | 160 | 276 | 2.86 | 2.149 | 2.789 | 1.549 | 16.0 | 12.8 | 20.7 |  |
-| 16 | 3 | 200 | 316 | 3.64 | 2.428 | 3.166 | 1.740 | 16.0 | 13.1 | 20.2 |  |
-| 16 | 3 | 240 | 356 | 4.46 | 2.712 | 3.548 | 1.936 | 15.4 | 12.8 | 18.9 |  |
-| 16 | 3 | 280 | 396 | 5.31 | 2.998 | 3.933 | 2.133 | 14.4 | 12.2 | 17.2 |  |
-| 16 | 4 | 120 | 278 | 3.82 | 3.198 | 4.034 | 2.381 | 13.2 | 11.0 | 16.4 |  |
-| 16 | 4 | 160 | 318 | 5.03 | 3.544 | 4.508 | 2.613 | 13.0 | 11.1 | 15.7 |  |
-| 16 | 4 | 200 | 358 | 6.32 | 3.920 | 5.015 | 2.873 | 12.0 | 10.5 | 14.0 |  |
-| 16 | 4 | 240 | 398 | 7.67 | 4.312 | 5.539 | 3.144 | 10.7 | 9.5 | 12.1 |  |
-| 16 | 5 | 120 | 320 | 6.12 | 5.038 | 6.239 | 3.825 | 10.4 | 9.1 | 12.2 |  |
-| 16 | 5 | 160 | 360 | 7.92 | 5.424 | 6.781 | 4.077 | 9.4 | 8.4 | 10.7 |  |
-| 16 | 5 | 200 | 400 | 9.82 | 5.881 | 7.401 | 4.389 | 8.1 | 7.4 | 8.9 |  |
-| 16 | 6 | 120 | 362 | 9.13 | 7.519 | 9.170 | 5.802 | 7.5 | 6.8 | 8.4 |  |
-| 20 | 2 | 120 | 210 | 0.95 | 0.910 | 1.198 | 0.648 | 15.0 | 11.5 | 20.8 |  |
-| 20 | 2 | 160 | 250 | 1.30 | 1.057 | 1.400 | 0.748 | 17.0 | 13.1 | 23.3 |  |
-| 20 | 2 | 200 | 290 | 1.67 | 1.207 | 1.604 | 0.850 | 18.2 | 14.1 | 24.6 |  |
-| 20 | 2 | 240 | 330 | 2.05 | 1.359 | 1.811 | 0.954 | 18.7 | 14.7 | 24.9 |  |
-| 20 | 2 | 280 | 370 | 2.46 | 1.511 | 2.018 | 1.058 | 18.8 | 14.9 | 24.5 |  |
-| 20 | 3 | 120 | 260 | 2.13 | 1.845 | 2.370 | 1.354 | 14.8 | 11.8 | 19.2 |  |
-| 20 | 3 | 160 | 300 | 2.83 | 2.065 | 2.671 | 1.504 | 15.7 | 12.8 | 19.9 |  |
-| 20 | 3 | 200 | 340 | 3.58 | 2.300 | 2.989 | 1.665 | 15.5 | 12.9 | 19.2 |  |
-| 20 | 3 | 240 | 380 | 4.36 | 2.542 | 3.315 | 1.833 | 14.8 | 12.5 | 17.7 |  |
-| 20 | 4 | 120 | 310 | 3.89 | 3.275 | 4.122 | 2.462 | 12.3 | 10.3 | 14.9 |  |
-| 20 | 4 | 160 | 350 | 5.05 | 3.538 | 4.489 | 2.635 | 12.0 | 10.3 | 14.1 |  |
-| 20 | 4 | 200 | 390 | 6.29 | 3.846 | 4.907 | 2.846 | 10.9 | 9.6 | 12.4 |  |
-| 20 | 5 | 120 | 360 | 6.33 | 5.344 | 6.617 | 4.091 | 9.0 | 8.0 | 10.4 |  |
-| 20 | 5 | 160 | 400 | 8.05 | 5.594 | 6.987 | 4.242 | 8.1 | 7.3 | 9.0 |  |
+| 8 | 2 | 120 | 162 | 0.89 | 1.361 | 1.820 | 0.953 | 9.7 | 7.3 | 13.6 |  |
+| 8 | 2 | 160 | 202 | 1.25 | 1.646 | 2.216 | 1.143 | 11.1 | 8.3 | 15.6 |  |
+| 8 | 2 | 200 | 242 | 1.64 | 1.932 | 2.611 | 1.333 | 12.0 | 9.1 | 16.9 |  |
+| 8 | 2 | 240 | 282 | 2.04 | 2.217 | 3.007 | 1.523 | 12.7 | 9.6 | 17.7 |  |
+| 8 | 2 | 280 | 322 | 2.45 | 2.503 | 3.403 | 1.712 | 13.0 | 9.9 | 18.1 |  |
+| 8 | 3 | 120 | 188 | 1.92 | 2.270 | 2.981 | 1.623 | 11.9 | 9.2 | 16.0 |  |
+| 8 | 3 | 160 | 228 | 2.66 | 2.711 | 3.585 | 1.921 | 13.0 | 10.2 | 17.5 |  |
+| 8 | 3 | 200 | 268 | 3.46 | 3.154 | 4.192 | 2.221 | 13.5 | 10.6 | 17.8 |  |
+| 8 | 3 | 240 | 308 | 4.28 | 3.598 | 4.799 | 2.521 | 13.5 | 10.8 | 17.5 |  |
+| 8 | 3 | 280 | 348 | 5.14 | 4.042 | 5.407 | 2.822 | 13.1 | 10.6 | 16.7 |  |
+| 8 | 4 | 120 | 214 | 3.37 | 3.417 | 4.396 | 2.503 | 12.5 | 10.1 | 16.1 |  |
+| 8 | 4 | 160 | 254 | 4.61 | 4.015 | 5.211 | 2.910 | 12.9 | 10.5 | 16.3 |  |
+| 8 | 4 | 200 | 294 | 5.94 | 4.621 | 6.033 | 3.325 | 12.5 | 10.4 | 15.4 |  |
+| 8 | 4 | 240 | 334 | 7.32 | 5.230 | 6.858 | 3.744 | 11.7 | 9.9 | 14.0 |  |
+| 8 | 4 | 280 | 374 | 8.76 | 5.842 | 7.684 | 4.164 | 10.6 | 9.2 | 12.4 |  |
+| 8 | 5 | 120 | 240 | 5.28 | 4.839 | 6.097 | 3.629 | 11.8 | 9.9 | 14.5 |  |
+| 8 | 5 | 160 | 280 | 7.13 | 5.590 | 7.118 | 4.141 | 11.3 | 9.7 | 13.5 |  |
+| 8 | 5 | 200 | 320 | 9.11 | 6.360 | 8.157 | 4.672 | 10.2 | 8.9 | 11.8 |  |
+| 8 | 5 | 240 | 360 | 11.18 | 7.139 | 9.202 | 5.213 | 8.9 | 7.9 | 10.0 |  |
+| 8 | 5 | 280 | 400 | 13.33 | 7.922 | 10.253 | 5.758 | 7.6 | 6.9 | 8.4 |  |
+| 8 | 6 | 120 | 266 | 7.69 | 6.579 | 8.121 | 5.045 | 10.2 | 9.0 | 11.9 |  |
+| 8 | 6 | 160 | 306 | 10.27 | 7.469 | 9.337 | 5.648 | 9.1 | 8.1 | 10.3 |  |
+| 8 | 6 | 200 | 346 | 13.00 | 8.399 | 10.588 | 6.292 | 7.6 | 7.0 | 8.4 |  |
+| 8 | 6 | 240 | 386 | 15.87 | 9.348 | 11.856 | 6.955 | 6.3 | 5.8 | 6.8 |  |
+| 12 | 2 | 120 | 178 | 0.85 | 1.100 | 1.457 | 0.771 | 11.3 | 8.7 | 15.7 |  |
+| 12 | 2 | 160 | 218 | 1.19 | 1.315 | 1.751 | 0.916 | 12.9 | 9.9 | 18.0 |  |
+| 12 | 2 | 200 | 258 | 1.55 | 1.531 | 2.047 | 1.061 | 14.0 | 10.8 | 19.4 |  |
+| 12 | 2 | 240 | 298 | 1.93 | 1.748 | 2.343 | 1.206 | 14.7 | 11.3 | 20.1 |  |
+| 12 | 2 | 280 | 338 | 2.32 | 1.964 | 2.639 | 1.352 | 15.0 | 11.7 | 20.4 |  |
+| 12 | 3 | 120 | 212 | 1.87 | 1.987 | 2.570 | 1.431 | 12.8 | 10.2 | 17.0 |  |
+| 12 | 3 | 160 | 252 | 2.57 | 2.322 | 3.024 | 1.658 | 14.0 | 11.2 | 18.4 |  |
+| 12 | 3 | 200 | 292 | 3.31 | 2.663 | 3.484 | 1.890 | 14.4 | 11.6 | 18.5 |  |
+| 12 | 3 | 240 | 332 | 4.10 | 3.006 | 3.947 | 2.125 | 14.1 | 11.6 | 17.8 |  |
+| 12 | 3 | 280 | 372 | 4.91 | 3.351 | 4.412 | 2.361 | 13.5 | 11.3 | 16.6 |  |
+| 12 | 4 | 120 | 246 | 3.34 | 3.206 | 4.052 | 2.365 | 12.5 | 10.3 | 15.7 |  |
+| 12 | 4 | 160 | 286 | 4.51 | 3.654 | 4.660 | 2.670 | 12.7 | 10.7 | 15.6 |  |
+| 12 | 4 | 200 | 326 | 5.76 | 4.121 | 5.287 | 2.992 | 12.1 | 10.3 | 14.4 |  |
+| 12 | 4 | 240 | 366 | 7.07 | 4.597 | 5.922 | 3.321 | 11.0 | 9.6 | 12.8 |  |
+| 12 | 5 | 120 | 280 | 5.31 | 4.829 | 5.978 | 3.640 | 10.8 | 9.3 | 13.0 |  |
+| 12 | 5 | 160 | 320 | 7.07 | 5.372 | 6.720 | 4.006 | 10.2 | 8.9 | 11.8 |  |
+| 12 | 5 | 200 | 360 | 8.94 | 5.958 | 7.506 | 4.410 | 9.0 | 8.0 | 10.2 |  |
+| 12 | 5 | 240 | 400 | 10.89 | 6.566 | 8.313 | 4.833 | 7.7 | 7.0 | 8.5 |  |
+| 12 | 6 | 120 | 314 | 7.86 | 6.935 | 8.427 | 5.326 | 8.6 | 7.7 | 9.9 |  |
+| 12 | 6 | 160 | 354 | 10.31 | 7.539 | 9.269 | 5.722 | 7.5 | 6.8 | 8.4 |  |
+| 12 | 6 | 200 | 394 | 12.90 | 8.229 | 10.198 | 6.195 | 6.2 | 5.8 | 6.8 |  |
+| 16 | 2 | 120 | 194 | 0.82 | 0.977 | 1.291 | 0.690 | 12.2 | 9.4 | 16.7 |  |
+| 16 | 2 | 160 | 234 | 1.14 | 1.152 | 1.530 | 0.808 | 14.0 | 10.8 | 19.2 |  |
+| 16 | 2 | 200 | 274 | 1.49 | 1.329 | 1.771 | 0.927 | 15.2 | 11.8 | 20.6 |  |
+| 16 | 2 | 240 | 314 | 1.85 | 1.506 | 2.013 | 1.048 | 15.9 | 12.4 | 21.3 |  |
+| 16 | 2 | 280 | 354 | 2.22 | 1.684 | 2.256 | 1.168 | 16.2 | 12.7 | 21.4 |  |
+| 16 | 3 | 120 | 236 | 1.84 | 1.880 | 2.423 | 1.366 | 13.0 | 10.5 | 17.0 |  |
+| 16 | 3 | 160 | 276 | 2.51 | 2.149 | 2.789 | 1.549 | 14.2 | 11.5 | 18.3 |  |
+| 16 | 3 | 200 | 316 | 3.22 | 2.428 | 3.166 | 1.740 | 14.5 | 11.9 | 18.2 |  |
+| 16 | 3 | 240 | 356 | 3.97 | 2.712 | 3.548 | 1.936 | 14.1 | 11.7 | 17.3 |  |
+| 16 | 3 | 280 | 396 | 4.74 | 2.998 | 3.933 | 2.133 | 13.3 | 11.3 | 16.0 |  |
+| 16 | 4 | 120 | 278 | 3.34 | 3.198 | 4.034 | 2.381 | 11.9 | 10.0 | 14.7 |  |
+| 16 | 4 | 160 | 318 | 4.46 | 3.544 | 4.508 | 2.613 | 12.0 | 10.2 | 14.5 |  |
+| 16 | 4 | 200 | 358 | 5.66 | 3.920 | 5.015 | 2.873 | 11.3 | 9.8 | 13.3 |  |
+| 16 | 4 | 240 | 398 | 6.91 | 4.312 | 5.539 | 3.144 | 10.2 | 9.0 | 11.7 |  |
+| 16 | 5 | 120 | 320 | 5.40 | 5.038 | 6.239 | 3.825 | 9.7 | 8.4 | 11.4 |  |
+| 16 | 5 | 160 | 360 | 7.09 | 5.424 | 6.781 | 4.077 | 9.0 | 8.0 | 10.3 |  |
+| 16 | 5 | 200 | 400 | 8.87 | 5.881 | 7.401 | 4.389 | 7.8 | 7.1 | 8.8 |  |
+| 16 | 6 | 120 | 362 | 8.09 | 7.519 | 9.170 | 5.802 | 7.2 | 6.5 | 8.2 |  |
+| 20 | 2 | 120 | 210 | 0.80 | 0.910 | 1.198 | 0.648 | 12.7 | 9.9 | 17.0 |  |
+| 20 | 2 | 160 | 250 | 1.11 | 1.057 | 1.400 | 0.748 | 14.6 | 11.4 | 19.7 |  |
+| 20 | 2 | 200 | 290 | 1.44 | 1.207 | 1.604 | 0.850 | 15.9 | 12.4 | 21.2 |  |
+| 20 | 2 | 240 | 330 | 1.79 | 1.359 | 1.811 | 0.954 | 16.6 | 13.0 | 21.9 |  |
+| 20 | 2 | 280 | 370 | 2.15 | 1.511 | 2.018 | 1.058 | 16.8 | 13.3 | 21.9 |  |
+| 20 | 3 | 120 | 260 | 1.82 | 1.845 | 2.370 | 1.354 | 12.9 | 10.5 | 16.5 |  |
+| 20 | 3 | 160 | 300 | 2.47 | 2.065 | 2.671 | 1.504 | 14.1 | 11.5 | 17.8 |  |
+| 20 | 3 | 200 | 340 | 3.15 | 2.300 | 2.989 | 1.665 | 14.3 | 11.8 | 17.6 |  |
+| 20 | 3 | 240 | 380 | 3.87 | 2.542 | 3.315 | 1.833 | 13.8 | 11.6 | 16.7 |  |
+| 20 | 4 | 120 | 310 | 3.36 | 3.275 | 4.122 | 2.462 | 11.2 | 9.4 | 13.6 |  |
+| 20 | 4 | 160 | 350 | 4.45 | 3.538 | 4.489 | 2.635 | 11.2 | 9.6 | 13.3 |  |
+| 20 | 4 | 200 | 390 | 5.60 | 3.846 | 4.907 | 2.846 | 10.5 | 9.2 | 12.1 |  |
+| 20 | 5 | 120 | 360 | 5.51 | 5.344 | 6.617 | 4.091 | 8.6 | 7.5 | 10.0 |  |
+| 20 | 5 | 160 | 400 | 7.14 | 5.594 | 6.987 | 4.242 | 7.9 | 7.1 | 9.0 |  |
 
 ### TopMetal2 and TopMetal1 with the shield
 
 | width (um) | turns | inner (um) | outer (um) | L (nH) | R typ (ohm) | R slow_hot | R fast_cold | Q typ | Q slow_hot | Q fast_cold | mark |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 8 | 2 | 120 | 162 | 1.04 | 1.361 | 1.820 | 0.953 | 11.4 | 8.5 | 16.3 |  |
-| 8 | 2 | 160 | 202 | 1.45 | 1.646 | 2.216 | 1.143 | 13.1 | 9.8 | 18.9 |  |
-| 8 | 2 | 200 | 242 | 1.89 | 1.932 | 2.611 | 1.333 | 14.5 | 10.7 | 21.0 |  |
-| 8 | 2 | 240 | 282 | 2.35 | 2.217 | 3.007 | 1.523 | 15.5 | 11.5 | 22.6 |  |
-| 8 | 2 | 280 | 322 | 2.83 | 2.503 | 3.403 | 1.712 | 16.4 | 12.0 | 23.9 |  |
-| 8 | 3 | 120 | 188 | 2.19 | 2.270 | 2.981 | 1.623 | 14.2 | 10.8 | 19.8 |  |
-| 8 | 3 | 160 | 228 | 3.02 | 2.711 | 3.585 | 1.921 | 16.1 | 12.2 | 22.8 |  |
-| 8 | 3 | 200 | 268 | 3.91 | 3.154 | 4.192 | 2.221 | 17.5 | 13.2 | 24.9 |  |
-| 8 | 3 | 240 | 308 | 4.84 | 3.598 | 4.799 | 2.521 | 18.4 | 13.8 | 26.3 |  |
-| 8 | 3 | 280 | 348 | 5.80 | 4.042 | 5.407 | 2.822 | 18.9 | 14.2 | 27.1 |  |
-| 8 | 4 | 120 | 214 | 3.79 | 3.417 | 4.396 | 2.503 | 15.7 | 12.2 | 21.5 |  |
-| 8 | 4 | 160 | 254 | 5.17 | 4.015 | 5.211 | 2.910 | 17.5 | 13.5 | 24.1 |  |
-| 8 | 4 | 200 | 294 | 6.63 | 4.621 | 6.033 | 3.325 | 18.4 | 14.1 | 25.5 |  |
-| 8 | 4 | 240 | 334 | 8.16 | 5.230 | 6.858 | 3.744 | 18.5 | 14.1 | 25.8 |  |
-| 8 | 4 | 280 | 374 | 9.75 | 5.842 | 7.684 | 4.164 | 17.8 | 13.6 | 25.0 |  |
-| 8 | 5 | 120 | 240 | 5.89 | 4.839 | 6.097 | 3.629 | 16.1 | 12.8 | 21.4 |  |
-| 8 | 5 | 160 | 280 | 7.92 | 5.590 | 7.118 | 4.141 | 17.0 | 13.4 | 23.0 |  |
-| 8 | 5 | 200 | 320 | 10.07 | 6.360 | 8.157 | 4.672 | 16.7 | 13.0 | 22.7 |  |
-| 8 | 5 | 240 | 360 | 12.33 | 7.139 | 9.202 | 5.213 | 15.0 | 11.6 | 20.6 |  |
-| 8 | 5 | 280 | 400 | 14.68 | 7.922 | 10.253 | 5.758 | 12.0 | 9.3 | 16.6 |  |
-| 8 | 6 | 120 | 266 | 8.54 | 6.579 | 8.121 | 5.045 | 15.0 | 12.2 | 19.6 |  |
-| 8 | 6 | 160 | 306 | 11.32 | 7.469 | 9.337 | 5.648 | 14.5 | 11.6 | 19.1 |  |
-| 8 | 6 | 200 | 346 | 14.28 | 8.399 | 10.588 | 6.292 | 11.8 | 9.4 | 15.8 |  |
-| 8 | 6 | 240 | 386 | 17.38 | 9.348 | 11.856 | 6.955 | 7.1 | 5.6 | 9.5 |  |
-| 12 | 2 | 120 | 178 | 0.99 | 1.100 | 1.457 | 0.771 | 13.4 | 10.1 | 19.2 |  |
-| 12 | 2 | 160 | 218 | 1.38 | 1.315 | 1.751 | 0.916 | 15.5 | 11.6 | 22.2 |  |
-| 12 | 2 | 200 | 258 | 1.78 | 1.531 | 2.047 | 1.061 | 17.1 | 12.8 | 24.6 |  |
-| 12 | 2 | 240 | 298 | 2.21 | 1.748 | 2.343 | 1.206 | 18.3 | 13.6 | 26.5 |  |
-| 12 | 2 | 280 | 338 | 2.66 | 1.964 | 2.639 | 1.352 | 19.2 | 14.3 | 28.0 |  |
-| 12 | 3 | 120 | 212 | 2.14 | 1.987 | 2.570 | 1.431 | 15.6 | 12.1 | 21.7 |  |
-| 12 | 3 | 160 | 252 | 2.91 | 2.322 | 3.024 | 1.658 | 17.7 | 13.6 | 24.8 |  |
-| 12 | 3 | 200 | 292 | 3.74 | 2.663 | 3.484 | 1.890 | 19.1 | 14.6 | 27.0 |  |
-| 12 | 3 | 240 | 332 | 4.60 | 3.006 | 3.947 | 2.125 | 19.9 | 15.2 | 28.2 |  |
-| 12 | 3 | 280 | 372 | 5.50 | 3.351 | 4.412 | 2.361 | 20.2 | 15.3 | 28.6 | 20 |
-| 12 | 4 | 120 | 246 | 3.77 | 3.206 | 4.052 | 2.365 | 16.0 | 12.7 | 21.7 |  |
-| 12 | 4 | 160 | 286 | 5.06 | 3.654 | 4.660 | 2.670 | 17.6 | 13.8 | 24.0 |  |
-| 12 | 4 | 200 | 326 | 6.42 | 4.121 | 5.287 | 2.992 | 18.0 | 14.0 | 24.7 |  |
-| 12 | 4 | 240 | 366 | 7.85 | 4.597 | 5.922 | 3.321 | 17.3 | 13.4 | 23.9 |  |
-| 12 | 5 | 120 | 280 | 5.97 | 4.829 | 5.978 | 3.640 | 14.7 | 11.9 | 19.5 |  |
-| 12 | 5 | 160 | 320 | 7.86 | 5.372 | 6.720 | 4.006 | 14.8 | 11.8 | 19.8 |  |
-| 12 | 5 | 200 | 360 | 9.87 | 5.958 | 7.506 | 4.410 | 13.0 | 10.3 | 17.5 |  |
-| 12 | 5 | 240 | 400 | 11.98 | 6.566 | 8.313 | 4.833 | 9.3 | 7.3 | 12.6 |  |
-| 12 | 6 | 120 | 314 | 8.78 | 6.935 | 8.427 | 5.326 | 11.4 | 9.4 | 14.8 |  |
-| 12 | 6 | 160 | 354 | 11.38 | 7.539 | 9.269 | 5.722 | 8.8 | 7.1 | 11.6 |  |
-| 12 | 6 | 200 | 394 | 14.15 | 8.229 | 10.198 | 6.195 | 3.2 | 2.6 | 4.3 |  |
-| 16 | 2 | 120 | 194 | 0.96 | 0.977 | 1.291 | 0.690 | 14.7 | 11.1 | 20.8 |  |
-| 16 | 2 | 160 | 234 | 1.33 | 1.152 | 1.530 | 0.808 | 17.0 | 12.8 | 24.2 |  |
-| 16 | 2 | 200 | 274 | 1.71 | 1.329 | 1.771 | 0.927 | 18.7 | 14.0 | 26.8 |  |
-| 16 | 2 | 240 | 314 | 2.12 | 1.506 | 2.013 | 1.048 | 20.1 | 15.0 | 28.8 |  |
-| 16 | 2 | 280 | 354 | 2.54 | 1.684 | 2.256 | 1.168 | 21.1 | 15.7 | 30.4 |  |
-| 16 | 3 | 120 | 236 | 2.12 | 1.880 | 2.423 | 1.366 | 16.1 | 12.5 | 22.1 |  |
-| 16 | 3 | 160 | 276 | 2.86 | 2.149 | 2.789 | 1.549 | 18.3 | 14.1 | 25.4 |  |
-| 16 | 3 | 200 | 316 | 3.64 | 2.428 | 3.166 | 1.740 | 19.6 | 15.0 | 27.4 |  |
-| 16 | 3 | 240 | 356 | 4.46 | 2.712 | 3.548 | 1.936 | 20.2 | 15.4 | 28.3 | 20 |
-| 16 | 3 | 280 | 396 | 5.31 | 2.998 | 3.933 | 2.133 | 20.1 | 15.3 | 28.2 | 20 |
-| 16 | 4 | 120 | 278 | 3.82 | 3.198 | 4.034 | 2.381 | 15.4 | 12.2 | 20.7 |  |
-| 16 | 4 | 160 | 318 | 5.03 | 3.544 | 4.508 | 2.613 | 16.5 | 13.0 | 22.4 |  |
-| 16 | 4 | 200 | 358 | 6.32 | 3.920 | 5.015 | 2.873 | 16.3 | 12.7 | 22.3 |  |
-| 16 | 4 | 240 | 398 | 7.67 | 4.312 | 5.539 | 3.144 | 14.7 | 11.4 | 20.1 |  |
-| 16 | 5 | 120 | 320 | 6.12 | 5.038 | 6.239 | 3.825 | 12.5 | 10.1 | 16.4 |  |
-| 16 | 5 | 160 | 360 | 7.92 | 5.424 | 6.781 | 4.077 | 11.4 | 9.1 | 15.1 |  |
-| 16 | 5 | 200 | 400 | 9.82 | 5.881 | 7.401 | 4.389 | 7.9 | 6.3 | 10.6 |  |
-| 16 | 6 | 120 | 362 | 9.13 | 7.519 | 9.170 | 5.802 | 6.9 | 5.6 | 8.9 |  |
-| 20 | 2 | 120 | 210 | 0.95 | 0.910 | 1.198 | 0.648 | 15.5 | 11.7 | 21.7 |  |
-| 20 | 2 | 160 | 250 | 1.30 | 1.057 | 1.400 | 0.748 | 17.9 | 13.5 | 25.3 |  |
-| 20 | 2 | 200 | 290 | 1.67 | 1.207 | 1.604 | 0.850 | 19.8 | 14.9 | 28.1 |  |
-| 20 | 2 | 240 | 330 | 2.05 | 1.359 | 1.811 | 0.954 | 21.2 | 15.9 | 30.3 |  |
-| 20 | 2 | 280 | 370 | 2.46 | 1.511 | 2.018 | 1.058 | 22.2 | 16.7 | 31.8 |  |
-| 20 | 3 | 120 | 260 | 2.13 | 1.845 | 2.370 | 1.354 | 16.1 | 12.6 | 22.0 |  |
-| 20 | 3 | 160 | 300 | 2.83 | 2.065 | 2.671 | 1.504 | 18.3 | 14.1 | 25.1 |  |
-| 20 | 3 | 200 | 340 | 3.58 | 2.300 | 2.989 | 1.665 | 19.5 | 15.0 | 26.9 |  |
-| 20 | 3 | 240 | 380 | 4.36 | 2.542 | 3.315 | 1.833 | 19.8 | 15.2 | 27.4 |  |
-| 20 | 4 | 120 | 310 | 3.89 | 3.275 | 4.122 | 2.462 | 14.3 | 11.4 | 19.1 |  |
-| 20 | 4 | 160 | 350 | 5.05 | 3.538 | 4.489 | 2.635 | 15.0 | 11.8 | 20.1 |  |
-| 20 | 4 | 200 | 390 | 6.29 | 3.846 | 4.907 | 2.846 | 13.9 | 10.9 | 18.8 |  |
-| 20 | 5 | 120 | 360 | 6.33 | 5.344 | 6.617 | 4.091 | 9.8 | 7.9 | 12.8 |  |
-| 20 | 5 | 160 | 400 | 8.05 | 5.594 | 6.987 | 4.242 | 7.3 | 5.8 | 9.6 |  |
+| 8 | 2 | 120 | 162 | 0.89 | 1.361 | 1.820 | 0.953 | 9.7 | 7.3 | 13.8 |  |
+| 8 | 2 | 160 | 202 | 1.25 | 1.646 | 2.216 | 1.143 | 11.2 | 8.4 | 16.0 |  |
+| 8 | 2 | 200 | 242 | 1.64 | 1.932 | 2.611 | 1.333 | 12.3 | 9.1 | 17.6 |  |
+| 8 | 2 | 240 | 282 | 2.04 | 2.217 | 3.007 | 1.523 | 13.0 | 9.7 | 18.9 |  |
+| 8 | 2 | 280 | 322 | 2.45 | 2.503 | 3.403 | 1.712 | 13.6 | 10.0 | 19.7 |  |
+| 8 | 3 | 120 | 188 | 1.92 | 2.270 | 2.981 | 1.623 | 12.2 | 9.3 | 16.8 |  |
+| 8 | 3 | 160 | 228 | 2.66 | 2.711 | 3.585 | 1.921 | 13.7 | 10.4 | 19.1 |  |
+| 8 | 3 | 200 | 268 | 3.46 | 3.154 | 4.192 | 2.221 | 14.6 | 11.0 | 20.5 |  |
+| 8 | 3 | 240 | 308 | 4.28 | 3.598 | 4.799 | 2.521 | 14.9 | 11.2 | 21.1 |  |
+| 8 | 3 | 280 | 348 | 5.14 | 4.042 | 5.407 | 2.822 | 14.7 | 11.0 | 20.9 |  |
+| 8 | 4 | 120 | 214 | 3.37 | 3.417 | 4.396 | 2.503 | 13.3 | 10.4 | 18.0 |  |
+| 8 | 4 | 160 | 254 | 4.61 | 4.015 | 5.211 | 2.910 | 14.3 | 11.0 | 19.5 |  |
+| 8 | 4 | 200 | 294 | 5.94 | 4.621 | 6.033 | 3.325 | 14.1 | 10.8 | 19.6 |  |
+| 8 | 4 | 240 | 334 | 7.32 | 5.230 | 6.858 | 3.744 | 13.0 | 9.9 | 18.1 |  |
+| 8 | 4 | 280 | 374 | 8.76 | 5.842 | 7.684 | 4.164 | 10.8 | 8.2 | 15.2 |  |
+| 8 | 5 | 120 | 240 | 5.28 | 4.839 | 6.097 | 3.629 | 12.9 | 10.3 | 17.1 |  |
+| 8 | 5 | 160 | 280 | 7.13 | 5.590 | 7.118 | 4.141 | 12.5 | 9.9 | 16.9 |  |
+| 8 | 5 | 200 | 320 | 9.11 | 6.360 | 8.157 | 4.672 | 10.3 | 8.0 | 14.0 |  |
+| 8 | 5 | 240 | 360 | 11.18 | 7.139 | 9.202 | 5.213 | 6.2 | 4.8 | 8.6 |  |
+| 8 | 5 | 280 | 400 | 13.33 | 7.922 | 10.253 | 5.758 | 0.2 | 0.1 | 0.5 |  |
+| 8 | 6 | 120 | 266 | 7.69 | 6.579 | 8.121 | 5.045 | 10.8 | 8.8 | 14.0 |  |
+| 8 | 6 | 160 | 306 | 10.27 | 7.469 | 9.337 | 5.648 | 7.9 | 6.3 | 10.5 |  |
+| 8 | 6 | 200 | 346 | 13.00 | 8.399 | 10.588 | 6.292 | 2.0 | 1.5 | 2.9 |  |
+| 8 | 6 | 240 | 386 | 15.87 | 9.348 | 11.856 | 6.955 | -7.0 | -5.6 | -9.0 | above self-resonance |
+| 12 | 2 | 120 | 178 | 0.85 | 1.100 | 1.457 | 0.771 | 11.4 | 8.7 | 16.0 |  |
+| 12 | 2 | 160 | 218 | 1.19 | 1.315 | 1.751 | 0.916 | 13.2 | 10.0 | 18.7 |  |
+| 12 | 2 | 200 | 258 | 1.55 | 1.531 | 2.047 | 1.061 | 14.5 | 11.0 | 20.7 |  |
+| 12 | 2 | 240 | 298 | 1.93 | 1.748 | 2.343 | 1.206 | 15.5 | 11.6 | 22.2 |  |
+| 12 | 2 | 280 | 338 | 2.32 | 1.964 | 2.639 | 1.352 | 16.1 | 12.1 | 23.2 |  |
+| 12 | 3 | 120 | 212 | 1.87 | 1.987 | 2.570 | 1.431 | 13.3 | 10.4 | 18.2 |  |
+| 12 | 3 | 160 | 252 | 2.57 | 2.322 | 3.024 | 1.658 | 15.1 | 11.6 | 20.8 |  |
+| 12 | 3 | 200 | 292 | 3.31 | 2.663 | 3.484 | 1.890 | 16.0 | 12.3 | 22.3 |  |
+| 12 | 3 | 240 | 332 | 4.10 | 3.006 | 3.947 | 2.125 | 16.2 | 12.4 | 22.7 |  |
+| 12 | 3 | 280 | 372 | 4.91 | 3.351 | 4.412 | 2.361 | 15.7 | 12.0 | 22.1 |  |
+| 12 | 4 | 120 | 246 | 3.34 | 3.206 | 4.052 | 2.365 | 13.4 | 10.7 | 17.9 |  |
+| 12 | 4 | 160 | 286 | 4.51 | 3.654 | 4.660 | 2.670 | 14.2 | 11.2 | 19.3 |  |
+| 12 | 4 | 200 | 326 | 5.76 | 4.121 | 5.287 | 2.992 | 13.7 | 10.7 | 18.8 |  |
+| 12 | 4 | 240 | 366 | 7.07 | 4.597 | 5.922 | 3.321 | 11.8 | 9.1 | 16.3 |  |
+| 12 | 5 | 120 | 280 | 5.31 | 4.829 | 5.978 | 3.640 | 11.6 | 9.4 | 15.2 |  |
+| 12 | 5 | 160 | 320 | 7.07 | 5.372 | 6.720 | 4.006 | 10.4 | 8.3 | 13.9 |  |
+| 12 | 5 | 200 | 360 | 8.94 | 5.958 | 7.506 | 4.410 | 6.8 | 5.3 | 9.4 |  |
+| 12 | 5 | 240 | 400 | 10.89 | 6.566 | 8.313 | 4.833 | 0.8 | 0.5 | 1.4 |  |
+| 12 | 6 | 120 | 314 | 7.86 | 6.935 | 8.427 | 5.326 | 7.4 | 6.1 | 9.7 |  |
+| 12 | 6 | 160 | 354 | 10.31 | 7.539 | 9.269 | 5.722 | 2.6 | 2.0 | 3.8 |  |
+| 12 | 6 | 200 | 394 | 12.90 | 8.229 | 10.198 | 6.195 | -6.0 | -5.0 | -7.4 | above self-resonance |
+| 16 | 2 | 120 | 194 | 0.82 | 0.977 | 1.291 | 0.690 | 12.4 | 9.5 | 17.1 |  |
+| 16 | 2 | 160 | 234 | 1.14 | 1.152 | 1.530 | 0.808 | 14.4 | 11.0 | 20.2 |  |
+| 16 | 2 | 200 | 274 | 1.49 | 1.329 | 1.771 | 0.927 | 15.9 | 12.1 | 22.4 |  |
+| 16 | 2 | 240 | 314 | 1.85 | 1.506 | 2.013 | 1.048 | 17.0 | 12.8 | 24.1 |  |
+| 16 | 2 | 280 | 354 | 2.22 | 1.684 | 2.256 | 1.168 | 17.7 | 13.3 | 25.2 |  |
+| 16 | 3 | 120 | 236 | 1.84 | 1.880 | 2.423 | 1.366 | 13.7 | 10.7 | 18.3 |  |
+| 16 | 3 | 160 | 276 | 2.51 | 2.149 | 2.789 | 1.549 | 15.5 | 12.0 | 21.1 |  |
+| 16 | 3 | 200 | 316 | 3.22 | 2.428 | 3.166 | 1.740 | 16.4 | 12.6 | 22.5 |  |
+| 16 | 3 | 240 | 356 | 3.97 | 2.712 | 3.548 | 1.936 | 16.4 | 12.6 | 22.7 |  |
+| 16 | 3 | 280 | 396 | 4.74 | 2.998 | 3.933 | 2.133 | 15.6 | 11.9 | 21.8 |  |
+| 16 | 4 | 120 | 278 | 3.34 | 3.198 | 4.034 | 2.381 | 12.8 | 10.2 | 16.8 |  |
+| 16 | 4 | 160 | 318 | 4.46 | 3.544 | 4.508 | 2.613 | 13.3 | 10.5 | 17.8 |  |
+| 16 | 4 | 200 | 358 | 5.66 | 3.920 | 5.015 | 2.873 | 12.2 | 9.5 | 16.6 |  |
+| 16 | 4 | 240 | 398 | 6.91 | 4.312 | 5.539 | 3.144 | 9.4 | 7.3 | 13.0 |  |
+| 16 | 5 | 120 | 320 | 5.40 | 5.038 | 6.239 | 3.825 | 9.5 | 7.7 | 12.5 |  |
+| 16 | 5 | 160 | 360 | 7.09 | 5.424 | 6.781 | 4.077 | 7.3 | 5.8 | 9.9 |  |
+| 16 | 5 | 200 | 400 | 8.87 | 5.881 | 7.401 | 4.389 | 2.3 | 1.6 | 3.5 |  |
+| 16 | 6 | 120 | 362 | 8.09 | 7.519 | 9.170 | 5.802 | 3.4 | 2.7 | 4.8 |  |
+| 20 | 2 | 120 | 210 | 0.80 | 0.910 | 1.198 | 0.648 | 12.9 | 10.0 | 17.5 |  |
+| 20 | 2 | 160 | 250 | 1.11 | 1.057 | 1.400 | 0.748 | 15.2 | 11.6 | 20.8 |  |
+| 20 | 2 | 200 | 290 | 1.44 | 1.207 | 1.604 | 0.850 | 16.8 | 12.8 | 23.3 |  |
+| 20 | 2 | 240 | 330 | 1.79 | 1.359 | 1.811 | 0.954 | 18.0 | 13.6 | 25.1 |  |
+| 20 | 2 | 280 | 370 | 2.15 | 1.511 | 2.018 | 1.058 | 18.7 | 14.2 | 26.3 |  |
+| 20 | 3 | 120 | 260 | 1.82 | 1.845 | 2.370 | 1.354 | 13.5 | 10.7 | 17.9 |  |
+| 20 | 3 | 160 | 300 | 2.47 | 2.065 | 2.671 | 1.504 | 15.4 | 12.0 | 20.6 |  |
+| 20 | 3 | 200 | 340 | 3.15 | 2.300 | 2.989 | 1.665 | 16.2 | 12.6 | 22.0 |  |
+| 20 | 3 | 240 | 380 | 3.87 | 2.542 | 3.315 | 1.833 | 16.0 | 12.3 | 21.9 |  |
+| 20 | 4 | 120 | 310 | 3.36 | 3.275 | 4.122 | 2.462 | 11.7 | 9.4 | 15.3 |  |
+| 20 | 4 | 160 | 350 | 4.45 | 3.538 | 4.489 | 2.635 | 11.9 | 9.4 | 15.8 |  |
+| 20 | 4 | 200 | 390 | 5.60 | 3.846 | 4.907 | 2.846 | 10.1 | 7.9 | 13.7 |  |
+| 20 | 5 | 120 | 360 | 5.51 | 5.344 | 6.617 | 4.091 | 7.2 | 5.8 | 9.5 |  |
+| 20 | 5 | 160 | 400 | 7.14 | 5.594 | 6.987 | 4.242 | 3.8 | 2.9 | 5.4 |  |
 
-The highest Q at typ within 3.5 to 10 nH and 400 um is 20.2, for 16 um, 3 turns, 240 um inner diameter, TopMetal2 and TopMetal1 with the shield.
+The highest Q at typ within 3.5 to 10 nH and 400 um is 17.3, for 20 um, 3 turns, 240 um inner diameter, TopMetal2 with the shield. At commit d3c30d8, with the current-sheet inductance and the plates alone, `make spiral-report` printed 20.2 (16 um, 3 turns, 240 um inner diameter, TopMetal2 and TopMetal1 with the shield). In this run the fitted inductance with the plates alone gives 18.6 (16 um, 3 turns, 280 um inner diameter, TopMetal2 and TopMetal1 with the shield), and the fringe takes it to 17.3.
 
 No geometry of the table reaches about 30 at typ within 3.5 to 10 nH.
 
