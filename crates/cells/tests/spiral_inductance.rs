@@ -1,7 +1,10 @@
+mod common;
+
 use std::f64::consts::PI;
 use std::fs;
-use std::path::{Path, PathBuf};
-use std::process::Command;
+use std::path::Path;
+
+use common::{figure, instance, ngspice, root};
 
 use pemrf_cells::spiral::crowding::{Geometry, FITTED_SET, HELD_OUT};
 use pemrf_cells::spiral::filament::{Counts, Winding};
@@ -25,10 +28,6 @@ const STAGE_CANDIDATE: Geometry = Geometry {
 const LADDER_BOUND: f64 = 1e-3;
 
 const LOW_FREQUENCY: f64 = 10e6;
-
-fn root() -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
-}
 
 fn spiral(geometry: &Geometry, stack: Stack) -> Spiral {
     let mut spiral = Spiral::new(
@@ -96,45 +95,19 @@ fn threads() -> usize {
 /// The series branch of the model file in ngspice at `frequency`, with csub=0 and the
 /// crossing capacitance taken off the admittance at LA: resistance and inductance.
 fn model_file_branch(folder: &Path, spiral: &Spiral, corner: usize, frequency: f64) -> (f64, f64) {
-    let device = spiral.device().unwrap();
-    let params: Vec<String> = device
-        .params
-        .iter()
-        .map(|(k, v)| format!("{k}={v}"))
-        .collect();
     let corner = &CORNERS[corner];
     let deck = format!(
         "spiral series branch\n.include spiral.spice\n.param rsh_tm2 = {}\n.temp {}\n\
-         Vac la 0 dc 0 ac 1\nX1 la 0 0 {} {} csub=0\n\
+         Vac la 0 dc 0 ac 1\nX1 la 0 0 {} csub=0\n\
          .control\nset num_threads=1\nac lin 1 {frequency} {frequency}\n\
          let z = v(la)/(-i(vac))\nlet zre = real(z)\nlet zim = imag(z)\nprint zre zim\n.endc\n.end\n",
         corner.rsh_tm2,
         corner.temperature,
-        device.model,
-        params.join(" ")
+        instance(spiral)
     );
     fs::write(folder.join("spiral.spice"), spiral_model::model_file()).unwrap();
-    fs::write(folder.join("deck.sp"), deck).unwrap();
-    let output = Command::new("ngspice")
-        .args(["-b", "deck.sp"])
-        .current_dir(folder)
-        .env("OMP_NUM_THREADS", "1")
-        .output()
-        .expect("ngspice must be installed");
-    let log = String::from_utf8_lossy(&output.stdout).to_string()
-        + &String::from_utf8_lossy(&output.stderr);
-    assert!(output.status.success(), "ngspice failed:\n{log}");
-    assert!(
-        !log.to_lowercase().contains("error"),
-        "ngspice reported an error:\n{log}"
-    );
-    let value = |name: &str| -> f64 {
-        log.lines()
-            .find_map(|l| l.trim().strip_prefix(name))
-            .and_then(|v| v.trim().parse().ok())
-            .unwrap_or_else(|| panic!("ngspice printed no {name}:\n{log}"))
-    };
-    let (re, im) = (value("zre = "), value("zim = "));
+    let found = ngspice(folder, &deck);
+    let (re, im) = (figure(&found, "zre"), figure(&found, "zim"));
 
     // 1/z less j omega Cx, inverted
     let model = spiral_model::lumped(spiral, corner, FREQUENCY).unwrap();

@@ -1,6 +1,8 @@
+mod common;
+
 use std::f64::consts::PI;
 use std::fs;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 use std::process::Command;
 
 use pemrf_cells::spiral::model::{self as spiral_model, Corner, CORNERS, FREQUENCY};
@@ -9,9 +11,7 @@ use pemrf_cells::{sweep, Primitive, Spiral};
 use pemrf_sg13g2::layers::{self, Metal};
 use pemrf_sg13g2::stack;
 
-fn root() -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
-}
+use common::{figure, instance, ngspice, root};
 
 fn spirals() -> Vec<Spiral> {
     sweep()
@@ -21,53 +21,6 @@ fn spirals() -> Vec<Spiral> {
             _ => None,
         })
         .collect()
-}
-
-/// Every "name = number" line that a run printed.
-fn figures(log: &str) -> Vec<(String, f64)> {
-    log.lines()
-        .filter_map(|line| {
-            let (name, value) = line.split_once(" = ")?;
-            Some((name.trim().to_string(), value.trim().parse().ok()?))
-        })
-        .collect()
-}
-
-fn figure(found: &[(String, f64)], name: &str) -> f64 {
-    found
-        .iter()
-        .find(|(n, _)| n == name)
-        .unwrap_or_else(|| panic!("the run printed no {name}"))
-        .1
-}
-
-fn ngspice(folder: &Path, deck: &str) -> Vec<(String, f64)> {
-    fs::write(folder.join("deck.sp"), deck).unwrap();
-    let output = Command::new("ngspice")
-        .args(["-b", "deck.sp"])
-        .current_dir(folder)
-        .env("OMP_NUM_THREADS", "1")
-        .output()
-        .expect("ngspice must be installed");
-    let log = String::from_utf8_lossy(&output.stdout).to_string()
-        + &String::from_utf8_lossy(&output.stderr);
-    assert!(output.status.success(), "ngspice failed:\n{log}");
-    assert!(
-        !log.to_lowercase().contains("error"),
-        "ngspice reported an error:\n{log}"
-    );
-    figures(&log)
-}
-
-/// The spiral's device line as the schematic holds it, without its name and nets.
-fn instance(spiral: &Spiral) -> String {
-    let device = spiral.device().unwrap();
-    let params: Vec<String> = device
-        .params
-        .iter()
-        .map(|(k, v)| format!("{k}={v}"))
-        .collect();
-    format!("{} {}", device.model, params.join(" "))
 }
 
 #[test]

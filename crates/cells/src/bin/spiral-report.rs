@@ -195,7 +195,7 @@ fn inductance_section(w: &mut String) -> Result<(), String> {
     });
 
     let mut spreads = Vec::new();
-    for ((g, stack), result) in jobs.iter().zip(&solved) {
+    for ((g, _), result) in jobs.iter().zip(&solved) {
         if *g != HELD_OUT {
             continue;
         }
@@ -205,12 +205,10 @@ fn inductance_section(w: &mut String) -> Result<(), String> {
             let (low, high) = values.iter().fold((f64::INFINITY, 0.0f64), |(a, b), &v| (a.min(v), b.max(v)));
             100.0 * (high - low) / values[0]
         };
-        spreads.push((title_of(*stack), spread(0), spread(1)));
+        spreads.push((spread(0), spread(1)));
     }
-    for (title, low, design) in &spreads {
-        writeln!(w, "Between the corners the filament inductance of the review geometry on {title} spreads by {design:.2} % of its typ value at 2.4 GHz and by {low:.2} % at 100 MHz, in this run.").unwrap();
-    }
-    writeln!(w).unwrap();
+    let [(tm2_low, tm2_design), (both_low, both_design)] = [spreads[0], spreads[1]];
+    writeln!(w, "Between the corners the filament inductance of the review geometry spreads by {tm2_design:.2} % of its typ value on TopMetal2 alone and {both_design:.2} % with TopMetal1 at 2.4 GHz, and by {tm2_low:.2} and {both_low:.2} % at 100 MHz, in this run.\n").unwrap();
     w.push_str(INDUCTANCE_FIT);
     writeln!(w, "| geometry | stack | corner | current sheet (nH) | filament 100 MHz | model 100 MHz | filament 2.4 GHz | model 2.4 GHz | model against filament at 2.4 GHz |").unwrap();
     writeln!(w, "|---|---|---|---|---|---|---|---|---|").unwrap();
@@ -278,7 +276,7 @@ fn inductance_section(w: &mut String) -> Result<(), String> {
         }
     }
     let [(r_tm2, l_tm2), (r_both, l_both)] = [last[0], last[1]];
-    writeln!(w, "Above 2.4 GHz the ladder's resistance levels off towards R_dc + R2 and its inductance towards L1, while the filament calculation's resistance keeps rising with the crowding. The table sets both at the review geometry at typ, in this run. The filament calculation leaves out the via arrays of the landings and the turn cuts' bridges and crossings, which the model holds at their dc value, so at 2.4 GHz the model's resistance lies above it. At 7.2 GHz the model's resistance lies {r_tm2:+.1} % from the filament calculation's on TopMetal2 alone and {r_both:+.1} % with TopMetal1, and its inductance {l_tm2:+.1} % and {l_both:+.1} %. The model therefore understates the loss of a current at the harmonics. This comparison gates nothing.\n").unwrap();
+    writeln!(w, "Above 2.4 GHz the ladder's resistance levels off towards R_dc + R2 and its inductance towards L1, while the filament calculation's resistance keeps rising with the crowding. The table sets both at the review geometry at typ, in this run. The filament calculation leaves out the via arrays of the landings and the turn cuts' bridges and crossings, which the model holds at their dc value, so at 2.4 GHz the model's resistance lies above it. At 7.2 GHz the model's resistance differs from the filament calculation's by {r_tm2:+.1} % on TopMetal2 alone and {r_both:+.1} % with TopMetal1, and its inductance by {l_tm2:+.1} % and {l_both:+.1} %. The model therefore understates the loss of a current at the harmonics. This comparison gates nothing.\n").unwrap();
     writeln!(w, "| stack | frequency (GHz) | filament R (ohm) | model R (ohm) | filament L (nH) | model L (nH) |").unwrap();
     writeln!(w, "|---|---|---|---|---|---|").unwrap();
     for row in rows {

@@ -101,8 +101,7 @@ Here t is the height of the winding's section from the bottom of its lowest meta
 | TopMetal2 | -0.043025 | -0.011336 | 0.019848 | -0.006486 | -2.844127 | -0.687349 | -0.184739 | 0.815394 | -0.573734 |
 | TopMetal2 and TopMetal1 | -0.137843 | -0.046505 | 0.046841 | -0.038113 | -1.6462 | -0.497696 | -0.120152 | 0.793305 | -0.51323 |
 
-Between the corners the filament inductance of the review geometry on TopMetal2 spreads by 1.79 % of its typ value at 2.4 GHz and by 0.23 % at 100 MHz, in this run.
-Between the corners the filament inductance of the review geometry on TopMetal2 and TopMetal1 spreads by 1.87 % of its typ value at 2.4 GHz and by 0.12 % at 100 MHz, in this run.
+Between the corners the filament inductance of the review geometry spreads by 1.79 % of its typ value on TopMetal2 alone and 1.87 % with TopMetal1 at 2.4 GHz, and by 0.23 and 0.12 % at 100 MHz, in this run.
 
 A rerun of the fit (the ignored test `fitted_set_gives_the_stated_inductance_factors` of crates/cells/tests/spiral_inductance.rs, run on 2026-12-23) gave a largest error over the fitted set of -0.96 % at 100 MHz and -0.98 % at 2.4 GHz on TopMetal2 alone, and +1.61 % and +1.29 % with TopMetal1. The table sets the model beside the filament calculation at the design review's geometry and at the stage candidate of the Q table, neither of them in the fitted set, in this run of `make spiral-report`. The test `inductance_meets_the_filament_calculation` holds the crate and the model file within 3 % of the filament calculation at both frequencies, at every corner and for both stacks, at these two geometries.
 
@@ -123,7 +122,7 @@ A rerun of the fit (the ignored test `fitted_set_gives_the_stated_inductance_fac
 
 The first model took the inductance from the current-sheet expression alone, at every frequency and on both stacks, and compared it only with the modified Wheeler expression, which comes from the same family and shares its bias. Its ladder set omega0 L2 = R2 = 2 (R_ac - R_dc) and L1 = L - R2/(2 omega0), so it met the resistance at dc and 2.4 GHz and the current-sheet inductance at 2.4 GHz, and gave more than that at dc. At the review geometry at typ it gave 5.053 nH at 2.4 GHz, where the filament calculation gives 4.685 nH on TopMetal2 alone and 4.447 nH with TopMetal1, and the model now gives 4.689 and 4.448 nH (-7.2 % and -12.0 % from the first model). The Q table gives the move of the best Q.
 
-Above 2.4 GHz the ladder's resistance levels off towards R_dc + R2 and its inductance towards L1, while the filament calculation's resistance keeps rising with the crowding. The table sets both at the review geometry at typ, in this run. The filament calculation leaves out the via arrays of the landings and the turn cuts' bridges and crossings, which the model holds at their dc value, so at 2.4 GHz the model's resistance lies above it. At 7.2 GHz the model's resistance lies -22.8 % from the filament calculation's on TopMetal2 alone and -27.7 % with TopMetal1, and its inductance +0.4 % and +0.5 %. The model therefore understates the loss of a current at the harmonics. This comparison gates nothing.
+Above 2.4 GHz the ladder's resistance levels off towards R_dc + R2 and its inductance towards L1, while the filament calculation's resistance keeps rising with the crowding. The table sets both at the review geometry at typ, in this run. The filament calculation leaves out the via arrays of the landings and the turn cuts' bridges and crossings, which the model holds at their dc value, so at 2.4 GHz the model's resistance lies above it. At 7.2 GHz the model's resistance differs from the filament calculation's by -22.8 % on TopMetal2 alone and -27.7 % with TopMetal1, and its inductance by +0.4 % and +0.5 %. The model therefore understates the loss of a current at the harmonics. This comparison gates nothing.
 
 | stack | frequency (GHz) | filament R (ohm) | model R (ohm) | filament L (nH) | model L (nH) |
 |---|---|---|---|---|---|
