@@ -14,7 +14,7 @@ The sizing crate (crates/sizing) solves the switching steady state of a linear n
 | `pemrf size FILE [--out RECORD] [--waveforms CSV] [--spice INCLUDE]` | sizes the network of a TOML description (doc/sizing_description.md, examples in tests/cases/sizing/descriptions) and writes its record, on request the waveforms over one period and the sized network as an ngspice include |
 | `make check-spirals` | runs lvs/spiral.lvs on every spiral of the sweep and fails unless each matches its schematic |
 | `make extract` | runs lvs/extract on every spiral of the sweep and writes build/extracted/CELL.spice, the netlist that signoff's pex takes for the cell (doc/extraction.md) |
-| `pemrf extract spiral --cell CELL --rule FILE --magic FILE --out FILE` | writes a spiral cell's extracted netlist from the output of lvs/spiral.lvs and Magic's netlist of lvs/spiral_capacitance.tcl |
+| `pemrf extract spiral --cell CELL --rule FILE --magic FILE --out FILE` | writes a spiral cell's extracted netlist from the output of lvs/spiral.lvs and Magic's netlist of lvs/spiral_capacitance.tcl, with the model's fringe added to Magic's capacitance |
 | `make sizing-report` | writes doc/sizing.md from the sizing crate's outputs |
 | `make spiral-report` | writes doc/spiral.md from the spiral model |
 | `make sizing-timing` | times one sizing solve against an ngspice transient to steady state of the same network and writes doc/sizing_timing.md |
@@ -33,7 +33,7 @@ The project needs Rust (cargo), GNU make and the sign-off command `signoff`, wit
 |---|---|
 | crates/layout | integer-nanometre geometry, cells, and the GDS (gds21), LEF (lef21) and SPICE writers |
 | crates/sg13g2 | the kit's layer map and the rule values the generators use |
-| crates/cells | the primitives, the fixed sweep, the guard-ring check, the spiral (crates/cells/src/spiral: its metals, crowding fit, geometry, drawing, model, filament and rings calculations and the writer of its extracted netlist), and the generator of doc/spiral.md |
+| crates/cells | the primitives, the fixed sweep, the guard-ring check, the spiral (crates/cells/src/spiral: its metals, crowding and inductance fits, geometry, drawing, model, filament and rings calculations and the writer of its extracted netlist), and the generator of doc/spiral.md |
 | crates/sizing | the Class E sizing crate (no layout dependency), its study generator and its tests against the article and ngspice |
 | crates/pemrf | the command line (`pemrf build`, `pemrf list`, `pemrf check rings`, `pemrf extract spiral`, `pemrf size`) |
 | benches | ngspice decks that signoff runs on the extracted cells, in benches/studies the decks of the design review's cases, which run outside signoff, and in benches/sizing the description that `make sizing-timing` times |
