@@ -63,4 +63,4 @@ crates/cells/tests/spiral_extract.rs runs `pemrf extract spiral`'s module on the
 
 The same file compares the extracted netlist with the model at 2.4 GHz. For the stage spiral (4 turns, 20 um, 5 um, 160 um, TopMetal2 alone), ngspice (one thread, rsh_tm2 = 0.011, 27 C) gives the impedance at LA with LB and SUB grounded, once for the extracted cell and once for the model alone with csub=1. The real and the imaginary parts must each agree within 2 %. In its run of 2026-12-23 the test printed 6.4021 + j74.1114 ohm for the extracted cell and 6.3905 + j74.1115 ohm for the model, 0.18 % apart in the real part and less than 0.001 % in the imaginary part. With the first model, before the fitted inductance and the fringe, it had given 0.39 % in the real part.
 
-`signoff run signoff/primitives.toml --only pex` accepted the four netlists of the sweep. It counted 37.36, 219.0, 441.9 and 291.4 fF of wiring capacitance in spiral_n2_w8000_s2000_d70000_tm2_utm1, spiral_n3_w20000_s5000_d200000_tm2_utm1_pgs, spiral_n4_w20000_s5000_d160000_tm21_utm1 and spiral_n6_w10000_s3000_d140000_tm21_utm1_pgs, which is Magic's capacitance with the silicon capacitance of both ends added where there is no shield, and took RA and RB as two resistors of wiring.
+In the `make check` run of .ci/run on a clean clone at commit 17b359f on 2026-12-23, signoff's pex accepted the four netlists of the sweep. It counted 68.66, 336.8, 630.5 and 475.1 fF of wiring capacitance in spiral_n2_w8000_s2000_d70000_tm2_utm1, spiral_n3_w20000_s5000_d200000_tm2_utm1_pgs, spiral_n4_w20000_s5000_d160000_tm21_utm1 and spiral_n6_w10000_s3000_d140000_tm21_utm1_pgs, which is Magic's capacitance and the model's fringe, with the silicon capacitance of both ends added where there is no shield, and took RA and RB as two resistors of wiring.
