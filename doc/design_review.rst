@@ -142,7 +142,7 @@ This table carries every finding, DR1 to DR26, of "Design review of the architec
      - critical
      - The model's inductance is the current-sheet expression, fitted to thin conductors at low frequency, and was compared only with the modified Wheeler expression of the same family. At 2.4 GHz it lies 5.7 to 7.3 % above a filament solve made outside the project on TopMetal2 and 11 to 16 % above on two metals. The project's own filament calculation gives 4.685 and 4.447 nH against the model's 5.053 nH at 20 um, 5 um, 4 turns, 160 um on TopMetal2 and on two metals. Extraction writes the same model, and a stage tuned on it is detuned on silicon.
      - The inductance at dc and at 2.4 GHz is the current-sheet expression times factors fitted to the filament calculation, each stack on its own, and the ladder carries both. The model is held within 3 % of the filament calculation at both frequencies, the Q table and the best Q are made again, and the fringe joins the capacitance to substrate.
-     - crates/cells/src/spiral/inductance.rs holds the dc factor and the fall at 2.4 GHz, fitted by the ignored test ``fitted_set_gives_the_stated_inductance_factors`` over the fitted set (largest errors 0.96 to 1.61 % in its run of 2026-12-23), and the model's ladder is solved from the dc resistance and both inductances (``ladder_gives_its_three_figures``, ``model_file_gives_the_ladders_figures``). ``inductance_meets_the_filament_calculation`` in crates/cells/tests/spiral_inductance.rs holds the crate and the model file within 3 % of the filament calculation at 100 MHz and 2.4 GHz at 20 um, 5 um, 4 turns, 160 um and at the stage candidate 16 um, 5 um, 3 turns, 240 um, both left out of the fit, for both stacks at every corner. The fringe (``edge_fringe``) is compared with Magic on straight lines by ``edge_fringe_agrees_with_magic_on_straight_lines``, whose two gap cases are listed misses (``miss:spiral:magic_fringe:topmetal2_gap_2um``, ``miss:spiral:magic_fringe:topmetal2_gap_5um``), and with Magic on the four sweep spirals by ``capacitance_agrees_with_magic``, whose four misses stand as ``miss:spiral:magic_capacitance:*`` because the kit's Magic set-up counts no fringe inside the fill blocks. doc/spiral.md gives the Q table made again and the best Q's move from 20.2 to 17.3, and the extraction flow adds the model's fringe to Magic's capacitance. The stage's sizing on the new table waits for ``unbuilt:study:stage_sizing``.
+     - crates/cells/src/spiral/inductance.rs holds the dc factor and the fall at 2.4 GHz, fitted by the ignored test ``fitted_set_gives_the_stated_inductance_factors`` over the fitted set (largest errors 0.96 to 1.61 % in its run of 2026-12-23), and the model's ladder is solved from the dc resistance and both inductances (``ladder_gives_its_three_figures``, ``model_file_gives_the_ladders_figures``). ``inductance_meets_the_filament_calculation`` in crates/cells/tests/spiral_inductance.rs holds the crate and the model file within 3 % of the filament calculation at 100 MHz and 2.4 GHz at 20 um, 5 um, 4 turns, 160 um and at the stage candidate 16 um, 5 um, 3 turns, 240 um, both left out of the fit, for both stacks at every corner. The fringe (``edge_fringe``) is compared with Magic on straight lines by ``edge_fringe_agrees_with_magic_on_straight_lines``, whose two gap cases are listed misses (``miss:spiral:magic_fringe:topmetal2_gap_2um``, ``miss:spiral:magic_fringe:topmetal2_gap_5um``), and with Magic on the four sweep spirals by ``capacitance_agrees_with_magic``, whose four misses stand as ``miss:spiral:magic_capacitance:*`` because the kit's Magic set-up counts no fringe inside the fill blocks. doc/spiral.md gives the Q table made again, and in the run of ``make spiral-report`` of 2026-12-23 the best Q moved from 20.2, printed at commit d3c30d8, to 17.3. The extraction flow adds the model's fringe to Magic's capacitance. The stage's sizing on the new table waits for ``unbuilt:study:stage_sizing``.
 
 Later work fills in the rows as the parts land, and each pending name is then replaced by the test or run that covers the finding.
 

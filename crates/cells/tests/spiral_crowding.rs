@@ -1,12 +1,14 @@
+mod common;
+
 use std::collections::BTreeMap;
-use std::fs;
-use std::path::Path;
 
 use pemrf_cells::spiral::crowding::{self, Geometry, Sample, FITTED_SET, HELD_OUT};
 use pemrf_cells::spiral::filament::{Counts, Winding};
 use pemrf_cells::spiral::model::{self as spiral_model, CORNERS};
 use pemrf_cells::spiral::{Spiral, Stack};
 use pemrf_sg13g2::layers::Metal;
+
+use common::listed_miss;
 
 const FREQUENCY: f64 = spiral_model::FREQUENCY;
 
@@ -259,16 +261,12 @@ fn underpass_moves_less_than_2_percent_from_dc_to_2g4() {
     }
 
     // a miss must stand on signoff/pending with its corner and figure
-    let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
-    let pending = fs::read_to_string(root.join("signoff/pending")).unwrap();
     for (name, corner, change) in misses {
         let key = format!("miss:spiral:underpass_ac:{name}");
         let figure = format!("{corner} {:+.2} %", 100.0 * change);
-        let row = pending.lines().find(|l| l.starts_with(&key));
-        assert!(
-            row.is_some_and(|row| row.contains(&figure)),
-            "the underpass moves {figure} at {name}, and signoff/pending has no {key} row giving it"
-        );
+        if let Err(problem) = listed_miss(&key, &[&figure]) {
+            panic!("the underpass moves {figure} at {name}: {problem}");
+        }
     }
 }
 

@@ -4,7 +4,7 @@ use std::f64::consts::PI;
 use std::fs;
 use std::path::Path;
 
-use common::{figure, instance, ngspice, root};
+use common::{figure, instance, listed_miss, ngspice};
 
 use pemrf_cells::spiral::crowding::{Geometry, FITTED_SET, HELD_OUT};
 use pemrf_cells::spiral::filament::{Counts, Winding};
@@ -201,14 +201,11 @@ fn inductance_meets_the_filament_calculation() {
     }
 
     // a miss must stand on signoff/pending with both figures
-    let pending = fs::read_to_string(root().join("signoff/pending")).unwrap();
     for (name, figures) in misses {
         let key = format!("miss:spiral:inductance:{name}");
-        let row = pending.lines().find(|l| l.starts_with(&key));
-        assert!(
-            row.is_some_and(|row| row.contains(&figures)),
-            "{name} misses 3 % ({figures}), and signoff/pending has no {key} row giving it"
-        );
+        if let Err(problem) = listed_miss(&key, &[&figures]) {
+            panic!("{name} misses 3 % ({figures}): {problem}");
+        }
     }
 }
 

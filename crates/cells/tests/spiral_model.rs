@@ -11,7 +11,7 @@ use pemrf_cells::{sweep, Primitive, Spiral};
 use pemrf_sg13g2::layers::{self, Metal};
 use pemrf_sg13g2::stack;
 
-use common::{figure, instance, ngspice, root};
+use common::{figure, instance, listed_miss, ngspice, root};
 
 fn spirals() -> Vec<Spiral> {
     sweep()
@@ -282,29 +282,17 @@ fn inductance_against_the_kit_estimate() {
     // the kit's estimate comes from a thin-sheet expression of its own, so it is held against
     // the current-sheet term; a factor of 2 either way is a miss, which signoff/pending must
     // list with both values
-    let pending = fs::read_to_string(root().join("signoff/pending")).unwrap();
     let spiral = Spiral::new(4, 20.0, 5.0, 160.0);
     let model = spiral_model::lumped(&spiral, &CORNERS[0], FREQUENCY).unwrap();
     let kit = kit_estimate(&spiral);
     let ratio = model.current_sheet / kit;
     if !(0.5..2.0).contains(&ratio) {
         let key = format!("miss:spiral:kit_estimate:{}", spiral.name());
-        let row = pending
-            .lines()
-            .find(|l| l.starts_with(&key))
-            .unwrap_or_else(|| {
-                panic!(
-                    "the kit reports {} nH against the model's {} nH, and signoff/pending has no {key} row",
-                    kit * 1e9,
-                    model.current_sheet * 1e9
-                )
-            });
         let kit_text = format!("{:.3} pH", kit * 1e12);
         let model_text = format!("{:.3} nH", model.current_sheet * 1e9);
-        assert!(
-            row.contains(&kit_text) && row.contains(&model_text),
-            "{key} must give {kit_text} and {model_text}: {row}"
-        );
+        if let Err(problem) = listed_miss(&key, &[&kit_text, &model_text]) {
+            panic!("the kit reports {kit_text} against the model's {model_text}: {problem}");
+        }
     }
 }
 
@@ -488,7 +476,6 @@ fn magic_netlist(cell: pemrf_layout::Cell, folder: &Path) -> String {
 fn capacitance_agrees_with_magic() {
     // a miss of more than 10 % must stand on signoff/pending with both values; every cell is
     // extracted before the test fails, so that one run gives every figure
-    let pending = fs::read_to_string(root().join("signoff/pending")).unwrap();
     let folder = tempfile::tempdir().unwrap();
     let mut problems = Vec::new();
     for spiral in spirals() {
@@ -501,14 +488,8 @@ fn capacitance_agrees_with_magic() {
         }
         let key = format!("miss:spiral:magic_capacitance:{}", spiral.name());
         let (ours_text, magic_text) = (format!("{ours:.1} fF"), format!("{magic:.1} fF"));
-        match pending.lines().find(|l| l.starts_with(&key)) {
-            None => problems.push(format!(
-                "model {ours_text}, Magic {magic_text}, and signoff/pending has no {key} row"
-            )),
-            Some(row) if !(row.contains(&ours_text) && row.contains(&magic_text)) => problems.push(
-                format!("{key} must give {ours_text} and {magic_text}: {row}"),
-            ),
-            Some(_) => {}
+        if let Err(problem) = listed_miss(&key, &[&ours_text, &magic_text]) {
+            problems.push(format!("model {ours_text}, Magic {magic_text}: {problem}"));
         }
     }
     assert!(problems.is_empty(), "{}", problems.join("\n"));
@@ -557,7 +538,6 @@ fn magic_per_length(layer: pemrf_layout::Layer, count: i64, gap: f64, folder: &P
 fn edge_fringe_agrees_with_magic_on_straight_lines() {
     // Magic is compared only where it is sound, on Manhattan lines without fill blocks; a miss
     // of more than 25 % must stand on signoff/pending with both values
-    let pending = fs::read_to_string(root().join("signoff/pending")).unwrap();
     let folder = tempfile::tempdir().unwrap();
     let permittivity = 8.854_187_8e-12 * stack::OXIDE_PERMITTIVITY;
     let width = 8e-6;
@@ -595,15 +575,8 @@ fn edge_fringe_agrees_with_magic_on_straight_lines() {
         }
         let key = format!("miss:spiral:magic_fringe:{case}");
         let (ours_text, theirs_text) = (format!("{ours:.2} aF/um"), format!("{theirs:.2} aF/um"));
-        match pending.lines().find(|l| l.starts_with(&key)) {
-            None => problems.push(format!(
-                "model {ours_text}, Magic {theirs_text}, and signoff/pending has no {key} row"
-            )),
-            Some(row) if !(row.contains(&ours_text) && row.contains(&theirs_text)) => problems
-                .push(format!(
-                    "{key} must give {ours_text} and {theirs_text}: {row}"
-                )),
-            Some(_) => {}
+        if let Err(problem) = listed_miss(&key, &[&ours_text, &theirs_text]) {
+            problems.push(format!("model {ours_text}, Magic {theirs_text}: {problem}"));
         }
     }
     assert!(problems.is_empty(), "{}", problems.join("\n"));

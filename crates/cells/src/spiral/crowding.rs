@@ -450,7 +450,7 @@ fn within(name: &'static str, value: f64, min: f64, max: f64) -> Result<(), Crow
 }
 
 #[cfg(test)]
-mod tests {
+pub(super) mod tests {
     use super::*;
     use crate::spiral::metals::CORNERS;
     use std::process::Command;
@@ -464,7 +464,7 @@ mod tests {
         metals::sheet_resistance(Metal::TopMetal2, &corner)
     }
 
-    fn names() -> Names<'static> {
+    pub(in crate::spiral) fn names() -> Names<'static> {
         Names {
             width: "wd",
             spacing: "sp",

@@ -281,6 +281,7 @@ pub fn fit(samples: &[Sample]) -> Result<Constants, CrowdingError> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::spiral::crowding::tests::names;
     use crate::spiral::crowding::{FITTED_SET, HELD_OUT};
     use crate::spiral::metals::CORNERS;
     use std::process::Command;
@@ -445,17 +446,6 @@ mod tests {
             largest_errors(&KNOWN, &[]).unwrap_err(),
             CrowdingError::NoSample
         );
-    }
-
-    fn names() -> Names<'static> {
-        Names {
-            width: "wd",
-            spacing: "sp",
-            turns: "nt",
-            diameter: "dd",
-            frequency: "fr",
-            sheet: "rsht",
-        }
     }
 
     /// ngspice's values of both expressions, from a deck of its own in a temporary folder.

@@ -10,6 +10,20 @@ pub fn root() -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
 }
 
+/// A miss must stand on signoff/pending as a row that starts with `key` and gives every one
+/// of `figures`, as the test formats them.
+pub fn listed_miss(key: &str, figures: &[&str]) -> Result<(), String> {
+    let pending = fs::read_to_string(root().join("signoff/pending"))
+        .map_err(|e| format!("cannot read signoff/pending: {e}"))?;
+    match pending.lines().find(|l| l.starts_with(key)) {
+        None => Err(format!("signoff/pending has no {key} row")),
+        Some(row) if figures.iter().any(|f| !row.contains(f)) => {
+            Err(format!("{key} must give {}: {row}", figures.join(" and ")))
+        }
+        Some(_) => Ok(()),
+    }
+}
+
 /// Every "name = number" line that a run printed.
 pub fn figures(log: &str) -> Vec<(String, f64)> {
     log.lines()
