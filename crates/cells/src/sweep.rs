@@ -3,6 +3,7 @@ use pemrf_layout::Cell;
 use crate::check::CheckError;
 use crate::cmim::CmimArray;
 use crate::guard_ring::{GuardRing, RingKind};
+use crate::rppd::{Connection, RppdArray};
 use crate::spiral::{Spiral, Stack};
 use crate::switch::Switch;
 
@@ -12,6 +13,7 @@ pub enum Primitive {
     GuardRing(GuardRing),
     CmimArray(CmimArray),
     Spiral(Spiral),
+    RppdArray(RppdArray),
 }
 
 impl Primitive {
@@ -21,6 +23,7 @@ impl Primitive {
             Primitive::GuardRing(p) => p.name(),
             Primitive::CmimArray(p) => p.name(),
             Primitive::Spiral(p) => p.name(),
+            Primitive::RppdArray(p) => p.name(),
         }
     }
 
@@ -30,6 +33,7 @@ impl Primitive {
             Primitive::GuardRing(_) => "guard_ring",
             Primitive::CmimArray(_) => "cmim_array",
             Primitive::Spiral(_) => "spiral",
+            Primitive::RppdArray(_) => "rppd_array",
         }
     }
 
@@ -40,6 +44,7 @@ impl Primitive {
             Primitive::GuardRing(p) => p.check_standalone(),
             Primitive::CmimArray(p) => p.check(),
             Primitive::Spiral(p) => p.check(),
+            Primitive::RppdArray(p) => p.check(),
         }
     }
 
@@ -49,6 +54,7 @@ impl Primitive {
             Primitive::GuardRing(p) => p.cell(),
             Primitive::CmimArray(p) => p.cell(),
             Primitive::Spiral(p) => p.cell(),
+            Primitive::RppdArray(p) => p.cell(),
         }
     }
 
@@ -57,7 +63,7 @@ impl Primitive {
         match self {
             Primitive::Switch(p) => p.declares_ring(),
             Primitive::GuardRing(p) => p.declares_ring(),
-            Primitive::CmimArray(_) | Primitive::Spiral(_) => false,
+            Primitive::CmimArray(_) | Primitive::Spiral(_) | Primitive::RppdArray(_) => false,
         }
     }
 }
@@ -100,6 +106,9 @@ pub fn sweep() -> Vec<Primitive> {
         Primitive::Spiral(shielded),
         Primitive::Spiral(stacked),
         Primitive::Spiral(large),
+        Primitive::RppdArray(RppdArray::new(Connection::Series, 1.0, 10.0, 4)),
+        Primitive::RppdArray(RppdArray::new(Connection::Parallel, 2.0, 5.0, 2)),
+        Primitive::RppdArray(RppdArray::new(Connection::Series, 0.5, 4.0, 8)),
     ]
 }
 
@@ -117,7 +126,7 @@ mod tests {
         names.sort();
         names.dedup();
         assert_eq!(names.len(), all.len());
-        for kind in ["switch", "guard_ring", "cmim_array", "spiral"] {
+        for kind in ["switch", "guard_ring", "cmim_array", "spiral", "rppd_array"] {
             assert!(
                 all.iter().filter(|p| p.kind() == kind).count() >= 3,
                 "{kind}"

@@ -1,7 +1,10 @@
 use std::collections::BTreeMap;
 
 use pemrf_cells::spiral::Stack;
-use pemrf_cells::{sweep, CmimArray, GuardRing, Polarity, Primitive, RingKind, Spiral, Switch};
+use pemrf_cells::{
+    sweep, CmimArray, Connection, GuardRing, Polarity, Primitive, RingKind, RppdArray, Spiral,
+    Switch,
+};
 use pemrf_sg13g2::layers::Metal;
 use pemrf_sg13g2::rules::GRID;
 
@@ -126,6 +129,35 @@ fn spiral_neighbours(base: &Spiral) -> Vec<Spiral> {
     out
 }
 
+fn rppd_neighbours(base: &RppdArray) -> Vec<RppdArray> {
+    let mut out = vary(
+        base,
+        &[
+            &|r: &mut RppdArray| {
+                r.connection = match r.connection {
+                    Connection::Series => Connection::Parallel,
+                    Connection::Parallel => Connection::Series,
+                }
+            },
+            &|r: &mut RppdArray| r.dummies = 1,
+            &|r: &mut RppdArray| r.ring_width = 0.5,
+        ],
+    );
+    for d in [-1, 1] {
+        out.extend(vary(
+            base,
+            &[
+                &|r: &mut RppdArray| r.segment_width = step(r.segment_width, d),
+                &|r: &mut RppdArray| r.segment_length = step(r.segment_length, d),
+                &|r: &mut RppdArray| r.segments = r.segments.saturating_add_signed(d as i32),
+                &|r: &mut RppdArray| r.dummies = r.dummies.saturating_add_signed(d as i32),
+                &|r: &mut RppdArray| r.ring_width = step(r.ring_width, d),
+            ],
+        ));
+    }
+    out
+}
+
 fn neighbours(primitive: &Primitive) -> Vec<Primitive> {
     match primitive {
         Primitive::Switch(p) => switch_neighbours(p)
@@ -143,6 +175,10 @@ fn neighbours(primitive: &Primitive) -> Vec<Primitive> {
         Primitive::Spiral(p) => spiral_neighbours(p)
             .into_iter()
             .map(Primitive::Spiral)
+            .collect(),
+        Primitive::RppdArray(p) => rppd_neighbours(p)
+            .into_iter()
+            .map(Primitive::RppdArray)
             .collect(),
     }
 }

@@ -14,6 +14,9 @@ pub const NSD_BLOCK: Layer = Layer::new("nSD", "block", 7, 21);
 pub const PSD: Layer = Layer::new("pSD", "drawing", 14, 0);
 pub const NWELL: Layer = Layer::new("NWell", "drawing", 31, 0);
 pub const NWELL_PIN: Layer = Layer::new("NWell", "pin", 31, 2);
+// unsalicided GatPoly and the block of tip and halo implants, both drawn over rppd
+pub const SALBLOCK: Layer = Layer::new("SalBlock", "drawing", 28, 0);
+pub const EXTBLOCK: Layer = Layer::new("EXTBlock", "drawing", 111, 0);
 pub const THICKGATEOX: Layer = Layer::new("ThickGateOx", "drawing", 44, 0);
 pub const PWELL_BLOCK: Layer = Layer::new("PWell", "block", 46, 21);
 

@@ -134,6 +134,26 @@ pub const PSD_K: i128 = 250_000;
 /// pSD.l: minimum area enclosed by pSD in nm² (0.25 µm²)
 pub const PSD_L: i128 = 250_000;
 
+// extension block
+/// EXTB.a: minimum EXTBlock width
+pub const EXTB_A: Nm = 310;
+/// EXTB.b: minimum EXTBlock space or notch
+pub const EXTB_B: Nm = 310;
+/// EXTB.c: minimum EXTBlock space to pSD
+pub const EXTB_C: Nm = 310;
+
+// salicide block
+/// Sal.a: minimum SalBlock width
+pub const SAL_A: Nm = 420;
+/// Sal.b: minimum SalBlock space or notch
+pub const SAL_B: Nm = 420;
+/// Sal.c: minimum SalBlock extension over Activ or GatPoly
+pub const SAL_C: Nm = 200;
+/// Sal.d: minimum SalBlock space to unrelated Activ or GatPoly
+pub const SAL_D: Nm = 200;
+/// Sal.e: minimum SalBlock space to Cont
+pub const SAL_E: Nm = 200;
+
 // contact
 // any Cont that is not a 160 nm square is a ContBar and falls under other rules
 /// Cnt.a: Cont width, both minimum and maximum
@@ -325,6 +345,25 @@ pub const SLT_C: Nm = 30_000;
 /// Slt.g: minimum Metal5:slit and TopMetal1:slit space to MIM
 pub const SLT_G: Nm = 600;
 
+// unsalicided p+ poly resistor, recognised as SalBlock over GatPoly in pSD
+/// Rppd.a: minimum GatPoly width
+pub const RPPD_A: Nm = 500;
+/// Rppd.b: minimum pSD enclosure of GatPoly
+pub const RPPD_B: Nm = 180;
+/// Rppd.c: SalBlock space to Cont, both minimum and maximum
+pub const RPPD_C: Nm = 200;
+/// Rppd.d: minimum EXTBlock enclosure of GatPoly
+pub const RPPD_D: Nm = 180;
+/// Rppd.e: minimum SalBlock length, which is the length l of the kit's rppd
+pub const RPPD_E: Nm = 500;
+
+// rppd device range, from the rppd device parameters of the kit's layout cells (rppd_maxW and
+// rppd_maxL); the ngspice model states no range of its own
+/// largest rppd width
+pub const RPPD_W_MAX: Nm = 1_000_000;
+/// largest rppd length
+pub const RPPD_L_MAX: Nm = 1_000_000;
+
 // latch-up
 /// LU.a: maximum distance from any part of P+Activ in NWell to an nSD NWell tie
 pub const LU_A: Nm = 20_000;
@@ -389,6 +428,14 @@ mod tests {
         ("pSD.i1", PSD_I1),
         ("pSD.j", PSD_J),
         ("pSD.j1", PSD_J1),
+        ("EXTB.a", EXTB_A),
+        ("EXTB.b", EXTB_B),
+        ("EXTB.c", EXTB_C),
+        ("Sal.a", SAL_A),
+        ("Sal.b", SAL_B),
+        ("Sal.c", SAL_C),
+        ("Sal.d", SAL_D),
+        ("Sal.e", SAL_E),
         ("Cnt.a", CNT_A),
         ("Cnt.b", CNT_B),
         ("Cnt.b1", CNT_B1),
@@ -450,6 +497,13 @@ mod tests {
         ("MIM.e", MIM_E),
         ("Slt.c", SLT_C),
         ("Slt.g", SLT_G),
+        ("Rppd.a", RPPD_A),
+        ("Rppd.b", RPPD_B),
+        ("Rppd.c", RPPD_C),
+        ("Rppd.d", RPPD_D),
+        ("Rppd.e", RPPD_E),
+        ("rppd width range", RPPD_W_MAX),
+        ("rppd length range", RPPD_L_MAX),
         ("LU.a", LU_A),
         ("LU.b", LU_B),
         ("LU.c", LU_C),

@@ -4,7 +4,7 @@ A primitive is a typed Rust struct in crates/cells whose fields are the paramete
 
 `cell` runs the check first, so a primitive that fails it is never drawn. It returns one description of shapes, ports and devices, from which `pemrf build` writes the GDS (gds21), the SPICE subcircuit and the LEF abstract (lef21). The schematic and the layout therefore come from the same object, and LVS compares two views of it. The subcircuit's pins follow the order of the port tables below.
 
-Four primitives are built so far: the Switch, the GuardRing, the CmimArray and the Spiral.
+Five primitives are built so far: the Switch, the GuardRing, the CmimArray, the Spiral and the RppdArray.
 
 ## Switch
 
@@ -99,6 +99,43 @@ A square unit of 1.14 um is 1.2996 um2 and fails MIM.f, so the smallest square u
 | PLUS | TopMetal1, top plate | top plates of every unit |
 | MINUS | Metal5, tab on the left | common bottom plate |
 
+## RppdArray
+
+The RppdArray is a row of rppd segments of `segment_width`, placed side by side with 0.82 um of GatPoly space between them, with `dummies` dummy segments at each end. Each segment is one GatPoly strip. Its body, the part under SalBlock, is `segment_length` long, which is the model's l, and the SalBlock extends Sal.c (0.2 um) beyond the strip on both sides. The 0.82 um space is twice Sal.c plus Sal.b, so neighbouring SalBlocks stay apart and each keeps Sal.d from the next strip.
+
+Each end of the strip is a head of 0.43 um of GatPoly beyond the body. It holds one row of contacts exactly Rppd.c (0.2 um) from the SalBlock, because Rppd.c is both a minimum and a maximum, with the GatPoly enclosure of Cnt.d (0.07 um) around the row. A Metal1 head 0.3 um high covers the row. The two heads of a segment together are 0.86 um, the lhead of the kit's model. One pSD and one EXTBlock rectangle cover the whole row and extend 0.18 um beyond the GatPoly (Rppd.b and Rppd.d).
+
+In series the segments are joined by Metal1 bars alternately at the bottom and the top, the first with the second at the bottom, the second with the third at the top, and so on. PLUS is the top head of the first segment, and MINUS is the free head of the last, at the top for an even count and at the bottom for an odd one. In parallel one Metal1 bar joins every top head (PLUS) and another every bottom head (MINUS).
+
+A closed substrate ring on net B, the GuardRing drawn with `draw_at`, surrounds the row. Its inner box lies 0.34 um outside the implants, because the ring's pSD reaches pSD.c1 (0.03 um) inside its Activ and must keep EXTB.c (0.31 um) from the EXTBlock, which also meets pSD.b. The dummies are drawn exactly like the segments, and the heads of the dummies at each end are strapped on Metal1 to the ring's side, so both of their terminals are on B. B is the bulk of every segment.
+
+The kit's rppd cell draws the body on PolyRes with a ContBar across each head. The array draws the whole strip on GatPoly with square contacts, which the kit's decks recognise as the same device (GatPoly or PolyRes, with pSD and SalBlock) and Magic extracts as rppd (EXTBlock, SalBlock and pSD over the poly).
+
+The array holds no active device, so it does not declare a ring for the project's guard-ring check, which looks for GatPoly over Activ. Its ring is judged by DRC and, as the bulk net B, by LVS.
+
+The netlist holds one rppd per segment (`R1`, `R2` and on) with its w and l. The model's b is left at its default of 0, because no segment is bent. In series the segments run from PLUS through the nodes `N1`, `N2` and on to MINUS, and in parallel each lies between PLUS and MINUS. The dummies (`RD1` and on) have both terminals and the bulk on B. The cell is named `rppd_s{segments}_w{segment width}_l{segment length}` in series and `rppd_p...` in parallel, in nm, followed by `_d{dummies}` when there is not one dummy at each end and `_r{ring width in nm}` when the ring is not 0.5 um wide.
+
+`check` tests the parameters in the order of the table below. A length is refused when it is not finite, is negative or is off the 5 nm grid before the rules of its own row are tested.
+
+| order | parameter | unit | default | range | bound |
+|---|---|---|---|---|---|
+| | `connection` | | | Series or Parallel | |
+| 1 | `kit` | | ihp-sg13g2 | ihp-sg13g2 | |
+| 2 | `segment_width`, `segment_length` | um | | finite, not negative, on the grid | SG13G2 Layout Rules, Grid Rules |
+| 3 | `segment_width` | um | | at least 0.5 | Rppd.a |
+| 4 | `segment_width` | um | | at most 1000 | the kit's rppd width (rppd_maxW of the kit's layout cells), because the model states no range |
+| 5 | `segment_length` | um | | at least 0.5 | Rppd.e, the SalBlock length |
+| 6 | `segment_length` | um | | at most 1000 | the kit's rppd length (rppd_maxL of the kit's layout cells) |
+| 7 | `segments` | | | at least 1 | one segment |
+| 8 | `dummies` | | 1 | at least 1 | one dummy at each end |
+| 9 | `ring_width` | um | 0.5 | finite, not negative, on the grid, at least 0.3 | Cnt.a and Cnt.c, from the GuardRing check |
+
+| port | layer | description |
+|---|---|---|
+| PLUS | Metal1 | top head of the first segment in series, the bar over every top head in parallel |
+| MINUS | Metal1 | free head of the last segment in series, the bar over every bottom head in parallel |
+| B | Metal1, four sides of the ring | substrate ring, ground use, bulk of every segment and both terminals of every dummy |
+
 ## Spiral
 
 The Spiral is an octagonal inductor on TopMetal2, optionally with TopMetal1 in parallel and a patterned ground shield of Metal1, with its inner end returned on a TopMetal1 underpass. It is drawn as the kit's inductor2, as the kit's KLayout LVS deck recognises and measures it. Its drawing, its checks, its lumped model, the model's comparisons and its Q table are in doc/spiral.md, and the extraction of its netlist in doc/extraction.md. Its schematic holds one device line `XL1 LA LB SUB inductor2` with the kit's parameters w, s, d and nr_r and the project's own tm1, underpass and shield. The model is the subcircuit inductor2 of models/spiral.spice, which signoff/primitives.toml gives to signoff in spice.include.
@@ -133,6 +170,9 @@ The sweep in crates/cells/src/sweep.rs is the fixed list of cells that `pemrf bu
 | spiral_n3_w20000_s5000_d200000_tm2_utm1_pgs | Spiral | 3 turns of 20 um at 5 um, 200 um, TopMetal2 with the shield, 3.6 nH |
 | spiral_n4_w20000_s5000_d160000_tm21_utm1 | Spiral | 4 turns of 20 um at 5 um, 160 um, both metals, 5.1 nH, the geometry of the design review's coupled-filament case |
 | spiral_n6_w10000_s3000_d140000_tm21_utm1_pgs | Spiral | 6 turns of 10 um at 3 um, 140 um, both metals with the shield, 9.9 nH |
+| rppd_s4_w1000_l10000 | RppdArray | 4 segments of 1 by 10 um in series, one dummy at each end |
+| rppd_p2_w2000_l5000 | RppdArray | 2 segments of 2 by 5 um in parallel |
+| rppd_s8_w500_l4000 | RppdArray | 8 segments of 0.5 by 4 um in series, the smallest width that Rppd.a allows |
 
 ## Project checks
 
