@@ -248,22 +248,20 @@ impl RppdArray {
                 ("l".to_string(), format!("{}u", um(s.length))),
             ]
         };
+        let node = |j: usize| match j {
+            0 => "PLUS".to_string(),
+            j if j == s.segments => "MINUS".to_string(),
+            j => format!("N{j}"),
+        };
         for index in 0..s.segments {
-            let terminals = match self.connection {
-                Connection::Series => {
-                    let node = |j: usize| match j {
-                        0 => "PLUS".to_string(),
-                        j if j == s.segments => "MINUS".to_string(),
-                        j => format!("N{j}"),
-                    };
-                    [node(index), node(index + 1)]
-                }
-                Connection::Parallel => ["PLUS".to_string(), "MINUS".to_string()],
+            let (from, to) = match self.connection {
+                Connection::Series => (node(index), node(index + 1)),
+                Connection::Parallel => ("PLUS".to_string(), "MINUS".to_string()),
             };
             cell.device(Device {
                 name: format!("R{}", index + 1),
                 model: "rppd".to_string(),
-                terminals: vec![terminals[0].clone(), terminals[1].clone(), "B".into()],
+                terminals: vec![from, to, "B".into()],
                 params: size(),
             });
         }
@@ -308,7 +306,7 @@ mod tests {
         RppdArray::new(Connection::Series, 1.0, 10.0, 4)
     }
 
-    fn bbox(cell: &Cell, layer: pemrf_layout::Layer) -> Vec<Rect> {
+    fn rects(cell: &Cell, layer: pemrf_layout::Layer) -> Vec<Rect> {
         cell.shapes_on(layer)
             .filter_map(|shape| shape.geometry.bbox())
             .collect()
@@ -500,12 +498,12 @@ mod tests {
                 .cell()
                 .unwrap();
             let pitch = 1000 + SEGMENT_GAP;
-            let poly = bbox(&cell, layers::GATPOLY);
+            let poly = rects(&cell, layers::GATPOLY);
             let top = poly[0].y1;
             let bottom = poly[0].y0;
 
             // a join spans two segments and the gap between them
-            let joins: Vec<Rect> = bbox(&cell, layers::METAL1)
+            let joins: Vec<Rect> = rects(&cell, layers::METAL1)
                 .into_iter()
                 .filter(|r| r.width() == pitch + 1000)
                 .collect();
@@ -555,8 +553,8 @@ mod tests {
         let mut a = series();
         a.dummies = 2;
         let cell = a.cell().unwrap();
-        let poly = bbox(&cell, layers::GATPOLY);
-        let salblock = bbox(&cell, layers::SALBLOCK);
+        let poly = rects(&cell, layers::GATPOLY);
+        let salblock = rects(&cell, layers::SALBLOCK);
         assert_eq!(poly.len(), 8);
         assert_eq!(salblock.len(), 8);
         assert_eq!(cell.devices.len(), 8);
@@ -568,7 +566,7 @@ mod tests {
         for pair in poly.windows(2) {
             assert_eq!(pair[1].x0 - pair[0].x1, SEGMENT_GAP);
         }
-        let contacts = bbox(&cell, layers::CONT);
+        let contacts = rects(&cell, layers::CONT);
         let head_contacts = contacts
             .iter()
             .filter(|c| poly.iter().any(|p| p.contains(c)))
@@ -581,10 +579,10 @@ mod tests {
     fn contacts_keep_exactly_rppd_c_from_the_body() {
         for a in [series(), RppdArray::new(Connection::Parallel, 0.5, 0.5, 1)] {
             let cell = a.cell().unwrap();
-            let poly = bbox(&cell, layers::GATPOLY);
-            let salblock = bbox(&cell, layers::SALBLOCK);
+            let poly = rects(&cell, layers::GATPOLY);
+            let salblock = rects(&cell, layers::SALBLOCK);
             let mut count = 0;
-            for c in bbox(&cell, layers::CONT) {
+            for c in rects(&cell, layers::CONT) {
                 let Some(index) = poly.iter().position(|p| p.contains(&c)) else {
                     continue;
                 };
@@ -606,13 +604,13 @@ mod tests {
     #[test]
     fn implants_and_ring_clear_the_row() {
         let cell = series().cell().unwrap();
-        let poly = bbox(&cell, layers::GATPOLY)
+        let poly = rects(&cell, layers::GATPOLY)
             .into_iter()
             .reduce(|a, b| a.union(&b))
             .unwrap();
-        let implant = bbox(&cell, layers::EXTBLOCK);
+        let implant = rects(&cell, layers::EXTBLOCK);
         assert_eq!(implant, vec![poly.grow(rules::RPPD_D)]);
-        let psd = bbox(&cell, layers::PSD);
+        let psd = rects(&cell, layers::PSD);
         assert!(psd.contains(&poly.grow(rules::RPPD_B)));
 
         // the ring's pSD is every pSD but the row's own
@@ -634,7 +632,7 @@ mod tests {
             .map(|p| p.rect)
             .reduce(|a, b| a.union(&b))
             .unwrap();
-        let straps: Vec<Rect> = bbox(&cell, layers::METAL1)
+        let straps: Vec<Rect> = rects(&cell, layers::METAL1)
             .into_iter()
             .filter(|r| r.x0 == ring.x0 || r.x1 == ring.x1)
             .filter(|r| r.height() == CONTACT_ROW)

@@ -111,9 +111,11 @@ A closed substrate ring on net B, the GuardRing drawn with `draw_at`, surrounds 
 
 The kit's rppd cell draws the body on PolyRes with a ContBar across each head. The array draws the whole strip on GatPoly with square contacts, which the kit's decks recognise as the same device (GatPoly or PolyRes, with pSD and SalBlock) and Magic extracts as rppd (EXTBlock, SalBlock and pSD over the poly).
 
-The array holds no active device, so it does not declare a ring for the project's guard-ring check, which looks for GatPoly over Activ. Its ring is judged by DRC and, as the bulk net B, by LVS.
+The array holds no active device, so it does not declare a ring for the project's guard-ring check, which looks for GatPoly over Activ. Its ring is judged by DRC, and LVS finds it as the port B.
 
 The netlist holds one rppd per segment (`R1`, `R2` and on) with its w and l. The model's b is left at its default of 0, because no segment is bent. In series the segments run from PLUS through the nodes `N1`, `N2` and on to MINUS, and in parallel each lies between PLUS and MINUS. The dummies (`RD1` and on) have both terminals and the bulk on B. The cell is named `rppd_s{segments}_w{segment width}_l{segment length}` in series and `rppd_p...` in parallel, in nm, followed by `_d{dummies}` when there is not one dummy at each end and `_r{ring width in nm}` when the ring is not 0.5 um wide.
+
+Magic extracts every segment and dummy as an rppd with its w and l and with B as its bulk. signoff's lvs then merges the segments into one resistor and drops the dummies, whose terminals are shorted, so netgen compares one resistor between PLUS and MINUS and no device on B.
 
 `check` tests the parameters in the order of the table below. A length is refused when it is not finite, is negative or is off the 5 nm grid before the rules of its own row are tested.
 
@@ -204,7 +206,7 @@ Specification rows, from `signoff run signoff/primitives.toml` of 2026-12-23:
 | switch_strap | ron.strap_pct | switch_f32_w10000_l600_b3000 (rc) | at most 10 % | 8.68 % (fast_cold) | 4.34 % | 8.68 % |
 | cmim_cap | cmim.c_dev_pct | cmim_4x4_u10000 (c) | at most 5 % | 0.769 % (fast_cold) | 0.630 % | 0.769 % |
 
-signoff prints the worst corner and the range of each row, and the remaining corner of each row is not given here. Only the stage switch and cmim_4x4_u10000 have benches, so the other sixteen cells are judged by DRC, LVS and LEF alone, and the spirals by their model tests of doc/spiral.md. Mismatch was not simulated.
+signoff prints the worst corner and the range of each row, and the remaining corner of each row is not given here. Only the stage switch and cmim_4x4_u10000 have benches, so the other nineteen cells are judged by DRC, LVS and LEF alone, and the spirals by their model tests of doc/spiral.md. Mismatch was not simulated.
 
 Cells, from `signoff run signoff/primitives.toml` of 2026-12-23:
 
@@ -228,8 +230,11 @@ Cells, from `signoff run signoff/primitives.toml` of 2026-12-23:
 | spiral_n3_w20000_s5000_d200000_tm2_utm1_pgs | 170530 | matches with device sizes in the kit's deck; lvs/spiral.lvs matches |
 | spiral_n4_w20000_s5000_d160000_tm21_utm1 | 178890 | matches with device sizes in the kit's deck; lvs/spiral.lvs matches |
 | spiral_n6_w10000_s3000_d140000_tm21_utm1_pgs | 128180 | matches with device sizes in the kit's deck; lvs/spiral.lvs matches |
+| rppd_s4_w1000_l10000 | 158.1 | matches as one resistor, the four segments merged in series and the two dummies dropped |
+| rppd_p2_w2000_l5000 | 99.98 | matches as one resistor, the two segments merged in parallel and the two dummies dropped |
+| rppd_s8_w500_l4000 | 100.8 | matches as one resistor, the eight segments merged in series and the two dummies dropped |
 
-DRC found no violation on any cell in the kit's KLayout decks, including the latch-up rules LU.a, LU.b, LU.c, LU.c1, LU.d and LU.d1. Density rules were not run, because signoff runs them only on cells marked `density = true` and the configuration marks none. Antenna rules were not run, because signoff does not run them. The LEF check passed 54 of 54 items (cover, pins and size of each cell). The spirals' areas, which signoff prints to five significant digits, include their leads outside the marker. Their pex took the project's netlists (signoff's wiring_fF of 37.4, 219.0, 441.9 and 291.4 fF in the order of the table, the silicon capacitors of the two spirals without the shield included), their `rebuilt` item holds models/spiral.spice to the model file that `pemrf build` writes, and the matches of lvs/spiral.lvs are those of `make check-spirals` in the same `make check`.
+DRC found no violation on any cell in the kit's KLayout decks, including the latch-up rules LU.a, LU.b, LU.c, LU.c1, LU.d and LU.d1. Density rules were not run, because signoff runs them only on cells marked `density = true` and the configuration marks none. Antenna rules were not run, because signoff does not run them. The LEF check passed 63 of 63 items (cover, pins and size of each cell). The spirals' areas, which signoff prints to five significant digits, include their leads outside the marker. Their pex took the project's netlists (signoff's wiring_fF of 37.4, 219.0, 441.9 and 291.4 fF in the order of the table, the silicon capacitors of the two spirals without the shield included), their `rebuilt` item holds models/spiral.spice to the model file that `pemrf build` writes, and the matches of lvs/spiral.lvs are those of `make check-spirals` in the same `make check`.
 
 | fault | patch | caught by | message |
 |---|---|---|---|
