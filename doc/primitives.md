@@ -232,3 +232,92 @@ The capacitance of the sixteen bare units was calculated from the cap_cmim model
 | fast_cold (bcs, -40 C) | 2.1851 pF | agrees |
 
 In the extracted netlist of the signoff run, the array at typ has 16.8 fF more than the sixteen bare units. Of this, 11.0 fF lies between PLUS and MINUS and 5.8 fF between PLUS and the substrate, and `c_dev_pct` counts both.
+
+## Characterisation
+
+The Mirror, the CentroidPair and the RppdArray are characterised outside signoff by eight ngspice decks in benches/studies. `make studies` copies each deck with the kit's .spiceinit into build/studies/NAME and runs it with `ngspice -b`. A deck includes its cells' netlists from the build as `../../spice/CELL.spice` and the kit's models through `.lib` of cornerMOShv.lib or cornerRES.lib, runs on one thread (`set num_threads=1`) and prints each figure once as `name = number`. The run fails when the log holds an error, a failure or an abort, or when a figure is not a finite number. The decks read gm, gds and ids of the units by their instance names (XMI1, XMO1 to XMO8, XMA1 and the kit's device inside each), and a netlist without one of these names stops the run with ngspice's "no such device" error.
+
+| deck | cells | analysis | models and temperature |
+|---|---|---|---|
+| mirror_typ.sp | the three sweep mirrors | operating point and a dc sweep of OUT | mos_tt, 27 C |
+| mirror_slow_hot.sp | the three sweep mirrors | operating point and a dc sweep of OUT | mos_ss, 85 C |
+| mirror_fast_cold.sp | the three sweep mirrors | operating point and a dc sweep of OUT | mos_ff, -40 C |
+| pair_mismatch.sp | the three sweep pairs | 40 Monte Carlo operating points | mos_tt_mismatch, 27 C |
+| rppd_typ.sp | the three sweep arrays | operating point | res_typ, 27 C |
+| rppd_slow_hot.sp | the three sweep arrays | operating point | res_wcs, 85 C |
+| rppd_fast_cold.sp | the three sweep arrays | operating point | res_bcs, -40 C |
+| rppd_mismatch.sp | two instances of each sweep array | 40 Monte Carlo operating points | res_typ_mismatch, 27 C |
+
+The mirrors hold no passive device, so the wcs and bcs sections of the slow_hot and fast_cold corners enter the arrays only.
+
+Both Monte Carlo decks set the seed with `setseed 1` at the start of their control block and read the netlist again with `mc_source` before each of the 40 operating points, which draws every random instance parameter of the kit's mismatch sections anew from the seeded sequence. Two runs of each deck gave identical figures, and a run with `setseed 2` gave different ones. The pair and array netlists carry no positions, so the Monte Carlo gives the random mismatch of the units alone, which is the same for every placement pattern. What a common-centroid pattern cancels, a gradient across the cell, is not simulated.
+
+The kit's rppd mismatch section draws nsmm_rsh, nsmm_w and nsmm_l as `gauss(1, 1, 1)`, with a mean of 1 rather than 0, so every segment lies one standard deviation off its nominal value on average. The ratio of two equal arrays carries the same shift in both parts and is not affected, but the mean resistance of a Monte Carlo run is. A run of rppd_mismatch.sp with 400 runs instead of 40, outside CI, gave a mean nsmm_rsh of 1.003 and a mean resistance of rppd_s4_w1000_l10000 0.27 % above its nominal 10.557 kohm.
+
+### Mirror bench
+
+IN is fed by an ideal current source and OUT is held at 1.5 V through a 0 V ammeter. S and B are at ground for the NMOS mirrors and at 3.0 V for the PMOS mirror, at every corner. The input currents were chosen so that the reference unit sits at VGS - VT of 0.20 to 0.24 V at typ, as PSP's vgt gave it in an operating point of the same circuit. The ratio error is 100 (Iout / (ratio Iin) - 1), with both currents as magnitudes, and a positive error is an output current above the ideal one. The output resistance is 0.1 V over the change of the output current between OUT at 1.45 V and at 1.55 V, from a dc sweep.
+
+From `make studies` of 2026-12-23, decks benches/studies/mirror_typ.sp, mirror_slow_hot.sp and mirror_fast_cold.sp (figures `vin_v`, `ratio_err_pct` and `rout_kohm` with the prefixes `u1x1_`, `u2x4_` and `u1x2_pmos_`):
+
+| cell | ratio | input current | figure | typ | slow_hot | fast_cold |
+|---|---|---|---|---|---|---|
+| mirror_u1_x1_w2000_l1000 | 1 | 10 uA | VIN (V) | 0.818 | 0.846 | 0.785 |
+| | | | ratio error (%) | 6.12 | 5.04 | 7.73 |
+| | | | output resistance (kohm) | 1232 | 1438 | 1021 |
+| mirror_u2_x4_w5000_l600 | 4 | 100 uA | VIN (V) | 0.852 | 0.894 | 0.807 |
+| | | | ratio error (%) | 9.07 | 7.37 | 11.42 |
+| | | | output resistance (kohm) | 18.52 | 21.45 | 15.62 |
+| mirror_u1_x2_w1000_l500_pmos | 2 | 5 uA | VIN (V) | 2.130 | 2.101 | 2.162 |
+| | | | ratio error (%) | 2.72 | 2.40 | 3.15 |
+| | | | output resistance (kohm) | 2518 | 2760 | 2250 |
+
+The ratio error comes from the difference of the drain voltages. The output units sit at a VDS of 1.5 V against the reference's VIN (0.79 to 0.89 V for NMOS, 0.84 to 0.90 V of |VDS| for PMOS), and the short, wide units of mirror_u2_x4_w5000_l600 have the highest output conductance.
+
+### CentroidPair bench
+
+Each side is diode-connected (DA to GA, DB to GB) and fed the same current by an ideal source, so both sides carry equal drain currents at equal VDS. The figure is the standard deviation of V(GA) - V(GB) over the 40 runs, the input-referred offset. It is preferred over the drain-current difference at equal gates because it is what an amplifier built on the pair sees at its input, and because the kit's threshold term, which dominates, enters it directly and almost independently of the bias, while a current difference scales with gm/ID and so with the chosen current. The currents were chosen in the same way, for VGS - VT of 0.18 to 0.24 V at typ.
+
+From `make studies` of 2026-12-23, deck benches/studies/pair_mismatch.sp (figures `offset_sigma_mv` and `offset_hand_mv`):
+
+| cell | units per side | unit | current per side | offset, 40 runs (mV, 1 sigma) | Pelgrom (mV) |
+|---|---|---|---|---|---|
+| pair_abba_w2000_l1000 | 2 | two 2 um fingers, L 1 um | 20 uA | 4.11 | 3.53 |
+| pair_abba_baab_w1000_l600 | 4 | two 1 um fingers, L 0.6 um | 40 uA | 4.29 | 4.55 |
+| pair_abba_w2000_l500_pmos | 2 | two 2 um fingers, L 0.5 um | 20 uA | 3.09 | 3.33 |
+
+### RppdArray bench
+
+PLUS is held at 0.1 V with MINUS and B at ground, and the resistance is 0.1 V over the current. For the mismatch, two instances of the same array are placed in one deck, each at 0.1 V, and the figure is the standard deviation of the ratio of their resistances minus 1 over the 40 runs.
+
+From `make studies` of 2026-12-23, decks benches/studies/rppd_typ.sp, rppd_slow_hot.sp, rppd_fast_cold.sp (figure `r_kohm`) and rppd_mismatch.sp (figures `ratio_sigma_pct` and `ratio_hand_pct`), with the prefixes `s4_`, `p2_` and `s8_`:
+
+| cell | segments | typ (kohm) | slow_hot (kohm) | fast_cold (kohm) | ratio, 40 runs (%, 1 sigma) | hand (%) |
+|---|---|---|---|---|---|---|
+| rppd_s4_w1000_l10000 | 4 in series, 1 by 10 um | 10.557 | 11.696 | 9.458 | 0.411 | 0.397 |
+| rppd_p2_w2000_l5000 | 2 in parallel, 2 by 5 um | 0.3406 | 0.3759 | 0.3066 | 0.509 | 0.515 |
+| rppd_s8_w500_l4000 | 8 in series, 0.5 by 4 um | 17.370 | 19.134 | 15.676 | 0.731 | 0.694 |
+
+### Comparisons of the characterisation
+
+Each kind of figure is compared with a second computation, which the decks print beside it together with the difference `dev_pct` = 100 (figure / second computation - 1). `make studies` checks only that the figures are finite numbers, so the tolerances below are read from the printed figures and not enforced by the run.
+
+The mirror's ratio error is compared with a hand value from the drain voltages and the output conductance. At VDS = VIN the output units would carry exactly ratio times Iin, since they equal the reference units at the same bias. Raising their drain to 1.5 V adds the difference of the drain voltages times the mean output conductance over that range, taken as the mean of the output units' summed gds at 1.5 V and the reference units' summed gds at VIN times the ratio, both from the ngspice operating point of the PSP model. The output resistance is compared with 1 over the output units' summed gds from the same operating point.
+
+The array's resistance is compared, at every corner, with the sheet resistance times the squares plus the heads, from the kit's model file. Each segment is rsh l / (w + 0.012 um) + 2 x 35 ohm um / w. rsh_rppd is 260, 286 and 234 ohm/sq in res_typ, res_wcs and res_bcs. The width is widened twice by 0.006 um, once in the weff of the rppd subcircuit and once by the model card's xw, and the hand value follows the model file in this. The body is scaled by 1 + 170e-6 dT + 0.4e-6 dT^2 and the heads by 1 - 950e-6 dT, with dT the temperature above 27 C.
+
+The pair's offset is compared with Pelgrom scaling of the kit's mismatch parameters. sg13g2_moshv_mod_mismatch.lib gives each instance a threshold shift (delvto) of 7 mV um for NMOS and 4.5 mV um for PMOS, and a mobility factor (factuo) of 0.5 and 0.4 % um, both divided by sqrt(m w l) with w the instance's width over all fingers, and a deviation of 3 nm on w and on l that does not scale. For one side of n units, the threshold variance is A_VT^2 / (n w l), and the relative current variance is (A_beta^2 / (w l) + (3 nm / l)^2 + (3 nm / w)^2) / n, which is referred to the input by gm/ID (the mean over the 40 runs of the first A unit's gm/ids, which an operating point at mos_tt gave as 6.8 to 8.7 /V). The offset is sqrt(2) times the root of the sum for one side.
+
+The array's ratio is compared with the same scaling of the rppd model's local variation. The model card gives smm_rsh of 1.5 % um and smm_w and smm_l of 0.01 um^1.5, which the r3_cmc model divides by sqrt(w l), sqrt(l) and sqrt(w). One segment's relative deviation is the root of the sum of (smm_rsh / sqrt(w l))^2, (smm_w / (sqrt(l) (w + 0.012 um)))^2 and (smm_l / (sqrt(w) l))^2, times the body's share of the segment's resistance, since the heads do not vary. An array of N segments, in series or in parallel, averages this by 1 / sqrt(N), and the ratio of two arrays is sqrt(2) times one array.
+
+| figures | second computation | tolerance | largest difference in the run above |
+|---|---|---|---|
+| mirror `ratio_err_hand_pct`, `ratio_err_dev_pct` | drain voltage difference times the mean output conductance | within 10 % | -3.59 % (mirror_u1_x2_w1000_l500_pmos, slow_hot) |
+| mirror `rout_gds_kohm`, `rout_dev_pct` | 1 over the output units' summed gds | within 2 % | -0.28 % (mirror_u1_x1_w2000_l1000, slow_hot) |
+| array `r_hand_kohm`, `r_dev_pct` | sheet resistance times squares plus heads | within 1 % | 0.00006 % (rppd_p2_w2000_l5000, slow_hot) |
+| pair `offset_hand_mv`, `offset_dev_pct` | Pelgrom scaling of delvto, factuo, w and l | within 30 % | 16.5 % (pair_abba_w2000_l1000) |
+| array `ratio_hand_pct`, `ratio_dev_pct` | Pelgrom scaling of rsh, w and l, and 1 / sqrt(N) | within 30 % | 5.2 % (rppd_s8_w500_l4000) |
+
+The standard deviation of 40 runs has a relative standard error of about 11 %, and 99 % of such estimates lie between 0.72 and 1.29 times the true value, so a Monte Carlo figure is held to within 30 %. This still catches a factor of 2. The mirror's tolerances catch a factor of 2 and a swapped sign of the drain voltage difference or of the conductance (a difference of -200 %). Runs of pair_mismatch.sp and rppd_mismatch.sp with 400 runs instead of 40, outside CI, came within 4.9 % and 0.8 % of the hand values.
+
+`make studies` of 2026-12-23 ran the eight decks in 4.6 s and all eleven study decks in 11.8 s.
