@@ -74,6 +74,26 @@ print u2x4_vin_v u2x4_ratio_err_pct u2x4_rout_kohm
 print u2x4_ratio_err_hand_pct u2x4_ratio_err_dev_pct u2x4_rout_gds_kohm u2x4_rout_dev_pct
 print u1x2_pmos_vin_v u1x2_pmos_ratio_err_pct u1x2_pmos_rout_kohm
 print u1x2_pmos_ratio_err_hand_pct u1x2_pmos_ratio_err_dev_pct u1x2_pmos_rout_gds_kohm u1x2_pmos_rout_dev_pct
+
+* each comparison within its tolerance
+if abs(u1x1_ratio_err_dev_pct) > 10
+  echo "u1x1_ratio_err_dev_pct is beyond its 10 % tolerance, so the comparison failed"
+end
+if abs(u2x4_ratio_err_dev_pct) > 10
+  echo "u2x4_ratio_err_dev_pct is beyond its 10 % tolerance, so the comparison failed"
+end
+if abs(u1x2_pmos_ratio_err_dev_pct) > 10
+  echo "u1x2_pmos_ratio_err_dev_pct is beyond its 10 % tolerance, so the comparison failed"
+end
+if abs(u1x1_rout_dev_pct) > 2
+  echo "u1x1_rout_dev_pct is beyond its 2 % tolerance, so the comparison failed"
+end
+if abs(u2x4_rout_dev_pct) > 2
+  echo "u2x4_rout_dev_pct is beyond its 2 % tolerance, so the comparison failed"
+end
+if abs(u1x2_pmos_rout_dev_pct) > 2
+  echo "u1x2_pmos_rout_dev_pct is beyond its 2 % tolerance, so the comparison failed"
+end
 .endc
 
 .end

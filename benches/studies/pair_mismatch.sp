@@ -84,6 +84,17 @@ let abba_w2000_l500_pmos_offset_dev_pct = 100 * (abba_w2000_l500_pmos_offset_sig
 print abba_w2000_l1000_offset_sigma_mv abba_w2000_l1000_offset_hand_mv abba_w2000_l1000_offset_dev_pct
 print abba_baab_w1000_l600_offset_sigma_mv abba_baab_w1000_l600_offset_hand_mv abba_baab_w1000_l600_offset_dev_pct
 print abba_w2000_l500_pmos_offset_sigma_mv abba_w2000_l500_pmos_offset_hand_mv abba_w2000_l500_pmos_offset_dev_pct
+
+* each comparison within its tolerance
+if abs(abba_w2000_l1000_offset_dev_pct) > 30
+  echo "abba_w2000_l1000_offset_dev_pct is beyond its 30 % tolerance, so the comparison failed"
+end
+if abs(abba_baab_w1000_l600_offset_dev_pct) > 30
+  echo "abba_baab_w1000_l600_offset_dev_pct is beyond its 30 % tolerance, so the comparison failed"
+end
+if abs(abba_w2000_l500_pmos_offset_dev_pct) > 30
+  echo "abba_w2000_l500_pmos_offset_dev_pct is beyond its 30 % tolerance, so the comparison failed"
+end
 .endc
 
 .end

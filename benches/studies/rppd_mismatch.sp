@@ -76,6 +76,17 @@ let s8_ratio_dev_pct = 100 * (s8_ratio_sigma_pct / s8_ratio_hand_pct - 1)
 print s4_ratio_sigma_pct s4_ratio_hand_pct s4_ratio_dev_pct
 print p2_ratio_sigma_pct p2_ratio_hand_pct p2_ratio_dev_pct
 print s8_ratio_sigma_pct s8_ratio_hand_pct s8_ratio_dev_pct
+
+* each comparison within its tolerance
+if abs(s4_ratio_dev_pct) > 30
+  echo "s4_ratio_dev_pct is beyond its 30 % tolerance, so the comparison failed"
+end
+if abs(p2_ratio_dev_pct) > 30
+  echo "p2_ratio_dev_pct is beyond its 30 % tolerance, so the comparison failed"
+end
+if abs(s8_ratio_dev_pct) > 30
+  echo "s8_ratio_dev_pct is beyond its 30 % tolerance, so the comparison failed"
+end
 .endc
 
 .end

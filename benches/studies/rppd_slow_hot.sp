@@ -49,6 +49,17 @@ let s8_r_dev_pct = 100 * (s8_r_kohm / s8_r_hand_kohm - 1)
 print s4_r_kohm s4_r_hand_kohm s4_r_dev_pct
 print p2_r_kohm p2_r_hand_kohm p2_r_dev_pct
 print s8_r_kohm s8_r_hand_kohm s8_r_dev_pct
+
+* each comparison within its tolerance
+if abs(s4_r_dev_pct) > 1
+  echo "s4_r_dev_pct is beyond its 1 % tolerance, so the comparison failed"
+end
+if abs(p2_r_dev_pct) > 1
+  echo "p2_r_dev_pct is beyond its 1 % tolerance, so the comparison failed"
+end
+if abs(s8_r_dev_pct) > 1
+  echo "s8_r_dev_pct is beyond its 1 % tolerance, so the comparison failed"
+end
 .endc
 
 .end

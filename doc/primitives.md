@@ -345,7 +345,7 @@ From `make studies` of 2026-12-23, decks benches/studies/rppd_typ.sp, rppd_slow_
 
 ### Comparisons of the characterisation
 
-Each kind of figure is compared with a second computation, which the decks print beside it together with the difference `dev_pct` = 100 (figure / second computation - 1). `make studies` checks only that the figures are finite numbers, so the tolerances below are read from the printed figures and not enforced by the run.
+Each kind of figure is compared with a second computation, which the decks print beside it together with the difference `dev_pct` = 100 (figure / second computation - 1). Each deck ends by testing every difference against its tolerance below, and echoes that the comparison failed when one lies beyond it, which fails `make studies`. The cases fails_tolerance_high, fails_tolerance_low and passes_tolerance of tests/cases/studies hold a difference 0.01 % past a 1 % tolerance on either side and 0.01 % inside it, and `make test-studies` requires the first two to fail and the third to pass.
 
 The mirror's ratio error is compared with a hand value from the drain voltages and the output conductance. At VDS = VIN the output units would carry exactly ratio times Iin, since they equal the reference units at the same bias. Raising their drain to 1.5 V adds the difference of the drain voltages times the mean output conductance over that range, taken as the mean of the output units' summed gds at 1.5 V and the reference units' summed gds at VIN times the ratio, both from the ngspice operating point of the PSP model. The output resistance is compared with 1 over the output units' summed gds from the same operating point.
 
