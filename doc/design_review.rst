@@ -51,7 +51,7 @@ This table carries every finding, DR1 to DR26, of "Design review of the architec
      - major
      - The series spiral's far end, at the C0 node, has about 85 fF or more to substrate and swings about 1.8 V, and the planned four-state network had no such node. Adding 100 fF there cut efficiency from 61.2 to 56.5 % at typ, and from 52.1 to 43.5 % at slow_hot with 300 ohm of substrate resistance. The switch and the spirals' drain ends already give 290 to 470 fF of the 454 to 489 fF that the network needs.
      - The crate takes any linear netlist, so both ends of each spiral are nodes with their own substrate capacitance and resistance. The shunt sum counts every part at the drain, and the spiral model states its substrate values with their derivation.
-     - The crate part is covered by the test ``stage_with_spiral_ends_as_nodes`` in crates/sizing/tests/ngspice.rs, in which the stage network, with 40 fF and 85 fF to substrate through 300 ohm at both ends of each spiral, the bypass and the supply's 1 nH and 0.2 ohm, is sized by the crate and gives the output power, drain efficiency and peak switch voltage of ngspice within 1 %. The spiral model states its substrate values with their derivation in doc/spiral.md, section Substrate and shield, and the test ``capacitance_agrees_with_magic`` in crates/cells/tests/spiral_model.rs compares its capacitance to substrate with Magic's extraction of the four sweep spirals, within 10 % on three and 10.2 % high on the fourth, which stands as ``miss:spiral:magic_capacitance:spiral_n6_w10000_s3000_d140000_tm21_um4_pgs``. The shunt sum of the sized stage waits for ``unbuilt:study:stage_sizing``.
+     - The crate part is covered by the test ``stage_with_spiral_ends_as_nodes`` in crates/sizing/tests/ngspice.rs, in which the stage network, with 40 fF and 85 fF to substrate through 300 ohm at both ends of each spiral, the bypass and the supply's 1 nH and 0.2 ohm, is sized by the crate and gives the output power, drain efficiency and peak switch voltage of ngspice within 1 %. The spiral model states its substrate values with their derivation in doc/spiral.md, section Substrate and shield, and the test ``capacitance_agrees_with_magic`` in crates/cells/tests/spiral_model.rs compares its capacitance to substrate, with the fringe, with Magic's extraction of the four sweep spirals. The model lies 53 to 140 % above Magic as the kit sets it up, because Magic counts no perimeter capacitance at the nofill layers over the IND marker, and 10 to 31 % below Magic with those layers erased. The four cells stand, each with its figures, as ``miss:spiral:magic_capacitance:spiral_n2_w8000_s2000_d70000_tm2_utm1``, ``miss:spiral:magic_capacitance:spiral_n3_w20000_s5000_d200000_tm2_utm1_pgs``, ``miss:spiral:magic_capacitance:spiral_n4_w20000_s5000_d160000_tm21_utm1`` and ``miss:spiral:magic_capacitance:spiral_n6_w10000_s3000_d140000_tm21_utm1_pgs``. The shunt sum of the sized stage waits for ``unbuilt:study:stage_sizing``.
    * - DR9
      - major
      - At slow_hot the switch resistance is 37 % above typ and the spirals' 1.41 to 1.49 times. At typ the loss splits about equally between the switch, the dc-feed spiral and the series spiral (0.89, 0.86 and 0.76 mW), so a budget of the series spiral alone undercounts by about 2 times, and the rsat estimate runs 2 to 3 times low at this Q. A 10 nH feed left only 0.5 dB of power margin at slow_hot in an ideal model.
