@@ -1,3 +1,4 @@
+pub mod centroid_check;
 pub mod check;
 pub mod cmim;
 pub mod draw;
