@@ -5,7 +5,7 @@ SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 CONFIGS := signoff/primitives.toml
 STUDY_DECKS := benches/studies
 
-.PHONY: all build test check-rings check-spirals test-spirals check-repeat extract studies \
+.PHONY: all build test check-rings check-centroids test-centroids check-spirals test-spirals check-repeat extract studies \
 	test-studies sizing-report check-sizing-report sizing-timing spiral-report \
 	check-spiral-report signoff check clean
 
@@ -20,6 +20,18 @@ test:
 
 check-rings: build
 	$(PEMRF) check rings --gds build/gds
+
+check-centroids: build
+	$(PEMRF) check centroids --gds build/gds
+
+# the command on a folder without the pairs' GDS must fail
+test-centroids: build
+	@mkdir -p build/test-centroids/empty
+	@if $(PEMRF) check centroids --gds build/test-centroids/empty > build/test-centroids/empty.txt 2>&1 \
+		|| ! grep -q "error" build/test-centroids/empty.txt; then \
+		echo "test-centroids: a folder without GDS did not fail"; cat build/test-centroids/empty.txt; exit 1; \
+	fi
+	@echo "test-centroids: a folder without GDS failed"
 
 # the project's spiral rule on every spiral cell of a build, each against its own schematic
 SPIRAL_BUILD := build
@@ -203,7 +215,8 @@ signoff: extract
 		[ $$status -eq 0 ] || { echo "make: signoff on $$config exited $$status"; exit 1; }; \
 	done
 
-check: test check-sizing-report check-spiral-report check-rings check-spirals test-spirals \
+check: test check-sizing-report check-spiral-report check-rings check-centroids test-centroids \
+	check-spirals test-spirals \
 	check-repeat test-studies studies signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending

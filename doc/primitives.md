@@ -136,7 +136,7 @@ The sweep in crates/cells/src/sweep.rs is the fixed list of cells that `pemrf bu
 
 ## Project checks
 
-Each primitive has Rust tests that try its bounds just past each limit. For example `length_at_the_rating` in crates/cells/src/switch.rs requires that the Switch check refuses 0.595 um for an sg13_hv_nmos with the citation of section HV-NMOS and accepts 0.6 um, and refuses 0.495 um and accepts 0.5 um for an sg13_hv_pmos. Two further checks belong to the project and run in `make check`.
+Each primitive has Rust tests that try its bounds just past each limit. For example `length_at_the_rating` in crates/cells/src/switch.rs requires that the Switch check refuses 0.595 um for an sg13_hv_nmos with the citation of section HV-NMOS and accepts 0.6 um, and refuses 0.495 um and accepts 0.5 um for an sg13_hv_pmos. Three further checks belong to the project and run in `make check`.
 
 ### Guard-ring check
 
@@ -145,6 +145,16 @@ Each primitive has Rust tests that try its bounds just past each limit. For exam
 The check floods the layout from an empty frame one grid step wide around it, through everything except contacted tap, stepping diagonally as well as along edges. A device whose channel the flood never reaches is enclosed. A ring is therefore closed only when its contacted tap forms an unbroken wall on Activ, pSD and Metal1 together, with its pieces joined along edges. A 5 nm gap in any one of the three layers, sides that meet only at a corner, a ring inside NWell and a ring without contacts all leave the device open. Each open gate is printed with its rectangle and "is not inside a closed substrate-tap ring", and the check ends in PASS or FAIL. A cell without a device is an input error.
 
 The check judges substrate rings only. A well ring is judged by DRC, whose LU.a needs an n+ NWell tie within 20 um of every P+ Activ in the NWell, and by LVS, which compares it as the bulk of its sg13_hv_pmos. A gap in one layer of a ring is invisible to LVS while the other layers still join its sides. The Rust test `sweep_rings_are_closed` in crates/cells/src/guard_ring.rs draws every ring of the sweep alone, reads it back and requires Activ and Metal1 over the whole frame, with every contact on both. The check does not judge tap distances, which the kit's latch-up rules cover in DRC.
+
+### Centroid check
+
+A common-centroid pair whose units are placed out of pattern still passes DRC and LVS, because every unit keeps its own wiring, while its matching is lost. `pemrf check centroids` (`make check-centroids`) therefore reads the GDS of every CentroidPair of the sweep and compares it with the pattern that the primitive declares. It flattens the layout and takes GatPoly, the metals from Metal1 to TopMetal2 and the contacts and vias between them, and a shape on these layers or on Activ that is not a rectangle is an error. Shapes of one layer are joined where they overlap or share an edge, and a contact or via joins the shapes of the two layers that it overlaps. Activ is left out, so a gate net stops at the diffusion.
+
+A channel is a piece of GatPoly over Activ, and its device is the one whose gate label (GA or GB, text on a drawn metal shape) its gate net reaches. The channels of the dummies reach neither label. A gate net that reaches both, a label that lies on no drawn shape and a device without a channel are input errors, as are a GDS that cannot be read and an unusable declaration (no row, rows of unequal length, a letter other than A and B, a device without a unit, or both devices under one label).
+
+The channels are grouped into rows of channels that overlap in height and ordered from the left, and each row is written as one letter per channel. The declared rows, listed from the top, are written with each unit repeated as many times as a unit has channels, which is the number of channels of the pair over the number of declared units and must be a whole number. The placement follows the pattern when both sets of rows are equal. The centre of each device is the area-weighted mean of its channels, and the two centres must lie less than one grid step (5 nm) apart in x and in y, compared in integer arithmetic. The check prints the drawn and declared rows where they differ, the offset of the second device's centre from the first's, and PASS or FAIL.
+
+The Rust tests of crates/cells/src/centroid_check.rs draw small pairs, write them to GDS and read them back. ABBA and ABBA over BAAB pass. BABA against a declared ABBA fails on its pattern and on its centres (offset -2 um, one unit pitch, as the placement gives by hand), and swapping units across two rows breaks the pattern while the centres still meet. Every unit of one device moved by one grid step in x or in y fails, while one unit of two moved by a grid step moves its device by half a step and passes. The same layouts declared as GB and GA with the letters exchanged give the same verdicts with the offset reversed. A gate reached only through Via1, Metal2 and Via2 is traced to its label, gates joined by Metal1 fail as shorted, a missing label, a third finger on one unit, a missing file and a file that is not GDS fail.
 
 ### Repeatable GDS
 
