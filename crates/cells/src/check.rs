@@ -40,6 +40,31 @@ pub enum CheckError {
          out of the winding"
     )]
     CoreCut { layer: &'static str, at: String },
+    #[error("pattern row {row} has {units} units where row 1 has {first}")]
+    PatternRow {
+        row: usize,
+        units: usize,
+        first: usize,
+    },
+    #[error("pattern row {row} holds {letter:?} at unit {unit}, where only A and B are placed")]
+    PatternLetter {
+        row: usize,
+        unit: usize,
+        letter: char,
+    },
+    #[error("the pattern places no unit of device {device}")]
+    NoUnit { device: char },
+    #[error(
+        "the pattern is off centre: device A's units centre on column {a_column}, row \
+         {a_row} and device B's on column {b_column}, row {b_row}, counted in unit pitches \
+         from the top left unit"
+    )]
+    OffCentre {
+        a_column: f64,
+        a_row: f64,
+        b_column: f64,
+        b_row: f64,
+    },
     #[error(
         "{cell} has no guard ring, so it is a part whose substrate ties come from a ring that \
          the block draws around it, and it cannot be signed off as a cell of its own"

@@ -1,15 +1,20 @@
+pub mod centroid_pair;
 pub mod check;
 pub mod cmim;
 pub mod draw;
 pub mod guard_ring;
+pub mod mirror;
 pub mod ring_check;
 pub mod spiral;
 pub mod sweep;
 pub mod switch;
+pub mod unit_row;
 
+pub use centroid_pair::CentroidPair;
 pub use check::CheckError;
 pub use cmim::CmimArray;
 pub use guard_ring::{GuardRing, RingKind};
+pub use mirror::Mirror;
 pub use spiral::Spiral;
 pub use sweep::{sweep, Primitive};
 pub use switch::{Polarity, Switch};

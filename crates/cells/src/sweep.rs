@@ -1,8 +1,10 @@
 use pemrf_layout::Cell;
 
+use crate::centroid_pair::CentroidPair;
 use crate::check::CheckError;
 use crate::cmim::CmimArray;
 use crate::guard_ring::{GuardRing, RingKind};
+use crate::mirror::Mirror;
 use crate::spiral::{Spiral, Stack};
 use crate::switch::Switch;
 
@@ -12,6 +14,8 @@ pub enum Primitive {
     GuardRing(GuardRing),
     CmimArray(CmimArray),
     Spiral(Spiral),
+    Mirror(Mirror),
+    CentroidPair(CentroidPair),
 }
 
 impl Primitive {
@@ -21,6 +25,8 @@ impl Primitive {
             Primitive::GuardRing(p) => p.name(),
             Primitive::CmimArray(p) => p.name(),
             Primitive::Spiral(p) => p.name(),
+            Primitive::Mirror(p) => p.name(),
+            Primitive::CentroidPair(p) => p.name(),
         }
     }
 
@@ -30,6 +36,8 @@ impl Primitive {
             Primitive::GuardRing(_) => "guard_ring",
             Primitive::CmimArray(_) => "cmim_array",
             Primitive::Spiral(_) => "spiral",
+            Primitive::Mirror(_) => "mirror",
+            Primitive::CentroidPair(_) => "centroid_pair",
         }
     }
 
@@ -40,6 +48,8 @@ impl Primitive {
             Primitive::GuardRing(p) => p.check_standalone(),
             Primitive::CmimArray(p) => p.check(),
             Primitive::Spiral(p) => p.check(),
+            Primitive::Mirror(p) => p.check(),
+            Primitive::CentroidPair(p) => p.check(),
         }
     }
 
@@ -49,6 +59,8 @@ impl Primitive {
             Primitive::GuardRing(p) => p.cell(),
             Primitive::CmimArray(p) => p.cell(),
             Primitive::Spiral(p) => p.cell(),
+            Primitive::Mirror(p) => p.cell(),
+            Primitive::CentroidPair(p) => p.cell(),
         }
     }
 
@@ -57,6 +69,8 @@ impl Primitive {
         match self {
             Primitive::Switch(p) => p.declares_ring(),
             Primitive::GuardRing(p) => p.declares_ring(),
+            Primitive::Mirror(p) => p.declares_ring(),
+            Primitive::CentroidPair(p) => p.declares_ring(),
             Primitive::CmimArray(_) | Primitive::Spiral(_) => false,
         }
     }
@@ -100,6 +114,12 @@ pub fn sweep() -> Vec<Primitive> {
         Primitive::Spiral(shielded),
         Primitive::Spiral(stacked),
         Primitive::Spiral(large),
+        Primitive::Mirror(Mirror::new(1, 1, 2.0, 1.0)),
+        Primitive::Mirror(Mirror::new(2, 4, 5.0, 0.6)),
+        Primitive::Mirror(Mirror::pmos(1, 2, 1.0, 0.5)),
+        Primitive::CentroidPair(CentroidPair::new(&["ABBA"], 2.0, 1.0)),
+        Primitive::CentroidPair(CentroidPair::new(&["ABBA", "BAAB"], 1.0, 0.6)),
+        Primitive::CentroidPair(CentroidPair::pmos(&["ABBA"], 2.0, 0.5)),
     ]
 }
 
@@ -117,7 +137,15 @@ mod tests {
         names.sort();
         names.dedup();
         assert_eq!(names.len(), all.len());
-        for kind in ["switch", "guard_ring", "cmim_array", "spiral"] {
+        let kinds = [
+            "switch",
+            "guard_ring",
+            "cmim_array",
+            "spiral",
+            "mirror",
+            "centroid_pair",
+        ];
+        for kind in kinds {
             assert!(
                 all.iter().filter(|p| p.kind() == kind).count() >= 3,
                 "{kind}"

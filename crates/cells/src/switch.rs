@@ -22,21 +22,21 @@ pub enum Polarity {
 }
 
 /// The kit's device name and ranges for one polarity, with the sources of each bound.
-struct Device3v3 {
-    model: &'static str,
-    finger_width_max: Nm,
-    finger_width_source: &'static str,
-    fingers_max: u32,
-    fingers_source: &'static str,
-    rated_length: Nm,
-    rating: &'static str,
-    length_max: Nm,
-    length_source: &'static str,
-    ring: RingKind,
+pub(crate) struct Device3v3 {
+    pub model: &'static str,
+    pub finger_width_max: Nm,
+    pub finger_width_source: &'static str,
+    pub fingers_max: u32,
+    pub fingers_source: &'static str,
+    pub rated_length: Nm,
+    pub rating: &'static str,
+    pub length_max: Nm,
+    pub length_source: &'static str,
+    pub ring: RingKind,
 }
 
 impl Polarity {
-    fn device(self) -> Device3v3 {
+    pub(crate) fn device(self) -> Device3v3 {
         match self {
             Polarity::Nmos => Device3v3 {
                 model: "sg13_hv_nmos",

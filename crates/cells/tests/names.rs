@@ -1,7 +1,10 @@
 use std::collections::BTreeMap;
 
 use pemrf_cells::spiral::Stack;
-use pemrf_cells::{sweep, CmimArray, GuardRing, Polarity, Primitive, RingKind, Spiral, Switch};
+use pemrf_cells::{
+    sweep, CentroidPair, CmimArray, GuardRing, Mirror, Polarity, Primitive, RingKind, Spiral,
+    Switch,
+};
 use pemrf_sg13g2::layers::Metal;
 use pemrf_sg13g2::rules::GRID;
 
@@ -126,6 +129,83 @@ fn spiral_neighbours(base: &Spiral) -> Vec<Spiral> {
     out
 }
 
+fn flip(polarity: Polarity) -> Polarity {
+    match polarity {
+        Polarity::Nmos => Polarity::Pmos,
+        Polarity::Pmos => Polarity::Nmos,
+    }
+}
+
+fn mirror_neighbours(base: &Mirror) -> Vec<Mirror> {
+    let mut out = vary(
+        base,
+        &[
+            &|m: &mut Mirror| m.polarity = flip(m.polarity),
+            &|m: &mut Mirror| m.ring_width = 0.5,
+        ],
+    );
+    for d in [-1, 1] {
+        out.extend(vary(
+            base,
+            &[
+                &|m: &mut Mirror| m.finger_width = step(m.finger_width, d),
+                &|m: &mut Mirror| m.length = step(m.length, d),
+                &|m: &mut Mirror| m.ring_width = step(m.ring_width, d),
+                &|m: &mut Mirror| m.units = m.units.saturating_add_signed(d as i32),
+                &|m: &mut Mirror| m.ratio = m.ratio.saturating_add_signed(d as i32),
+                &|m: &mut Mirror| m.dummies = m.dummies.saturating_add_signed(d as i32),
+            ],
+        ));
+    }
+    out
+}
+
+fn pair_neighbours(base: &CentroidPair) -> Vec<CentroidPair> {
+    let swapped = |row: &String| -> String {
+        row.chars()
+            .map(|c| match c {
+                'A' => 'B',
+                'B' => 'A',
+                other => other,
+            })
+            .collect()
+    };
+    let mut out = vary(
+        base,
+        &[
+            &|p: &mut CentroidPair| p.polarity = flip(p.polarity),
+            &|p: &mut CentroidPair| p.ring_width = 0.5,
+            &|p: &mut CentroidPair| p.pattern = p.pattern.iter().map(swapped).collect(),
+            &|p: &mut CentroidPair| p.pattern.reverse(),
+            &|p: &mut CentroidPair| p.pattern.extend(p.pattern.first().cloned()),
+            &|p: &mut CentroidPair| p.pattern.extend(p.pattern.first().map(swapped)),
+            &|p: &mut CentroidPair| {
+                p.pattern.pop();
+            },
+            &|p: &mut CentroidPair| {
+                p.pattern = p
+                    .pattern
+                    .iter()
+                    .map(|r| format!("{r}{}", swapped(r)))
+                    .collect()
+            },
+            &|p: &mut CentroidPair| p.pattern = vec![p.pattern.concat()],
+        ],
+    );
+    for d in [-1, 1] {
+        out.extend(vary(
+            base,
+            &[
+                &|p: &mut CentroidPair| p.finger_width = step(p.finger_width, d),
+                &|p: &mut CentroidPair| p.length = step(p.length, d),
+                &|p: &mut CentroidPair| p.ring_width = step(p.ring_width, d),
+                &|p: &mut CentroidPair| p.dummies = p.dummies.saturating_add_signed(d as i32),
+            ],
+        ));
+    }
+    out
+}
+
 fn neighbours(primitive: &Primitive) -> Vec<Primitive> {
     match primitive {
         Primitive::Switch(p) => switch_neighbours(p)
@@ -143,6 +223,14 @@ fn neighbours(primitive: &Primitive) -> Vec<Primitive> {
         Primitive::Spiral(p) => spiral_neighbours(p)
             .into_iter()
             .map(Primitive::Spiral)
+            .collect(),
+        Primitive::Mirror(p) => mirror_neighbours(p)
+            .into_iter()
+            .map(Primitive::Mirror)
+            .collect(),
+        Primitive::CentroidPair(p) => pair_neighbours(p)
+            .into_iter()
+            .map(Primitive::CentroidPair)
             .collect(),
     }
 }
