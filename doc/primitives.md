@@ -4,7 +4,7 @@ A primitive is a typed Rust struct in crates/cells whose fields are the paramete
 
 `cell` runs the check first, so a primitive that fails it is never drawn. It returns one description of shapes, ports and devices, from which `pemrf build` writes the GDS (gds21), the SPICE subcircuit and the LEF abstract (lef21). The schematic and the layout therefore come from the same object, and LVS compares two views of it. The subcircuit's pins follow the order of the port tables below.
 
-Four primitives are built so far: the Switch, the GuardRing, the CmimArray and the Spiral.
+Six primitives are built so far: the Switch, the GuardRing, the CmimArray, the Spiral, the Mirror and the CentroidPair.
 
 ## Switch
 
@@ -109,6 +109,97 @@ The Spiral is an octagonal inductor on TopMetal2, optionally with TopMetal1 in p
 | LB | TopMetal2 | inner end, through the underpass, one width outside the IND marker |
 | SUB | Metal1 | open p+ tap ring around the IND marker, and the shield |
 
+## Unit rows
+
+The Mirror and the CentroidPair are drawn from one row of MOS units, in crates/cells/src/unit_row.rs. A unit is two gate fingers around one drain diffusion with a source diffusion on each side (S G D G S), and neighbouring units share their source diffusion, so a row is one Activ strip. Every diffusion is 0.38 um wide, one contact with its Cnt.f space to the gate on each side, so the fingers are placed at a pitch of L + 0.38 um and the units at twice that. Every unit of a cell has the same finger width and length, and every row has `dummies` dummy units at each end, drawn exactly like a unit.
+
+The two fingers of a unit are joined above the Activ by a GatPoly bar 0.3 um high (one contact with Cnt.d), which lies 0.24 um above the Metal1 strips of the diffusions and keeps its contacts at least Cnt.e from the Activ. A Metal1 pad covers the bar, and a Via1 joins it to a Metal2 gate strap 0.38 um wide above the drain, which runs up across every gate line of the row. The drain strip is joined by Via1 to a Metal2 drain strap of the same width, which runs down across the source bus to every drain line. The source strips run down on Metal1 to a source bus 0.4 um high, 0.22 um (M1.e) below the drain strips. The gate lines above the bars and the drain lines below the source bus are Metal3, 0.4 um high and 0.24 um (Mn.e) apart. A unit has a Via2 only where its straps cross the lines of its own device, so every unit reaches its lines through the same shapes whatever device it belongs to. Metal1 gaps are drawn at M1.e and Metal2 and Metal3 gaps at Mn.e, so that no gap depends on the width or the run of the lines beside it.
+
+A dummy unit has the same fingers, bar, straps and vias to Metal2. A Metal1 plate over its channels joins its drain strip, both source strips and its bar, so its drain, gate and source are on S, and its straps cross the lines without a Via2.
+
+Rows are stacked, all the same way up, at the height of one row plus 0.24 um. A net that must be joined across the rows has a column at the side of the array, on Metal2 0.38 um wide with a Via2 at each of its own lines, or on Metal1 for S. ThickGateOx covers the Activ and GatPoly of every row with an extension of 0.34 um (TGO.c), and PMOS cells also have pSD over the same area extended by 0.4 um (pSD.i1). The ring on net B follows the Switch: a p+ substrate ring for NMOS and an n+ well ring for PMOS, whose NWell fills the ring, around a box that keeps TGO.b from the ThickGateOx, M1.e from the Metal1 and, for PMOS, pSD.d1 from the pSD.
+
+The netlist holds one device line per unit, with w equal to twice the finger width, l equal to the gate length and ng = 2, and one line `XMD{n} S S S B` per dummy unit. signoff's LVS drops the dummies as shorted devices and merges the parallel fingers before netgen compares the netlists, so netgen sees one device for each device of the cell.
+
+The units' checks on the finger width and the gate length are those of the Switch, in the same order. Two checks on the whole array end every check order. The cell must fit the GDS coordinate range of 2147483647 nm in width and height. Every point of the rows' Activ must lie within 20 um of the ring's inner edge, the limit of LU.b for the N+ Activ of an NMOS array and of LU.a for the P+ Activ of a PMOS array. The ring runs along every row, so the latch-up check bounds only arrays of several long rows: the test `middle_row_within_latch_up_distance` in crates/cells/src/centroid_pair.rs finds that four rows of 24 units and their dummies at L = 0.6 um pass with fingers of 7.46 um and fail with 7.465 um.
+
+## Mirror
+
+The Mirror is a current mirror in one row of units. The reference has `units` units and the output `ratio` times as many, and every unit sits on the shared gate line IN. The row carries one gate line, IN, and two drain lines, IN for the reference and OUT for the output. A Metal2 column at each end of the row joins the gate line to the reference's drain line, so the reference is diode-connected inside the cell.
+
+The reference units are spread evenly among the output units. The row is cut into one share of `ratio` + 1 places for each reference unit, and each reference unit takes the middle place of its share. Where a share has two middle places, a share in the left half of the row takes the left one and a share in the right half the right one, and the share in the centre of an odd count takes the left one. A ratio of 2 therefore gives B A B for one reference unit and B A B B A B for two, a ratio of 1 gives A B B A for two reference units, and a ratio of 4 gives B B A B B B B A B B for two (A for a reference unit, B for an output unit). The row reads the same from both ends whenever the count of reference units or the ratio is even. An odd count of reference units with an odd ratio leaves no symmetric placement, and one reference unit with a ratio of 1 gives A B.
+
+The kit's gate count of 100 applies to one device line, and every unit is a line of its own with ng = 2, so it bounds no row. A compile-time assertion in crates/cells/src/unit_row.rs holds 2 within the gate count of both devices. A single row is never beyond the latch-up distance either, because its ring runs along both sides of the row less than 7 um from any point of its Activ, so the length of a row is bounded only by the GDS coordinate range, which allows about 1.1 million units at L = 0.6 um.
+
+`check` tests the parameters in the order of the table below. A length is refused when it is not finite, is negative or is off the 5 nm grid before the rules of its own row are tested.
+
+| order | parameter | unit | default | range | bound |
+|---|---|---|---|---|---|
+| | `polarity` | | Nmos | Nmos or Pmos | chooses the device and the bounds of rows 3 to 6 and 12 |
+| 1 | `kit` | | ihp-sg13g2 | ihp-sg13g2 | |
+| 2 | `finger_width`, `length` | um | | finite, not negative, on the grid | SG13G2 Layout Rules, Grid Rules |
+| 3 | `finger_width` | um | | at least 0.3 | Cnt.a and Cnt.c, one contact across the finger |
+| 4 | `finger_width` | um | | at most 10 | the kit's sg13_hv_nmos or sg13_hv_pmos finger width |
+| 5 | `length` | um | | at least 0.6 (NMOS) or 0.5 (PMOS) | "SG13G2 Process Specification", sections HV-NMOS and HV-PMOS |
+| 6 | `length` | um | | at most 10 | the kit's gate length |
+| 7 | `units` | | | at least 1 | one reference unit |
+| 8 | `ratio` | | | at least 1 | one output unit for each reference unit |
+| 9 | `dummies` | | 1 | at least 1 | one dummy unit at each end of the row |
+| 10 | `ring_width` | um | 0.5 | on the grid, at least 0.3 | Cnt.a and Cnt.c, from the GuardRing check |
+| 11 | the cell | um | | width and height at most 2147483.647 | the GDS coordinate range |
+| 12 | the row's Activ | um | | within 20 of the ring | LU.b (NMOS) or LU.a (PMOS) |
+
+| port | layer | description |
+|---|---|---|
+| IN | Metal3, gate line | the shared gate and the reference's drain |
+| OUT | Metal3, output drain line | the output's drain |
+| S | Metal1, source bus | every source, and the dummies |
+| B | Metal1, four sides of the ring | bulk, with the p+ or n+ ring |
+
+The netlist holds `XMI{n} IN IN S B` for each reference unit, `XMO{n} OUT IN S B` for each output unit and `XMD{n} S S S B` for each dummy, all with w equal to twice the finger width, l equal to the gate length and ng = 2. The cell is named `mirror_u{units}_x{ratio}_w{finger width in nm}_l{length in nm}`, followed by `_d{dummies}` when the dummies are not 1, `_r{ring width in nm}` when the ring is not 0.5 um wide, and `_pmos` for an sg13_hv_pmos.
+
+## CentroidPair
+
+The CentroidPair is two matched devices, A and B, whose units are placed in a declared common-centroid pattern. `pattern` lists the rows from the top, each a string of the letters A and B with one letter per unit from the left, and the dummies are added at both ends of every row. Every row carries four Metal3 lines, the gate lines GA and GB above the bars and the drain lines DA and DB below the source bus, so each unit reaches its device's lines through the same shapes whether it is an A or a B. In a pattern of more than one row the lines are joined at the sides of the array, GA and DA by Metal2 columns at the left, GB and DB at the right, and the source buses by Metal1 columns at both sides.
+
+The drawn units come from one function, `CentroidPair::placement`, which maps the declared pattern to the rows of units with their dummies. The drawing and the netlist both use it, while `check` tests the declared pattern, so the two can be told apart by a check that reads the layout. The project's centroid check relies on these conventions. A channel is the overlap of a GatPoly rectangle with an Activ rectangle, and every unit has two equal channels. A unit's gate reaches through GatPoly, Cont, Metal1, Via1, Metal2, Via2 and Metal3 the text GA or GB on the Metal3 gate line of the top row, and a dummy's gate reaches neither. The test `gates_reach_their_own_labels` in crates/cells/src/centroid_pair.rs traces the GDS of four pairs in this way and requires the label of each unit's own device, no label for the dummies and equal centroids of the channel centres of A and B.
+
+`check` tests the parameters in the order of the table below. A length is refused when it is not finite, is negative or is off the 5 nm grid before the rules of its own row are tested. The centroids of row 11 are compared as exact fractions, in unit pitches across the columns and down the rows.
+
+| order | parameter | unit | default | range | bound |
+|---|---|---|---|---|---|
+| | `polarity` | | Nmos | Nmos or Pmos | chooses the device and the bounds of rows 3 to 6 and 15 |
+| 1 | `kit` | | ihp-sg13g2 | ihp-sg13g2 | |
+| 2 | `finger_width`, `length` | um | | finite, not negative, on the grid | SG13G2 Layout Rules, Grid Rules |
+| 3 | `finger_width` | um | | at least 0.3 | Cnt.a and Cnt.c, one contact across the finger |
+| 4 | `finger_width` | um | | at most 10 | the kit's sg13_hv_nmos or sg13_hv_pmos finger width |
+| 5 | `length` | um | | at least 0.6 (NMOS) or 0.5 (PMOS) | "SG13G2 Process Specification", sections HV-NMOS and HV-PMOS |
+| 6 | `length` | um | | at most 10 | the kit's gate length |
+| 7 | `pattern` | | | at least one row | |
+| 8 | `pattern` | | | every row as long as the first | |
+| 9 | `pattern` | | | the letters A and B only | |
+| 10 | `pattern` | | | at least one unit of A and one of B | |
+| 11 | `pattern` | | | the centroids of A and B coincide exactly | |
+| 12 | `dummies` | | 1 | at least 1 | one dummy unit at each end of every row |
+| 13 | `ring_width` | um | 0.5 | on the grid, at least 0.3 | Cnt.a and Cnt.c, from the GuardRing check |
+| 14 | the cell | um | | width and height at most 2147483.647 | the GDS coordinate range |
+| 15 | the rows' Activ | um | | within 20 of the ring | LU.b (NMOS) or LU.a (PMOS) |
+
+A B B A and A B B A over B A A B pass row 11, and A A B B fails it.
+
+| port | layer | description |
+|---|---|---|
+| DA | Metal3, drain line of A in the top row | drain of A |
+| DB | Metal3, drain line of B in the top row | drain of B |
+| GA | Metal3, gate line of A in the top row | gate of A |
+| GB | Metal3, gate line of B in the top row | gate of B |
+| S | Metal1, source bus of the top row | common source, and the dummies |
+| B | Metal1, four sides of the ring | bulk, with the p+ or n+ ring |
+
+The netlist holds `XMA{n} DA GA S B` for each unit of A, `XMB{n} DB GB S B` for each unit of B and `XMD{n} S S S B` for each dummy, all with w equal to twice the finger width, l equal to the gate length and ng = 2. The cell is named `pair_{rows in lower case joined by _}_w{finger width in nm}_l{length in nm}`, followed by `_d{dummies}` when the dummies are not 1, `_r{ring width in nm}` when the ring is not 0.5 um wide, and `_pmos` for an sg13_hv_pmos, so A B B A over B A A B at 1 um and 0.6 um is pair_abba_baab_w1000_l600.
+
+The patch tests/faults/centroid_unit_swapped.patch is a deliberate test bug for the centroid check. It makes `placement` swap the first unit of the top row of every pair with its right-hand neighbour while the declared pattern stays, so pair_abba_baab_w1000_l600 is drawn B A B A over B A A B. Each unit keeps its wiring, and with the patch applied DRC and LVS still pass on the three pair cells (`signoff run signoff/primitives.toml --only drc,lvs` on a patched copy listing those cells), so only a check of the placement in the layout can catch it.
+
 ## Fixed sweep
 
 The sweep in crates/cells/src/sweep.rs is the fixed list of cells that `pemrf build` draws and signoff/primitives.toml judges. It runs from the smallest legal parameters of each primitive to the Class E stage's scale. Every cell of the sweep stands alone, and no ringless switch is among them. Each kind of ring is drawn at its smallest box and at a large one. The spirals' inductances are the model's, as `make spiral-report` of 2026-12-23 gives them in doc/spiral.md.
@@ -133,6 +224,12 @@ The sweep in crates/cells/src/sweep.rs is the fixed list of cells that `pemrf bu
 | spiral_n3_w20000_s5000_d200000_tm2_utm1_pgs | Spiral | 3 turns of 20 um at 5 um, 200 um, TopMetal2 with the shield, 3.6 nH |
 | spiral_n4_w20000_s5000_d160000_tm21_utm1 | Spiral | 4 turns of 20 um at 5 um, 160 um, both metals, 5.1 nH, the geometry of the design review's coupled-filament case |
 | spiral_n6_w10000_s3000_d140000_tm21_utm1_pgs | Spiral | 6 turns of 10 um at 3 um, 140 um, both metals with the shield, 9.9 nH |
+| mirror_u1_x1_w2000_l1000 | Mirror | one reference and one output unit of two 2 um fingers, L = 1.0 um |
+| mirror_u2_x4_w5000_l600 | Mirror | two reference and eight output units of two 5 um fingers, L = 0.6 um |
+| mirror_u1_x2_w1000_l500_pmos | Mirror | sg13_hv_pmos, one reference and two output units of two 1 um fingers, L = 0.5 um |
+| pair_abba_w2000_l1000 | CentroidPair | A B B A in one row, two 2 um fingers per unit, L = 1.0 um |
+| pair_abba_baab_w1000_l600 | CentroidPair | A B B A over B A A B, two 1 um fingers per unit, L = 0.6 um |
+| pair_abba_w2000_l500_pmos | CentroidPair | sg13_hv_pmos, A B B A in one row, two 2 um fingers per unit, L = 0.5 um |
 
 ## Project checks
 
@@ -140,7 +237,7 @@ Each primitive has Rust tests that try its bounds just past each limit. For exam
 
 ### Guard-ring check
 
-`pemrf check rings` (`make check-rings`) reads the GDS of every sweep cell that declares a substrate ring, which today are the four NMOS switch cells and the two substrate ring cells around their sg13_hv_nmos. It flattens the layout and takes the shapes on Activ, GatPoly, Cont, Metal1, pSD and NWell, and a shape on these layers that is not a rectangle is an error. A tap is wherever Activ, pSD and Metal1 overlap outside NWell, and a piece of tap counts only when at least one contact lies wholly on it. Every piece of GatPoly over Activ is a device.
+`pemrf check rings` (`make check-rings`) reads the GDS of every sweep cell that declares a substrate ring, which today are the four NMOS switch cells, the two substrate ring cells around their sg13_hv_nmos, and the two NMOS cells each of the Mirror and the CentroidPair. It flattens the layout and takes the shapes on Activ, GatPoly, Cont, Metal1, pSD and NWell, and a shape on these layers that is not a rectangle is an error. A tap is wherever Activ, pSD and Metal1 overlap outside NWell, and a piece of tap counts only when at least one contact lies wholly on it. Every piece of GatPoly over Activ is a device.
 
 The check floods the layout from an empty frame one grid step wide around it, through everything except contacted tap, stepping diagonally as well as along edges. A device whose channel the flood never reaches is enclosed. A ring is therefore closed only when its contacted tap forms an unbroken wall on Activ, pSD and Metal1 together, with its pieces joined along edges. A 5 nm gap in any one of the three layers, sides that meet only at a corner, a ring inside NWell and a ring without contacts all leave the device open. Each open gate is printed with its rectangle and "is not inside a closed substrate-tap ring", and the check ends in PASS or FAIL. A cell without a device is an input error.
 
@@ -164,7 +261,7 @@ Specification rows, from `signoff run signoff/primitives.toml` of 2026-12-23:
 | switch_strap | ron.strap_pct | switch_f32_w10000_l600_b3000 (rc) | at most 10 % | 8.68 % (fast_cold) | 4.34 % | 8.68 % |
 | cmim_cap | cmim.c_dev_pct | cmim_4x4_u10000 (c) | at most 5 % | 0.769 % (fast_cold) | 0.630 % | 0.769 % |
 
-signoff prints the worst corner and the range of each row, and the remaining corner of each row is not given here. Only the stage switch and cmim_4x4_u10000 have benches, so the other sixteen cells are judged by DRC, LVS and LEF alone, and the spirals by their model tests of doc/spiral.md. Mismatch was not simulated.
+signoff prints the worst corner and the range of each row, and the remaining corner of each row is not given here. Only the stage switch and cmim_4x4_u10000 have benches, so the other twenty-two cells are judged by DRC, LVS and LEF alone, and the spirals by their model tests of doc/spiral.md. Mismatch was not simulated.
 
 Cells, from `signoff run signoff/primitives.toml` of 2026-12-23:
 
@@ -188,8 +285,16 @@ Cells, from `signoff run signoff/primitives.toml` of 2026-12-23:
 | spiral_n3_w20000_s5000_d200000_tm2_utm1_pgs | 170530 | matches with device sizes in the kit's deck; lvs/spiral.lvs matches |
 | spiral_n4_w20000_s5000_d160000_tm21_utm1 | 178890 | matches with device sizes in the kit's deck; lvs/spiral.lvs matches |
 | spiral_n6_w10000_s3000_d140000_tm21_utm1_pgs | 128180 | matches with device sizes in the kit's deck; lvs/spiral.lvs matches |
+| mirror_u1_x1_w2000_l1000 | 80.0 | matches with device sizes, the dummies dropped as shorted |
+| mirror_u2_x4_w5000_l600 | 231.3 | matches with device sizes, the dummies dropped as shorted |
+| mirror_u1_x2_w1000_l500_pmos | 62.5 | matches with device sizes, the dummies dropped as shorted |
+| pair_abba_w2000_l1000 | 120.3 | matches with device sizes, the dummies dropped as shorted |
+| pair_abba_baab_w1000_l600 | 168.4 | matches with device sizes, the dummies dropped as shorted |
+| pair_abba_w2000_l500_pmos | 91.1 | matches with device sizes, the dummies dropped as shorted |
 
-DRC found no violation on any cell in the kit's KLayout decks, including the latch-up rules LU.a, LU.b, LU.c, LU.c1, LU.d and LU.d1. Density rules were not run, because signoff runs them only on cells marked `density = true` and the configuration marks none. Antenna rules were not run, because signoff does not run them. The LEF check passed 54 of 54 items (cover, pins and size of each cell). The spirals' areas, which signoff prints to five significant digits, include their leads outside the marker. Their pex took the project's netlists (signoff's wiring_fF of 37.4, 219.0, 441.9 and 291.4 fF in the order of the table, the silicon capacitors of the two spirals without the shield included), their `rebuilt` item holds models/spiral.spice to the model file that `pemrf build` writes, and the matches of lvs/spiral.lvs are those of `make check-spirals` in the same `make check`.
+The rows of the Mirror and CentroidPair cells come from a second `signoff run signoff/primitives.toml` of 2026-12-23 (signoff 1.6c) with those six cells added to the configuration. Its verdict was PASS, and its areas of the other cells and its specification rows were those given here. In its LVS logs Magic extracted every finger as a device of its own (24 in pair_abba_baab_w1000_l600, 8 of them the dummies' with drain, gate and source on S), and the netlists that netgen compared held one merged device for each of A and B.
+
+DRC found no violation on any cell in the kit's KLayout decks, including the latch-up rules LU.a, LU.b, LU.c, LU.c1, LU.d and LU.d1. Density rules were not run, because signoff runs them only on cells marked `density = true` and the configuration marks none. Antenna rules were not run, because signoff does not run them. The LEF check passed 54 of 54 items (cover, pins and size of each cell), and 72 of 72 in the second run. The spirals' areas, which signoff prints to five significant digits, include their leads outside the marker. Their pex took the project's netlists (signoff's wiring_fF of 37.4, 219.0, 441.9 and 291.4 fF in the order of the table, the silicon capacitors of the two spirals without the shield included), their `rebuilt` item holds models/spiral.spice to the model file that `pemrf build` writes, and the matches of lvs/spiral.lvs are those of `make check-spirals` in the same `make check`.
 
 | fault | patch | caught by | message |
 |---|---|---|---|
