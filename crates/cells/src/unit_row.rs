@@ -569,7 +569,7 @@ pub(crate) mod tests {
         x && y && along
     }
 
-    fn root(parent: &mut Vec<usize>, mut i: usize) -> usize {
+    fn root(parent: &mut [usize], mut i: usize) -> usize {
         while parent[i] != i {
             parent[i] = parent[parent[i]];
             i = parent[i];
@@ -637,8 +637,7 @@ pub(crate) mod tests {
 
         let activ = rects(layers::ACTIV);
         let mut channels = Vec::new();
-        for i in 0..shapes.len() {
-            let (level, poly) = shapes[i];
+        for (i, &(level, poly)) in shapes.iter().enumerate() {
             if level != 0 {
                 continue;
             }
