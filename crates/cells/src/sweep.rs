@@ -1,8 +1,10 @@
 use pemrf_layout::Cell;
 
+use crate::centroid_pair::CentroidPair;
 use crate::check::CheckError;
 use crate::cmim::CmimArray;
 use crate::guard_ring::{GuardRing, RingKind};
+use crate::mirror::Mirror;
 use crate::rppd::{Connection, RppdArray};
 use crate::spiral::{Spiral, Stack};
 use crate::switch::Switch;
@@ -14,6 +16,8 @@ pub enum Primitive {
     CmimArray(CmimArray),
     Spiral(Spiral),
     RppdArray(RppdArray),
+    Mirror(Mirror),
+    CentroidPair(CentroidPair),
 }
 
 impl Primitive {
@@ -24,6 +28,8 @@ impl Primitive {
             Primitive::CmimArray(p) => p.name(),
             Primitive::Spiral(p) => p.name(),
             Primitive::RppdArray(p) => p.name(),
+            Primitive::Mirror(p) => p.name(),
+            Primitive::CentroidPair(p) => p.name(),
         }
     }
 
@@ -34,6 +40,8 @@ impl Primitive {
             Primitive::CmimArray(_) => "cmim_array",
             Primitive::Spiral(_) => "spiral",
             Primitive::RppdArray(_) => "rppd_array",
+            Primitive::Mirror(_) => "mirror",
+            Primitive::CentroidPair(_) => "centroid_pair",
         }
     }
 
@@ -45,6 +53,8 @@ impl Primitive {
             Primitive::CmimArray(p) => p.check(),
             Primitive::Spiral(p) => p.check(),
             Primitive::RppdArray(p) => p.check(),
+            Primitive::Mirror(p) => p.check(),
+            Primitive::CentroidPair(p) => p.check(),
         }
     }
 
@@ -55,6 +65,8 @@ impl Primitive {
             Primitive::CmimArray(p) => p.cell(),
             Primitive::Spiral(p) => p.cell(),
             Primitive::RppdArray(p) => p.cell(),
+            Primitive::Mirror(p) => p.cell(),
+            Primitive::CentroidPair(p) => p.cell(),
         }
     }
 
@@ -63,6 +75,8 @@ impl Primitive {
         match self {
             Primitive::Switch(p) => p.declares_ring(),
             Primitive::GuardRing(p) => p.declares_ring(),
+            Primitive::Mirror(p) => p.declares_ring(),
+            Primitive::CentroidPair(p) => p.declares_ring(),
             Primitive::CmimArray(_) | Primitive::Spiral(_) | Primitive::RppdArray(_) => false,
         }
     }
@@ -109,6 +123,12 @@ pub fn sweep() -> Vec<Primitive> {
         Primitive::RppdArray(RppdArray::new(Connection::Series, 1.0, 10.0, 4)),
         Primitive::RppdArray(RppdArray::new(Connection::Parallel, 2.0, 5.0, 2)),
         Primitive::RppdArray(RppdArray::new(Connection::Series, 0.5, 4.0, 8)),
+        Primitive::Mirror(Mirror::new(1, 1, 2.0, 1.0)),
+        Primitive::Mirror(Mirror::new(2, 4, 5.0, 0.6)),
+        Primitive::Mirror(Mirror::pmos(1, 2, 1.0, 0.5)),
+        Primitive::CentroidPair(CentroidPair::new(&["ABBA"], 2.0, 1.0)),
+        Primitive::CentroidPair(CentroidPair::new(&["ABBA", "BAAB"], 1.0, 0.6)),
+        Primitive::CentroidPair(CentroidPair::pmos(&["ABBA"], 2.0, 0.5)),
     ]
 }
 
@@ -126,7 +146,16 @@ mod tests {
         names.sort();
         names.dedup();
         assert_eq!(names.len(), all.len());
-        for kind in ["switch", "guard_ring", "cmim_array", "spiral", "rppd_array"] {
+        let kinds = [
+            "switch",
+            "guard_ring",
+            "cmim_array",
+            "spiral",
+            "rppd_array",
+            "mirror",
+            "centroid_pair",
+        ];
+        for kind in kinds {
             assert!(
                 all.iter().filter(|p| p.kind() == kind).count() >= 3,
                 "{kind}"

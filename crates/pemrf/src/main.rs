@@ -3,6 +3,7 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
+use pemrf_cells::centroid_check::{self, Declaration};
 use pemrf_cells::spiral::extract as spiral_extract;
 use pemrf_cells::spiral::model as spiral_model;
 use pemrf_cells::{ring_check, sweep, Primitive};
@@ -68,6 +69,12 @@ enum Command {
 enum Check {
     /// Every active device of a cell that declares a ring lies inside a closed substrate-tap ring
     Rings {
+        #[arg(long, default_value = "build/gds")]
+        gds: PathBuf,
+    },
+    /// Every CentroidPair of the sweep is drawn in its declared pattern, with the centres of
+    /// its two devices less than one grid step apart
+    Centroids {
         #[arg(long, default_value = "build/gds")]
         gds: PathBuf,
     },
@@ -236,6 +243,42 @@ fn check_rings(folder: &Path) -> bool {
     passed
 }
 
+fn check_centroids(folder: &Path) -> bool {
+    let pairs: Vec<_> = sweep()
+        .into_iter()
+        .filter_map(|p| match p {
+            Primitive::CentroidPair(pair) => Some(pair),
+            _ => None,
+        })
+        .collect();
+    if pairs.is_empty() {
+        eprintln!("no cell of the sweep is a centroid pair, so there is nothing to check");
+        return false;
+    }
+    let mut passed = true;
+    for pair in pairs {
+        let name = pair.name();
+        let declaration = Declaration {
+            first: "GA".to_string(),
+            second: "GB".to_string(),
+            pattern: pair.pattern.clone(),
+        };
+        let path = folder.join(format!("{name}.gds"));
+        match centroid_check::check_file(&path, &declaration) {
+            Ok(report) => {
+                println!("{report}");
+                passed &= report.passed();
+            }
+            Err(e) => {
+                println!("centroid check of {name}: error: {e}");
+                passed = false;
+            }
+        }
+    }
+    println!("centroid check: {}", if passed { "PASS" } else { "FAIL" });
+    passed
+}
+
 fn main() -> ExitCode {
     let cli = Cli::parse();
     match cli.command {
@@ -291,6 +334,15 @@ fn main() -> ExitCode {
             check: Check::Rings { gds },
         } => {
             if check_rings(&gds) {
+                ExitCode::SUCCESS
+            } else {
+                ExitCode::FAILURE
+            }
+        }
+        Command::Check {
+            check: Check::Centroids { gds },
+        } => {
+            if check_centroids(&gds) {
                 ExitCode::SUCCESS
             } else {
                 ExitCode::FAILURE

@@ -4,7 +4,7 @@ A primitive is a typed Rust struct in crates/cells whose fields are the paramete
 
 `cell` runs the check first, so a primitive that fails it is never drawn. It returns one description of shapes, ports and devices, from which `pemrf build` writes the GDS (gds21), the SPICE subcircuit and the LEF abstract (lef21). The schematic and the layout therefore come from the same object, and LVS compares two views of it. The subcircuit's pins follow the order of the port tables below.
 
-Five primitives are built so far: the Switch, the GuardRing, the CmimArray, the Spiral and the RppdArray.
+Seven primitives are built so far: the Switch, the GuardRing, the CmimArray, the Spiral, the RppdArray, the Mirror and the CentroidPair.
 
 ## Switch
 
@@ -148,6 +148,97 @@ The Spiral is an octagonal inductor on TopMetal2, optionally with TopMetal1 in p
 | LB | TopMetal2 | inner end, through the underpass, one width outside the IND marker |
 | SUB | Metal1 | open p+ tap ring around the IND marker, and the shield |
 
+## Unit rows
+
+The Mirror and the CentroidPair are drawn from one row of MOS units, in crates/cells/src/unit_row.rs. A unit is two gate fingers around one drain diffusion with a source diffusion on each side (S G D G S), and neighbouring units share their source diffusion, so a row is one Activ strip. Every diffusion is 0.38 um wide, one contact with its Cnt.f space to the gate on each side, so the fingers are placed at a pitch of L + 0.38 um and the units at twice that. Every unit of a cell has the same finger width and length, and every row has `dummies` dummy units at each end, drawn exactly like a unit.
+
+The two fingers of a unit are joined above the Activ by a GatPoly bar 0.3 um high (one contact with Cnt.d), which lies 0.24 um above the Metal1 strips of the diffusions and keeps its contacts at least Cnt.e from the Activ. A Metal1 pad covers the bar, and a Via1 joins it to a Metal2 gate strap 0.38 um wide above the drain, which runs up across every gate line of the row. The drain strip is joined by Via1 to a Metal2 drain strap of the same width, which runs down across the source bus to every drain line. The source strips run down on Metal1 to a source bus 0.4 um high, 0.22 um (M1.e) below the drain strips. The gate lines above the bars and the drain lines below the source bus are Metal3, 0.4 um high and 0.24 um (Mn.e) apart. A unit has a Via2 only where its straps cross the lines of its own device, so every unit reaches its lines through the same shapes whatever device it belongs to. Metal1 gaps are drawn at M1.e and Metal2 and Metal3 gaps at Mn.e, so that no gap depends on the width or the run of the lines beside it.
+
+A dummy unit has the same fingers, bar, straps and vias to Metal2. A Metal1 plate over its channels joins its drain strip, both source strips and its bar, so its drain, gate and source are on S, and its straps cross the lines without a Via2.
+
+Rows are stacked, all the same way up, at the height of one row plus 0.24 um. A net that must be joined across the rows has a column at the side of the array, on Metal2 0.38 um wide with a Via2 at each of its own lines, or on Metal1 for S. ThickGateOx covers the Activ and GatPoly of every row with an extension of 0.34 um (TGO.c), and PMOS cells also have pSD over the same area extended by 0.4 um (pSD.i1). The ring on net B follows the Switch: a p+ substrate ring for NMOS and an n+ well ring for PMOS, whose NWell fills the ring, around a box that keeps TGO.b from the ThickGateOx, M1.e from the Metal1 and, for PMOS, pSD.d1 from the pSD.
+
+The netlist holds one device line per unit, with w equal to twice the finger width, l equal to the gate length and ng = 2, and one line `XMD{n} S S S B` per dummy unit. signoff's LVS drops the dummies as shorted devices and merges the parallel fingers before netgen compares the netlists, so netgen sees one device for each device of the cell.
+
+The units' checks on the finger width and the gate length are those of the Switch, in the same order. Two checks on the whole array end every check order. The cell must fit the GDS coordinate range of 2147483647 nm in width and height. Every point of the rows' Activ must lie within 20 um of the ring's inner edge, the limit of LU.b for the N+ Activ of an NMOS array and of LU.a for the P+ Activ of a PMOS array. The ring runs along every row, so the latch-up check bounds only arrays of several long rows: the test `middle_row_within_latch_up_distance` in crates/cells/src/centroid_pair.rs finds that four rows of 24 units and their dummies at L = 0.6 um pass with fingers of 7.46 um and fail with 7.465 um.
+
+## Mirror
+
+The Mirror is a current mirror in one row of units. The reference has `units` units and the output `ratio` times as many, and every unit sits on the shared gate line IN. The row carries one gate line, IN, and two drain lines, IN for the reference and OUT for the output. A Metal2 column at each end of the row joins the gate line to the reference's drain line, so the reference is diode-connected inside the cell.
+
+The reference units are spread evenly among the output units. The row is cut into one share of `ratio` + 1 places for each reference unit, and each reference unit takes the middle place of its share. Where a share has two middle places, a share in the left half of the row takes the left one and a share in the right half the right one, and the share in the centre of an odd count takes the left one. A ratio of 2 therefore gives B A B for one reference unit and B A B B A B for two, a ratio of 1 gives A B B A for two reference units, and a ratio of 4 gives B B A B B B B A B B for two (A for a reference unit, B for an output unit). The row reads the same from both ends whenever the count of reference units or the ratio is even. An odd count of reference units with an odd ratio leaves no symmetric placement, and one reference unit with a ratio of 1 gives A B.
+
+The kit's gate count of 100 applies to one device line, and every unit is a line of its own with ng = 2, so it bounds no row. A compile-time assertion in crates/cells/src/unit_row.rs holds 2 within the gate count of both devices. A single row is never beyond the latch-up distance either, because its ring runs along both sides of the row less than 7 um from any point of its Activ, so the length of a row is bounded only by the GDS coordinate range, which allows about 1.1 million units at L = 0.6 um.
+
+`check` tests the parameters in the order of the table below. A length is refused when it is not finite, is negative or is off the 5 nm grid before the rules of its own row are tested.
+
+| order | parameter | unit | default | range | bound |
+|---|---|---|---|---|---|
+| | `polarity` | | Nmos | Nmos or Pmos | chooses the device and the bounds of rows 3 to 6 and 12 |
+| 1 | `kit` | | ihp-sg13g2 | ihp-sg13g2 | |
+| 2 | `finger_width`, `length` | um | | finite, not negative, on the grid | SG13G2 Layout Rules, Grid Rules |
+| 3 | `finger_width` | um | | at least 0.3 | Cnt.a and Cnt.c, one contact across the finger |
+| 4 | `finger_width` | um | | at most 10 | the kit's sg13_hv_nmos or sg13_hv_pmos finger width |
+| 5 | `length` | um | | at least 0.6 (NMOS) or 0.5 (PMOS) | "SG13G2 Process Specification", sections HV-NMOS and HV-PMOS |
+| 6 | `length` | um | | at most 10 | the kit's gate length |
+| 7 | `units` | | | at least 1 | one reference unit |
+| 8 | `ratio` | | | at least 1 | one output unit for each reference unit |
+| 9 | `dummies` | | 1 | at least 1 | one dummy unit at each end of the row |
+| 10 | `ring_width` | um | 0.5 | on the grid, at least 0.3 | Cnt.a and Cnt.c, from the GuardRing check |
+| 11 | the cell | um | | width and height at most 2147483.647 | the GDS coordinate range |
+| 12 | the row's Activ | um | | within 20 of the ring | LU.b (NMOS) or LU.a (PMOS) |
+
+| port | layer | description |
+|---|---|---|
+| IN | Metal3, gate line | the shared gate and the reference's drain |
+| OUT | Metal3, output drain line | the output's drain |
+| S | Metal1, source bus | every source, and the dummies |
+| B | Metal1, four sides of the ring | bulk, with the p+ or n+ ring |
+
+The netlist holds `XMI{n} IN IN S B` for each reference unit, `XMO{n} OUT IN S B` for each output unit and `XMD{n} S S S B` for each dummy, all with w equal to twice the finger width, l equal to the gate length and ng = 2. The cell is named `mirror_u{units}_x{ratio}_w{finger width in nm}_l{length in nm}`, followed by `_d{dummies}` when the dummies are not 1, `_r{ring width in nm}` when the ring is not 0.5 um wide, and `_pmos` for an sg13_hv_pmos.
+
+## CentroidPair
+
+The CentroidPair is two matched devices, A and B, whose units are placed in a declared common-centroid pattern. `pattern` lists the rows from the top, each a string of the letters A and B with one letter per unit from the left, and the dummies are added at both ends of every row. Every row carries four Metal3 lines, the gate lines GA and GB above the bars and the drain lines DA and DB below the source bus, so each unit reaches its device's lines through the same shapes whether it is an A or a B. In a pattern of more than one row the lines are joined at the sides of the array, GA and DA by Metal2 columns at the left, GB and DB at the right, and the source buses by Metal1 columns at both sides.
+
+The drawn units come from one function, `CentroidPair::placement`, which maps the declared pattern to the rows of units with their dummies. The drawing and the netlist both use it, while `check` tests the declared pattern, so the two can be told apart by a check that reads the layout. The project's centroid check relies on these conventions. A channel is the overlap of a GatPoly rectangle with an Activ rectangle, and every unit has two equal channels. A unit's gate reaches through GatPoly, Cont, Metal1, Via1, Metal2, Via2 and Metal3 the text GA or GB on the Metal3 gate line of the top row, and a dummy's gate reaches neither. The test `gates_reach_their_own_labels` in crates/cells/src/centroid_pair.rs traces the GDS of four pairs in this way and requires the label of each unit's own device, no label for the dummies and equal centroids of the channel centres of A and B.
+
+`check` tests the parameters in the order of the table below. A length is refused when it is not finite, is negative or is off the 5 nm grid before the rules of its own row are tested. The centroids of row 11 are compared as exact fractions, in unit pitches across the columns and down the rows.
+
+| order | parameter | unit | default | range | bound |
+|---|---|---|---|---|---|
+| | `polarity` | | Nmos | Nmos or Pmos | chooses the device and the bounds of rows 3 to 6 and 15 |
+| 1 | `kit` | | ihp-sg13g2 | ihp-sg13g2 | |
+| 2 | `finger_width`, `length` | um | | finite, not negative, on the grid | SG13G2 Layout Rules, Grid Rules |
+| 3 | `finger_width` | um | | at least 0.3 | Cnt.a and Cnt.c, one contact across the finger |
+| 4 | `finger_width` | um | | at most 10 | the kit's sg13_hv_nmos or sg13_hv_pmos finger width |
+| 5 | `length` | um | | at least 0.6 (NMOS) or 0.5 (PMOS) | "SG13G2 Process Specification", sections HV-NMOS and HV-PMOS |
+| 6 | `length` | um | | at most 10 | the kit's gate length |
+| 7 | `pattern` | | | at least one row | |
+| 8 | `pattern` | | | every row as long as the first | |
+| 9 | `pattern` | | | the letters A and B only | |
+| 10 | `pattern` | | | at least one unit of A and one of B | |
+| 11 | `pattern` | | | the centroids of A and B coincide exactly | |
+| 12 | `dummies` | | 1 | at least 1 | one dummy unit at each end of every row |
+| 13 | `ring_width` | um | 0.5 | on the grid, at least 0.3 | Cnt.a and Cnt.c, from the GuardRing check |
+| 14 | the cell | um | | width and height at most 2147483.647 | the GDS coordinate range |
+| 15 | the rows' Activ | um | | within 20 of the ring | LU.b (NMOS) or LU.a (PMOS) |
+
+A B B A and A B B A over B A A B pass row 11, and A A B B fails it.
+
+| port | layer | description |
+|---|---|---|
+| DA | Metal3, drain line of A in the top row | drain of A |
+| DB | Metal3, drain line of B in the top row | drain of B |
+| GA | Metal3, gate line of A in the top row | gate of A |
+| GB | Metal3, gate line of B in the top row | gate of B |
+| S | Metal1, source bus of the top row | common source, and the dummies |
+| B | Metal1, four sides of the ring | bulk, with the p+ or n+ ring |
+
+The netlist holds `XMA{n} DA GA S B` for each unit of A, `XMB{n} DB GB S B` for each unit of B and `XMD{n} S S S B` for each dummy, all with w equal to twice the finger width, l equal to the gate length and ng = 2. The cell is named `pair_{rows in lower case joined by _}_w{finger width in nm}_l{length in nm}`, followed by `_d{dummies}` when the dummies are not 1, `_r{ring width in nm}` when the ring is not 0.5 um wide, and `_pmos` for an sg13_hv_pmos, so A B B A over B A A B at 1 um and 0.6 um is pair_abba_baab_w1000_l600.
+
+The patch tests/faults/centroid_unit_swapped.patch is a deliberate test bug for the centroid check. It makes `placement` swap the first unit of the top row of every pair with its right-hand neighbour while the declared pattern stays, so pair_abba_baab_w1000_l600 is drawn B A B A over B A A B. Each unit keeps its wiring, and with the patch applied DRC and LVS still pass on the three pair cells (`signoff run signoff/primitives.toml --only drc,lvs` on a patched copy listing those cells), so only a check of the placement in the layout can catch it.
+
 ## Fixed sweep
 
 The sweep in crates/cells/src/sweep.rs is the fixed list of cells that `pemrf build` draws and signoff/primitives.toml judges. It runs from the smallest legal parameters of each primitive to the Class E stage's scale. Every cell of the sweep stands alone, and no ringless switch is among them. Each kind of ring is drawn at its smallest box and at a large one. The spirals' inductances are the model's, as `make spiral-report` of 2026-12-23 gives them in doc/spiral.md.
@@ -175,18 +266,34 @@ The sweep in crates/cells/src/sweep.rs is the fixed list of cells that `pemrf bu
 | rppd_s4_w1000_l10000 | RppdArray | 4 segments of 1 by 10 um in series, one dummy at each end |
 | rppd_p2_w2000_l5000 | RppdArray | 2 segments of 2 by 5 um in parallel |
 | rppd_s8_w500_l4000 | RppdArray | 8 segments of 0.5 by 4 um in series, the smallest width that Rppd.a allows |
+| mirror_u1_x1_w2000_l1000 | Mirror | one reference and one output unit of two 2 um fingers, L = 1.0 um |
+| mirror_u2_x4_w5000_l600 | Mirror | two reference and eight output units of two 5 um fingers, L = 0.6 um |
+| mirror_u1_x2_w1000_l500_pmos | Mirror | sg13_hv_pmos, one reference and two output units of two 1 um fingers, L = 0.5 um |
+| pair_abba_w2000_l1000 | CentroidPair | A B B A in one row, two 2 um fingers per unit, L = 1.0 um |
+| pair_abba_baab_w1000_l600 | CentroidPair | A B B A over B A A B, two 1 um fingers per unit, L = 0.6 um |
+| pair_abba_w2000_l500_pmos | CentroidPair | sg13_hv_pmos, A B B A in one row, two 2 um fingers per unit, L = 0.5 um |
 
 ## Project checks
 
-Each primitive has Rust tests that try its bounds just past each limit. For example `length_at_the_rating` in crates/cells/src/switch.rs requires that the Switch check refuses 0.595 um for an sg13_hv_nmos with the citation of section HV-NMOS and accepts 0.6 um, and refuses 0.495 um and accepts 0.5 um for an sg13_hv_pmos. Two further checks belong to the project and run in `make check`.
+Each primitive has Rust tests that try its bounds just past each limit. For example `length_at_the_rating` in crates/cells/src/switch.rs requires that the Switch check refuses 0.595 um for an sg13_hv_nmos with the citation of section HV-NMOS and accepts 0.6 um, and refuses 0.495 um and accepts 0.5 um for an sg13_hv_pmos. Three further checks belong to the project and run in `make check`.
 
 ### Guard-ring check
 
-`pemrf check rings` (`make check-rings`) reads the GDS of every sweep cell that declares a substrate ring, which today are the four NMOS switch cells and the two substrate ring cells around their sg13_hv_nmos. It flattens the layout and takes the shapes on Activ, GatPoly, Cont, Metal1, pSD and NWell, and a shape on these layers that is not a rectangle is an error. A tap is wherever Activ, pSD and Metal1 overlap outside NWell, and a piece of tap counts only when at least one contact lies wholly on it. Every piece of GatPoly over Activ is a device.
+`pemrf check rings` (`make check-rings`) reads the GDS of every sweep cell that declares a substrate ring, which today are the four NMOS switch cells, the two substrate ring cells around their sg13_hv_nmos, and the two NMOS cells each of the Mirror and the CentroidPair. It flattens the layout and takes the shapes on Activ, GatPoly, Cont, Metal1, pSD and NWell, and a shape on these layers that is not a rectangle is an error. A tap is wherever Activ, pSD and Metal1 overlap outside NWell, and a piece of tap counts only when at least one contact lies wholly on it. Every piece of GatPoly over Activ is a device.
 
 The check floods the layout from an empty frame one grid step wide around it, through everything except contacted tap, stepping diagonally as well as along edges. A device whose channel the flood never reaches is enclosed. A ring is therefore closed only when its contacted tap forms an unbroken wall on Activ, pSD and Metal1 together, with its pieces joined along edges. A 5 nm gap in any one of the three layers, sides that meet only at a corner, a ring inside NWell and a ring without contacts all leave the device open. Each open gate is printed with its rectangle and "is not inside a closed substrate-tap ring", and the check ends in PASS or FAIL. A cell without a device is an input error.
 
 The check judges substrate rings only. A well ring is judged by DRC, whose LU.a needs an n+ NWell tie within 20 um of every P+ Activ in the NWell, and by LVS, which compares it as the bulk of its sg13_hv_pmos. A gap in one layer of a ring is invisible to LVS while the other layers still join its sides. The Rust test `sweep_rings_are_closed` in crates/cells/src/guard_ring.rs draws every ring of the sweep alone, reads it back and requires Activ and Metal1 over the whole frame, with every contact on both. The check does not judge tap distances, which the kit's latch-up rules cover in DRC.
+
+### Centroid check
+
+A common-centroid pair whose units are placed out of pattern still passes DRC and LVS, because every unit keeps its own wiring, while its matching is lost. `pemrf check centroids` (`make check-centroids`) therefore reads the GDS of every CentroidPair of the sweep and compares it with the pattern that the primitive declares. It flattens the layout and takes GatPoly, the metals from Metal1 to TopMetal2 and the contacts and vias between them, and a shape on these layers or on Activ that is not a rectangle is an error. Shapes of one layer are joined where they overlap or share an edge, and a contact or via joins the shapes of the two layers that it overlaps. Activ is left out, so a gate net stops at the diffusion.
+
+A channel is a piece of GatPoly over Activ, and its device is the one whose gate label (GA or GB, text on a drawn metal shape) its gate net reaches. The channels of the dummies reach neither label. A gate net that reaches both, a label that lies on no drawn shape and a device without a channel are input errors, as are a GDS that cannot be read and an unusable declaration (no row, rows of unequal length, a letter other than A and B, a device without a unit, or both devices under one label).
+
+The channels are grouped into rows of channels that overlap in height and ordered from the left, and each row is written as one letter per channel. The declared rows, listed from the top, are written with each unit repeated as many times as a unit has channels, which is the number of channels of the pair over the number of declared units and must be a whole number. The placement follows the pattern when both sets of rows are equal. The centre of each device is the area-weighted mean of its channels, and the two centres must lie less than one grid step (5 nm) apart in x and in y, compared in integer arithmetic. The check prints the drawn and declared rows where they differ, the offset of the second device's centre from the first's, and PASS or FAIL.
+
+The Rust tests of crates/cells/src/centroid_check.rs draw small pairs, write them to GDS and read them back. ABBA and ABBA over BAAB pass. BABA against a declared ABBA fails on its pattern and on its centres (offset -2 um, one unit pitch, as the placement gives by hand), and swapping units across two rows breaks the pattern while the centres still meet. Every unit of one device moved by one grid step in x or in y fails, while one unit of two moved by a grid step moves its device by half a step and passes. The same layouts declared as GB and GA with the letters exchanged give the same verdicts with the offset reversed. A gate reached only through Via1, Metal2 and Via2 is traced to its label, gates joined by Metal1 fail as shorted, a missing label, a third finger on one unit, a missing file and a file that is not GDS fail.
 
 ### Repeatable GDS
 
@@ -207,6 +314,7 @@ Specification rows, from `signoff run signoff/primitives.toml` of 2026-12-23:
 | cmim_cap | cmim.c_dev_pct | cmim_4x4_u10000 (c) | at most 5 % | 0.769 % (fast_cold) | 0.630 % | 0.769 % |
 
 signoff prints the worst corner and the range of each row, and the remaining corner of each row is not given here. Only the stage switch and cmim_4x4_u10000 have benches, so the other nineteen cells are judged by DRC, LVS and LEF alone, and the spirals by their model tests of doc/spiral.md. Mismatch was not simulated.
+signoff prints the worst corner and the range of each row, and the remaining corner of each row is not given here. Only the stage switch and cmim_4x4_u10000 have benches, so the other twenty-two cells are judged by DRC, LVS and LEF alone, and the spirals by their model tests of doc/spiral.md. Mismatch was not simulated.
 
 Cells, from `signoff run signoff/primitives.toml` of 2026-12-23:
 
@@ -235,6 +343,16 @@ Cells, from `signoff run signoff/primitives.toml` of 2026-12-23:
 | rppd_s8_w500_l4000 | 100.8 | matches as one resistor, the eight segments merged in series and the two dummies dropped |
 
 DRC found no violation on any cell in the kit's KLayout decks, including the latch-up rules LU.a, LU.b, LU.c, LU.c1, LU.d and LU.d1. Density rules were not run, because signoff runs them only on cells marked `density = true` and the configuration marks none. Antenna rules were not run, because signoff does not run them. The LEF check passed 63 of 63 items (cover, pins and size of each cell). The spirals' areas, which signoff prints to five significant digits, include their leads outside the marker. Their pex took the project's netlists (signoff's wiring_fF of 37.4, 219.0, 441.9 and 291.4 fF in the order of the table, the silicon capacitors of the two spirals without the shield included), their `rebuilt` item holds models/spiral.spice to the model file that `pemrf build` writes, and the matches of lvs/spiral.lvs are those of `make check-spirals` in the same `make check`.
+| mirror_u1_x1_w2000_l1000 | 80.0 | matches with device sizes, the dummies dropped as shorted |
+| mirror_u2_x4_w5000_l600 | 231.3 | matches with device sizes, the dummies dropped as shorted |
+| mirror_u1_x2_w1000_l500_pmos | 62.5 | matches with device sizes, the dummies dropped as shorted |
+| pair_abba_w2000_l1000 | 120.3 | matches with device sizes, the dummies dropped as shorted |
+| pair_abba_baab_w1000_l600 | 168.4 | matches with device sizes, the dummies dropped as shorted |
+| pair_abba_w2000_l500_pmos | 91.1 | matches with device sizes, the dummies dropped as shorted |
+
+The rows of the Mirror and CentroidPair cells come from a second `signoff run signoff/primitives.toml` of 2026-12-23 (signoff 1.6c) with those six cells added to the configuration. Its verdict was PASS, and its areas of the other cells and its specification rows were those given here. In its LVS logs Magic extracted every finger as a device of its own (24 in pair_abba_baab_w1000_l600, 8 of them the dummies' with drain, gate and source on S), and the netlists that netgen compared held one merged device for each of A and B.
+
+DRC found no violation on any cell in the kit's KLayout decks, including the latch-up rules LU.a, LU.b, LU.c, LU.c1, LU.d and LU.d1. Density rules were not run, because signoff runs them only on cells marked `density = true` and the configuration marks none. Antenna rules were not run, because signoff does not run them. The LEF check passed 54 of 54 items (cover, pins and size of each cell), and 72 of 72 in the second run. The spirals' areas, which signoff prints to five significant digits, include their leads outside the marker. Their pex took the project's netlists (signoff's wiring_fF of 37.4, 219.0, 441.9 and 291.4 fF in the order of the table, the silicon capacitors of the two spirals without the shield included), their `rebuilt` item holds models/spiral.spice to the model file that `pemrf build` writes, and the matches of lvs/spiral.lvs are those of `make check-spirals` in the same `make check`.
 
 | fault | patch | caught by | message |
 |---|---|---|---|
@@ -327,9 +445,9 @@ From `make studies` of 2026-12-23, deck benches/studies/pair_mismatch.sp (figure
 
 | cell | units per side | unit | current per side | offset, 40 runs (mV, 1 sigma) | Pelgrom (mV) |
 |---|---|---|---|---|---|
-| pair_abba_w2000_l1000 | 2 | two 2 um fingers, L 1 um | 20 uA | 4.11 | 3.53 |
-| pair_abba_baab_w1000_l600 | 4 | two 1 um fingers, L 0.6 um | 40 uA | 4.29 | 4.55 |
-| pair_abba_w2000_l500_pmos | 2 | two 2 um fingers, L 0.5 um | 20 uA | 3.09 | 3.33 |
+| pair_abba_w2000_l1000 | 2 | two 2 um fingers, L 1 um | 20 uA | 3.14 | 3.53 |
+| pair_abba_baab_w1000_l600 | 4 | two 1 um fingers, L 0.6 um | 40 uA | 5.01 | 4.55 |
+| pair_abba_w2000_l500_pmos | 2 | two 2 um fingers, L 0.5 um | 20 uA | 3.12 | 3.33 |
 
 ### RppdArray bench
 
@@ -360,9 +478,9 @@ The array's ratio is compared with the same scaling of the rppd model's local va
 | mirror `ratio_err_hand_pct`, `ratio_err_dev_pct` | drain voltage difference times the mean output conductance | within 10 % | -3.59 % (mirror_u1_x2_w1000_l500_pmos, slow_hot) |
 | mirror `rout_gds_kohm`, `rout_dev_pct` | 1 over the output units' summed gds | within 2 % | -0.28 % (mirror_u1_x1_w2000_l1000, slow_hot) |
 | array `r_hand_kohm`, `r_dev_pct` | sheet resistance times squares plus heads | within 1 % | 0.00006 % (rppd_p2_w2000_l5000, slow_hot) |
-| pair `offset_hand_mv`, `offset_dev_pct` | Pelgrom scaling of delvto, factuo, w and l | within 30 % | 16.5 % (pair_abba_w2000_l1000) |
+| pair `offset_hand_mv`, `offset_dev_pct` | Pelgrom scaling of delvto, factuo, w and l | within 30 % | -11.2 % (pair_abba_w2000_l1000) |
 | array `ratio_hand_pct`, `ratio_dev_pct` | Pelgrom scaling of rsh, w and l, and 1 / sqrt(N) | within 30 % | 5.2 % (rppd_s8_w500_l4000) |
 
-The standard deviation of 40 runs has a relative standard error of about 11 %, and 99 % of such estimates lie between 0.72 and 1.29 times the true value, so a Monte Carlo figure is held to within 30 %. This still catches a factor of 2. The mirror's tolerances catch a factor of 2 and a swapped sign of the drain voltage difference or of the conductance (a difference of -200 %). Runs of pair_mismatch.sp and rppd_mismatch.sp with 400 runs instead of 40, outside CI, came within 4.9 % and 0.8 % of the hand values.
+The standard deviation of 40 runs has a relative standard error of about 11 %, and 99 % of such estimates lie between 0.72 and 1.29 times the true value, so a Monte Carlo figure is held to within 30 %. This still catches a factor of 2. The mirror's tolerances catch a factor of 2 and a swapped sign of the drain voltage difference or of the conductance (a difference of -200 %). Copies of pair_mismatch.sp and rppd_mismatch.sp with 400 runs instead of 40, run once by ngspice outside CI on the netlists of `pemrf build`, came within 2.8 % and 0.8 % of the hand values.
 
 `make studies` of 2026-12-23 ran the eight decks in 4.6 s and all eleven study decks in 11.8 s.
