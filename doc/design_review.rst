@@ -36,7 +36,7 @@ This table carries every finding, DR1 to DR26, of "Design review of the architec
      - major
      - "SG13G2 Process Specification" rates VGS at 3.3 V maximum at 27 C only for L of at least 0.6 um (HV NMOS) and 0.5 um (HV PMOS). The plan drew L = 0.45 um and had a fast VDRV corner of 3.63 V, and signoff does not judge voltages across devices.
      - VDRV is 2.85 to 3.15 V in the locked corners. The primitives' checks refuse an NMOS gate shorter than 0.6 um and a PMOS gate shorter than 0.5 um. A locked binding row holds the switch's peak gate-source voltage at 3.3 V or below.
-     - The NMOS length is covered by the Rust test ``length_at_the_rating`` in crates/cells/src/switch.rs, in which the Switch check refuses 0.595 um with the citation of "SG13G2 Process Specification", section HV-NMOS, and accepts 0.6 um. The PMOS length is covered by the same test, in which the check of an sg13_hv_pmos Switch refuses 0.495 um with the citation of section HV-PMOS and accepts 0.5 um. The driver and the Mirror, which will draw PMOS devices, are ``unbuilt:cell:driver`` and ``unbuilt:cell:Mirror``. The peak gate-source voltage row (tran.vgs_peak_v) waits for ``unbuilt:bench:tran`` and ``classe:*``.
+     - The NMOS length is covered by the Rust test ``length_at_the_rating`` in crates/cells/src/switch.rs, in which the Switch check refuses 0.595 um with the citation of "SG13G2 Process Specification", section HV-NMOS, and accepts 0.6 um. The PMOS length is covered by the same test, in which the check of an sg13_hv_pmos Switch refuses 0.495 um with the citation of section HV-PMOS and accepts 0.5 um. The Mirror and the CentroidPair, which draw both polarities, hold the same bounds in their tests ``length_and_finger_width_limits`` in crates/cells/src/mirror.rs and ``length_at_the_rating`` in crates/cells/src/centroid_pair.rs. The driver is ``unbuilt:cell:driver``. The peak gate-source voltage row (tran.vgs_peak_v) waits for ``unbuilt:bench:tran`` and ``classe:*``.
    * - DR6
      - major
      - A design with 160 fF of MIM, an excess reactance of 0.6 R and a loaded Q of 2 met every row at slow_hot with a 2.59 V peak, but peaked at 3.03 V at typ and 3.59 V at fast_cold, where the loss is lowest and the MIM is 10 % low. Sizing at slow_hot alone misses this.
