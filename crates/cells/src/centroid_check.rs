@@ -1,3 +1,4 @@
+use std::collections::BTreeSet;
 use std::fmt;
 use std::path::Path;
 
@@ -178,28 +179,26 @@ pub fn check_centroids(
 ) -> Result<CentroidReport, CentroidError> {
     declaration.validate()?;
     let cell = layout.top.clone();
-    let nets = Nets::new(layout)?;
+    let gates = gate_channels(layout)?;
 
-    // gate nets of the two devices
-    let net_of = |label: &str| {
-        nets.labelled(layout, label).ok_or(CentroidError::NoLabel {
-            cell: cell.clone(),
-            label: label.to_string(),
-        })
-    };
-    let first_net = net_of(&declaration.first)?;
-    let second_net = net_of(&declaration.second)?;
-
-    // channels, each with the device of its gate
-    let activ = rects(layout, ACTIV)?;
+    // the two devices by their gate labels
+    for label in [&declaration.first, &declaration.second] {
+        if !gates.labels.contains(label) {
+            return Err(CentroidError::NoLabel {
+                cell,
+                label: label.clone(),
+            });
+        }
+    }
     let mut channels: Vec<(Rect, char)> = Vec::new();
-    for (index, poly) in nets.rects_of(GATPOLY) {
-        let net = nets.root(index);
-        let device = match (first_net.contains(&net), second_net.contains(&net)) {
+    for channel in &gates.channels {
+        let first = channel.labels.contains(&declaration.first);
+        let second = channel.labels.contains(&declaration.second);
+        let device = match (first, second) {
             (true, true) => {
                 return Err(CentroidError::Shorted {
                     cell,
-                    gate: poly,
+                    gate: channel.rect,
                     first: declaration.first.clone(),
                     second: declaration.second.clone(),
                 })
@@ -208,13 +207,8 @@ pub fn check_centroids(
             (false, true) => 'B',
             (false, false) => continue,
         };
-        for area in &activ {
-            if let Some(channel) = intersection(&poly, area) {
-                channels.push((channel, device));
-            }
-        }
+        channels.push((channel.rect, device));
     }
-    let channels = merge_overlapping(channels);
 
     let placement = |device: char, label: &str| -> Result<DevicePlacement, CentroidError> {
         let own: Vec<Rect> = channels
@@ -288,10 +282,59 @@ pub fn check_centroids(
     })
 }
 
-/// Channels with the overlapping pieces of one device joined, as where a gate crosses two
+/// A piece of GatPoly over Activ and the labels that its gate net reaches.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct GateChannel {
+    pub rect: Rect,
+    pub labels: BTreeSet<String>,
+}
+
+/// Every channel of a layout, ordered from the top row and from the left, and the name of
+/// every label that lies on a drawn conductor.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Gates {
+    pub channels: Vec<GateChannel>,
+    pub labels: BTreeSet<String>,
+}
+
+/// Traces the gate of every channel through GatPoly, the contacts, the metals and their
+/// vias to the text labels on drawn metal.
+pub fn gate_channels(layout: &FlatLayout) -> Result<Gates, CentroidError> {
+    let nets = Nets::new(layout)?;
+    let labelled = nets.labels(layout);
+    let activ = rects(layout, ACTIV)?;
+
+    let mut pieces: Vec<(Rect, usize)> = Vec::new();
+    for (index, poly) in nets.rects_of(GATPOLY) {
+        let net = nets.root(index);
+        for area in &activ {
+            if let Some(channel) = intersection(&poly, area) {
+                pieces.push((channel, net));
+            }
+        }
+    }
+    let mut channels: Vec<GateChannel> = merge_overlapping(pieces)
+        .into_iter()
+        .map(|(rect, net)| GateChannel {
+            rect,
+            labels: labelled
+                .iter()
+                .filter(|(n, _)| *n == net)
+                .map(|(_, name)| name.clone())
+                .collect(),
+        })
+        .collect();
+    channels.sort_by_key(|c| (-c.rect.y1, c.rect.x0));
+    Ok(Gates {
+        channels,
+        labels: labelled.into_iter().map(|(_, name)| name).collect(),
+    })
+}
+
+/// Channels with the overlapping pieces of one net joined, as where a gate crosses two
 /// overlapping Activ shapes.
-fn merge_overlapping(mut channels: Vec<(Rect, char)>) -> Vec<(Rect, char)> {
-    let mut merged: Vec<(Rect, char)> = Vec::new();
+fn merge_overlapping<T: PartialEq + Copy>(mut channels: Vec<(Rect, T)>) -> Vec<(Rect, T)> {
+    let mut merged: Vec<(Rect, T)> = Vec::new();
     while let Some((mut r, device)) = channels.pop() {
         while let Some(k) = channels
             .iter()
@@ -452,24 +495,20 @@ impl Nets {
         }
     }
 
-    /// The nets under every text `label` on the drawn shapes of its layer number, or None
-    /// when no such text lies on a drawn shape.
-    fn labelled(&self, layout: &FlatLayout, label: &str) -> Option<Vec<usize>> {
-        let mut found: Vec<usize> = Vec::new();
+    /// Every text on a drawn shape of its layer number, with the net of that shape.
+    fn labels(&self, layout: &FlatLayout) -> Vec<(usize, String)> {
+        let mut found = Vec::new();
         for ((number, _), text, at) in &layout.texts {
-            if text != label {
-                continue;
-            }
             for (i, (layer, r)) in self.shapes.iter().enumerate() {
                 let inside = r.x0 <= at.x && at.x <= r.x1 && r.y0 <= at.y && at.y <= r.y1;
                 if layer.layer == *number && inside {
-                    found.push(self.root(i));
+                    found.push((self.root(i), text.clone()));
                 }
             }
         }
-        found.sort_unstable();
+        found.sort();
         found.dedup();
-        (!found.is_empty()).then_some(found)
+        found
     }
 }
 

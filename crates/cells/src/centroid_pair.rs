@@ -553,7 +553,7 @@ mod tests {
             let mut sums = [(0i64, 0i64, 0i64); 2];
             for (unit, pair) in units.iter().zip(found.chunks(2)) {
                 let expected: Vec<&str> = match unit {
-                    Unit::Dummy => vec![],
+                    Unit::Dummy => vec!["S"],
                     Unit::Member(0) => vec!["GA"],
                     Unit::Member(_) => vec!["GB"],
                 };

@@ -386,7 +386,7 @@ mod tests {
                 for channel in pair {
                     let labels: Vec<&str> = channel.labels.iter().map(|s| s.as_str()).collect();
                     let expected = match unit {
-                        Unit::Dummy => vec![],
+                        Unit::Dummy => vec!["S"],
                         Unit::Member(_) => vec!["IN"],
                     };
                     assert_eq!(labels, expected, "{} {}", m.name(), channel.rect);

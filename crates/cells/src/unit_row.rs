@@ -548,117 +548,21 @@ impl UnitRows<'_> {
 
 #[cfg(test)]
 pub(crate) mod tests {
-    use std::collections::BTreeSet;
-
-    use pemrf_layout::{gds, Layer, Library, Point};
+    use pemrf_layout::{gds, Library};
 
     use super::*;
+    use crate::centroid_check::{self, GateChannel};
     use crate::{CentroidPair, Mirror};
 
-    /// A channel of the flattened GDS, and the Metal3 labels that its gate reaches through
-    /// GatPoly, Cont, Metal1, Via1, Metal2, Via2 and Metal3.
-    pub(crate) struct Channel {
-        pub rect: Rect,
-        pub labels: BTreeSet<String>,
-    }
-
-    fn touch(a: &Rect, b: &Rect) -> bool {
-        let x = a.x0.max(b.x0) <= a.x1.min(b.x1);
-        let y = a.y0.max(b.y0) <= a.y1.min(b.y1);
-        let along = a.x0.max(b.x0) < a.x1.min(b.x1) || a.y0.max(b.y0) < a.y1.min(b.y1);
-        x && y && along
-    }
-
-    fn root(parent: &mut [usize], mut i: usize) -> usize {
-        while parent[i] != i {
-            parent[i] = parent[parent[i]];
-            i = parent[i];
-        }
-        i
-    }
-
-    /// Writes the cell, reads it back flat and traces every channel's gate to the labels.
-    pub(crate) fn channels(cell: &Cell) -> Vec<Channel> {
+    /// Writes the cell, reads it back flat and traces every channel's gate to its labels.
+    pub(crate) fn channels(cell: &Cell) -> Vec<GateChannel> {
         let dir = tempfile::tempdir().unwrap();
         let path = dir.path().join("cell.gds");
         let mut library = Library::new("t");
         library.add(cell.clone());
         gds::write(&library, &cell.name, &path).unwrap();
         let flat = gds::read_flat(&path).unwrap();
-        let rects = |l: Layer| {
-            let (rects, others) = flat.rects_on(l.layer, l.datatype);
-            assert!(others.is_empty(), "{}: {}", cell.name, l.name);
-            rects
-        };
-
-        // conductors in the order of the stack, each cut joining the layers beside it
-        let stack = [
-            layers::GATPOLY,
-            layers::CONT,
-            layers::METAL1,
-            layers::VIA1,
-            layers::METAL2,
-            layers::VIA2,
-            layers::METAL3,
-        ];
-        let shapes: Vec<(usize, Rect)> = stack
-            .iter()
-            .enumerate()
-            .flat_map(|(level, l)| rects(*l).into_iter().map(move |r| (level, r)))
-            .collect();
-        let mut parent: Vec<usize> = (0..shapes.len()).collect();
-        for i in 0..shapes.len() {
-            for j in i + 1..shapes.len() {
-                let ((a, ra), (b, rb)) = (shapes[i], shapes[j]);
-                let joined = if a == b {
-                    a % 2 == 0 && touch(&ra, &rb)
-                } else {
-                    a.abs_diff(b) == 1 && (ra.contains(&rb) || rb.contains(&ra))
-                };
-                if joined {
-                    let (x, y) = (root(&mut parent, i), root(&mut parent, j));
-                    parent[x] = y;
-                }
-            }
-        }
-
-        let text = (layers::METAL3_C.text.layer, layers::METAL3_C.text.datatype);
-        let labels: Vec<(usize, String)> = flat
-            .texts
-            .iter()
-            .filter(|(l, _, _)| *l == text)
-            .map(|(_, name, at): &(_, String, Point)| {
-                let shape = (0..shapes.len())
-                    .find(|i| shapes[*i].0 == 6 && shapes[*i].1.contains_point(*at))
-                    .expect("every Metal3 label lies on Metal3");
-                (root(&mut parent, shape), name.clone())
-            })
-            .collect();
-
-        let activ = rects(layers::ACTIV);
-        let mut channels = Vec::new();
-        for (i, &(level, poly)) in shapes.iter().enumerate() {
-            if level != 0 {
-                continue;
-            }
-            for a in activ.iter().filter(|a| a.overlaps(&poly)) {
-                let rect = Rect::new(
-                    poly.x0.max(a.x0),
-                    poly.y0.max(a.y0),
-                    poly.x1.min(a.x1),
-                    poly.y1.min(a.y1),
-                );
-                let net = root(&mut parent, i);
-                let labels = labels
-                    .iter()
-                    .filter(|(n, _)| *n == net)
-                    .map(|(_, name)| name.clone())
-                    .collect();
-                channels.push(Channel { rect, labels });
-            }
-        }
-        channels.sort_by_key(|c| (-c.rect.y0, c.rect.x0));
-        channels
+        centroid_check::gate_channels(&flat).unwrap().channels
     }
 
     /// The clear box as the Switch finds it, from the drawn shapes.
