@@ -313,8 +313,7 @@ Specification rows, from `signoff run signoff/primitives.toml` of 2026-12-23:
 | switch_strap | ron.strap_pct | switch_f32_w10000_l600_b3000 (rc) | at most 10 % | 8.68 % (fast_cold) | 4.34 % | 8.68 % |
 | cmim_cap | cmim.c_dev_pct | cmim_4x4_u10000 (c) | at most 5 % | 0.769 % (fast_cold) | 0.630 % | 0.769 % |
 
-signoff prints the worst corner and the range of each row, and the remaining corner of each row is not given here. Only the stage switch and cmim_4x4_u10000 have benches, so the other nineteen cells are judged by DRC, LVS and LEF alone, and the spirals by their model tests of doc/spiral.md. Mismatch was not simulated.
-signoff prints the worst corner and the range of each row, and the remaining corner of each row is not given here. Only the stage switch and cmim_4x4_u10000 have benches, so the other twenty-two cells are judged by DRC, LVS and LEF alone, and the spirals by their model tests of doc/spiral.md. Mismatch was not simulated.
+signoff prints the worst corner and the range of each row, and the remaining corner of each row is not given here. Only the stage switch and cmim_4x4_u10000 have benches, so the other twenty-five cells are judged by DRC, LVS and LEF alone in signoff, the spirals also by their model tests of doc/spiral.md, and the Mirror, CentroidPair and RppdArray cells by the characterisation below.
 
 Cells, from `signoff run signoff/primitives.toml` of 2026-12-23:
 
@@ -342,7 +341,6 @@ Cells, from `signoff run signoff/primitives.toml` of 2026-12-23:
 | rppd_p2_w2000_l5000 | 99.98 | matches as one resistor, the two segments merged in parallel and the two dummies dropped |
 | rppd_s8_w500_l4000 | 100.8 | matches as one resistor, the eight segments merged in series and the two dummies dropped |
 
-DRC found no violation on any cell in the kit's KLayout decks, including the latch-up rules LU.a, LU.b, LU.c, LU.c1, LU.d and LU.d1. Density rules were not run, because signoff runs them only on cells marked `density = true` and the configuration marks none. Antenna rules were not run, because signoff does not run them. The LEF check passed 63 of 63 items (cover, pins and size of each cell). The spirals' areas, which signoff prints to five significant digits, include their leads outside the marker. Their pex took the project's netlists (signoff's wiring_fF of 37.4, 219.0, 441.9 and 291.4 fF in the order of the table, the silicon capacitors of the two spirals without the shield included), their `rebuilt` item holds models/spiral.spice to the model file that `pemrf build` writes, and the matches of lvs/spiral.lvs are those of `make check-spirals` in the same `make check`.
 | mirror_u1_x1_w2000_l1000 | 80.0 | matches with device sizes, the dummies dropped as shorted |
 | mirror_u2_x4_w5000_l600 | 231.3 | matches with device sizes, the dummies dropped as shorted |
 | mirror_u1_x2_w1000_l500_pmos | 62.5 | matches with device sizes, the dummies dropped as shorted |
@@ -350,9 +348,9 @@ DRC found no violation on any cell in the kit's KLayout decks, including the lat
 | pair_abba_baab_w1000_l600 | 168.4 | matches with device sizes, the dummies dropped as shorted |
 | pair_abba_w2000_l500_pmos | 91.1 | matches with device sizes, the dummies dropped as shorted |
 
-The rows of the Mirror and CentroidPair cells come from a second `signoff run signoff/primitives.toml` of 2026-12-23 (signoff 1.6c) with those six cells added to the configuration. Its verdict was PASS, and its areas of the other cells and its specification rows were those given here. In its LVS logs Magic extracted every finger as a device of its own (24 in pair_abba_baab_w1000_l600, 8 of them the dummies' with drain, gate and source on S), and the netlists that netgen compared held one merged device for each of A and B.
+In the LVS logs Magic extracted every finger of the Mirror and CentroidPair cells as a device of its own (24 in pair_abba_baab_w1000_l600, 8 of them the dummies' with drain, gate and source on S). signoff merged the parallel fingers and dropped the shorted dummies, and the netlists that netgen compared held one merged device for each of A and B, or of IN and OUT. In the rppd cells it merged the segments into one resistor and dropped the dummies, whose three terminals are all on B.
 
-DRC found no violation on any cell in the kit's KLayout decks, including the latch-up rules LU.a, LU.b, LU.c, LU.c1, LU.d and LU.d1. Density rules were not run, because signoff runs them only on cells marked `density = true` and the configuration marks none. Antenna rules were not run, because signoff does not run them. The LEF check passed 54 of 54 items (cover, pins and size of each cell), and 72 of 72 in the second run. The spirals' areas, which signoff prints to five significant digits, include their leads outside the marker. Their pex took the project's netlists (signoff's wiring_fF of 37.4, 219.0, 441.9 and 291.4 fF in the order of the table, the silicon capacitors of the two spirals without the shield included), their `rebuilt` item holds models/spiral.spice to the model file that `pemrf build` writes, and the matches of lvs/spiral.lvs are those of `make check-spirals` in the same `make check`.
+DRC found no violation on any cell in the kit's KLayout decks, including the latch-up rules LU.a, LU.b, LU.c, LU.c1, LU.d and LU.d1. Density rules were not run, because signoff runs them only on cells marked `density = true` and the configuration marks none. Antenna rules were not run, because signoff does not run them. The LEF check passed 81 of 81 items (cover, pins and size of each cell). The spirals' areas, which signoff prints to five significant digits, include their leads outside the marker. Their pex took the project's netlists (signoff's wiring_fF of 68.7, 336.8, 630.5 and 475.1 fF in the order of the table, the silicon capacitors of the two spirals without the shield included), their `rebuilt` item holds models/spiral.spice to the model file that `pemrf build` writes, and the matches of lvs/spiral.lvs are those of `make check-spirals` in the same `make check`.
 
 | fault | patch | caught by | message |
 |---|---|---|---|
@@ -360,6 +358,7 @@ DRC found no violation on any cell in the kit's KLayout decks, including the lat
 | well_ring_dropped | the PMOS switch cells keep their ring width but no longer draw the well ring | lvs on switch_f1_w300_l500_pmos | the ports D and S are shorted (that net is the substrate's) |
 | drain_source_bridge | a Metal2 bridge joins the first source strap to the first drain strap | lvs on switch_f32_w10000_l600_b3000 | the ports D and S are shorted |
 | spiral_turn_removed_layout | every spiral's GDS is drawn with its outer turn left off while its schematic keeps the turn count | lvs/spiral.lvs (`make check-spirals`) | the turn count nr_r is |
+| centroid_unit_swapped | the placement of every CentroidPair swaps the first unit of its top row with its right-hand neighbour, while the declared pattern and each unit's wiring stay | the centroid check (`make check-centroids`) | the channels are placed as |
 
 A separate run of signoff's drc on 2026-12-23, on a copy of the project with tests/faults/guard_ring_dropped.patch applied, reported LU.b on each of the four NMOS switch cells and no violation on the two PMOS switch cells, whose p+ device without its well ring lies in the substrate, where the decks have no rule against it. signoff's lvs on the same copy reported the ports D and S of both PMOS switch cells shorted through the substrate, and the fault well_ring_dropped requires that result in every signoff run.
 
