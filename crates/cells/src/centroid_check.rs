@@ -2,7 +2,7 @@ use std::collections::BTreeSet;
 use std::fmt;
 use std::path::Path;
 
-use pemrf_layout::gds::{self, FlatLayout, GdsError};
+use pemrf_layout::gds::{self, FlatLayout, GdsError, NotRectangular};
 use pemrf_layout::{Layer, Nm, Rect};
 use pemrf_sg13g2::layers::{ACTIV, CONT, GATPOLY, METALS, VIAS};
 use pemrf_sg13g2::rules::GRID;
@@ -11,15 +11,8 @@ use pemrf_sg13g2::rules::GRID;
 pub enum CentroidError {
     #[error(transparent)]
     Gds(#[from] GdsError),
-    #[error(
-        "{layer} ({number}/{datatype}) holds a shape that is not a rectangle, spanning {span}"
-    )]
-    NotRectangular {
-        layer: &'static str,
-        number: i16,
-        datatype: i16,
-        span: Rect,
-    },
+    #[error(transparent)]
+    NotRectangular(#[from] NotRectangular),
     #[error("the declared pattern is not usable: {reason}")]
     Declaration { reason: String },
     #[error("cell {cell} has no label {label} on a drawn metal shape")]
@@ -395,16 +388,7 @@ fn joined(a: &Rect, b: &Rect) -> bool {
 }
 
 fn rects(layout: &FlatLayout, layer: Layer) -> Result<Vec<Rect>, CentroidError> {
-    let (rects, others) = layout.rects_on(layer.layer, layer.datatype);
-    match others.first() {
-        None => Ok(rects),
-        Some(polygon) => Err(CentroidError::NotRectangular {
-            layer: layer.name,
-            number: layer.layer,
-            datatype: layer.datatype,
-            span: polygon.bbox().unwrap_or(Rect::new(0, 0, 0, 0)),
-        }),
-    }
+    Ok(layout.rectangles(layer)?)
 }
 
 /// Connectivity of GatPoly and the metals through their contacts and vias. Activ is left

@@ -2,7 +2,7 @@ use std::fmt;
 use std::ops::Range;
 use std::path::Path;
 
-use pemrf_layout::gds::{self, FlatLayout, GdsError};
+use pemrf_layout::gds::{self, FlatLayout, GdsError, NotRectangular};
 use pemrf_layout::{Layer, Nm, Rect};
 use pemrf_sg13g2::layers::{ACTIV, CONT, GATPOLY, METAL1, NWELL, PSD};
 use pemrf_sg13g2::rules::GRID;
@@ -24,15 +24,8 @@ const ALL_AROUND: [(isize, isize); 8] = [
 pub enum RingError {
     #[error(transparent)]
     Gds(#[from] GdsError),
-    #[error(
-        "{layer} ({number}/{datatype}) holds a shape that is not a rectangle, spanning {span}"
-    )]
-    NotRectangular {
-        layer: &'static str,
-        number: i16,
-        datatype: i16,
-        span: Rect,
-    },
+    #[error(transparent)]
+    NotRectangular(#[from] NotRectangular),
     #[error(
         "cell {cell} has no active device (GatPoly over Activ), so its ring cannot be checked"
     )]
@@ -180,16 +173,7 @@ pub fn check_rings(layout: &FlatLayout) -> Result<RingReport, RingError> {
 }
 
 fn rects(layout: &FlatLayout, layer: Layer) -> Result<Vec<Rect>, RingError> {
-    let (rects, others) = layout.rects_on(layer.layer, layer.datatype);
-    match others.first() {
-        None => Ok(rects),
-        Some(polygon) => Err(RingError::NotRectangular {
-            layer: layer.name,
-            number: layer.layer,
-            datatype: layer.datatype,
-            span: polygon.bbox().unwrap_or(Rect::new(0, 0, 0, 0)),
-        }),
-    }
+    Ok(layout.rectangles(layer)?)
 }
 
 /// Coordinate-compressed grid: cell (i, j) spans xs[i]..xs[i + 1] by ys[j]..ys[j + 1].
@@ -589,7 +573,7 @@ mod tests {
         );
         let err = check(cell).unwrap_err();
         assert!(
-            matches!(err, RingError::NotRectangular { layer: "Activ", .. }),
+            matches!(&err, RingError::NotRectangular(n) if n.layer == "Activ"),
             "{err}"
         );
     }

@@ -6,7 +6,7 @@ use gds21::{
     GdsTextElem, GdsUnits,
 };
 
-use crate::cell::{Cell, Geometry, Library, Orientation};
+use crate::cell::{Cell, Geometry, Layer, Library, Orientation};
 use crate::geom::{Nm, Point, Polygon, Rect};
 
 #[derive(Debug, thiserror::Error)]
@@ -196,6 +196,32 @@ impl FlatLayout {
             }
         }
         (rects, others)
+    }
+}
+
+/// A polygon that is not a rectangle, on a layer that must hold rectangles only.
+#[derive(Debug, Clone, PartialEq, Eq, thiserror::Error)]
+#[error("{layer} ({number}/{datatype}) holds a shape that is not a rectangle, spanning {span}")]
+pub struct NotRectangular {
+    pub layer: &'static str,
+    pub number: i16,
+    pub datatype: i16,
+    pub span: Rect,
+}
+
+impl FlatLayout {
+    /// Every polygon on a layer as a rectangle, or the first that is not one.
+    pub fn rectangles(&self, layer: Layer) -> Result<Vec<Rect>, NotRectangular> {
+        let (rects, others) = self.rects_on(layer.layer, layer.datatype);
+        match others.first() {
+            None => Ok(rects),
+            Some(polygon) => Err(NotRectangular {
+                layer: layer.name,
+                number: layer.layer,
+                datatype: layer.datatype,
+                span: polygon.bbox().unwrap_or(Rect::new(0, 0, 0, 0)),
+            }),
+        }
     }
 }
 
@@ -460,7 +486,7 @@ fn flatten<'a>(
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::cell::{Instance, Layer};
+    use crate::cell::Instance;
 
     const M1: Layer = Layer::new("Metal1", "drawing", 8, 0);
 

@@ -293,7 +293,7 @@ A channel is a piece of GatPoly over Activ, and its device is the one whose gate
 
 The channels are grouped into rows of channels that overlap in height and ordered from the left, and each row is written as one letter per channel. The declared rows, listed from the top, are written with each unit repeated as many times as a unit has channels, which is the number of channels of the pair over the number of declared units and must be a whole number. The placement follows the pattern when both sets of rows are equal. The centre of each device is the area-weighted mean of its channels, and the two centres must lie less than one grid step (5 nm) apart in x and in y, compared in integer arithmetic. The check prints the drawn and declared rows where they differ, the offset of the second device's centre from the first's, and PASS or FAIL.
 
-The Rust tests of crates/cells/src/centroid_check.rs draw small pairs, write them to GDS and read them back. ABBA and ABBA over BAAB pass. BABA against a declared ABBA fails on its pattern and on its centres (offset -2 um, one unit pitch, as the placement gives by hand), and swapping units across two rows breaks the pattern while the centres still meet. Every unit of one device moved by one grid step in x or in y fails, while one unit of two moved by a grid step moves its device by half a step and passes. The same layouts declared as GB and GA with the letters exchanged give the same verdicts with the offset reversed. A gate reached only through Via1, Metal2 and Via2 is traced to its label, gates joined by Metal1 fail as shorted, a missing label, a third finger on one unit, a missing file and a file that is not GDS fail.
+The Rust tests of crates/cells/src/centroid_check.rs draw small pairs, write them to GDS and read them back. ABBA and ABBA over BAAB pass. BABA against a declared ABBA fails on its pattern and on its centres (offset -2 um, one unit pitch, which is what the placement's geometry gives), and swapping units across two rows breaks the pattern while the centres still meet. Every unit of one device moved by one grid step in x or in y fails, while one unit of two moved by a grid step moves its device by half a step and passes. The same layouts declared as GB and GA with the letters exchanged give the same verdicts with the offset reversed. A gate reached only through Via1, Metal2 and Via2 is traced to its label, gates joined by Metal1 fail as shorted, a missing label, a third finger on one unit, a missing file and a file that is not GDS fail.
 
 ### Repeatable GDS
 
