@@ -8,6 +8,7 @@ use pemrf_cells::spiral::extract as spiral_extract;
 use pemrf_cells::spiral::model as spiral_model;
 use pemrf_cells::{ring_check, sweep, Primitive};
 use pemrf_layout::{gds, lef, spice, Library};
+use pemrf_post::{amam, tran, Figure, Table};
 use pemrf_sg13g2::layers;
 use pemrf_sizing::description::{Description, SwitchForm};
 use pemrf_sizing::spice::Control;
@@ -63,6 +64,29 @@ enum Command {
         #[arg(long)]
         spice: Option<PathBuf>,
     },
+    /// Print a bench's figures as `name = number` from the waveforms its deck wrote
+    Post {
+        #[command(subcommand)]
+        bench: Bench,
+    },
+}
+
+#[derive(Subcommand)]
+enum Bench {
+    /// The tran bench's figures, from tran.txt
+    Tran(PostArguments),
+    /// The amam bench's figures, from amam.txt
+    Amam(PostArguments),
+}
+
+#[derive(clap::Args)]
+struct PostArguments {
+    /// the deck's wrdata file, BENCH.txt in $SIGNOFF_DIR when not given
+    #[arg(long)]
+    file: Option<PathBuf>,
+    /// the drive frequency in Hz
+    #[arg(long, default_value_t = pemrf_post::FREQUENCY)]
+    frequency: f64,
 }
 
 #[derive(Subcommand)]
@@ -219,6 +243,43 @@ fn extract_spiral(cell: &str, rule: &Path, magic: &Path, out: &Path) -> Result<(
     fs::write(out, netlist).map_err(|e| format!("{}: {e}", out.display()))
 }
 
+type Figures = fn(&Table, f64) -> pemrf_post::Result<Vec<Figure>>;
+
+/// Prints every figure that could be computed, and fails if any could not.
+fn post(bench: &str, figures: Figures, arguments: &PostArguments) -> bool {
+    let path = match (&arguments.file, std::env::var_os("SIGNOFF_DIR")) {
+        (Some(path), _) => path.clone(),
+        (None, Some(folder)) => PathBuf::from(folder).join(format!("{bench}.txt")),
+        (None, None) => {
+            eprintln!("pemrf post {bench}: SIGNOFF_DIR is not set and no --file was given");
+            return false;
+        }
+    };
+    let computed = Table::read(&path).and_then(|table| figures(&table, arguments.frequency));
+    let computed = match computed {
+        Ok(computed) => computed,
+        Err(e) => {
+            eprintln!("pemrf post {bench}: {}: {e}", path.display());
+            return false;
+        }
+    };
+    let mut passed = true;
+    for figure in &computed {
+        match &figure.value {
+            Ok(value) => println!("{}", pemrf_post::line(figure.name, *value)),
+            Err(e) => {
+                eprintln!(
+                    "pemrf post {bench}: {}: {}: {e}",
+                    path.display(),
+                    figure.name
+                );
+                passed = false;
+            }
+        }
+    }
+    passed
+}
+
 fn check_rings(folder: &Path) -> bool {
     let mut passed = true;
     let ringed: Vec<Primitive> = sweep().into_iter().filter(|p| p.declares_ring()).collect();
@@ -330,6 +391,17 @@ fn main() -> ExitCode {
                 ExitCode::FAILURE
             }
         },
+        Command::Post { bench } => {
+            let passed = match &bench {
+                Bench::Tran(arguments) => post("tran", tran::figures, arguments),
+                Bench::Amam(arguments) => post("amam", amam::figures, arguments),
+            };
+            if passed {
+                ExitCode::SUCCESS
+            } else {
+                ExitCode::FAILURE
+            }
+        }
         Command::Check {
             check: Check::Rings { gds },
         } => {

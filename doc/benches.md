@@ -1,0 +1,92 @@
+# Benches
+
+## Post-processing
+
+The tran and amam decks write their waveforms into the run folder with `wrdata`, after `set wr_singlescale` and `set wr_vecnames`, so the file holds a header line of vector names and one row per time point. signoff then runs the bench's `post` command, `pemrf post tran` or `pemrf post amam`, which reads $SIGNOFF_DIR/tran.txt or $SIGNOFF_DIR/amam.txt and prints each figure once as `name = number` with six significant digits. `--file PATH` reads another file, and `--frequency HZ` sets the drive frequency, 2.4 GHz by default, for tests at other frequencies. The computations are in the crate pemrf-post (crates/post), which depends on no other crate of the project.
+
+| file | columns |
+|---|---|
+| tran.txt | time rfout rfin drain gate vdrain idrain vdrv idrv irfin isw drv_in_1 ... drv_in_K |
+| amam.txt | time rfout rfin drain vdrain |
+
+vdrain and vdrv are the voltages at the block's pins, and idrain, idrv and irfin the currents into them, positive when the block draws power. isw is the switch's drain current, and drv_in_1 to drv_in_K are the inputs of the K driver inverters, RFIN first, with K at least 1. T is the period of the drive.
+
+### Method
+
+A harmonic is taken by an exact DFT over the window's whole periods, after the column has been resampled linearly onto a uniform grid of 1024 points per period that starts at a whole period, so its phase counts from t = 0. A harmonic below 1e-9 of the column's largest magnitude in the window counts as absent, because the DFT of a constant leaves rounding noise there. A mean of a product (vdrain times idrain) is the trapezoidal integral over the rows, with the window's ends interpolated, divided by the window's length. A crossing is placed by linear interpolation between the two rows around it, and a peak is the largest row.
+
+### tran
+
+The run lasts 50 periods from t = 0. VDRAIN ramps from 0 while the drive runs, RFIN is held low for periods 31 to 35, the drive restarts for periods 36 to 45, and a 20-degree lagging phase step follows for periods 46 to 50. The steady figures are taken over periods 21 to 30 (t from 20 T to 30 T), and the peaks over the whole run. The gate level of a turn-on or turn-off is half the mean of vdrv over the window.
+
+| figure | definition |
+|---|---|
+| pout_dbm | A1^2 / (2 x 50 ohm) in dBm, where A1 is the amplitude of rfout's fundamental |
+| drain_eff_pct | that power over the mean of vdrain x idrain |
+| h2_dbc | 20 log10(A2 / A1), with A2 the amplitude of rfout's second harmonic |
+| total_eff_pct | that power over the sum of the means of vdrain x idrain, vdrv x idrv and rfin x irfin |
+| duty_pct | the fraction of the window in which the gate exceeds its switching level |
+| von_pct | at each turn-on (the gate rising through its level), drain over the largest drain of the period before it, and the largest such ratio over the window |
+| edge_deg | the article's active stage of "Class E with shunt capacitance", in degrees of T and averaged over the window's turn-offs |
+| vds_peak_v | the largest drain |
+| vgs_peak_v | the largest gate, the switch's source being VSS at 0 V |
+| vdrv_peak_v | the largest vdrv |
+| vgs_driver_peak_v | the largest gate-source voltage of any driver device, drv_in_k on each NMOS and vdrv - drv_in_k on each PMOS |
+
+For edge_deg, each turn-off is the gate falling through its level. The gate's high level is its largest value over the period before, and the gate starts to fall where it passes 90 % of that level. The transition is the time in which isw falls from 90 % to 10 % of its value at that instant. A gate whose high level lies below its switching level divided by 0.9 passes the 90 % point only after the turn-off, and it is taken there.
+
+### amam
+
+The run holds 15 levels k = 0 to 14 of VDRAIN = 0.10 + 0.05 k V. Level k occupies periods 12 k + 1 to 12 k + 12 and is measured over its last 5 periods (t from (12 k + 7) T to (12 k + 12) T). A 180-degree phase step of RFIN starts the 0.35 V level (k = 5), ahead of its window.
+
+| figure | definition |
+|---|---|
+| dev_db | (max g - min g) / 2 over the 13 levels from 0.20 to 0.80 V, with g = 20 log10(A / VDRAIN), A the amplitude of rfout's fundamental in the level's window and VDRAIN the level's nominal value |
+| dev_low_db | the same over all 15 levels |
+| ampm_span_deg | the largest minus the least, over the 13 levels, of the phase of rfout's fundamental against rfin's, each level's phase moved by whole turns to lie within 180 degrees of the level before |
+| vds_peak_v | the largest drain over the whole run |
+
+### Failures
+
+A figure that cannot be computed is not printed. Its name and the cause go to standard error, the figures that could be computed are still printed, and the command exits with 1. ngspice prints times to nine significant digits, so a run's ends are judged with a slack of 1e-5 T and its steps with a slack of 0.1 %.
+
+| condition | figures that fail |
+|---|---|
+| the file is missing or empty, its first line is not a header of vector names, or a name appears twice | every figure |
+| a row has more or fewer fields than the header, a field is not a number or not finite, or the time goes back | every figure |
+| the frequency is not a positive finite number | every figure |
+| a column is missing, or drv_in_1 to drv_in_K are not all there | the figures that read it |
+| the rows do not reach from t = 0 to 50 T (tran) or 180 T (amam) | the peaks |
+| the rows do not cover a window, or a step that reaches into it is longer than T/100, so that a period holds fewer than 100 points | the figures of that window, and in amam those whose range holds the level |
+| no turn-on or no turn-off in the window | von_pct or edge_deg |
+| rfout has no fundamental in the tran window | pout_dbm, h2_dbc and the efficiencies |
+| the mean power drawn from VDRAIN, or from the three sources together, is not positive | drain_eff_pct or total_eff_pct |
+| rfout has no fundamental in a level's window | dev_db and dev_low_db, or dev_low_db alone below 0.20 V |
+| rfin has no fundamental in a level's window from 0.20 V up | ampm_span_deg |
+| the mean vdrv over the window is not positive | duty_pct, von_pct and edge_deg |
+| the drain's peak before a turn-on is not positive | von_pct |
+| isw is not positive where the gate starts to fall, or does not fall to 10 % within a period | edge_deg |
+
+Note that isw is the device's drain current, so after turn-off it also carries the switch's share of the drain capacitance's current, and a deck whose isw stays above 10 % through the rise of the drain voltage fails edge_deg.
+
+### Tests
+
+The tests write synthetic waveforms into a temporary folder as wrdata does, with nine significant digits and steps that cycle through T/400, T/640, T/1000 and T/512, plus rows at the corners of each piecewise-linear shape. They run with `make test`.
+
+| test file | what it holds |
+|---|---|
+| crates/post/tests/tran.rs | every figure on a nominal run (10 dBm, 62.5 %, -33.98 dBc, 50 %, 4 %, 30 degrees), stated harmonics, duties of 47 and 53 %, turn-on voltages, ramps of 20 and 45 degrees, the mean of 20 and 40 degrees, the largest turn-on ratio and every peak early and late in both orders, a gate of 1.51 and 1.49 V against the 1.5 V level, a current that stops at 9 and 11 %, steps of T/100 and T/99, a run one step short and one within the slack, and each failure of the table on its own |
+| crates/post/tests/amam.rs | the deviation of stated gains in both orders, a low gain at 0.15 V (dev_low_db only) and at 0.20 V (both), a settling swell that ends with period 12 k + 7 (no effect) and with 12 k + 8 (an effect), phases that wrap across 180 degrees in both directions, the drain peak early and late, and the failures |
+| crates/post/tests/ngspice.rs | the harmonic ratio against ngspice's fourier |
+| crates/post/tests/line.rs | the printed form of a figure |
+| crates/pemrf/tests/post.rs | the command's output format, $SIGNOFF_DIR, a figure left out with exit 1, and a missing file or folder |
+
+The harmonic ratio, the AM-AM deviation and the duty are each compared once with a second computation.
+
+| figure | second computation | agreement required |
+|---|---|---|
+| h2_dbc | ngspice's `fourier` over the last of 30 periods of a trapezoid of unequal edges through an RC low-pass, simulated by ngspice -b in the test with steps chosen by ngspice, against the DFT of the same rows read back through wrdata | 0.005 dB on the ratio, 1e-4 of the fundamental's amplitude, 0.05 degrees on the phase of the second harmonic against the fundamental |
+| dev_db | a hand calculation on four points with gains 2.5, 2.75, 2.5 and 2.75, so 10 log10(1.1) = 0.413927 dB | 1e-6 dB |
+| duty_pct | a gate of 1.6 + 2 cos(wt) V, above 1.5 V for acos(-0.05) / pi = 51.592 % of each period, read back through the file | 0.001 points |
+
+The ngspice test fails when ngspice is not on PATH. In a run of `cargo test --release -p pemrf-post --test ngspice` on this machine with ngspice-45, ngspice's fourier and the DFT both gave -12.7546 dBc.
