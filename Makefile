@@ -6,7 +6,7 @@ CONFIGS := signoff/primitives.toml
 STUDY_DECKS := benches/studies
 
 .PHONY: all build test check-rings check-centroids test-centroids check-spirals test-spirals check-repeat extract studies \
-	test-studies sizing-report check-sizing-report sizing-timing spiral-report \
+	test-studies driver-study test-driver-study sizing-report check-sizing-report sizing-timing spiral-report \
 	check-spiral-report signoff check clean
 
 all: build
@@ -141,6 +141,18 @@ test-studies: build
 		echo "test-studies: a folder without decks did not fail"; exit 1; \
 	fi
 	@echo "test-studies: every case of tests/cases/studies gave its expected message"
+
+# the driver study, outside check: every chain at every corner, two ngspice runs at a time, then
+# the generated part of doc/driver.md; six_stage stays out because its gate stops at slow_hot
+DRIVER_CHAINS := two_stage_190 two_stage_245 two_stage_300 two_stage_360 four_stage
+DRIVER_CHOSEN := two_stage_245
+DRIVER_CORNERS := typ slow_hot fast_cold
+driver-study: build
+	@rm -rf build/driver
+	@for chain in $(DRIVER_CHAINS); do \
+		for corner in $(DRIVER_CORNERS); do echo "$$chain $$corner build/driver/$${chain}_$$corner"; done; \
+	done | xargs -P 2 -L 1 benches/driver/run || { echo "driver-study: a run failed"; exit 1; }
+	benches/driver/report build/driver doc/driver.md $(DRIVER_CHOSEN) $(DRIVER_CHAINS)
 
 SIZING_REPORT := $(CARGO) run --release --locked -q -p pemrf-sizing --bin sizing-report --
 
