@@ -154,6 +154,10 @@ driver-study: build
 	done | xargs -P 2 -L 1 benches/driver/run || { echo "driver-study: a run failed"; exit 1; }
 	benches/driver/report build/driver doc/driver.md $(DRIVER_CHOSEN) $(DRIVER_CHAINS)
 
+# the study's figure checks, chain tables and report on cases of their own, without ngspice
+test-driver-study:
+	benches/driver/test
+
 SIZING_REPORT := $(CARGO) run --release --locked -q -p pemrf-sizing --bin sizing-report --
 
 sizing-report:
@@ -229,7 +233,7 @@ signoff: extract
 
 check: test check-sizing-report check-spiral-report check-rings check-centroids test-centroids \
 	check-spirals test-spirals \
-	check-repeat test-studies studies signoff
+	check-repeat test-studies test-driver-study studies signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -10,7 +10,7 @@ NF != 7 { print "chain.awk: line " NR " has " NF " fields, not 7" > "/dev/stderr
 END {
 	if (failed) exit 1
 	if (!resistance) { print "chain.awk: no input_resistance line" > "/dev/stderr"; exit 1 }
-	if (stages == 0 || stages % 2) { print "chain.awk: " stages " stages, not an even count" > "/dev/stderr"; exit 1 }
+	if (stages == 0 || stages % 2) { print "chain.awk: " (stages + 0) " stages, not an even count" > "/dev/stderr"; exit 1 }
 	for (stage = 1; stage <= stages; stage++) {
 		printf "Vsupply%d vdrv_pin vdd%d 0\n", stage, stage
 		printf line[stage] "\n", stage < stages ? "stage" stage : "gate_drive"
