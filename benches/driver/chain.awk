@@ -13,7 +13,7 @@ END {
 	if (stages == 0 || stages % 2) { print "chain.awk: " (stages + 0) " stages, not an even count" > "/dev/stderr"; exit 1 }
 	for (stage = 1; stage <= stages; stage++) {
 		printf "Vsupply%d vdrv_pin vdd%d 0\n", stage, stage
-		printf line[stage] "\n", stage < stages ? "stage" stage : "gate_drive"
+		printf line[stage] "\n", stage < stages ? "stage" stage : "gate"
 	}
 	printf ".param stages = %d\n.csparam stages = %d\n", stages, stages
 }

@@ -24,8 +24,7 @@ Cbypass vdrv_pin 0 150p
 Cdamped vdrv_pin damped 300p
 Rdamped damped 0 1.5
 
-* chain output into the switch gate
-Vgate_sense gate_drive gate 0
+* the chain ends on the switch gate
 Xswitch drain gate 0 0 switch_f32_w10000_l600_b3000
 
 * Class E drain network at 0.8 V
@@ -54,7 +53,7 @@ save all @n.xswitch.xm1.nsg13_hv_nmos[ids]
 tran $&step $&stop 0 $&step
 let ids = @n.xswitch.xm1.nsg13_hv_nmos[ids]
 
-* gate pulses launched by RFIN in periods 21 to 30, each with its turn-off
+* gate pulses launched in driven periods 21 to 30, each with its turn-off
 let duty_sum = 0
 let rise_sum = 0
 let fall_sum = 0
