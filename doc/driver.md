@@ -70,7 +70,7 @@ Each kind of figure is compared in every run with a second computation, and benc
 
 `make driver-study` runs every chain of DRIVER_CHAINS at the three corners, two ngspice runs at a time, in build/driver/CHAIN_CORNER, and rewrites the part of this document after the marker below from the runs (benches/driver/report). It fails when ngspice fails, when the log holds an error, when a figure is missing or not a number, or when a comparison is beyond its tolerance. It is not part of `make check`. `make test-driver-study` (part of `make check`) runs the checks, the chain tables and the report on cases of their own (benches/driver/test).
 
-One run of 32 periods took 1.5 to 2.5 s for a two-stage chain and 2.7 to 4.1 s for four stages on this machine over two runs of `make driver-study`, two ngspice runs at a time (the run column below holds the last), and 4.1 to 4.7 s for six stages at typ and fast_cold (`benches/driver/run six_stage CORNER build/driver/six_stage_CORNER`).
+One run of 32 periods took 1.5 to 2.5 s for a two-stage chain and 2.7 to 4.1 s for four stages on this machine over three runs of `make driver-study`, two ngspice runs at a time (the run column below holds the last), and 4.1 to 4.7 s for six stages at typ and fast_cold (`benches/driver/run six_stage CORNER build/driver/six_stage_CORNER`).
 
 ## Open items
 
