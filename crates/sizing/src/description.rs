@@ -28,6 +28,7 @@ struct FileText {
     points: Option<i64>,
     switch: Option<SwitchText>,
     network: Option<NetworkText>,
+    block: Option<toml::Table>,
 }
 
 #[derive(Deserialize)]
@@ -142,6 +143,58 @@ pub struct Description {
     pub switch: SwitchForm,
     pub conductance: Conductance,
     pub setup: Setup,
+    /// the block generator's drawn choices, which the solver does not read and the record
+    /// carries unchanged
+    pub block: Option<Block>,
+}
+
+/// The `[block]` table of a description, and its text as the description gives it.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Block {
+    pub table: toml::Table,
+    pub text: String,
+}
+
+impl Block {
+    /// The table's own lines, its comments and number formats kept, under a `[block]` header
+    /// whatever form the description gave it. They are read back and compared here, so that
+    /// a table that cannot be carried unchanged is refused with the description rather than
+    /// written wrongly into the record.
+    fn new(table: toml::Table, description: &str) -> Result<Self> {
+        let refused = |reason: String| structure(format!("the [block] table {reason}"));
+        let mut document: toml_edit::DocumentMut = description
+            .parse()
+            .map_err(|e| refused(format!("cannot be read on its own ({e})")))?;
+        let root = document.as_table_mut();
+        root.retain(|key, _| key == "block");
+        root.decor_mut().clear();
+        let item = root
+            .get_mut("block")
+            .ok_or_else(|| refused("is not found in the description".into()))?;
+        let owned = std::mem::take(item);
+        let mut block = owned
+            .into_table()
+            .map_err(|_| refused("is not a table".into()))?;
+        block.set_implicit(false);
+        block.set_dotted(false);
+        block.decor_mut().clear();
+        *item = toml_edit::Item::Table(block);
+        if let Some(mut key) = root.key_mut("block") {
+            key.leaf_decor_mut().clear();
+            key.dotted_decor_mut().clear();
+        }
+        let text = document.to_string().trim().to_string();
+
+        let read: toml::Table = toml::from_str(&text)
+            .map_err(|e| refused(format!("cannot be written on its own ({})", e.message())))?;
+        if read.get("block") != Some(&toml::Value::Table(table.clone())) {
+            return Err(refused(
+                "reads differently when written on its own, so it cannot be carried unchanged"
+                    .into(),
+            ));
+        }
+        Ok(Self { table, text })
+    }
 }
 
 /// The sized network and its figures, in SI units.
@@ -153,6 +206,7 @@ pub struct Record {
     pub free: Vec<(String, f64)>,
     pub sized: SizedNetwork,
     pub figures: Figures,
+    pub block: Option<Block>,
 }
 
 fn structure(message: impl Into<String>) -> SizingError {
@@ -524,6 +578,10 @@ impl Description {
             switch,
             conductance,
             setup,
+            block: file
+                .block
+                .map(|table| Block::new(table, text))
+                .transpose()?,
         })
     }
 
@@ -609,6 +667,7 @@ impl Description {
             free,
             sized,
             figures,
+            block: self.block.clone(),
         })
     }
 }
@@ -659,7 +718,8 @@ fn csv_field(name: &str) -> String {
 }
 
 impl Record {
-    /// The record as TOML, whose first line names `description` as its source.
+    /// The record as TOML, whose first line names `description` as its source, with the
+    /// description's `[block]` table at its end.
     pub fn toml(&self, description: &str) -> String {
         let figures = &self.figures;
         let source = description.replace(['\n', '\r'], " ");
@@ -731,6 +791,11 @@ impl Record {
                 quoted(&element.a),
                 quoted(&element.b),
             ));
+        }
+
+        if let Some(block) = &self.block {
+            lines.push(String::new());
+            lines.push(block.text.clone());
         }
         lines.join("\n") + "\n"
     }
@@ -1276,6 +1341,66 @@ mod tests {
         ));
         let missing = text.replace("initial = { mim = 0.3e-12, excess = 2e-9 }", "");
         description_error(&missing, "missing field `initial`");
+    }
+
+    const BLOCK: &str = "\n[block]\nname = \"classe_pa\"\n\
+        feed = { turns = 3, width = 20.0, stack = \"topmetal2\", shield = true }\n\
+        [block.bypass]\ndirect = 75e-12\nshape = [5, 4]\n\
+        # two stages\n\
+        [[block.driver]]\nfingers = 1\nwidth = 2.0\n\
+        [[block.driver]]\nfingers = 3\nwidth = 2.0\n";
+
+    #[test]
+    fn block_table_passes_to_the_record_unchanged() {
+        let text = case_text("passes_stage.toml");
+        let with_block = format!("{text}{BLOCK}");
+        let expected: toml::Table = toml::from_str(&with_block).unwrap();
+        let record = Description::parse(&with_block).unwrap().run().unwrap();
+        let written = record.toml("with_block.toml");
+        let table: toml::Table = toml::from_str(&written).unwrap();
+        assert_eq!(table["block"], expected["block"]);
+        assert_eq!(table["block"]["driver"].as_array().unwrap().len(), 2);
+
+        // its lines as the description gives them, comment and number formats included
+        assert!(written.ends_with(BLOCK.trim_start()), "{written}");
+
+        // the solver does not read it, so the rest of the record is the same without it
+        let plain = Description::parse(&text).unwrap().run().unwrap();
+        let plain_text = plain.toml("with_block.toml");
+        assert!(!plain_text.contains("[block"));
+        let (before, _) = written.split_once("\n[block]").unwrap();
+        assert_eq!(before, plain_text);
+    }
+
+    #[test]
+    fn inline_and_dotted_blocks_get_their_own_header() {
+        let text = case_text("passes_stage.toml");
+        let (first, rest) = text.split_once('\n').unwrap();
+        for form in [
+            "block = { a = 1, b = { c = 2.5e-12 } }",
+            "block.a = 1\nblock.b.c = 2.5e-12",
+        ] {
+            let description = format!("{first}\n{form}\n{rest}");
+            let record = Description::parse(&description).unwrap().run().unwrap();
+            let written = record.toml("form.toml");
+            let table: toml::Table = toml::from_str(&written).unwrap();
+            assert_eq!(table["block"]["a"].as_integer(), Some(1), "{form}");
+            assert_eq!(table["block"]["b"]["c"].as_float(), Some(2.5e-12), "{form}");
+            assert!(written.contains("\n[block]\na = 1\n"), "{form}:\n{written}");
+            assert!(!table["elements"].as_table().unwrap().contains_key("a"));
+        }
+    }
+
+    #[test]
+    fn block_must_be_a_table() {
+        let text = case_text("passes_stage.toml");
+        description_error(&format!("block = 3\n{text}"), "invalid type: integer `3`");
+        description_error(
+            &format!("{text}{BLOCK}[block]\nname = \"twice\"\n"),
+            "duplicate key",
+        );
+        let unknown = text.replace("q = 2.0", "q = 2.0\nblock = 1");
+        description_error(&unknown, "unknown field `block`");
     }
 
     #[test]

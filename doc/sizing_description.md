@@ -27,6 +27,7 @@ feed_h = 6.631455962162306e-8
 | `supply` | V | above 0 | required |
 | `load` | ohm | above 0 | required |
 | `points` | waveform points per period | 8 to 65536 | 256 |
+| `[block]` | a table of any keys | not read by the solver | none |
 
 The switch takes one of two forms. The simple form has all four of its keys. The table form builds the conductance from a gate waveform and an on-conductance curve, at `samples` points on every gate edge.
 
@@ -78,5 +79,7 @@ The record's first line says that `pemrf size` generated it and from which descr
 | `output_phase_deg` | of the load current counted towards the switch, as I sin(wt + phase) |
 | `turn_on_voltage_v`, `turn_on_slope_v_per_rad` | of the switch just before turn-on |
 | `losses_w` | every resistor, the load included, and the switch |
+
+A description's `[block]` table holds the block generator's drawn choices. The solver does not read it, and the record ends with it unchanged, its own lines, comments and number formats included, under a `[block]` header whatever form the description gave it (a table, an inline table or dotted keys). The table is read back from that text when the description is read, and a table that reads differently is refused. Its keys are checked by the block generator ("classe_pa, the Class E stage", section The record's [block] table), not here. The tests `block_table_passes_to_the_record_unchanged`, `inline_and_dotted_blocks_get_their_own_header` and `block_must_be_a_table` of crates/sizing/src/description.rs cover it.
 
 `--waveforms FILE` writes node voltages, inductor currents, the switch current and the load current at `points` equal steps as CSV. `--spice FILE` writes the sized network as an ngspice include with the switch as an S element on a pulse, for a simple switch with a finite on- and off-resistance and no transition.
