@@ -14,6 +14,7 @@ all: build
 build:
 	$(CARGO) build --release --locked
 	$(PEMRF) build --out build
+	$(PEMRF) block --record sizing/classe_pa.toml --out build/spice/classe_pa.spice
 
 test:
 	$(CARGO) test --release --locked --workspace

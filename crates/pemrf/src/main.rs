@@ -3,6 +3,7 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
+use pemrf_blocks::{classe_pa, Record, Schematic};
 use pemrf_cells::centroid_check::{self, Declaration};
 use pemrf_cells::spiral::extract as spiral_extract;
 use pemrf_cells::spiral::model as spiral_model;
@@ -62,6 +63,14 @@ enum Command {
         /// the sized network as an ngspice include, its switch an S element on a pulse
         #[arg(long)]
         spice: Option<PathBuf>,
+    },
+    /// Write the schematic of classe_pa as a SPICE netlist from a sizing record
+    Block {
+        /// the record that pemrf size wrote, with its [block] table
+        #[arg(long)]
+        record: PathBuf,
+        #[arg(long)]
+        out: PathBuf,
     },
 }
 
@@ -208,6 +217,30 @@ fn size(
     Ok(())
 }
 
+fn block(record_path: &Path, out: &Path) -> Result<(), String> {
+    // an earlier run's netlist must not outlive a failed one
+    if let Err(e) = fs::remove_file(out) {
+        if e.kind() != std::io::ErrorKind::NotFound {
+            return Err(format!("{}: {e}", out.display()));
+        }
+    }
+    let record = Record::read(record_path).map_err(|e| e.to_string())?;
+    let schematic = Schematic::new(&record).map_err(|e| e.to_string())?;
+    let header = format!(
+        "{}, the Class E stage, written by pemrf block from {}\n{}",
+        classe_pa::CELL,
+        record_path.display(),
+        record.source.trim_start_matches('#').trim()
+    );
+    let netlist = schematic.netlist(&header).map_err(|e| e.to_string())?;
+    let summary = schematic.summary(&record).map_err(|e| e.to_string())?;
+    fs::write(out, netlist).map_err(|e| format!("{}: {e}", out.display()))?;
+    for line in summary {
+        println!("{line}");
+    }
+    Ok(())
+}
+
 fn extract_spiral(cell: &str, rule: &Path, magic: &Path, out: &Path) -> Result<(), String> {
     // an earlier run's netlist must not outlive a failed one
     if let Err(e) = fs::remove_file(out) {
@@ -327,6 +360,13 @@ fn main() -> ExitCode {
             Ok(()) => ExitCode::SUCCESS,
             Err(e) => {
                 eprintln!("pemrf size: {e}");
+                ExitCode::FAILURE
+            }
+        },
+        Command::Block { record, out } => match block(&record, &out) {
+            Ok(()) => ExitCode::SUCCESS,
+            Err(e) => {
+                eprintln!("pemrf block: {e}");
                 ExitCode::FAILURE
             }
         },
