@@ -101,6 +101,7 @@ pub struct Parts {
     /// source impedance of the VDRAIN side
     pub vdrv_resonance: Option<Resonance>,
     pub pull_down: RppdArray,
+    pub driver_input: RppdArray,
     pub driver: Vec<Inverter>,
 }
 
@@ -252,6 +253,12 @@ impl Parts {
             block.pull_down.width,
         )?;
 
+        let driver_input = solve::rppd_array(
+            "driver input",
+            block.driver.input.resistance_ohm,
+            block.driver.input.width,
+        )?;
+
         let stages = &block.driver.stages;
         if stages.is_empty() || !stages.len().is_multiple_of(2) {
             return Err(BlockError::Solve {
@@ -289,6 +296,7 @@ impl Parts {
             vdrv_gate_cells: gate.cells,
             vdrv_resonance,
             pull_down,
+            driver_input,
             driver,
         })
     }
@@ -353,6 +361,7 @@ impl Schematic {
         add(p.vdrv_damping.cell(), "VDRV bypass damping")?;
         add(p.vdrv_gate.cell(), "VDRV bypass gate cell")?;
         add(p.pull_down.cell(), "RFIN pull-down")?;
+        add(p.driver_input.cell(), "driver input")?;
         for inverter in &p.driver {
             add(inverter.nmos.cell(), "driver NMOS")?;
             add(inverter.pmos.cell(), "driver PMOS")?;
@@ -454,10 +463,16 @@ impl Schematic {
         }
 
         // driver
+        place(
+            &mut top,
+            "RIN",
+            &p.driver_input.name(),
+            &[("PLUS", "RFIN"), ("MINUS", "DRVIN"), ("B", "VSS")],
+        );
         let stages = p.driver.len();
         for (index, inverter) in p.driver.iter().enumerate() {
             let input = match index {
-                0 => "RFIN".to_string(),
+                0 => "DRVIN".to_string(),
                 _ => format!("DRV{index}"),
             };
             let output = if index + 1 == stages {
@@ -544,6 +559,11 @@ impl Schematic {
                 "RFIN pull-down",
                 &p.pull_down,
                 record.block.pull_down.resistance_ohm,
+            ),
+            (
+                "driver input",
+                &p.driver_input,
+                record.block.driver.input.resistance_ohm,
             ),
         ] {
             lines.push(format!(

@@ -58,7 +58,7 @@ pub struct Block {
     pub series: SpiralChoice,
     pub vdrain_bypass: VdrainBypass,
     pub vdrv_bypass: VdrvBypass,
-    pub pull_down: PullDown,
+    pub pull_down: Resistor,
     pub driver: Driver,
 }
 
@@ -146,10 +146,10 @@ pub struct GateCells {
     pub cell_resistance_ohm: f64,
 }
 
-/// The weak pull-down from RFIN to VSS: its resistance and the width of its segments, um.
+/// An rppd resistor of the block: its resistance and the width of its segments, um.
 #[derive(Clone, Copy, Debug, PartialEq, Deserialize)]
 #[serde(deny_unknown_fields)]
-pub struct PullDown {
+pub struct Resistor {
     pub resistance_ohm: f64,
     pub width: f64,
 }
@@ -158,6 +158,8 @@ pub struct PullDown {
 #[derive(Clone, Debug, PartialEq, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Driver {
+    /// in series from RFIN to the first inverter
+    pub input: Resistor,
     pub nmos_length: f64,
     pub pmos_length: f64,
     pub stages: Vec<InverterChoice>,
@@ -345,7 +347,8 @@ mod tests {
         assert_eq!(record.load, 50.0);
         assert_eq!(record.feed.inductance, 4.25e-9);
         assert_eq!(record.block.switch.fingers, 32);
-        assert_eq!(record.block.driver.stages.len(), 4);
+        assert_eq!(record.block.driver.stages.len(), 2);
+        assert_eq!(record.block.driver.input.resistance_ohm, 95.0);
         assert_eq!(record.block.feed.stack, StackChoice::TopMetal2);
         assert!(record.block.series.shield);
     }

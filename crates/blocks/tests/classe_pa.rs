@@ -71,9 +71,11 @@ fn top_cell_has_the_benches_names() {
     assert!(series[4].starts_with("spiral_n4_w12000_s5000_d"));
     assert_eq!(line(&top, "XC0")[1..3], ["SER", "RFOUT"]);
 
-    // the driver from RFIN through DRV1 to DRV3 to GATE, each inverter on VDRV and VSS
-    let chain = ["RFIN", "DRV1", "DRV2", "DRV3", "GATE"];
-    for stage in 1..=4 {
+    // the driver from RFIN through its input resistor to DRVIN, and through DRV1 to GATE, each
+    // inverter on VDRV and VSS
+    assert_eq!(line(&top, "XRIN")[1..4], ["RFIN", "DRVIN", "VSS"]);
+    let chain = ["DRVIN", "DRV1", "GATE"];
+    for stage in 1..=2 {
         let inverter = line(&top, &format!("XINV{stage}"));
         assert_eq!(
             inverter[1..5],
@@ -88,8 +90,8 @@ fn top_cell_has_the_benches_names() {
         assert!(nmos[5].starts_with("switch_") && nmos[5].ends_with("_l600"));
         assert!(pmos[5].starts_with("switch_") && pmos[5].ends_with("_l500_pmos"));
     }
-    assert!(!top.iter().any(|l| l.starts_with("XINV5")));
-    assert!(netlist.contains("\n.subckt inverter_n6_w9000_l600_p12_w9000_l500 A Y VDD VSS\n"));
+    assert!(!top.iter().any(|l| l.starts_with("XINV3")));
+    assert!(netlist.contains("\n.subckt inverter_n25_w9800_l600_p42_w10000_l500 A Y VDD VSS\n"));
 
     // bypasses and pull-down
     assert_eq!(line(&top, "XCBYP")[1..3], ["VDRAIN", "VSS"]);
