@@ -2,10 +2,10 @@ SHELL := /bin/bash
 CARGO ?= cargo
 PEMRF := target/release/pemrf
 SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
-CONFIGS := signoff/primitives.toml
+CONFIGS := signoff/primitives.toml signoff/classe.toml
 STUDY_DECKS := benches/studies
 
-.PHONY: all build test check-rings check-centroids test-centroids check-spirals test-spirals check-repeat extract studies \
+.PHONY: all build test stage-checks stop-sweep bench-timing test-stage-checks check-rings check-centroids test-centroids check-spirals test-spirals check-repeat extract studies \
 	test-studies driver-study test-driver-study sizing-report check-sizing-report sizing-timing spiral-report \
 	check-spiral-report signoff check clean
 
@@ -217,6 +217,40 @@ sizing-timing: build
 	} > doc/sizing_timing.md
 	@cat doc/sizing_timing.md
 
+# the stage benches outside signoff, on the schematic at typ: the second computations of the
+# tran figures, and the stepped sweep against separate runs at 0.20, 0.50 and 0.80 V
+STAGE := build/stage
+stage-checks: build
+	@rm -rf $(STAGE)/checks; mkdir -p $(STAGE)/checks
+	@{ echo "APPEND=benches/stage/tran_checks.inc benches/stage/run benches/tran.sp typ $(STAGE)/checks/tran"; \
+		echo "benches/stage/run benches/amam.sp typ $(STAGE)/checks/amam"; \
+		for level in 0.2 0.5 0.8; do \
+			echo "benches/stage/run benches/stage/level.sp typ $(STAGE)/checks/level_$$level level=$$level"; \
+		done; } | xargs -P 4 -L 1 env || { echo "stage-checks: a run failed"; exit 1; }
+	$(PEMRF) post tran --file $(STAGE)/checks/tran/tran.txt > $(STAGE)/checks/tran/figures.txt
+	$(PEMRF) post amam --levels --file $(STAGE)/checks/amam/amam.txt > $(STAGE)/checks/amam/figures.txt
+	@benches/stage/compare $(STAGE)/checks
+
+# compare and stops on their own cases, with no simulation
+test-stage-checks:
+	@benches/stage/test
+
+# tran and amam at the three corners, all six runs at once as signoff runs them, with the wall time
+# of each
+bench-timing: build
+	@rm -rf $(STAGE)/timing; mkdir -p $(STAGE)/timing
+	@for bench in tran amam; do for corner in typ slow_hot fast_cold; do \
+		echo "benches/stage/run benches/$$bench.sp $$corner $(STAGE)/timing/$${bench}_$$corner"; \
+	done; done | xargs -P 6 -L 1 env || { echo "bench-timing: a run failed"; exit 1; }
+
+# the tran bench at fast_cold with the drive stopped for 1 to 20 periods, for the largest VDRV
+stop-sweep: build
+	@rm -rf $(STAGE)/stop; mkdir -p $(STAGE)/stop
+	@for stop in $$(seq 1 20); do \
+		echo "APPEND=benches/stage/stop_checks.inc benches/stage/run benches/tran.sp fast_cold $(STAGE)/stop/$$stop stop=$$stop"; \
+	done | xargs -P 4 -L 1 env || { echo "stop-sweep: a run failed"; exit 1; }
+	@benches/stage/stops $(STAGE)/stop
+
 # signoff exits 1 on FAIL and 2 on ERROR; the last line must also be a verdict
 signoff: extract
 	@mkdir -p build/logs
@@ -234,7 +268,7 @@ signoff: extract
 
 check: test check-sizing-report check-spiral-report check-rings check-centroids test-centroids \
 	check-spirals test-spirals \
-	check-repeat test-studies test-driver-study studies signoff
+	check-repeat test-studies test-driver-study test-stage-checks studies signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -16,7 +16,7 @@ This table carries every finding, DR1 to DR26, of "Design review of the architec
      - critical
      - At a loaded Q of 1.5 to 3, taking the outer turn off a 10 nH series spiral (leaving 7.15 nH) lowered the output power at slow_hot by only 0.3 to 0.7 dB, to 6.24 to 6.52 dBm, which still meets 5 dBm. Doubling the MIM alone cost 1.5 to 4.6 points of efficiency (47.6 to 51.3 % at slow_hot). Neither fault would fail its row, so the faults check would fail.
      - The sizing study predicts both faults at every corner before layout. The doubling fault adds MIM equal to the whole sized shunt capacitance, and the turn is taken from the series spiral. Where the named row still cannot fail, the fault names the tuning row tran.von_pct and the named row is listed as a miss. The design is not weakened to catch a fault.
-     - ``unbuilt:fault:shunt_capacitance_doubled``, ``unbuilt:fault:spiral_turn_removed``, ``unbuilt:study:stage_sizing``, ``unbuilt:row:tran.von_pct``
+     - ``unbuilt:fault:shunt_capacitance_doubled``, ``unbuilt:fault:spiral_turn_removed``, ``unbuilt:study:stage_sizing``. The tuning row tran.von_pct is printed by benches/tran.sp as a reported row of signoff/classe.toml (11.7 to 16.8 % on the schematic) and waits for the layout in ``classe:spec:von``
    * - DR2
      - critical
      - The gate drive couples through the switch's gate-drain capacitance into the load. At slow_hot the gain at 0.8 V falls by 1.5 dB while the floor at 0.2 V stays, so AM-AM from 0.2 to 0.8 V reached 1.04 to 1.13 dB against the 1 dB limit (0.71 dB at typ). A spiral Q of 40 only brought it to 0.91 dB.
@@ -26,22 +26,22 @@ This table carries every finding, DR1 to DR26, of "Design review of the architec
      - critical
      - A tran run of 80 periods at a step of 1/400 period took 242 to 328 s with the driver and RC in the netlist. Fifteen separate amam runs per corner made one deck take 27 to 82 minutes, beyond signoff's 30-minute bench default and the 60-minute CI limit.
      - The benches are short forms. Tran runs 30 periods with a 2 ns supply ramp, amam is one transient per corner with VDRAIN stepped through 15 levels of 12 periods, and vamodel steps through the 14 midpoints. Each bench sets ``minutes`` from a timing of the extracted netlist, and the driver uses few, wide fingers.
-     - ``unbuilt:bench:tran``, ``unbuilt:bench:amam``, ``unbuilt:bench:vamodel``, ``unbuilt:study:bench_timing``
+     - The short forms are benches/tran.sp (50 periods) and benches/amam.sp (one transient of 15 levels of 12 periods per corner), which ``signoff run signoff/classe.toml`` runs at three corners in parallel, with ``minutes`` set from the timing of ``make bench-timing`` on the schematic (doc/benches.md, section Run time). The stepped sweep agrees with separate runs at 0.20, 0.50 and 0.80 V within 0.0012 dB in ``make stage-checks``. The driver is two stages of few, wide fingers (doc/driver.md). The timing on the extracted netlist waits for ``unbuilt:study:bench_timing``, and the vamodel bench for ``unbuilt:bench:vamodel``.
    * - DR4
      - critical
      - sg13_hv inverters on a 0.75 pF gate gave 10 to 90 % edges of 45 to 60 degrees at best, never 20, and whole chains drew 120 to 400 mW. At slow_hot a taper-2 chain's duty drifted to 0.62 to 0.84, and at 0.84 the modelled stage fell to 1.3 dBm and 6.6 % with a 3.37 V peak. The crate's transition range ended at 60 degrees.
      - The transition is the article's active stage (switch current falling from 90 to 10 % at turn-off), measured on the schematic. The driver aims near 20 degrees, and the study reports the transition, gate edge and driver power it reaches. The gate duty must stay within 50 plus or minus 3 % at every corner as a project row. The crate accepts transitions up to 180 degrees and a simulated gate waveform.
-     - ``unbuilt:study:driver``, ``unbuilt:row:tran.duty_pct``
+     - The driver study of doc/driver.md (``make driver-study``) reports the transition, the gate edges, the duty and the VDRV power of five chains at three corners; the chosen chain reaches 59 to 61 degrees, not 20, which stands as ``miss:classe:edge_deg``. The project's row tran.duty_pct in signoff/classe.toml holds the duty within 47 to 53 % on the schematic at every corner (48.9 to 51.1 %), and tran.edge_deg is printed as a reported row (53.2 to 57.8 degrees). The crate takes the study's 60-degree transition and gate waveform in the record of sizing/classe_pa.toml. Both wait for the layout in ``classe:spec:duty`` and ``classe:spec:edge``.
    * - DR5
      - major
      - "SG13G2 Process Specification" rates VGS at 3.3 V maximum at 27 C only for L of at least 0.6 um (HV NMOS) and 0.5 um (HV PMOS). The plan drew L = 0.45 um and had a fast VDRV corner of 3.63 V, and signoff does not judge voltages across devices.
      - VDRV is 2.85 to 3.15 V in the locked corners. The primitives' checks refuse an NMOS gate shorter than 0.6 um and a PMOS gate shorter than 0.5 um. A locked binding row holds the switch's peak gate-source voltage at 3.3 V or below.
-     - The NMOS length is covered by the Rust test ``length_at_the_rating`` in crates/cells/src/switch.rs, in which the Switch check refuses 0.595 um with the citation of "SG13G2 Process Specification", section HV-NMOS, and accepts 0.6 um. The PMOS length is covered by the same test, in which the check of an sg13_hv_pmos Switch refuses 0.495 um with the citation of section HV-PMOS and accepts 0.5 um. The Mirror and the CentroidPair, which draw both polarities, hold the same bounds in their tests ``length_and_finger_width_limits`` in crates/cells/src/mirror.rs and ``length_at_the_rating`` in crates/cells/src/centroid_pair.rs. The driver is ``unbuilt:cell:driver``. The peak gate-source voltage row (tran.vgs_peak_v) waits for ``unbuilt:bench:tran`` and ``classe:*``.
+     - The NMOS length is covered by the Rust test ``length_at_the_rating`` in crates/cells/src/switch.rs, in which the Switch check refuses 0.595 um with the citation of "SG13G2 Process Specification", section HV-NMOS, and accepts 0.6 um. The PMOS length is covered by the same test, in which the check of an sg13_hv_pmos Switch refuses 0.495 um with the citation of section HV-PMOS and accepts 0.5 um. The Mirror and the CentroidPair, which draw both polarities, hold the same bounds in their tests ``length_and_finger_width_limits`` in crates/cells/src/mirror.rs and ``length_at_the_rating`` in crates/cells/src/centroid_pair.rs. The driver is ``unbuilt:cell:driver``. The peak gate-source voltage row tran.vgs_peak_v is met on the schematic (2.66 to 3.19 V) and waits for the layout in ``classe:spec:vgs_peak``.
    * - DR6
      - major
      - A design with 160 fF of MIM, an excess reactance of 0.6 R and a loaded Q of 2 met every row at slow_hot with a 2.59 V peak, but peaked at 3.03 V at typ and 3.59 V at fast_cold, where the loss is lowest and the MIM is 10 % low. Sizing at slow_hot alone misses this.
      - The sizing judges every row at every corner, the peak voltage at fast_cold in particular, with room for extraction (peak at most 3.1 V before layout).
-     - ``unbuilt:study:stage_sizing``, ``classe:*``
+     - ``unbuilt:study:stage_sizing``. On the schematic of the first design point, sized at typ alone, the peak drain voltage is highest at fast_cold (2.82 V) and the efficiency lowest at slow_hot (38.7 %, ``classe:spec:drain_eff/schematic``)
    * - DR7
      - major
      - A Pade-13 exponential in SI units gave R I0 / Vcc of 0.5577 at Q = 10^4 and 0.2335 at Q = 10^6 (condition number 4e15) against 0.5768. A true choke made the feed-current row of I - Phi zero, so the article's own case would be refused as singular.
@@ -71,7 +71,7 @@ This table carries every finding, DR1 to DR26, of "Design review of the architec
      - major
      - With RFIN resting high and VDRAIN present the switch stays on, and the dc feed carries VDRAIN over the switch and feed resistance. The first turn-off after a restart dumps that current into the drain capacitance, and the planned tran bench ramped VDRAIN only while the drive ran, so vds_peak_v could not see it. A study run on the stage switch, given below, confirms the case.
      - RFIN is low whenever the drive is stopped and VDRAIN is present. A weak pull-down on the driver's input holds an undriven RFIN low, the datasheet states the rule, and the tran bench stops the drive with RFIN low and restarts it at VDRAIN 0.8 V inside the run that vds_peak_v covers. RFIN held high is outside the interface and is measured once as an abuse case.
-     - The study benches/studies/rfin_high_restart.sp (below); ``unbuilt:cell:driver``, ``unbuilt:bench:tran``, ``unbuilt:study:rfin_high_abuse``, ``unbuilt:view:datasheet``
+     - The study benches/studies/rfin_high_restart.sp (below). The block carries a 50 kohm rppd pull-down on RFIN (XRPD in doc/classe_pa.md), and benches/tran.sp holds RFIN low for 5 periods after period 30 and restarts the drive at VDRAIN 0.8 V within the run that tran.vds_peak_v covers (2.20 to 2.82 V on the schematic). The abuse case and the datasheet wait for ``unbuilt:study:rfin_high_abuse`` and ``unbuilt:view:datasheet``.
    * - DR13
      - major
      - The corner crossings ran tran only and left out sf, fs and ss at 85 C with VDRV 3.15 V. AM-AM is set by the gate feedthrough, which grows with the gate swing, while slow_hot has the lowest VDRV, so the largest swing at the lowest gain was never simulated. sf and fs pull the inverters' rise and fall delays apart, and so the gate duty, in no planned run. A study run on the stage switch, given below, shows the direction of the case.
@@ -81,7 +81,7 @@ This table carries every finding, DR1 to DR26, of "Design review of the architec
      - major
      - The block had no bypass on either supply, no source impedance was stated, and every bench fed the supplies ideally. 1 nH of supply wiring adds 20 to 29 % to a 3.5 to 5 nH feed and shifts the tuning. On VDRV a 70 mA edge in 50 ps through 0.2 nH drops 0.28 V, where 3.15 V leaves 0.15 V to the gate rating. A study run on the stage switch, given below, shows the VDRAIN pin swinging at 2.4 GHz without a bypass.
      - cap_cmim bypass arrays from VDRAIN and VDRV to VSS are part of the block and of the sized network. The largest source impedance is 1 nH in series with 0.2 ohm on each supply, and every bench feeds both supplies through it. The VDRAIN bypass stays small enough for the envelope bandwidth.
-     - The study benches/studies/supply_impedance.sp (below); ``unbuilt:cell:bypass_vdrain``, ``unbuilt:cell:bypass_vdrv``, ``unbuilt:bench:tran``, ``unbuilt:bench:amam``, ``unbuilt:study:stage_sizing``
+     - The study benches/studies/supply_impedance.sp (below). Both benches feed VDRAIN and VDRV through 1 nH and 0.2 ohm, the schematic of classe_pa carries both damped bypasses (doc/classe_pa.md), and the record of sizing/classe_pa.toml carries the VDRAIN bypass and the supply's 1 nH and 0.2 ohm in its network. The VDRV bypass in the sizing network and the sizing at every corner wait for ``unbuilt:study:stage_sizing``, and the bypasses' layout for ``unbuilt:cell:bypass_vdrain`` and ``unbuilt:cell:bypass_vdrv``.
    * - DR15
      - major
      - The Verilog-A model hands over amplitude and phase against VDRAIN, but vamodel compared only amplitude. A phase table of the wrong sign, or one applied as a delay instead of an advance, leaves the amplitude unchanged, and a polar transmitter that corrects its 44 to 50 degrees of AM-PM from such a model doubles the error.
@@ -91,17 +91,17 @@ This table carries every finding, DR1 to DR26, of "Design review of the architec
      - critical
      - When the drive stops, the chain's average VDRV current is still flowing in the 1 nH of supply wiring and rings up the bypass. With 80 pF and 66 mA VDRV peaked at 3.38 V, and staying under 3.3 V undamped takes 450 to 700 pF. GATE is low during the stop, so vgs_peak_v passes while the driver's own gates are overstressed.
      - The VDRV bypass is damped by rppd of about sqrt(L/C) in series with part of it, uses thick-oxide gate capacitance under the MIM where density is needed, and the chain's average current is kept to what it can hold (50 mA at fast_cold). The project's rows vdrv_peak_v and vgs_driver_peak_v hold both at 3.3 V, and the stop length is swept from 1 to 20 periods once outside CI.
-     - ``unbuilt:cell:bypass_vdrv``, ``unbuilt:row:tran.vdrv_peak_v``, ``unbuilt:row:tran.vgs_driver_peak_v``, ``unbuilt:study:stop_length``
+     - The schematic's VDRV bypass holds 455 pF, damped to a Q of 1.238 (doc/classe_pa.md), and the chosen driver draws 27.1 mA at fast_cold (doc/driver.md). The project's rows tran.vdrv_peak_v (2.87 to 3.19 V on the schematic) and tran.vgs_driver_peak_v (3.03 to 3.30003 V, missed at fast_cold as ``classe:spec:vgs_driver_peak/schematic``) run at every corner, and ``make stop-sweep`` sweeps the stop from 1 to 20 periods at fast_cold (doc/benches.md, section Stop length). The layout waits for ``unbuilt:cell:bypass_vdrv``.
    * - DR17
      - major
      - The supply wiring and the VDRAIN bypass resonate at 563 to 796 MHz with a Q of about 9. A 2 ns ramp through the stated source peaked at 2.65 to 2.77 V against 2.46 V from an ideal source, and a 1 ns step from 0.1 to 0.8 V peaked 10 to 36 % above steady operation, with no slew limit stated.
      - VDRAIN slews at most 0.14 V/ns, rppd in series with part of the bypass damps the resonance to a Q of at most 1.5, and every bench moves VDRAIN at that slew, so the overshoot counts in vds_peak_v.
-     - ``unbuilt:cell:bypass_vdrain``, ``unbuilt:bench:tran``, ``unbuilt:bench:amam``
+     - The schematic's VDRAIN bypass is damped to a Q of 1.355 at 677 MHz, which ``pemrf block`` refuses above 1.5 (doc/classe_pa.md). Both benches move VDRAIN at 0.14 V/ns, so the overshoot counts in tran.vds_peak_v and amam.vds_peak_v, and the amam levels agree with separate runs at 0.20, 0.50 and 0.80 V within 0.0012 dB in ``make stage-checks``. The layout waits for ``unbuilt:cell:bypass_vdrain``.
    * - DR18
      - major
      - A lagging phase step on RFIN lengthens one on-interval while the feed current rises, and the next turn-off peaks higher: 3 % for 20 degrees, 8 % for 45 and 44 to 50 % for 180 degrees at 0.8 V. No bench applied a phase step and the interface bounded none.
      - The interface allows 20 degrees per period above 0.35 V and 180 degrees only at or below 0.35 V. tran applies a 20-degree step at 0.8 V, and amam a 180-degree step at the start of its 0.35 V level, printing its own drain peak as a project row.
-     - ``unbuilt:bench:tran``, ``unbuilt:bench:amam``, ``unbuilt:row:amam.vds_peak_v``, ``unbuilt:view:datasheet``
+     - benches/tran.sp applies a 20-degree lagging step at 0.8 V after the restart, within tran.vds_peak_v, and benches/amam.sp a 180-degree step at the start of its 0.35 V level, with the project's row amam.vds_peak_v (2.19 to 2.81 V on the schematic, ``classe:spec:amam_vds_peak`` until the layout). The phase-step limits in the datasheet wait for ``unbuilt:view:datasheet``.
    * - DR19
      - major
      - TopMetal1 in parallel gains conductor Q but lies about 6.5 um above the substrate against 11.3 um for TopMetal2, so the spiral's capacitance to substrate grows about 1.7 times. At slow_hot, drain efficiency fell from 50.6 % (TopMetal2) and 53.5 % (both layers) without substrate loss to 35.7 and 23.3 % with every ungrounded spiral end loaded through 300 ohm.
@@ -117,7 +117,7 @@ This table carries every finding, DR1 to DR26, of "Design review of the architec
      - critical
      - signoff's lvs takes every cell with an inductor2 through the kit's KLayout deck, which counts turns as separate TopMetal2 pieces, takes d from the extent opposite the ports and joins no metal inside the IND marker to a net. The project's continuous winding came out as 2 turns and 250 um for 3 turns of 200 um, the two-metal windings as no device and every port as unlabelled, so no block holding such a spiral can pass lvs.
      - The spiral is drawn as the deck measures it, with TopMetal2 cut at each step between turns and bridged on TopMetal1, both leads on one side, the IND pin and text shapes, the TEXT label inductor2 and the net labels outside the marker. The schematic names inductor2 with w, s, d and nr_r.
-     - crates/cells/src/spiral/layout.rs draws the spiral so, and its tests ``one_topmetal2_piece_for_each_turn``, ``bridges_and_clearances_lie_on_straight_flats``, ``no_topvia2_in_a_cut_or_a_clearance`` and ``recognition_shapes_of_the_kit_deck`` hold the drawing at the corners of the parameter range. In ``signoff run signoff/primitives.toml`` the four sweep spirals (2, 3, 4 and 6 turns, both stacks, with and without the shield) match in lvs through the kit's deck and pass pex with the project's extracted netlists, and the kit's deck in net-only mode measured w, s, d and nr_r equal to the schematic's on each of them. A probe of 20 more spirals at the corners of the range passed signoff's drc, lvs and lef (doc/spiral.md, section Drawing). classe_pa's lvs waits for ``classe:*``.
+     - crates/cells/src/spiral/layout.rs draws the spiral so, and its tests ``one_topmetal2_piece_for_each_turn``, ``bridges_and_clearances_lie_on_straight_flats``, ``no_topvia2_in_a_cut_or_a_clearance`` and ``recognition_shapes_of_the_kit_deck`` hold the drawing at the corners of the parameter range. In ``signoff run signoff/primitives.toml`` the four sweep spirals (2, 3, 4 and 6 turns, both stacks, with and without the shield) match in lvs through the kit's deck and pass pex with the project's extracted netlists, and the kit's deck in net-only mode measured w, s, d and nr_r equal to the schematic's on each of them. A probe of 20 more spirals at the corners of the range passed signoff's drc, lvs and lef (doc/spiral.md, section Drawing). classe_pa's lvs waits for its layout, ``unbuilt:cell:classe_pa``.
    * - DR22
      - major
      - Once a cell holds an inductor2, signoff's pex takes only the project's own netlist, so Magic's resistance of the switch's drain and source wiring is no longer extracted by signoff. A netlist of the devices and half of Magic's capacitance alone would pass pex.
@@ -132,12 +132,12 @@ This table carries every finding, DR1 to DR26, of "Design review of the architec
      - critical
      - The sizing exploration's margin exists only at its 800 um switch (50.2 % at slow_hot at 400 um and 46.3 % at 320 um), and a 400/1000 um final inverter drew 53 mA at fast_cold and swung the 800 um gate only from 0.19 to 2.72 V at slow_hot.
      - The switch width is bounded by a kit-level driver run at slow_hot and fast_cold within the VDRV current target and the full gate swing, and the crate then chooses the loaded Q and feed at that width and states the margin left.
-     - ``unbuilt:study:driver``, ``unbuilt:study:stage_sizing``
+     - The driver study of doc/driver.md ran kit-level chains on the 320 um switch at slow_hot and fast_cold: the chosen two-stage chain draws 27.1 mA at fast_cold and swings the gate from -0.003 to 2.667 V at slow_hot. The width study and the choice of loaded Q and feed at every corner wait for ``unbuilt:study:stage_sizing``
    * - DR25
      - major
      - The deck removes from the winding, in plan view, every area that also holds GatPoly, Activ, nSD, NBuLay, ThickGateOx, SalBlock, PolyRes, MIM, ExtBlock, RES, the diode and ESD marks or Substrate, so a shield of GatPoly or Activ or a MIM bypass inside the marker splits the winding and no spiral is found.
      - The shield is drawn on Metal1 or Metal2, nothing of those layers lies inside a marker, and classe_pa goes through signoff's lvs with its shields and keep-out contents in place.
-     - The shield is drawn on Metal1. ``layout::refuse_core_cuts`` refuses a cell with any of those layers inside a marker, and the spiral's drawing calls it (test ``core_cut_layers_inside_the_marker_are_refused`` in crates/cells/src/spiral/layout.rs). The shielded sweep spirals spiral_n3_w20000_s5000_d200000_tm2_utm1_pgs and spiral_n6_w10000_s3000_d140000_tm21_utm1_pgs match in signoff's lvs. classe_pa's lvs waits for ``classe:*``.
+     - The shield is drawn on Metal1. ``layout::refuse_core_cuts`` refuses a cell with any of those layers inside a marker, and the spiral's drawing calls it (test ``core_cut_layers_inside_the_marker_are_refused`` in crates/cells/src/spiral/layout.rs). The shielded sweep spirals spiral_n3_w20000_s5000_d200000_tm2_utm1_pgs and spiral_n6_w10000_s3000_d140000_tm21_utm1_pgs match in signoff's lvs. classe_pa's lvs waits for its layout, ``unbuilt:cell:classe_pa``.
    * - DR26
      - critical
      - The model's inductance is the current-sheet expression, fitted to thin conductors at low frequency, and was compared only with the modified Wheeler expression of the same family. At 2.4 GHz it lies 5.7 to 7.3 % above a filament solve made outside the project on TopMetal2 and 11 to 16 % above on two metals. The project's own filament calculation gives 4.685 and 4.447 nH against the model's 5.053 nH at 20 um, 5 um, 4 turns, 160 um on TopMetal2 and on two metals. Extraction writes the same model, and a stage tuned on it is detuned on silicon.

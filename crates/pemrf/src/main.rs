@@ -85,7 +85,13 @@ enum Bench {
     /// The tran bench's figures, from tran.txt
     Tran(PostArguments),
     /// The amam bench's figures, from amam.txt
-    Amam(PostArguments),
+    Amam {
+        #[command(flatten)]
+        arguments: PostArguments,
+        /// also the amplitude and phase of the fundamental at every level, after the figures
+        #[arg(long)]
+        levels: bool,
+    },
 }
 
 #[derive(clap::Args)]
@@ -427,7 +433,10 @@ fn main() -> ExitCode {
         Command::Post { bench } => {
             let passed = match &bench {
                 Bench::Tran(arguments) => post("tran", tran::figures, arguments),
-                Bench::Amam(arguments) => post("amam", amam::figures, arguments),
+                Bench::Amam { arguments, levels } => {
+                    post("amam", amam::figures, arguments)
+                        && (!levels || post("amam", amam::level_figures, arguments))
+                }
             };
             if passed {
                 ExitCode::SUCCESS

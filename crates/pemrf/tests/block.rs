@@ -57,7 +57,7 @@ fn block_writes_the_netlist_with_its_source() {
         "{summary}"
     );
     assert!(
-        summary.contains("\ndriver stage 4: inverter_n6_"),
+        summary.contains("\ndriver stage 2: inverter_n25_w9800_l600_p42_w10000_l500"),
         "{summary}"
     );
 }

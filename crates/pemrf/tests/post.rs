@@ -120,3 +120,31 @@ fn frequency_reaches_the_schedule() {
     assert!(!output.status.success());
     assert!(stderr(&output).contains("not a positive finite number"));
 }
+
+#[test]
+fn amam_levels_follow_the_figures() {
+    let folder = tempfile::tempdir().unwrap();
+    let path = Amam::new().case().write(folder.path(), "amam.txt");
+    let output = pemrf(
+        &["post", "amam", "--levels", "--file", path.to_str().unwrap()],
+        None,
+    );
+    assert!(output.status.success(), "{}", stderr(&output));
+    let figures = printed(&output);
+    let names: Vec<&str> = figures.iter().map(|(name, _)| name.as_str()).collect();
+    let count = pemrf_post::amam::NAMES.len();
+    assert_eq!(names[..count], pemrf_post::amam::NAMES);
+    assert_eq!(names[count..], pemrf_post::amam::LEVEL_NAMES);
+
+    // the case's gain of 2 at every level, and its phase of -30 degrees rising 2 a level
+    for k in 0..15 {
+        let level = 0.10 + 0.05 * k as f64;
+        let (_, amplitude) = &figures[count + 2 * k];
+        let (_, phase) = &figures[count + 2 * k + 1];
+        assert!((amplitude - 2.0 * level).abs() < 1e-4, "{k}: {amplitude}");
+        assert!(
+            (phase - (-30.0 + 2.0 * k as f64)).abs() < 0.05,
+            "{k}: {phase}"
+        );
+    }
+}

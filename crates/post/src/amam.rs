@@ -137,3 +137,54 @@ pub fn figures(table: &Table, frequency: f64) -> Result<Vec<Figure>> {
         .map(|(&name, value)| Figure { name, value })
         .collect())
 }
+
+/// The level figures of `level_figures`, each level named by its VDRAIN in hundredths of a volt.
+pub const LEVEL_NAMES: [&str; 2 * LEVELS] = [
+    "amplitude_v_at_010",
+    "phase_deg_at_010",
+    "amplitude_v_at_015",
+    "phase_deg_at_015",
+    "amplitude_v_at_020",
+    "phase_deg_at_020",
+    "amplitude_v_at_025",
+    "phase_deg_at_025",
+    "amplitude_v_at_030",
+    "phase_deg_at_030",
+    "amplitude_v_at_035",
+    "phase_deg_at_035",
+    "amplitude_v_at_040",
+    "phase_deg_at_040",
+    "amplitude_v_at_045",
+    "phase_deg_at_045",
+    "amplitude_v_at_050",
+    "phase_deg_at_050",
+    "amplitude_v_at_055",
+    "phase_deg_at_055",
+    "amplitude_v_at_060",
+    "phase_deg_at_060",
+    "amplitude_v_at_065",
+    "phase_deg_at_065",
+    "amplitude_v_at_070",
+    "phase_deg_at_070",
+    "amplitude_v_at_075",
+    "phase_deg_at_075",
+    "amplitude_v_at_080",
+    "phase_deg_at_080",
+];
+
+/// The amplitude of the fundamental at RFOUT and its phase against RFIN at every level.
+pub fn level_figures(table: &Table, frequency: f64) -> Result<Vec<Figure>> {
+    let period = period(frequency)?;
+    let mut figures = Vec::new();
+    for (k, level) in levels(table, period).into_iter().enumerate() {
+        figures.push(Figure {
+            name: LEVEL_NAMES[2 * k],
+            value: level.amplitude,
+        });
+        figures.push(Figure {
+            name: LEVEL_NAMES[2 * k + 1],
+            value: level.phase_degrees,
+        });
+    }
+    Ok(figures)
+}

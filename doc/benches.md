@@ -1,8 +1,80 @@
 # Benches
 
+classe_pa is judged by two testbenches, benches/tran.sp and benches/amam.sp, which `signoff run signoff/classe.toml` runs at typ, slow_hot and fast_cold. Until the block has a layout, both run on the schematic that `pemrf block` writes (`layout = ""` in the configuration), with the spiral model of models/spiral.spice. Each deck feeds VDRAIN and VDRV through 1 nH and 0.2 ohm, the largest source impedance that the block accepts, moves VDRAIN at 0.14 V/ns, the specified slew, and drives RFIN from an ideal rail-to-rail source on the corner's VDRV with 50 % pulses and 20 ps edges. The load is 50 ohm at RFOUT. The transient's step is at most 1/400 of the 2.4 GHz period T. Each deck writes its waveforms with `wrdata`, and signoff's `post` command, `pemrf post tran` or `pemrf post amam`, prints the figures from them (section Post-processing).
+
+## tran
+
+VDRAIN ramps from 0 to vdd (0.8 V) at 0.14 V/ns from t = 0 while the drive runs. After 30 periods RFIN is held low for `stop` periods (5 in the bench), the drive restarts for 10 periods with VDRAIN at vdd, and a 20-degree lagging phase step follows, held for the last 5 periods, 50 periods in all. Power, efficiency, harmonics, duty, turn-on voltage and transition are taken over periods 21 to 30, and every peak over the whole run, the ramp, the stop, the restart and the step included.
+
+| figure | row | limit |
+|---|---|---|
+| pout_dbm | pout | at least 5 dBm |
+| drain_eff_pct | drain_eff | at least 45 % |
+| vds_peak_v | vds_peak | at most 3.3 V |
+| vgs_peak_v | vgs_peak | at most 3.3 V |
+| h2_dbc | h2 (stretch) | at most -30 dBc |
+| total_eff_pct | total_eff (stretch) | at least 30 % |
+| duty_pct | duty (project) | 47 to 53 % |
+| vdrv_peak_v | vdrv_peak (project) | at most 3.3 V |
+| vgs_driver_peak_v | vgs_driver_peak (project) | at most 3.3 V |
+| edge_deg | edge (reported) | |
+| von_pct | von (reported) | |
+
+The switch current isw is the kit model's drain current of the switch, probed as `@n.xdut.xsw.xm1.nsg13_hv_nmos[ids]`, which is reachable on the schematic. The driver inputs are DRVIN and DRV1.
+
+## amam
+
+One transient per corner steps VDRAIN through the 15 levels from 0.10 to 0.80 V at 0.14 V/ns, each held 12 periods and measured over its last 5, 180 periods in all. A 180-degree phase step of RFIN starts the 0.35 V level, ahead of that level's window.
+
+| figure | row | limit |
+|---|---|---|
+| dev_db | amam | at most 1 dB |
+| dev_low_db | amam_low (stretch) | at most 1 dB |
+| vds_peak_v | amam_vds_peak (project) | at most 3.3 V |
+| ampm_span_deg | ampm_span (reported) | |
+
+## Results on the schematic
+
+From `signoff run signoff/classe.toml` of 2026-12-24, on the schematic of the first design point (doc/classe_pa.md). Every row fails in signoff for want of a layout, and the rows missed on the schematic stand on signoff/pending with their figures.
+
+| figure | limit | typ | slow_hot | fast_cold |
+|---|---|---|---|---|
+| tran.pout_dbm | at least 5 | 7.42 | 5.46 | 9.11 |
+| tran.drain_eff_pct | at least 45 | 48.5 | 38.7 (missed) | 57.5 |
+| tran.vds_peak_v | at most 3.3 | 2.53 | 2.20 | 2.82 |
+| tran.vgs_peak_v | at most 3.3 | 2.97 | 2.66 | 3.19 |
+| tran.h2_dbc | at most -30 (stretch) | -14.0 | -14.4 | -14.1 |
+| tran.total_eff_pct | at least 30 (stretch) | 6.3 | 5.4 | 7.1 |
+| tran.duty_pct | 47 to 53 | 51.1 | 48.9 | 51.1 |
+| tran.vdrv_peak_v | at most 3.3 | 3.03 | 2.87 | 3.19 |
+| tran.vgs_driver_peak_v | at most 3.3 | 3.17 | 3.03 | 3.30003 (missed) |
+| tran.edge_deg | reported | 56.7 | 53.2 | 57.8 |
+| tran.von_pct | reported | 16.8 | 16.5 | 11.7 |
+| amam.dev_db | at most 1 | 0.78 | 1.13 (missed) | 0.46 |
+| amam.dev_low_db | at most 1 (stretch) | 2.25 | 2.87 | 1.62 |
+| amam.vds_peak_v | at most 3.3 | 2.52 | 2.19 | 2.81 |
+| amam.ampm_span_deg | reported | 34.5 | 38.8 | 30.5 |
+
+## Second computations
+
+`make stage-checks` runs the benches outside signoff at typ through benches/stage/run, which puts the corner's libraries and the netlists ahead of the deck, and compares each kind of figure that no other test compares with a second computation. benches/stage/compare fails when one lies beyond its tolerance, and `make test-stage-checks` holds it to cases just inside and just past each tolerance on both sides, a missing value and a garbled one. The harmonic ratio and the AM-AM deviation are compared in the tests of the post-processing (section Tests).
+
+| figure | second computation | tolerance | `make stage-checks` of 2026-12-24 |
+|---|---|---|---|
+| drain_eff_pct | pout over ngspice's own `meas avg` of v(vdrain) i(vdrain_meter) over periods 21 to 30 | 1 % | 48.4734 against 48.4709 (+0.005 %) |
+| duty_pct | the gate resampled by ngspice's `linearize` and the share of the window above half of VDRV | 0.5 points | 51.148 against 51.250 (-0.10 points) |
+| vdrv_peak_v | ngspice's `meas max` of v(vdrv) | 1 mV | 3.03209 against 3.03209 |
+| the amplitude at 0.20, 0.50 and 0.80 V of the stepped sweep (`pemrf post amam --levels`) | a separate run at each level held for 30 periods, by ngspice's `fourier` over its last period | 0.2 dB | +0.0012, +0.0001 and +0.0001 dB |
+
+The stepped sweep therefore settles within its 7 unmeasured periods at these levels, to 0.0012 dB of a run held for 30 periods.
+
+STOP_SWEEP
+
+TIMING
+
 ## Post-processing
 
-The tran and amam decks write their waveforms into the run folder with `wrdata`, after `set wr_singlescale` and `set wr_vecnames`, so the file holds a header line of vector names and one row per time point. signoff then runs the bench's `post` command, `pemrf post tran` or `pemrf post amam`, which reads $SIGNOFF_DIR/tran.txt or $SIGNOFF_DIR/amam.txt and prints each figure once as `name = number` with six significant digits. `--file PATH` reads another file, and `--frequency HZ` sets the drive frequency, 2.4 GHz by default, for tests at other frequencies. The computations are in the crate pemrf-post (crates/post), which depends on no other crate of the project.
+The tran and amam decks write their waveforms into the run folder with `wrdata`, after `set wr_singlescale` and `set wr_vecnames`, so the file holds a header line of vector names and one row per time point. signoff then runs the bench's `post` command, `pemrf post tran` or `pemrf post amam`, which reads $SIGNOFF_DIR/tran.txt or $SIGNOFF_DIR/amam.txt and prints each figure once as `name = number` with six significant digits. `--file PATH` reads another file, and `--frequency HZ` sets the drive frequency, 2.4 GHz by default, for tests at other frequencies. `pemrf post amam --levels` prints, after the figures, the amplitude of RFOUT's fundamental and its phase against RFIN's at every level (amplitude_v_at_010 and phase_deg_at_010 to amplitude_v_at_080 and phase_deg_at_080, named by the level in hundredths of a volt), which the second computations below read and signoff does not. The computations are in the crate pemrf-post (crates/post), which depends on no other crate of the project.
 
 | file | columns |
 |---|---|
@@ -79,7 +151,7 @@ The tests write synthetic waveforms into a temporary folder as wrdata does, with
 | crates/post/tests/amam.rs | the deviation of stated gains in both orders, a low gain at 0.15 V (dev_low_db only) and at 0.20 V (both), a settling swell that ends with period 12 k + 7 (no effect) and with 12 k + 8 (an effect), phases that wrap across 180 degrees in both directions, the drain peak early and late, and the failures |
 | crates/post/tests/ngspice.rs | the harmonic ratio against ngspice's fourier |
 | crates/post/tests/line.rs | the printed form of a figure |
-| crates/pemrf/tests/post.rs | the command's output format, $SIGNOFF_DIR, a figure left out with exit 1, and a missing file or folder |
+| crates/pemrf/tests/post.rs | the command's output format, $SIGNOFF_DIR, a figure left out with exit 1, a missing file or folder, and the level figures of `--levels` against a synthetic sweep of gain 2 and a phase rising 2 degrees a level |
 
 The harmonic ratio, the AM-AM deviation and the duty are each compared once with a second computation.
 
