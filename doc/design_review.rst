@@ -16,7 +16,7 @@ This table carries every finding, DR1 to DR26, of "Design review of the architec
      - critical
      - At a loaded Q of 1.5 to 3, taking the outer turn off a 10 nH series spiral (leaving 7.15 nH) lowered the output power at slow_hot by only 0.3 to 0.7 dB, to 6.24 to 6.52 dBm, which still meets 5 dBm. Doubling the MIM alone cost 1.5 to 4.6 points of efficiency (47.6 to 51.3 % at slow_hot). Neither fault would fail its row, so the faults check would fail.
      - The sizing study predicts both faults at every corner before layout. The doubling fault adds MIM equal to the whole sized shunt capacitance, and the turn is taken from the series spiral. Where the named row still cannot fail, the fault names the tuning row tran.von_pct and the named row is listed as a miss. The design is not weakened to catch a fault.
-     - ``unbuilt:fault:shunt_capacitance_doubled``, ``unbuilt:fault:spiral_turn_removed``, ``unbuilt:study:stage_sizing``. The tuning row tran.von_pct is printed by benches/tran.sp as a reported row of signoff/classe.toml (11.7 to 16.8 % on the schematic) and waits for the layout in ``classe:spec:von``
+     - ``unbuilt:fault:shunt_capacitance_doubled``, ``unbuilt:fault:spiral_turn_removed``, ``unbuilt:study:stage_sizing``. The tuning row tran.von_pct is printed by benches/tran.sp as a reported row of signoff/classe.toml (11.7 to 16.8 % on the schematic) on the schematic until the layout exists
    * - DR2
      - critical
      - The gate drive couples through the switch's gate-drain capacitance into the load. At slow_hot the gain at 0.8 V falls by 1.5 dB while the floor at 0.2 V stays, so AM-AM from 0.2 to 0.8 V reached 1.04 to 1.13 dB against the 1 dB limit (0.71 dB at typ). A spiral Q of 40 only brought it to 0.91 dB.
@@ -31,7 +31,7 @@ This table carries every finding, DR1 to DR26, of "Design review of the architec
      - critical
      - sg13_hv inverters on a 0.75 pF gate gave 10 to 90 % edges of 45 to 60 degrees at best, never 20, and whole chains drew 120 to 400 mW. At slow_hot a taper-2 chain's duty drifted to 0.62 to 0.84, and at 0.84 the modelled stage fell to 1.3 dBm and 6.6 % with a 3.37 V peak. The crate's transition range ended at 60 degrees.
      - The transition is the article's active stage (switch current falling from 90 to 10 % at turn-off), measured on the schematic. The driver aims near 20 degrees, and the study reports the transition, gate edge and driver power it reaches. The gate duty must stay within 50 plus or minus 3 % at every corner as a project row. The crate accepts transitions up to 180 degrees and a simulated gate waveform.
-     - The driver study of doc/driver.md (``make driver-study``) reports the transition, the gate edges, the duty and the VDRV power of five chains at three corners; the chosen chain reaches 59 to 61 degrees, not 20, which stands as ``miss:classe:edge_deg``. The project's row tran.duty_pct in signoff/classe.toml holds the duty within 47 to 53 % on the schematic at every corner (48.9 to 51.1 %), and tran.edge_deg is printed as a reported row (53.2 to 57.8 degrees). The crate takes the study's 60-degree transition and gate waveform in the record of sizing/classe_pa.toml. Both wait for the layout in ``classe:spec:duty`` and ``classe:spec:edge``.
+     - The driver study of doc/driver.md (``make driver-study``) reports the transition, the gate edges, the duty and the VDRV power of five chains at three corners; the chosen chain reaches 59 to 61 degrees, not 20, which stands as ``miss:classe:edge_deg``. The project's row tran.duty_pct in signoff/classe.toml holds the duty within 47 to 53 % on the schematic at every corner (48.9 to 51.1 %), and tran.edge_deg is printed as a reported row (53.2 to 57.8 degrees). The crate takes the study's 60-degree transition and gate waveform in the record of sizing/classe_pa.toml. The duty row waits for the layout in ``classe:spec:duty``.
    * - DR5
      - major
      - "SG13G2 Process Specification" rates VGS at 3.3 V maximum at 27 C only for L of at least 0.6 um (HV NMOS) and 0.5 um (HV PMOS). The plan drew L = 0.45 um and had a fast VDRV corner of 3.63 V, and signoff does not judge voltages across devices.
@@ -91,7 +91,7 @@ This table carries every finding, DR1 to DR26, of "Design review of the architec
      - critical
      - When the drive stops, the chain's average VDRV current is still flowing in the 1 nH of supply wiring and rings up the bypass. With 80 pF and 66 mA VDRV peaked at 3.38 V, and staying under 3.3 V undamped takes 450 to 700 pF. GATE is low during the stop, so vgs_peak_v passes while the driver's own gates are overstressed.
      - The VDRV bypass is damped by rppd of about sqrt(L/C) in series with part of it, uses thick-oxide gate capacitance under the MIM where density is needed, and the chain's average current is kept to what it can hold (50 mA at fast_cold). The project's rows vdrv_peak_v and vgs_driver_peak_v hold both at 3.3 V, and the stop length is swept from 1 to 20 periods once outside CI.
-     - The schematic's VDRV bypass holds 455 pF, damped to a Q of 1.238 (doc/classe_pa.md), and the chosen driver draws 27.1 mA at fast_cold (doc/driver.md). The project's rows tran.vdrv_peak_v (2.87 to 3.19 V on the schematic) and tran.vgs_driver_peak_v (3.03 to 3.30003 V, missed at fast_cold as ``classe:spec:vgs_driver_peak/schematic``) run at every corner, and ``make stop-sweep`` sweeps the stop from 1 to 20 periods at fast_cold (doc/benches.md, section Stop length). The layout waits for ``unbuilt:cell:bypass_vdrv``.
+     - The schematic's VDRV bypass holds 455 pF, damped to a Q of 1.238 (doc/classe_pa.md), and the chosen driver draws 27.1 mA at fast_cold (doc/driver.md). The project's rows tran.vdrv_peak_v (2.87 to 3.19 V on the schematic) and tran.vgs_driver_peak_v (3.03 to 3.30003 V, missed at fast_cold as ``classe:spec:vgs_driver_peak/schematic``) run at every corner, and ``make stop-sweep`` sweeps the stop from 1 to 20 periods at fast_cold (doc/benches.md, section Stop length): the largest VDRV is 3.2029 V, with a one-period stop, and the driver's gate-source voltage reaches 3.338 V, which stands as ``miss:classe:stop_sweep_vgs_driver``. The layout waits for ``unbuilt:cell:bypass_vdrv``.
    * - DR17
      - major
      - The supply wiring and the VDRAIN bypass resonate at 563 to 796 MHz with a Q of about 9. A 2 ns ramp through the stated source peaked at 2.65 to 2.77 V against 2.46 V from an ideal source, and a 1 ns step from 0.1 to 0.8 V peaked 10 to 36 % above steady operation, with no slew limit stated.

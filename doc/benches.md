@@ -68,9 +68,27 @@ From `signoff run signoff/classe.toml` of 2026-12-24, on the schematic of the fi
 
 The stepped sweep therefore settles within its 7 unmeasured periods at these levels, to 0.0012 dB of a run held for 30 periods.
 
-STOP_SWEEP
+## Stop length
 
-TIMING
+`make stop-sweep` of 2026-12-24 ran tran at fast_cold, where VDRV is highest, with the drive stopped for 1 to 20 periods (the deck's `.param stop`), and read the peaks over each whole run with ngspice's `meas`, because the post-processing follows the 5-period schedule alone. benches/stage/stops collects them and names the largest VDRV, and `make test-stage-checks` holds it to cases with the largest early and late and to a run without its peaks.
+
+| stop, periods | 1 | 2 | 3 | 4 to 6 | 7 | 8 | 9 | 10 | 11 to 13 | 14 | 15 | 16 | 17 to 20 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| largest VDRV at the pin (V) | 3.2029 | 3.1935 | 3.1935 | 3.1935 | 3.1935 | 3.1935 | 3.1935 | 3.1935 | 3.1935 | 3.1935 | 3.1935 | 3.1935 | 3.1935 |
+| largest driver gate-source voltage (V) | 3.3380 | 3.3321 | 3.3079 | 3.3000 | 3.3009 | 3.3026 | 3.3016 | 3.3001 | 3.3000 | 3.3001 | 3.3002 | 3.3001 | 3.3000 |
+
+The largest VDRV, 3.2029 V, comes with a stop of one period and stays under the 3.3 V of vdrv_peak_v, and from two periods on the peak of the run is that of the driven stage, 3.1935 V. The driver's gate-source voltage passes 3.3 V for stops of 1 to 3, 7 to 10 and 14 to 16 periods, by up to 38 mV, and lies within 0.05 mV of 3.3 V for the rest, so the margin that the bench's 5-period stop shows is not general. This stands on signoff/pending as miss:classe:stop_sweep_vgs_driver.
+
+## Run time
+
+`make bench-timing` of 2026-12-24 ran both benches at the three corners on the schematic, all six runs at once as signoff runs them, each with one ngspice thread, on an 8-core machine. The wall time of each run (benches/stage/run writes it to the run folder's `seconds`):
+
+| bench | typ | slow_hot | fast_cold |
+|---|---|---|---|
+| tran, 50 periods | 80.6 s | 81.8 s | 82.0 s |
+| amam, 180 periods | 274.3 s | 279.4 s | 281.0 s |
+
+The benches' `minutes` in signoff/classe.toml are 5 for tran and 15 for amam, about four and three times these times. The whole `signoff run signoff/classe.toml` of 2026-12-24 took 357 s for its spec group, with its six runs in parallel. On 8 cores CI therefore spends about 6 minutes on classe_pa beside the primitives' sign-off, and `.ci/run` as a whole is expected near 20 minutes. On 2 cores the six runs take about 1100 s of one core, about 9.5 minutes two at a time. The clean-clone `.ci/run` of 2026-12-24 before classe_pa was added to it used 28 minutes of CPU time, at least 14 minutes on 2 cores, so the whole is expected at 25 to 35 minutes there, within the 60-minute limit. This is an estimate from these figures, and no 2-core machine was used. The times are those of the schematic; the extracted netlist will be slower (the pending row unbuilt:study:bench_timing).
 
 ## Post-processing
 

@@ -53,7 +53,7 @@ The inner end LB of a spiral carries the capacitance of its underpass as well as
 
 ## Design point
 
-The element values come from one sizing run at typ (tt, 27 C, VDRV 3.0 V, rsh_tm2 11 mohm). The description sizing/classe_pa.description.toml was written by hand, and the record sizing/classe_pa.toml was written from it by
+The element values come from one sizing run at typ (tt, 27 C, VDRV 3.0 V, rsh_tm2 11 mohm). The description sizing/classe_pa.description.toml is a source of the project, and the record sizing/classe_pa.toml was written from it by
 
     pemrf size sizing/classe_pa.description.toml --out sizing/classe_pa.toml
 

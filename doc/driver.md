@@ -49,7 +49,7 @@ benches/driver/driver.sp runs one chain at one corner. The chain comes from a ta
 | run | 32 periods (one at rest, 30 driven, one more for the last turn-off), step 1/400 period, one thread |
 | window | the ten pulses launched in driven periods 21 to 30 |
 
-The drain network is the brief's stand-in for the sized stage, which does not exist yet. Its current at turn-off is 27 to 36 mA, of the stage's size. It is not tuned for zero-voltage switching, and part of the current's fall at turn-off comes from the network, so edge_deg will move on the sized stage.
+The drain network is a stand-in for the sized stage, which did not exist when the study was run. Its current at turn-off is 27 to 36 mA, of the stage's size. It is not tuned for zero-voltage switching, and part of the current's fall at turn-off comes from the network, so edge_deg moves on the sized stage: the tran bench gives 53.2 to 57.8 degrees on the schematic of classe_pa (doc/benches.md), against 59.0 to 60.5 here.
 
 | figure | definition |
 |---|---|
