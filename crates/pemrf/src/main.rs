@@ -64,6 +64,9 @@ enum Command {
         /// the sized network as an ngspice include, its switch an S element on a pulse
         #[arg(long)]
         spice: Option<PathBuf>,
+        /// evaluate the stage at the free values of this sized record, without sizing
+        #[arg(long)]
+        fixed: Option<PathBuf>,
     },
     /// Print a bench's figures as `name = number` from the waveforms its deck wrote
     Post {
@@ -206,10 +209,14 @@ fn size(
     out: Option<&Path>,
     waveforms: Option<&Path>,
     spice: Option<&Path>,
+    fixed: Option<&Path>,
 ) -> Result<(), Failure> {
     let name = description.display().to_string();
     let sizing = |e| Failure::Sizing(name.clone(), e);
-    let read = Description::read(description).map_err(sizing)?;
+    let mut read = Description::read(description).map_err(sizing)?;
+    if let Some(record) = fixed {
+        read.fix_from_record_file(record).map_err(sizing)?;
+    }
     let record = read.run().map_err(sizing)?;
     let text = record.toml(&name);
 
@@ -418,11 +425,13 @@ fn main() -> ExitCode {
             out,
             waveforms,
             spice,
+            fixed,
         } => match size(
             &description,
             out.as_deref(),
             waveforms.as_deref(),
             spice.as_deref(),
+            fixed.as_deref(),
         ) {
             Ok(()) => ExitCode::SUCCESS,
             Err(e) => {

@@ -101,7 +101,9 @@ enum NetworkText {
         supply_inductance: f64,
         supply_resistance: f64,
         bypass: BypassText,
-        initial: StageInitialText,
+        mim_scale: Option<f64>,
+        initial: Option<StageInitialText>,
+        fixed: Option<StageInitialText>,
     },
     Netlist {
         netlist: String,
@@ -126,13 +128,26 @@ pub enum SwitchForm {
 pub enum Setup {
     /// c = wCR and l = wL/R of a network of Table 1 or of the finite-feed network
     Builtin { network: Network, initial: [f64; 2] },
-    /// the MIM capacitance and the excess inductance, in farads and henries
-    Stage { stage: Stage, initial: [f64; 2] },
+    /// the MIM capacitance and the excess inductance, in farads and henries, sized from
+    /// `initial` or held at `fixed`
+    Stage {
+        stage: Stage,
+        initial: Option<[f64; 2]>,
+        fixed: Option<Fixed>,
+    },
     /// two elements of the netlist, from the values it gives them
     Netlist {
         analysis: Analysis,
         free: [String; 2],
     },
+}
+
+/// The values at which a fixed evaluation holds the two free values of a stage, and the
+/// record they were read from, if any.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Fixed {
+    pub values: [f64; 2],
+    pub record: Option<String>,
 }
 
 /// One checked sizing run.
@@ -207,6 +222,9 @@ pub struct Record {
     pub sized: SizedNetwork,
     pub figures: Figures,
     pub block: Option<Block>,
+    /// a fixed evaluation, with the record whose free values it holds where they came from
+    /// one
+    pub fixed: Option<Option<String>>,
 }
 
 fn structure(message: impl Into<String>) -> SizingError {
@@ -425,7 +443,9 @@ fn read_network(
             supply_inductance,
             supply_resistance,
             bypass,
+            mim_scale,
             initial,
+            fixed,
         } => {
             let gate = match (switch.gate(), gate) {
                 (Some(_), Some(_)) => {
@@ -472,13 +492,31 @@ fn read_network(
                     damped: bypass.damped,
                     damping: bypass.damping,
                 },
+                mim_scale: mim_scale.unwrap_or(1.0),
             };
             stage.check()?;
-            positive("initial mim", initial.mim)?;
-            positive("initial excess", initial.excess)?;
+            let initial = match initial {
+                Some(initial) => {
+                    positive("initial mim", initial.mim)?;
+                    positive("initial excess", initial.excess)?;
+                    Some([initial.mim, initial.excess])
+                }
+                None => None,
+            };
+            let fixed = match fixed {
+                Some(fixed) => {
+                    stage.netlist(fixed.mim, fixed.excess)?;
+                    Some(Fixed {
+                        values: [fixed.mim, fixed.excess],
+                        record: None,
+                    })
+                }
+                None => None,
+            };
             Ok(Setup::Stage {
                 stage,
-                initial: [initial.mim, initial.excess],
+                initial,
+                fixed,
             })
         }
         NetworkText::Netlist {
@@ -606,38 +644,73 @@ impl Description {
     pub fn run(&self) -> Result<Record> {
         let design = self.design;
         let conductance = &self.conductance;
-        let (sized, free) = match &self.setup {
-            Setup::Builtin { network, initial } => {
-                let family =
-                    |free: [f64; 2]| network.analysis(&design, conductance, free[0], free[1]);
-                let sized = size(&family, *initial)?;
-                let [c, l] = sized.free;
-                let free = vec![
-                    ("c".to_string(), c),
-                    ("l".to_string(), l),
-                    ("shunt_capacitance_f".to_string(), design.farads(c)),
-                    ("inductance_h".to_string(), design.henries(l)),
-                ];
-                (sized, free)
-            }
-            Setup::Stage { stage, initial } => {
-                let family = |free: [f64; 2]| stage.analysis(conductance, free[0], free[1]);
-                let sized = size(&family, *initial)?;
-                let free = vec![
-                    ("mim_f".to_string(), sized.free[0]),
-                    ("excess_h".to_string(), sized.free[1]),
-                ];
-                (sized, free)
-            }
-            Setup::Netlist { analysis, free } => {
-                let sized = size_elements(analysis, [&free[0], &free[1]])?;
-                let free = vec![
-                    (free[0].clone(), sized.free[0]),
-                    (free[1].clone(), sized.free[1]),
-                ];
-                (sized, free)
-            }
-        };
+        let (sized, free) =
+            match &self.setup {
+                Setup::Builtin { network, initial } => {
+                    let family =
+                        |free: [f64; 2]| network.analysis(&design, conductance, free[0], free[1]);
+                    let sized = size(&family, *initial)?;
+                    let [c, l] = sized.free;
+                    let free = vec![
+                        ("c".to_string(), c),
+                        ("l".to_string(), l),
+                        ("shunt_capacitance_f".to_string(), design.farads(c)),
+                        ("inductance_h".to_string(), design.henries(l)),
+                    ];
+                    (sized, free)
+                }
+                Setup::Stage {
+                    stage,
+                    fixed: Some(fixed),
+                    ..
+                } => {
+                    let steady = stage
+                        .analysis(conductance, fixed.values[0], fixed.values[1])?
+                        .solve()?;
+                    let (voltage, slope) = steady.turn_on();
+                    let sized = SizedNetwork {
+                        free: fixed.values,
+                        iterations: 0,
+                        residual: voltage.abs().max(slope.abs()),
+                        steady,
+                    };
+                    let free = vec![
+                        ("mim_f".to_string(), sized.free[0]),
+                        ("excess_h".to_string(), sized.free[1]),
+                    ];
+                    (sized, free)
+                }
+                Setup::Stage {
+                    initial: None,
+                    fixed: None,
+                    ..
+                } => return Err(structure(
+                    "[network] of kind stage gives neither initial, from which it is sized, nor \
+                     fixed, at which it is evaluated (pemrf size --fixed RECORD gives fixed \
+                     from a record)",
+                )),
+                Setup::Stage {
+                    stage,
+                    initial: Some(initial),
+                    fixed: None,
+                } => {
+                    let family = |free: [f64; 2]| stage.analysis(conductance, free[0], free[1]);
+                    let sized = size(&family, *initial)?;
+                    let free = vec![
+                        ("mim_f".to_string(), sized.free[0]),
+                        ("excess_h".to_string(), sized.free[1]),
+                    ];
+                    (sized, free)
+                }
+                Setup::Netlist { analysis, free } => {
+                    let sized = size_elements(analysis, [&free[0], &free[1]])?;
+                    let free = vec![
+                        (free[0].clone(), sized.free[0]),
+                        (free[1].clone(), sized.free[1]),
+                    ];
+                    (sized, free)
+                }
+            };
         let figures = sized.figures();
         let scalars = [
             ("output power", figures.output_power),
@@ -660,8 +733,15 @@ impl Description {
         for (name, value) in figures.losses.iter().chain(&figures.choke_currents) {
             finite(name, *value)?;
         }
+        let fixed = match &self.setup {
+            Setup::Stage {
+                fixed: Some(fixed), ..
+            } => Some(fixed.record.clone()),
+            _ => None,
+        };
         Ok(Record {
             kind: self.kind(),
+            fixed,
             design,
             points: self.points,
             free,
@@ -723,18 +803,39 @@ impl Record {
     pub fn toml(&self, description: &str) -> String {
         let figures = &self.figures;
         let source = description.replace(['\n', '\r'], " ");
+        let first = match &self.fixed {
+            None => format!("# generated by pemrf size from {source}"),
+            Some(Some(record)) => format!(
+                "# generated by pemrf size --fixed {} from {source}",
+                record.replace(['\n', '\r'], " ")
+            ),
+            Some(None) => format!("# generated by pemrf size from {source}, a fixed evaluation"),
+        };
         let mut lines = vec![
-            format!("# generated by pemrf size from {source}"),
+            first,
             String::new(),
             format!("kind = {}", quoted(self.kind)),
+        ];
+        if self.fixed.is_some() {
+            lines.push("evaluation = \"fixed\"".into());
+        }
+        lines.extend([
             format!("frequency_hz = {}", number(self.design.frequency)),
             format!("supply_v = {}", number(self.design.supply)),
             format!("load_ohm = {}", number(self.design.load)),
             format!("iterations = {}", self.sized.iterations),
             format!("residual = {}", number(self.sized.residual)),
-        ];
+        ]);
 
-        lines.push("\n[free]".into());
+        // a fixed evaluation has no [free] table, so that the block generator refuses it
+        lines.push(
+            if self.fixed.is_some() {
+                "\n[fixed]"
+            } else {
+                "\n[free]"
+            }
+            .into(),
+        );
         for (name, value) in &self.free {
             lines.push(format!("{} = {}", key(name), number(*value)));
         }
@@ -754,6 +855,12 @@ impl Record {
         ];
         for (name, value) in scalars {
             lines.push(format!("{name} = {}", number(value)));
+        }
+        if self.fixed.is_some() {
+            lines.push(format!(
+                "turn_on_over_peak = {}",
+                number(figures.switch_voltage_at_turn_on / figures.peak_switch_voltage)
+            ));
         }
         lines.push("\n[figures.losses_w]".into());
         for (name, watts) in &figures.losses {
@@ -842,6 +949,7 @@ mod tests {
             SizingError::Singular(_) => "Singular",
             SizingError::NotConverged { .. } => "NotConverged",
             SizingError::Description(_) => "Description",
+            SizingError::Record { .. } => "Record",
         }
     }
 
@@ -1340,7 +1448,11 @@ mod tests {
             Err(SizingError::OutOfRange { name, .. }) if name == "supply resistance"
         ));
         let missing = text.replace("initial = { mim = 0.3e-12, excess = 2e-9 }", "");
-        description_error(&missing, "missing field `initial`");
+        let error = Description::parse(&missing).unwrap().run().err().unwrap();
+        assert!(
+            matches!(error, SizingError::Description(ref m) if m.contains("gives neither initial")),
+            "{error}"
+        );
     }
 
     const BLOCK: &str = "\n[block]\nname = \"classe_pa\"\n\

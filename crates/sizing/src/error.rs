@@ -22,6 +22,8 @@ pub enum SizingError {
     NotConverged { iterations: usize, residual: f64 },
     #[error("description: {0}")]
     Description(String),
+    #[error("record {name}: {reason}")]
+    Record { name: String, reason: String },
 }
 
 pub type Result<T> = std::result::Result<T, SizingError>;

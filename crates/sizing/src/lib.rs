@@ -2,6 +2,7 @@ pub mod article;
 pub mod description;
 pub mod error;
 pub mod expm;
+pub mod fixed;
 pub mod netlist;
 pub mod networks;
 pub mod sizing;

@@ -1,6 +1,6 @@
 use std::f64::consts::PI;
 
-use crate::error::{in_range, positive, Result};
+use crate::error::{finite, in_range, positive, Result};
 use crate::netlist::{Netlist, Wave};
 use crate::steady::Analysis;
 use crate::switch::Conductance;
@@ -231,7 +231,12 @@ pub struct Stage {
     pub supply_inductance: f64,
     pub supply_resistance: f64,
     pub bypass: Bypass,
+    /// every MIM of the network (the shunt array, C0 and both bypass parts) at this many
+    /// times its drawn value, the kit's cap corner
+    pub mim_scale: f64,
 }
+
+pub const MIM_SCALE_RANGE: (f64, f64) = (0.5, 1.5);
 
 pub const MIM: &str = "CMIM";
 pub const SERIES_SPIRAL: &str = "LSER";
@@ -273,6 +278,14 @@ impl Stage {
         positive("bypass capacitance", self.bypass.direct)?;
         positive("damped bypass capacitance", self.bypass.damped)?;
         positive("bypass damping resistance", self.bypass.damping)?;
+        in_range(
+            "MIM scale",
+            self.mim_scale,
+            MIM_SCALE_RANGE.0,
+            MIM_SCALE_RANGE.1,
+            false,
+            "0.5 to 1.5",
+        )?;
         Ok(())
     }
 
@@ -284,23 +297,40 @@ impl Stage {
         )
     }
 
+    /// The network with the drawn MIM capacitance `mim` and the excess inductance `excess`
+    /// of the series spiral. A fixed evaluation may give a negative excess, down to minus the
+    /// filter inductance, for a series spiral below its filter inductance.
     pub fn netlist(&self, mim: f64, excess: f64) -> Result<Netlist> {
         self.check()?;
         positive("MIM capacitance", mim)?;
-        positive("excess inductance", excess)?;
         let (filter_inductance, filter_capacitance) = self.filter();
+        in_range(
+            "excess inductance",
+            excess,
+            -filter_inductance,
+            f64::INFINITY,
+            true,
+            "above minus the filter inductance Q R / w",
+        )?;
+        finite("excess inductance", excess)?;
+        let scale = self.mim_scale;
         let mut netlist = Netlist::new();
         netlist
             .source(SUPPLY, "vdd", Wave::Dc(self.design.supply))
             .inductor("LVDD", "vdd", "vdd_wire", self.supply_inductance)
             .resistor("RVDD", "vdd_wire", "vdrain", self.supply_resistance)
-            .capacitor("CBYP", "vdrain", "0", self.bypass.direct)
-            .capacitor("CBYPD", "vdrain", "bypass_damped", self.bypass.damped)
+            .capacitor("CBYP", "vdrain", "0", scale * self.bypass.direct)
+            .capacitor(
+                "CBYPD",
+                "vdrain",
+                "bypass_damped",
+                scale * self.bypass.damped,
+            )
             .resistor("RBYPD", "bypass_damped", "0", self.bypass.damping);
         self.feed.stamp(&mut netlist, "FEED", "vdrain", "d");
         netlist
             .switch(SWITCH, "d", "0")
-            .capacitor(MIM, "d", "0", mim);
+            .capacitor(MIM, "d", "0", scale * mim);
         if self.switch_capacitance > 0.0 {
             netlist.capacitor("CSW", "d", "0", self.switch_capacitance);
         }
@@ -315,7 +345,7 @@ impl Stage {
         };
         series.stamp(&mut netlist, "SER", "d", "far");
         netlist
-            .capacitor("C0", "far", "o", filter_capacitance)
+            .capacitor("C0", "far", "o", scale * filter_capacitance)
             .resistor(LOAD, "o", "0", self.design.load);
         Ok(netlist)
     }

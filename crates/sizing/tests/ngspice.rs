@@ -7,6 +7,7 @@ use std::time::Instant;
 mod common;
 use common::stage;
 
+use pemrf_sizing::description::Description;
 use pemrf_sizing::netlist::{Netlist, Wave};
 use pemrf_sizing::networks::{Design, Feed, Network, Stage};
 use pemrf_sizing::sizing::size;
@@ -261,6 +262,57 @@ fn stage_with_spiral_ends_as_nodes() {
         started.elapsed().as_secs_f64()
     );
     compare("stage", &figures, &spice);
+}
+
+/// The stage of stage_with_spiral_ends_as_nodes as a description, held at `mim` and `excess`.
+fn fixed_stage_description(mim: f64, excess: f64) -> String {
+    format!(
+        "frequency = 2.4e9\nsupply = 0.8\nload = 50.0\n\n[switch]\non_resistance = 6.0\n\
+         off_resistance = 1e4\nduty_deg = 180.0\ntransition_deg = 0.0\n\n[network]\n\
+         kind = \"stage\"\nq = 2.0\nswitch_capacitance = 0.12e-12\ngate_drain_capacitance = 0.0\n\
+         feed = {{ inductance = 5e-9, resistance = 1.5, substrate_capacitance = 40e-15, \
+         substrate_resistance = 300.0 }}\n\
+         series = {{ resistance = 1.5, substrate_capacitance = 85e-15, substrate_resistance = 300.0 }}\n\
+         supply_inductance = 1e-9\nsupply_resistance = 0.2\n\
+         bypass = {{ direct = 40e-12, damped = 40e-12, damping = 3.0 }}\n\
+         fixed = {{ mim = {mim:e}, excess = {excess:e} }}\n"
+    )
+}
+
+/// Sized, then evaluated through a description with the MIM doubled and nothing sized.
+#[test]
+fn fixed_stage_with_the_mim_doubled() {
+    let started = Instant::now();
+    let switch = simple_switch(6.0, 180.0);
+    let [mim, excess] = size_stage(&stage(DESIGN.supply, 0.0, &[]), &switch);
+    let record = Description::parse(&fixed_stage_description(2.0 * mim, excess))
+        .unwrap()
+        .run()
+        .unwrap();
+    assert_eq!(record.sized.iterations, 0);
+    let analysis = record.sized.steady.analysis();
+    assert_eq!(analysis.netlist.value("CMIM").unwrap(), 2.0 * mim);
+    let sized = Description::parse(&fixed_stage_description(mim, excess))
+        .unwrap()
+        .run()
+        .unwrap();
+    let moved =
+        relative_difference(sized.figures.output_power, record.figures.output_power).unwrap();
+    assert!(
+        moved > 2.0 * LIMIT,
+        "doubling the MIM moves the output power by only {:.2} %",
+        100.0 * moved
+    );
+
+    let include = include_file(analysis, &switch, &Control::Pulse).unwrap();
+    let spice = simulate(DECK, &include).unwrap_or_else(|e| panic!("{e}"));
+    println!(
+        "fixed stage: mim {:.6e} F excess {excess:.6e} H, turn-on at {:.4} of the peak, {:.2} s",
+        2.0 * mim,
+        record.figures.switch_voltage_at_turn_on / record.figures.peak_switch_voltage,
+        started.elapsed().as_secs_f64()
+    );
+    compare("fixed stage, MIM doubled", &record.figures, &spice);
 }
 
 const THRESHOLD: f64 = 0.75;

@@ -32,5 +32,6 @@ pub fn stage(supply: f64, gate_drain_capacitance: f64, gate: &[(f64, f64)]) -> S
             damped: 40e-12,
             damping: 3.0,
         },
+        mim_scale: 1.0,
     }
 }

@@ -61,8 +61,14 @@ The stage is the Class E network with both ends of each spiral as nodes, each en
 | `series` | the same without the inductance, which is the filter inductance plus the free excess |
 | `supply_inductance`, `supply_resistance` | H, ohm |
 | `bypass` | { direct F, damped F, damping ohm } |
-| `initial` | { mim F, excess H } |
+| `mim_scale` | 1, 0.5 to 1.5, default 1: every MIM of the network (the shunt MIM, C0 and both bypass parts) at this many times its drawn value, the kit's cap corner (0.9 at bcs, 1.1 at wcs) |
+| `initial` | { mim F, excess H }, the drawn values from which the stage is sized |
+| `fixed` | { mim F, excess H }, the drawn values at which the stage is evaluated without sizing, the excess above minus the filter inductance |
 | `gate` | list of [degrees, V] driving the gate-drain capacitance, needed where the switch has no gate table |
+
+A stage with `fixed` is evaluated, not sized. Its network is solved once at those values, and `initial`, where given, is not read. The excess may then be negative, for a series spiral below the filter inductance, but the series spiral's inductance must stay above 0. A stage that gives neither `initial` nor `fixed` is refused when it is run.
+
+`pemrf size --fixed RECORD DESCRIPTION` evaluates a stage at the free values (`mim_f`, `excess_h`) of a sized record, for example the drawn design at another corner. The record must be of kind stage and of the description's frequency, supply and load within 10^-9, and its filter inductance (LSER less the excess) must lie within 10^-6 of the one the description's loaded Q gives. A description that gives `fixed` itself, a record that is itself a fixed evaluation, and a record that cannot be read or lacks one of these values are refused, the record's errors as `SizingError::Record` with its name. The tests of crates/sizing/src/fixed.rs cover each case, and `fixed_evaluation_of_the_record_reproduces_its_figures` in crates/pemrf/tests/corners.rs requires `pemrf size --fixed sizing/classe_pa.toml sizing/classe_pa.description.toml` to give every figure of the committed record within 10^-6. `fixed_stage_with_the_mim_doubled` in crates/sizing/tests/ngspice.rs holds a fixed evaluation with the MIM doubled to ngspice within 1 % (0.0002 % in output power in its run).
 
 A netlist holds one element per line: `R1 a b 50`, `L1 a b 5n`, `LF vdd d choke`, `C1 a 0 0.4p`, `VDD vdd 0 0.8`, `VG g 0 pwl_deg 0 0 20 3 180 3 200 0` and exactly one `S1 d 0 switch`. Its `load` names the load resistor, whose first node is its drain side, and its `supply` names the dc source whose power the drain efficiency counts. A choke is a constant current whose value makes the mean voltage across it zero.
 
@@ -79,6 +85,8 @@ The record's first line says that `pemrf size` generated it and from which descr
 | `output_phase_deg` | of the load current counted towards the switch, as I sin(wt + phase) |
 | `turn_on_voltage_v`, `turn_on_slope_v_per_rad` | of the switch just before turn-on |
 | `losses_w` | every resistor, the load included, and the switch |
+
+The record of a fixed evaluation says so in its first line, which also names the record that gave the values, and holds `evaluation = "fixed"`, the values under `[fixed]` instead of `[free]`, no iterations, the turn-on residual in per-unit terms, and the figure `turn_on_over_peak`, the switch voltage at turn-on over its peak. The block generator refuses it, because it has no `[free]` table.
 
 A description's `[block]` table holds the block generator's drawn choices. The solver does not read it, and the record ends with it unchanged, its own lines, comments and number formats included, under a `[block]` header whatever form the description gave it (a table, an inline table or dotted keys). The table is read back from that text when the description is read, and a table that reads differently is refused. Its keys are checked by the block generator ("classe_pa, the Class E stage", section The record's [block] table), not here. The tests `block_table_passes_to_the_record_unchanged`, `inline_and_dotted_blocks_get_their_own_header` and `block_must_be_a_table` of crates/sizing/src/description.rs cover it.
 
