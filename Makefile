@@ -217,6 +217,41 @@ sizing-timing: build
 	} > doc/sizing_timing.md
 	@cat doc/sizing_timing.md
 
+# the switch and driver tables of the sizing crate, outside check: the switch deck and the tran
+# bench at every corner and the study deck stage_switch_typ, three ngspice runs at a time, then
+# sizing/tables/CORNER.toml, written only when every comparison holds
+TABLES := build/tables
+TABLE_CORNERS := typ slow_hot fast_cold
+sizing-tables: build
+	@rm -rf $(TABLES); mkdir -p $(TABLES) sizing/tables
+	@{ for corner in $(TABLE_CORNERS); do \
+		echo "benches/stage/run benches/tran.sp $$corner $(TABLES)/$$corner/tran"; \
+	done; for corner in $(TABLE_CORNERS); do \
+		echo "benches/tables/run $$corner $(TABLES)/$$corner/switch"; \
+	done; echo "benches/tables/study $(TABLES)/stage_switch_typ"; } \
+		| xargs -P 3 -L 1 env || { echo "sizing-tables: a run failed"; exit 1; }
+	@for corner in $(TABLE_CORNERS); do \
+		vdrv=$$(awk '/^\.param/ { for (i = 1; i < NF; i++) if ($$i == "vdrv") print $$(i + 2) }' \
+			benches/stage/corners/$$corner.inc); \
+		[ -n "$$vdrv" ] || { echo "sizing-tables: no vdrv in benches/stage/corners/$$corner.inc"; exit 1; }; \
+		study=; [ $$corner = typ ] && study="--study $(TABLES)/stage_switch_typ/run.log"; \
+		$(PEMRF) tables write --corner $$corner --vdrv $$vdrv --folder $(TABLES)/$$corner $$study \
+			--out sizing/tables/$$corner.toml || exit 1; \
+	done
+
+# copies of the stage's description with the [switch] and capacitances of each corner's tables,
+# sized with pemrf size; the committed description and record stay as they are
+sizing-from-tables: build
+	@mkdir -p $(TABLES)/described
+	@for corner in $(TABLE_CORNERS); do \
+		copy=$(TABLES)/described/$$corner; \
+		$(PEMRF) tables describe --description sizing/classe_pa.description.toml \
+			--tables sizing/tables/$$corner.toml --out $$copy.description.toml || exit 1; \
+		$(PEMRF) size $$copy.description.toml --out $$copy.toml || exit 1; \
+		echo "$$corner:"; \
+		sed -n '/^\[free\]/,/^\[figures.losses_w\]/p' $$copy.toml | grep ' = ' | sed 's/^/    /'; \
+	done
+
 # the stage benches outside signoff, on the schematic at typ: the second computations of the
 # tran figures, and the stepped sweep against separate runs at 0.20, 0.50 and 0.80 V
 STAGE := build/stage

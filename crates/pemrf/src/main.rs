@@ -9,6 +9,7 @@ use pemrf_cells::spiral::extract as spiral_extract;
 use pemrf_cells::spiral::model as spiral_model;
 use pemrf_cells::{ring_check, sweep, Primitive};
 use pemrf_layout::{gds, lef, spice, Library};
+use pemrf_post::switch_tables::{self, Comparison, Tables, Tolerance};
 use pemrf_post::{amam, tran, Figure, Table};
 use pemrf_sg13g2::layers;
 use pemrf_sizing::description::{Description, SwitchForm};
@@ -70,11 +71,47 @@ enum Command {
         #[command(subcommand)]
         bench: Bench,
     },
+    /// Write the switch and driver tables of a corner for the sizing crate, or use them
+    Tables {
+        #[command(subcommand)]
+        tables: TablesCommand,
+    },
     /// Write the schematic of classe_pa as a SPICE netlist from a sizing record
     Block {
         /// the record that pemrf size wrote, with its [block] table
         #[arg(long)]
         record: PathBuf,
+        #[arg(long)]
+        out: PathBuf,
+    },
+}
+
+#[derive(Subcommand)]
+enum TablesCommand {
+    /// One corner's tables from its switch and tran runs, each compared with a second
+    /// computation; nothing is written when a comparison fails
+    Write {
+        #[arg(long)]
+        corner: String,
+        /// the corner's VDRV in volts, where the gate sweep must end
+        #[arg(long)]
+        vdrv: f64,
+        /// the corner's run folder, with switch/ from benches/tables/run and tran/ from
+        /// benches/stage/run of benches/tran.sp
+        #[arg(long)]
+        folder: PathBuf,
+        /// the log of the study deck stage_switch_typ, compared with a corner at its VDRV of 3.0 V
+        #[arg(long)]
+        study: Option<PathBuf>,
+        #[arg(long)]
+        out: PathBuf,
+    },
+    /// A copy of a sizing description with the [switch] and capacitances of a corner's tables
+    Describe {
+        #[arg(long)]
+        description: PathBuf,
+        #[arg(long)]
+        tables: PathBuf,
         #[arg(long)]
         out: PathBuf,
     },
@@ -282,6 +319,160 @@ fn extract_spiral(cell: &str, rule: &Path, magic: &Path, out: &Path) -> Result<(
     fs::write(out, netlist).map_err(|e| format!("{}: {e}", out.display()))
 }
 
+fn read_text(path: &Path) -> Result<String, String> {
+    fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))
+}
+
+fn figure(figures: &[Figure], name: &str) -> Result<f64, String> {
+    figures
+        .iter()
+        .find(|figure| figure.name == name)
+        .ok_or_else(|| format!("pemrf post tran gives no {name}"))?
+        .value
+        .clone()
+        .map_err(|e| format!("tran {name}: {e}"))
+}
+
+fn write_tables(
+    corner: &str,
+    vdrv: f64,
+    folder: &Path,
+    study: Option<&Path>,
+    out: &Path,
+) -> Result<(), String> {
+    let read = |path: PathBuf, scale: &str| {
+        Table::read_scaled(&path, scale).map_err(|e| format!("{}: {e}", path.display()))
+    };
+    let switch = folder.join("switch");
+    let conductance = read(switch.join("on_conductance.txt"), "v-sweep")?;
+    let capacitance = read(switch.join("capacitance.txt"), "drain_v")?;
+    let tran_path = folder.join("tran").join("tran.txt");
+    let tran_table = read(tran_path.clone(), "time")?;
+    let tables = Tables::new(
+        corner,
+        vdrv,
+        &conductance,
+        &capacitance,
+        &tran_table,
+        pemrf_post::FREQUENCY,
+    )
+    .map_err(|e| format!("{}: {e}", folder.display()))?;
+
+    // the capacitances against the charge of the deck's drain ramp
+    let switch_log = read_text(&switch.join("run.log"))?;
+    let logged = |log: &str, name: &str, path: &Path| {
+        switch_tables::log_value(log, name).map_err(|e| format!("{}: {e}", path.display()))
+    };
+    let compare = |name: &str, value: f64, reference: String, second: f64, tolerance| Comparison {
+        name: name.to_string(),
+        value,
+        reference,
+        second,
+        tolerance,
+    };
+    let switch_log_path = switch.join("run.log");
+    let mut comparisons = vec![
+        compare(
+            "switch_capacitance",
+            tables.output_equivalent,
+            "the drain ramp's output_ramp_f".into(),
+            logged(&switch_log, "output_ramp_f", &switch_log_path)?,
+            Tolerance::Percent(2.0),
+        ),
+        compare(
+            "gate_drain_capacitance",
+            tables.gate_drain_equivalent,
+            "the drain ramp's gate_drain_ramp_f".into(),
+            logged(&switch_log, "gate_drain_ramp_f", &switch_log_path)?,
+            Tolerance::Percent(2.0),
+        ),
+    ];
+
+    // the gate against the tran bench's own figures of the same run
+    let figures = tran::figures(&tran_table, pemrf_post::FREQUENCY)
+        .map_err(|e| format!("{}: {e}", tran_path.display()))?;
+    let (low, high) = switch_tables::levels(&tables.gate);
+    comparisons.push(compare(
+        "duty_pct",
+        tables.duty_pct(),
+        "tran duty_pct".into(),
+        figure(&figures, "duty_pct")?,
+        Tolerance::Absolute(0.5),
+    ));
+    comparisons.push(compare(
+        "gate_high_v",
+        high,
+        "tran vgs_peak_v".into(),
+        figure(&figures, "vgs_peak_v")?,
+        Tolerance::Percent(2.0),
+    ));
+    let window =
+        pemrf_post::Span::periods(tran::WINDOW.0, tran::WINDOW.1, 1.0 / pemrf_post::FREQUENCY);
+    let gate = tran_table.signal("gate").map_err(|e| e.to_string())?;
+    let least = gate
+        .time
+        .iter()
+        .zip(gate.values)
+        .filter(|(t, _)| **t >= window.start && **t <= window.end)
+        .fold(f64::INFINITY, |least, (_, v)| least.min(*v));
+    comparisons.push(compare(
+        "gate_low_v",
+        low,
+        "the least gate of periods 21 to 30".into(),
+        least,
+        Tolerance::Absolute(0.005),
+    ));
+
+    // the study deck at typ
+    if let Some(path) = study {
+        let log = read_text(path)?;
+        comparisons.push(compare(
+            "on_resistance_ohm",
+            tables.on_resistance(),
+            "stage_switch_typ ron_ohm".into(),
+            logged(&log, "ron_ohm", path)?,
+            Tolerance::Percent(0.5),
+        ));
+        comparisons.push(compare(
+            "switch_capacitance",
+            tables.output_equivalent,
+            "stage_switch_typ cout_ff".into(),
+            1e-15 * logged(&log, "cout_ff", path)?,
+            Tolerance::Percent(1.0),
+        ));
+        comparisons.push(compare(
+            "gate_drain_capacitance",
+            tables.gate_drain_equivalent,
+            "stage_switch_typ cgd_ff".into(),
+            1e-15 * logged(&log, "cgd_ff", path)?,
+            Tolerance::Percent(1.0),
+        ));
+    }
+
+    let mut passed = true;
+    for comparison in &comparisons {
+        println!("{corner}: {}", comparison.line());
+        passed &= comparison.within();
+    }
+    if !passed {
+        return Err(format!(
+            "a comparison is beyond its tolerance, so {} was not written",
+            out.display()
+        ));
+    }
+    let command = format!(
+        "`make sizing-tables` (pemrf tables write --corner {corner} --vdrv {vdrv:?} --folder {}), do not edit",
+        folder.display()
+    );
+    fs::write(out, tables.toml(&command)).map_err(|e| format!("{}: {e}", out.display()))
+}
+
+fn describe_tables(description: &Path, tables: &Path, out: &Path) -> Result<(), String> {
+    let text = switch_tables::describe(&read_text(description)?, &read_text(tables)?)
+        .map_err(|e| format!("{} with {}: {e}", description.display(), tables.display()))?;
+    fs::write(out, text).map_err(|e| format!("{}: {e}", out.display()))
+}
+
 type Figures = fn(&Table, f64) -> pemrf_post::Result<Vec<Figure>>;
 
 /// Prints every figure that could be computed, and fails if any could not.
@@ -442,6 +633,29 @@ fn main() -> ExitCode {
                 ExitCode::SUCCESS
             } else {
                 ExitCode::FAILURE
+            }
+        }
+        Command::Tables { tables } => {
+            let done = match tables {
+                TablesCommand::Write {
+                    corner,
+                    vdrv,
+                    folder,
+                    study,
+                    out,
+                } => write_tables(&corner, vdrv, &folder, study.as_deref(), &out),
+                TablesCommand::Describe {
+                    description,
+                    tables,
+                    out,
+                } => describe_tables(&description, &tables, &out),
+            };
+            match done {
+                Ok(()) => ExitCode::SUCCESS,
+                Err(e) => {
+                    eprintln!("pemrf tables: {e}");
+                    ExitCode::FAILURE
+                }
             }
         }
         Command::Block { record, out } => match block(&record, &out) {

@@ -1,6 +1,7 @@
 pub mod amam;
 pub mod error;
 pub mod fourier;
+pub mod switch_tables;
 pub mod table;
 pub mod tran;
 

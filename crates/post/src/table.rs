@@ -70,14 +70,23 @@ fn round_periods(value: f64) -> f64 {
 
 impl Table {
     pub fn read(path: &Path) -> Result<Table> {
+        Table::read_scaled(path, "time")
+    }
+
+    pub fn parse(text: &str) -> Result<Table> {
+        Table::parse_scaled(text, "time")
+    }
+
+    /// A file whose first column is the vector `scale`, such as v-sweep of a dc sweep.
+    pub fn read_scaled(path: &Path, scale: &str) -> Result<Table> {
         let text = fs::read_to_string(path).map_err(|e| PostError::Read {
             path: path.display().to_string(),
             message: e.to_string(),
         })?;
-        Table::parse(&text)
+        Table::parse_scaled(&text, scale)
     }
 
-    pub fn parse(text: &str) -> Result<Table> {
+    pub fn parse_scaled(text: &str, scale: &str) -> Result<Table> {
         let mut lines = text
             .lines()
             .enumerate()
@@ -86,7 +95,7 @@ impl Table {
             return Err(PostError::Empty);
         };
         let names: Vec<String> = header.split_whitespace().map(str::to_string).collect();
-        if names.first().map(String::as_str) != Some("time")
+        if names.first().map(String::as_str) != Some(scale)
             || names.iter().any(|name| name.parse::<f64>().is_ok())
         {
             return Err(PostError::NoHeader(header.trim().to_string()));
@@ -128,7 +137,7 @@ impl Table {
             if let [.., before, now] = time[..] {
                 if now < before {
                     return Err(row_error(format!(
-                        "time goes back from {before:e} to {now:e}"
+                        "{scale} goes back from {before:e} to {now:e}"
                     )));
                 }
             }
@@ -139,8 +148,17 @@ impl Table {
         Ok(Table { names, columns })
     }
 
+    /// The first column, the time of a transient.
     pub fn time(&self) -> &[f64] {
         &self.columns[0]
+    }
+
+    pub fn column(&self, name: &str) -> Result<&[f64]> {
+        self.names
+            .iter()
+            .position(|n| n == name)
+            .map(|index| self.columns[index].as_slice())
+            .ok_or_else(|| PostError::MissingColumn(name.to_string()))
     }
 
     pub fn names(&self) -> &[String] {
