@@ -16,7 +16,7 @@ This table carries every finding, DR1 to DR26, of "Design review of the architec
      - critical
      - At a loaded Q of 1.5 to 3, taking the outer turn off a 10 nH series spiral (leaving 7.15 nH) lowered the output power at slow_hot by only 0.3 to 0.7 dB, to 6.24 to 6.52 dBm, which still meets 5 dBm. Doubling the MIM alone cost 1.5 to 4.6 points of efficiency (47.6 to 51.3 % at slow_hot). Neither fault would fail its row, so the faults check would fail.
      - The sizing study predicts both faults at every corner before layout. The doubling fault adds MIM equal to the whole sized shunt capacitance, and the turn is taken from the series spiral. Where the named row still cannot fail, the fault names the tuning row tran.von_pct and the named row is listed as a miss. The design is not weakened to catch a fault.
-     - ``unbuilt:fault:shunt_capacitance_doubled``, ``unbuilt:fault:spiral_turn_removed``, ``unbuilt:study:stage_sizing``. The tuning row tran.von_pct is printed by benches/tran.sp as a reported row of signoff/classe.toml (11.7 to 16.8 % on the schematic) on the schematic until the layout exists
+     - ``unbuilt:fault:shunt_capacitance_doubled``, ``unbuilt:fault:spiral_turn_removed``, ``unbuilt:study:stage_sizing``. The tuning row tran.von_pct is printed by benches/tran.sp as a reported row of signoff/classe.toml (11.7 to 16.8 % on the schematic) on the schematic until the layout exists The crate's fault predictions at every corner are in doc/stage_sizing.md, section Fault predictions: the doubled shunt raises the efficiency and the turn removed raises the output power at every corner, while von_pct moves from at most 17 % to 44 to 64 %, and one transistor-level run at typ confirms the first.
    * - DR2
      - critical
      - The gate drive couples through the switch's gate-drain capacitance into the load. At slow_hot the gain at 0.8 V falls by 1.5 dB while the floor at 0.2 V stays, so AM-AM from 0.2 to 0.8 V reached 1.04 to 1.13 dB against the 1 dB limit (0.71 dB at typ). A spiral Q of 40 only brought it to 0.91 dB.
@@ -41,7 +41,7 @@ This table carries every finding, DR1 to DR26, of "Design review of the architec
      - major
      - A design with 160 fF of MIM, an excess reactance of 0.6 R and a loaded Q of 2 met every row at slow_hot with a 2.59 V peak, but peaked at 3.03 V at typ and 3.59 V at fast_cold, where the loss is lowest and the MIM is 10 % low. Sizing at slow_hot alone misses this.
      - The sizing judges every row at every corner, the peak voltage at fast_cold in particular, with room for extraction (peak at most 3.1 V before layout).
-     - ``unbuilt:study:stage_sizing``. On the schematic of the first design point, sized at typ alone, the peak drain voltage is highest at fast_cold (2.82 V) and the efficiency lowest at slow_hot (38.7 %, ``classe:spec:drain_eff/schematic``)
+     - ``unbuilt:study:stage_sizing``. On the schematic of the first design point, sized at typ alone, the peak drain voltage is highest at fast_cold (2.82 V) and the efficiency lowest at slow_hot (38.7 %, ``classe:spec:drain_eff/schematic``) The crate's fixed evaluation of the present design gives its highest peak drain voltage at fast_cold, 2.79 V (doc/stage_sizing.md, section Evaluation at every corner).
    * - DR7
      - major
      - A Pade-13 exponential in SI units gave R I0 / Vcc of 0.5577 at Q = 10^4 and 0.2335 at Q = 10^6 (condition number 4e15) against 0.5768. A true choke made the feed-current row of I - Phi zero, so the article's own case would be refused as singular.
@@ -56,7 +56,7 @@ This table carries every finding, DR1 to DR26, of "Design review of the architec
      - major
      - At slow_hot the switch resistance is 37 % above typ and the spirals' 1.41 to 1.49 times. At typ the loss splits about equally between the switch, the dc-feed spiral and the series spiral (0.89, 0.86 and 0.76 mW), so a budget of the series spiral alone undercounts by about 2 times, and the rsat estimate runs 2 to 3 times low at this Q. A 10 nH feed left only 0.5 dB of power margin at slow_hot in an ideal model.
      - The budget counts all three losses at every corner. A dc feed of 3.5 to 5 nH is recommended for 1.2 to 1.8 dB more margin. Spiral Q and substrate loss are set from a slow_hot run with the real driver.
-     - The crate gives the loss of every resistive element and of the switch (``losses_w`` of the record of ``pemrf size``), and the test ``stage_with_a_switching_transition`` in crates/sizing/tests/balance.rs holds their sum to the supply power. The rsat comparison of doc/sizing.md, on the ideal L-type network with filter at 2.4 GHz, 50 ohm and 0.8 V, gives a switch loss of 0.91 to 1.44 times the estimate over a loaded Q of 1.5 to 10^6 and r_sat of 0.5 to 10 ohm, not 2 to 3 times, and the stage's own comparison and loss split wait for ``unbuilt:study:stage_sizing``.
+     - The crate gives the loss of every resistive element and of the switch (``losses_w`` of the record of ``pemrf size``), and the test ``stage_with_a_switching_transition`` in crates/sizing/tests/balance.rs holds their sum to the supply power. The rsat comparison of doc/sizing.md, on the ideal L-type network with filter at 2.4 GHz, 50 ohm and 0.8 V, gives a switch loss of 0.91 to 1.44 times the estimate over a loaded Q of 1.5 to 10^6 and r_sat of 0.5 to 10 ohm, not 2 to 3 times, and the stage's own comparison and loss split wait for ``unbuilt:study:stage_sizing``. doc/stage_sizing.md, section Losses, splits the present design's loss by element at every corner from the crate's fixed evaluation (the switch 3.9 to 4.1 mW, the feed spiral 1.05 to 1.16 mW, the series spiral 0.77 to 0.81 mW) and gives the switch's loss as 3.3 to 6.5 times the article's estimate, most of it from the 60-degree transition.
    * - DR10
      - major
      - The Verilog-A model is a table measured at the amam bench's 15 points, and the planned check compared it at the same 15 points, so it would pass whatever the model did between them. Between 0.10 and 0.15 V the gain changes by 1.8 dB.

@@ -57,7 +57,7 @@ The element values come from one sizing run at typ (tt, 27 C, VDRV 3.0 V, rsh_tm
 
     pemrf size sizing/classe_pa.description.toml --out sizing/classe_pa.toml
 
-The record's first line names that command's description. The test `committed_record_is_what_pemrf_size_writes` of crates/pemrf/tests/block.rs requires the committed record to be what the command writes now. The sizing at the other corners, the fault predictions and the AM-AM runs are not done yet.
+The record's first line names that command's description. The test `committed_record_is_what_pemrf_size_writes` of crates/pemrf/tests/block.rs requires the committed record to be what the command writes now. The evaluation of this point at the other corners, its losses, the fault predictions and the attempts at a design that meets every row are in doc/stage_sizing.md. The sizing that meets them at every corner is not done yet.
 
 | figure of the record | value |
 |---|---|
