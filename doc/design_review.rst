@@ -41,7 +41,7 @@ This table carries every finding, DR1 to DR26, of "Design review of the architec
      - major
      - A design with 160 fF of MIM, an excess reactance of 0.6 R and a loaded Q of 2 met every row at slow_hot with a 2.59 V peak, but peaked at 3.03 V at typ and 3.59 V at fast_cold, where the loss is lowest and the MIM is 10 % low. Sizing at slow_hot alone misses this.
      - The sizing judges every row at every corner, the peak voltage at fast_cold in particular, with room for extraction (peak at most 3.1 V before layout).
-     - ``unbuilt:study:stage_sizing``. On the schematic of the first design point, sized at typ alone, the peak drain voltage is highest at fast_cold (2.82 V) and the efficiency lowest at slow_hot (38.7 %, ``classe:spec:drain_eff/schematic``) The crate's fixed evaluation of the present design gives its highest peak drain voltage at fast_cold, 2.79 V (doc/stage_sizing.md, section Evaluation at every corner).
+     - ``unbuilt:study:stage_sizing``. On the schematic of the first design point, sized at typ alone, the peak drain voltage is highest at fast_cold (2.82 V) and the efficiency lowest at slow_hot (38.7 %, ``classe:spec:drain_eff/schematic``). The crate's fixed evaluation of the present design gives its highest peak drain voltage at fast_cold, 2.79 V (doc/stage_sizing.md, section Evaluation at every corner).
    * - DR7
      - major
      - A Pade-13 exponential in SI units gave R I0 / Vcc of 0.5577 at Q = 10^4 and 0.2335 at Q = 10^6 (condition number 4e15) against 0.5768. A true choke made the feed-current row of I - Phi zero, so the article's own case would be refused as singular.
