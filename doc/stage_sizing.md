@@ -233,7 +233,7 @@ Each attempt was run in a folder ATTEMPT that holds its own build/spice beside l
     pemrf post tran --file ATTEMPT/runs/tran_CORNER/tran.txt
     pemrf post amam --file ATTEMPT/runs/amam_CORNER/amam.txt
 
-The series spiral's resistance and substrate capacitance were written back from the model's values that `pemrf block` printed, and the description sized again, until each lay within 0.05 % of the model at the drawn geometry. The switch values of a1 and a4 come from the study deck benches/studies/stage_switch_typ.sp, run by hand with its switch replaced by the attempt's cell (switch_f48_w10000_l600_b3000, switch_f56_w10000_l600_b3000) from the attempt's netlist. Both of its charge comparisons stayed within 0.5 %, and every value lies within 0.7 % of the 320 um values scaled with the width. The VDRV current is the mean of idrv in the tran file over periods 21 to 30, and the gate levels and driver node peaks quoted in this section were read from the same file, each with a short script that was not kept. The present point's figures are those of "Benches", section Results on the schematic. Its VDRV current comes from a rerun of its tran at fast_cold, which gave the same figures.
+The series spiral's resistance and substrate capacitance were written back from the model's values that `pemrf block` printed, and the description sized again, until each lay within 0.05 % of the model at the drawn geometry. The switch values of a1 and a4 come from the study deck benches/studies/stage_switch_typ.sp, run once on its own with its switch replaced by the attempt's cell (switch_f48_w10000_l600_b3000, switch_f56_w10000_l600_b3000) from the attempt's netlist. Both of its charge comparisons stayed within 0.5 %, and every value lies within 0.7 % of the 320 um values scaled with the width. The VDRV current is the mean of idrv in the tran file over periods 21 to 30, and the gate levels and driver node peaks quoted in this section were read from the same file, each with a short script that was not kept. The present point's figures are those of "Benches", section Results on the schematic. Its VDRV current comes from a rerun of its tran at fast_cold, which gave the same figures.
 
 ### Records
 
@@ -332,4 +332,4 @@ The output power at slow_hot and the drain efficiency at typ are met from a1 on 
 
 ### Neutralisation run
 
-To tell how much of the AM-AM term is the switch's gate-drain capacitance, a2's netlist was edited by hand (not by `pemrf block`, which offers no such part) with a 109 fF cap_cmim (8.47 um square) from DRV1, the inverted gate, to DRAIN, and the shunt MIM lowered by the same amount to 56 fF (6.055 um square). `benches/stage/run benches/amam.sp slow_hot` on it gave 1.01 dB against a2's 1.08 dB, and `benches/stage/run benches/tran.sp slow_hot` gave 39.7 % and 6.51 dBm against a2's 44.3 % and 6.79 dBm, with the network not sized again for the new part. The deviation fell by 0.07 dB only. Either the switch's gate-drain capacitance is a small part of the AM-AM term, or the cancellation is poor because DRV1 switches one inverter delay ahead of GATE, and this run does not tell the two apart. A neutralisation timed with the gate would need a part that the block generator does not have, and it was not tried. The run was made at slow_hot alone.
+To tell how much of the AM-AM term is the switch's gate-drain capacitance, a copy of a2's netlist, outside `pemrf block`, which offers no such part, was given a 109 fF cap_cmim (8.47 um square) from DRV1, the inverted gate, to DRAIN, and the shunt MIM lowered by the same amount to 56 fF (6.055 um square). `benches/stage/run benches/amam.sp slow_hot` on it gave 1.01 dB against a2's 1.08 dB, and `benches/stage/run benches/tran.sp slow_hot` gave 39.7 % and 6.51 dBm against a2's 44.3 % and 6.79 dBm, with the network not sized again for the new part. The deviation fell by 0.07 dB only. Either the switch's gate-drain capacitance is a small part of the AM-AM term, or the cancellation is poor because DRV1 switches one inverter delay ahead of GATE, and this run does not tell the two apart. A neutralisation timed with the gate would need a part that the block generator does not have, and it was not tried. The run was made at slow_hot alone.
