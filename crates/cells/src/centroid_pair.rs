@@ -3,11 +3,10 @@ use pemrf_sg13g2::KIT;
 
 use crate::check::CheckError;
 use crate::guard_ring;
-use crate::switch::Polarity;
+use crate::switch::{self, Polarity};
 use crate::unit_row::{self, Member, Unit, UnitRows};
 
 /// The ring width that the cell name leaves out.
-const DEFAULT_RING_WIDTH: Nm = 500;
 
 const MEMBERS: [Member; 2] = [
     Member {
@@ -53,7 +52,7 @@ impl CentroidPair {
             length,
             pattern: pattern.iter().map(|row| row.to_string()).collect(),
             dummies: 1,
-            ring_width: DEFAULT_RING_WIDTH as f64 / 1000.0,
+            ring_width: unit_row::DEFAULT_RING_WIDTH as f64 / 1000.0,
         }
     }
 
@@ -68,7 +67,7 @@ impl CentroidPair {
     /// failure.
     pub(crate) fn array(&self) -> Result<UnitRows<'static>, CheckError> {
         let (finger_width, length) =
-            unit_row::unit_size(&self.kit, self.polarity, self.finger_width, self.length)?;
+            switch::finger_and_length(&self.kit, self.polarity, self.finger_width, self.length)?;
         self.check_pattern()?;
         unit_row::dummies(self.dummies)?;
         let ring_width = guard_ring::ring_width(self.ring_width)?;
@@ -167,15 +166,11 @@ impl CentroidPair {
             nm(self.finger_width),
             nm(self.length)
         );
-        if self.dummies != 1 {
-            name.push_str(&format!("_d{}", self.dummies));
-        }
-        if nm(self.ring_width) != DEFAULT_RING_WIDTH {
-            name.push_str(&format!("_r{}", nm(self.ring_width)));
-        }
-        if self.polarity == Polarity::Pmos {
-            name.push_str("_pmos");
-        }
+        name.push_str(&unit_row::name_suffix(
+            self.dummies,
+            self.ring_width,
+            self.polarity,
+        ));
         name
     }
 

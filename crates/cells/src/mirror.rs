@@ -3,11 +3,10 @@ use pemrf_sg13g2::KIT;
 
 use crate::check::{self, CheckError};
 use crate::guard_ring;
-use crate::switch::Polarity;
+use crate::switch::{self, Polarity};
 use crate::unit_row::{self, Member, Unit, UnitRows};
 
 /// The ring width that the cell name leaves out.
-const DEFAULT_RING_WIDTH: Nm = 500;
 
 const REFERENCE: usize = 0;
 const OUTPUT: usize = 1;
@@ -59,7 +58,7 @@ impl Mirror {
             units,
             ratio,
             dummies: 1,
-            ring_width: DEFAULT_RING_WIDTH as f64 / 1000.0,
+            ring_width: unit_row::DEFAULT_RING_WIDTH as f64 / 1000.0,
         }
     }
 
@@ -74,7 +73,7 @@ impl Mirror {
     /// failure.
     pub(crate) fn array(&self) -> Result<UnitRows<'static>, CheckError> {
         let (finger_width, length) =
-            unit_row::unit_size(&self.kit, self.polarity, self.finger_width, self.length)?;
+            switch::finger_and_length(&self.kit, self.polarity, self.finger_width, self.length)?;
         check::count_between("units", self.units, 1, u32::MAX, "one reference unit")?;
         check::count_between(
             "ratio",
@@ -119,15 +118,11 @@ impl Mirror {
             nm(self.finger_width),
             nm(self.length)
         );
-        if self.dummies != 1 {
-            name.push_str(&format!("_d{}", self.dummies));
-        }
-        if nm(self.ring_width) != DEFAULT_RING_WIDTH {
-            name.push_str(&format!("_r{}", nm(self.ring_width)));
-        }
-        if self.polarity == Polarity::Pmos {
-            name.push_str("_pmos");
-        }
+        name.push_str(&unit_row::name_suffix(
+            self.dummies,
+            self.ring_width,
+            self.polarity,
+        ));
         name
     }
 

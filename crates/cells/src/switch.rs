@@ -82,6 +82,40 @@ impl Polarity {
     }
 }
 
+/// The kit, then a finger width and gate length as nanometres: one contact across the
+/// finger, the kit's device ranges and the 3.3 V rating of the polarity.
+pub(crate) fn finger_and_length(
+    kit: &str,
+    polarity: Polarity,
+    finger_width: f64,
+    length: f64,
+) -> Result<(Nm, Nm), CheckError> {
+    let device = polarity.device();
+    check::kit(kit)?;
+    let finger_width = check::length("finger width", finger_width)?;
+    let length = check::length("gate length", length)?;
+    check::at_least(
+        "finger width",
+        finger_width,
+        rules::CNT_A + 2 * rules::CNT_C,
+        "Cnt.a and Cnt.c, the kit's minimum finger",
+    )?;
+    check::at_most(
+        "finger width",
+        finger_width,
+        device.finger_width_max,
+        device.finger_width_source,
+    )?;
+    check::at_least("gate length", length, device.rated_length, device.rating)?;
+    check::at_most(
+        "gate length",
+        length,
+        device.length_max,
+        device.length_source,
+    )?;
+    Ok((finger_width, length))
+}
+
 /// A multi-finger sg13_hv_nmos or sg13_hv_pmos switch.
 ///
 /// Sources and drains alternate between the gate fingers, starting and ending with a source
@@ -143,36 +177,14 @@ impl Switch {
     /// The parameters as nanometres, tested in a fixed order that reports the first failure.
     fn sizes(&self) -> Result<Sizes, CheckError> {
         let device = self.polarity.device();
-        check::kit(&self.kit)?;
-        let finger_width = check::length("finger width", self.finger_width)?;
-        let length = check::length("gate length", self.length)?;
-
-        // one contact across the finger, and the kit's device range
-        check::at_least(
-            "finger width",
-            finger_width,
-            rules::CNT_A + 2 * rules::CNT_C,
-            "Cnt.a and Cnt.c, the kit's minimum finger",
-        )?;
-        check::at_most(
-            "finger width",
-            finger_width,
-            device.finger_width_max,
-            device.finger_width_source,
-        )?;
+        let (finger_width, length) =
+            finger_and_length(&self.kit, self.polarity, self.finger_width, self.length)?;
         check::count_between(
             "finger count",
             self.fingers,
             1,
             device.fingers_max,
             device.fingers_source,
-        )?;
-        check::at_least("gate length", length, device.rated_length, device.rating)?;
-        check::at_most(
-            "gate length",
-            length,
-            device.length_max,
-            device.length_source,
         )?;
 
         check::count_between("strap top metal", self.strap_top, 2, 5, "Metal2 to Metal5")?;

@@ -70,37 +70,23 @@ pub(crate) struct UnitRows<'a> {
     pub ports: &'a [&'static str],
 }
 
-/// The finger width and gate length as nanometres, in the Switch's order and bounds.
-pub(crate) fn unit_size(
-    kit: &str,
-    polarity: Polarity,
-    finger_width: f64,
-    length: f64,
-) -> Result<(Nm, Nm), CheckError> {
-    let device = polarity.device();
-    check::kit(kit)?;
-    let finger_width = check::length("finger width", finger_width)?;
-    let length = check::length("gate length", length)?;
-    check::at_least(
-        "finger width",
-        finger_width,
-        rules::CNT_A + 2 * rules::CNT_C,
-        "Cnt.a and Cnt.c, the kit's minimum finger",
-    )?;
-    check::at_most(
-        "finger width",
-        finger_width,
-        device.finger_width_max,
-        device.finger_width_source,
-    )?;
-    check::at_least("gate length", length, device.rated_length, device.rating)?;
-    check::at_most(
-        "gate length",
-        length,
-        device.length_max,
-        device.length_source,
-    )?;
-    Ok((finger_width, length))
+/// The ring width that a unit-row cell's name leaves out.
+pub(crate) const DEFAULT_RING_WIDTH: Nm = 500;
+
+/// The name's ending for dummies, ring width and polarity, each left out at its default.
+pub(crate) fn name_suffix(dummies: u32, ring_width: f64, polarity: Polarity) -> String {
+    let mut suffix = String::new();
+    if dummies != 1 {
+        suffix.push_str(&format!("_d{dummies}"));
+    }
+    let ring = (ring_width * 1000.0).round() as Nm;
+    if ring != DEFAULT_RING_WIDTH {
+        suffix.push_str(&format!("_r{ring}"));
+    }
+    if polarity == Polarity::Pmos {
+        suffix.push_str("_pmos");
+    }
+    suffix
 }
 
 pub(crate) fn dummies(count: u32) -> Result<(), CheckError> {

@@ -29,15 +29,15 @@ An NMOS switch with `ring_width` set to `None` is a part of a block, not a cell 
 | 2 | `finger_width`, `length` | um | | finite, not negative, on the grid | SG13G2 Layout Rules, Grid Rules |
 | 3 | `finger_width` | um | | at least 0.3 | Cnt.a and Cnt.c, one contact across the finger |
 | 4 | `finger_width` | um | | at most 10 | the kit's sg13_hv_nmos or sg13_hv_pmos finger width |
-| 5 | `fingers` | | | 1 to 100 | the kit's gate count |
-| 6 | `length` | um | | at least 0.6 (NMOS) or 0.5 (PMOS) | "SG13G2 Process Specification", sections HV-NMOS and HV-PMOS, which rate VGS of 3.3 V from these lengths |
-| 7 | `length` | um | | at most 10 | the kit's gate length |
+| 5 | `length` | um | | at least 0.6 (NMOS) or 0.5 (PMOS) | "SG13G2 Process Specification", sections HV-NMOS and HV-PMOS, which rate VGS of 3.3 V from these lengths |
+| 6 | `length` | um | | at most 10 | the kit's gate length |
+| 7 | `fingers` | | | 1 to 100 | the kit's gate count |
 | 8 | `strap_top` | metal level | 3 | 2 to 5 | Metal2 to Metal5 |
 | 9 | `bus_width` | um | 1.0 | at least 0.29 | Vn.a and Vn.c1, one via row with its endcaps |
 | 10 | `ring_width` | um | 0.5 | at least 0.3, or `None` | Cnt.a and Cnt.c, from the GuardRing check |
 | 11 | `ring_width` of a PMOS switch | | | not `None` | the well ring carries the bulk |
 
-The drawing rules Gat.a3 (0.45 um for an NFET) and Gat.a4 (0.40 um for a PFET) lie below the ratings. A length that meets row 6 therefore meets them too, and they are not tested on their own. A compile-time assertion in crates/cells/src/switch.rs holds the ratings above them.
+The drawing rules Gat.a3 (0.45 um for an NFET) and Gat.a4 (0.40 um for a PFET) lie below the ratings. A length that meets row 5 therefore meets them too, and they are not tested on their own. A compile-time assertion in crates/cells/src/switch.rs holds the ratings above them.
 
 | port | layer | description |
 |---|---|---|
