@@ -35,7 +35,7 @@ One transient per corner steps VDRAIN through the 15 levels from 0.10 to 0.80 V 
 
 ## Results on the schematic
 
-From `signoff run signoff/classe.toml` of 2026-12-24, on the schematic of the first design point (doc/classe_pa.md). Every row fails in signoff for want of a layout, and the rows missed on the schematic stand on signoff/pending with their figures.
+From `signoff run signoff/classe.toml` of 2026-12-24, on the schematic of the first design point (doc/classe_pa.md), with RFIN driven from the benches' ideal source with 20 ps edges, for which alone the duty figures hold. Every row fails in signoff for want of a layout, and the rows missed on the schematic stand on signoff/pending with their figures.
 
 | figure | limit | typ | slow_hot | fast_cold |
 |---|---|---|---|---|

@@ -1,6 +1,6 @@
 # classe_pa, the Class E stage
 
-classe_pa is the integrated Class E stage at 2.4 GHz with its driver. A 320 um sg13_hv_nmos switch pulls the drain node DRAIN to VSS. A cap_cmim array from DRAIN to VSS trims the shunt capacitance, a TopMetal2 spiral feeds DRAIN from VDRAIN, and a second spiral with the filter capacitor C0 forms the series branch from DRAIN through the node SER to RFOUT. VDRAIN and VDRV each carry a damped bypass to VSS. Two sg13_hv inverters drive the switch gate GATE from RFIN through a 95 ohm rppd input resistor, and a weak rppd pull-down holds an undriven RFIN low.
+classe_pa is the integrated Class E stage at 2.4 GHz with its driver. A 320 um sg13_hv_nmos switch pulls the drain node DRAIN to VSS. A cap_cmim array from DRAIN to VSS trims the shunt capacitance, a TopMetal2 spiral feeds DRAIN from VDRAIN, and a second spiral with the filter capacitor C0 forms the series branch from DRAIN through the node SER to RFOUT. VDRAIN and VDRV each carry a damped bypass to VSS. Two sg13_hv inverters drive the switch gate GATE from RFIN through a 95 ohm rppd input resistor, and a weak rppd pull-down holds an undriven RFIN low while VDRV is steady.
 
 The schematic is written by the block generator (crates/blocks) from the sizing record:
 
@@ -12,11 +12,13 @@ The schematic is written by the block generator (crates/blocks) from the sizing 
 
 | port | direction | description |
 |---|---|---|
-| RFIN | input | drive, rail to rail on VDRV, with a 50 kohm pull-down to VSS |
+| RFIN | input | drive, rail to rail on VDRV from a source of at most 25 ohm with edges of at most 50 ps (0 to 100 %), and low whenever the drive is stopped and VDRAIN is present, with a 50 kohm pull-down to VSS |
 | RFOUT | output | into an external 50 ohm load, dc-blocked by C0 |
-| VDRAIN | input | drain supply and amplitude input, 0.1 to 0.8 V |
+| VDRAIN | input | drain supply and amplitude input, 0.1 to 0.8 V, applied only while VDRV is within 2.85 to 3.15 V and RFIN is driven (running, or held low), and removed before VDRV leaves that range |
 | VDRV | supply | driver supply, 3.0 V nominal |
 | VSS | ground | switch source, driver ground, rings, spiral shields and substrate |
+
+The supply order and the RFIN rules keep the switch off while VDRAIN can feed it. RFIN held high with VDRAIN present holds the switch on, and the first turn-off after the drive restarts drives DRAIN far above 3.3 V at typ and fast_cold. With VDRAIN present, a fast VDRV ramp (10 ns) lifts an undriven RFIN through the first inverter's gate capacitance faster than the pull-down discharges it, so the switch turns on and the first drive edge has the same effect. The 95 ohm input resistor and the first inverter's input low-pass the drive, so neither inverter input reaches a rail at 2.4 GHz and the gate duty follows the source's impedance and edges. From 25 ohm with 50 ps edges the duty lies above the project's 47 to 53 % at typ and fast_cold (miss:classe:duty_from_25_ohm on signoff/pending). These cases come from single runs of 2026-12-24 on the schematic with the tran bench's supplies and load and the sources changed as described, which were not kept.
 
 The subcircuit is `.subckt classe_pa RFIN RFOUT VDRAIN VDRV VSS`. The benches probe the internal nets below by their names.
 
