@@ -71,7 +71,7 @@ This table carries every finding, DR1 to DR26, of "Design review of the architec
      - major
      - With RFIN resting high and VDRAIN present the switch stays on, and the dc feed carries VDRAIN over the switch and feed resistance. The first turn-off after a restart dumps that current into the drain capacitance, and the planned tran bench ramped VDRAIN only while the drive ran, so vds_peak_v could not see it. A study run on the stage switch, given below, confirms the case.
      - RFIN is low whenever the drive is stopped and VDRAIN is present. A weak pull-down on the driver's input holds an undriven RFIN low, the datasheet states the rule, and the tran bench stops the drive with RFIN low and restarts it at VDRAIN 0.8 V inside the run that vds_peak_v covers. RFIN held high is outside the interface and is measured once as an abuse case.
-     - The study benches/studies/rfin_high_restart.sp (below). The block carries a 50 kohm rppd pull-down on RFIN (XRPD in doc/classe_pa.md), and benches/tran.sp holds RFIN low for 5 periods after period 30 and restarts the drive at VDRAIN 0.8 V within the run that tran.vds_peak_v covers (2.20 to 2.82 V on the schematic). The pull-down holds RFIN low only while VDRV is steady, so the Ports table of classe_pa orders the supplies and bounds the RFIN source. The abuse case and the datasheet wait for ``unbuilt:study:rfin_high_abuse`` and ``unbuilt:view:datasheet``.
+     - The study benches/studies/rfin_high_restart.sp (below). The block carries a 50 kohm rppd pull-down on RFIN (XRPD in doc/classe_pa.md), and benches/tran.sp holds RFIN low for 5 periods after period 30 and restarts the drive at VDRAIN 0.8 V within the run that tran.vds_peak_v covers (2.20 to 2.82 V on the schematic). The pull-down holds RFIN low only while VDRV is steady, so the Ports table of classe_pa orders the supplies. The abuse case and the datasheet wait for ``unbuilt:study:rfin_high_abuse`` and ``unbuilt:view:datasheet``.
    * - DR13
      - major
      - The corner crossings ran tran only and left out sf, fs and ss at 85 C with VDRV 3.15 V. AM-AM is set by the gate feedthrough, which grows with the gate swing, while slow_hot has the lowest VDRV, so the largest swing at the lowest gain was never simulated. sf and fs pull the inverters' rise and fall delays apart, and so the gate duty, in no planned run. A study run on the stage switch, given below, shows the direction of the case.
